@@ -1,0 +1,243 @@
+* injection of a 625 MHz reference through refrx into the ring at fixed codes
+
+.include header.spice
+.include ../../../circuits/varload.sp
+.include ../../../circuits/delay_stage.sp
+.include ../../../circuits/mux_stage.sp
+.include ../../../circuits/ring.sp
+.include ../../../circuits/div8.sp
+.include ../../../circuits/selgen.sp
+.include ../../../circuits/pfd.sp
+.include ../../../circuits/refrx.sp
+
+* codes, starting vctrl, reference period and periods checked
+.param coarse=3 fine=3 vctrl=0.5 vring=0.58
+.param tref=1.6n periods=6 tedge=20p
+.param c1bit={floor(coarse/2)} c0bit={coarse-2*floor(coarse/2)}
+.param f2bit={floor(fine/4)} f1bit={floor((fine-4*floor(fine/4))/2)}
+.param f0bit={fine-2*floor(fine/2)}
+.param vhalf={vdd/2} vfb={vring/2} vrefmid={vring/2}
+
+* The free runs search vctrl with injection off until eight ring periods
+* match tref, and the last one finds the ring's own eighth rising edge. The
+* injected run then puts the first reference edge there.
+.param inject=0 tfirst=1n
+
+Vdd vdd 0 {vdd}
+Vring vring 0 {vring}
+Vctrl vctrl 0 {vctrl}
+
+* codes, static behind a driver resistance
+Rc0 c0 c0src 1k
+Vc0 c0src 0 {vdd*c0bit}
+Rc1 c1 c1src 1k
+Vc1 c1src 0 {vdd*c1bit}
+Rf0 f0 f0src 1k
+Vf0 f0src 0 {vdd*f0bit}
+Rf1 f1 f1src 1k
+Vf1 f1src 0 {vdd*f1bit}
+Rf2 f2 f2src 1k
+Vf2 f2src 0 {vdd*f2bit}
+
+* reference, 50 ohm source with 20 ps edges
+Vref refsrc 0 PULSE(0 {vdd} {tfirst-tedge/2} {tedge} {tedge} {tref/2-tedge} {tref})
+Rref refsrc ref_in 50
+Xrefrx ref_in refp refn vring vdd 0 refrx
+
+* injection enable from a logic inverter
+Venable ensrc 0 {vdd*(1-inject)}
+Nmn_e inj_en ensrc 0 0 nmos_lvt nfin=1 l=21n
+Nmp_e inj_en ensrc vdd vdd pmos_lvt nfin=1 l=21n
+
+* ring, counter, select window and detector
+Xring refp refn sel selb vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd 0 ring
+Xdiv fbp sel d7 q vdd 0 div8
+Xsel fbp fbn refp d7 inj_en sel selb win vdd 0 selgen
+Xpfd refp fbp win up upb dn dnb in_window vdd 0 pfd
+
+* biasgen reference input, its first inverter
+Nmn_bias loadbias refp 0 0 nmos_lvt nfin=4 l=21n
+Nmp_bias loadbias refp vdd vdd pmos_lvt nfin=4 l=21n
+
+* output buffer inputs, one nfin=2 pair each
+Nmn_obp loadobp fbp 0 0 nmos_lvt nfin=2 l=21n
+Nmp_obp loadobp fbp vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_obn loadobn fbn 0 0 nmos_lvt nfin=2 l=21n
+Nmp_obn loadobn fbn vdd vdd pmos_lvt nfin=2 l=21n
+
+* dummies on fbn for the div8 and pfd inputs, which read fbp only
+Nmn_dd loaddd fbn 0 0 nmos_lvt nfin=2 l=21n
+Nmp_dd loaddd fbn vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_dp loaddp fbn 0 0 nmos_lvt nfin=2 l=21n
+Nmp_dp loaddp fbn vdd vdd pmos_lvt nfin=2 l=21n
+
+* pump switch gates and logic input
+Nmn_up loadup up 0 0 nmos_lvt nfin=2 l=21n
+Nmp_up loadup up vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_upb loadupb upb 0 0 nmos_lvt nfin=2 l=21n
+Nmp_upb loadupb upb vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_dn loaddn dn 0 0 nmos_lvt nfin=2 l=21n
+Nmp_dn loaddn dn vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_dnb loaddnb dnb 0 0 nmos_lvt nfin=2 l=21n
+Nmp_dnb loaddnb dnb vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_q loadq q 0 0 nmos_lvt nfin=1 l=21n
+Nmp_q loadq q vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_w loadw in_window 0 0 nmos_lvt nfin=1 l=21n
+Nmp_w loadw in_window vdd vdd pmos_lvt nfin=1 l=21n
+
+* wire loads
+Cw_ref_in ref_in 0 {cwire}
+Cw_fbp fbp 0 {cwire}
+Cw_fbn fbn 0 {cwire}
+Cw_refp refp 0 {cwire}
+Cw_refn refn 0 {cwire}
+Cw_sel sel 0 {cwire}
+Cw_selb selb 0 {cwire}
+Cw_win win 0 {cwire}
+Cw_d7 d7 0 {cwire}
+Cw_q q 0 {cwire}
+Cw_up up 0 {cwire}
+Cw_upb upb 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_dnb dnb 0 {cwire}
+Cw_in_window in_window 0 {cwire}
+
+* ring from a broken state, counter at its start state, select low
+.ic v(fbp)=0 v(fbn)={vring} v(xring.stage1n)={vring} v(xring.stage1p)=0 v(xring.stage2p)={vring} v(xring.stage2n)=0
+.ic v(xdiv.q0)=0 v(xdiv.q1)={vdd} v(xdiv.q2)=0 v(xdiv.q3)={vdd}
+.ic v(xsel.latch)=0 v(xsel.latchb)={vdd} v(xsel.enable)={vdd*inject} v(xsel.enhalf)={vdd*(1-inject)}
+
+.option method=trap
+.csparam vhalf={vhalf} vfb={vfb} vrefmid={vrefmid} tref={tref} periods={periods}
+.csparam tfirst={tfirst} vctrl_start={vctrl}
+
+.control
+
+* vctrl search, free ring
+* Secant steps on the mean of eight periods, five runs at most. The first step
+* assumes 0.1 ps/mV, about the ring's gain at 5 GHz.
+let target = tref / 8
+let v_now = vctrl_start
+let v_last = 0
+let p_last = 0
+let runs = 0
+while runs < 5
+  alterparam vctrl = $&v_now
+  reset
+  tran 0.5p 4n 0 1p
+  meas tran t_own8 when v(fbp)=$&vfb rise=8
+  meas tran t_own16 when v(fbp)=$&vfb rise=16
+  let free_period = (t_own16 - t_own8) / 8
+  let free_offset_pct = 100 * (8 * free_period - tref) / tref
+  echo "search vctrl $&v_now free_period $&free_period offset_pct $&free_offset_pct"
+  let vctrl_found = v_now
+  let runs = runs + 1
+  if abs(free_offset_pct) < 0.1
+    break
+  end
+  if runs = 1
+    let slope = 0.1e-9
+  else
+    let slope = (free_period - p_last) / (v_now - v_last)
+  end
+  let v_last = v_now
+  let p_last = free_period
+  let v_now = v_now - (free_period - target) / slope
+end
+
+* reference latency through refrx, from the free run
+meas tran t_ref_free when v(refp)=$&vrefmid rise=1
+let ref_latency = t_ref_free - tfirst
+let tnext = t_own8 - ref_latency
+print vctrl_found free_period free_offset_pct ref_latency
+
+* edge rates at the multiplexer inputs, 20 to 80% of each swing
+let fb_low = 0.4 * vfb
+let fb_high = 1.6 * vfb
+let ref_low = 0.4 * vrefmid
+let ref_high = 1.6 * vrefmid
+meas tran fbp_rise trig v(fbp) val=$&fb_low rise=10 targ v(fbp) val=$&fb_high rise=10
+meas tran fbp_fall trig v(fbp) val=$&fb_high fall=10 targ v(fbp) val=$&fb_low fall=10
+meas tran fbn_rise trig v(fbn) val=$&fb_low rise=10 targ v(fbn) val=$&fb_high rise=10
+meas tran refp_rise trig v(refp) val=$&ref_low rise=1 targ v(refp) val=$&ref_high rise=1
+meas tran refp_fall trig v(refp) val=$&ref_high fall=1 targ v(refp) val=$&ref_low fall=1
+meas tran refn_fall trig v(refn) val=$&ref_high fall=1 targ v(refn) val=$&ref_low fall=1
+meas tran fbp_top max v(fbp) from=2n to=4n
+meas tran refp_top max v(refp) from=2n to=4n
+meas tran refn_top max v(refn) from=2n to=4n
+meas tran tp_rise when v(refp)=$&vrefmid rise=1
+meas tran tn_fall when v(refn)=$&vrefmid fall=1
+let fbp_rise_ps = fbp_rise * 1e12
+let fbp_fall_ps = fbp_fall * 1e12
+let fbn_rise_ps = fbn_rise * 1e12
+let refp_rise_ps = refp_rise * 1e12
+let refp_fall_ps = refp_fall * 1e12
+let refn_fall_ps = refn_fall * 1e12
+let ref_skew_ps = (tp_rise - tn_fall) * 1e12
+print fbp_rise_ps fbp_fall_ps fbn_rise_ps refp_rise_ps refp_fall_ps refn_fall_ps ref_skew_ps
+print fbp_top refp_top refn_top
+echo "first reference edge at $&tnext"
+
+* injected ring
+alterparam inject = 1
+alterparam tfirst = $&tnext
+reset
+let tstop = tnext + (periods + 0.5) * tref
+tran 0.5p $&tstop 0 1p
+
+* per reference period
+* The offset is the time from the reference edge to the first ring edge it
+* launches, less the mean of the seven ring periods that follow. The error is
+* the ring's own eighth edge against the reference, at fbp/refp and at the
+* detector's gated clocks. Period 1 is placed at zero error by the free run,
+* so the means use periods 2 on.
+let k = 1
+let offset_sum = 0
+let offset_min = 1
+let offset_max = -1
+let e_sum = 0
+let e_detector_sum = 0
+while k <= periods
+  let n8 = 8 * k
+  let n9 = n8 + 1
+  let n16 = n8 + 8
+  meas tran t_ref when v(refp)=$&vrefmid rise=$&k
+  meas tran t_own when v(fbp)=$&vfb rise=$&n8
+  meas tran t_launched when v(fbp)=$&vfb rise=$&n9
+  meas tran t_last when v(fbp)=$&vfb rise=$&n16
+  let window_start = t_ref - tref / 8
+  meas tran t_ref_gated when v(xpfd.ref_gated)=$&vhalf rise=1 td=$&window_start
+  meas tran t_fb_gated when v(xpfd.fb_gated)=$&vhalf rise=1 td=$&window_start
+  let after = t_launched - t_ref
+  let own_mean = (t_last - t_launched) / 7
+  let offset = after - own_mean
+  let e = t_own - t_ref
+  let e_detector = t_fb_gated - t_ref_gated
+  echo "period $&k offset $&offset after $&after own_mean $&own_mean e $&e e_detector $&e_detector"
+  if k > 1
+    let offset_sum = offset_sum + offset
+    let e_sum = e_sum + e
+    let e_detector_sum = e_detector_sum + e_detector
+    if offset > offset_max
+      let offset_max = offset
+    end
+    if offset < offset_min
+      let offset_min = offset
+    end
+  end
+  let k = k + 1
+end
+let offset_ps = 1e12 * offset_sum / (periods - 1)
+let offset_min_ps = 1e12 * offset_min
+let offset_max_ps = 1e12 * offset_max
+let e_ps = 1e12 * e_sum / (periods - 1)
+let e_detector_ps = 1e12 * e_detector_sum / (periods - 1)
+print offset_ps offset_min_ps offset_max_ps e_ps e_detector_ps
+
+* ring edges for the spur
+set wr_singlescale
+set wr_vecnames
+wrdata inject_edges.txt v(fbp) v(refp) v(fbn) v(refn)
+.endc
+
+.end

@@ -1,0 +1,225 @@
+pfd and charge pump testbench
+* Run from a folder under build with the corner header beside it.
+
+.include header.spice
+.include ../../../circuits/pfd.sp
+.include ../../../circuits/cpump.sp
+.include ../../../circuits/lfilter.sp
+
+.option method=trap
+
+* stimulus settings, changed per case by the control block
+.param tper=1.6n
+.param t_first=0.5n
+.param skew=0
+.param win_open=-200p
+.param win_close=300p
+.param hold_fraction=0.5
+.param hold_rise=0
+.param t_ramp=1
+.param t_release=1
+.param t_preset_on=1
+.param t_preset_off=1
+.param en_level=1
+.param iref_nominal=12.5u
+
+* supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* ref and fb from two matched sources, fb shifted by skew
+Vref ref_source 0 PULSE(0 {vdd} {t_first} 20p 20p {tper/2-20p} {tper})
+Vfb fb_source 0 PULSE(0 {vdd} {t_first+skew} 20p 20p {tper/2-20p} {tper})
+Vwin win_source 0 PULSE(0 {vdd} {t_first+skew+win_open} 20p 20p {win_close-win_open-20p} {tper})
+Rref_source ref_source ref_line 50
+Rfb_source fb_source fb_line 50
+Rwin_source win_source win_line 50
+
+* kit inverter pairs in place of refrx and the ring output
+Nref_n1 ref_mid ref_line vss vss nmos_lvt nfin=2 l=21n
+Nref_p1 ref_mid ref_line vdd vdd pmos_lvt nfin=2 l=21n
+Nref_n2 ref ref_mid vss vss nmos_lvt nfin=4 l=21n
+Nref_p2 ref ref_mid vdd vdd pmos_lvt nfin=4 l=21n
+Nfb_n1 fb_mid fb_line vss vss nmos_lvt nfin=2 l=21n
+Nfb_p1 fb_mid fb_line vdd vdd pmos_lvt nfin=2 l=21n
+Nfb_n2 fb fb_mid vss vss nmos_lvt nfin=4 l=21n
+Nfb_p2 fb fb_mid vdd vdd pmos_lvt nfin=4 l=21n
+Nwin_n1 win_mid win_line vss vss nmos_lvt nfin=2 l=21n
+Nwin_p1 win_mid win_line vdd vdd pmos_lvt nfin=2 l=21n
+Nwin_n2 win win_mid vss vss nmos_lvt nfin=2 l=21n
+Nwin_p2 win win_mid vdd vdd pmos_lvt nfin=2 l=21n
+
+* controls
+Ven en 0 PWL(0 {en_level*vdd} 1 {en_level*vdd})
+Vpreset preset 0 PWL(0 0 {t_preset_on} 0 {t_preset_on+20p} {vdd} {t_preset_off} {vdd} {t_preset_off+20p} 0)
+
+* pump reference, ideal sink in place of biasgen
+Iref iref 0 {iref_nominal}
+
+* blocks under test
+Xpfd ref fb win up upb dn dnb in_window vdd vss pfd
+Xpump up upb dn dnb iref en preset vcp vctrl vc_lo vc_hi vdd vss cpump
+Xfilter vcp vctrl vss lfilter
+
+* vctrl stand-in
+* An ideal source holds vcp and vctrl through a switch. The switch opens at
+* t_release, which leaves the filter to the pump for the preset case.
+Vhold hold 0 PWL(0 {hold_fraction*vdd} 1n {hold_fraction*vdd} {1n+t_ramp} {(hold_fraction+hold_rise)*vdd})
+Vrelease release 0 PWL(0 1 {t_release} 1 {t_release+1p} 0)
+Shold_cp hold vcp release 0 hold_switch
+Shold_ctrl hold vctrl release 0 hold_switch
+.model hold_switch sw(vt=0.5 vh=0 ron=0.01 roff=1e12)
+
+* next-stage load on the window flag
+Nload_n load_out in_window vss vss nmos_lvt nfin=2 l=21n
+Nload_p load_out in_window vdd vdd pmos_lvt nfin=2 l=21n
+
+* start from a reset detector
+.ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0
+
+.control
+set noaskquit
+let half = 0.35
+let icp_ref = 100u
+
+* window comparator thresholds, pump idle
+* A slow vctrl ramp rather than a dc sweep, because the detector has no
+* defined dc state without its initial condition.
+alterparam t_first=1
+alterparam hold_fraction=0.07
+alterparam hold_rise=0.93
+alterparam t_ramp=200n
+reset
+tran 20p 201n 0 20p
+meas tran t_low when v(vc_lo)=0.35 fall=1
+meas tran t_high when v(vc_hi)=0.35 rise=1
+meas tran vlo_threshold find v(hold) at=$&t_low
+meas tran vhi_threshold find v(hold) at=$&t_high
+echo "RESULT threshold vlo_v=$&vlo_threshold vhi_v=$&vhi_threshold"
+alterparam t_ramp=1
+alterparam hold_rise=0
+
+* up and dn currents against vctrl
+* Long single pulses through the detector, read once the switches settle and
+* before the balance loop answers the dummy node excursion. The late reading,
+* 50 to 80 ps after the edge, shows how far that answer moves the current.
+foreach fraction 0.35 0.386 0.5 0.593 0.7 0.8 0.85
+  alterparam t_first=0.5n
+  alterparam hold_fraction=$fraction
+  alterparam skew=100p
+  reset
+  tran 1p 0.75n 0 1p
+  let up_current = 1
+  let up_late = 1
+  meas tran t_up when v(up)=0.35 rise=1
+  let t_from = t_up + 15p
+  let t_to = t_up + 35p
+  meas tran up_current avg i(Vhold) from=$&t_from to=$&t_to
+  let t_from = t_up + 50p
+  let t_to = t_up + 80p
+  meas tran up_late avg i(Vhold) from=$&t_from to=$&t_to
+  set up_value = $&up_current
+  set up_late_value = $&up_late
+  alterparam skew=-100p
+  reset
+  tran 1p 0.75n 0 1p
+  let dn_current = -1
+  let dn_late = -1
+  meas tran t_dn when v(dn)=0.35 rise=1
+  let t_from = t_dn + 15p
+  let t_to = t_dn + 35p
+  meas tran dn_current avg i(Vhold) from=$&t_from to=$&t_to
+  let t_from = t_dn + 50p
+  let t_to = t_dn + 80p
+  meas tran dn_late avg i(Vhold) from=$&t_from to=$&t_to
+  let dn_current = -dn_current
+  let dn_late = -dn_late
+  let up_current = $up_value
+  let up_late = $up_late_value
+  let mismatch_pct = 100*(up_current-dn_current)/(0.5*(up_current+dn_current))
+  let late_mismatch_pct = 100*(up_late-dn_late)/(0.5*(up_late+dn_late))
+  echo "RESULT current vctrl_fraction=$fraction up_a=$&up_current dn_a=$&dn_current mismatch_pct=$&mismatch_pct late_up_a=$&up_late late_dn_a=$&dn_late late_mismatch_pct=$&late_mismatch_pct"
+end
+
+* net charge per reference period against skew, at vlo, mid and vhi
+* The window flag cases at 3 ps and 8 ps run at mid-range only.
+foreach fraction 0.386 0.593 0.8
+  if $fraction = 0.593
+    set delays = ( -20p -8p -5p -3p -2p 0 2p 3p 5p 8p 20p )
+  else
+    set delays = ( -20p -5p -2p 0 2p 5p 20p )
+  end
+  foreach delay $delays
+    alterparam t_first=0.5n
+    alterparam hold_fraction=$fraction
+    alterparam skew=$delay
+    reset
+    tran 1p 2.05n 0 1p
+    let charge = 1
+    meas tran charge integ i(Vhold) from=0.3n to=1.9n
+    let equivalent_ps = 1e12*charge/icp_ref
+    let window_flag = -1
+    meas tran window_flag find v(in_window) at=1.5n
+    let up_width = 0
+    let dn_width = 0
+    meas tran up_width trig v(up) val=0.35 rise=1 targ v(up) val=0.35 fall=1
+    meas tran dn_width trig v(dn) val=0.35 rise=1 targ v(dn) val=0.35 fall=1
+    echo "RESULT charge vctrl_fraction=$fraction skew=$delay equivalent_ps=$&equivalent_ps in_window=$&window_flag up_width=$&up_width dn_width=$&dn_width"
+  end
+end
+
+* reference edge outside the window, 400 ps before fb
+* up must stay low, because the reference gate is closed by win. dn is set
+* by fb and stays set until the next reference edge inside the window.
+alterparam t_first=0.5n
+alterparam hold_fraction=0.593
+alterparam skew=400p
+reset
+tran 1p 2.05n 0 1p
+meas tran up_peak max v(up) from=0.3n to=1.9n
+meas tran dn_peak max v(dn) from=0.3n to=1.9n
+echo "RESULT outside skew=400p up_peak_v=$&up_peak dn_peak_v=$&dn_peak"
+
+* pump disabled, ref leading by 20 ps
+alterparam t_first=0.5n
+alterparam hold_fraction=0.593
+alterparam skew=20p
+alterparam en_level=0
+reset
+tran 1p 2.05n 0 1p
+let charge = 1
+meas tran charge integ i(Vhold) from=0.3n to=1.9n
+let equivalent_ps = 1e12*charge/icp_ref
+echo "RESULT disabled skew=20p equivalent_ps=$&equivalent_ps"
+alterparam en_level=1
+
+* preset from below and from above, filter released from the hold source
+foreach fraction 0.1 0.95
+  alterparam t_first=1
+  alterparam hold_fraction=$fraction
+  alterparam t_release=1n
+  alterparam t_preset_on=1n
+  alterparam t_preset_off=11n
+  reset
+  tran 5p 16n 0 5p
+  meas tran vctrl_preset find v(vctrl) at=10.9n
+  meas tran vcp_preset find v(vcp) at=10.9n
+  meas tran vctrl_release find v(vctrl) at=11.5n
+  meas tran vctrl_late find v(vctrl) at=16n
+  meas tran supply_idle avg i(Vdd) from=15n to=16n
+  let supply_idle = -supply_idle
+  let target_low = vctrl_preset - 10m
+  let target_high = vctrl_preset + 10m
+  if $fraction < 0.5
+    meas tran t_settle when v(vctrl)=$&target_low rise=1
+  else
+    meas tran t_settle when v(vctrl)=$&target_high fall=1
+  end
+  let settle_ns = 1e9*(t_settle - 1n)
+  let release_step_mv = 1e3*(vctrl_release - vctrl_preset)
+  let drift_mv = 1e3*(vctrl_late - vctrl_release)
+  echo "RESULT preset start_fraction=$fraction vctrl_v=$&vctrl_preset vcp_v=$&vcp_preset settle_10mv_ns=$&settle_ns release_step_mv=$&release_step_mv drift_4p5ns_mv=$&drift_mv supply_idle_a=$&supply_idle"
+end
+.endc
+
+.end

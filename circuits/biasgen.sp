@@ -1,0 +1,122 @@
+* biasgen: ring supply regulator and reference-clocked pump bias
+
+.subckt biasgen ref icp_trim0 icp_trim1 iref vring vdd vss
+
+* self-biased current reference
+* Weak-inversion beta multiplier with a 1:8 pair, about 2.3 uA a branch at tt.
+* It runs from vring, because fed from vdd its supply rejection alone moved
+* vring by 0.1% for each 1% of vdd.
+Nmn_ref1 bias_n bias_n vss vss nmos_lvt nfin=2 l=42n
+Nmn_ref8 bias_p bias_n degen vss nmos_lvt nfin=16 l=42n
+R_degen degen vss {30k*rscale}
+Nmp_ref1 bias_n bias_p vring vdd pmos_lvt nfin=2 l=42n
+Nmp_ref2 bias_p bias_p vring vdd pmos_lvt nfin=2 l=42n
+
+* reference start-up
+* Start stays low on its capacitor while the supplies ramp, so the injector feeds
+* bias_n until the sense device lifts start to vring. The pull-down is an off
+* device and only leaks.
+Nmp_inject bias_n start vring vdd pmos_lvt nfin=1 l=42n
+Nmp_sense start bias_p vring vdd pmos_lvt nfin=1 l=42n
+Nmn_leak start vss vss vss nmos_lvt nfin=1 l=42n
+C_start start vss {5f*cscale}
+
+* regulator reference, Vgs multiplier
+* Process and temperature move Vgs in opposite directions between ss (125 C)
+* and ff (-40 C), so vref stays near 0.39 V at all three corners. Resistor
+* ratios set vref and vring, and rscale only shifts Vgs by a few mV through the
+* bias current.
+Nmp_vref vref bias_p vring vdd pmos_lvt nfin=4 l=42n
+Nmn_vgs vref vgs_tap vss vss nmos_lvt nfin=4 l=42n
+R_vgs_top vref vgs_tap {115k*rscale}
+R_vgs_bot vgs_tap vss {285k*rscale}
+C_vref vref vss {50f*cscale}
+
+* error amplifier
+* The pMOS mirror load ties the pass gate to vdd, so the gate follows a supply
+* step without help from the loop. The tail carries about 9 uA.
+Nmn_tail tail bias_n vss vss nmos_lvt nfin=8 l=42n
+Nmn_fb mirror feedback tail vss nmos_lvt nfin=4 l=42n
+Nmn_in drive vref tail vss nmos_lvt nfin=4 l=42n
+Nmp_mirror mirror mirror vdd vdd pmos_lvt nfin=2 l=42n
+Nmp_load drive mirror vdd vdd pmos_lvt nfin=2 l=42n
+
+* regulator start-up
+* Kick pulls the pass gate low until vring reaches about 0.42 V. Without it, the
+* loop can sit at vring = 0 with the reference off.
+R_kick vdd kick {1000k*rscale}
+Nmn_kick_sense kick feedback kick_s vss nmos_lvt nfin=1 l=42n
+Nmn_kick_sense2 kick_s feedback vss vss nmos_lvt nfin=1 l=42n
+Nmn_kick drive kick vss vss nmos_lvt nfin=1 l=42n
+
+* pass device, 4 mA at 85 mV drop with ss, 125 C and 0.665 V
+Nmp_pass vring drive vdd vdd pmos_lvt nfin=1280 l=21n
+
+* compensation and decoupling
+C_miller drive vring {0.4p*cscale}
+C_decouple vring vss {20p*cscale}
+
+* feedback divider
+R_fb_top vring feedback {100k*rscale}
+R_fb_bot feedback vss {200k*rscale}
+
+* reference clock buffers
+Nmn_refb refb ref vss vss nmos_lvt nfin=4 l=21n
+Nmp_refb refb ref vdd vdd pmos_lvt nfin=4 l=21n
+Nmn_refd refd refb vss vss nmos_lvt nfin=4 l=21n
+Nmp_refd refd refb vdd vdd pmos_lvt nfin=4 l=21n
+
+* switched capacitors
+* Two halves in antiphase, each charged to vring for one half period and dumped
+* into the diode for the other. Two packets a period halve the ripple and
+* double its frequency. Each pair of switches shares one gate, and their
+* thresholds keep them from conducting together. The switches are sized to
+* settle within a half period at 625 MHz.
+Nmp_charge_a top_a refb vring vdd pmos_lvt nfin=8 l=21n
+Nmn_dump_a top_a refb dump vss nmos_lvt nfin=8 l=21n
+C_switched_a top_a vss {29.5f*cscale}
+Nmp_charge_b top_b refd vring vdd pmos_lvt nfin=8 l=21n
+Nmn_dump_b top_b refd dump vss nmos_lvt nfin=8 l=21n
+C_switched_b top_b vss {29.5f*cscale}
+
+* pump current diode and ripple filter
+* The diode carries the trim-10 output current and sits in weak inversion.
+Nmn_diode dump dump vss vss nmos_lvt nfin=16 l=42n
+C_dump dump vss {0.5p*cscale}
+R_filter dump mirror_gate {50k*rscale}
+C_filter mirror_gate vss {100f*cscale}
+
+* output mirror, units of nfin=4
+* Trim codes 00 to 11 enable 2, 3, 4 and 5 units against the diode's 4. The
+* always-on units carry a matching switch with its gate tied high.
+Nmn_out_base base mirror_gate vss vss nmos_lvt nfin=8 l=42n
+Nmn_sw_base iref vdd base vss nmos_lvt nfin=4 l=21n
+Nmn_out_trim0 unit0 mirror_gate vss vss nmos_lvt nfin=4 l=42n
+Nmn_sw_trim0 iref icp_trim0 unit0 vss nmos_lvt nfin=2 l=21n
+Nmn_out_trim1 unit1 mirror_gate vss vss nmos_lvt nfin=8 l=42n
+Nmn_sw_trim1 iref icp_trim1 unit1 vss nmos_lvt nfin=4 l=21n
+
+* wire loads
+Cw_bias_n bias_n vss {cwire}
+Cw_bias_p bias_p vss {cwire}
+Cw_degen degen vss {cwire}
+Cw_start start vss {cwire}
+Cw_vref vref vss {cwire}
+Cw_vgs_tap vgs_tap vss {cwire}
+Cw_tail tail vss {cwire}
+Cw_mirror mirror vss {cwire}
+Cw_drive drive vss {cwire}
+Cw_kick kick vss {cwire}
+Cw_kick_s kick_s vss {cwire}
+Cw_feedback feedback vss {cwire}
+Cw_refb refb vss {cwire}
+Cw_refd refd vss {cwire}
+Cw_top_a top_a vss {cwire}
+Cw_top_b top_b vss {cwire}
+Cw_dump dump vss {cwire}
+Cw_mirror_gate mirror_gate vss {cwire}
+Cw_base base vss {cwire}
+Cw_unit0 unit0 vss {cwire}
+Cw_unit1 unit1 vss {cwire}
+
+.ends biasgen

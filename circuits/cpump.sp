@@ -1,0 +1,174 @@
+* cpump: current-steering charge pump with enable, preset and vctrl window
+
+.subckt cpump up upb dn dnb iref en preset vcp vctrl vc_lo vc_hi vdd vss
++ params: vlo_fraction=0.386 vhi_fraction=0.8
+
+* reference diode and its copy into the nMOS side
+* Eight fins each, the same fin density as the pump sources, so a 15 mV
+* threshold spread averages down before it reaches the pump current.
+Nmp_ref iref iref vdd vdd pmos_lvt nfin=8 l=84n
+Nmp_copy bias_n iref vdd vdd pmos_lvt nfin=8 l=84n
+
+* nMOS reference under a switch replica
+* The replica, gate at vdd like a closed dn switch, drops the reference
+* drain to about the source node of the pump at mid-range, so the copy
+* ratio holds across the control range despite the short channel's low output
+* resistance.
+Nmn_ref_switch bias_n vdd ref_drain vss nmos_lvt nfin=1 l=21n
+Nmn_ref ref_drain bias_n vss vss nmos_lvt nfin=8 l=84n
+
+* current sources
+* The dn source is wide, so it runs near weak inversion with little headroom
+* at vlo. It has 62 fins against the reference's 8, a little under 8 x iref,
+* because its current still rises by about 8% from vlo to vhi and we centre
+* that rise on 100 uA. The up source is set by the balance amplifier, and it
+* is wide for headroom at vhi.
+Nmn_src src_n bias_n vss vss nmos_lvt nfin=62 l=84n
+Nmp_src src_p bias_p vdd vdd pmos_lvt nfin=256 l=84n
+
+* steering switches, wide so each drops under 90 mV at the ends of the range
+Nmp_up_out vcp gate_up_out src_p vdd pmos_lvt nfin=16 l=21n
+Nmp_up_dummy dummy gate_up_dummy src_p vdd pmos_lvt nfin=16 l=21n
+Nmn_dn_out vcp gate_dn_out src_n vss nmos_lvt nfin=16 l=21n
+Nmn_dn_dummy dummy gate_dn_dummy src_n vss nmos_lvt nfin=16 l=21n
+
+* dummy node
+* Both currents meet here whenever they are not steered to vcp. The balance
+* amplifier moves bias_p until this node sits at vctrl, which makes the up
+* current equal to the dn current at the present control voltage.
+Cdummy dummy vss {300f*cscale}
+
+* enable = en and not preset
+Nmn_preset_inv preset_b preset vss vss nmos_lvt nfin=1 l=21n
+Nmp_preset_inv preset_b preset vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_disable_a disable en disable_mid vss nmos_lvt nfin=2 l=21n
+Nmn_disable_b disable_mid preset_b vss vss nmos_lvt nfin=2 l=21n
+Nmp_disable_a disable en vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_disable_b disable preset_b vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_enable enable disable vss vss nmos_lvt nfin=2 l=21n
+Nmp_enable enable disable vdd vdd pmos_lvt nfin=2 l=21n
+
+* switch drivers, skewed
+* The dummy switches close fast and open slowly, so each pair makes before it
+* breaks and the source nodes never lose their path. The output switches
+* also open fast, because the up switch opens at a gate voltage that follows
+* src_p, and with a slow edge it stayed on longer than the dn switch near
+* vhi. Only the output switches are gated by enable. A dummy switch may open
+* for the length of a pulse while the pump is disabled, which only dumps the
+* source node's charge on dummy.
+
+* gate_up_out = nand(up, enable)
+Nmn_uo_a gate_up_out up uo_mid vss nmos_lvt nfin=4 l=21n
+Nmn_uo_b uo_mid enable vss vss nmos_lvt nfin=4 l=21n
+Nmp_uo_a gate_up_out up vdd vdd pmos_lvt nfin=6 l=21n
+Nmp_uo_b gate_up_out enable vdd vdd pmos_lvt nfin=4 l=21n
+
+* gate_up_dummy = not upb
+Nmn_ud gate_up_dummy upb vss vss nmos_lvt nfin=6 l=21n
+Nmp_ud gate_up_dummy upb vdd vdd pmos_lvt nfin=2 l=21n
+
+* gate_dn_out = nor(dnb, disable)
+Nmn_do_a gate_dn_out dnb vss vss nmos_lvt nfin=6 l=21n
+Nmn_do_b gate_dn_out disable vss vss nmos_lvt nfin=4 l=21n
+Nmp_do_a gate_dn_out dnb do_mid vdd pmos_lvt nfin=7 l=21n
+Nmp_do_b do_mid disable vdd vdd pmos_lvt nfin=7 l=21n
+
+* gate_dn_dummy = not dn
+Nmn_dd gate_dn_dummy dn vss vss nmos_lvt nfin=1 l=21n
+Nmp_dd gate_dn_dummy dn vdd vdd pmos_lvt nfin=6 l=21n
+
+* input load trim, so up and dn see n4 + p6 fins, upb and dnb n6 + p7
+Nmn_trim_dn vss dn vss vss nmos_lvt nfin=3 l=21n
+Nmp_trim_upb vdd upb vdd vdd pmos_lvt nfin=5 l=21n
+
+* balance amplifier onto bias_p
+* An nMOS pair alone reaches from vlo to vhi. Wide input devices keep the
+* gate-source voltage low, so the tail stays out of triode at vlo. Near vhi
+* the up source is in triode and a few mV of error here costs several
+* percent of up current, so the pair and the mirror are long for gain.
+Nmn_bal_tail bal_tail bias_n vss vss nmos_lvt nfin=2 l=84n
+Nmn_bal_plus bal_load dummy bal_tail vss nmos_lvt nfin=4 l=168n
+Nmn_bal_minus bias_p vctrl bal_tail vss nmos_lvt nfin=4 l=168n
+Nmp_bal_diode bal_load bal_load vdd vdd pmos_lvt nfin=2 l=168n
+Nmp_bal_mirror bias_p bal_load vdd vdd pmos_lvt nfin=2 l=168n
+
+* balance loop compensation
+* The loop has a second high-impedance node at dummy, so bias_p carries the
+* dominant pole and a series resistor adds the zero that keeps it stable.
+Rcomp bias_p comp_mid {4k*rscale}
+Ccomp comp_mid vdd {2p*cscale}
+
+* threshold ladder, taps as fractions of vdd
+Rladder_top vdd tap_hi {350k*rscale*(1-vhi_fraction)}
+Rladder_middle tap_hi tap_lo {350k*rscale*(vhi_fraction-vlo_fraction)}
+Rladder_bottom tap_lo vss {350k*rscale*vlo_fraction}
+
+* vc_hi comparator, nMOS pair for the upper threshold
+* Four fins a side keep the random offset near 15 mV. The mirror output only
+* swings fully upwards, so a second inverter restores the polarity. The first
+* inverter switches high, near the diode voltage, and the devices are long,
+* because a drain voltage difference in the pair and mirror put the trip
+* 35 mV below the tap at ss.
+Nmn_hi_tail hi_tail bias_n vss vss nmos_lvt nfin=1 l=84n
+Nmn_hi_plus hi_load vctrl hi_tail vss nmos_lvt nfin=4 l=84n
+Nmn_hi_minus hi_out tap_hi hi_tail vss nmos_lvt nfin=4 l=84n
+Nmp_hi_diode hi_load hi_load vdd vdd pmos_lvt nfin=4 l=168n
+Nmp_hi_mirror hi_out hi_load vdd vdd pmos_lvt nfin=4 l=168n
+Nmn_hi_inv1 hi_outb hi_out vss vss nmos_lvt nfin=1 l=42n
+Nmp_hi_inv1 hi_outb hi_out vdd vdd pmos_lvt nfin=3 l=42n
+Nmn_hi_inv2 vc_hi hi_outb vss vss nmos_lvt nfin=2 l=21n
+Nmp_hi_inv2 vc_hi hi_outb vdd vdd pmos_lvt nfin=2 l=21n
+
+* vc_lo comparator, pMOS pair for the lower threshold, arranged like vc_hi
+Nmp_lo_tail lo_tail iref vdd vdd pmos_lvt nfin=2 l=84n
+Nmp_lo_plus lo_load tap_lo lo_tail vdd pmos_lvt nfin=4 l=42n
+Nmp_lo_minus lo_out vctrl lo_tail vdd pmos_lvt nfin=4 l=42n
+Nmn_lo_diode lo_load lo_load vss vss nmos_lvt nfin=4 l=84n
+Nmn_lo_mirror lo_out lo_load vss vss nmos_lvt nfin=4 l=84n
+Nmn_lo_inv1 lo_outb lo_out vss vss nmos_lvt nfin=1 l=42n
+Nmp_lo_inv1 lo_outb lo_out vdd vdd pmos_lvt nfin=1 l=42n
+Nmn_lo_inv2 vc_lo lo_outb vss vss nmos_lvt nfin=2 l=21n
+Nmp_lo_inv2 vc_lo lo_outb vdd vdd pmos_lvt nfin=2 l=21n
+
+* preset divider onto vctrl, at the middle of the window
+* The pMOS switch is long and narrow, because when open it leaks into vctrl
+* through the divider, and at 125 C its old size was worth 0.2 ps of charge
+* every reference period.
+Nmp_preset preset_top preset_b vdd vdd pmos_lvt nfin=4 l=84n
+Rpreset_top preset_top vctrl {20k*rscale*(1-(vlo_fraction+vhi_fraction)/2)}
+Rpreset_bottom vctrl preset_bottom {20k*rscale*(vlo_fraction+vhi_fraction)/2}
+Nmn_preset preset_bottom preset vss vss nmos_lvt nfin=4 l=42n
+
+* wire loads
+Cw_bias_n bias_n vss {cwire}
+Cw_ref_drain ref_drain vss {cwire}
+Cw_src_n src_n vss {cwire}
+Cw_src_p src_p vss {cwire}
+Cw_bias_p bias_p vss {cwire}
+Cw_dummy dummy vss {cwire}
+Cw_preset_b preset_b vss {cwire}
+Cw_disable disable vss {cwire}
+Cw_disable_mid disable_mid vss {cwire}
+Cw_enable enable vss {cwire}
+Cw_gate_up_out gate_up_out vss {cwire}
+Cw_uo_mid uo_mid vss {cwire}
+Cw_gate_up_dummy gate_up_dummy vss {cwire}
+Cw_gate_dn_out gate_dn_out vss {cwire}
+Cw_do_mid do_mid vss {cwire}
+Cw_gate_dn_dummy gate_dn_dummy vss {cwire}
+Cw_bal_tail bal_tail vss {cwire}
+Cw_bal_load bal_load vss {cwire}
+Cw_comp_mid comp_mid vss {cwire}
+Cw_tap_hi tap_hi vss {cwire}
+Cw_tap_lo tap_lo vss {cwire}
+Cw_hi_tail hi_tail vss {cwire}
+Cw_hi_load hi_load vss {cwire}
+Cw_hi_out hi_out vss {cwire}
+Cw_hi_outb hi_outb vss {cwire}
+Cw_lo_tail lo_tail vss {cwire}
+Cw_lo_load lo_load vss {cwire}
+Cw_lo_out lo_out vss {cwire}
+Cw_lo_outb lo_outb vss {cwire}
+Cw_preset_top preset_top vss {cwire}
+Cw_preset_bottom preset_bottom vss {cwire}
+.ends cpump

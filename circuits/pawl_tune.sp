@@ -1,0 +1,46 @@
+* pawl-tune analog top: every leaf block, wired as the loop
+.subckt pawl_tune ref_in clk_out c0 c1 f0 f1 f2 inj_en cp_en preset oe icp_trim0 icp_trim1
++ q in_window vc_lo vc_hi vctrl vdd vss
+
+* reference and bias
+Xrefrx ref_in refp refn vring vdd vss refrx
+Xbias refp icp_trim0 icp_trim1 iref vring vdd vss biasgen
+
+* ring with its counter and select window
+Xring refp refn sel selb vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd vss ring
+Xdiv fbp sel d7 q vdd vss div8
+Xsel fbp fbn refp d7 inj_en sel selb win vdd vss selgen
+
+* detector, pump and filter
+* The ring slows as vctrl rises, so the detector's up (ring too slow) drives the pump's sink.
+Xpfd refp fbp win up upb dn dnb in_window vdd vss pfd
+Xpump dn dnb up upb iref cp_en preset vcp vctrl vc_lo vc_hi vdd vss cpump
+Xfilter vcp vctrl vss lfilter
+
+* output
+Xout fbp fbn oe clk_out vdd vss outbuf
+
+* fbn dummies for the div8 and pfd inputs on fbp
+Nmn_dummy1 fbn_dummy fbn vss vss nmos_lvt nfin=2 l=21n
+Nmp_dummy1 fbn_dummy fbn vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_dummy2 fbn_dummy fbn vss vss nmos_lvt nfin=2 l=21n
+Nmp_dummy2 fbn_dummy fbn vdd vdd pmos_lvt nfin=2 l=21n
+Cw_fbn_dummy fbn_dummy vss {cwire}
+
+* wire load of the nets between blocks
+Cw_refp refp vss {cwire}
+Cw_refn refn vss {cwire}
+Cw_iref iref vss {cwire}
+Cw_sel sel vss {cwire}
+Cw_selb selb vss {cwire}
+Cw_fbp fbp vss {cwire}
+Cw_fbn fbn vss {cwire}
+Cw_d7 d7 vss {cwire}
+Cw_win win vss {cwire}
+Cw_up up vss {cwire}
+Cw_upb upb vss {cwire}
+Cw_dn dn vss {cwire}
+Cw_dnb dnb vss {cwire}
+Cw_vcp vcp vss {cwire}
+Cw_vctrl vctrl vss {cwire}
+.ends pawl_tune

@@ -1,0 +1,145 @@
+* selgen: select window around the ring's eighth rising edge
+
+.subckt selgen fbp fbn refp d7 inj_en sel selb win vdd vss
+
+* ring inputs, one nfin=2 pair on each of fbp and fbn
+Nmn_fl fblow fbp vss vss nmos_lvt nfin=2 l=21n
+Nmp_fl fblow fbp vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_fh fbhigh fbn vss vss nmos_lvt nfin=2 l=21n
+Nmp_fh fbhigh fbn vdd vdd pmos_lvt nfin=2 l=21n
+
+* reference input, nfin=1 as refp also drives the multiplexer
+Nmn_rl reflow refp vss vss nmos_lvt nfin=1 l=21n
+Nmp_rl reflow refp vdd vdd pmos_lvt nfin=1 l=21n
+
+* clock for the enable retiming, nfin=3 into eight clock gates
+Nmn_ck1 clockb fbhigh vss vss nmos_lvt nfin=1 l=21n
+Nmp_ck1 clockb fbhigh vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_ck2 clock clockb vss vss nmos_lvt nfin=3 l=21n
+Nmp_ck2 clock clockb vdd vdd pmos_lvt nfin=3 l=21n
+
+* enable retiming, two TSPC flops on the ring's rising edge
+* inj_en comes from the reference domain. Retimed to fb rising, it changes
+* only while fb is high, when the set term below is closed, so it can never
+* open a partial window. The flops run at nfin=1, as the enable is static.
+Nmp_a1 enfirst1_p inj_en vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_a2 enfirst1 clock enfirst1_p vdd pmos_lvt nfin=1 l=21n
+Nmn_a3 enfirst1 inj_en vss vss nmos_lvt nfin=1 l=21n
+Nmp_a4 ensecond1 clock vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_a5 ensecond1 enfirst1 ensecond1_n vss nmos_lvt nfin=1 l=21n
+Nmn_a6 ensecond1_n clock vss vss nmos_lvt nfin=1 l=21n
+Nmp_a7 enhalf ensecond1 vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_a8 enhalf clock enhalf_n vss nmos_lvt nfin=1 l=21n
+Nmn_a9 enhalf_n ensecond1 vss vss nmos_lvt nfin=1 l=21n
+
+Nmp_b1 enfirst2_p enhalf vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_b2 enfirst2 clock enfirst2_p vdd pmos_lvt nfin=1 l=21n
+Nmn_b3 enfirst2 enhalf vss vss nmos_lvt nfin=1 l=21n
+Nmp_b4 ensecond2 clock vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_b5 ensecond2 enfirst2 ensecond2_n vss nmos_lvt nfin=1 l=21n
+Nmn_b6 ensecond2_n clock vss vss nmos_lvt nfin=1 l=21n
+Nmp_b7 enable ensecond2 vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_b8 enable clock enable_n vss nmos_lvt nfin=1 l=21n
+Nmn_b9 enable_n ensecond2 vss vss nmos_lvt nfin=1 l=21n
+
+* set term, setb = not (d7 and enable and not ref and not fb)
+* fblow sits next to the output, as it is the late input. The four-high
+* stack is nfin=4 to keep the set delay near that of a NAND2.
+Nmn_s1 setb fblow set_n1 vss nmos_lvt nfin=4 l=21n
+Nmn_s2 set_n1 reflow set_n2 vss nmos_lvt nfin=4 l=21n
+Nmn_s3 set_n2 enable set_n3 vss nmos_lvt nfin=4 l=21n
+Nmn_s4 set_n3 d7 vss vss nmos_lvt nfin=4 l=21n
+Nmp_s1 setb fblow vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_s2 setb reflow vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_s3 setb enable vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_s4 setb d7 vdd vdd pmos_lvt nfin=1 l=21n
+
+* reset term, resetb = not (fb and ref or timeout)
+Nmn_r1 resetb fbhigh reset_n vss nmos_lvt nfin=3 l=21n
+Nmn_r2 reset_n refp vss vss nmos_lvt nfin=3 l=21n
+Nmn_r3 resetb timeout vss vss nmos_lvt nfin=2 l=21n
+Nmp_r1 reset_p fbhigh vdd vdd pmos_lvt nfin=2 l=21n
+Nmp_r2 reset_p refp vdd vdd pmos_lvt nfin=2 l=21n
+Nmp_r3 resetb timeout reset_p vdd pmos_lvt nfin=2 l=21n
+
+* select latch, cross-coupled NAND pair, nfin=3 stacks as each side drives four gates
+Nmn_l1 latch setb latch_n vss nmos_lvt nfin=3 l=21n
+Nmn_l2 latch_n latchb vss vss nmos_lvt nfin=3 l=21n
+Nmp_l1 latch setb vdd vdd pmos_lvt nfin=2 l=21n
+Nmp_l2 latch latchb vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_l3 latchb resetb latchb_n vss nmos_lvt nfin=3 l=21n
+Nmn_l4 latchb_n latch vss vss nmos_lvt nfin=3 l=21n
+Nmp_l3 latchb resetb vdd vdd pmos_lvt nfin=2 l=21n
+Nmp_l4 latchb latch vdd vdd pmos_lvt nfin=2 l=21n
+
+* timeout, about 50 ps after fb rises with the latch set
+* A reference that stops low would otherwise hold the ring through the
+* multiplexer. The whole path from fb to sel is the delay, so only one
+* inverter and a dummy load sit between the gate and the reset term.
+Nmn_t1 armedb latch armed_n vss nmos_lvt nfin=2 l=21n
+Nmn_t2 armed_n fbhigh vss vss nmos_lvt nfin=2 l=21n
+Nmp_t1 armedb latch vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_t2 armedb fbhigh vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_t3 timeout armedb vss vss nmos_lvt nfin=1 l=21n
+Nmp_t3 timeout armedb vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_t4 timeout_dummy timeout vss vss nmos_lvt nfin=1 l=21n
+Nmp_t4 timeout_dummy timeout vdd vdd pmos_lvt nfin=1 l=21n
+
+* select drivers, two inverters from each latch node into 28 fins of switch gates
+* The reset edge reaches latchb one NAND delay before latch, so selb rises
+* before sel falls, and on set sel rises before selb falls. Both crossings
+* sit high, where the multiplexer briefly has only its pull-downs on while
+* both of its inputs agree, and its output latch holds the level.
+Nmn_o1 selpre latch vss vss nmos_lvt nfin=3 l=21n
+Nmp_o1 selpre latch vdd vdd pmos_lvt nfin=3 l=21n
+Nmn_o2 sel selpre vss vss nmos_lvt nfin=8 l=21n
+Nmp_o2 sel selpre vdd vdd pmos_lvt nfin=8 l=21n
+Nmn_o3 selbpre latchb vss vss nmos_lvt nfin=3 l=21n
+Nmp_o3 selbpre latchb vdd vdd pmos_lvt nfin=3 l=21n
+Nmn_o4 selb selbpre vss vss nmos_lvt nfin=8 l=21n
+Nmp_o4 selb selbpre vdd vdd pmos_lvt nfin=8 l=21n
+
+* detector window, a copy of sel with its own smaller driver
+Nmn_w1 winpre latch vss vss nmos_lvt nfin=2 l=21n
+Nmp_w1 winpre latch vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_w2 win winpre vss vss nmos_lvt nfin=3 l=21n
+Nmp_w2 win winpre vdd vdd pmos_lvt nfin=3 l=21n
+
+* wire loads
+Cw_fblow fblow vss {cwire}
+Cw_fbhigh fbhigh vss {cwire}
+Cw_reflow reflow vss {cwire}
+Cw_clockb clockb vss {cwire}
+Cw_clock clock vss {cwire}
+Cw_enfirst1_p enfirst1_p vss {cwire}
+Cw_enfirst1 enfirst1 vss {cwire}
+Cw_ensecond1 ensecond1 vss {cwire}
+Cw_ensecond1_n ensecond1_n vss {cwire}
+Cw_enhalf enhalf vss {cwire}
+Cw_enhalf_n enhalf_n vss {cwire}
+Cw_enfirst2_p enfirst2_p vss {cwire}
+Cw_enfirst2 enfirst2 vss {cwire}
+Cw_ensecond2 ensecond2 vss {cwire}
+Cw_ensecond2_n ensecond2_n vss {cwire}
+Cw_enable enable vss {cwire}
+Cw_enable_n enable_n vss {cwire}
+Cw_setb setb vss {cwire}
+Cw_set_n1 set_n1 vss {cwire}
+Cw_set_n2 set_n2 vss {cwire}
+Cw_set_n3 set_n3 vss {cwire}
+Cw_resetb resetb vss {cwire}
+Cw_reset_n reset_n vss {cwire}
+Cw_reset_p reset_p vss {cwire}
+Cw_latch latch vss {cwire}
+Cw_latch_n latch_n vss {cwire}
+Cw_latchb latchb vss {cwire}
+Cw_latchb_n latchb_n vss {cwire}
+Cw_armedb armedb vss {cwire}
+Cw_armed_n armed_n vss {cwire}
+Cw_timeout timeout vss {cwire}
+Cw_timeout_dummy timeout_dummy vss {cwire}
+Cw_selpre selpre vss {cwire}
+Cw_selbpre selbpre vss {cwire}
+Cw_winpre winpre vss {cwire}
+
+.ends selgen

@@ -1,0 +1,1 @@
+"""pawl-tune benches, measurements and design tools."""

@@ -1,0 +1,535 @@
+"""Command benches blocks and loop: transistor decks at one corner, and their figures."""
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from pawl import corner as corners
+from pawl import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+LEAVES = ["refrx", "varload", "delay_stage", "mux_stage", "div8", "selgen", "pfd", "cpump", "lfilter", "biasgen", "outbuf"]
+LEVELS = ["ring", "pawl_tune"]
+
+FREF_LOOP = 625e6
+TARGET_LOOP = 8 * FREF_LOOP
+COARSE_CODES = 4
+FINE_CODES = 8
+
+# ngspice messages that void a run; a failed measure is caught where it is read
+FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"unable to open input file|too (few|many) parameters for subcircuit|undefined parameter|"
+                   r"could not find a valid modelname|unknown subckt", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    """A deck that failed, or a figure that can't be measured."""
+
+
+@dataclass
+class Setting:
+    corner: str
+    vdd: float
+    folder: Path
+    header: Path
+    netlist: Path
+    environment: dict = field(default_factory=dict)
+    jobs: int = 1
+
+
+def from_signoff():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    # signoff runs several benches side by side, one core each, so each takes a quarter of the machine
+    return Setting(corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]), folder=folder,
+                   header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                   environment=dict(os.environ), jobs=worker_count(max(1, (os.cpu_count() or 1) // 4)))
+
+
+def standalone(bench, corner):
+    """A run folder under build/ with the same header and cell netlist that signoff would write."""
+    folder = ROOT / "build" / "bench" / bench / corner
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    header = folder / "header.spice"
+    header.write_text(corners.header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((CIRCUITS / f"{name}.sp").read_text() for name in LEAVES))
+    (folder / ".spiceinit").write_text(corners.spiceinit())
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    return Setting(corner=corner, vdd=corners.corners()[corner]["vdd"], folder=folder, header=header,
+                   netlist=netlist, environment=environment, jobs=worker_count(min(4, os.cpu_count() or 1)))
+
+
+def worker_count(default):
+    return max(1, int(os.environ.get("PAWL_JOBS", default)))
+
+
+# Running decks
+
+def prologue(setting, title):
+    includes = [setting.header, setting.netlist] + [CIRCUITS / f"{name}.sp" for name in LEVELS]
+    return f"* {title}\n" + "".join(f".include {path}\n" for path in includes)
+
+
+def control(analysis, written):
+    """A .control block that runs the analysis once and writes the vectors.
+
+    The analysis stays out of the netlist: with a .tran line there too,
+    ngspice -b runs it twice.
+    """
+    return f".control\nset wr_singlescale\n{analysis}\nwrdata {written}\n.endc\n.end\n"
+
+
+def run_deck(setting, name, deck):
+    """Run one deck in its own folder; return (folder, log text)."""
+    folder = setting.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    log = folder / "log.txt"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                              env=setting.environment)
+    text = log.read_text(errors="replace")
+    fatal = FATAL.search(text)
+    if done.returncode != 0 or fatal:
+        reason = fatal.group(0).strip() if fatal else f"exit code {done.returncode}"
+        raise BenchError(f"deck {name} failed at {setting.corner}: {reason}; see {log}")
+    if "No. of Data Rows" not in text:
+        raise BenchError(f"deck {name} at {setting.corner} did not finish its analysis; see {log}")
+    return folder, text
+
+
+def run_decks(setting, decks):
+    """Run {name: deck} on the setting's workers; return {name: (folder, log text)}."""
+    with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
+        futures = {name: pool.submit(run_deck, setting, name, deck) for name, deck in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def printed(text, name):
+    """The value of an ngspice 'name = number' line; a missing or failed measure is an error."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)(?:\s|$)", text)
+    if not found:
+        raise BenchError(f"the measure {name} gave no value")
+    return float(found[-1])
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+# Stimulus around the analog top
+
+def top(setting, fref, controls, vctrl=None, start=None):
+    """The IP with its reference, its 10 fF load and the logic's pins.
+
+    controls maps a pin to a level (0 or 1) or to a list of (time, level) steps.
+    vctrl, if given, is forced by an ideal source: the filter is then only a load.
+    start holds .ic values for the ring's feedback nets, so that the ring starts at once.
+    """
+    period = 1 / fref
+    lines = [
+        "Vsupply vdd 0 {vdd}",
+        f"Vref ref_source 0 pulse(0 {{vdd}} {period / 4:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
+        "Rref ref_source ref_in 50",
+        "Xip ref_in clk_out c0 c1 f0 f1 f2 inj_en cp_en preset oe icp_trim0 icp_trim1 q in_window vc_lo vc_hi vctrl vdd 0 pawl_tune",
+        "Cload clk_out 0 10f",
+    ]
+    for pin, level in controls.items():
+        lines += [f"V{pin} {pin}_driver 0 {driver(level)}", f"R{pin} {pin}_driver {pin} 1k"]
+    if vctrl is not None:
+        lines.append(f"Vforce vctrl 0 {vctrl}")
+    if start:
+        lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in start.items()))
+    return "\n".join(lines) + "\n"
+
+
+def driver(level):
+    """A logic driver: dc level, or a pwl of steps with 20 ps edges."""
+    if not isinstance(level, list):
+        return f"dc {{{level}*vdd}}"
+    points, previous = ["0", f"{{{level[0][1]}*vdd}}"], level[0][1]
+    for when, value in level[1:]:
+        points += [f"{when:.6g}", f"{{{previous}*vdd}}", f"{when + 20e-12:.6g}", f"{{{value}*vdd}}"]
+        previous = value
+    return "pwl(" + " ".join(points) + ")"
+
+
+def code_pins(coarse, fine):
+    return {"c0": coarse & 1, "c1": coarse >> 1 & 1, "f0": fine & 1, "f1": fine >> 1 & 1, "f2": fine >> 2 & 1}
+
+
+RING_START = {"xip.fbp": 0, "xip.fbn": "{vdd}"}
+
+
+# Ring tuning, one vctrl ramp a band
+
+SETTLE = 0.5e-9
+RAMP = {0: 9e-9, 1: 7e-9, 2: 5e-9, 3: 5e-9}
+
+
+def ring_stimulus(setting, coarse, fine, vctrl, supply="{vdd}"):
+    """The ring on biasgen's vring, loaded as in the IP, with injection off.
+
+    fbp and fbn each carry one nfin=2 inverter for each block that reads them
+    (div8, selgen, pfd, outbuf). The reference is held low: the ring supply
+    does not need it, and the pump reference it clocks is not used here.
+    """
+    lines = [f"Vsupply vdd 0 {supply}", "Xring 0 vring 0 vdd vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd 0 ring",
+             "Xbias 0 0 vdd iref vring vdd 0 biasgen", "Niref iref iref vdd vdd pmos_lvt nfin=8 l=84n",
+             f"Vforce vctrl 0 {vctrl}"]
+    for node in ("fbp", "fbn"):
+        for index in range(4):
+            lines += [f"Nmn_{node}{index} {node}_load {node} 0 0 nmos_lvt nfin=2 l=21n",
+                      f"Nmp_{node}{index} {node}_load {node} vdd vdd pmos_lvt nfin=2 l=21n"]
+        lines.append(f"Cw_{node} {node} 0 {{cwire}}")
+    for pin, level in code_pins(coarse, fine).items():
+        lines += [f"V{pin} {pin}_driver 0 {driver(level)}", f"R{pin} {pin}_driver {pin} 1k"]
+    lines.append(".ic " + ring_start(setting, ""))
+    return "\n".join(lines) + "\n"
+
+
+def ring_start(setting, prefix):
+    """A ring snapshot with one wavefront, at the last stage: without it the
+    operating point lands on the ring's metastable point or fails to converge."""
+    high = round(0.8 * setting.vdd, 3)
+    levels = {"fbp": 0, "fbn": high, "xring.stage1p": 0, "xring.stage1n": high, "xring.stage2p": high,
+              "xring.stage2n": 0, "xring.stage3p": high, "xring.stage3n": 0}
+    return " ".join(f"v({prefix}{node})={value}" for node, value in levels.items())
+
+
+def ramp_deck(setting, coarse, fine, span):
+    low, high = span
+    stop = SETTLE + RAMP[coarse]
+    ramp = f"pwl(0 {low} {SETTLE:.6g} {low} {stop:.6g} {high})"
+    return (prologue(setting, f"ring ramp, coarse {coarse} fine {fine}")
+            + ring_stimulus(setting, coarse, fine, ramp)
+            + ".save v(fbp) v(vctrl)\n"
+            + control(f"tran 1p {stop:.6g} 0 1p", "ramp.txt v(fbp) v(vctrl)"))
+
+
+def band_curve(folder):
+    """Frequency of each ring cycle against vctrl at its middle, from one ramp."""
+    t, (ring, control) = measure.read_wrdata(folder / "ramp.txt", 2, single_scale=True)
+    level = (ring.max() + ring.min()) / 2
+    edges = measure.crossings(t, ring, level, "rise")
+    edges = edges[edges > SETTLE]
+    if len(edges) < 15:
+        raise BenchError(f"the ring in {folder} made only {len(edges)} cycles during the ramp")
+    middles = (edges[1:] + edges[:-1]) / 2
+    return np.interp(middles, t, control), 1 / np.diff(edges)
+
+
+def band_fit(voltage, frequency, span):
+    """f(vctrl) over the middle 80% of the control range: a cubic fit, its ends and its gain spread."""
+    low, high = span
+    inner = (low + 0.1 * (high - low), high - 0.1 * (high - low))
+    keep = (voltage >= inner[0]) & (voltage <= inner[1])
+    if keep.sum() < 10:
+        raise BenchError("too few ring cycles inside the middle 80% of the control range")
+    fit = np.polynomial.Polynomial.fit(voltage[keep], frequency[keep], 3)
+    grid = np.linspace(*inner, 41)
+    values, gains = fit(grid), fit.deriv()(grid)
+    same_sign = np.all(gains > 0) or np.all(gains < 0)
+    spread = np.abs(gains).max() / np.abs(gains).min() if same_sign else float("inf")
+    return {"low": values.min(), "high": values.max(), "spread": spread, "gain": gains.mean(), "fit": fit}
+
+
+def overlap_pct(lower, upper):
+    """Overlap of two bands as a share of the narrower one."""
+    overlap = min(lower["high"], upper["high"]) - max(lower["low"], upper["low"])
+    return 100 * overlap / min(lower["high"] - lower["low"], upper["high"] - upper["low"])
+
+
+def tuning(setting, span):
+    decks = {f"ramp_c{coarse}_f{fine}": ramp_deck(setting, coarse, fine, span)
+             for coarse in range(COARSE_CODES) for fine in range(FINE_CODES)}
+    done = run_decks(setting, decks)
+    bands = {}
+    for coarse in range(COARSE_CODES):
+        for fine in range(FINE_CODES):
+            folder, _ = done[f"ramp_c{coarse}_f{fine}"]
+            bands[coarse, fine] = band_fit(*band_curve(folder), span)
+    return bands
+
+
+def tuning_figures(bands):
+    overlaps = [overlap_pct(bands[coarse, fine], bands[coarse, fine + 1])
+                for coarse in range(COARSE_CODES) for fine in range(FINE_CODES - 1)]
+    return {
+        "f_low_ghz": min(band["low"] for band in bands.values()) / 1e9,
+        "f_high_ghz": max(band["high"] for band in bands.values()) / 1e9,
+        "overlap_pct": min(overlaps),
+        "gain_spread": max(band["spread"] for band in bands.values()),
+    }
+
+
+def write_bands(setting, bands):
+    rows = ["coarse fine f_low_ghz f_high_ghz gain_ghz_per_v spread"]
+    rows += [f"{coarse} {fine} {band['low'] / 1e9:.4f} {band['high'] / 1e9:.4f} {band['gain'] / 1e9:.4f} {band['spread']:.3f}"
+             for (coarse, fine), band in sorted(bands.items())]
+    (setting.folder / "bands.txt").write_text("\n".join(rows) + "\n")
+    curves = ["coarse fine vctrl_v f_ghz"]
+    for (coarse, fine), band in sorted(bands.items()):
+        grid = np.linspace(*band["fit"].domain, 11)
+        curves += [f"{coarse} {fine} {volts:.4f} {band['fit'](volts) / 1e9:.4f}" for volts in grid]
+    (setting.folder / "tuning.txt").write_text("\n".join(curves) + "\n")
+
+
+def nearest_band(bands, target, span):
+    """The band whose frequency at mid-range lies nearest the target."""
+    middle = sum(span) / 2
+    return min(bands, key=lambda code: abs(bands[code]["fit"](middle) - target))
+
+
+# Pushing at mid-band on fixed codes
+
+PUSH_STEP = 0.02
+
+
+def free_deck(setting, coarse, fine, vctrl, supply_scale):
+    supply = f"{{vdd*{supply_scale}}}"
+    return (prologue(setting, f"free ring, coarse {coarse} fine {fine}, supply x{supply_scale}")
+            + ring_stimulus(setting, coarse, fine, vctrl, supply)
+            + ".save v(fbp) v(vring)\n.tran 1p 6n 0 1p\n"
+            + ".meas tran ring_t0 when v(fbp)=0.29 rise=1 td=3n\n.meas tran ring_t1 when v(fbp)=0.29 rise=11 td=3n\n"
+            + ".meas tran ring_ghz param='10/(ring_t1-ring_t0)/1e9'\n"
+            + ".meas tran ring_supply avg v(vring) from=3n to=6n\n.end\n")
+
+
+def pushing(setting, code, span):
+    middle = sum(span) / 2
+    scales = (1 - PUSH_STEP, 1.0, 1 + PUSH_STEP)
+    done = run_decks(setting, {f"push_{index}": free_deck(setting, *code, middle, scale) for index, scale in enumerate(scales)})
+    frequency = [printed(done[f"push_{index}"][1], "ring_ghz") for index in range(len(scales))]
+    slope = np.polyfit(np.log(scales), np.log(frequency), 1)[0]
+    return abs(slope), frequency
+
+
+# The whole loop on transistors
+
+ALIGN_PERIODS = 3
+LOCK_PERIODS = 64
+SETTLED_PERIODS = 32
+START_ERROR = 30e-12
+
+
+def start_voltage(band, span, error=START_ERROR, fref=FREF_LOOP):
+    """The vctrl at which the ring's eighth edge lands `error` late on the reference, within the range."""
+    target = 8 * fref / (1 + error * fref)
+    grid = np.linspace(*span, 401)
+    return float(grid[np.argmin(np.abs(band["fit"](grid) - target))])
+
+
+BIAS_NODES = ("dump", "mirror_gate")
+BIAS_SETTLE = 60e-9
+
+
+def bias_deck(setting, fref):
+    """biasgen alone under the reference, to find the clocked level of its switched-capacitor nodes."""
+    period = 1 / fref
+    lines = ["Vsupply vdd 0 {vdd}",
+             f"Vref ref_source 0 pulse(0 {{vdd}} {period / 4:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
+             "Rref ref_source ref_in 50",
+             "Nmn_in1 refb ref_in 0 0 nmos_lvt nfin=2 l=21n", "Nmp_in1 refb ref_in vdd vdd pmos_lvt nfin=2 l=21n",
+             "Nmn_in2 refp refb 0 0 nmos_lvt nfin=4 l=21n", "Nmp_in2 refp refb vdd vdd pmos_lvt nfin=4 l=21n",
+             "Xbias refp 0 vdd iref vring vdd 0 biasgen", "Niref iref iref vdd vdd pmos_lvt nfin=8 l=84n",
+             "Rring vring 0 3.2k",
+             ".ic " + " ".join(f"v(xbias.{node})=0.25" for node in BIAS_NODES)]
+    vectors = " ".join(f"v(xbias.{node})" for node in BIAS_NODES)
+    return (prologue(setting, "biasgen under the reference") + "\n".join(lines) + "\n"
+            + f".option gmin=1e-10\n.tran 1p {BIAS_SETTLE:.6g} 0 1p\n"
+            + "".join(f".meas tran {node} avg v(xbias.{node}) from={BIAS_SETTLE - 10 * period:.6g} to={BIAS_SETTLE:.6g}\n"
+                      for node in BIAS_NODES) + ".end\n")
+
+
+def bias_levels(setting, fref):
+    _, text = run_deck(setting, "bias", bias_deck(setting, fref))
+    return {node: printed(text, node) for node in BIAS_NODES}
+
+
+def loop_deck(setting, code, vstart, bias):
+    """The whole IP from preset codes and voltages: injection on after two periods, the pump three later.
+
+    gmin of 1e-10 and a 1 Gohm shunt on every node let the operating point
+    converge: the TSPC flops' dynamic nodes float at dc, and with ngspice's
+    defaults the whole IP does not converge. The shunt leaks 0.5 nA from vctrl,
+    under 0.01 ps of pump charge a period.
+    """
+    period = 1 / FREF_LOOP
+    injection = 2 * period
+    pump = injection + ALIGN_PERIODS * period
+    stop = pump + (LOCK_PERIODS + 1) * period
+    controls = code_pins(*code) | {"inj_en": [(0, 0), (injection, 1)], "cp_en": [(0, 0), (pump, 1)], "preset": 0,
+                                   "oe": 1, "icp_trim0": 0, "icp_trim1": 1}
+    start = [ring_start(setting, "xip."), f"v(vctrl)={vstart:.4f} v(xip.vcp)={vstart:.4f}",
+             "v(xip.xpfd.up_state)=0 v(xip.xpfd.dn_state)=0"]
+    start += [f"v(xip.xbias.{node})={value:.4f}" for node, value in bias.items()]
+    vectors = "v(xip.refp) v(xip.fbp) v(xip.up) v(xip.dn) v(vctrl) v(clk_out) i(Vsupply)"
+    return (prologue(setting, f"whole loop on transistors, coarse {code[0]} fine {code[1]}")
+            + top(setting, FREF_LOOP, controls)
+            + ".ic " + " ".join(start) + "\n"
+            + f".option gmin=1e-10 rshunt=1e9\n.save {vectors}\n"
+            + control(f"tran 1p {stop:.6g} 0 1p", f"loop.txt {vectors}")), pump
+
+
+def loop_figures(folder, vdd, pump_on, direction):
+    """Lock figures of the whole-loop run, each over the periods the row names."""
+    t, (refp, fbp, up, dn, control, clock, current) = measure.read_wrdata(folder / "loop.txt", 7, single_scale=True)
+    half = vdd / 2
+    ring_level = (fbp.max() + fbp.min()) / 2
+    references = measure.crossings(t, refp, half, "rise")
+    compared = references[references > pump_on]
+    if len(compared) < SETTLED_PERIODS + 10:
+        raise BenchError(f"the loop run compared only {len(compared)} reference edges")
+
+    # detector error, fb late positive
+    up_edges, dn_edges = measure.crossings(t, up, half, "rise"), measure.crossings(t, dn, half, "rise")
+    errors = []
+    for edge in compared:
+        up_near = up_edges[np.argmin(np.abs(up_edges - edge))]
+        dn_near = dn_edges[np.argmin(np.abs(dn_edges - edge))]
+        errors.append(dn_near - up_near)
+    errors = np.array(errors)
+
+    # ring edges a reference period, from the first injected period on
+    counted = references[references > pump_on - ALIGN_PERIODS / FREF_LOOP]
+    counts = measure.edges_per_period(counted, measure.crossings(t, fbp, ring_level, "rise"))
+
+    # pump correction sign over the first ten compared periods
+    wrong = 0
+    for index in range(10):
+        before = np.interp(compared[index] - 0.05 / FREF_LOOP, t, control)
+        after = np.interp(compared[index + 1] - 0.05 / FREF_LOOP, t, control)
+        if abs(errors[index]) > 0.5e-12 and np.sign(after - before) != direction * np.sign(errors[index]):
+            wrong += 1
+
+    settled_from = compared[-SETTLED_PERIODS - 1]
+    clock_edges = measure.crossings(t, clock, half, "rise")
+    spur = measure.spur_from_edges(clock_edges[clock_edges > settled_from], ratio=8)
+    power = measure.supply_power(t, np.full_like(t, vdd), -current, compared, count=SETTLED_PERIODS)
+    return {
+        "start_error_ps": abs(errors[0]) * 1e12,
+        "settled_error_ps": np.abs(errors[-SETTLED_PERIODS:]).max() * 1e12,
+        "count_errors": int(np.sum(np.array(counts) != 8)),
+        "wrong_corrections": wrong,
+        "spur_dbc": spur,
+        "power_mw": power * 1e3,
+    }, errors
+
+
+# Control range
+
+IREF_NOMINAL = 12.5e-6
+WINDOW_RAMP = (0.05, 0.68, 40e-9)
+
+
+def window_deck(setting):
+    """The pump's window comparator under a slow vctrl ramp, pump off.
+
+    An ideal sink stands in for biasgen's reference current, whose
+    switched-capacitor source takes longer to settle than this run lasts.
+    """
+    low, high, length = WINDOW_RAMP
+    lines = ["Vsupply vdd 0 {vdd}", f"Iref iref 0 {IREF_NOMINAL}",
+             "Xpump 0 vdd 0 vdd iref 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump", "Xfilter vcp vctrl 0 lfilter",
+             f"Vforce vctrl 0 pwl(0 {low} {length:.6g} {high})",
+             "Clo vc_lo 0 1f", "Chi vc_hi 0 1f"]
+    return (prologue(setting, "window comparator thresholds") + "\n".join(lines) + "\n"
+            + ".save v(vctrl) v(vc_lo) v(vc_hi)\n"
+            + control(f"tran 20p {length:.6g} 0 20p", "window.txt v(vctrl) v(vc_lo) v(vc_hi)"))
+
+
+def control_range(setting):
+    """[vlo, vhi]: where vc_lo falls and vc_hi rises as vctrl climbs."""
+    folder, _ = run_deck(setting, "window", window_deck(setting))
+    t, (control, low_flag, high_flag) = measure.read_wrdata(folder / "window.txt", 3, single_scale=True)
+    half = setting.vdd / 2
+    falls = measure.crossings(t, low_flag, half, "fall")
+    rises = measure.crossings(t, high_flag, half, "rise")
+    if len(falls) != 1 or len(rises) != 1:
+        raise BenchError(f"the window comparator switched {len(falls)} and {len(rises)} times, not once each")
+    span = float(np.interp(falls[0], t, control)), float(np.interp(rises[0], t, control))
+    if not span[0] < span[1]:
+        raise BenchError(f"the window comparator's thresholds are out of order: {span}")
+    return span
+
+
+# Benches
+
+def blocks(setting):
+    span = control_range(setting)
+    print(f"vlo = {span[0]:.4g}\nvhi = {span[1]:.4g}")
+    bands = tuning(setting, span)
+    write_bands(setting, bands)
+    figures = tuning_figures(bands)
+    code = nearest_band(bands, TARGET_LOOP, span)
+    figures["pushing_pct"], _ = pushing(setting, code, span)
+    return figures
+
+
+def search_band(setting, span):
+    """The band nearest 8 x fref at mid-range, coarse code first, as the logic's search does."""
+    middle = sum(span) / 2
+
+    def ramps(codes):
+        done = run_decks(setting, {f"ramp_c{coarse}_f{fine}": ramp_deck(setting, coarse, fine, span) for coarse, fine in codes})
+        return {code: band_fit(*band_curve(done[f"ramp_c{code[0]}_f{code[1]}"][0]), span) for code in codes}
+
+    middles = ramps([(coarse, FINE_CODES // 2) for coarse in range(COARSE_CODES)])
+    coarse = min(middles, key=lambda code: abs(middles[code]["fit"](middle) - TARGET_LOOP))[0]
+    bands = ramps([(coarse, fine) for fine in range(FINE_CODES)])
+    code = nearest_band(bands, TARGET_LOOP, span)
+    return code, bands[code]
+
+
+def loop(setting):
+    span = control_range(setting)
+    code, band = search_band(setting, span)
+    vstart = start_voltage(band, span)
+    deck, pump_on = loop_deck(setting, code, vstart, bias_levels(setting, FREF_LOOP))
+    folder, _ = run_deck(setting, "loop", deck)
+    figures, errors = loop_figures(folder, setting.vdd, pump_on, np.sign(band["gain"]))
+    (setting.folder / "loop_errors.txt").write_text(
+        f"# coarse {code[0]} fine {code[1]} vstart {vstart:.4f}\n" + "\n".join(f"{error * 1e12:.4f}" for error in errors) + "\n")
+    return figures
+
+
+BENCHES = {"blocks": blocks, "loop": loop}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run a pawl-tune bench at one corner and print its figures")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
+    args = parser.parse_args()
+    setting = from_signoff() if "SIGNOFF_DIR" in os.environ else standalone(args.bench, args.corner)
+    started = time.time()
+    try:
+        figures = BENCHES[args.bench](setting)
+    except (BenchError, measure.MeasureError) as problem:
+        print(f"bench {args.bench} stopped at {setting.corner}: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.3g}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

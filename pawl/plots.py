@@ -1,0 +1,63 @@
+"""Plots for the docs, from the files that the blocks and loop benches leave in their run folders."""
+
+import argparse
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "doc" / "plots"
+SIGNOFF = ROOT / "build" / "signoff" / "pawl_tune" / "spec"
+
+
+def tuning(path, out, corner):
+    table = np.loadtxt(path, skiprows=1)
+    if table.ndim != 2 or table.shape[1] != 4:
+        raise ValueError(f"{path}: expected columns coarse fine vctrl_v f_ghz")
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, 4))
+    for coarse in range(4):
+        for fine in range(8):
+            rows = table[(table[:, 0] == coarse) & (table[:, 1] == fine)]
+            if len(rows):
+                axes.plot(rows[:, 2], rows[:, 3], color=colours[coarse], label=f"coarse {coarse}" if fine == 0 else None)
+    axes.axhspan(2.5, 5.0, color="0.9", zorder=0)
+    axes.set(xlabel="vctrl (V), middle 80% of the control range", ylabel="ring frequency (GHz)",
+             title=f"Ring tuning, 32 bands, {corner} (schematic)")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def lock(path, out, corner):
+    errors = np.loadtxt(path, comments="#")
+    if errors.ndim != 1 or len(errors) < 2:
+        raise ValueError(f"{path}: expected one phase error a line")
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    axes.plot(np.arange(len(errors)), errors, marker=".")
+    axes.axhline(0, color="0.5", linewidth=0.8)
+    axes.set(xlabel="reference period after pump on", ylabel="phase error at detector (ps)",
+             title=f"Lock transient at 5 GHz, {corner} (schematic, whole loop)")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="make the docs' plots from bench run folders")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--blocks", type=Path, help="run folder of the blocks bench")
+    parser.add_argument("--loop", type=Path, help="run folder of the loop bench")
+    args = parser.parse_args()
+    blocks = args.blocks or SIGNOFF / "blocks" / args.corner
+    loop_folder = args.loop or SIGNOFF / "loop" / args.corner
+    OUT.mkdir(parents=True, exist_ok=True)
+    tuning(blocks / "tuning.txt", OUT / f"tuning_{args.corner}.png", args.corner)
+    lock(loop_folder / "loop_errors.txt", OUT / f"lock_{args.corner}.png", args.corner)
+
+
+if __name__ == "__main__":
+    main()
