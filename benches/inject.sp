@@ -158,7 +158,7 @@ let ref_low = 0.4 * vrefmid
 let ref_high = 1.6 * vrefmid
 meas tran fbp_rise trig v(fbp) val=$&fb_low rise=10 targ v(fbp) val=$&fb_high rise=10
 meas tran fbp_fall trig v(fbp) val=$&fb_high fall=10 targ v(fbp) val=$&fb_low fall=10
-meas tran fbn_rise trig v(fbn) val=$&fb_low rise=10 targ v(fbn) val=$&fb_high rise=10
+meas tran fbn_fall trig v(fbn) val=$&fb_high fall=10 targ v(fbn) val=$&fb_low fall=10
 meas tran refp_rise trig v(refp) val=$&ref_low rise=1 targ v(refp) val=$&ref_high rise=1
 meas tran refp_fall trig v(refp) val=$&ref_high fall=1 targ v(refp) val=$&ref_low fall=1
 meas tran refn_fall trig v(refn) val=$&ref_high fall=1 targ v(refn) val=$&ref_low fall=1
@@ -169,12 +169,12 @@ meas tran tp_rise when v(refp)=$&vrefmid rise=1
 meas tran tn_fall when v(refn)=$&vrefmid fall=1
 let fbp_rise_ps = fbp_rise * 1e12
 let fbp_fall_ps = fbp_fall * 1e12
-let fbn_rise_ps = fbn_rise * 1e12
+let fbn_fall_ps = fbn_fall * 1e12
 let refp_rise_ps = refp_rise * 1e12
 let refp_fall_ps = refp_fall * 1e12
 let refn_fall_ps = refn_fall * 1e12
 let ref_skew_ps = (tp_rise - tn_fall) * 1e12
-print fbp_rise_ps fbp_fall_ps fbn_rise_ps refp_rise_ps refp_fall_ps refn_fall_ps ref_skew_ps
+print fbp_rise_ps fbp_fall_ps fbn_fall_ps refp_rise_ps refp_fall_ps refn_fall_ps ref_skew_ps
 print fbp_top refp_top refn_top
 echo "first reference edge at $&tnext"
 
@@ -183,7 +183,10 @@ alterparam inject = 1
 alterparam tfirst = $&tnext
 reset
 let tstop = tnext + (periods + 0.5) * tref
-tran 0.5p $&tstop 0 1p
+
+* The injected run at ff aborted with a 1 ps step (timestep too small in a
+* varload), so this one runs at 0.5 ps.
+tran 0.5p $&tstop 0 0.5p
 
 * per reference period
 * The offset is the time from the reference edge to the first ring edge it
@@ -232,7 +235,12 @@ let offset_min_ps = 1e12 * offset_min
 let offset_max_ps = 1e12 * offset_max
 let e_ps = 1e12 * e_sum / (periods - 1)
 let e_detector_ps = 1e12 * e_detector_sum / (periods - 1)
-print offset_ps offset_min_ps offset_max_ps e_ps e_detector_ps
+
+* error left in lock
+* The loop holds the detector's error at zero, not the error at fbp, so the
+* odd period in lock is off by the offset plus the gap between the two views.
+let locked_ps = offset_ps + e_detector_ps - e_ps
+print offset_ps offset_min_ps offset_max_ps e_ps e_detector_ps locked_ps
 
 * ring edges for the spur
 set wr_singlescale

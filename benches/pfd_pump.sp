@@ -168,17 +168,17 @@ foreach fraction 0.386 0.593 0.8
   end
 end
 
-* reference edge outside the window, 400 ps before fb
+* reference edge outside the window, 400 ps after fb
 * up must stay low, because the reference gate is closed by win. dn is set
-* by fb and stays set until the next reference edge inside the window.
-alterparam t_first=0.5n
+* by fb and stays set, because no reference edge falls inside a window.
+alterparam t_first=0.7n
 alterparam hold_fraction=0.593
-alterparam skew=400p
+alterparam skew=-400p
 reset
 tran 1p 2.05n 0 1p
-meas tran up_peak max v(up) from=0.3n to=1.9n
-meas tran dn_peak max v(dn) from=0.3n to=1.9n
-echo "RESULT outside skew=400p up_peak_v=$&up_peak dn_peak_v=$&dn_peak"
+meas tran up_peak max v(up) from=0.05n to=2n
+meas tran dn_peak max v(dn) from=0.05n to=2n
+echo "RESULT outside skew=-400p up_peak_v=$&up_peak dn_peak_v=$&dn_peak"
 
 * pump disabled, ref leading by 20 ps
 alterparam t_first=0.5n

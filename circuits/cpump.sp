@@ -131,13 +131,13 @@ Nmn_lo_inv2 vc_lo lo_outb vss vss nmos_lvt nfin=2 l=21n
 Nmp_lo_inv2 vc_lo lo_outb vdd vdd pmos_lvt nfin=2 l=21n
 
 * preset divider onto vctrl, at the middle of the window
-* The pMOS switch is long and narrow, because when open it leaks into vctrl
-* through the divider, and at 125 C its old size was worth 0.2 ps of charge
-* every reference period.
-Nmp_preset preset_top preset_b vdd vdd pmos_lvt nfin=4 l=84n
+* An open switch leaks into vctrl through the divider. The pMOS is long and
+* the nMOS wide so that the two leaks roughly cancel, because at 125 C a
+* short pMOS was worth 0.2 ps of charge every reference period.
+Nmp_preset preset_top preset_b vdd vdd pmos_lvt nfin=8 l=84n
 Rpreset_top preset_top vctrl {20k*rscale*(1-(vlo_fraction+vhi_fraction)/2)}
 Rpreset_bottom vctrl preset_bottom {20k*rscale*(vlo_fraction+vhi_fraction)/2}
-Nmn_preset preset_bottom preset vss vss nmos_lvt nfin=4 l=42n
+Nmn_preset preset_bottom preset vss vss nmos_lvt nfin=8 l=42n
 
 * wire loads
 Cw_bias_n bias_n vss {cwire}

@@ -26,7 +26,7 @@ Nmp_xc true comp vdd vdd pmos_lvt nfin=1 l=21n
 * refp and refn must look like fbp and fbn to the multiplexer, so they swing to
 * vring and are deliberately weak. One nMOS fin (gate at vdd) and two pMOS fins
 * give about 26 ps rise and 20 ps fall, near fbp's 28 and 22 ps at 5 GHz. With
-* four fins each the reference edge won the multiplexer by 7 ps.
+* two fins each the reference edge still won the multiplexer by 7 ps.
 Nmn_drvp refp comp vss vss nmos_lvt nfin=1 l=21n
 Nmp_drvp refp comp vring vdd pmos_lvt nfin=2 l=21n
 Nmn_drvn refn true vss vss nmos_lvt nfin=1 l=21n

@@ -323,7 +323,7 @@ def pushing(setting, code, span):
 # The whole loop on transistors
 
 ALIGN_PERIODS = 3
-LOCK_PERIODS = 64
+LOCK_PERIODS = 48
 SETTLED_PERIODS = 32
 START_ERROR = 30e-12
 
@@ -335,40 +335,80 @@ def start_voltage(band, span, error=START_ERROR, fref=FREF_LOOP):
     return float(grid[np.argmin(np.abs(band["fit"](grid) - target))])
 
 
-BIAS_NODES = ("dump", "mirror_gate")
-BIAS_SETTLE = 60e-9
+PREP_STOP = 200e-9
+RING_AMPS = 0.18e-3
+CLAMP = 100e-12
 
 
-def bias_deck(setting, fref):
-    """biasgen alone under the reference, to find the clocked level of its switched-capacitor nodes."""
+def local_nodes(setting, block):
+    """Nets of one of the cells that are not its ports, read from the cell netlist."""
+    text = setting.netlist.read_text()
+    body = re.search(rf"(?ims)^\.subckt {block} (.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"the cell netlist has no subcircuit {block}")
+    header, *lines = body.group(1).split("\n")
+    while lines and lines[0].startswith("+"):
+        header += " " + lines.pop(0)[1:]
+    ports = set(header.split("params:")[0].split())
+    nodes = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0].upper() not in "NRC":
+            continue
+        for node in words[1:5 if words[0][0].upper() == "N" else 3]:
+            if node not in ports and node not in nodes and not node.startswith("{"):
+                nodes.append(node)
+    return nodes
+
+
+def prep_deck(setting, fref, vstart, nodes):
+    """biasgen and cpump alone under the reference, with a resistor for the ring's current.
+
+    From a dc start the switched-capacitor reference and the pump's balance loop
+    take some 100 ns to settle, which the whole IP can't afford, so we settle
+    them here and start the whole IP from this run's last period.
+    """
     period = 1 / fref
+    at = (round(PREP_STOP / period) - 1) * period
     lines = ["Vsupply vdd 0 {vdd}",
              f"Vref ref_source 0 pulse(0 {{vdd}} {period / 4:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
              "Rref ref_source ref_in 50",
-             "Nmn_in1 refb ref_in 0 0 nmos_lvt nfin=2 l=21n", "Nmp_in1 refb ref_in vdd vdd pmos_lvt nfin=2 l=21n",
-             "Nmn_in2 refp refb 0 0 nmos_lvt nfin=4 l=21n", "Nmp_in2 refp refb vdd vdd pmos_lvt nfin=4 l=21n",
-             "Xbias refp 0 vdd iref vring vdd 0 biasgen", "Niref iref iref vdd vdd pmos_lvt nfin=8 l=84n",
-             "Rring vring 0 3.2k",
-             ".ic " + " ".join(f"v(xbias.{node})=0.25" for node in BIAS_NODES)]
-    vectors = " ".join(f"v(xbias.{node})" for node in BIAS_NODES)
-    return (prologue(setting, "biasgen under the reference") + "\n".join(lines) + "\n"
-            + f".option gmin=1e-10\n.tran 1p {BIAS_SETTLE:.6g} 0 1p\n"
-            + "".join(f".meas tran {node} avg v(xbias.{node}) from={BIAS_SETTLE - 10 * period:.6g} to={BIAS_SETTLE:.6g}\n"
-                      for node in BIAS_NODES) + ".end\n")
+             "Xrefrx ref_in refp refn vring vdd 0 refrx",
+             "Xbias refp 0 vdd iref vring vdd 0 biasgen",
+             f"Rring vring 0 {0.585 / RING_AMPS:.4g}",
+             "Xpump 0 vdd 0 vdd iref 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
+             "Xfilter vcp vctrl 0 lfilter",
+             f"Vforce vctrl 0 {vstart:.4f}",
+             f".ic v(xpump.dummy)={vstart:.4f} v(refp)=0 v(refn)=0.58 v(xrefrx.refb)={setting.vdd}",
+             ".option gmin=1e-10 rshunt=1e9",
+             ".save " + " ".join(f"v({node})" for node in nodes),
+             f".tran 2p {PREP_STOP:.6g} 0 2p"]
+    lines += [f".meas tran snap{index} find v({node}) at={at:.6g}" for index, node in enumerate(nodes)]
+    return prologue(setting, "biasgen and cpump under the reference") + "\n".join(lines) + "\n.end\n"
 
 
-def bias_levels(setting, fref):
-    _, text = run_deck(setting, "bias", bias_deck(setting, fref))
-    return {node: printed(text, node) for node in BIAS_NODES}
+def prep_levels(setting, fref, vstart):
+    """Clocked steady state of biasgen's and cpump's nets, on the whole IP's hierarchy."""
+    nodes = [f"xbias.{node}" for node in local_nodes(setting, "biasgen")]
+    nodes += [f"xpump.{node}" for node in local_nodes(setting, "cpump")] + ["vring", "iref"]
+    _, text = run_deck(setting, "prep", prep_deck(setting, fref, vstart, nodes))
+    return {f"xip.{node}": printed(text, f"snap{index}") for index, node in enumerate(nodes)}
 
 
-def loop_deck(setting, code, vstart, bias):
+SLOW = ("xip.vring", "xip.iref", "xip.xbias.drive", "xip.xbias.mirror_gate", "xip.xbias.dump", "xip.xbias.vref",
+        "xip.xbias.start", "xip.xbias.bias_n", "xip.xbias.bias_p", "xip.xbias.mirror", "xip.xbias.tail",
+        "xip.xpump.bias_p", "xip.xpump.comp_mid", "xip.xpump.dummy", "xip.xpump.bias_n", "xip.vcp", "vctrl")
+
+
+def loop_deck(setting, code, vstart, levels):
     """The whole IP from preset codes and voltages: injection on after two periods, the pump three later.
 
-    gmin of 1e-10 and a 1 Gohm shunt on every node let the operating point
-    converge: the TSPC flops' dynamic nodes float at dc, and with ngspice's
-    defaults the whole IP does not converge. The shunt leaks 0.5 nA from vctrl,
-    under 0.01 ps of pump charge a period.
+    The run starts with uic from preset node voltages: the ring at a snapshot
+    with one wavefront, the logic and receiver at rest with the reference low,
+    and biasgen and cpump at their clocked steady state. The devices' internal
+    nodes can't be preset, so for the first 100 ps ideal switches hold the slow
+    nets while those settle; then the switches open, and nothing is measured
+    before the pump turns on, 5 reference periods later.
     """
     period = 1 / FREF_LOOP
     injection = 2 * period
@@ -376,15 +416,27 @@ def loop_deck(setting, code, vstart, bias):
     stop = pump + (LOCK_PERIODS + 1) * period
     controls = code_pins(*code) | {"inj_en": [(0, 0), (injection, 1)], "cp_en": [(0, 0), (pump, 1)], "preset": 0,
                                    "oe": 1, "icp_trim0": 0, "icp_trim1": 1}
-    start = [ring_start(setting, "xip."), f"v(vctrl)={vstart:.4f} v(xip.vcp)={vstart:.4f}",
-             "v(xip.xpfd.up_state)=0 v(xip.xpfd.dn_state)=0"]
-    start += [f"v(xip.xbias.{node})={value:.4f}" for node, value in bias.items()]
+    vdd, vring = setting.vdd, round(levels["xip.vring"], 4)
+    start = dict(levels)
+    start |= {"xip.fbp": 0, "xip.fbn": vring, "xip.xring.stage1p": 0, "xip.xring.stage1n": vring,
+              "xip.xring.stage2p": vring, "xip.xring.stage2n": 0, "xip.xring.stage3p": vring, "xip.xring.stage3n": 0}
+    start |= {"xip.up": 0, "xip.upb": vdd, "xip.dn": 0, "xip.dnb": vdd, "xip.sel": 0, "xip.selb": vdd, "xip.win": 0,
+              "xip.refp": 0, "xip.refn": vring, "xip.xrefrx.refb": vdd, "ref_in": 0, "ref_source": 0,
+              "vctrl": vstart, "xip.vcp": vstart, "vdd": vdd}
+    for pin, level in controls.items():
+        value = (level[0][1] if isinstance(level, list) else level) * vdd
+        start[pin] = start[f"{pin}_driver"] = value
+    clamps = [f"Vrelease release 0 pwl(0 1 {CLAMP:.4g} 1 {CLAMP + 1e-12:.4g} 0)",
+              ".model clamp_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
+    for index, node in enumerate(node for node in SLOW if node in start):
+        clamps += [f"Vclamp{index} clamp{index} 0 {start[node]:.5g}", f"Sclamp{index} {node} clamp{index} release 0 clamp_switch"]
     vectors = "v(xip.refp) v(xip.fbp) v(xip.up) v(xip.dn) v(vctrl) v(clk_out) i(Vsupply)"
     return (prologue(setting, f"whole loop on transistors, coarse {code[0]} fine {code[1]}")
             + top(setting, FREF_LOOP, controls)
-            + ".ic " + " ".join(start) + "\n"
-            + f".option gmin=1e-10 rshunt=1e9\n.save {vectors}\n"
-            + control(f"tran 1p {stop:.6g} 0 1p", f"loop.txt {vectors}")), pump
+            + ".ic " + " ".join(f"v({node})={value:.5g}" for node, value in start.items()) + "\n"
+            + "\n".join(clamps) + "\n"
+            + f".save {vectors}\n"
+            + control(f"tran 1p {stop:.6g} 0 1p uic", f"loop.txt {vectors}")), pump
 
 
 def loop_figures(folder, vdd, pump_on, direction):
@@ -501,7 +553,7 @@ def loop(setting):
     span = control_range(setting)
     code, band = search_band(setting, span)
     vstart = start_voltage(band, span)
-    deck, pump_on = loop_deck(setting, code, vstart, bias_levels(setting, FREF_LOOP))
+    deck, pump_on = loop_deck(setting, code, vstart, prep_levels(setting, FREF_LOOP, vstart))
     folder, _ = run_deck(setting, "loop", deck)
     figures, errors = loop_figures(folder, setting.vdd, pump_on, np.sign(band["gain"]))
     (setting.folder / "loop_errors.txt").write_text(
