@@ -2,6 +2,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+STAMP := $(VENV)/installed
 CONFIG := signoff/pawl_tune.toml
 CORNER ?= tt
 
@@ -9,29 +10,29 @@ CORNER ?= tt
 
 all: test
 
-$(PY): requirements.txt
+$(STAMP): requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -r requirements.txt
-	touch $(PY)
+	touch $(STAMP)
 
-venv: $(PY)
+venv: $(STAMP)
 
-test: $(PY)
+test: $(STAMP)
 	$(PY) -m pytest -q tests
 
 # one bench at one corner, through signoff
-blocks loop: $(PY)
+blocks loop: $(STAMP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the same bench outside signoff, folders under build/bench
-sim-%: $(PY)
+sim-%: $(STAMP)
 	$(PY) -m pawl.bench $* --corner $(CORNER)
 
-plots: $(PY)
+plots: $(STAMP)
 	$(PY) -m pawl.plots
 
-signoff: $(PY)
+signoff: $(STAMP)
 	signoff run $(CONFIG)
 
 ci:

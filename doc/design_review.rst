@@ -70,8 +70,8 @@ is marked *pending* and stands in ``signoff/pending``.
      - major
      - The specification's two-run form unless a measured whole-transistor run stays under
        30 minutes a corner. One vctrl ramp a band.
-     - Each bench prints its CPU time. The measured whole-loop time is in
-       ``doc/design_notes.rst``.
+     - Each bench prints its CPU time. The whole-loop run measured 29 to 31 CPU-minutes a
+       corner (``doc/design_notes.rst``).
    * - R8
      - A stopped reference leaves lock high while vctrl runs to a rail.
      - major
@@ -84,23 +84,26 @@ is marked *pending* and stands in ``signoff/pending``.
      - major
      - selgen returns sel to the ring after a self-timed delay of about 60 ps past fb's
        eighth rising edge, even with no reference edge.
-     - ``benches/div8_selgen.sp`` with the reference stopped low. A stopped-reference case
-       of the glitch transient is *pending*.
+     - ``benches/div8_selgen.sp`` with the reference stopped low: sel falls 51 ps after the
+       eighth edge at tt, 69 ps at ss and 38 ps at ff. The stopped-reference case of the glitch
+       transient, with the ring's edges counted, is *pending*.
    * - S2
      - Pump and injection turned on together while the ring's phase is arbitrary can move
        vctrl past vlo and force a false retry.
      - major
      - Injection first, pump after the ring has aligned. The loop bench turns injection on
        three reference periods before the pump.
-     - Loop bench timing. The logic's sequence and the bench from arbitrary div8 phases are
-       *pending* (logic).
+     - Held: the committed loop run turns the pump on three periods after injection, before
+       capture, and loses lock at every corner. The pfd reset until in_window, and the
+       logic's sequence with its bench from arbitrary div8 phases, are *pending*.
    * - S3
      - A ring 5% slow at injection turn-on leaves a low pulse at fb shorter than one stage
        delay, so the eighth edge can be lost.
      - major
-     - Judge edge count and pulse width at the ring. Preset vctrl toward the fast end before
-       injection is a candidate fix for the logic's sequence.
-     - ``benches/inject.sp`` runs the ring 5% slow. Row *pending* (glitch transient).
+     - Held: ``benches/inject.sp`` loses the count with the ring 3.5% or more slow. Not fixed
+       yet. The logic's sequence must bring the ring within about 2.5% before injection, for
+       example by presetting vctrl toward the fast end.
+     - ``benches/inject.sp``. Listed as open in ``signoff/pending``.
    * - S4
      - A retry at the end of the fine field steps coarse but keeps or wraps fine, landing far
        from the target.
@@ -112,6 +115,6 @@ is marked *pending* and stands in ``signoff/pending``.
      - The spur read from a ten-period run started in lock sees only part of the static
        error.
      - major
-     - The lock run starts with at least 20 ps of error and runs 64 periods, and the spur is
-       taken from the last 32.
+     - The lock run starts with at least 20 ps of error and runs 48 periods after the pump
+       turns on, and the spur is taken from the last 32.
      - spur row of the loop bench.

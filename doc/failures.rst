@@ -32,6 +32,14 @@ Behavioural loop
 refrx and outbuf
 ----------------
 
+- With refrx on vdd the injected edge was 12.0 ps early at tt (``benches/inject.sp``): the old
+  refp edges were full 0.7 V swings of 9.9 and 7.2 ps, against fbp's 28 and 22 ps. Drivers on
+  vring with two fins each gave -7.5 ps. Drivers on vring with a 1-fin nMOS and a 2-fin pMOS give
+  -0.68 ps at tt, +1.44 ps at ss and -4.23 ps at ff, the spread coming from refrx's edges, which
+  move over corners while the ring's barely do.
+- An injected run at ff aborted at a 1 ps step ("timestep too small" at node c0) and ran clean at
+  0.5 ps.
+
 ``benches/refrx_outbuf.sp``.
 
 - The first outbuf gave a duty cycle of 46.5% at 6.5 GHz and 48.4% at 2.5 GHz (tt). Its input
@@ -43,3 +51,139 @@ refrx and outbuf
   0.17 ps at every corner. The dummies must follow any change in the loads of refp.
 - At ss and -40 C the operating point of the outbuf deck failed (singular matrix at a flop's pass
   gate). ``.option rshunt=1e12`` makes it converge.
+
+Ring
+----
+
+Ring decks under ``benches/ring_free.sp``, 32 bands at three corners with vring from an ideal
+0.58 V source.
+
+- The first ring ran 3.4 to 10.9 GHz at tt (3.16:1), too fast and too narrow. Short MOS capacitors
+  switch only about 2:1 (22 aF of overlap against 43 aF on, per fin). The fine segments now have
+  long channels (l = 210 nm, about 10:1) and the loads are larger.
+- The next version had a fine range of 2.07 with 11% steps but only 10.4% continuous range. The
+  tuned part was kept at l = 21 nm and the split set at 40/60, with the segment length chosen to
+  suit.
+- One version topped out at 4.70 GHz at ss against the 5.0 GHz needed. Coarse leg 1 went to 6 fins
+  and the segments grew longer, for less off-state capacitance.
+- The multiplexer stage was 17% slower than a delay stage (33.2 against 28.4 ps at tt), because its
+  idle reference path loads its outputs. Each delay stage now carries a 22-fin dummy of that path.
+- The ramp of all 96 bands took 74 CPU-minutes at a 1 ps step and a 9 ns ramp. The blocks bench
+  now ramps 5 to 9 ns a band, by coarse code, and reads each band over its middle 80%.
+- The coarse steps came out at 1.41, 1.50 and 1.14 at tt, not 1.3 each, because two binary legs
+  cannot give equal steps. The coarse families still overlap widely, so this was left.
+- The fine range of one coarse code is 1.47 to 1.56, below the 1.6 of the plan, with the split held
+  at 40/60. Left as is: the bands still overlap by over 50%.
+
+div8 and selgen
+---------------
+
+``benches/div8_selgen.sp`` and ``benches/inject.sp``.
+
+- The select time-out was 88 ps at tt with five l = 42 nm inverters, then 101 ps at ss with three,
+  against an upper bound of about 75 ps (half a ring period at the fastest band). It is now one
+  l = 21 nm inverter with a dummy load and a 2-fin time-out nMOS: 38 ps at ff, 51 ps at tt and
+  69 ps at ss. No fixed delay meets both bounds at every corner: longer than the 5% pull-in error
+  (80 ps at 5 GHz) and shorter than 75 ps.
+- With the ring 3.5% or more slow at injection, the reference edge comes shortly after fb's seventh
+  falling edge, and the 30 to 35 ps low pulse dies in the ring, or leaves a 26 ps runt that the
+  reset gate never sees. sel then stays high until the reference falls, and the count is lost for
+  several periods. Not fixed. The loop bench starts the ring 30 ps (1.9%) slow, and the logic's
+  sequence must bring the ring inside about 2.5% before injection turns on.
+- With the ring 5% fast the 50 ps time-out is shorter than the 84 ps error, so injection is lost
+  and the ring drifts about 34 ps a period. Pulse widths stay fine.
+- The injected edge reached fbp about 15 ps sooner than the ring's own edge would have (181 ps
+  against a 196 ps free period), because refp swung to vdd while fbp swings to vring. refrx now
+  drives refp and refn from vring.
+
+pfd, cpump and lfilter
+----------------------
+
+``benches/pfd_pump.sp``.
+
+- The reset taken from stateb and two inverters cut the late pulse short: dn 11 ps against up
+  29 ps, and 16 to 20 ps of charge for a 10 ps skew. The reset now comes from AND(up_state,
+  dn_state).
+- A four-inverter reset stretcher was longer than the pulse and gave a double reset. It was
+  removed, and reset_n now lifts stateb inside the flop.
+- With the reset-path devices at nfin=1 the flops set again 36 ps later. They are back at nfin=2.
+- Cross-coupled keepers in the output pair swallowed 15 ps pulses (up peaked at 0.11 V, a dead
+  zone). They were removed and the pair is aligned by a 1-fin pass gate.
+- in_window never rose: the sampler's transmission gates had gate and drain swapped, so its
+  latches oscillated at about 35 ps. The pin order was corrected.
+- dn was 73% of nominal at vlo. A wider sink, 16-fin switches and a replica reference brought it
+  to 93%, and the second pass to 98%.
+- up/dn was -10.9% at vhi, from 23 mV of balance amplifier offset and an up source in triode. A
+  longer amplifier pair and mirror brought it to -0.5% at ss.
+- The zero-skew charge at ss and vhi was 6.3 ps, because the up switch opened at a gate voltage
+  that follows src_p. Output-switch drivers that open fast brought it to 0.45 ps.
+- The open pMOS preset switch leaked about 14 nA into vctrl at ss. The preset switches were
+  resized so that their leaks roughly cancel.
+- The reset pulse was 20.1 ps at ss, against 20 ps. The reset inverter went from n3/p5 to n4/p7
+  (18.9 ps).
+- cpump had 130 FinFETs and pfd 124, much of it repeated units. Repeated devices were merged into
+  one device of the summed fins (the mismatch run scales each device's sigma by 1/sqrt(nfin)),
+  leaving 57 and 114.
+- Open: after vctrl has been near 0.07 V, the single-pair balance loop takes 80 to 100 ns at ss
+  to recover.
+
+biasgen
+-------
+
+``benches/biasgen.sp``.
+
+- With the current reference fed from vdd, vring moved 0.08%/% at tt and 0.21%/% at ss (4 mA).
+  The reference is now fed from vring: 0.01%/% at tt and 0.075%/% at ss.
+- At start-up vring sat at 0.42 to 0.45 V until about 75 ns after the ramp, because vref behind a
+  0.5 pF filter slewed at 9 mV/ns. The filter is now 50 fF and the kick senses the feedback node.
+- The switched-capacitor current was 9.8 uA against 11.7 uA: nfin=2 switches did not settle in
+  half a period. They are now nfin=8.
+- The reference current settled slowly with 3.5% ripple at 312.5 MHz. Two antiphase halves and a
+  smaller dump capacitor give about 50 ns and 2.1%.
+- Open: the reference current at 312.5 MHz is 0.53 to 0.56 of that at 625 MHz, not 0.5, because
+  the diode voltage moves 22 mV between the two currents.
+- Open: the regulator's loop gain is only about 10, so vring spans 0.573 to 0.585 V over corners.
+
+The whole loop
+--------------
+
+- The whole IP has no dc operating point that ngspice finds: gmin and source stepping fail, with
+  or without .ic on the ring, logic and receiver nets. The TSPC flops leave dynamic nodes floating
+  and the latches have metastable points. A start with gmin of 1e-10 and a 1 Gohm shunt converged
+  at tt and ff but not at ss. The loop bench now starts with uic from preset voltages (below).
+- A uic start with .ic alone moved biasgen's drive node by 44 mV at the first step, and vring then
+  sagged by 16 mV in 3 ns, because each device's internal nodes start at zero and .ic cannot reach
+  them. Switches in the testbench now hold the slow nets for the first 100 ps.
+- Powering up from vdd = 0 worked, but vring reached only 0.53 V after 12 ns and the switched
+  capacitor reference needed 50 to 100 ns, too long for the loop run. A 200 ns run of biasgen and
+  cpump alone now finds their clocked steady state first.
+- At a 2 to 5 ps step the whole IP aborted with "timestep too small" at ref_in. Newton fails on the
+  transistor model during fast edges at large steps, whatever the input capacitance or the
+  integration method. The loop runs at 1 ps.
+- Every deck with a .control block and a .tran line ran its analysis twice under ngspice -b. The
+  analysis now stands only in the .control block.
+
+Attempts at missed limits
+-------------------------
+
+spur (at most -35 dBc at 5 GHz)
+  1. refrx on vdd, ``benches/inject.sp`` at tt in emulated lock: -30.8 dBc. The injected edge was
+     12 ps early, but most of it cancelled at the pfd. The rest of the spur came from a kick in
+     mux_stage: each falling edge of refp shortens one ring period by 6.4 ps at tt (8.7 ps at ss,
+     4.8 ps at ff), and a rising edge without injection by 1.6 ps. With the ring's refp and refn
+     held static, and selgen, pfd and biasgen still clocked, the kick was gone.
+  2. refrx on vring with weak drivers, same deck: -30.6 dBc at tt, -30.4 dBc at ss and -35.0 dBc
+     at ff. The static offset fell to -0.68 ps at tt, so the kick in mux_stage now sets the spur.
+     The next attempt is on the multiplexer: hold its idle reference path's internal nodes at a
+     defined level, or gate refp and refn with sel.
+
+lock_typical (largest detector error over the last 32 periods at most 3 ps, tt)
+  1. Loop bench from a dc start with gmin of 1e-10 and a 1 Gohm shunt, band (2, 5), 40 periods,
+     with the first-cut cpump and pfd: locked, settled error 0.09 ps (start 21.6 ps). The dc start
+     did not converge at ss, so the start was changed.
+  2. Loop bench as committed, from a uic start with the slow nets preset, band (2, 4): not
+     locked, settled error 38.9 ns. Injection had not captured the reference three periods after
+     it was turned on, and the pfd, whose reference input is now gated by win, held dn from a
+     window without a reference edge. The pump then drove vctrl to the rail. The fix is to keep
+     the pfd in reset and the pump off until in_window has been seen, and to start the ring in
+     phase with the reference.

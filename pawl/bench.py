@@ -439,12 +439,21 @@ def loop_deck(setting, code, vstart, levels):
             + control(f"tran 1p {stop:.6g} 0 1p uic", f"loop.txt {vectors}")), pump
 
 
+SETTLED_CHANGE = 0.1e-12
+
+
+def settled_index(errors, span=5):
+    """The first period from which the error moves less than 0.1 ps over any five periods."""
+    moving = [index for index in range(span, len(errors)) if abs(errors[index] - errors[index - span]) >= SETTLED_CHANGE]
+    return max(moving, default=span - 1) + 1
+
+
 def loop_figures(folder, vdd, pump_on, direction):
     """Lock figures of the whole-loop run, each over the periods the row names."""
     t, (refp, fbp, up, dn, control, clock, current) = measure.read_wrdata(folder / "loop.txt", 7, single_scale=True)
     half = vdd / 2
     ring_level = (fbp.max() + fbp.min()) / 2
-    references = measure.crossings(t, refp, half, "rise")
+    references = measure.crossings(t, refp, (refp.max() + refp.min()) / 2, "rise")
     compared = references[references > pump_on]
     if len(compared) < SETTLED_PERIODS + 10:
         raise BenchError(f"the loop run compared only {len(compared)} reference edges")
@@ -459,7 +468,9 @@ def loop_figures(folder, vdd, pump_on, direction):
     errors = np.array(errors)
 
     # ring edges a reference period, from the first injected period on
-    counted = references[references > pump_on - ALIGN_PERIODS / FREF_LOOP]
+    # In lock the ring's eighth edge sits on the reference edge, so the count windows
+    # start half a ring period early, or that edge would fall on either side by chance.
+    counted = references[references > pump_on - ALIGN_PERIODS / FREF_LOOP] - 1 / (16 * FREF_LOOP)
     counts = measure.edges_per_period(counted, measure.crossings(t, fbp, ring_level, "rise"))
 
     # pump correction sign over the first ten compared periods
@@ -470,18 +481,21 @@ def loop_figures(folder, vdd, pump_on, direction):
         if abs(errors[index]) > 0.5e-12 and np.sign(after - before) != direction * np.sign(errors[index]):
             wrong += 1
 
-    settled_from = compared[-SETTLED_PERIODS - 1]
-    clock_edges = measure.crossings(t, clock, half, "rise")
-    spur = measure.spur_from_edges(clock_edges[clock_edges > settled_from], ratio=8)
     power = measure.supply_power(t, np.full_like(t, vdd), -current, compared, count=SETTLED_PERIODS)
-    return {
+    figures = {
         "start_error_ps": abs(errors[0]) * 1e12,
         "settled_error_ps": np.abs(errors[-SETTLED_PERIODS:]).max() * 1e12,
         "count_errors": int(np.sum(np.array(counts) != 8)),
         "wrong_corrections": wrong,
-        "spur_dbc": spur,
         "power_mw": power * 1e3,
-    }, errors
+    }
+
+    # spur only once the detector error has stopped moving; an unsettled run gives none
+    settled = settled_index(errors)
+    if len(errors) - settled >= SETTLED_PERIODS // 2:
+        clock_edges = measure.crossings(t, clock, half, "rise")
+        figures["spur_dbc"] = measure.spur_from_edges(clock_edges[clock_edges > compared[settled]], ratio=8)
+    return figures, errors
 
 
 # Control range

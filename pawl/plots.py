@@ -27,13 +27,13 @@ def tuning(path, out, corner):
                 axes.plot(rows[:, 2], rows[:, 3], color=colours[coarse], label=f"coarse {coarse}" if fine == 0 else None)
     axes.axhspan(2.5, 5.0, color="0.9", zorder=0)
     axes.set(xlabel="vctrl (V), middle 80% of the control range", ylabel="ring frequency (GHz)",
-             title=f"Ring tuning, 32 bands, {corner} (schematic)")
+             title=f"Ring tuning, 32 bands, blocks bench at {corner} (schematic)")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 
 
-def lock(path, out, corner):
+def lock(path, out, corner, label="loop bench"):
     errors = np.loadtxt(path, comments="#")
     if errors.ndim != 1 or len(errors) < 2:
         raise ValueError(f"{path}: expected one phase error a line")
@@ -41,7 +41,7 @@ def lock(path, out, corner):
     axes.plot(np.arange(len(errors)), errors, marker=".")
     axes.axhline(0, color="0.5", linewidth=0.8)
     axes.set(xlabel="reference period after pump on", ylabel="phase error at detector (ps)",
-             title=f"Lock transient at 5 GHz, {corner} (schematic, whole loop)")
+             title=f"Lock at 5 GHz, {label} at {corner} (schematic, whole loop)")
     figure.tight_layout()
     figure.savefig(out)
 
@@ -51,12 +51,13 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--blocks", type=Path, help="run folder of the blocks bench")
     parser.add_argument("--loop", type=Path, help="run folder of the loop bench")
+    parser.add_argument("--label", default="loop bench", help="the run, for the lock plot's title")
     args = parser.parse_args()
     blocks = args.blocks or SIGNOFF / "blocks" / args.corner
     loop_folder = args.loop or SIGNOFF / "loop" / args.corner
     OUT.mkdir(parents=True, exist_ok=True)
     tuning(blocks / "tuning.txt", OUT / f"tuning_{args.corner}.png", args.corner)
-    lock(loop_folder / "loop_errors.txt", OUT / f"lock_{args.corner}.png", args.corner)
+    lock(loop_folder / "loop_errors.txt", OUT / f"lock_{args.corner}.png", args.corner, args.label)
 
 
 if __name__ == "__main__":

@@ -85,3 +85,88 @@ def test_printed_value_must_be_there():
 
 def test_printed_value_of_an_averaging_measure():
     assert bench.printed("ring_supply         =  5.81e-01 from=  3.0e-09 to=  6.0e-09\n", "ring_supply") == 0.581
+
+
+def square(t, rises, width, high, ramp=10e-12):
+    """A trapezoid wave from its rising-edge times."""
+    wave = np.zeros_like(t)
+    for rise, length in zip(rises, np.broadcast_to(width, len(rises))):
+        wave += np.clip((t - rise) / ramp + 0.5, 0, 1) - np.clip((t - rise - length) / ramp + 0.5, 0, 1)
+    return high * wave
+
+
+def write_loop(folder, errors, wrong_period=None, clock_step=2e-12):
+    """A synthetic loop.txt: detector error errors[k] at reference k, known spur and power."""
+    period = 1 / bench.FREF_LOOP
+    ring = period / 8
+    count = len(errors)
+    t = np.arange(0, (count + 0.5) * period, 0.5e-12)
+    references = period / 4 + period * np.arange(count)
+    refp = square(t, references, period / 2, 0.58)
+    fb_rises = [reference + error + index * ring for reference, error in zip(references, errors) for index in range(8)]
+    fbp = square(t, fb_rises, ring / 2, 0.58)
+    up = square(t, references + 5e-12, 20e-12 + np.maximum(errors, 0), 0.7)
+    dn = square(t, references + errors + 5e-12, 20e-12 + np.maximum(-errors, 0), 0.7)
+    steps = -1e-3 * np.sign(errors)
+    if wrong_period is not None:
+        steps[wrong_period] *= -1
+    control = 0.4 + sum(step * (t > reference + 30e-12) for step, reference in zip(steps, references))
+    clock_rises = [reference + index * ring + clock_step * index / 8 for reference in references for index in range(8)]
+    clock = square(t, clock_rises, ring / 2, 0.7)
+    current = np.full_like(t, -1e-3)
+    np.savetxt(folder / "loop.txt", np.column_stack([t, refp, fbp, up, dn, control, clock, current]))
+    return references, clock_step
+
+
+@pytest.fixture
+def short_loop(monkeypatch):
+    monkeypatch.setattr(bench, "SETTLED_PERIODS", 4)
+
+
+def test_loop_figures_of_a_known_run(tmp_path, short_loop):
+    errors = np.array([25e-12 * 0.6 ** index for index in range(24)])
+    references, step = write_loop(tmp_path, errors)
+    figures, measured = bench.loop_figures(tmp_path, 0.7, references[1] - 10e-12, -1.0)
+    assert measured == pytest.approx(errors[1:], abs=0.05e-12)
+    assert figures["start_error_ps"] == pytest.approx(25 * 0.6, abs=0.05)
+    assert figures["settled_error_ps"] == pytest.approx(25 * 0.6 ** 20, abs=0.05)
+    assert figures["count_errors"] == 0
+    assert figures["wrong_corrections"] == 0
+    assert figures["power_mw"] == pytest.approx(0.7, rel=1e-3)
+    pattern = np.tile(step * np.arange(8) / 8, 4)
+    assert figures["spur_dbc"] == pytest.approx(bench.measure.spur_from_pattern(pattern, bench.TARGET_LOOP), abs=0.3)
+
+
+def test_loop_figures_catch_a_wrong_sign_and_a_swapped_error(tmp_path, short_loop):
+    errors = np.array([-25e-12 * 0.6 ** index for index in range(24)])
+    references, _ = write_loop(tmp_path, errors, wrong_period=3)
+    figures, measured = bench.loop_figures(tmp_path, 0.7, references[1] - 10e-12, -1.0)
+    assert measured[0] == pytest.approx(-15e-12, abs=0.05e-12)
+    assert figures["wrong_corrections"] == 1
+
+
+def test_loop_figures_count_an_edge_that_sits_on_the_reference(tmp_path, short_loop):
+    errors = np.array([25e-12 * 0.6 ** index for index in range(12)] + [0.0] * 12)
+    references, _ = write_loop(tmp_path, errors)
+    figures, _ = bench.loop_figures(tmp_path, 0.7, references[1] - 10e-12, -1.0)
+    assert figures["count_errors"] == 0
+
+
+def test_loop_figures_refuse_a_missing_file(tmp_path):
+    with pytest.raises(bench.measure.MeasureError):
+        bench.loop_figures(tmp_path, 0.7, 0.0, -1.0)
+
+
+def test_settled_index_waits_for_the_error_to_stop_moving():
+    errors = np.array([20, 10, 5, 2.5, 1.2, 0.6, 0.3, 0.2, 0.15, 0.12, 0.11, 0.1, 0.105, 0.1]) * 1e-12
+    # 0.3 ps at index 6 against 0.1 ps at index 11 is the last change of 0.1 ps or more
+    assert bench.settled_index(errors) == 12
+    assert bench.settled_index(np.full(10, 1e-12)) == 5
+
+
+def test_loop_figures_give_no_spur_while_the_error_still_moves(tmp_path, short_loop):
+    errors = np.array([25e-12 * 0.9 ** index for index in range(24)])
+    references, _ = write_loop(tmp_path, errors)
+    figures, _ = bench.loop_figures(tmp_path, 0.7, references[1] - 10e-12, -1.0)
+    assert "spur_dbc" not in figures
+    assert figures["settled_error_ps"] > 3

@@ -30,7 +30,32 @@ detection and registers) is not built yet, so the benches drive the codes and en
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/pawl_tune.toml`, schematic (transistor netlists with ideal
+passives and estimated wire loads). The blocks bench gives the ring's tuning and pushing, the loop
+bench the whole loop on transistors at 5 GHz (625 MHz reference). No figure here comes from the
+loop model, which is not written yet.
+
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| lowest band frequency (GHz) | 1.82 | 1.67 | 1.99 | at most 2.5 | blocks, schematic |
+| highest band frequency (GHz) | 7.18 | 6.01 | 8.60 | at least 5.0 | blocks, schematic |
+| least overlap of neighbouring bands (%) | 56.9 | 46.5 | 61.1 | at least 20 | blocks, schematic |
+| worst fine-tune gain spread | 1.75 | 2.04 | 1.39 | at most 2.5 | blocks, schematic |
+| pushing (%/%) | 0.058 | 0.014 | 0.080 | at most 0.6 | blocks, schematic |
+| settled detector error (ps) | not locked | not locked | not locked | at most 3 | loop, schematic |
+| supply power of the analog blocks (mW) | 0.26 | | | at most 6 | loop, schematic |
+| reference spur (dBc) | not measured | not measured | not measured | at most -35 | loop, schematic |
+
+The loop does not lock in the committed loop run: injection has not captured the reference when
+the pump turns on, so the detector holds one output and vctrl runs to a rail. An earlier run at tt
+from a dc start locked to a settled error of 0.09 ps. `doc/design_notes.rst` describes both runs
+and the fix, and `signoff/pending` lists every open row. The power figure covers the analog blocks
+of a loop that is not locked; the logic's power is not in it.
+
+![Ring tuning at tt](doc/plots/tuning_tt.png)
+
+![Lock of the dc-start run at tt](doc/plots/lock_tt.png)
+
 
 ## Using it
 
