@@ -173,9 +173,6 @@ def code_pins(coarse, fine):
     return {"c0": coarse & 1, "c1": coarse >> 1 & 1, "f0": fine & 1, "f1": fine >> 1 & 1, "f2": fine >> 2 & 1}
 
 
-RING_START = {"xip.fbp": 0, "xip.fbn": "{vdd}"}
-
-
 # Ring tuning, one vctrl ramp a band
 
 SETTLE = 0.5e-9
