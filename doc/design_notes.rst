@@ -175,8 +175,10 @@ would, starts vctrl where the ring's eighth edge lands about 30 ps late, turns i
 two reference periods and the pump three periods later, and runs 48 periods more at a 1 ps step.
 That is 54 reference periods (86 ns) of the whole IP on transistors, 596 FinFETs.
 
-Measured time: 29.3 CPU-minutes at tt, 28.8 at ss and 30.7 at ff (signoff run of the loop bench,
-``cpu_minutes``), about 20 CPU-seconds a simulated ns. The plan's limit for a whole-transistor run
+Measured time in the last CI run (loop bench, ``cpu_minutes``): 28.5 CPU-minutes at tt, 28.2 at
+ss and 29.7 at ff, about 20 CPU-seconds a simulated ns. The blocks bench took 21.5 to 22.8
+CPU-minutes a corner against the 8 planned, and the whole CI run 153 CPU-minutes against 150, so
+the blocks bench's ramps are the first place to cut. The plan's limit for a whole-transistor run
 is 30 minutes a corner, and the run sits at that limit, so we keep it as the lock run for now and
 do not use the two-run form. The next step cuts the run, not the step: fewer devices in pfd,
 selgen and div8, and a start that needs fewer periods.
