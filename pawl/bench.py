@@ -555,7 +555,8 @@ def search_band(setting, span):
 
     middles = ramps([(coarse, FINE_CODES // 2) for coarse in range(COARSE_CODES)])
     coarse = min(middles, key=lambda code: abs(middles[code]["fit"](middle) - TARGET_LOOP))[0]
-    bands = ramps([(coarse, fine) for fine in range(FINE_CODES)])
+    bands = ramps([(coarse, fine) for fine in range(FINE_CODES) if fine != FINE_CODES // 2])
+    bands[coarse, FINE_CODES // 2] = middles[coarse, FINE_CODES // 2]
     code = nearest_band(bands, TARGET_LOOP, span)
     return code, bands[code]
 
