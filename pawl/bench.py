@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from pawl import corner as corners
-from pawl import measure
+from pawl import lockrun, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -321,7 +321,6 @@ def pushing(setting, code, span):
 
 ALIGN_PERIODS = 3
 LOCK_PERIODS = 48
-SETTLED_PERIODS = 32
 START_ERROR = 30e-12
 
 
@@ -436,63 +435,18 @@ def loop_deck(setting, code, vstart, levels):
             + control(f"tran 1p {stop:.6g} 0 1p uic", f"loop.txt {vectors}")), pump
 
 
-SETTLED_CHANGE = 0.1e-12
-
-
-def settled_index(errors, span=5):
-    """The first period from which the error moves less than 0.1 ps over any five periods."""
-    moving = [index for index in range(span, len(errors)) if abs(errors[index] - errors[index - span]) >= SETTLED_CHANGE]
-    return max(moving, default=span - 1) + 1
-
-
 def loop_figures(folder, vdd, pump_on, direction):
-    """Lock figures of the whole-loop run, each over the periods the row names."""
-    t, (refp, fbp, up, dn, control, clock, current) = measure.read_wrdata(folder / "loop.txt", 7, single_scale=True)
-    half = vdd / 2
-    ring_level = (fbp.max() + fbp.min()) / 2
-    references = measure.crossings(t, refp, (refp.max() + refp.min()) / 2, "rise")
-    compared = references[references > pump_on]
-    if len(compared) < SETTLED_PERIODS + 10:
-        raise BenchError(f"the loop run compared only {len(compared)} reference edges")
+    """Lock figures of the whole-loop run, from its record of reference periods (periods.txt).
 
-    # detector error, fb late positive
-    up_edges, dn_edges = measure.crossings(t, up, half, "rise"), measure.crossings(t, dn, half, "rise")
-    errors = []
-    for edge in compared:
-        up_near = up_edges[np.argmin(np.abs(up_edges - edge))]
-        dn_near = dn_edges[np.argmin(np.abs(dn_edges - edge))]
-        errors.append(dn_near - up_near)
-    errors = np.array(errors)
-
-    # ring edges a reference period, from the first injected period on
-    # In lock the ring's eighth edge sits on the reference edge, so the count windows
-    # start half a ring period early, or that edge would fall on either side by chance.
-    counted = references[references > pump_on - ALIGN_PERIODS / FREF_LOOP] - 1 / (16 * FREF_LOOP)
-    counts = measure.edges_per_period(counted, measure.crossings(t, fbp, ring_level, "rise"))
-
-    # pump correction sign over the first ten compared periods
-    wrong = 0
-    for index in range(10):
-        before = np.interp(compared[index] - 0.05 / FREF_LOOP, t, control)
-        after = np.interp(compared[index + 1] - 0.05 / FREF_LOOP, t, control)
-        if abs(errors[index]) > 0.5e-12 and np.sign(after - before) != direction * np.sign(errors[index]):
-            wrong += 1
-
-    power = measure.supply_power(t, np.full_like(t, vdd), -current, compared, count=SETTLED_PERIODS)
-    figures = {
-        "start_error_ps": abs(errors[0]) * 1e12,
-        "settled_error_ps": np.abs(errors[-SETTLED_PERIODS:]).max() * 1e12,
-        "count_errors": int(np.sum(np.array(counts) != 8)),
-        "wrong_corrections": wrong,
-        "power_mw": power * 1e3,
-    }
-
-    # spur only once the detector error has stopped moving; an unsettled run gives none
-    settled = settled_index(errors)
-    if len(errors) - settled >= SETTLED_PERIODS // 2:
-        clock_edges = measure.crossings(t, clock, half, "rise")
-        figures["spur_dbc"] = measure.spur_from_edges(clock_edges[clock_edges > compared[settled]], ratio=8)
-    return figures, errors
+    start_error_ps, settled_error_ps, spur_dbc and power_mw come only from a
+    run that locked and settled; otherwise they are left out and their rows fail.
+    """
+    record = lockrun.reduce(folder / "loop.txt", vdd, pump_on, FREF_LOOP, injection=pump_on - ALIGN_PERIODS / FREF_LOOP)
+    lockrun.write_record(folder / "periods.txt", record, f"pawl.bench from loop.txt, pump on at {pump_on:.6g} s")
+    figures, reason = lockrun.figures(lockrun.read_record(folder / "periods.txt"), direction)
+    if reason:
+        print(f"lock figures left out: {reason}", file=sys.stderr)
+    return figures, record.errors
 
 
 # Control range

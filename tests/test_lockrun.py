@@ -1,0 +1,287 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pawl import bench, lockrun
+from pawl.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 1.6e-9
+RING = PERIOD / 8
+
+
+def locked_record(errors, energy=None, counts=None, sawtooth=2e-12, direction=1.0):
+    """A record with detector errors `errors`, vctrl stepping the right way for `direction`,
+    and a clock whose k-th edge in each period sits k e / 8 late."""
+    count = len(errors)
+    references = 10e-9 + PERIOD * np.arange(count)
+    errors = np.asarray(errors, dtype=float)
+    steps = 1e-3 * direction * np.sign(np.nan_to_num(errors))
+    vctrl = 0.4 + np.concatenate(([0.0], np.cumsum(steps[:-1])))
+    clock = (references[:, None] + RING * np.arange(8) + sawtooth * np.arange(8) / 8).ravel()
+    return lockrun.Record(
+        references=references, errors=errors,
+        ring_edges=np.full(count, 8) if counts is None else np.asarray(counts),
+        vctrl=vctrl, energy=np.full(count, 1.28e-12) if energy is None else np.asarray(energy),
+        end=float(references[-1] + PERIOD), clock=clock,
+        capture=references[:3] - 3 * PERIOD, capture_edges=np.full(3, 8))
+
+
+def settling(count=48, static=1.5e-12):
+    return static + 20e-12 * 0.5 ** np.arange(count)
+
+
+# Figures of a known record
+
+def test_figures_of_a_locked_record():
+    # 2.0 fJ a period until period 16, then 0.8 mW over the last 32 periods
+    energy = np.where(np.arange(48) < 16, 2.0e-12, 0.8e-3 * PERIOD)
+    figures, reason = lockrun.figures(locked_record(settling(), energy=energy), direction=1.0)
+    assert reason is None
+    assert figures["start_error_ps"] == pytest.approx(21.5, abs=1e-6)
+    assert figures["settled_error_ps"] == pytest.approx(1.5 + 20 * 0.5 ** 16, abs=1e-6)
+    assert figures["power_mw"] == pytest.approx(0.8, rel=1e-9)
+    assert figures["count_errors"] == 0
+    assert figures["wrong_corrections"] == 0
+    # sawtooth of 2 ps a period at 5 GHz: 20 log10(pi f e / (8 sin(pi / 8)))
+    expected = 20 * math.log10(math.pi * 5e9 * 2e-12 / (8 * math.sin(math.pi / 8)))
+    assert expected == pytest.approx(-39.78, abs=0.01)
+    assert figures["spur_dbc"] == pytest.approx(expected, abs=0.05)
+
+
+def test_a_correction_against_the_gain_is_wrong():
+    record = locked_record(-settling())
+    figures, _ = lockrun.figures(record, direction=1.0)
+    assert figures["wrong_corrections"] == 0
+    figures, _ = lockrun.figures(record, direction=-1.0)
+    assert figures["wrong_corrections"] == 10
+    record.vctrl[4] += 0.01
+    figures, _ = lockrun.figures(record, direction=1.0)
+    # period 3 now steps up against a fb that is early
+    assert figures["wrong_corrections"] == 1
+
+
+def test_errors_under_half_a_picosecond_are_not_judged():
+    record = locked_record(np.full(48, 0.3e-12))
+    figures, _ = lockrun.figures(record, direction=-1.0)
+    assert figures["wrong_corrections"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(-2.5e-12, 2.0e-12), (2.0e-12, -2.5e-12)])
+def test_settled_error_is_the_largest_magnitude_in_either_sign(first, second):
+    errors = settling()
+    errors[17], errors[20] = first, second
+    figures, reason = lockrun.figures(locked_record(errors), direction=1.0)
+    assert reason is None
+    assert figures["settled_error_ps"] == pytest.approx(2.5, abs=1e-6)
+
+
+# Runs that did not lock
+
+LOCK_FIGURES = ("start_error_ps", "settled_error_ps", "spur_dbc", "power_mw")
+
+
+def test_a_ninth_ring_edge_leaves_the_lock_figures_out():
+    counts = np.full(48, 8)
+    counts[20] = 9
+    figures, reason = lockrun.figures(locked_record(settling(), counts=counts), direction=1.0)
+    assert not set(LOCK_FIGURES) & set(figures)
+    assert figures["count_errors"] == 1
+    assert figures["wrong_corrections"] == 0
+    assert "ring edges" in reason
+
+
+def test_a_miscounted_capture_period_is_counted():
+    record = locked_record(settling())
+    record.capture_edges[1] = 7
+    figures, reason = lockrun.figures(record, direction=1.0)
+    assert reason is None
+    assert figures["count_errors"] == 1
+
+
+def test_a_moving_error_leaves_the_lock_figures_out():
+    figures, reason = lockrun.figures(locked_record(25e-12 * 0.9 ** np.arange(48)), direction=1.0)
+    assert not set(LOCK_FIGURES) & set(figures)
+    assert "settled" in reason
+
+
+@pytest.mark.parametrize("step_at, locked", [(27, True), (28, False)])
+def test_the_error_must_stay_settled_for_16_periods(step_at, locked):
+    errors = np.where(np.arange(48) < step_at, 1.8e-12, 1.5e-12)
+    # the step moves the error over periods step_at to step_at + 4
+    assert lockrun.settled_index(errors) == step_at + 5
+    figures, reason = lockrun.figures(locked_record(errors), direction=1.0)
+    assert (reason is None) == locked
+    assert ("power_mw" in figures) == locked
+
+
+def test_a_missing_detector_pulse_leaves_the_figures_out():
+    errors = settling()
+    errors[5] = math.nan
+    figures, reason = lockrun.figures(locked_record(errors), direction=1.0)
+    assert not set(LOCK_FIGURES) & set(figures)
+    assert "wrong_corrections" not in figures
+    assert "detector" in reason
+
+
+def test_settled_index_waits_for_the_error_to_stop_moving():
+    errors = np.array([20, 10, 5, 2.5, 1.2, 0.6, 0.3, 0.2, 0.15, 0.12, 0.11, 0.1, 0.105, 0.1]) * 1e-12
+    # 0.3 ps at index 6 against 0.1 ps at index 11 is the last change of 0.1 ps or more
+    assert lockrun.settled_index(errors) == 12
+    assert lockrun.settled_index(np.full(10, 1e-12)) == 5
+    errors[12] = math.nan
+    assert lockrun.settled_index(errors) == 13
+
+
+def test_a_swapped_supply_current_fails():
+    with pytest.raises(MeasureError, match="sign"):
+        lockrun.figures(locked_record(settling(), energy=np.full(48, -1.28e-12)), direction=1.0)
+
+
+def test_a_short_run_fails():
+    with pytest.raises(MeasureError):
+        lockrun.figures(locked_record(settling(count=lockrun.LEAST_PERIODS - 1)), direction=1.0)
+
+
+# Record file
+
+def test_record_file_keeps_the_figures(tmp_path):
+    errors = settling()
+    errors[2] = math.nan
+    record = locked_record(errors)
+    lockrun.write_record(tmp_path / "periods.txt", record, "a test")
+    again = lockrun.read_record(tmp_path / "periods.txt")
+    assert (tmp_path / "periods.txt").read_text().startswith("# generated by a test\n")
+    assert again.errors == pytest.approx(record.errors, abs=1e-16, nan_ok=True)
+    assert again.references == pytest.approx(record.references, abs=1e-15)
+    assert again.clock == pytest.approx(record.clock, abs=1e-15)
+    assert again.energy == pytest.approx(record.energy, rel=1e-4)
+    assert list(again.capture_edges) == [8, 8, 8]
+    assert lockrun.figures(again, 1.0) == lockrun.figures(record, 1.0)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        lockrun.read_record(tmp_path / "periods.txt")
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [line.replace("period", "perod", 1) for line in lines],
+    lambda lines: [line if not line.startswith("period") else line + " 1" for line in lines],
+    lambda lines: [line if not line.startswith("end") else "end x" for line in lines],
+    lambda lines: [line for line in lines if not line.startswith("end")],
+    lambda lines: [line for line in lines if not line.startswith("period")],
+    lambda lines: [line.replace(" 8 ", " 8.5 ") for line in lines],
+    lambda lines: [line.replace("period 10000.000", "period 99999.000") for line in lines],
+    lambda lines: [line.replace(" 0.40000 ", " inf ") for line in lines],
+    lambda lines: lines[:30] + [lines[30][:20]],
+])
+def test_garbled_record_fails(tmp_path, change):
+    lockrun.write_record(tmp_path / "periods.txt", locked_record(settling()), "a test")
+    lines = (tmp_path / "periods.txt").read_text().splitlines()
+    (tmp_path / "periods.txt").write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(MeasureError):
+        lockrun.read_record(tmp_path / "periods.txt")
+
+
+# Reduction of a waveform
+
+def square(t, rises, width, high, ramp=10e-12):
+    """A trapezoid wave from its rising-edge times."""
+    wave = np.zeros_like(t)
+    for rise, length in zip(rises, np.broadcast_to(width, len(rises))):
+        wave += np.clip((t - rise) / ramp + 0.5, 0, 1) - np.clip((t - rise - length) / ramp + 0.5, 0, 1)
+    return high * wave
+
+
+def write_loop(path, errors, clock_step=2e-12):
+    """A wrdata file of a run whose detector error at reference k is errors[k]; vctrl steps against it."""
+    count = len(errors)
+    t = np.arange(0, (count + 0.5) * PERIOD, 0.5e-12)
+    references = PERIOD / 4 + PERIOD * np.arange(count)
+    refp = square(t, references, PERIOD / 2, 0.58)
+    fb_rises = [reference + error + index * RING for reference, error in zip(references, errors) for index in range(8)]
+    fbp = square(t, fb_rises, RING / 2, 0.58)
+    up = square(t, references + 5e-12, 20e-12 + np.maximum(errors, 0), 0.7)
+    dn = square(t, references + errors + 5e-12, 20e-12 + np.maximum(-errors, 0), 0.7)
+    control = 0.4 + sum(-1e-3 * np.sign(error) * (t > reference + 30e-12) for error, reference in zip(errors, references))
+    clock_rises = [reference + 0.1e-9 + index * RING + clock_step * index / 8 for reference in references for index in range(8)]
+    clock = square(t, clock_rises, RING / 2, 0.7)
+    # 1 mA, and 2 mA in the second half of each period
+    current = -1e-3 * (1 + (np.mod(t - PERIOD / 4, PERIOD) > PERIOD / 2))
+    np.savetxt(path, np.column_stack([t, refp, fbp, up, dn, control, clock, current]))
+    return references
+
+
+def test_reduce_reads_each_period(tmp_path):
+    errors = np.array([25e-12 * 0.6 ** index for index in range(16)] + [-1e-12] * 8)
+    references = write_loop(tmp_path / "loop.txt", errors)
+    record = lockrun.reduce(tmp_path / "loop.txt", 0.7, references[3] - 10e-12, 1 / PERIOD,
+                            injection=references[1] - 10e-12)
+    assert record.references == pytest.approx(references[3:-1], abs=0.01e-12)
+    assert record.end == pytest.approx(references[-1], abs=0.01e-12)
+    assert record.errors == pytest.approx(errors[3:-1], abs=0.05e-12)
+    assert list(record.ring_edges) == [8] * 20
+    assert list(record.capture_edges) == [8, 8]
+    assert np.diff(record.vctrl) == pytest.approx(-1e-3 * np.sign(errors[3:-2]), abs=1e-9)
+    assert record.energy == pytest.approx(0.7 * 1.5e-3 * PERIOD, rel=1e-3)
+    assert len(record.clock) == 8 * 20
+    assert record.clock[1] - record.clock[0] == pytest.approx(RING + 0.25e-12, abs=0.01e-12)
+
+
+def test_reduce_marks_a_period_without_detector_pulses(tmp_path):
+    errors = np.full(12, 2e-12)
+    write_loop(tmp_path / "loop.txt", errors)
+    table = np.loadtxt(tmp_path / "loop.txt")
+    table[(table[:, 0] > 5.5 * PERIOD) & (table[:, 0] < 6.5 * PERIOD), 3] = 0.0
+    np.savetxt(tmp_path / "loop.txt", table)
+    record = lockrun.reduce(tmp_path / "loop.txt", 0.7, PERIOD, 1 / PERIOD)
+    assert np.flatnonzero(np.isnan(record.errors)).tolist() == [5]
+
+
+def test_reduce_counts_a_missing_ring_edge(tmp_path):
+    errors = np.full(12, 2e-12)
+    write_loop(tmp_path / "loop.txt", errors)
+    table = np.loadtxt(tmp_path / "loop.txt")
+    # the fourth ring pulse of reference period 6 is cut out
+    table[np.abs(table[:, 0] - (6.25 * PERIOD + 3.25 * RING)) < 0.3 * RING, 2] = 0.0
+    np.savetxt(tmp_path / "loop.txt", table)
+    record = lockrun.reduce(tmp_path / "loop.txt", 0.7, PERIOD, 1 / PERIOD)
+    assert record.ring_edges.tolist() == [8, 8, 8, 8, 8, 7, 8, 8, 8, 8]
+
+
+def test_reduce_refuses_a_missing_waveform(tmp_path):
+    with pytest.raises(MeasureError):
+        lockrun.reduce(tmp_path / "loop.txt", 0.7, 0.0, 1 / PERIOD)
+
+
+def test_loop_bench_writes_the_record_and_reads_its_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(lockrun, "LEAST_PERIODS", 12)
+    monkeypatch.setattr(lockrun, "SETTLED_PERIODS", 4)
+    monkeypatch.setattr(lockrun, "SETTLED_LEAST", 4)
+    monkeypatch.setattr(bench, "FREF_LOOP", 1 / PERIOD)
+    errors = 25e-12 * 0.6 ** np.arange(24)
+    references = write_loop(tmp_path / "loop.txt", errors)
+    figures, measured = bench.loop_figures(tmp_path, 0.7, references[1] - 10e-12, -1.0)
+    assert (tmp_path / "periods.txt").is_file()
+    assert measured == pytest.approx(errors[1:-1], abs=0.05e-12)
+    assert figures["start_error_ps"] == pytest.approx(15.0, abs=0.05)
+    assert figures["settled_error_ps"] == pytest.approx(25 * 0.6 ** 19, abs=0.05)
+    assert figures["power_mw"] == pytest.approx(1.05, rel=1e-3)
+    assert figures["spur_dbc"] == pytest.approx(-39.78, abs=0.1)
+    assert figures["count_errors"] == 0
+    assert figures["wrong_corrections"] == 0
+
+
+# A run that never locked
+
+def test_the_unlocked_run_gives_none_of_the_lock_figures():
+    record = lockrun.read_record(CASES / "loop_unlocked_tt.txt")
+    figures, reason = lockrun.figures(record, direction=-1.0)
+    assert not set(LOCK_FIGURES) & set(figures)
+    # the ring ran slow with vctrl at the rail, 6 or 7 edges a period, and the detector was stuck
+    assert figures["count_errors"] == 49
+    assert "wrong_corrections" not in figures
+    assert "ring edges" in reason
