@@ -1,6 +1,7 @@
 """Command benches blocks and loop: transistor decks at one corner, and their figures."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -177,6 +178,27 @@ def code_pins(coarse, fine):
 
 SETTLE = 0.5e-9
 RAMP = {0: 9e-9, 1: 7e-9, 2: 5e-9, 3: 5e-9}
+STEPS_PER_CYCLE = 50
+
+# Fastest ring cycle with fine code 7 at tt, anywhere in the control range.
+# Fine code n runs at most FINE_STEP ** (n - 7) times as fast, and a corner
+# speeds a band up by at most its factor here, both read from the ramps of
+# every band at tt, ss and ff with a 1.1 margin on top.
+FASTEST_TT = {0: 3.07e9, 1: 4.29e9, 2: 6.40e9, 3: 7.25e9}
+FINE_STEP = 1.058
+CORNER_SPEED = {"tt": 1.0, "ss": 0.9, "ff": 1.2}
+FASTEST_MARGIN = 1.1
+
+
+def fastest(corner, coarse, fine):
+    """A bound on the ring's frequency in one band at one corner, over the whole control range."""
+    speed = CORNER_SPEED.get(corner, max(CORNER_SPEED.values()))
+    return FASTEST_MARGIN * speed * FASTEST_TT[coarse] / FINE_STEP ** (FINE_CODES - 1 - fine)
+
+
+def step_for(frequency):
+    """The largest time step for STEPS_PER_CYCLE steps a cycle at this frequency, in whole fs."""
+    return math.floor(1e15 / (STEPS_PER_CYCLE * frequency)) * 1e-15
 
 
 def ring_stimulus(setting, coarse, fine, vctrl, supply="{vdd}"):
@@ -213,18 +235,86 @@ def ramp_deck(setting, coarse, fine, span):
     low, high = span
     stop = SETTLE + RAMP[coarse]
     ramp = f"pwl(0 {low} {SETTLE:.6g} {low} {stop:.6g} {high})"
+    step = step_for(fastest(setting.corner, coarse, fine))
     return (prologue(setting, f"ring ramp, coarse {coarse} fine {fine}")
             + ring_stimulus(setting, coarse, fine, ramp)
             + ".save v(fbp) v(vctrl)\n"
-            + control(f"tran 1p {stop:.6g} 0 1p", "ramp.txt v(fbp) v(vctrl)"))
+            + control(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "ramp.txt v(fbp) v(vctrl)"))
+
+
+def cubic_crossings(t, v, level, edge="rise"):
+    """Times where v crosses level, on a cubic through the two samples either side.
+
+    At 50 steps a cycle a straight line between samples misplaces a ring edge
+    by a few tenths of a ps, which shows in the gain spread, so we interpolate
+    with a cubic instead.
+    """
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise BenchError(f"time and value must be 1-D of equal length, got {t.shape} and {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and np.all(np.diff(t) >= 0)):
+        raise BenchError("the waveform is not finite or its time decreases")
+
+    # ngspice can write a time point twice at a breakpoint
+    last = np.concatenate((np.diff(t) > 0, [True]))
+    t, v = t[last], v[last]
+    if t.size < 4:
+        raise BenchError(f"need a waveform of at least 4 time points, got {t.size}")
+    below = v < level
+    if edge == "rise":
+        index = np.flatnonzero(below[:-1] & ~below[1:])
+    elif edge == "fall":
+        index = np.flatnonzero(~below[:-1] & below[1:])
+    else:
+        raise BenchError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    stencil = np.clip(index - 1, 0, t.size - 4)[:, None] + np.arange(4)
+    times, values = t[stencil], v[stencil] - level
+
+    def cubic(x):
+        total = np.zeros_like(x)
+        for j in range(4):
+            term = values[:, j].copy()
+            for m in range(4):
+                if m != j:
+                    term *= (x - times[:, m]) / (times[:, j] - times[:, m])
+            total += term
+        return total
+
+    # bisection: the cubic passes through both samples, so it changes sign between them
+    low, high = t[index], t[index + 1]
+    at_low = cubic(low)
+    for _ in range(48):
+        middle = (low + high) / 2
+        at_middle = cubic(middle)
+        same = (at_middle < 0) == (at_low < 0)
+        low, at_low = np.where(same, middle, low), np.where(same, at_middle, at_low)
+        high = np.where(same, high, middle)
+    return (low + high) / 2
+
+
+def ring_edges(path, count, start):
+    """Rising edges of v(fbp), the first of `count` vectors in a wrdata file, after `start`.
+
+    A ring faster than the bound its deck was stepped for fails, because its
+    cycles then had fewer than STEPS_PER_CYCLE steps.
+    """
+    t, values = measure.read_wrdata(path, count, single_scale=True)
+    ring = values[0]
+    edges = cubic_crossings(t, ring, (ring.max() + ring.min()) / 2, "rise")
+    edges = edges[edges > start]
+    if len(edges) < 2:
+        raise BenchError(f"the ring in {path} made {len(edges)} rising edges after {start * 1e9:.3g} ns")
+    frequency = 1 / np.diff(edges).min()
+    step = np.diff(t[t >= edges[0]]).max()
+    if step * frequency * STEPS_PER_CYCLE > 1.001:
+        raise BenchError(f"the ring in {path} reached {frequency / 1e9:.3f} GHz, where a step of {step * 1e12:.3f} ps "
+                         f"gives fewer than {STEPS_PER_CYCLE} a cycle; raise its bound in FASTEST_TT")
+    return t, values, edges
 
 
 def band_curve(folder):
     """Frequency of each ring cycle against vctrl at its middle, from one ramp."""
-    t, (ring, control) = measure.read_wrdata(folder / "ramp.txt", 2, single_scale=True)
-    level = (ring.max() + ring.min()) / 2
-    edges = measure.crossings(t, ring, level, "rise")
-    edges = edges[edges > SETTLE]
+    t, (_, control), edges = ring_edges(folder / "ramp.txt", 2, SETTLE)
     if len(edges) < 15:
         raise BenchError(f"the ring in {folder} made only {len(edges)} cycles during the ramp")
     middles = (edges[1:] + edges[:-1]) / 2
@@ -296,25 +386,35 @@ def nearest_band(bands, target, span):
 # Pushing at mid-band on fixed codes
 
 PUSH_STEP = 0.02
+PUSH_START = 3e-9
+PUSH_CYCLES = 10
+PUSH_STOP = 6e-9
 
 
 def free_deck(setting, coarse, fine, vctrl, supply_scale):
     supply = f"{{vdd*{supply_scale}}}"
+    step = step_for(fastest(setting.corner, coarse, fine))
     return (prologue(setting, f"free ring, coarse {coarse} fine {fine}, supply x{supply_scale}")
             + ring_stimulus(setting, coarse, fine, vctrl, supply)
-            + ".save v(fbp) v(vring)\n.tran 1p 6n 0 1p\n"
-            + ".meas tran ring_t0 when v(fbp)=0.29 rise=1 td=3n\n.meas tran ring_t1 when v(fbp)=0.29 rise=11 td=3n\n"
-            + ".meas tran ring_ghz param='10/(ring_t1-ring_t0)/1e9'\n"
-            + ".meas tran ring_supply avg v(vring) from=3n to=6n\n.end\n")
+            + f".save v(fbp) v(vring)\n.meas tran ring_supply avg v(vring) from={PUSH_START:.6g} to={PUSH_STOP:.6g}\n"
+            + control(f"tran {step:.6g} {PUSH_STOP:.6g} 0 {step:.6g}", "free.txt v(fbp) v(vring)"))
+
+
+def free_frequency(folder):
+    """The ring's frequency over PUSH_CYCLES cycles from its first rising edge after PUSH_START."""
+    _, _, edges = ring_edges(folder / "free.txt", 2, PUSH_START)
+    if len(edges) <= PUSH_CYCLES:
+        raise BenchError(f"the ring in {folder} made only {len(edges)} rising edges to measure")
+    return PUSH_CYCLES / (edges[PUSH_CYCLES] - edges[0])
 
 
 def pushing(setting, code, span):
     middle = sum(span) / 2
     scales = (1 - PUSH_STEP, 1.0, 1 + PUSH_STEP)
     done = run_decks(setting, {f"push_{index}": free_deck(setting, *code, middle, scale) for index, scale in enumerate(scales)})
-    frequency = [printed(done[f"push_{index}"][1], "ring_ghz") for index in range(len(scales))]
+    frequency = [free_frequency(done[f"push_{index}"][0]) for index in range(len(scales))]
     slope = np.polyfit(np.log(scales), np.log(frequency), 1)[0]
-    return abs(slope), frequency
+    return abs(slope), [value / 1e9 for value in frequency]
 
 
 # The whole loop on transistors

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -85,3 +87,100 @@ def test_printed_value_must_be_there():
 
 def test_printed_value_of_an_averaging_measure():
     assert bench.printed("ring_supply         =  5.81e-01 from=  3.0e-09 to=  6.0e-09\n", "ring_supply") == 0.581
+
+
+# Ring edges at 50 steps a cycle
+
+def sampled_ring(frequency, stop, step, phase=0.3137, high=0.58):
+    """A ring output with unequal rising and falling halves, sampled at `step`, and its exact
+    rising mid-level crossings, where 4 sin(x) = -1."""
+    t = np.arange(0, stop, step)
+    wave = high / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * (frequency * t - phase)) + 1))
+    rises = (phase - np.arcsin(0.25) / (2 * np.pi) + np.arange(np.ceil(frequency * stop) + 1)) / frequency
+    return t, wave, rises[(rises > t[0]) & (rises < t[-1])]
+
+
+def test_cubic_crossings_land_on_the_edges():
+    t, wave, rises = sampled_ring(5e9, 4e-9, 1 / (50.3 * 5e9))
+    found = bench.cubic_crossings(t, wave, 0.29, "rise")
+    assert found == pytest.approx(rises, abs=0.05e-12)
+    falls = bench.cubic_crossings(t, wave, 0.29, "fall")
+    high = (0.5 + np.arcsin(0.25) / np.pi) / 5e9
+    assert falls[falls > found[1]][0] - found[1] == pytest.approx(high, abs=0.05e-12)
+    # a straight line between the samples is off by more than twice as much
+    straight = bench.measure.crossings(t, wave, 0.29, "rise")
+    assert np.abs(straight - rises).max() > 2 * np.abs(found - rises).max()
+
+
+def test_cubic_crossings_refuse_a_garbled_waveform():
+    t, wave, _ = sampled_ring(5e9, 1e-9, 4e-12)
+    with pytest.raises(bench.BenchError):
+        bench.cubic_crossings(t[::-1], wave, 0.29)
+    wave[5] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.cubic_crossings(t, wave, 0.29)
+    with pytest.raises(bench.BenchError):
+        bench.cubic_crossings(t[:3], wave[:3], 0.29)
+
+
+def test_cubic_crossings_take_a_repeated_time_point():
+    t, wave, rises = sampled_ring(5e9, 2e-9, 1 / (50.3 * 5e9))
+    twice = np.sort(np.concatenate((t, t[40:41])))
+    again = np.insert(wave, 40, wave[40])
+    assert bench.cubic_crossings(twice, again, 0.29) == pytest.approx(rises, abs=0.05e-12)
+
+
+def test_step_is_a_fiftieth_of_the_fastest_cycle():
+    assert bench.step_for(5e9) == pytest.approx(4e-12, abs=1e-18)
+    assert bench.fastest("tt", 3, 7) == pytest.approx(1.1 * 7.25e9)
+    assert bench.fastest("tt", 3, 0) == pytest.approx(1.1 * 7.25e9 / 1.058 ** 7)
+    assert bench.fastest("ss", 1, 4) < bench.fastest("tt", 1, 4) < bench.fastest("ff", 1, 4)
+    assert bench.fastest("crossing", 2, 5) == bench.fastest("ff", 2, 5)
+    deck = bench.ramp_deck(SETTING, 3, 7, SPAN)
+    step = bench.step_for(1.1 * 7.25e9)
+    assert f"tran {step:.6g} 5.5e-09 0 {step:.6g}" in deck
+    assert f".tran {step:.6g}" not in deck
+
+
+SETTING = bench.Setting(corner="tt", vdd=0.7, folder=Path("."), header=Path("header.spice"),
+                        netlist=Path("cells.spice"))
+
+
+def write_ramp(folder, frequency_of, step, stop=6e-9):
+    """A ramp.txt whose ring runs at frequency_of(vctrl) while vctrl climbs across SPAN."""
+    t = np.arange(0, stop, step)
+    control = np.interp(t, [0, bench.SETTLE, stop], [SPAN[0], SPAN[0], SPAN[1]])
+    phase = np.concatenate(([0], np.cumsum(frequency_of(control[:-1]) * np.diff(t))))
+    ring = 0.29 * (1 + np.tanh(4 * np.sin(2 * np.pi * (phase - 0.3137)) + 1))
+    np.savetxt(folder / "ramp.txt", np.column_stack([t, ring, control]))
+
+
+def test_band_curve_reads_frequency_against_vctrl(tmp_path):
+    line = lambda volts: 5e9 - 2e9 * (volts - SPAN[0])
+    write_ramp(tmp_path, line, 1 / (50 * 5e9))
+    voltage, frequency = bench.band_curve(tmp_path)
+    assert frequency == pytest.approx(line(voltage), rel=2e-4)
+    assert voltage.min() > SPAN[0] and voltage.max() < SPAN[1]
+
+
+def test_band_curve_refuses_a_ring_faster_than_its_step(tmp_path):
+    write_ramp(tmp_path, lambda volts: 5e9 + 0 * volts, 1 / (45 * 5e9))
+    with pytest.raises(bench.BenchError, match="fewer than 50"):
+        bench.band_curve(tmp_path)
+
+
+def test_band_curve_refuses_a_missing_ramp(tmp_path):
+    with pytest.raises(bench.measure.MeasureError):
+        bench.band_curve(tmp_path)
+
+
+def test_free_frequency_counts_ten_cycles_after_the_start(tmp_path):
+    t, wave, _ = sampled_ring(4.8e9, 6e-9, 1 / (55 * 4.8e9))
+    # slower by 1% before the measured window, which must not count
+    t_early, wave_early, _ = sampled_ring(4.8e9 / 1.01, 6e-9, 1 / (55 * 4.8e9))
+    wave = np.where(t < 2.9e-9, wave_early, wave)
+    np.savetxt(tmp_path / "free.txt", np.column_stack([t, wave, np.full_like(t, 0.58)]))
+    assert bench.free_frequency(tmp_path) == pytest.approx(4.8e9, rel=1e-5)
+    np.savetxt(tmp_path / "free.txt", np.column_stack([t, wave, np.full_like(t, 0.58)])[t < 4.5e-9])
+    with pytest.raises(bench.BenchError):
+        bench.free_frequency(tmp_path)
