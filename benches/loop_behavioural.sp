@@ -12,13 +12,23 @@
 .param fref=625meg
 .param icp=100u
 .param r_filter=5k c_ripple=30f c_main=300f
-.param kvco=0.3 vmid=0.35
+.param vlo=0.17 vhi=0.53 fast_position=0.25
 
-* The ring runs 2% slow at mid-range, as a band search residual would leave it,
-* so the preset start shows about 31 ps of error and lock sits near 0.41 V.
-.param f_ring_mid=4.9g
+* The ring slows as vctrl rises, as the transistor ring does. It starts 4%
+* fast at the fast tap, as the band search leaves it, so the first injected
+* periods show about 62 ps of error and lock sits near 0.39 V.
+.param kvco=-0.3 vmid=0.35
+.param start_fast=1.04
+.param v_fast={vlo + fast_position*(vhi-vlo)}
+.param f_ring_mid={start_fast*8*fref*exp(-kvco*(v_fast-vmid))}
 
-.param t_release=8n
+* sequence
+* inj_en rises just after a reference fall, and the first window then opens
+* after the next fall, so the first injected edge is the reference rise at
+* 4/fref. Preset and pump change just after the rise at 20/fref, which ends
+* the 16th injected period.
+.param t_inject={0.4n + 2.5/fref + 50p}
+.param t_release={0.4n + 20/fref + 50p}
 .param periods=100
 .param t_stop={t_release + periods/fref}
 
@@ -32,8 +42,9 @@ Rref ref_source ref_in 50
 Xrefrx ref_in refp refn vdd vss refrx
 
 * controls
-Vinj inj_en vss {vdd}
+Vinj inj_en vss PWL(0 0 {t_inject} 0 {t_inject+20p} {vdd})
 Vpreset preset vss PWL(0 {vdd} {t_release} {vdd} {t_release+20p} 0)
+Vfast fast vss {vdd}
 Vcp_en cp_en vss PWL(0 0 {t_release} 0 {t_release+20p} {vdd})
 Vc1 c1 vss {vdd}
 Vc0 c0 vss 0
@@ -45,11 +56,13 @@ Vf0 f0 vss 0
 Vring vring vss 0.55
 
 * loop
+* The detector's up (ring too slow) drives the pump's sink.
 Xring refp refn sel selb vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd vss ring fmid={f_ring_mid} kvco={kvco} vmid={vmid}
 Xdiv8 fbp sel d7 q vdd vss div8
-Xselgen fbp fbn refp d7 inj_en sel selb win vdd vss selgen
-Xpfd refp fbp win up upb dn dnb in_window vdd vss pfd
-Xcpump up upb dn dnb iref cp_en preset vcp vctrl vc_lo vc_hi vdd vss cpump icp={icp}
+Xselgen fbp fbn refp d7 inj_en sel selb win timeout vdd vss selgen
+Xpfd refp fbp win cp_en timeout up upb dn dnb in_window vdd vss pfd
+Xcpump dn dnb up upb iref cp_en preset fast vcp vctrl vc_lo vc_hi vdd vss cpump
++ icp={icp} vlo={vlo} vhi={vhi} fast_position={fast_position}
 Xlfilter vcp vctrl vss lfilter r_filter={r_filter} c_ripple={c_ripple} c_main={c_main}
 
 * ring start
@@ -67,7 +80,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata loop.txt v(refp) v(fbp) v(sel) v(vctrl) v(vcp) v(up) v(dn) v(in_window) v(d7)
+wrdata loop.txt v(refp) v(fbp) v(sel) v(vctrl) v(vcp) v(up) v(dn) v(in_window) v(d7) v(timeout)
 rusage time
 .endc
 

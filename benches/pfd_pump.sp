@@ -6,7 +6,9 @@ pfd and charge pump testbench
 .include ../../../circuits/cpump.sp
 .include ../../../circuits/lfilter.sp
 
-.option method=trap
+* A 1 Tohm shunt on every node gives the operating point at ff, where the
+* cold, floating internal nodes left the matrix singular. It is worth under 1 pA.
+.option method=trap rshunt=1e12
 
 * stimulus settings, changed per case by the control block
 .param tper=1.6n
@@ -21,6 +23,8 @@ pfd and charge pump testbench
 .param t_preset_on=1
 .param t_preset_off=1
 .param en_level=1
+.param fast_level=0
+.param t_timeout=1
 .param iref_nominal=12.5u
 
 * supplies
@@ -52,13 +56,22 @@ Nwin_p2 win win_mid vdd vdd pmos_lvt nfin=2 l=21n
 * controls
 Ven en 0 PWL(0 {en_level*vdd} 1 {en_level*vdd})
 Vpreset preset 0 PWL(0 0 {t_preset_on} 0 {t_preset_on+20p} {vdd} {t_preset_off} {vdd} {t_preset_off+20p} 0)
+Vfast fast 0 PWL(0 {fast_level*vdd} 1 {fast_level*vdd})
+
+* select time-out, a 60 ps pulse at t_timeout through a kit inverter pair
+Vtimeout timeout_source 0 PULSE(0 {vdd} {t_timeout} 20p 20p 60p 1)
+Rtimeout_source timeout_source timeout_line 50
+Ntimeout_n1 timeout_mid timeout_line vss vss nmos_lvt nfin=1 l=21n
+Ntimeout_p1 timeout_mid timeout_line vdd vdd pmos_lvt nfin=1 l=21n
+Ntimeout_n2 timeout timeout_mid vss vss nmos_lvt nfin=2 l=21n
+Ntimeout_p2 timeout timeout_mid vdd vdd pmos_lvt nfin=2 l=21n
 
 * pump reference, ideal sink in place of biasgen
 Iref iref 0 {iref_nominal}
 
 * blocks under test
-Xpfd ref fb win up upb dn dnb in_window vdd vss pfd
-Xpump up upb dn dnb iref en preset vcp vctrl vc_lo vc_hi vdd vss cpump
+Xpfd ref fb win en timeout up upb dn dnb in_window vdd vss pfd
+Xpump up upb dn dnb iref en preset fast vcp vctrl vc_lo vc_hi vdd vss cpump
 Xfilter vcp vctrl vss lfilter
 
 * vctrl stand-in
@@ -73,6 +86,8 @@ Shold_ctrl hold vctrl release 0 hold_switch
 * next-stage load on the window flag
 Nload_n load_out in_window vss vss nmos_lvt nfin=2 l=21n
 Nload_p load_out in_window vdd vdd pmos_lvt nfin=2 l=21n
+
+.csparam vsupply={vdd}
 
 * start from a reset detector
 .ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0
@@ -96,6 +111,8 @@ meas tran t_high when v(vc_hi)=0.35 rise=1
 meas tran vlo_threshold find v(hold) at=$&t_low
 meas tran vhi_threshold find v(hold) at=$&t_high
 echo "RESULT threshold vlo_v=$&vlo_threshold vhi_v=$&vhi_threshold"
+set vlo_value = $&vlo_threshold
+set vhi_value = $&vhi_threshold
 alterparam t_ramp=1
 alterparam hold_rise=0
 
@@ -180,45 +197,88 @@ meas tran up_peak max v(up) from=0.05n to=2n
 meas tran dn_peak max v(dn) from=0.05n to=2n
 echo "RESULT outside skew=-400p up_peak_v=$&up_peak dn_peak_v=$&dn_peak"
 
-* pump disabled, ref leading by 20 ps
+* reference edge missing, window ended by the select time-out
+* fb sets dn with no reference edge in the window. The time-out 300 ps after
+* fb must reset the detector, so dn is about 300 ps wide and stays low after.
+alterparam t_first=0.7n
+alterparam hold_fraction=0.593
+alterparam skew=-400p
+alterparam t_timeout=0.6n
+reset
+tran 1p 2.05n 0 1p
+let dn_width = -1
+let dn_after = 1
+let up_after = 1
+meas tran dn_width trig v(dn) val=0.35 rise=1 targ v(dn) val=0.35 fall=1
+meas tran dn_after max v(dn) from=0.75n to=1.85n
+meas tran up_after max v(up) from=0.05n to=2n
+let charge = 1
+meas tran charge integ i(Vhold) from=0.2n to=1.9n
+let equivalent_ps = 1e12*charge/icp_ref
+echo "RESULT timeout dn_width=$&dn_width dn_after_v=$&dn_after up_peak_v=$&up_after equivalent_ps=$&equivalent_ps"
+if dn_width < 250p | dn_width > 350p | dn_after > 0.1 | up_after > 0.1
+  echo "FAIL timeout"
+end
+alterparam t_timeout=1
+
+* pump and detector disabled, ref leading by 20 ps
+* en holds the detector in reset, so neither up nor dn may pulse.
 alterparam t_first=0.5n
 alterparam hold_fraction=0.593
 alterparam skew=20p
 alterparam en_level=0
-reset
-tran 1p 2.05n 0 1p
-let charge = 1
-meas tran charge integ i(Vhold) from=0.3n to=1.9n
-let equivalent_ps = 1e12*charge/icp_ref
-echo "RESULT disabled skew=20p equivalent_ps=$&equivalent_ps"
-alterparam en_level=1
-
-* preset from below and from above, filter released from the hold source
-foreach fraction 0.1 0.95
-  alterparam t_first=1
-  alterparam hold_fraction=$fraction
-  alterparam t_release=1n
-  alterparam t_preset_on=1n
-  alterparam t_preset_off=11n
+foreach fast_setting 0 1
+  alterparam fast_level=$fast_setting
   reset
-  tran 5p 16n 0 5p
-  meas tran vctrl_preset find v(vctrl) at=10.9n
-  meas tran vcp_preset find v(vcp) at=10.9n
-  meas tran vctrl_release find v(vctrl) at=11.5n
-  meas tran vctrl_late find v(vctrl) at=16n
-  meas tran supply_idle avg i(Vdd) from=15n to=16n
-  let supply_idle = -supply_idle
-  let target_low = vctrl_preset - 10m
-  let target_high = vctrl_preset + 10m
-  if $fraction < 0.5
-    meas tran t_settle when v(vctrl)=$&target_low rise=1
-  else
-    meas tran t_settle when v(vctrl)=$&target_high fall=1
+  tran 1p 2.05n 0 1p
+  let charge = 1
+  let up_peak = 1
+  let dn_peak = 1
+  meas tran charge integ i(Vhold) from=0.3n to=1.9n
+  meas tran up_peak max v(up) from=0.05n to=2n
+  meas tran dn_peak max v(dn) from=0.05n to=2n
+  let equivalent_ps = 1e12*charge/icp_ref
+  echo "RESULT disabled skew=20p fast=$fast_setting equivalent_ps=$&equivalent_ps up_peak_v=$&up_peak dn_peak_v=$&dn_peak"
+  if up_peak > 0.1 | dn_peak > 0.1 | abs(equivalent_ps) > 0.2
+    echo "FAIL disabled fast=$fast_setting"
   end
-  let settle_ns = 1e9*(t_settle - 1n)
-  let release_step_mv = 1e3*(vctrl_release - vctrl_preset)
-  let drift_mv = 1e3*(vctrl_late - vctrl_release)
-  echo "RESULT preset start_fraction=$fraction vctrl_v=$&vctrl_preset vcp_v=$&vcp_preset settle_10mv_ns=$&settle_ns release_step_mv=$&release_step_mv drift_4p5ns_mv=$&drift_mv supply_idle_a=$&supply_idle"
+end
+alterparam en_level=1
+alterparam fast_level=0
+
+* preset from below and from above, at the middle and at the fast tap
+* The filter is released from the hold source, and each tap is read after
+* 20 ns, as the hot corner settles slowly.
+foreach fast_setting 0 1
+  foreach fraction 0.1 0.95
+    alterparam fast_level=$fast_setting
+    alterparam t_first=1
+    alterparam hold_fraction=$fraction
+    alterparam t_release=1n
+    alterparam t_preset_on=1n
+    alterparam t_preset_off=21n
+    reset
+    tran 5p 26n 0 5p
+    meas tran vctrl_preset find v(vctrl) at=20.9n
+    meas tran vcp_preset find v(vcp) at=20.9n
+    meas tran vctrl_release find v(vctrl) at=21.5n
+    meas tran vctrl_late find v(vctrl) at=26n
+    meas tran supply_idle avg i(Vdd) from=25n to=26n
+    let supply_idle = -supply_idle
+    let target_low = vctrl_preset - 10m
+    let target_high = vctrl_preset + 10m
+    if $fraction < 0.5
+      meas tran t_settle when v(vctrl)=$&target_low rise=1
+    else
+      meas tran t_settle when v(vctrl)=$&target_high fall=1
+    end
+    let settle_ns = 1e9*(t_settle - 1n)
+    let release_step_mv = 1e3*(vctrl_release - vctrl_preset)
+    let drift_mv = 1e3*(vctrl_late - vctrl_release)
+    let ladder_position = (vctrl_preset/vsupply - 0.386)/(0.8 - 0.386)
+    let window_position = (vctrl_preset - $vlo_value)/($vhi_value - $vlo_value)
+    echo "RESULT preset fast=$fast_setting start_fraction=$fraction vctrl_v=$&vctrl_preset vcp_v=$&vcp_preset ladder_position=$&ladder_position window_position=$&window_position settle_10mv_ns=$&settle_ns release_step_mv=$&release_step_mv drift_4p5ns_mv=$&drift_mv supply_idle_a=$&supply_idle"
+  end
 end
 .endc
 

@@ -1,7 +1,7 @@
 * cpump: current-steering charge pump with enable, preset and vctrl window
 
-.subckt cpump up upb dn dnb iref en preset vcp vctrl vc_lo vc_hi vdd vss
-+ params: vlo_fraction=0.386 vhi_fraction=0.8
+.subckt cpump up upb dn dnb iref en preset fast vcp vctrl vc_lo vc_hi vdd vss
++ params: vlo_fraction=0.386 vhi_fraction=0.8 fast_position=0.25
 
 * reference diode and its copy into the nMOS side
 * Eight fins each, the same fin density as the pump sources, so a 15 mV
@@ -130,13 +130,22 @@ Nmp_lo_inv1 lo_outb lo_out vdd vdd pmos_lvt nfin=1 l=42n
 Nmn_lo_inv2 vc_lo lo_outb vss vss nmos_lvt nfin=2 l=21n
 Nmp_lo_inv2 vc_lo lo_outb vdd vdd pmos_lvt nfin=2 l=21n
 
-* preset divider onto vctrl, at the middle of the window
+* preset divider onto vctrl, at the middle of the window or at the fast tap
 * An open switch leaks into vctrl through the divider. The pMOS is long and
 * the nMOS wide so that the two leaks roughly cancel, because at 125 C a
 * short pMOS was worth 0.2 ps of charge every reference period.
+* The fast tap shorts the lower part of the bottom resistor. Its switch sits
+* inside the divider, in series with the open end switches, so it adds no
+* leak path into vctrl and needs no gating by preset.
+.param mid_fraction={(vlo_fraction+vhi_fraction)/2}
+.param fast_fraction={vlo_fraction+fast_position*(vhi_fraction-vlo_fraction)}
+.param fast_bottom={(1-mid_fraction)*fast_fraction/(1-fast_fraction)}
 Nmp_preset preset_top preset_b vdd vdd pmos_lvt nfin=8 l=84n
-Rpreset_top preset_top vctrl {20k*rscale*(1-(vlo_fraction+vhi_fraction)/2)}
-Rpreset_bottom vctrl preset_bottom {20k*rscale*(vlo_fraction+vhi_fraction)/2}
+Rpreset_top preset_top vctrl {20k*rscale*(1-mid_fraction)}
+Rpreset_bottom vctrl preset_fast {20k*rscale*fast_bottom}
+Rpreset_slow preset_fast preset_bottom {20k*rscale*(mid_fraction-fast_bottom)}
+* nfin=4, which with the end switches puts the fast tap at a quarter of the window at tt
+Nmn_preset_fast preset_fast fast preset_bottom vss nmos_lvt nfin=4 l=21n
 Nmn_preset preset_bottom preset vss vss nmos_lvt nfin=8 l=42n
 
 * wire loads
@@ -171,4 +180,5 @@ Cw_lo_out lo_out vss {cwire}
 Cw_lo_outb lo_outb vss {cwire}
 Cw_preset_top preset_top vss {cwire}
 Cw_preset_bottom preset_bottom vss {cwire}
+Cw_preset_fast preset_fast vss {cwire}
 .ends cpump

@@ -1,5 +1,5 @@
 * pawl-tune analog top: every leaf block, wired as the loop
-.subckt pawl_tune ref_in clk_out c0 c1 f0 f1 f2 inj_en cp_en preset oe icp_trim0 icp_trim1
+.subckt pawl_tune ref_in clk_out c0 c1 f0 f1 f2 inj_en cp_en preset fast oe icp_trim0 icp_trim1
 + q in_window vc_lo vc_hi vctrl vdd vss
 
 * reference and bias
@@ -9,12 +9,13 @@ Xbias refp icp_trim0 icp_trim1 iref vring vdd vss biasgen
 * ring with its counter and select window
 Xring refp refn sel selb vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd vss ring
 Xdiv fbp sel d7 q vdd vss div8
-Xsel fbp fbn refp d7 inj_en sel selb win vdd vss selgen
+Xsel fbp fbn refp d7 inj_en sel selb win timeout vdd vss selgen
 
 * detector, pump and filter
 * The ring slows as vctrl rises, so the detector's up (ring too slow) drives the pump's sink.
-Xpfd refp fbp win up upb dn dnb in_window vdd vss pfd
-Xpump dn dnb up upb iref cp_en preset vcp vctrl vc_lo vc_hi vdd vss cpump
+* cp_en enables the pump and holds the detector in reset while low.
+Xpfd refp fbp win cp_en timeout up upb dn dnb in_window vdd vss pfd
+Xpump dn dnb up upb iref cp_en preset fast vcp vctrl vc_lo vc_hi vdd vss cpump
 Xfilter vcp vctrl vss lfilter
 
 * output
@@ -37,6 +38,7 @@ Cw_fbp fbp vss {cwire}
 Cw_fbn fbn vss {cwire}
 Cw_d7 d7 vss {cwire}
 Cw_win win vss {cwire}
+Cw_timeout timeout vss {cwire}
 Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}
 Cw_dn dn vss {cwire}

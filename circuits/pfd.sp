@@ -1,6 +1,6 @@
 * pfd: tri-state phase-frequency detector with edge-window flag
 
-.subckt pfd ref fb win up upb dn dnb in_window vdd vss
+.subckt pfd ref fb win en timeout up upb dn dnb in_window vdd vss
 
 * input gates, nfin=2 so each input is one small gate load
 * ref passes an identical gate, also opened by win, so both edges see the
@@ -25,17 +25,26 @@ Nmp_ref_inv ref_gated ref_nand vdd vdd pmos_lvt nfin=4 l=21n
 Xup_flop ref_gated reset reset_n up_state up_stateb vdd vss pfd_flop
 Xdn_flop fb_gated reset reset_n dn_state dn_stateb vdd vss pfd_flop
 
-* reset, both states set, series nMOS doubled for a fast fall
+* reset, both states set or the select time-out, series nMOS doubled for a fast fall
 * Taken from the states themselves, so the later side has fully risen before
-* the reset arrives and both outputs fall together.
+* the reset arrives and both outputs fall together. The time-out pMOS sits at
+* vdd, so the reset does not also have to discharge the stack's middle node,
+* and it is wide as it carries the edge that ends the reset.
 Nmn_rst_a reset_n up_state rst_mid vss nmos_lvt nfin=4 l=21n
 Nmn_rst_b rst_mid dn_state vss vss nmos_lvt nfin=4 l=21n
-Nmp_rst_a reset_n up_state vdd vdd pmos_lvt nfin=2 l=21n
-Nmp_rst_b reset_n dn_state vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_rst_t reset_n timeout vss vss nmos_lvt nfin=1 l=21n
+Nmp_rst_t rst_top timeout vdd vdd pmos_lvt nfin=4 l=21n
+Nmp_rst_a reset_n up_state rst_top vdd pmos_lvt nfin=2 l=21n
+Nmp_rst_b reset_n dn_state rst_top vdd pmos_lvt nfin=2 l=21n
 
-* reset driver, wide for the eight flop inputs it drives
-Nmn_rst_inv reset reset_n vss vss nmos_lvt nfin=4 l=21n
-Nmp_rst_inv reset reset_n vdd vdd pmos_lvt nfin=7 l=21n
+* reset driver, reset = not (reset_n and en)
+* The pMOS is wide for the eight flop inputs it drives. en only holds the
+* detector in reset, so its devices are small and the series nMOS, which
+* only ends a reset, is not critical.
+Nmn_rst_inv reset reset_n rst_en vss nmos_lvt nfin=4 l=21n
+Nmn_rst_en rst_en en vss vss nmos_lvt nfin=4 l=21n
+Nmp_rst_inv reset reset_n vdd vdd pmos_lvt nfin=8 l=21n
+Nmp_rst_en reset en vdd vdd pmos_lvt nfin=1 l=21n
 
 * complementary outputs for the current-steering pump
 Xup_out up_state up upb vdd vss pfd_outpair
@@ -67,6 +76,8 @@ Cw_dn_state dn_state vss {cwire}
 Cw_dn_stateb dn_stateb vss {cwire}
 Cw_reset_n reset_n vss {cwire}
 Cw_rst_mid rst_mid vss {cwire}
+Cw_rst_top rst_top vss {cwire}
+Cw_rst_en rst_en vss {cwire}
 Cw_reset reset vss {cwire}
 Cw_fb_late fb_late vss {cwire}
 Cw_ref_late ref_late vss {cwire}

@@ -1,6 +1,6 @@
 * selgen: select window around the ring's eighth rising edge
 
-.subckt selgen fbp fbn refp d7 inj_en sel selb win vdd vss
+.subckt selgen fbp fbn refp d7 inj_en sel selb win timeout vdd vss
 
 * ring inputs, one nfin=2 pair on each of fbp and fbn
 Nmn_fl fblow fbp vss vss nmos_lvt nfin=2 l=21n
@@ -42,17 +42,64 @@ Nmp_b7 enable ensecond2 vdd vdd pmos_lvt nfin=1 l=21n
 Nmn_b8 enable clock enable_n vss nmos_lvt nfin=1 l=21n
 Nmn_b9 enable_n ensecond2 vss vss nmos_lvt nfin=1 l=21n
 
-* set term, setb = not (d7 and enable and not ref and not fb)
+* first-window qualifier, sampled on the ring's rising edge
+* first = armed and not started and ref low, taken at fb rising, so the first
+* window can open only on an fb falling edge and never part-way through a
+* low phase when the reference falls. It changes once a capture, so the gate
+* and the flop are nfin=1.
+Nmn_fd1 first_d armed fd_n1 vss nmos_lvt nfin=1 l=21n
+Nmn_fd2 fd_n1 startedb fd_n2 vss nmos_lvt nfin=1 l=21n
+Nmn_fd3 fd_n2 reflow vss vss nmos_lvt nfin=1 l=21n
+Nmp_fd1 first_d armed vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_fd2 first_d startedb vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_fd3 first_d reflow vdd vdd pmos_lvt nfin=1 l=21n
+
+Nmp_c1 sample1_p first_d vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_c2 sample1 clock sample1_p vdd pmos_lvt nfin=1 l=21n
+Nmn_c3 sample1 first_d vss vss nmos_lvt nfin=1 l=21n
+Nmp_c4 sample2 clock vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_c5 sample2 sample1 sample2_n vss nmos_lvt nfin=1 l=21n
+Nmn_c6 sample2_n clock vss vss nmos_lvt nfin=1 l=21n
+Nmp_c7 first sample2 vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_c8 first clock first_n vss nmos_lvt nfin=1 l=21n
+Nmn_c9 first_n sample2 vss vss nmos_lvt nfin=1 l=21n
+
+* armed, set by enable with the reference high, cleared while enable is low, nfin=1 as it is static
+Nmn_rh refhigh reflow vss vss nmos_lvt nfin=1 l=21n
+Nmp_rh refhigh reflow vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_ar1 armedb enable armed_n vss nmos_lvt nfin=1 l=21n
+Nmn_ar2 armed_n refhigh vss vss nmos_lvt nfin=1 l=21n
+Nmn_ar3 armed_n armed vss vss nmos_lvt nfin=1 l=21n
+Nmp_ar1 armedb enable vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_ar2 armedb refhigh armed_p vdd pmos_lvt nfin=1 l=21n
+Nmp_ar3 armed_p armed vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_ar4 armed armedb vss vss nmos_lvt nfin=1 l=21n
+Nmp_ar4 armed armedb vdd vdd pmos_lvt nfin=1 l=21n
+
+* started, set by the first window, cleared with armed, nfin=1 as it is static
+Nmn_st1 startedb armed started_n vss nmos_lvt nfin=1 l=21n
+Nmn_st2 started_n latch vss vss nmos_lvt nfin=1 l=21n
+Nmn_st3 started_n started vss vss nmos_lvt nfin=1 l=21n
+Nmp_st1 startedb armed vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_st2 startedb latch started_p vdd pmos_lvt nfin=1 l=21n
+Nmp_st3 started_p started vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_st4 started startedb vss vss nmos_lvt nfin=1 l=21n
+Nmp_st4 started startedb vdd vdd pmos_lvt nfin=1 l=21n
+
+* set term, setb = not (not ref and not fb and (first or started and d7))
 * fblow sits next to the output, as it is the late input. The four-high
-* stack is nfin=4 to keep the set delay near that of a NAND2.
+* d7 stack is nfin=4 to keep the set delay near that of a NAND2. The first
+* branch has half a ring period to spare and is nfin=2.
 Nmn_s1 setb fblow set_n1 vss nmos_lvt nfin=4 l=21n
 Nmn_s2 set_n1 reflow set_n2 vss nmos_lvt nfin=4 l=21n
-Nmn_s3 set_n2 enable set_n3 vss nmos_lvt nfin=4 l=21n
-Nmn_s4 set_n3 d7 vss vss nmos_lvt nfin=4 l=21n
+Nmn_s3 set_n2 first vss vss nmos_lvt nfin=2 l=21n
+Nmn_s4 set_n2 started set_n3 vss nmos_lvt nfin=4 l=21n
+Nmn_s5 set_n3 d7 vss vss nmos_lvt nfin=4 l=21n
 Nmp_s1 setb fblow vdd vdd pmos_lvt nfin=1 l=21n
 Nmp_s2 setb reflow vdd vdd pmos_lvt nfin=1 l=21n
-Nmp_s3 setb enable vdd vdd pmos_lvt nfin=1 l=21n
-Nmp_s4 setb d7 vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_s3 setb first set_p vdd pmos_lvt nfin=1 l=21n
+Nmp_s4 set_p started vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_s5 set_p d7 vdd vdd pmos_lvt nfin=1 l=21n
 
 * reset term, resetb = not (fb and ref or timeout)
 Nmn_r1 resetb fbhigh reset_n vss nmos_lvt nfin=3 l=21n
@@ -72,18 +119,23 @@ Nmn_l4 latchb_n latch vss vss nmos_lvt nfin=3 l=21n
 Nmp_l3 latchb resetb vdd vdd pmos_lvt nfin=2 l=21n
 Nmp_l4 latchb latch vdd vdd pmos_lvt nfin=2 l=21n
 
-* timeout, about 50 ps after fb rises with the latch set
-* A reference that stops low would otherwise hold the ring through the
-* multiplexer. The whole path from fb to sel is the delay, so only one
-* inverter and a dummy load sit between the gate and the reset term.
-Nmn_t1 armedb latch armed_n vss nmos_lvt nfin=2 l=21n
-Nmn_t2 armed_n fbhigh vss vss nmos_lvt nfin=2 l=21n
-Nmp_t1 armedb latch vdd vdd pmos_lvt nfin=1 l=21n
-Nmp_t2 armedb fbhigh vdd vdd pmos_lvt nfin=1 l=21n
-Nmn_t3 timeout armedb vss vss nmos_lvt nfin=1 l=21n
-Nmp_t3 timeout armedb vdd vdd pmos_lvt nfin=1 l=21n
-Nmn_t4 timeout_dummy timeout vss vss nmos_lvt nfin=1 l=21n
-Nmp_t4 timeout_dummy timeout vdd vdd pmos_lvt nfin=1 l=21n
+* select time-out, an RC timer charged while the latch is set
+* It runs from sel rising whatever fb does, so a hold with fb low also ends.
+* It must outlast the longest first window, half a reference period at
+* 312.5 MHz, at ff. A later window waits only until the reference edge, so
+* the long time-out costs nothing in lock. 110 kohm and 40 fF give about
+* 2.1 ns at ff, 3.3 ns at tt and 4.9 ns at ss. The charging switch is small
+* against the resistor, and the nfin=2 discharge device empties the timer
+* well inside the seven ring periods before the next window.
+Nmp_tc timer_top winpre vdd vdd pmos_lvt nfin=1 l=21n
+Rtimer timer_top timer {110k*rscale}
+Ctimer timer vss {40f*cscale}
+Nmn_td timer winpre vss vss nmos_lvt nfin=2 l=21n
+Nmn_t1 timeoutb timer vss vss nmos_lvt nfin=1 l=21n
+Nmp_t1 timeoutb timer vdd vdd pmos_lvt nfin=1 l=21n
+* nfin=2, drives the reset term here and the detector's reset
+Nmn_t2 timeout timeoutb vss vss nmos_lvt nfin=2 l=21n
+Nmp_t2 timeout timeoutb vdd vdd pmos_lvt nfin=2 l=21n
 
 * select drivers, two inverters from each latch node into 28 fins of switch gates
 * The reset edge reaches latchb one NAND delay before latch, so selb rises
@@ -99,7 +151,7 @@ Nmp_o3 selbpre latchb vdd vdd pmos_lvt nfin=3 l=21n
 Nmn_o4 selb selbpre vss vss nmos_lvt nfin=8 l=21n
 Nmp_o4 selb selbpre vdd vdd pmos_lvt nfin=8 l=21n
 
-* detector window, a copy of sel with its own smaller driver
+* detector window, a copy of sel with its own smaller driver, winpre also switching the timer
 Nmn_w1 winpre latch vss vss nmos_lvt nfin=2 l=21n
 Nmp_w1 winpre latch vdd vdd pmos_lvt nfin=2 l=21n
 Nmn_w2 win winpre vss vss nmos_lvt nfin=3 l=21n
@@ -123,23 +175,41 @@ Cw_ensecond2 ensecond2 vss {cwire}
 Cw_ensecond2_n ensecond2_n vss {cwire}
 Cw_enable enable vss {cwire}
 Cw_enable_n enable_n vss {cwire}
+Cw_first_d first_d vss {cwire}
+Cw_armed armed vss {cwire}
+Cw_fd_n1 fd_n1 vss {cwire}
+Cw_startedb startedb vss {cwire}
+Cw_fd_n2 fd_n2 vss {cwire}
+Cw_sample1_p sample1_p vss {cwire}
+Cw_sample1 sample1 vss {cwire}
+Cw_sample2 sample2 vss {cwire}
+Cw_sample2_n sample2_n vss {cwire}
+Cw_first first vss {cwire}
+Cw_first_n first_n vss {cwire}
+Cw_refhigh refhigh vss {cwire}
+Cw_armedb armedb vss {cwire}
+Cw_armed_n armed_n vss {cwire}
+Cw_armed_p armed_p vss {cwire}
+Cw_started_n started_n vss {cwire}
+Cw_latch latch vss {cwire}
+Cw_started started vss {cwire}
+Cw_started_p started_p vss {cwire}
 Cw_setb setb vss {cwire}
 Cw_set_n1 set_n1 vss {cwire}
 Cw_set_n2 set_n2 vss {cwire}
 Cw_set_n3 set_n3 vss {cwire}
+Cw_set_p set_p vss {cwire}
 Cw_resetb resetb vss {cwire}
 Cw_reset_n reset_n vss {cwire}
 Cw_reset_p reset_p vss {cwire}
-Cw_latch latch vss {cwire}
 Cw_latch_n latch_n vss {cwire}
 Cw_latchb latchb vss {cwire}
 Cw_latchb_n latchb_n vss {cwire}
-Cw_armedb armedb vss {cwire}
-Cw_armed_n armed_n vss {cwire}
-Cw_timeout timeout vss {cwire}
-Cw_timeout_dummy timeout_dummy vss {cwire}
+Cw_timer_top timer_top vss {cwire}
+Cw_winpre winpre vss {cwire}
+Cw_timer timer vss {cwire}
+Cw_timeoutb timeoutb vss {cwire}
 Cw_selpre selpre vss {cwire}
 Cw_selbpre selbpre vss {cwire}
-Cw_winpre winpre vss {cwire}
 
 .ends selgen

@@ -147,7 +147,7 @@ def top(setting, fref, controls, vctrl=None, start=None):
         "Vsupply vdd 0 {vdd}",
         f"Vref ref_source 0 pulse(0 {{vdd}} {period / 4:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
         "Rref ref_source ref_in 50",
-        "Xip ref_in clk_out c0 c1 f0 f1 f2 inj_en cp_en preset oe icp_trim0 icp_trim1 q in_window vc_lo vc_hi vctrl vdd 0 pawl_tune",
+        "Xip ref_in clk_out c0 c1 f0 f1 f2 inj_en cp_en preset fast oe icp_trim0 icp_trim1 q in_window vc_lo vc_hi vctrl vdd 0 pawl_tune",
         "Cload clk_out 0 10f",
     ]
     for pin, level in controls.items():
@@ -419,16 +419,23 @@ def pushing(setting, code, span):
 
 # The whole loop on transistors
 
-ALIGN_PERIODS = 3
+CAPTURE_PERIODS = 16
 LOCK_PERIODS = 48
-START_ERROR = 30e-12
+COUNT_PERIODS = 64
+FAST_COUNT = 66
 
 
-def start_voltage(band, span, error=START_ERROR, fref=FREF_LOOP):
-    """The vctrl at which the ring's eighth edge lands `error` late on the reference, within the range."""
-    target = 8 * fref / (1 + error * fref)
-    grid = np.linspace(*span, 401)
-    return float(grid[np.argmin(np.abs(band["fit"](grid) - target))])
+def capture_band(bands, coarse, target, vtap):
+    """The fine code that the search keeps: the slowest that counts at least 66 in 64 periods at the fast tap.
+
+    A count of 66 is 3.1% fast, so the ring starts fast of the target by that
+    and at most one fine step more, and the pump pulls it in from the fast side.
+    """
+    floor = target * FAST_COUNT / COUNT_PERIODS
+    fast_enough = [fine for fine in range(FINE_CODES) if bands[coarse, fine]["fit"](vtap) >= floor]
+    if not fast_enough:
+        raise BenchError(f"no fine code of coarse {coarse} reaches {floor / 1e9:.3f} GHz at the fast tap {vtap:.3f} V")
+    return coarse, min(fast_enough)
 
 
 PREP_STOP = 200e-9
@@ -457,8 +464,8 @@ def local_nodes(setting, block):
     return nodes
 
 
-def prep_deck(setting, fref, vstart, nodes):
-    """biasgen and cpump alone under the reference, with a resistor for the ring's current.
+def prep_deck(setting, fref, nodes):
+    """biasgen and cpump alone under the reference, with a resistor for the ring's current and vctrl preset at the fast tap.
 
     From a dc start the switched-capacitor reference and the pump's balance loop
     take some 100 ns to settle, which the whole IP can't afford, so we settle
@@ -466,16 +473,17 @@ def prep_deck(setting, fref, vstart, nodes):
     """
     period = 1 / fref
     at = (round(PREP_STOP / period) - 1) * period
+    guess = 0.45 * setting.vdd
     lines = ["Vsupply vdd 0 {vdd}",
              f"Vref ref_source 0 pulse(0 {{vdd}} {period / 4:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
              "Rref ref_source ref_in 50",
              "Xrefrx ref_in refp refn vring vdd 0 refrx",
              "Xbias refp 0 vdd iref vring vdd 0 biasgen",
              f"Rring vring 0 {0.585 / RING_AMPS:.4g}",
-             "Xpump 0 vdd 0 vdd iref 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
+             "Xpump 0 vdd 0 vdd iref 0 vdd vdd vcp vctrl vc_lo vc_hi vdd 0 cpump",
              "Xfilter vcp vctrl 0 lfilter",
-             f"Vforce vctrl 0 {vstart:.4f}",
-             f".ic v(xpump.dummy)={vstart:.4f} v(refp)=0 v(refn)=0.58 v(xrefrx.refb)={setting.vdd}",
+             f".ic v(xpump.dummy)={guess:.4f} v(vctrl)={guess:.4f} v(vcp)={guess:.4f} v(refp)=0 v(refn)=0.58 "
+             f"v(xrefrx.refb)={setting.vdd}",
              ".option gmin=1e-10 rshunt=1e9",
              ".save " + " ".join(f"v({node})" for node in nodes),
              f".tran 2p {PREP_STOP:.6g} 0 2p"]
@@ -483,12 +491,14 @@ def prep_deck(setting, fref, vstart, nodes):
     return prologue(setting, "biasgen and cpump under the reference") + "\n".join(lines) + "\n.end\n"
 
 
-def prep_levels(setting, fref, vstart):
-    """Clocked steady state of biasgen's and cpump's nets, on the whole IP's hierarchy."""
+def prep_levels(setting, fref):
+    """Clocked steady state of biasgen's and cpump's nets, on the whole IP's hierarchy, and vctrl at the fast tap."""
     nodes = [f"xbias.{node}" for node in local_nodes(setting, "biasgen")]
-    nodes += [f"xpump.{node}" for node in local_nodes(setting, "cpump")] + ["vring", "iref"]
-    _, text = run_deck(setting, "prep", prep_deck(setting, fref, vstart, nodes))
-    return {f"xip.{node}": printed(text, f"snap{index}") for index, node in enumerate(nodes)}
+    nodes += [f"xpump.{node}" for node in local_nodes(setting, "cpump")] + ["vring", "iref", "vcp", "vctrl"]
+    _, text = run_deck(setting, "prep", prep_deck(setting, fref, nodes))
+    levels = {f"xip.{node}": printed(text, f"snap{index}") for index, node in enumerate(nodes)}
+    levels["vctrl"] = levels.pop("xip.vctrl")
+    return levels
 
 
 SLOW = ("xip.vring", "xip.iref", "xip.xbias.drive", "xip.xbias.mirror_gate", "xip.xbias.dump", "xip.xbias.vref",
@@ -496,29 +506,38 @@ SLOW = ("xip.vring", "xip.iref", "xip.xbias.drive", "xip.xbias.mirror_gate", "xi
         "xip.xpump.bias_p", "xip.xpump.comp_mid", "xip.xpump.dummy", "xip.xpump.bias_n", "xip.vcp", "vctrl")
 
 
-def loop_deck(setting, code, vstart, levels):
-    """The whole IP from preset codes and voltages: injection on after two periods, the pump three later.
+def reference_edge(index, fref=FREF_LOOP):
+    """Time of the reference source's rising edge number index (from 0), at the middle of its 20 ps ramp."""
+    return (0.25 + index) / fref + 10e-12
+
+
+def loop_deck(setting, code, levels, step=1e-12):
+    """The whole IP from preset codes and voltages, through the capture sequence of the logic.
+
+    vctrl is preset at the fast tap and the pump is off, with the pfd held in
+    reset. inj_en rises just after a reference falling edge, so the first
+    window opens one reference period later and the first injected edge is
+    reference edge 2. After 16 injected periods the preset is released and
+    the pump enabled, just after a reference edge.
 
     The run starts with uic from preset node voltages: the ring at a snapshot
     with one wavefront, the logic and receiver at rest with the reference low,
     and biasgen and cpump at their clocked steady state. The devices' internal
     nodes can't be preset, so for the first 100 ps ideal switches hold the slow
-    nets while those settle; then the switches open, and nothing is measured
-    before the pump turns on, 5 reference periods later.
+    nets while those settle.
     """
     period = 1 / FREF_LOOP
-    injection = 2 * period
-    pump = injection + ALIGN_PERIODS * period
-    stop = pump + (LOCK_PERIODS + 1) * period
-    controls = code_pins(*code) | {"inj_en": [(0, 0), (injection, 1)], "cp_en": [(0, 0), (pump, 1)], "preset": 0,
-                                   "oe": 1, "icp_trim0": 0, "icp_trim1": 1}
+    injection = reference_edge(0) + period / 2 + 100e-12
+    pump = reference_edge(2 + CAPTURE_PERIODS) + 100e-12
+    stop = pump + (LOCK_PERIODS + 0.5) * period
+    controls = code_pins(*code) | {"inj_en": [(0, 0), (injection, 1)], "cp_en": [(0, 0), (pump, 1)],
+                                   "preset": [(0, 1), (pump, 0)], "fast": 1, "oe": 1, "icp_trim0": 0, "icp_trim1": 1}
     vdd, vring = setting.vdd, round(levels["xip.vring"], 4)
     start = dict(levels)
     start |= {"xip.fbp": 0, "xip.fbn": vring, "xip.xring.stage1p": 0, "xip.xring.stage1n": vring,
               "xip.xring.stage2p": vring, "xip.xring.stage2n": 0, "xip.xring.stage3p": vring, "xip.xring.stage3n": 0}
     start |= {"xip.up": 0, "xip.upb": vdd, "xip.dn": 0, "xip.dnb": vdd, "xip.sel": 0, "xip.selb": vdd, "xip.win": 0,
-              "xip.refp": 0, "xip.refn": vring, "xip.xrefrx.refb": vdd, "ref_in": 0, "ref_source": 0,
-              "vctrl": vstart, "xip.vcp": vstart, "vdd": vdd}
+              "xip.refp": 0, "xip.refn": vring, "xip.xrefrx.refb": vdd, "ref_in": 0, "ref_source": 0, "vdd": vdd}
     for pin, level in controls.items():
         value = (level[0][1] if isinstance(level, list) else level) * vdd
         start[pin] = start[f"{pin}_driver"] = value
@@ -532,7 +551,7 @@ def loop_deck(setting, code, vstart, levels):
             + ".ic " + " ".join(f"v({node})={value:.5g}" for node, value in start.items()) + "\n"
             + "\n".join(clamps) + "\n"
             + f".save {vectors}\n"
-            + control(f"tran 1p {stop:.6g} 0 1p uic", f"loop.txt {vectors}")), pump
+            + control(f"tran {step:.3g} {stop:.6g} 0 {step:.3g} uic", f"loop.txt {vectors}")), pump
 
 
 def loop_figures(folder, vdd, pump_on, direction):
@@ -541,7 +560,7 @@ def loop_figures(folder, vdd, pump_on, direction):
     start_error_ps, settled_error_ps, spur_dbc and power_mw come only from a
     run that locked and settled; otherwise they are left out and their rows fail.
     """
-    record = lockrun.reduce(folder / "loop.txt", vdd, pump_on, FREF_LOOP, injection=pump_on - ALIGN_PERIODS / FREF_LOOP)
+    record = lockrun.reduce(folder / "loop.txt", vdd, pump_on, FREF_LOOP, injection=pump_on - CAPTURE_PERIODS / FREF_LOOP)
     lockrun.write_record(folder / "periods.txt", record, f"pawl.bench from loop.txt, pump on at {pump_on:.6g} s")
     figures, reason = lockrun.figures(lockrun.read_record(folder / "periods.txt"), direction)
     if reason:
@@ -563,7 +582,7 @@ def window_deck(setting):
     """
     low, high, length = WINDOW_RAMP
     lines = ["Vsupply vdd 0 {vdd}", f"Iref iref 0 {IREF_NOMINAL}",
-             "Xpump 0 vdd 0 vdd iref 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump", "Xfilter vcp vctrl 0 lfilter",
+             "Xpump 0 vdd 0 vdd iref 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump", "Xfilter vcp vctrl 0 lfilter",
              f"Vforce vctrl 0 pwl(0 {low} {length:.6g} {high})",
              "Clo vc_lo 0 1f", "Chi vc_hi 0 1f"]
     return (prologue(setting, "window comparator thresholds") + "\n".join(lines) + "\n"
@@ -599,8 +618,8 @@ def blocks(setting):
     return figures
 
 
-def search_band(setting, span):
-    """The band nearest 8 x fref at mid-range, coarse code first, as the logic's search does."""
+def search_band(setting, span, vtap):
+    """The band that the logic's search keeps for 8 x fref: coarse code first at mid-range, then fine at the fast tap."""
     middle = sum(span) / 2
 
     def ramps(codes):
@@ -611,19 +630,22 @@ def search_band(setting, span):
     coarse = min(middles, key=lambda code: abs(middles[code]["fit"](middle) - TARGET_LOOP))[0]
     bands = ramps([(coarse, fine) for fine in range(FINE_CODES) if fine != FINE_CODES // 2])
     bands[coarse, FINE_CODES // 2] = middles[coarse, FINE_CODES // 2]
-    code = nearest_band(bands, TARGET_LOOP, span)
+    code = capture_band(bands, coarse, TARGET_LOOP, vtap)
     return code, bands[code]
 
 
 def loop(setting):
     span = control_range(setting)
-    code, band = search_band(setting, span)
-    vstart = start_voltage(band, span)
-    deck, pump_on = loop_deck(setting, code, vstart, prep_levels(setting, FREF_LOOP, vstart))
+    levels = prep_levels(setting, FREF_LOOP)
+    vtap = levels["vctrl"]
+    code, band = search_band(setting, span, vtap)
+    start_pct = 100 * (band["fit"](vtap) / TARGET_LOOP - 1)
+    print(f"fast_tap_v = {vtap:.4g}\nstart_fast_pct = {start_pct:.4g}")
+    deck, pump_on = loop_deck(setting, code, levels)
     folder, _ = run_deck(setting, "loop", deck)
     figures, errors = loop_figures(folder, setting.vdd, pump_on, np.sign(band["gain"]))
     (setting.folder / "loop_errors.txt").write_text(
-        f"# coarse {code[0]} fine {code[1]} vstart {vstart:.4f}\n" + "\n".join(f"{error * 1e12:.4f}" for error in errors) + "\n")
+        f"# coarse {code[0]} fine {code[1]} fast tap {vtap:.4f} V\n" + "\n".join(f"{error * 1e12:.4f}" for error in errors) + "\n")
     return figures
 
 

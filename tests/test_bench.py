@@ -66,13 +66,6 @@ def test_tuning_figures_pick_the_worst_band_in_either_order():
     assert forward["overlap_pct"] == pytest.approx(100 * (1.12 - 1.1) / 0.12)
 
 
-def test_start_voltage_lands_late_by_the_asked_error():
-    band = line_band(4.8e9, 5.2e9)
-    volts = bench.start_voltage(band, SPAN, error=30e-12, fref=625e6)
-    ring = band["fit"](volts)
-    assert 8 / ring - 1 / 625e6 == pytest.approx(30e-12, abs=0.5e-12)
-
-
 def test_driver_steps_have_20_ps_edges():
     text = bench.driver([(0, 0), (1e-9, 1)])
     assert text == "pwl(0 {0*vdd} 1e-09 {0*vdd} 1.02e-09 {1*vdd})"

@@ -1,15 +1,16 @@
 * behavioural tri-state pfd with window detector
 
-.subckt pfd ref fb win up upb dn dnb in_window vdd vss
+.subckt pfd ref fb win en timeout up upb dn dnb in_window vdd vss
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model to_level dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5p t_fall=5p)
 .model flop d_dff(clk_delay=2p set_delay=2p reset_delay=2p rise_delay=3p fall_delay=3p ic=0)
 .model gate_and d_and(rise_delay=3p fall_delay=3p)
-.model reset_and d_and(rise_delay=15p fall_delay=3p)
+.model gate_or d_or(rise_delay=3p fall_delay=3p)
+.model reset_and d_and(rise_delay=12p fall_delay=3p)
 .model skew d_buffer(rise_delay=5p fall_delay=5p)
 .model high d_pullup(load=1f)
 
-Ain [ref fb win] [ref_d fb_d win_d] to_logic
+Ain [ref fb win en timeout] [ref_d fb_d win_d en_d timeout_d] to_logic
 Ahigh one high
 
 * input gates, matched
@@ -19,10 +20,11 @@ Ahigh one high
 Agate_fb [fb_d win_d] fb_gated gate_and
 Agate_ref [ref_d win_d] ref_gated gate_and
 
-* up and dn with delayed reset
+* up and dn with delayed reset, also held in reset while en is low or on the select time-out
 Aup one ref_gated null reset up_d upb_d flop
 Adn one fb_gated null reset dn_d dnb_d flop
-Areset [up_d dn_d] reset reset_and
+Aboth [up_d dn_d] both reset_and
+Areset [both timeout_d ~en_d] reset gate_or
 
 * window detector
 Adelay_ref ref_gated ref_late skew
