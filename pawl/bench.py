@@ -420,7 +420,7 @@ def pushing(setting, code, span):
 # The whole loop on transistors
 
 CAPTURE_PERIODS = 16
-LOCK_PERIODS = 48
+LOCK_PERIODS = 60
 COUNT_PERIODS = 64
 FAST_COUNT = 66
 
@@ -560,7 +560,7 @@ def loop_figures(folder, vdd, pump_on, direction):
     start_error_ps, settled_error_ps, spur_dbc and power_mw come only from a
     run that locked and settled; otherwise they are left out and their rows fail.
     """
-    record = lockrun.reduce(folder / "loop.txt", vdd, pump_on, FREF_LOOP, injection=pump_on - CAPTURE_PERIODS / FREF_LOOP)
+    record = lockrun.reduce(folder / "loop.txt", vdd, pump_on, FREF_LOOP, injection=pump_on - (CAPTURE_PERIODS + 0.5) / FREF_LOOP)
     lockrun.write_record(folder / "periods.txt", record, f"pawl.bench from loop.txt, pump on at {pump_on:.6g} s")
     figures, reason = lockrun.figures(lockrun.read_record(folder / "periods.txt"), direction)
     if reason:
@@ -634,18 +634,37 @@ def search_band(setting, span, vtap):
     return code, bands[code]
 
 
+LOCK_STEPS = (2e-12, 1e-12)
+
+
+def lock_run(setting, code, levels):
+    """The lock run at 2 ps, which agreed with a 1 ps run at tt within 0.01 ps settled and 0.1 dB spur.
+
+    Newton can fail at the coarser step on a fast edge ("timestep too small"),
+    so that case alone is run again at 1 ps.
+    """
+    for step in LOCK_STEPS:
+        deck, pump_on = loop_deck(setting, code, levels, step=step)
+        try:
+            folder, _ = run_deck(setting, "loop", deck)
+            return folder, pump_on, step
+        except BenchError as problem:
+            if "timestep too small" not in str(problem).lower() or step == LOCK_STEPS[-1]:
+                raise
+            print(f"lock run at {step * 1e12:.3g} ps stopped ({problem}); running it at {LOCK_STEPS[-1] * 1e12:.3g} ps",
+                  file=sys.stderr)
+
+
 def loop(setting):
     span = control_range(setting)
     levels = prep_levels(setting, FREF_LOOP)
     vtap = levels["vctrl"]
     code, band = search_band(setting, span, vtap)
     start_pct = 100 * (band["fit"](vtap) / TARGET_LOOP - 1)
-    print(f"fast_tap_v = {vtap:.4g}\nstart_fast_pct = {start_pct:.4g}")
-    deck, pump_on = loop_deck(setting, code, levels)
-    folder, _ = run_deck(setting, "loop", deck)
-    figures, errors = loop_figures(folder, setting.vdd, pump_on, np.sign(band["gain"]))
-    (setting.folder / "loop_errors.txt").write_text(
-        f"# coarse {code[0]} fine {code[1]} fast tap {vtap:.4f} V\n" + "\n".join(f"{error * 1e12:.4f}" for error in errors) + "\n")
+    print(f"loop_coarse = {code[0]}\nloop_fine = {code[1]}\nfast_tap_v = {vtap:.4g}\nstart_fast_pct = {start_pct:.4g}")
+    folder, pump_on, step = lock_run(setting, code, levels)
+    print(f"loop_step_ps = {step * 1e12:.3g}")
+    figures, _ = loop_figures(folder, setting.vdd, pump_on, np.sign(band["gain"]))
     return figures
 
 

@@ -13,10 +13,9 @@ from pawl import measure
 from pawl.measure import MeasureError
 
 RING_EDGES = 8
-SETTLED_CHANGE = 0.1e-12
-SETTLED_SPAN = 5
+LOCK_WINDOW = 5e-12
 SETTLED_PERIODS = 32
-SETTLED_LEAST = 16
+SPUR_PERIODS = 16
 CORRECTION_PERIODS = 10
 CORRECTION_LEAST = 0.5e-12
 LEAST_PERIODS = SETTLED_PERIODS + 10
@@ -81,14 +80,17 @@ def reduce(path, vdd, pump_on, fref, injection=None):
     errors = detector_errors(starts, measure.crossings(t, up, half, "rise"), measure.crossings(t, dn, half, "rise"),
                              period)
 
-    # In lock the ring's eighth edge sits on the reference edge, so the count windows
-    # start half a ring period early, or that edge would fall on either side by chance.
+    # Each count window starts half a ring period after its reference edge. The
+    # eighth edge of a period reaches fbp on the reference edge in lock and up to
+    # the ring's fast error ahead of it while the loop pulls in, and the first
+    # edge of the next period one ring period after it, so the boundary between
+    # them must sit after the reference edge.
     ring = measure.crossings(t, fbp, (fbp.max() + fbp.min()) / 2, "rise")
-    early = period / (2 * RING_EDGES)
+    late = period / (2 * RING_EDGES)
     capture = references[:0]
     if injection is not None:
         capture = references[(references > injection) & (references <= pump_on)]
-    counted = np.concatenate((capture, compared)) - early
+    counted = np.concatenate((capture, compared)) + late
     counts = ring_counts(counted, ring)
 
     energy_so_far = cumulative_trapezoid(vdd * -current, t, initial=0)
@@ -178,28 +180,21 @@ def read_record(path):
 
 # Figures
 
-def settled_index(errors, span=SETTLED_SPAN):
-    """The first period from which the error moves less than 0.1 ps over any five periods.
-
-    An undefined error counts as moving.
-    """
-    errors = np.asarray(errors, dtype=float)
-    moving = [index for index in range(span, len(errors))
-              if not abs(errors[index] - errors[index - span]) < SETTLED_CHANGE]
-    return max(moving, default=span - 1) + 1
-
-
 def unlocked_reason(record):
-    """Why the run's lock figures can't be given, or None for a run that locked and settled."""
+    """Why the run's lock figures can't be given, or None for a run that locked.
+
+    Locked means 8 ring edges in every compared period and a detector error
+    inside the lock detector's 5 ps window over the last 32 periods.
+    """
     miscounted = np.flatnonzero(record.ring_edges != RING_EDGES)
     if miscounted.size:
         return f"{miscounted.size} compared periods without {RING_EDGES} ring edges"
     undefined = np.flatnonzero(np.isnan(record.errors))
     if undefined.size:
         return f"{undefined.size} compared periods without a detector pulse pair"
-    settled = len(record.errors) - settled_index(record.errors)
-    if settled < SETTLED_LEAST:
-        return f"the detector error settled only for the last {settled} periods, not {SETTLED_LEAST}"
+    outside = np.count_nonzero(np.abs(record.errors[-SETTLED_PERIODS:]) >= LOCK_WINDOW)
+    if outside:
+        return f"the detector error lay outside the {LOCK_WINDOW * 1e12:g} ps lock window in {outside} of the last {SETTLED_PERIODS} periods"
     return None
 
 
@@ -237,15 +232,14 @@ def figures(record, direction):
     power = record.energy[tail].sum() / (record.end - record.references[tail][0])
     if power < 0:
         raise MeasureError(f"supply power is negative ({power:.4g} W); is the current's sign swapped?")
-    settled = settled_index(record.errors)
     result |= {
         "start_error_ps": abs(record.errors[0]) * 1e12,
         "settled_error_ps": np.abs(record.errors[tail]).max() * 1e12,
         "power_mw": power * 1e3,
     }
-    clock = record.clock[record.clock > record.references[settled]]
+    clock = record.clock[record.clock > record.references[-SPUR_PERIODS]]
     if len(clock) < 2 * RING_EDGES:
-        return result, f"clk_out made only {len(clock)} rising edges once the error settled"
+        return result, f"clk_out made only {len(clock)} rising edges in the last {SPUR_PERIODS} periods"
     result["spur_dbc"] = measure.spur_from_edges(clock, ratio=RING_EDGES)
     return result, None
 

@@ -9,6 +9,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from pawl import lockrun  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "plots"
 SIGNOFF = ROOT / "build" / "signoff" / "pawl_tune" / "spec"
@@ -34,14 +36,17 @@ def tuning(path, out, corner):
 
 
 def lock(path, out, corner, label="loop bench"):
-    errors = np.loadtxt(path, comments="#")
-    if errors.ndim != 1 or len(errors) < 2:
-        raise ValueError(f"{path}: expected one phase error a line")
+    """Detector error and vctrl by reference period after the pump turns on, from the run's record."""
+    record = lockrun.read_record(path)
+    periods = np.arange(len(record.errors))
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    axes.plot(np.arange(len(errors)), errors, marker=".")
+    axes.plot(periods, record.errors * 1e12, marker=".", color="tab:blue")
     axes.axhline(0, color="0.5", linewidth=0.8)
-    axes.set(xlabel="reference period after pump on", ylabel="phase error at detector (ps)",
-             title=f"Lock at 5 GHz, {label} at {corner} (schematic, whole loop)")
+    axes.set(xlabel="reference period after the pump turns on", ylabel="error at the detector (ps)",
+             title=f"Lock at 5 GHz, {label} at {corner} (schematic)")
+    control = axes.twinx()
+    control.plot(periods, record.vctrl, color="tab:orange")
+    control.set_ylabel("vctrl (V)", color="tab:orange")
     figure.tight_layout()
     figure.savefig(out)
 
@@ -57,7 +62,7 @@ def main():
     loop_folder = args.loop or SIGNOFF / "loop" / args.corner
     OUT.mkdir(parents=True, exist_ok=True)
     tuning(blocks / "tuning.txt", OUT / f"tuning_{args.corner}.png", args.corner)
-    lock(loop_folder / "loop_errors.txt", OUT / f"lock_{args.corner}.png", args.corner, args.label)
+    lock(loop_folder / "loop" / "periods.txt", OUT / f"lock_{args.corner}.png", args.corner, args.label)
 
 
 if __name__ == "__main__":

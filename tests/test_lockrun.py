@@ -101,17 +101,18 @@ def test_a_miscounted_capture_period_is_counted():
     assert figures["count_errors"] == 1
 
 
-def test_a_moving_error_leaves_the_lock_figures_out():
-    figures, reason = lockrun.figures(locked_record(25e-12 * 0.9 ** np.arange(48)), direction=1.0)
+def test_a_slow_pull_in_leaves_the_lock_figures_out():
+    # 26 ps at the start of the last 32 periods
+    figures, reason = lockrun.figures(locked_record(60e-12 * 0.95 ** np.arange(48)), direction=1.0)
     assert not set(LOCK_FIGURES) & set(figures)
-    assert "settled" in reason
+    assert "lock window" in reason
 
 
-@pytest.mark.parametrize("step_at, locked", [(27, True), (28, False)])
-def test_the_error_must_stay_settled_for_16_periods(step_at, locked):
-    errors = np.where(np.arange(48) < step_at, 1.8e-12, 1.5e-12)
-    # the step moves the error over periods step_at to step_at + 4
-    assert lockrun.settled_index(errors) == step_at + 5
+@pytest.mark.parametrize("index, locked", [(15, True), (16, False), (47, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_error_must_stay_inside_5_ps_over_the_last_32_periods(index, locked, sign):
+    errors = np.full(48, 1.5e-12)
+    errors[index] = sign * 5.2e-12
     figures, reason = lockrun.figures(locked_record(errors), direction=1.0)
     assert (reason is None) == locked
     assert ("power_mw" in figures) == locked
@@ -124,15 +125,6 @@ def test_a_missing_detector_pulse_leaves_the_figures_out():
     assert not set(LOCK_FIGURES) & set(figures)
     assert "wrong_corrections" not in figures
     assert "detector" in reason
-
-
-def test_settled_index_waits_for_the_error_to_stop_moving():
-    errors = np.array([20, 10, 5, 2.5, 1.2, 0.6, 0.3, 0.2, 0.15, 0.12, 0.11, 0.1, 0.105, 0.1]) * 1e-12
-    # 0.3 ps at index 6 against 0.1 ps at index 11 is the last change of 0.1 ps or more
-    assert lockrun.settled_index(errors) == 12
-    assert lockrun.settled_index(np.full(10, 1e-12)) == 5
-    errors[12] = math.nan
-    assert lockrun.settled_index(errors) == 13
 
 
 def test_a_swapped_supply_current_fails():
@@ -196,13 +188,14 @@ def square(t, rises, width, high, ramp=10e-12):
     return high * wave
 
 
-def write_loop(path, errors, clock_step=2e-12):
+def write_loop(path, errors, clock_step=2e-12, fb_rises=None):
     """A wrdata file of a run whose detector error at reference k is errors[k]; vctrl steps against it."""
     count = len(errors)
     t = np.arange(0, (count + 0.5) * PERIOD, 0.5e-12)
     references = PERIOD / 4 + PERIOD * np.arange(count)
     refp = square(t, references, PERIOD / 2, 0.58)
-    fb_rises = [reference + error + index * RING for reference, error in zip(references, errors) for index in range(8)]
+    if fb_rises is None:
+        fb_rises = [reference + error + index * RING for reference, error in zip(references, errors) for index in range(8)]
     fbp = square(t, fb_rises, RING / 2, 0.58)
     up = square(t, references + 5e-12, 20e-12 + np.maximum(errors, 0), 0.7)
     dn = square(t, references + errors + 5e-12, 20e-12 + np.maximum(-errors, 0), 0.7)
@@ -252,6 +245,18 @@ def test_reduce_counts_a_missing_ring_edge(tmp_path):
     assert record.ring_edges.tolist() == [8, 8, 8, 8, 8, 7, 8, 8, 8, 8]
 
 
+def test_reduce_counts_eight_edges_while_a_fast_ring_pulls_in(tmp_path):
+    # Each injected edge restarts the ring on the reference edge, and its eighth edge waits at the
+    # multiplexer 150 ps ahead of the next one, then less each period.
+    errors = -150e-12 * 0.8 ** np.arange(16)
+    references = PERIOD / 4 + PERIOD * np.arange(16)
+    fb_rises = [reference + index * (PERIOD + error) / 8 for reference, error in zip(references, errors)
+                for index in range(1, 9)]
+    write_loop(tmp_path / "loop.txt", errors, fb_rises=fb_rises)
+    record = lockrun.reduce(tmp_path / "loop.txt", 0.7, PERIOD, 1 / PERIOD)
+    assert record.ring_edges.tolist() == [8] * 14
+
+
 def test_reduce_refuses_a_missing_waveform(tmp_path):
     with pytest.raises(MeasureError):
         lockrun.reduce(tmp_path / "loop.txt", 0.7, 0.0, 1 / PERIOD)
@@ -260,7 +265,7 @@ def test_reduce_refuses_a_missing_waveform(tmp_path):
 def test_loop_bench_writes_the_record_and_reads_its_figures(tmp_path, monkeypatch):
     monkeypatch.setattr(lockrun, "LEAST_PERIODS", 12)
     monkeypatch.setattr(lockrun, "SETTLED_PERIODS", 4)
-    monkeypatch.setattr(lockrun, "SETTLED_LEAST", 4)
+    monkeypatch.setattr(lockrun, "SPUR_PERIODS", 4)
     monkeypatch.setattr(bench, "FREF_LOOP", 1 / PERIOD)
     errors = 25e-12 * 0.6 ** np.arange(24)
     references = write_loop(tmp_path / "loop.txt", errors)
