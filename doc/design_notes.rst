@@ -15,10 +15,15 @@ After an injected edge, div8 counts seven rising edges of ``fbp`` and raises ``d
 falling edge of ``fbp``, while the reference is still low, selgen raises ``sel``, so both inputs of
 the multiplexer are low when it switches. The ring's own eighth rising edge still arrives at
 ``fbp``, because it was launched before ``sel`` rose, but the multiplexer ignores it and passes the
-reference edge instead. ``sel`` falls once ``fbp`` and the reference are both high, or after a
-self-timed delay of about 50 ps past the eighth edge, so a reference that stops low cannot stop the
-ring. div8 is held in its start state while ``sel`` is high, so it restarts from every injected
-edge.
+reference edge instead. A fast ring simply waits at the multiplexer for the reference. ``sel``
+falls once ``fbp`` and the reference are both high. div8 is held in its start state while ``sel``
+is high, so it restarts from every injected edge.
+
+A select time-out keeps the ring running when the reference stops. It is an RC timer that starts
+when ``sel`` rises, whatever fb does, and fires after 2.05 ns at ff, 3.26 ns at tt and 4.87 ns at
+ss (``benches/div8_selgen.sp``, schematic). It has to outlast the first window (below), and in lock
+the ring waits only until the reference edge, so a long time-out costs nothing there. The time-out
+also resets the pfd.
 
 The pfd compares the ring's own eighth edge with the reference edge. Both inputs pass a NAND gate
 that takes ``win`` (a copy of ``sel``), so the detector sees only edges inside the window and the
@@ -26,6 +31,29 @@ two paths have the same delay. The ring slows as vctrl rises, so the detector's 
 slow) drives the pump's sink. The error per reference period follows
 e[k+1] = (1 - G) e[k], with G = |k| Icp / (C fref), where k = (1/f) df/dvctrl is about 0.6 /V
 near 5 GHz at tt, Icp is 100 uA at a 625 MHz reference and C is the filter's total capacitance.
+
+Capture
+-------
+
+The logic starts the loop in a fixed order. The band search leaves vctrl preset at the fast tap, a
+quarter of the way up the control range (0.344 V at tt, 0.316 V at ss and 0.370 V at ff), on the
+slowest fine code that counts at least 66 in 64 reference periods, so the ring runs between about
+3% and one fine step fast of the target. The pump is off, and ``cp_en`` low also holds the pfd in
+reset. The logic then raises ``inj_en``.
+
+The first window after ``inj_en`` ignores div8. selgen arms once the retimed enable is high while
+the reference is high, and opens the window at the first fb falling edge after the reference has
+fallen. The ring stops with its wavefront at the multiplexer, and the next reference rising edge
+restarts it, so the first injected period starts in phase whatever the div8 state was. Waiting for
+a normal window to drift onto the reference instead would meet it from the late side, which leaves
+a runt low phase at the multiplexer. The first hold lasts up to half a reference period, 1.6 ns at
+312.5 MHz, which is why the time-out is that long. From then on the fast ring's eighth edge waits
+at the multiplexer every period, by 8% of a period at most.
+
+After 16 injected periods the logic releases the preset and enables the pump, just after a
+reference edge. The pump then pulls the ring in from the fast side. We cannot wait for in_window
+instead: with the pump off, the frequency error shows every period as a static error of
+8 Tring - Tref, tens of ps against in_window's 5 ps, so in_window would never rise.
 
 Blocks
 ------
@@ -50,14 +78,15 @@ Blocks
      - Four TSPC flops in a twisted ring, with a steering term that brings the unused states back
        into the count.
    * - selgen
-     - Select latch set by a NAND4 (d7, retimed inj_en, reference low, fb low) and reset by
-       (fb and reference) or the time-out.
+     - Select latch set when the reference and fb are low and either the first-window latches
+       (armed, not yet started) or d7 with injection started allow it, and reset by (fb and
+       reference) or the RC time-out. inj_en is retimed to the ring by two TSPC flops.
    * - pfd
-     - Tri-state detector with gated inputs and a reset from both states, and an in_window flag
-       from two sampling flops.
+     - Tri-state detector with gated inputs and a reset from both states, from the select
+       time-out, or while cp_en is low, and an in_window flag from two sampling flops.
    * - cpump
-     - Current-steering pump with a balance amplifier that holds the dummy node at vctrl, preset
-       divider, and a window comparator on a vdd ladder.
+     - Current-steering pump with a balance amplifier that holds the dummy node at vctrl, a preset
+       divider with a middle and a fast tap, and a window comparator on a vdd ladder.
    * - lfilter
      - 30 fF on the pump output, 5 kohm to vctrl, 350 fF on vctrl.
    * - biasgen
@@ -74,7 +103,11 @@ The control range is the span of the pump's window comparator, whose taps sit at
 of vdd: 0.274 to 0.562 V at tt, 0.257 to 0.532 V at ss and 0.289 to 0.591 V at ff (blocks bench,
 ``window`` deck). Every band is rated over the middle 80% of that span. The blocks bench ramps
 vctrl once a band, 32 bands a corner, with the ring on biasgen's vring and a load of one nfin=2
-inverter for each block that reads fbp and fbn.
+inverter for each block that reads fbp and fbn. Each ramp steps at 1/50 of the fastest cycle that
+its band can reach (a bound by coarse and fine code and corner, with 10% margin), and a ramp whose
+fastest cycle got fewer than 50 steps fails. Ring edges are placed on a cubic through the samples
+around each crossing. Against the 1 ps ramps of the first cut, band frequencies read 0.09 to 0.2%
+lower and the worst gain spread at tt moved from 1.755 to 1.759.
 
 .. list-table:: Blocks bench, schematic
    :header-rows: 1
@@ -86,23 +119,23 @@ inverter for each block that reads fbp and fbn.
      - Worst gain spread
      - Pushing (%/%)
    * - tt
-     - 1.82
-     - 7.18
-     - 56.9%
-     - 1.75
-     - 0.058
+     - 1.81
+     - 7.17
+     - 56.8%
+     - 1.76
+     - 0.057
    * - ss
      - 1.67
      - 6.01
-     - 46.5%
-     - 2.04
+     - 46.4%
+     - 2.02
      - 0.014
    * - ff
      - 1.99
-     - 8.60
+     - 8.59
      - 61.1%
-     - 1.39
-     - 0.080
+     - 1.41
+     - 0.079
 
 The ring slows as vctrl rises. Near 5 GHz at tt the gain is about -3 GHz/V, or k = -0.6 /V. The
 tuned part is an nMOS with its gate on vctrl and a pMOS with its gate on the node, both of whose
@@ -161,53 +194,108 @@ The whole IP has no dc operating point that ngspice finds by itself: the TSPC fl
 nodes floating, and the latches have metastable points. From vdd = 0 it powers up, but the
 switched-capacitor pump reference then needs 50 to 100 ns to settle, too long for a loop run. So
 the loop bench first runs biasgen and cpump alone for 200 ns under the reference, with a resistor
-for the ring's current, and starts the whole IP with ``uic`` from that run's last period. The ring
-starts from a snapshot with one wavefront, and the logic and receiver nets from their levels with
-the reference low. The devices' internal nodes cannot be preset, so ideal switches in the
-testbench hold the slow nets for the first 100 ps while those settle. Nothing is measured before
-the pump turns on, 8 ns later.
+for the ring's current and vctrl preset at the fast tap, and starts the whole IP with ``uic`` from
+that run's last period. The ring starts from a snapshot with one wavefront, and the logic and
+receiver nets from their levels with the reference low. The devices' internal nodes cannot be
+preset, so ideal switches in the testbench hold the slow nets for the first 100 ps while those
+settle. The run then follows the capture sequence, with the bench driving the logic's pins.
 
 Lock runs
 ---------
 
-The loop bench picks the band nearest 5 GHz at mid-range, coarse code first as the logic's search
-would, starts vctrl where the ring's eighth edge lands about 30 ps late, turns injection on after
-two reference periods and the pump three periods later, and runs 48 periods more at a 1 ps step.
-That is 54 reference periods (86 ns) of the whole IP on transistors, 596 FinFETs.
+The loop bench chooses its band the way the logic's search will. It ramps fine code 4 of every
+coarse code and keeps the coarse code nearest 5 GHz at mid-range, then ramps that code's other
+fine codes and keeps the slowest one that runs at least 66/64 of 5 GHz at the fast tap. The preset
+run gives the fast tap. From the start, vctrl is preset at the tap with the pump off, ``inj_en``
+rises 100 ps after the first reference falling edge, and the first injected edge is reference edge
+2. The preset is released and the pump enabled 100 ps after reference edge 18, and the run goes on
+for 60 reference periods more. That is 78 reference periods (125 ns) of the whole IP on
+transistors, about 630 FinFETs.
 
-Measured time in the last CI run (loop bench, ``cpu_minutes``): 28.5 CPU-minutes at tt, 28.2 at
-ss and 29.7 at ff, about 20 CPU-seconds a simulated ns. The blocks bench took 21.5 to 22.8
-CPU-minutes a corner against the 8 planned, and the whole CI run 153 CPU-minutes against 150, so
-the blocks bench's ramps are the first place to cut. The plan's limit for a whole-transistor run
-is 30 minutes a corner, and the run sits at that limit, so we keep it as the lock run for now and
-do not use the two-run form. The next step cuts the run, not the step: fewer devices in pfd,
-selgen and div8, and a start that needs fewer periods.
-
-Two runs at tt so far:
+Loop bench runs of the committed netlists, schematic, 625 MHz reference:
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Start
-     - Result
-   * - loop bench from a dc start (gmin 1e-10, 1 Gohm shunt), band (2, 5), 40 periods,
-       before the second pass on cpump and pfd
-     - 21.6 ps late
-     - Locked: the detector error fell to 0.43 ps in 7 periods and 0.06 ps by the end (settled
-       error 0.09 ps), 8 ring edges in every period, no wrong-way correction, supply power
-       0.33 mW. Spur -29.6 dBc from the settled periods.
-   * - loop bench as committed (uic start), band (2, 4), 48 periods
-     - no capture
-     - Not locked: injection had not captured the reference when the pump turned on, the
-       detector held dn, and vctrl ran to the rail within 8 ns. The same at ss and ff.
+   * - Corner
+     - Band (coarse, fine)
+     - Fast at the tap
+     - Error at pump on (ps)
+     - Largest error, last 32 periods (ps)
+     - Periods without 8 edges
+     - Wrong-way corrections
+     - Power (mW)
+     - Spur (dBc)
+   * - tt
+     - (2, 5)
+     - 8.8%
+     - 135.5
+     - 0.21
+     - 0
+     - 0
+     - 0.335
+     - -29.6
+   * - ss
+     - (3, 5)
+     - 5.9%
+     - 98.5
+     - 1.06
+     - 0
+     - 0
+     - 0.327
+     - -28.7
+   * - ff
+     - (2, 2)
+     - 3.6%
+     - 77.2
+     - 0.22
+     - 0
+     - 0
+     - 0.393
+     - -32.4
 
 .. image:: plots/lock_tt.png
 
-The first run shows that the transistor loop closes and settles as the behavioural loop predicts
-(G of about 0.3 a period). The second shows what the review's case S2 warned of: with the pump on
-before capture the loop is lost. Capture from an arbitrary phase can take up to 20 periods with
-the ring slow (every missed window stretches the ring by the select time-out) and longer with it
-fast. The pfd must be held in reset, and the pump off, until in_window has been seen, and the run
-must start the ring in phase with the reference. This is the first thing to fix.
+Every one of the 17 capture periods and 60 lock periods had 8 ring edges at every corner. The
+error falls by about a quarter a period at tt, but at ss it falls by only 8% a period at first:
+the fast tap sits in the low-gain end of the band, and G grows from about 0.08 to 0.2 as vctrl
+climbs. The ss run is why the lock run lasts 60 periods after the pump turns on. With 52, the
+largest error over the last 32 periods was 3.9 ps. After the pull-in, the ss error keeps creeping
+by about 0.05 ps a period for tens of periods, which points at a slow settling inside the pump or
+bias rather than the loop itself. The spur misses the specification's -35 dBc at every corner, as
+the reference's falling edge still kicks the ring through the multiplexer (review F3).
 
+The power row counts only the analog blocks. The logic is not built yet.
+
+Time step and CPU
+-----------------
+
+The lock run uses a 2 ps step. We ran one tt lock deck (the netlists of that day, 48 periods after
+the pump turned on) at 1, 2 and 3 ps. At 2 ps the errors were within 0.8 ps of the 1 ps run in the
+first periods of the pull-in, within 0.1 ps from the seventh period on and within 0.01 ps at the
+end, so the settled figure agrees to 0.02 ps. The spur over the last 24 periods agreed within
+0.03 dB (-29.56 against -29.59 dBc). At 3 ps the whole IP aborted with "timestep too small" at
+1.36 ns until a 20 fF pad capacitance was put on ``ref_in``. Then it ran, but its settled error came
+out 0.22 ps above the 1 ps run, outside the 0.1 ps that we allow. 4 ps aborted either way. If a
+2 ps run aborts, the bench runs it again at 1 ps and prints the step it used (``loop_step_ps``).
+
+Standalone runs of the benches on this machine, two ngspice runs at a time beside other work:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - blocks (CPU-minutes)
+     - 4.1
+     - 3.9
+     - 6.0
+   * - loop (CPU-minutes)
+     - 16.2
+     - 15.5
+     - 16.9
+
+The whole-transistor lock run stays under the plan's 30 minutes a corner, so it is the lock run,
+and the two-run form is not used. The CI run prints each bench's ``cpu_minutes`` and its own total.

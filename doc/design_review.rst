@@ -70,8 +70,9 @@ is marked *pending* and stands in ``signoff/pending``.
      - major
      - The specification's two-run form unless a measured whole-transistor run stays under
        30 minutes a corner. One vctrl ramp a band.
-     - Each bench prints its CPU time. The whole-loop run measured 29 to 31 CPU-minutes a
-       corner (``doc/design_notes.rst``).
+     - Each bench prints its CPU time. The loop bench, with the whole-transistor lock run at a
+       2 ps step, measured 15.5 to 16.9 CPU-minutes a corner (``doc/design_notes.rst``).
+       Measured under 30 minutes, so the two-run form is not used.
    * - R8
      - A stopped reference leaves lock high while vctrl runs to a rail.
      - major
@@ -91,19 +92,18 @@ is marked *pending* and stands in ``signoff/pending``.
      - Pump and injection turned on together while the ring's phase is arbitrary can move
        vctrl past vlo and force a false retry.
      - major
-     - Injection first, pump after the ring has aligned. The loop bench turns injection on
-       three reference periods before the pump.
-     - Held: the committed loop run turns the pump on three periods after injection, before
-       capture, and loses lock at every corner. The pfd reset until in_window, and the
-       logic's sequence with its bench from arbitrary div8 phases, are *pending*.
+     - Injection first through a first window that ignores div8, 16 injected periods with the
+       pump off and the pfd in reset, then the pump (F1, F6).
+     - The loop bench locks from this sequence at tt, ss and ff. The logic's bench from 16
+       div8 phases is *pending* (logic).
    * - S3
      - A ring 5% slow at injection turn-on leaves a low pulse at fb shorter than one stage
        delay, so the eighth edge can be lost.
      - major
-     - Held: ``benches/inject.sp`` loses the count with the ring 3.5% or more slow. Not fixed
-       yet. The logic's sequence must bring the ring within about 2.5% before injection, for
-       example by presetting vctrl toward the fast end.
-     - ``benches/inject.sp``. Listed as open in ``signoff/pending``.
+     - The ring is never started slow: vctrl is preset at a fast tap and the fine search keeps
+       the slowest code that counts at least 66 in 64 periods (F7).
+     - The loop bench starts 3.6% to 8.8% fast at the three corners and locks. The logic bench
+       showing that every start is fast is *pending*.
    * - S4
      - A retry at the end of the fine field steps coarse but keeps or wraps fine, landing far
        from the target.
@@ -118,3 +118,103 @@ is marked *pending* and stands in ``signoff/pending``.
      - The lock run starts with at least 20 ps of error and runs 48 periods after the pump
        turns on, and the spur is taken from the last 32.
      - spur row of the loop bench.
+
+Review of the first loop
+------------------------
+
+The first loop was read as built (every leaf netlist, the benches, the pending list and the sign-off
+run at tt, ss and ff), and the rewritten capture sequence went to a reviewer with no part in it.
+Findings F1 to F10 follow, with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - A pump held off until in_window is seen never turns on. With the pump off the ring's
+       frequency error shows as a static error of 8 Tring - Tref, 16 ps for 1% at 5 GHz,
+       against the 5 ps window.
+     - blocker
+     - Capture with the pump off and vctrl preset at the fast tap. After 16 injected periods
+       the preset is released and the pump enabled just after a reference edge. The pfd is
+       held in reset while cp_en is low (``circuits/pfd.sp``).
+     - The loop bench runs this sequence at every corner (lock_typical, lock_corners).
+       ``benches/inject.sp`` shows injected periods with the pump off.
+   * - F2
+     - selgen's time-out of 38 ps at ff loses the window for a ring more than 1.2% fast at
+       2.5 GHz, below the search's residual.
+     - major
+     - The time-out runs from sel rising and is an RC timer longer than the first window's
+       limit (above 1.8 ns at ff), so it covers every fast error.
+     - ``benches/div8_selgen.sp``: 2.05 ns at ff, 3.26 ns at tt, 4.87 ns at ss.
+       ``benches/inject.sp`` at 5 GHz with the ring 1.6%, 3% and 8% fast and at 2.5 GHz with it
+       8% fast: every reference edge lands in a window, 8 edges a period. The inject row of the
+       configuration is *pending*.
+   * - F3
+     - The reference's falling edge reaches the multiplexer's idle path in mid-cycle and kicks
+       the ring once a reference period, -30.6 dBc at tt against -35 dBc.
+     - major
+     - Not fixed yet. The fix goes at the cause in ``circuits/mux_stage.sp``, keeping the two
+       paths matched.
+     - spur row of the loop bench, *pending*.
+   * - F4
+     - CI took 153 CPU-minutes with 7 of 27 items measured, over the 150 that a 2-core machine
+       allows.
+     - major
+     - Ramps at 50 steps a cycle of their band's fastest frequency, and the lock run at the
+       coarsest step that agrees with a 1 ps run.
+     - Every bench prints cpu_minutes, and CI prints them all. The sums are kept in
+       ``doc/design_notes.rst``.
+   * - F5
+     - A loop run that never locked printed power_mw = 0.26 and start_error_ps = 6980, and both
+       rows counted as met.
+     - major
+     - The loop bench prints power, spur, start and settled figures only from a run that locked
+       with 8 ring edges in every period and a settled detector error.
+     - Unit test on the per-period record of a recorded unlocked run in ``tests/cases/``.
+   * - F6
+     - A window that drifts onto the reference meets it from the late side, through the runt
+       case of S3, so the first windows are lost.
+     - blocker
+     - The first window after inj_en ignores div8. It opens at the first fb low phase after a
+       reference falling edge and holds the ring until the reference rises.
+     - ``benches/div8_selgen.sp`` from 8 div8 phases at every corner: the first window opens
+       after an fb falling edge with the reference low and closes 28 to 47 ps after the
+       reference rises, and the first injected period has 8 edges. The loop bench starts through
+       this window at every corner.
+   * - F7
+     - A fixed fast tap gives 2.1% at ss where it gives 3.5% at tt, so the start can be slow.
+       in_window keeps its last value without a reference edge and can declare a stale lock.
+     - major
+     - The fine steps run at the fast tap (``circuits/cpump.sp``) and keep the slowest code
+       that counts at least 66. Lock counts only periods in which both windowed edges reached
+       the pfd.
+     - The loop bench picks its band by the same rule. The logic bench cases are *pending*
+       (logic).
+   * - F8
+     - With the reference stopped low in lock, fb's edge sets one pfd state that nothing
+       resets, and vctrl reaches a rail before the watchdog acts.
+     - major
+     - The pfd is reset by the select time-out. This ends the pulse but does not block its
+       charge: with a time-out of 2 to 5 ns the pulse moves vctrl by 0.6 to 1 V in one window,
+       as the behavioural loop shows. Open, listed in ``signoff/pending``.
+     - Glitch transient with the reference stopped low and high, *pending*.
+   * - F9
+     - If a runt kills the pulse, sel holds with fb low, and a reference that then stops high
+       stops the ring for good.
+     - major
+     - The time-out runs from sel rising, whatever fb does.
+     - ``benches/div8_selgen.sp`` with a runt at the window and the reference stopped high:
+       sel falls after 2.05, 3.26 and 4.86 ns at ff, tt and ss.
+   * - F10
+     - A retry that reruns the whole search takes 944 periods, 3.02 us at 312.5 MHz, over the
+       3 us row.
+     - major
+     - A retry at fine's end steps coarse with fine at the overlap-centre code and repeats
+       only the fine steps, 800 periods.
+     - Logic bench with a target that forces a coarse retry, *pending* (logic).

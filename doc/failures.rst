@@ -70,6 +70,20 @@ Ring decks under ``benches/ring_free.sp``, 32 bands at three corners with vring 
   idle reference path loads its outputs. Each delay stage now carries a 22-fin dummy of that path.
 - The ramp of all 96 bands took 74 CPU-minutes at a 1 ps step and a 9 ns ramp. The blocks bench
   now ramps 5 to 9 ns a band, by coarse code, and reads each band over its middle 80%.
+- The blocks bench took 21.5 to 22.8 CPU-minutes a corner in CI at a 1 ps step, against 8
+  planned. The ramps and pushing runs now step at 1/50 of the fastest cycle of their band (a bound
+  per coarse code from the tt ramps, scaled by fine code and corner, with 10% margin), and a ramp
+  whose fastest cycle got fewer than 50 steps fails. At tt the bench fell from 11.8 to 3.7
+  CPU-minutes (one machine, similar load). Band frequencies read 0.09 to 0.2% lower than at 1 ps,
+  and the worst gain spread moved from 1.755 to 1.759.
+- With straight-line crossings at the coarser step the worst gain spread was off by 2.5%. Ring
+  edges are now placed on a cubic through the samples around each crossing.
+- Shorter ramps are not a safe cut: the ramps are not quasi-static. At 1 ps, ramping c0 f7 1.48
+  times faster moved its spread from 1.565 to 1.534, and ff ramps shortened by 1/1.2 moved the ff
+  worst spread from 1.41 to 1.46. The ramp lengths stay as they were.
+- vring is still settling during the pushing runs (about 0.3 mV/ns at ss), so the free ring drifts
+  by about 0.1%/ns between 3 and 6 ns. That is of the order of the ss pushing figure, so the
+  pushing result depends on the window read. Not fixed yet.
 - The coarse steps came out at 1.41, 1.50 and 1.14 at tt, not 1.3 each, because two binary legs
   cannot give equal steps. The coarse families still overlap widely, so this was left.
 - The fine range of one coarse code is 1.47 to 1.56, below the 1.6 of the plan, with the split held
@@ -95,6 +109,26 @@ div8 and selgen
 - The injected edge reached fbp about 15 ps sooner than the ring's own edge would have (181 ps
   against a 196 ps free period), because refp swung to vdd while fbp swings to vring. refrx now
   drives refp and refn from vring.
+
+- The self-timed select time-out of 38 to 69 ps lost the window for a ring more than 1.2% fast at
+  2.5 GHz (review F2), and a hold with fb low had no exit at all (F9). It is now an RC timer
+  (110 kohm, 40 fF) that starts when sel rises, whatever fb does: 2.05 ns at ff, 3.26 ns at tt and
+  4.87 ns at ss. It also outlasts the first window, which holds the ring for up to half a
+  reference period.
+- A window that drifted onto the reference met it from the late side (F6). The first window after
+  inj_en now ignores d7 and opens at the first fb falling edge after the reference has fallen. Its
+  condition is sampled on fb rising, so an asynchronous reference edge cannot open a partial
+  window. The cost is that a reference falling less than about 40 ps before an fb rising edge is
+  seen one ring period later, so the first window opens up to 358 ps (ss) after the fall.
+- With a time-out this long, a reference that stops low in lock pumps vctrl to a rail in one
+  window (review F8). fb's edge sets dn, and the pump runs until the time-out resets the pfd:
+  about 100 uA for 3.2 ns into 380 fF, 0.83 V at tt. The behavioural loop
+  (``benches/loop_behavioural.sp``) shows it: vcp went from 0.393 to 0.684 V in the first window
+  after the reference stopped, before the watchdog's four div8 periods. Not fixed. The pfd reset
+  on the time-out ends the pulse, but its charge must be kept from vctrl as well.
+- In the div8 and selgen bench the behavioural ring's delay line aborted at ff with "timestep too
+  small". It is now an XSPICE delay. The bench's operating point also failed at ff with the ring
+  starting with fbp high, and it now starts low.
 
 pfd, cpump and lfilter
 ----------------------
@@ -126,6 +160,14 @@ pfd, cpump and lfilter
   leaving 57 and 114.
 - Open: after vctrl has been near 0.07 V, the single-pair balance loop takes 80 to 100 ns at ss
   to recover.
+
+- The time-out pMOS of the pfd's reset gate, first placed next to reset_n, lengthened the reset
+  pulse from 14.4 to 17.2 ps at tt and from 18.6 to 22.3 ps at ss, over the 20 ps budget, and the
+  zero-skew charge at ss rose to 1.05 ps, because the reset also had to discharge the stack's
+  middle node. With the pMOS at the vdd end and the reset driver's pMOS at 8 fins, the pulse is
+  18.5 ps at ss and the charge 0.46 ps at most. A variant that took en at reset_n gave 19.3 ps and
+  0.59 ps.
+- pfd_pump lost its operating point at ff. A 1 Tohm rshunt in the bench cures it.
 
 biasgen
 -------
@@ -159,7 +201,24 @@ The whole loop
   cpump alone now finds their clocked steady state first.
 - At a 2 to 5 ps step the whole IP aborted with "timestep too small" at ref_in. Newton fails on the
   transistor model during fast edges at large steps, whatever the input capacitance or the
-  integration method. The loop runs at 1 ps.
+  integration method. The loop ran at 1 ps. With the present deck a 2 ps run completes at every
+  corner and agrees with 1 ps (``doc/design_notes.rst``), 3 ps completes only with a 20 fF pad
+  capacitance on ref_in and then misses that agreement by 0.22 ps, and 4 ps aborts at 1.36 ns at
+  node vdd, or at ref_in with the pad capacitance, with gear integration or with itl4 at 60. The
+  lock run now uses 2 ps, and runs again at 1 ps if Newton fails.
+- With the new capture sequence the first tt run counted 7 ring edges in the second period after
+  the pump turned on. The ring was not at fault: the count windows started half a ring period
+  before each reference edge, and while a fast ring pulls in, its eighth edge waits up to the
+  frequency error ahead of the reference, so it fell into the previous window as the error
+  crossed 100 ps. The windows now start half a ring period after each reference edge.
+- The first ss run of the new sequence sat within 1.5 ps from period 25 on, but its error crept
+  by about 0.05 ps a period, so the rule that a run has locked once its error moves less than
+  0.1 ps over five periods never passed, and the lock figures were left out. A run now counts as
+  locked when every compared period has 8 ring edges and the error stays inside the lock
+  detector's 5 ps window over the last 32 periods. The spur is read over the last 16.
+- The same ss run pulled in slowly from 98.5 ps, with G near 0.08 at the fast tap, and its largest
+  error over the last 32 of 52 periods was 3.9 ps, over the 3 ps row. The lock run now lasts 60
+  periods after the pump turns on, which gives 1.06 ps.
 - Every deck with a .control block and a .tran line ran its analysis twice under ngspice -b. The
   analysis now stands only in the .control block.
 
@@ -177,6 +236,9 @@ spur (at most -35 dBc at 5 GHz)
      The next attempt is on the multiplexer: hold its idle reference path's internal nodes at a
      defined level, or gate refp and refn with sel.
 
+  Measured since, not an attempt: the locked loop run gives -29.6 dBc at tt, -28.7 dBc at ss and
+  -32.4 dBc at ff (loop bench, schematic, last 16 periods).
+
 lock_typical (largest detector error over the last 32 periods at most 3 ps, tt)
   1. Loop bench from a dc start with gmin of 1e-10 and a 1 Gohm shunt, band (2, 5), 40 periods,
      with the first-cut cpump and pfd: locked, settled error 0.09 ps (start 21.6 ps). The dc start
@@ -187,3 +249,8 @@ lock_typical (largest detector error over the last 32 periods at most 3 ps, tt)
      window without a reference edge. The pump then drove vctrl to the rail. The fix is to keep
      the pfd in reset and the pump off until in_window has been seen, and to start the ring in
      phase with the reference.
+  3. Loop bench with the capture sequence (fast tap, first window, 16 injected periods with the
+     pump off and the pfd in reset, then the pump), band (2, 5), 8.8% fast at the tap, 60 periods
+     at a 2 ps step: locked, start 135.5 ps, largest error over the last 32 periods 0.21 ps, 8 ring
+     edges in every period, no wrong-way correction. Met. The same deck locks at ss (1.06 ps) and
+     ff (0.22 ps).

@@ -26,35 +26,40 @@ ref_in -[refrx]-+- refp/refn ------------------------+------------------+
 
 Every leaf block is a hand-written ngspice subcircuit in `circuits/`. `circuits/ring.sp` and
 `circuits/pawl_tune.sp` are the levels above. The control logic (sequencer, band search, lock
-detection and registers) is not built yet, so the benches drive the codes and enables directly.
+detection and registers) is not built yet, so the loop bench drives the codes and enables the way
+the logic will: vctrl preset at a fast tap with the pump off, injection on, 16 injected periods,
+then the pump.
 
 ## Results
 
-Figures from `signoff run signoff/pawl_tune.toml`, schematic (transistor netlists with ideal
-passives and estimated wire loads). The blocks bench gives the ring's tuning and pushing, the loop
-bench the whole loop on transistors at 5 GHz (625 MHz reference). No figure here comes from the
-loop model, which is not written yet.
+Figures from the blocks and loop benches of `signoff run signoff/pawl_tune.toml`, schematic
+(transistor netlists with ideal passives and estimated wire loads). The blocks bench gives the
+ring's tuning and pushing over every band. The loop bench runs the whole IP on transistors at
+5 GHz (625 MHz reference) through capture and lock. No figure here comes from the loop model,
+which is not written yet.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lowest band frequency (GHz) | 1.82 | 1.67 | 1.99 | at most 2.5 | blocks, schematic |
-| highest band frequency (GHz) | 7.18 | 6.01 | 8.60 | at least 5.0 | blocks, schematic |
-| least overlap of neighbouring bands (%) | 56.9 | 46.5 | 61.1 | at least 20 | blocks, schematic |
-| worst fine-tune gain spread | 1.75 | 2.04 | 1.39 | at most 2.5 | blocks, schematic |
-| pushing (%/%) | 0.058 | 0.014 | 0.080 | at most 0.6 | blocks, schematic |
-| settled detector error (ps) | not locked | not locked | not locked | at most 3 | loop, schematic |
-| supply power of the analog blocks (mW) | 0.26 | | | at most 6 | loop, schematic |
-| reference spur (dBc) | not measured | not measured | not measured | at most -35 | loop, schematic |
+| lowest band frequency (GHz) | 1.81 | 1.67 | 1.99 | at most 2.5 | blocks, schematic |
+| highest band frequency (GHz) | 7.17 | 6.01 | 8.59 | at least 5.0 | blocks, schematic |
+| least overlap of neighbouring bands (%) | 56.8 | 46.4 | 61.1 | at least 20 | blocks, schematic |
+| worst fine-tune gain spread | 1.76 | 2.02 | 1.41 | at most 2.5 | blocks, schematic |
+| pushing (%/%) | 0.057 | 0.014 | 0.079 | at most 0.6 | blocks, schematic |
+| largest detector error, last 32 periods (ps) | 0.21 | 1.06 | 0.22 | at most 3 | loop, schematic |
+| detector error at pump turn-on (ps) | 135.5 | 98.5 | 77.2 | at least 20 | loop, schematic |
+| periods without 8 ring edges | 0 | 0 | 0 | 0 | loop, schematic |
+| wrong-way corrections, first 10 periods | 0 | 0 | 0 | 0 | loop, schematic |
+| supply power of the analog blocks (mW) | 0.335 | | | at most 6 | loop, schematic |
+| reference spur (dBc) | -29.6 | -28.7 | -32.4 | at most -35 | loop, schematic |
 
-The loop does not lock in the committed loop run: injection has not captured the reference when
-the pump turns on, so the detector holds one output and vctrl runs to a rail. An earlier run at tt
-from a dc start locked to a settled error of 0.09 ps. `doc/design_notes.rst` describes both runs
-and the fix, and `signoff/pending` lists every open row. The power figure covers the analog blocks
-of a loop that is not locked; the logic's power is not in it.
+The loop locks at every corner. The spur misses its limit, because the reference's falling edge
+still kicks the ring through the multiplexer's idle path, and it stands in `signoff/pending` with
+every other open row. The power figure covers the analog blocks only, as the logic is not built.
+`doc/design_notes.rst` explains the capture sequence and the runs.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
-![Lock of the dc-start run at tt](doc/plots/lock_tt.png)
+![Lock at tt](doc/plots/lock_tt.png)
 
 
 ## Using it
