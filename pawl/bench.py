@@ -242,56 +242,6 @@ def ramp_deck(setting, coarse, fine, span):
             + control(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "ramp.txt v(fbp) v(vctrl)"))
 
 
-def cubic_crossings(t, v, level, edge="rise"):
-    """Times where v crosses level, on a cubic through the two samples either side.
-
-    At 50 steps a cycle a straight line between samples misplaces a ring edge
-    by a few tenths of a ps, which shows in the gain spread, so we interpolate
-    with a cubic instead.
-    """
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise BenchError(f"time and value must be 1-D of equal length, got {t.shape} and {v.shape}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and np.all(np.diff(t) >= 0)):
-        raise BenchError("the waveform is not finite or its time decreases")
-
-    # ngspice can write a time point twice at a breakpoint
-    last = np.concatenate((np.diff(t) > 0, [True]))
-    t, v = t[last], v[last]
-    if t.size < 4:
-        raise BenchError(f"need a waveform of at least 4 time points, got {t.size}")
-    below = v < level
-    if edge == "rise":
-        index = np.flatnonzero(below[:-1] & ~below[1:])
-    elif edge == "fall":
-        index = np.flatnonzero(~below[:-1] & below[1:])
-    else:
-        raise BenchError(f"edge must be 'rise' or 'fall', not {edge!r}")
-    stencil = np.clip(index - 1, 0, t.size - 4)[:, None] + np.arange(4)
-    times, values = t[stencil], v[stencil] - level
-
-    def cubic(x):
-        total = np.zeros_like(x)
-        for j in range(4):
-            term = values[:, j].copy()
-            for m in range(4):
-                if m != j:
-                    term *= (x - times[:, m]) / (times[:, j] - times[:, m])
-            total += term
-        return total
-
-    # bisection: the cubic passes through both samples, so it changes sign between them
-    low, high = t[index], t[index + 1]
-    at_low = cubic(low)
-    for _ in range(48):
-        middle = (low + high) / 2
-        at_middle = cubic(middle)
-        same = (at_middle < 0) == (at_low < 0)
-        low, at_low = np.where(same, middle, low), np.where(same, at_middle, at_low)
-        high = np.where(same, high, middle)
-    return (low + high) / 2
-
-
 def ring_edges(path, count, start):
     """Rising edges of v(fbp), the first of `count` vectors in a wrdata file, after `start`.
 
@@ -300,7 +250,7 @@ def ring_edges(path, count, start):
     """
     t, values = measure.read_wrdata(path, count, single_scale=True)
     ring = values[0]
-    edges = cubic_crossings(t, ring, (ring.max() + ring.min()) / 2, "rise")
+    edges = measure.cubic_crossings(t, ring, (ring.max() + ring.min()) / 2, "rise")
     edges = edges[edges > start]
     if len(edges) < 2:
         raise BenchError(f"the ring in {path} made {len(edges)} rising edges after {start * 1e9:.3g} ns")

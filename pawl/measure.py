@@ -145,6 +145,16 @@ def _edges(edges, least=2):
     return edges
 
 
+def _crossing_index(v, level, edge):
+    """Index of the sample before each crossing of level; a sample exactly at level counts as above it."""
+    below = v < level
+    if edge == "rise":
+        return np.flatnonzero(below[:-1] & ~below[1:])
+    if edge == "fall":
+        return np.flatnonzero(~below[:-1] & below[1:])
+    raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+
 def crossings(t, v, level, edge="rise"):
     """Times where v crosses level, linearly interpolated between samples.
 
@@ -152,15 +162,49 @@ def crossings(t, v, level, edge="rise"):
     crossings always alternate.
     """
     t, v = _waveform(t, v)
-    below = v < level
-    if edge == "rise":
-        index = np.flatnonzero(below[:-1] & ~below[1:])
-    elif edge == "fall":
-        index = np.flatnonzero(~below[:-1] & below[1:])
-    else:
-        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    index = _crossing_index(v, level, edge)
     fraction = (level - v[index]) / (v[index + 1] - v[index])
     return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def cubic_crossings(t, v, level, edge="rise"):
+    """Times where v crosses level, on a cubic through the two samples either side.
+
+    At 50 steps a cycle a straight line between samples misplaces a ring edge
+    by a few tenths of a ps, which shows in the gain spread, so we interpolate
+    with a cubic instead.
+    """
+    t, v = _waveform(t, v)
+
+    # ngspice can write a time point twice at a breakpoint
+    last = np.concatenate((np.diff(t) > 0, [True]))
+    t, v = t[last], v[last]
+    if t.size < 4:
+        raise MeasureError(f"need a waveform of at least 4 time points, got {t.size}")
+    index = _crossing_index(v, level, edge)
+    stencil = np.clip(index - 1, 0, t.size - 4)[:, None] + np.arange(4)
+    times, values = t[stencil], v[stencil] - level
+
+    def cubic(x):
+        total = np.zeros_like(x)
+        for j in range(4):
+            term = values[:, j].copy()
+            for m in range(4):
+                if m != j:
+                    term *= (x - times[:, m]) / (times[:, j] - times[:, m])
+            total += term
+        return total
+
+    # bisection: the cubic passes through both samples, so it changes sign between them
+    low, high = t[index], t[index + 1]
+    at_low = cubic(low)
+    for _ in range(48):
+        middle = (low + high) / 2
+        at_middle = cubic(middle)
+        same = (at_middle < 0) == (at_low < 0)
+        low, at_low = np.where(same, middle, low), np.where(same, at_middle, at_low)
+        high = np.where(same, high, middle)
+    return (low + high) / 2
 
 
 def periods(edges):

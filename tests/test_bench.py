@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pawl import bench
+from pawl import bench, measure
+from pawl.measure import MeasureError
 
 SPAN = (0.2, 0.5)
 
@@ -95,32 +96,32 @@ def sampled_ring(frequency, stop, step, phase=0.3137, high=0.58):
 
 def test_cubic_crossings_land_on_the_edges():
     t, wave, rises = sampled_ring(5e9, 4e-9, 1 / (50.3 * 5e9))
-    found = bench.cubic_crossings(t, wave, 0.29, "rise")
+    found = measure.cubic_crossings(t, wave, 0.29, "rise")
     assert found == pytest.approx(rises, abs=0.05e-12)
-    falls = bench.cubic_crossings(t, wave, 0.29, "fall")
+    falls = measure.cubic_crossings(t, wave, 0.29, "fall")
     high = (0.5 + np.arcsin(0.25) / np.pi) / 5e9
     assert falls[falls > found[1]][0] - found[1] == pytest.approx(high, abs=0.05e-12)
     # a straight line between the samples is off by more than twice as much
-    straight = bench.measure.crossings(t, wave, 0.29, "rise")
+    straight = measure.crossings(t, wave, 0.29, "rise")
     assert np.abs(straight - rises).max() > 2 * np.abs(found - rises).max()
 
 
 def test_cubic_crossings_refuse_a_garbled_waveform():
     t, wave, _ = sampled_ring(5e9, 1e-9, 4e-12)
-    with pytest.raises(bench.BenchError):
-        bench.cubic_crossings(t[::-1], wave, 0.29)
+    with pytest.raises(MeasureError):
+        measure.cubic_crossings(t[::-1], wave, 0.29)
     wave[5] = np.nan
-    with pytest.raises(bench.BenchError):
-        bench.cubic_crossings(t, wave, 0.29)
-    with pytest.raises(bench.BenchError):
-        bench.cubic_crossings(t[:3], wave[:3], 0.29)
+    with pytest.raises(MeasureError):
+        measure.cubic_crossings(t, wave, 0.29)
+    with pytest.raises(MeasureError):
+        measure.cubic_crossings(t[:3], wave[:3], 0.29)
 
 
 def test_cubic_crossings_take_a_repeated_time_point():
     t, wave, rises = sampled_ring(5e9, 2e-9, 1 / (50.3 * 5e9))
     twice = np.sort(np.concatenate((t, t[40:41])))
     again = np.insert(wave, 40, wave[40])
-    assert bench.cubic_crossings(twice, again, 0.29) == pytest.approx(rises, abs=0.05e-12)
+    assert measure.cubic_crossings(twice, again, 0.29) == pytest.approx(rises, abs=0.05e-12)
 
 
 def test_step_is_a_fiftieth_of_the_fastest_cycle():
