@@ -279,7 +279,8 @@ end, so the settled figure agrees to 0.02 ps. The spur over the last 24 periods 
 out 0.22 ps above the 1 ps run, outside the 0.1 ps that we allow. 4 ps aborted either way. If a
 2 ps run aborts, the bench runs it again at 1 ps and prints the step it used (``loop_step_ps``).
 
-Standalone runs of the benches on this machine, two ngspice runs at a time beside other work:
+CPU time of the benches in a CI run (``.ci/run`` in a fresh clone, 8 cores, ``cpu_minutes`` of
+each bench):
 
 .. list-table::
    :header-rows: 1
@@ -289,13 +290,14 @@ Standalone runs of the benches on this machine, two ngspice runs at a time besid
      - ss
      - ff
    * - blocks (CPU-minutes)
-     - 4.1
-     - 3.9
-     - 6.0
+     - 4.0
+     - 3.6
+     - 5.1
    * - loop (CPU-minutes)
-     - 16.2
-     - 15.5
-     - 16.9
+     - 16.4
+     - 15.7
+     - 17.0
 
-The whole-transistor lock run stays under the plan's 30 minutes a corner, so it is the lock run,
-and the two-run form is not used. The CI run prints each bench's ``cpu_minutes`` and its own total.
+The whole CI run took 62 CPU-minutes and 17 minutes of wall time, against the 150 CPU-minutes
+that a 2-core machine allows. The whole-transistor lock run stays under the plan's 30 minutes a
+corner, so it is the lock run, and the two-run form is not used.

@@ -71,7 +71,7 @@ is marked *pending* and stands in ``signoff/pending``.
      - The specification's two-run form unless a measured whole-transistor run stays under
        30 minutes a corner. One vctrl ramp a band.
      - Each bench prints its CPU time. The loop bench, with the whole-transistor lock run at a
-       2 ps step, measured 15.5 to 16.9 CPU-minutes a corner (``doc/design_notes.rst``).
+       2 ps step, measured 15.7 to 17.0 CPU-minutes a corner in CI (``doc/design_notes.rst``).
        Measured under 30 minutes, so the two-run form is not used.
    * - R8
      - A stopped reference leaves lock high while vctrl runs to a rail.
