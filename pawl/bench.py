@@ -508,7 +508,7 @@ def loop_figures(folder, vdd, pump_on, direction):
     """Lock figures of the whole-loop run, from its record of reference periods (periods.txt).
 
     start_error_ps, settled_error_ps, spur_dbc and power_mw come only from a
-    run that locked and settled; otherwise they are left out and their rows fail.
+    run that locked; otherwise they are left out and their rows fail.
     """
     record = lockrun.reduce(folder / "loop.txt", vdd, pump_on, FREF_LOOP, injection=pump_on - (CAPTURE_PERIODS + 0.5) / FREF_LOOP)
     lockrun.write_record(folder / "periods.txt", record, f"pawl.bench from loop.txt, pump on at {pump_on:.6g} s")
@@ -588,7 +588,7 @@ LOCK_STEPS = (2e-12, 1e-12)
 
 
 def lock_run(setting, code, levels):
-    """The lock run at 2 ps, which agreed with a 1 ps run at tt within 0.01 ps settled and 0.1 dB spur.
+    """The lock run at 2 ps, which agreed with a 1 ps run at tt within 0.02 ps settled and 0.03 dB spur.
 
     Newton can fail at the coarser step on a fast edge ("timestep too small"),
     so that case alone is run again at 1 ps.

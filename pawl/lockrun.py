@@ -60,12 +60,6 @@ def detector_errors(references, up_edges, dn_edges, period):
     return errors
 
 
-def ring_counts(windows, ring_edges):
-    """Ring rising edges in each window [windows[k], windows[k+1])."""
-    index = np.searchsorted(ring_edges, windows, side="left")
-    return np.diff(index)
-
-
 def reduce(path, vdd, pump_on, fref, injection=None):
     """The record of one loop run's wrdata file, vectors as in VECTORS."""
     t, (refp, fbp, up, dn, control, clock, current) = measure.read_wrdata(path, 7, single_scale=True)
@@ -91,7 +85,7 @@ def reduce(path, vdd, pump_on, fref, injection=None):
     if injection is not None:
         capture = references[(references > injection) & (references <= pump_on)]
     counted = np.concatenate((capture, compared)) + late
-    counts = ring_counts(counted, ring)
+    counts = measure.edges_per_period(counted, ring)
 
     energy_so_far = cumulative_trapezoid(vdd * -current, t, initial=0)
     energy = np.diff(np.interp(compared, t, energy_so_far))
