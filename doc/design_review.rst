@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers with no part in it, who had only the
 requirements and the plan. A second reading of the plan added cases S1 to S5. Each row gives the
 failing case, its severity, the fix and the test or run that covers it. A test that is not built yet
-is marked *pending* and stands in ``signoff/pending``.
+is marked *pending* and stands in ``signoff/pending``. Figures in the table come from schematic
+simulations (transistor netlists with ideal passives and estimated wire loads) of the named bench,
+except where a row names the behavioural loop.
 
 .. list-table::
    :header-rows: 1

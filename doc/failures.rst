@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while building pawl-tune, with its cause and fix. Attempts at a limit that is still
-missed are recorded under their row at the end, with the figure each attempt gave.
+missed are recorded under their row at the end, with the figure each attempt gave. Every figure
+comes from a schematic simulation (transistor netlists with ideal passives and estimated wire
+loads) of the bench named in its section, except those of the behavioural loop, which say so.
 
 Behavioural loop
 ----------------
