@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIG := signoff/pawl_tune.toml
 CORNER ?= tt
 
-.PHONY: all venv test blocks loop sim plots signoff ci clean
+.PHONY: all venv test blocks loop sim plots signoff ci clean lint
 
 all: test
 
@@ -28,6 +28,13 @@ blocks loop: $(STAMP)
 # the same bench outside signoff, folders under build/bench
 sim-%: $(STAMP)
 	$(PY) -m pawl.bench $* --corner $(CORNER)
+
+# logic: Verilator lint, then Yosys reads and synthesises it
+# abc hangs under a long TMPDIR, so it gets /tmp.
+lint:
+	verilator --lint-only -Wall rtl/*.sv --top-module pawl_ctrl
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv; synth -top pawl_ctrl; stat"
 
 plots: $(STAMP)
 	$(PY) -m pawl.plots
