@@ -15,26 +15,34 @@ module pawl_watchdog #(
   output logic lost_sync
 );
 
-  logic ref_toggle;
-  logic toggle_sync;
-  logic toggle_last;
+  logic [2:0] ref_gray;
+  logic [2:0] ref_binary;
+  logic [2:0] gray_sync;
+  logic [2:0] gray_last;
   logic ack_sync;
   logic [2:0] quiet;
   logic [2:0] quiet_next;
 
-  // reference edge toggle
+  // Reference edges in a 3-bit Gray count rather than a toggle, because during the search div8
+  // can run at a third of the reference, and a toggle sampled that slowly can alias to no change.
+  assign ref_binary = ref_gray ^ (ref_gray >> 1) ^ (ref_gray >> 2);
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) ref_toggle <= 1'b0;
-    else ref_toggle <= !ref_toggle;
+    if (!rst_n) ref_gray <= '0;
+    else ref_gray <= (ref_binary + 3'd1) ^ ((ref_binary + 3'd1) >> 1);
   end
 
-  // CDC: ref_toggle, ref_clk to div_clk, two-flop synchroniser and change detector (event)
-  pawl_sync u_toggle_sync (
-    .clk(div_clk),
-    .rst_n(div_rst_n),
-    .d(ref_toggle),
-    .q(toggle_sync)
-  );
+  // CDC: ref_gray, ref_clk to div_clk, two-flop synchroniser on each bit and change detector
+  // (event). A sample taken while several bits move can read as no change once, which delays
+  // the watchdog by one div8 period at most.
+  for (genvar i = 0; i < 3; i++) begin : g_gray_sync
+    pawl_sync u_sync (
+      .clk(div_clk),
+      .rst_n(div_rst_n),
+      .d(ref_gray[i]),
+      .q(gray_sync[i])
+    );
+  end
 
   // CDC: lost_ack, ref_clk to div_clk, two-flop synchroniser (handshake acknowledge)
   pawl_sync u_ack_sync (
@@ -46,18 +54,18 @@ module pawl_watchdog #(
 
   // div8 periods without a reference edge
   always_comb begin
-    if (toggle_sync != toggle_last) quiet_next = 3'd0;
+    if (gray_sync != gray_last) quiet_next = 3'd0;
     else if (quiet == 3'(PERIODS)) quiet_next = quiet;
     else quiet_next = quiet + 3'd1;
   end
 
   always_ff @(posedge div_clk or negedge div_rst_n) begin
     if (!div_rst_n) begin
-      toggle_last <= 1'b0;
+      gray_last <= '0;
       quiet <= '0;
       lost <= 1'b0;
     end else begin
-      toggle_last <= toggle_sync;
+      gray_last <= gray_sync;
       quiet <= quiet_next;
       if (ack_sync) lost <= 1'b0;
       else if (quiet_next == 3'(PERIODS)) lost <= 1'b1;
