@@ -208,6 +208,15 @@ module reset_tb;
     ref_running = 1'b1;
     ref_cycles(100);
 
+    // and the same with div8 stopped
+    stop_div(1'b1);
+    rst_n = 1'b0;
+    #(20 * REF_HALF);
+    rst_n = 1'b1;
+    ref_cycles(100);
+    div_running = 1'b1;
+    ref_cycles(100);
+
     checking = 1'b0;
     $display("resets = %0d", resets);
     $display("unreached_states = %0d", unreached);
