@@ -1,7 +1,9 @@
 // pawl-tune control logic: registers, sequencer and band search, lock detection and the
 // reference watchdog. Most of it runs on ref_clk. The band count, the div8 edge toggle and the
 // watchdog run on div_clk, which keeps going when the reference stops.
-module pawl_ctrl (
+module pawl_ctrl #(
+  parameter logic [2:0] FINE_CENTRE = 3'd4
+) (
   input  logic       ref_clk,
   input  logic       div_clk,
   input  logic       rst_n,
@@ -139,7 +141,9 @@ module pawl_ctrl (
   );
 
   // sequencer
-  pawl_sequencer u_sequencer (
+  pawl_sequencer #(
+    .FINE_CENTRE(FINE_CENTRE)
+  ) u_sequencer (
     .clk(ref_clk),
     .rst_n(ref_rst_n),
     .enable(enable),

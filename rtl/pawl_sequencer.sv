@@ -194,6 +194,7 @@ module pawl_sequencer #(
 
                 FINE_STEP: fine <= step_down ? fine - 3'd1 : fine + 3'd1;
 
+                // The fine steps always open at the binary midpoint 3'b100.
                 COARSE_STEP: begin
                   coarse <= step_down ? coarse - 2'd1 : coarse + 2'd1;
                   fine <= 3'b100;
