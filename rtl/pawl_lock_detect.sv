@@ -1,6 +1,7 @@
 // Lock and loss-of-lock detection on the pfd's in_window flag, in the ref_clk domain.
-// A reference period counts only if div8 made a rising edge in it, seen as a change of a div_clk
-// toggle, so a stale in_window with no ring edge at the pfd can neither build nor hold lock.
+// A reference period counts only if div8 made exactly one rising edge in it, seen as one step of a
+// 2-bit Gray count on div_clk, so a stale in_window with no ring edge at the pfd can neither build
+// nor hold lock.
 // Lock is declared after the lock count of counted periods in window in a row. In lock, a period
 // that is not counted or not in window is a miss, and the loss count of misses among the last 64
 // periods drops lock.
@@ -18,9 +19,10 @@ module pawl_lock_detect (
   output logic       loss_hit
 );
 
-  logic div_toggle;
-  logic toggle_sync;
-  logic toggle_last;
+  logic [1:0] div_gray;
+  logic [1:0] gray_sync;
+  logic [1:0] gray_last;
+  logic [1:0] edges;
   logic counted;
   logic window_sync;
   logic good;
@@ -29,19 +31,24 @@ module pawl_lock_detect (
   logic [6:0] misses;
   logic [6:0] misses_next;
 
-  // div8 edge toggle
+  // div8 edges, 00 01 11 10
   always_ff @(posedge div_clk or negedge div_rst_n) begin
-    if (!div_rst_n) div_toggle <= 1'b0;
-    else div_toggle <= !div_toggle;
+    if (!div_rst_n) div_gray <= '0;
+    else div_gray <= {div_gray[0], !div_gray[1]};
   end
 
-  // CDC: div_toggle, div_clk to ref_clk, two-flop synchroniser and change detector (event)
-  pawl_sync u_toggle_sync (
-    .clk(clk),
-    .rst_n(rst_n),
-    .d(div_toggle),
-    .q(toggle_sync)
-  );
+  // CDC: div_gray, div_clk to ref_clk, two-flop synchroniser on each bit and step detector
+  // (event). In lock one bit moves a period, about half a period from the reference edge.
+  for (genvar i = 0; i < 2; i++) begin : g_gray_sync
+    pawl_sync u_sync (
+      .clk(clk),
+      .rst_n(rst_n),
+      .d(div_gray[i]),
+      .q(gray_sync[i])
+    );
+  end
+
+  assign edges = {gray_sync[1], ^gray_sync} - {gray_last[1], ^gray_last};
 
   // CDC: in_window, asynchronous to ref_clk, two-flop synchroniser
   pawl_sync u_window_sync (
@@ -55,11 +62,11 @@ module pawl_lock_detect (
   // rises mid-period, so we delay the edge flag by one period to line the two up.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      toggle_last <= 1'b0;
+      gray_last <= '0;
       counted <= 1'b0;
     end else begin
-      toggle_last <= toggle_sync;
-      counted <= toggle_sync != toggle_last;
+      gray_last <= gray_sync;
+      counted <= edges == 2'd1;
     end
   end
 
