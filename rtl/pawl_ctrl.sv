@@ -1,5 +1,5 @@
 // pawl-tune control logic: registers, sequencer and band search, lock detection and the
-// reference watchdog. Most of it runs on ref_clk. The band count, the div8 edge toggle and the
+// reference watchdog. Most of it runs on ref_clk. The band count, the div8 edge count and the
 // watchdog run on div_clk, which keeps going when the reference stops.
 module pawl_ctrl #(
   parameter logic [2:0] FINE_CENTRE = 3'd4
