@@ -2,7 +2,8 @@
 // reference watchdog. Most of it runs on ref_clk. The band count, the div8 edge count and the
 // watchdog run on div_clk, which keeps going when the reference stops.
 module pawl_ctrl #(
-  parameter logic [2:0] FINE_CENTRE = 3'd4
+  // fine code at the centre of each coarse code's overlap with the code below, {c3, c2, c1, unused}
+  parameter logic [11:0] OVERLAP_FINE = {3'd3, 3'd0, 3'd0, 3'd0}
 ) (
   input  logic       ref_clk,
   input  logic       div_clk,
@@ -142,7 +143,7 @@ module pawl_ctrl #(
 
   // sequencer
   pawl_sequencer #(
-    .FINE_CENTRE(FINE_CENTRE)
+    .OVERLAP_FINE(OVERLAP_FINE)
   ) u_sequencer (
     .clk(ref_clk),
     .rst_n(ref_rst_n),

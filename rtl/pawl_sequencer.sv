@@ -13,7 +13,7 @@ module pawl_sequencer #(
   parameter int         COARSE_TARGET = 64,
   parameter int         FINE_FLOOR = 66,
   parameter int         RETRY_LIMIT = 2,
-  parameter logic [2:0] FINE_CENTRE = 3'd4
+  parameter logic [11:0] OVERLAP_FINE = {3'd3, 3'd0, 3'd0, 3'd0}
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -117,7 +117,7 @@ module pawl_sequencer #(
       step_down <= 1'b0;
       retries <= '0;
       coarse <= 2'b10;
-      fine <= FINE_CENTRE;
+      fine <= OVERLAP_FINE[6 +: 3];
       count_run <= 1'b0;
       inj_en <= 1'b0;
       cp_en <= 1'b0;
@@ -184,7 +184,7 @@ module pawl_sequencer #(
                     {coarse, fine} <= manual_band;
                   end else begin
                     coarse <= 2'b10;
-                    fine <= FINE_CENTRE;
+                    fine <= OVERLAP_FINE[6 +: 3];
                     fast <= 1'b0;
                     searching <= 1'b1;
                     fine_phase <= 1'b0;
@@ -265,6 +265,7 @@ module pawl_sequencer #(
                 if (bit_index != 2'd0) begin
                   bit_index <= 2'd0;
                   coarse[0] <= 1'b1;
+                  fine <= slow_coarse ? OVERLAP_FINE[9 +: 3] : OVERLAP_FINE[3 +: 3];
                 end else begin
                   fine_phase <= 1'b1;
                   bit_index <= 2'd2;
@@ -284,8 +285,15 @@ module pawl_sequencer #(
               end else if (fine_level == 3'd0) begin
                 fine <= 3'd0;
                 bottom_check <= 1'b1;
+              // Code 7 slow at the fast tap would start the ring slow, so the next coarse code
+              // is searched instead, and at coarse 3 the target is out of reach.
+              end else if (fine_level == 3'd7) begin
+                state <= GATE;
+                step_down <= 1'b0;
+                if (coarse == 2'd3) action <= GIVE_UP;
+                else action <= COARSE_STEP;
               end else begin
-                fine <= fine_level == 3'd7 ? 3'd7 : fine_level + 3'd1;
+                fine <= fine_level + 3'd1;
                 searching <= 1'b0;
               end
             end
