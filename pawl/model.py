@@ -1,0 +1,380 @@
+"""Sampled z-domain model of the tracking loop, one step a reference period."""
+
+import json
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import control
+import numpy as np
+from scipy.optimize import brentq
+
+
+class ModelError(ValueError):
+    """A loop or a parameter file that the model can't use."""
+
+
+@dataclass
+class Loop:
+    fref: float         # reference frequency, Hz
+    ring_gain: float    # ring frequency per volt of vctrl at the operating point, Hz/V (negative: slower as vctrl rises)
+    ring_freq: float    # ring frequency at the operating point, Hz
+    icp: float          # pump current, A (mean of source and sink at the operating point)
+    r_filter: float     # lfilter's R, ohm
+    c_ripple: float     # lfilter's ripple capacitor at vcp, F
+    c_main: float       # lfilter's main capacitor at vctrl, F
+    reset_width: float  # pfd reset pulse, s
+    ratio: int = 8
+    source_minus_sink: float = 0.0  # pump's source current less its sink current, A
+
+
+# Detector
+
+def error_gain(loop):
+    """Detector error per volt of vctrl held over one period, s/V.
+
+    The eighth edge lands at ratio / f, so e = Tref - ratio / f moves by
+    ratio / f**2 for each Hz of ring frequency.
+    """
+    return loop.ratio * loop.ring_gain / loop.ring_freq ** 2
+
+
+# Pump
+
+def pump_charge(error_s, source, sink, reset_width):
+    """Net charge into vcp for one comparison, C.
+
+    A fast ring (error above zero) turns the source on for the error plus the
+    reset pulse and the sink for the reset pulse alone, and a slow one the
+    other way round, so unequal currents leave a net charge at zero error.
+    """
+    if error_s >= 0:
+        return source * (error_s + reset_width) - sink * reset_width
+    return source * reset_width - sink * (reset_width - error_s)
+
+
+def pump_currents(loop):
+    return loop.icp + loop.source_minus_sink / 2, loop.icp - loop.source_minus_sink / 2
+
+
+def static_error(loop):
+    """Locked detector error that cancels the pump's net charge at zero error, s."""
+    source, sink = pump_currents(loop)
+    offset = pump_charge(0.0, source, sink, loop.reset_width)
+    return -offset / (source if offset < 0 else sink)
+
+
+# Filter
+
+def filter_settling(loop):
+    """(p, phi) of lfilter's ripple pole over one reference period.
+
+    A charge dumped on the ripple capacitor reaches vctrl with the time
+    constant R Cs (Cs the two capacitors in series). p is what is still
+    missing at vctrl one period later, and phi the share missing on average
+    over the period, which is what the ring's period sees.
+    """
+    if loop.c_ripple < 0 or loop.c_main <= 0 or loop.r_filter < 0:
+        raise ModelError(f"filter values out of range: R {loop.r_filter}, C {loop.c_ripple}, {loop.c_main}")
+    series = loop.c_ripple * loop.c_main / (loop.c_ripple + loop.c_main)
+    tau = loop.r_filter * series
+    if tau == 0:
+        return 0.0, 0.0
+    ratio = 1 / (loop.fref * tau)
+    p = math.exp(-ratio)
+    return p, (1 - p) / ratio
+
+
+def period_gain(loop):
+    """G, the share of a detector error corrected in one period."""
+    return -error_gain(loop) * loop.icp / (loop.c_ripple + loop.c_main)
+
+
+# Loop transfer functions
+
+def open_loop(loop):
+    """L(z) from detector error to the next period's correction.
+
+    The filter integrates the charge, the ripple pole holds back phi of each
+    correction in its first period, and the period's delay is the z^-1:
+    L(z) = G [1 / (z - 1) - phi / (z - p)].
+    """
+    gain = period_gain(loop)
+    p, phi = filter_settling(loop)
+    period = 1 / loop.fref
+    if p == 0:
+        return control.tf([gain], [1, -1], period)
+    return control.tf([gain * (1 - phi), -gain * (p - phi)], [1, -(1 + p), p], period)
+
+
+def loop_response(loop, omega):
+    """L(e^jw) at angular frequencies omega, in radians a period."""
+    gain = period_gain(loop)
+    p, phi = filter_settling(loop)
+    z = np.exp(1j * np.asarray(omega, dtype=float))
+    return gain * (1 / (z - 1) - phi / (z - p))
+
+
+def closed_poles(loop):
+    gain = period_gain(loop)
+    p, phi = filter_settling(loop)
+    return np.roots([1, -(1 + p) + gain * (1 - phi), p - gain * (p - phi)])
+
+
+def check_stable(loop):
+    poles = closed_poles(loop)
+    if period_gain(loop) <= 0 or np.abs(poles).max() >= 1:
+        raise ModelError(f"the loop is unstable: G {period_gain(loop):.4g}, closed-loop poles {np.round(poles, 4)}")
+
+
+OMEGA = np.geomspace(1e-6, math.pi, 6000)
+
+
+def first_crossing(function, level):
+    """First angular frequency on OMEGA where function falls through level, refined; None if it never does."""
+    values = function(OMEGA)
+    below = np.nonzero(values <= level)[0]
+    if len(below) == 0:
+        return None
+    index = below[0]
+    if index == 0:
+        raise ModelError("the response starts below its crossing level")
+    return brentq(lambda omega: function(omega) - level, OMEGA[index - 1], OMEGA[index], xtol=1e-12)
+
+
+def bandwidth_pct(loop):
+    """Closed-loop -3 dB tracking bandwidth as a share of fref, in %.
+
+    A loop whose response stays above -3 dB up to half the reference rate
+    gives 50.
+    """
+    check_stable(loop)
+
+    def tracking(omega):
+        response = loop_response(loop, omega)
+        return np.abs(response / (1 + response))
+
+    omega = first_crossing(tracking, 1 / math.sqrt(2))
+    return 50.0 if omega is None else 100 * omega / (2 * math.pi)
+
+
+def phase_margin_deg(loop):
+    if period_gain(loop) <= 0:
+        raise ModelError(f"the loop gain a period is {period_gain(loop):.4g}, not positive")
+    omega = first_crossing(lambda omega: np.abs(loop_response(loop, omega)), 1.0)
+    if omega is None:
+        raise ModelError("the open-loop gain stays above 1 up to half the reference rate")
+
+    # unwrap from the integrator's -90 degrees at low frequency
+    grid = OMEGA[OMEGA < omega]
+    phase = np.unwrap(np.angle(np.append(loop_response(loop, grid), loop_response(loop, omega))))
+    return 180 + math.degrees(phase[-1])
+
+
+# Time domain
+
+class Tracker:
+    """vctrl period by period: the pump's charge for one comparison, then one period through the filter.
+
+    The state is held as the settled level (the charge spread over both
+    capacitors) and the part of the latest kicks that has not yet reached
+    vctrl through R.
+    """
+
+    def __init__(self, loop, vctrl, rails=None):
+        self.loop = loop
+        self.settled = float(vctrl)
+        self.pending = 0.0
+        self.rails = rails
+        self.p, self.phi = filter_settling(loop)
+        self.source, self.sink = pump_currents(loop)
+
+    @property
+    def vctrl(self):
+        """vctrl at the start of the present period."""
+        return self.settled - self.pending
+
+    def advance(self, error_s, pump_on=True):
+        """Apply the comparison that ended the last period; return vctrl averaged over the next one."""
+        self.pending *= self.p
+        if pump_on:
+            kick = pump_charge(error_s, self.source, self.sink, self.loop.reset_width) / (
+                self.loop.c_ripple + self.loop.c_main)
+            self.settled += kick
+            self.pending += kick
+
+        # the pump saturates at a rail and the filter then rests there
+        if self.rails is not None:
+            low, high = self.rails
+            if not low <= self.settled <= high:
+                self.settled = min(max(self.settled, low), high)
+                self.pending = 0.0
+        return self.settled - self.phi * self.pending
+
+
+def step_errors(loop, periods, step):
+    """Detector error a period, s, after a reference frequency step from lock (0.02 = 2% up).
+
+    The errors are deviations from the locked static error. The reference
+    period shrinks by the step while the ring keeps its period, so a step up
+    makes the ring late and the first error negative.
+    """
+    if periods < 1:
+        raise ModelError("step_errors needs at least one period")
+    period = 1 / loop.fref
+    first = period / (1 + step) - period
+    tracker = Tracker(replace(loop, source_minus_sink=0.0), 0.0)
+    gain = error_gain(loop)
+    errors = np.empty(periods)
+    level = 0.0
+    for k in range(periods):
+        errors[k] = first + gain * level
+        level = tracker.advance(errors[k], True)
+    return errors
+
+
+# Parameter file written by the blocks bench
+
+COARSE_CODES = 4
+FINE_CODES = 8
+SCALARS = ("corner", "generator", "vdd_v", "rscale", "cscale", "vlo_v", "vhi_v", "preset_middle_v", "preset_fast_v",
+           "icp_trim", "reset_width_s")
+
+
+@dataclass
+class Parameters:
+    corner: str
+    generator: str
+    vdd: float
+    rscale: float
+    cscale: float
+    vlo: float
+    vhi: float
+    preset_middle: float
+    preset_fast: float
+    icp_trim: int
+    reset_width: float
+    r_filter: float
+    c_ripple: float
+    c_main: float
+    bands: dict          # (coarse, fine) -> (vctrl points, frequency points)
+    pump: list           # (fref, vctrl, source, sink)
+
+    @property
+    def inner(self):
+        """Middle 80% of the control range."""
+        width = self.vhi - self.vlo
+        return self.vlo + 0.1 * width, self.vhi - 0.1 * width
+
+
+def number(value, name, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{name} is not a number: {value!r}")
+    if positive and value <= 0:
+        raise ModelError(f"{name} must be positive: {value!r}")
+    return float(value)
+
+
+def field(table, name, where):
+    if not isinstance(table, dict) or name not in table:
+        raise ModelError(f"{where} has no field {name}")
+    return table[name]
+
+
+def read_parameters(path):
+    """The model's parameters at one corner; any missing, extra or garbled field fails."""
+    path = Path(path)
+    try:
+        table = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as problem:
+        raise ModelError(f"can't read {path}: {problem}") from None
+    where = str(path)
+    expected = set(SCALARS) | {"bands", "pump", "filter"}
+    if not isinstance(table, dict):
+        raise ModelError(f"{where} is not a table")
+    if set(table) != expected:
+        raise ModelError(f"{where} has fields {sorted(set(table) ^ expected)} missing or unknown")
+    for name in ("corner", "generator"):
+        if not isinstance(table[name], str) or not table[name]:
+            raise ModelError(f"{where}: {name} is not a name")
+    scalars = {name: number(table[name], name) for name in SCALARS if name not in ("corner", "generator")}
+    for name in ("vdd_v", "rscale", "cscale", "reset_width_s"):
+        number(table[name], name, positive=True)
+    if not 0 < scalars["vlo_v"] < scalars["vhi_v"] < scalars["vdd_v"]:
+        raise ModelError(f"{where}: control range {scalars['vlo_v']} to {scalars['vhi_v']} V is out of order")
+    if table["icp_trim"] not in (0, 1, 2, 3):
+        raise ModelError(f"{where}: icp_trim {table['icp_trim']!r} is not a 2-bit code")
+
+    filter_table = table["filter"]
+    r_filter, c_ripple, c_main = (number(field(filter_table, name, f"{where} filter"), name, positive=True)
+                                  for name in ("r_ohm", "c_ripple_f", "c_main_f"))
+
+    bands = {}
+    if not isinstance(table["bands"], list):
+        raise ModelError(f"{where}: bands is not a list")
+    for entry in table["bands"]:
+        code = (field(entry, "coarse", f"{where} band"), field(entry, "fine", f"{where} band"))
+        voltage = np.array([number(value, f"band {code} vctrl") for value in field(entry, "vctrl_v", f"band {code}")])
+        frequency = np.array([number(value, f"band {code} frequency", positive=True)
+                              for value in field(entry, "freq_hz", f"band {code}")])
+        if code in bands or len(voltage) < 5 or len(voltage) != len(frequency) or np.any(np.diff(voltage) <= 0):
+            raise ModelError(f"{where}: band {code} is repeated, too short, unequal or not in vctrl order")
+        bands[code] = (voltage, frequency)
+    every = {(coarse, fine) for coarse in range(COARSE_CODES) for fine in range(FINE_CODES)}
+    if set(bands) != every:
+        raise ModelError(f"{where}: bands {sorted(every ^ set(bands))} missing or unknown")
+
+    pump = []
+    if not isinstance(table["pump"], list):
+        raise ModelError(f"{where}: pump is not a list")
+    for entry in table["pump"]:
+        pump.append(tuple(number(field(entry, name, f"{where} pump"), name, positive=True)
+                          for name in ("fref_hz", "vctrl_v", "source_a", "sink_a")))
+    points = {}
+    for fref, vctrl, _, _ in pump:
+        points.setdefault(fref, set()).add(vctrl)
+    if len(points) < 2 or any(len(levels) < 3 for levels in points.values()) or len(set(pump)) != len(pump):
+        raise ModelError(f"{where}: pump currents need three vctrl levels at two or more reference frequencies")
+
+    return Parameters(corner=table["corner"], generator=table["generator"], vdd=scalars["vdd_v"],
+                      rscale=scalars["rscale"], cscale=scalars["cscale"], vlo=scalars["vlo_v"], vhi=scalars["vhi_v"],
+                      preset_middle=scalars["preset_middle_v"], preset_fast=scalars["preset_fast_v"],
+                      icp_trim=int(table["icp_trim"]), reset_width=scalars["reset_width_s"], r_filter=r_filter,
+                      c_ripple=c_ripple, c_main=c_main, bands=bands, pump=pump)
+
+
+def band_curve(parameters, code):
+    """Cubic f(vctrl) of one band through its tuning points."""
+    voltage, frequency = parameters.bands[code]
+    return np.polynomial.Polynomial.fit(voltage, frequency, 3)
+
+
+def pump_at(parameters, fref, vctrl):
+    """(source, sink) at a reference frequency and vctrl.
+
+    Each current is a quadratic in vctrl through the measured levels. Between
+    the measured reference frequencies current over fref is interpolated, and
+    outside them it is held, as the switched-capacitor bias makes the current
+    proportional to fref.
+    """
+    frequencies = sorted({entry[0] for entry in parameters.pump})
+    per_hertz = []
+    for frequency in frequencies:
+        rows = sorted(entry for entry in parameters.pump if entry[0] == frequency)
+        levels = np.array([row[1] for row in rows])
+        currents = np.array([[row[2], row[3]] for row in rows])
+        fits = [np.polyfit(levels, currents[:, side], 2) for side in (0, 1)]
+        per_hertz.append([np.polyval(fit, vctrl) / frequency for fit in fits])
+    per_hertz = np.array(per_hertz)
+    return tuple(float(np.interp(fref, frequencies, per_hertz[:, side]) * fref) for side in (0, 1))
+
+
+def loop_at(parameters, code, vctrl, fref=None, ratio=8):
+    """The Loop of one band at one vctrl; the reference defaults to the one the ring locks to there."""
+    curve = band_curve(parameters, code)
+    ring_freq = float(curve(vctrl))
+    fref = ring_freq / ratio if fref is None else fref
+    source, sink = pump_at(parameters, fref, vctrl)
+    return Loop(fref=fref, ring_gain=float(curve.deriv()(vctrl)), ring_freq=ring_freq, icp=(source + sink) / 2,
+                r_filter=parameters.r_filter, c_ripple=parameters.c_ripple, c_main=parameters.c_main,
+                reset_width=parameters.reset_width, ratio=ratio, source_minus_sink=source - sink)
