@@ -1,5 +1,6 @@
 """Sampled z-domain model of the tracking loop, one step a reference period."""
 
+import itertools
 import json
 import math
 from dataclasses import dataclass, replace
@@ -378,3 +379,79 @@ def loop_at(parameters, code, vctrl, fref=None, ratio=8):
     return Loop(fref=fref, ring_gain=float(curve.deriv()(vctrl)), ring_freq=ring_freq, icp=(source + sink) / 2,
                 r_filter=parameters.r_filter, c_ripple=parameters.c_ripple, c_main=parameters.c_main,
                 reset_width=parameters.reset_width, ratio=ratio, source_minus_sink=source - sink)
+
+
+# Band search and tracking rows
+
+COUNT_PERIODS = 64
+FAST_COUNT = 66
+CENTRE_FINE = 4
+COUNT_SLIPS = (-1, 0, 1)
+
+
+def band_table(parameters):
+    """Each band's frequency at the two preset levels that the search counts at."""
+    table = {}
+    for code in parameters.bands:
+        curve = band_curve(parameters, code)
+        table[code] = (float(curve(parameters.preset_middle)), float(curve(parameters.preset_fast)))
+    return table
+
+
+def search(table, target, slips=(0, 0, 0, 0, 0)):
+    """The band that the logic's search keeps for a target, each of its five counts off by its slip.
+
+    Coarse is set bit by bit at mid-range with fine at the overlap centre,
+    keeping a bit unless its count is fast. Fine is then found at the fast tap
+    as the slowest code that counts at least FAST_COUNT.
+    """
+    def count(code, tap, slip):
+        return round(COUNT_PERIODS * table[code][tap] / target) + slip
+
+    coarse = 0
+    for step, bit in enumerate((2, 1)):
+        if count((coarse | bit, CENTRE_FINE), 0, slips[step]) <= COUNT_PERIODS:
+            coarse |= bit
+    fine = 0
+    for step, bit in enumerate((4, 2, 1)):
+        if count((coarse, fine + bit - 1), 1, slips[2 + step]) < FAST_COUNT:
+            fine += bit
+    return coarse, fine
+
+
+def kept_bands(parameters, targets):
+    """{band: targets} for every band that the search keeps and that reaches the target in the middle 80%.
+
+    Every combination of one count either way over the search's five counts
+    is tried. Cases whose kept band can't reach the target, which the logic
+    answers with a retry, are returned apart as (target, band) pairs.
+    """
+    table = band_table(parameters)
+    low, high = parameters.inner
+    reach = {code: sorted((float(band_curve(parameters, code)(low)), float(band_curve(parameters, code)(high))))
+             for code in parameters.bands}
+    kept, misses = {}, set()
+    for target in targets:
+        for slips in itertools.product(COUNT_SLIPS, repeat=5):
+            code = search(table, target, slips)
+            if reach[code][0] <= target <= reach[code][1]:
+                kept.setdefault(code, set()).add(float(target))
+            else:
+                misses.add((float(target), code))
+    return kept, sorted(misses)
+
+
+def tracking_cases(parameters, bands, ratio=8):
+    """The loop of each band at both ends of the middle 80%, locked to the reference that the ring runs at there."""
+    return {(code, vctrl): loop_at(parameters, code, vctrl, ratio=ratio) for code in sorted(bands) for vctrl in parameters.inner}
+
+
+def tracking_rows(cases):
+    """bw_min_pct, bw_max_pct, pm_min_deg and the G range over the cases, with the case behind each."""
+    rows = {}
+    figures = {key: (period_gain(loop), bandwidth_pct(loop), phase_margin_deg(loop)) for key, loop in cases.items()}
+    for name, index, pick in (("g_min", 0, min), ("g_max", 0, max), ("bw_min_pct", 1, min), ("bw_max_pct", 1, max),
+                              ("pm_min_deg", 2, min)):
+        key = pick(figures, key=lambda case: figures[case][index])
+        rows[name] = (figures[key][index], key)
+    return rows

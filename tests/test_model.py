@@ -255,3 +255,78 @@ def test_truncated_parameter_file_fails(tmp_path, text):
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(ModelError):
         model.read_parameters(tmp_path / "absent.json")
+
+
+# Band search
+
+def search_table():
+    table = {}
+    for coarse in range(4):
+        for fine in range(8):
+            middle = 2.0e9 * 1.3 ** coarse * 1.07 ** fine
+            table[coarse, fine] = (middle, 1.035 * middle)
+    return table
+
+
+def test_search_keeps_the_slowest_fast_enough_fine_code():
+    # coarse 2 at fine 4 counts 81 (fast), coarse 1 counts 62; at the fast tap fine 4 counts 64 and fine 5 counts 69
+    assert model.search(search_table(), 3.5e9) == (1, 5)
+
+
+def test_search_count_slips_move_the_choice():
+    table = search_table()
+    target = table[1, 4][0] * 64 / 64.6
+    assert model.search(table, target) == (0, 7)
+    assert model.search(table, target, (0, -1, 0, 0, 0))[0] == 1
+
+    # fine 5 at the fast tap counts exactly 66, which only the second fine step reads
+    target = table[1, 5][1] * 64 / 66.3
+    assert model.search(table, target) == (1, 5)
+    assert model.search(table, target, (0, 0, 0, -1, 0)) == (1, 6)
+    assert model.search(table, target, (0, 0, 0, 0, -1)) == (1, 5)
+
+
+def test_search_result_is_monotonic_in_the_target():
+    table = search_table()
+    frequencies = [table[model.search(table, target)][1] for target in np.geomspace(2.2e9, 6e9, 400)]
+    assert np.all(np.diff(frequencies) >= 0)
+
+
+def test_kept_bands_reach_their_targets(tmp_path):
+    parameters = model.read_parameters(write(tmp_path, parameter_table()))
+    targets = np.geomspace(2.5e9, 5.0e9, 200)
+    kept, misses = model.kept_bands(parameters, targets)
+    low, high = parameters.inner
+    for code, reached in kept.items():
+        curve = model.band_curve(parameters, code)
+        assert all(curve(high) <= target <= curve(low) for target in reached)
+    assert len(kept) > 8
+    assert {target for targets_of_band in kept.values() for target in targets_of_band} == set(targets.tolist())
+
+
+def test_unreachable_target_keeps_no_band(tmp_path):
+    parameters = model.read_parameters(write(tmp_path, parameter_table()))
+    kept, misses = model.kept_bands(parameters, [1.0e9])
+    assert kept == {} and misses == [(1.0e9, (0, 0))]
+
+
+# Tracking rows
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tracking_rows_pick_the_worst_in_either_order(order):
+    cases = {"narrow": loop_with_gain(0.12, c_ripple=30e-15), "wide": loop_with_gain(0.4, c_ripple=30e-15, r_filter=60e3)}
+    rows = model.tracking_rows(dict(list(cases.items())[::order]))
+    assert rows["g_min"] == (pytest.approx(0.12), "narrow")
+    assert rows["g_max"] == (pytest.approx(0.4), "wide")
+    assert rows["bw_min_pct"][1] == "narrow" and rows["bw_max_pct"][1] == "wide"
+    assert rows["bw_min_pct"][0] < rows["bw_max_pct"][0]
+    assert rows["pm_min_deg"][1] == "wide"
+
+
+def test_tracking_cases_lock_the_reference_to_the_ring(tmp_path):
+    parameters = model.read_parameters(write(tmp_path, parameter_table()))
+    cases = model.tracking_cases(parameters, [(1, 3)])
+    assert len(cases) == 2
+    for (code, vctrl), loop in cases.items():
+        assert vctrl in parameters.inner
+        assert loop.fref == pytest.approx(model.band_curve(parameters, code)(vctrl) / 8)
