@@ -27,6 +27,7 @@ class Loop:
     reset_width: float  # pfd reset pulse, s
     ratio: int = 8
     source_minus_sink: float = 0.0  # pump's source current less its sink current, A
+    offset_charge: float | None = None  # net pump charge at zero error, C (None: unequal currents over the reset pulse)
 
 
 # Detector
@@ -58,10 +59,23 @@ def pump_currents(loop):
     return loop.icp + loop.source_minus_sink / 2, loop.icp - loop.source_minus_sink / 2
 
 
+def loop_charge(loop, error_s):
+    """Net charge of one comparison for a loop, using its measured zero-error charge where it has one.
+
+    The pump deck shows that the switches' own edges, not the currents over
+    the reset pulse alone, set the charge at zero error, so a measured value
+    replaces (source - sink) x reset width.
+    """
+    source, sink = pump_currents(loop)
+    if loop.offset_charge is None:
+        return pump_charge(error_s, source, sink, loop.reset_width)
+    return loop.offset_charge + (source if error_s >= 0 else sink) * error_s
+
+
 def static_error(loop):
     """Locked detector error that cancels the pump's net charge at zero error, s."""
     source, sink = pump_currents(loop)
-    offset = pump_charge(0.0, source, sink, loop.reset_width)
+    offset = loop_charge(loop, 0.0)
     return -offset / (source if offset < 0 else sink)
 
 
@@ -188,7 +202,6 @@ class Tracker:
         self.pending = 0.0
         self.rails = rails
         self.p, self.phi = filter_settling(loop)
-        self.source, self.sink = pump_currents(loop)
 
     @property
     def vctrl(self):
@@ -199,8 +212,7 @@ class Tracker:
         """Apply the comparison that ended the last period; return vctrl averaged over the next one."""
         self.pending *= self.p
         if pump_on:
-            kick = pump_charge(error_s, self.source, self.sink, self.loop.reset_width) / (
-                self.loop.c_ripple + self.loop.c_main)
+            kick = loop_charge(self.loop, error_s) / (self.loop.c_ripple + self.loop.c_main)
             self.settled += kick
             self.pending += kick
 
@@ -224,7 +236,7 @@ def step_errors(loop, periods, step):
         raise ModelError("step_errors needs at least one period")
     period = 1 / loop.fref
     first = period / (1 + step) - period
-    tracker = Tracker(replace(loop, source_minus_sink=0.0), 0.0)
+    tracker = Tracker(replace(loop, source_minus_sink=0.0, offset_charge=0.0), 0.0)
     gain = error_gain(loop)
     errors = np.empty(periods)
     level = 0.0
@@ -259,7 +271,7 @@ class Parameters:
     c_ripple: float
     c_main: float
     bands: dict          # (coarse, fine) -> (vctrl points, frequency points)
-    pump: list           # (fref, vctrl, source, sink)
+    pump: list           # (fref, vctrl, source, sink, charge at zero error)
 
     @property
     def inner(self):
@@ -329,10 +341,11 @@ def read_parameters(path):
     if not isinstance(table["pump"], list):
         raise ModelError(f"{where}: pump is not a list")
     for entry in table["pump"]:
-        pump.append(tuple(number(field(entry, name, f"{where} pump"), name, positive=True)
-                          for name in ("fref_hz", "vctrl_v", "source_a", "sink_a")))
+        values = [number(field(entry, name, f"{where} pump"), name, positive=True)
+                  for name in ("fref_hz", "vctrl_v", "source_a", "sink_a")]
+        pump.append(tuple(values) + (number(field(entry, "zero_error_charge_c", f"{where} pump"), "zero_error_charge_c"),))
     points = {}
-    for fref, vctrl, _, _ in pump:
+    for fref, vctrl, *_ in pump:
         points.setdefault(fref, set()).add(vctrl)
     if len(points) < 2 or any(len(levels) < 3 for levels in points.values()) or len(set(pump)) != len(pump):
         raise ModelError(f"{where}: pump currents need three vctrl levels at two or more reference frequencies")
@@ -351,23 +364,26 @@ def band_curve(parameters, code):
 
 
 def pump_at(parameters, fref, vctrl):
-    """(source, sink) at a reference frequency and vctrl.
+    """(source, sink, charge at zero error) at a reference frequency and vctrl.
 
-    Each current is a quadratic in vctrl through the measured levels. Between
-    the measured reference frequencies current over fref is interpolated, and
-    outside them it is held, as the switched-capacitor bias makes the current
-    proportional to fref.
+    Each value is a quadratic in vctrl through the measured levels. Between
+    the measured reference frequencies, current over fref is interpolated,
+    and outside them it is held, as the switched-capacitor bias makes the
+    current proportional to fref. The zero-error charge is interpolated
+    and held as it is.
     """
     frequencies = sorted({entry[0] for entry in parameters.pump})
-    per_hertz = []
+    scaled = []
     for frequency in frequencies:
         rows = sorted(entry for entry in parameters.pump if entry[0] == frequency)
         levels = np.array([row[1] for row in rows])
-        currents = np.array([[row[2], row[3]] for row in rows])
-        fits = [np.polyfit(levels, currents[:, side], 2) for side in (0, 1)]
-        per_hertz.append([np.polyval(fit, vctrl) / frequency for fit in fits])
-    per_hertz = np.array(per_hertz)
-    return tuple(float(np.interp(fref, frequencies, per_hertz[:, side]) * fref) for side in (0, 1))
+        values = np.array([row[2:] for row in rows])
+        fits = [np.polyfit(levels, values[:, column], 2) for column in range(3)]
+        scaled.append([np.polyval(fits[0], vctrl) / frequency, np.polyval(fits[1], vctrl) / frequency,
+                       np.polyval(fits[2], vctrl)])
+    scaled = np.array(scaled)
+    source, sink, charge = (float(np.interp(fref, frequencies, scaled[:, column])) for column in range(3))
+    return source * fref, sink * fref, charge
 
 
 def loop_at(parameters, code, vctrl, fref=None, ratio=8):
@@ -375,10 +391,11 @@ def loop_at(parameters, code, vctrl, fref=None, ratio=8):
     curve = band_curve(parameters, code)
     ring_freq = float(curve(vctrl))
     fref = ring_freq / ratio if fref is None else fref
-    source, sink = pump_at(parameters, fref, vctrl)
+    source, sink, charge = pump_at(parameters, fref, vctrl)
     return Loop(fref=fref, ring_gain=float(curve.deriv()(vctrl)), ring_freq=ring_freq, icp=(source + sink) / 2,
                 r_filter=parameters.r_filter, c_ripple=parameters.c_ripple, c_main=parameters.c_main,
-                reset_width=parameters.reset_width, ratio=ratio, source_minus_sink=source - sink)
+                reset_width=parameters.reset_width, ratio=ratio, source_minus_sink=source - sink,
+                offset_charge=charge)
 
 
 # Band search and tracking rows

@@ -160,6 +160,14 @@ def test_unequal_pump_currents_leave_a_static_error():
     assert model.static_error(flipped) == pytest.approx(4e-6 * 20e-12 / 98e-6)
 
 
+def test_measured_zero_error_charge_replaces_the_reset_term():
+    loop = replace(loop_with_gain(0.25), source_minus_sink=4e-6, offset_charge=-0.2e-15)
+    assert model.loop_charge(loop, 0.0) == -0.2e-15
+    assert model.loop_charge(loop, 10e-12) == pytest.approx(-0.2e-15 + 102e-6 * 10e-12)
+    assert model.loop_charge(loop, -10e-12) == pytest.approx(-0.2e-15 - 98e-6 * 10e-12)
+    assert model.static_error(loop) == pytest.approx(0.2e-15 / 102e-6)
+
+
 def test_pump_charge_in_both_orders():
     assert model.pump_charge(5e-12, 110e-6, 90e-6, 20e-12) == pytest.approx(110e-6 * 25e-12 - 90e-6 * 20e-12)
     assert model.pump_charge(-5e-12, 110e-6, 90e-6, 20e-12) == pytest.approx(110e-6 * 20e-12 - 90e-6 * 25e-12)
@@ -184,8 +192,8 @@ def parameter_table():
             top = 2.6e9 * 1.3 ** coarse * 1.07 ** fine
             bands.append({"coarse": coarse, "fine": fine, "vctrl_v": list(voltage),
                           "freq_hz": list(top * (1 - 0.5 * (voltage - 0.3)))})
-    pump = [{"fref_hz": fref, "vctrl_v": vctrl, "source_a": 100e-6 * fref / 625e6, "sink_a": 98e-6 * fref / 625e6}
-            for fref in (312.5e6, 625e6) for vctrl in (0.27, 0.42, 0.58)]
+    pump = [{"fref_hz": fref, "vctrl_v": vctrl, "source_a": 100e-6 * fref / 625e6, "sink_a": 98e-6 * fref / 625e6,
+             "zero_error_charge_c": -0.1e-15 * vctrl / 0.42} for fref in (312.5e6, 625e6) for vctrl in (0.27, 0.42, 0.58)]
     return {"corner": "tt", "generator": "pawl.bench blocks", "vdd_v": 0.7, "rscale": 1.0, "cscale": 1.0,
             "vlo_v": 0.27, "vhi_v": 0.58, "preset_middle_v": 0.42, "preset_fast_v": 0.35, "icp_trim": 2,
             "reset_width_s": 20e-12, "bands": bands, "pump": pump,
@@ -209,12 +217,15 @@ def test_parameter_file_reads_back(tmp_path):
     assert loop.fref == pytest.approx(loop.ring_freq / 8)
     assert loop.icp == pytest.approx(99e-6 * loop.fref / 625e6)
     assert loop.source_minus_sink == pytest.approx(2e-6 * loop.fref / 625e6)
+    assert loop.offset_charge == pytest.approx(-0.1e-15 * 0.4 / 0.42)
+    assert model.static_error(loop) == pytest.approx(0.1e-15 * 0.4 / 0.42 / (100e-6 * loop.fref / 625e6))
 
 
 def test_pump_current_is_held_proportional_to_fref_outside_the_measured_range(tmp_path):
     parameters = model.read_parameters(write(tmp_path, parameter_table()))
-    assert model.pump_at(parameters, 700e6, 0.4) == pytest.approx((112e-6, 98e-6 * 700 / 625))
-    assert model.pump_at(parameters, 250e6, 0.4) == pytest.approx((40e-6, 98e-6 * 250 / 625))
+    charge = -0.1e-15 * 0.4 / 0.42
+    assert model.pump_at(parameters, 700e6, 0.4) == pytest.approx((112e-6, 98e-6 * 700 / 625, charge))
+    assert model.pump_at(parameters, 250e6, 0.4) == pytest.approx((40e-6, 98e-6 * 250 / 625, charge))
 
 
 def garbled(change):
@@ -229,6 +240,7 @@ BROKEN = {
     "text for a number": lambda table: table.update(vlo_v="0.27"),
     "not a number": lambda table: table.update(reset_width_s=float("nan")),
     "negative current": lambda table: table["pump"][0].update(sink_a=-1e-6),
+    "missing zero charge": lambda table: table["pump"][2].pop("zero_error_charge_c"),
     "missing band": lambda table: table["bands"].pop(7),
     "repeated band": lambda table: table["bands"].__setitem__(7, copy.deepcopy(table["bands"][6])),
     "short curve": lambda table: table["bands"][3].update(freq_hz=table["bands"][3]["freq_hz"][:-1]),
