@@ -28,6 +28,7 @@ class Loop:
     ratio: int = 8
     source_minus_sink: float = 0.0  # pump's source current less its sink current, A
     offset_charge: float | None = None  # net pump charge at zero error, C (None: unequal currents over the reset pulse)
+    charge_curve: tuple | None = None   # (errors, charges) of the pump's charge less its zero-error charge (None: linear)
 
 
 # Detector
@@ -59,17 +60,34 @@ def pump_currents(loop):
     return loop.icp + loop.source_minus_sink / 2, loop.icp - loop.source_minus_sink / 2
 
 
-def loop_charge(loop, error_s):
-    """Net charge of one comparison for a loop, using its measured zero-error charge where it has one.
+def curve_charge(error_s, errors, charges):
+    """Charge on a measured curve, carried on along its end segments outside it."""
+    errors, charges = np.asarray(errors), np.asarray(charges)
+    if error_s < errors[0]:
+        index = 0
+    elif error_s > errors[-1]:
+        index = len(errors) - 2
+    else:
+        return float(np.interp(error_s, errors, charges))
+    slope = (charges[index + 1] - charges[index]) / (errors[index + 1] - errors[index])
+    return float(charges[index] + slope * (error_s - errors[index]))
 
-    The pump deck shows that the switches' own edges, not the currents over
-    the reset pulse alone, set the charge at zero error, so a measured value
-    replaces (source - sink) x reset width.
+
+def loop_charge(loop, error_s):
+    """Net charge of one comparison for a loop, from its measured pump response where it has one.
+
+    The pump decks show that the switches' own edges, not the currents over
+    the reset pulse alone, set the charge at zero error, and that a large
+    error gets less than its share of charge, because each pulse lifts the
+    ripple capacitor and the pump loses headroom.
     """
     source, sink = pump_currents(loop)
-    if loop.offset_charge is None:
+    if loop.offset_charge is None and loop.charge_curve is None:
         return pump_charge(error_s, source, sink, loop.reset_width)
-    return loop.offset_charge + (source if error_s >= 0 else sink) * error_s
+    offset = pump_charge(0.0, source, sink, loop.reset_width) if loop.offset_charge is None else loop.offset_charge
+    if loop.charge_curve is None:
+        return offset + (source if error_s >= 0 else sink) * error_s
+    return offset + curve_charge(error_s, *loop.charge_curve)
 
 
 def static_error(loop):
@@ -95,9 +113,9 @@ def filter_settling(loop):
     tau = loop.r_filter * series
     if tau == 0:
         return 0.0, 0.0
-    ratio = 1 / (loop.fref * tau)
-    p = math.exp(-ratio)
-    return p, (1 - p) / ratio
+    decay = 1 / (loop.fref * tau)
+    p = math.exp(-decay)
+    return p, (1 - p) / decay
 
 
 def period_gain(loop):
@@ -228,7 +246,8 @@ class Tracker:
 def step_errors(loop, periods, step):
     """Detector error a period, s, after a reference frequency step from lock (0.02 = 2% up).
 
-    The errors are deviations from the locked static error. The reference
+    The errors are deviations from the locked static error, and follow the
+    loop's charge curve where it has one. The reference
     period shrinks by the step while the ring keeps its period, so a step up
     makes the ring late and the first error negative.
     """
@@ -272,6 +291,7 @@ class Parameters:
     c_main: float
     bands: dict          # (coarse, fine) -> (vctrl points, frequency points)
     pump: list           # (fref, vctrl, source, sink, charge at zero error)
+    curves: list         # (fref, vctrl, errors, charges)
 
     @property
     def inner(self):
@@ -302,7 +322,7 @@ def read_parameters(path):
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as problem:
         raise ModelError(f"can't read {path}: {problem}") from None
     where = str(path)
-    expected = set(SCALARS) | {"bands", "pump", "filter"}
+    expected = set(SCALARS) | {"bands", "pump", "filter", "charge_curves"}
     if not isinstance(table, dict):
         raise ModelError(f"{where} is not a table")
     if set(table) != expected:
@@ -350,11 +370,23 @@ def read_parameters(path):
     if len(points) < 2 or any(len(levels) < 3 for levels in points.values()) or len(set(pump)) != len(pump):
         raise ModelError(f"{where}: pump currents need three vctrl levels at two or more reference frequencies")
 
+    curves = []
+    if not isinstance(table["charge_curves"], list) or not table["charge_curves"]:
+        raise ModelError(f"{where}: charge_curves is not a list of curves")
+    for entry in table["charge_curves"]:
+        place = tuple(number(field(entry, name, f"{where} charge curve"), name, positive=True) for name in ("fref_hz", "vctrl_v"))
+        errors, charges = ([number(value, f"charge curve {name}") for value in field(entry, name, f"{where} charge curve")]
+                           for name in ("error_s", "charge_c"))
+        if (len(errors) < 3 or len(errors) != len(charges) or 0.0 not in errors or charges[errors.index(0.0)] != 0
+                or np.any(np.diff(errors) <= 0) or np.any(np.diff(charges) <= 0)):
+            raise ModelError(f"{where}: the charge curve at {place} is short, unequal, out of order or not through zero")
+        curves.append(place + (tuple(errors), tuple(charges)))
+
     return Parameters(corner=table["corner"], generator=table["generator"], vdd=scalars["vdd_v"],
                       rscale=scalars["rscale"], cscale=scalars["cscale"], vlo=scalars["vlo_v"], vhi=scalars["vhi_v"],
                       preset_middle=scalars["preset_middle_v"], preset_fast=scalars["preset_fast_v"],
                       icp_trim=int(table["icp_trim"]), reset_width=scalars["reset_width_s"], r_filter=r_filter,
-                      c_ripple=c_ripple, c_main=c_main, bands=bands, pump=pump)
+                      c_ripple=c_ripple, c_main=c_main, bands=bands, pump=pump, curves=curves)
 
 
 def band_curve(parameters, code):
@@ -392,10 +424,14 @@ def loop_at(parameters, code, vctrl, fref=None, ratio=8):
     ring_freq = float(curve(vctrl))
     fref = ring_freq / ratio if fref is None else fref
     source, sink, charge = pump_at(parameters, fref, vctrl)
+
+    # the nearest measured curve, scaled to this small-signal current
+    curve_fref, curve_vctrl, errors, charges = min(parameters.curves, key=lambda curve: abs(curve[0] - fref))
+    scale = (source + sink) / sum(pump_at(parameters, curve_fref, curve_vctrl)[:2])
     return Loop(fref=fref, ring_gain=float(curve.deriv()(vctrl)), ring_freq=ring_freq, icp=(source + sink) / 2,
                 r_filter=parameters.r_filter, c_ripple=parameters.c_ripple, c_main=parameters.c_main,
                 reset_width=parameters.reset_width, ratio=ratio, source_minus_sink=source - sink,
-                offset_charge=charge)
+                offset_charge=charge, charge_curve=(errors, tuple(scale * value for value in charges)))
 
 
 # Band search and tracking rows
@@ -415,47 +451,74 @@ def band_table(parameters):
     return table
 
 
-def search(table, target, slips=(0, 0, 0, 0, 0)):
+def count(table, code, tap, target, slip):
+    """div8 rising edges in COUNT_PERIODS reference periods, at preset tap 0 (mid-range) or 1 (fast)."""
+    return round(COUNT_PERIODS * table[code][tap] / target) + slip
+
+
+def fine_search(table, coarse, target, slips=(0, 0, 0)):
+    """The slowest fine code that counts at least FAST_COUNT at the fast tap, found in three steps."""
+    fine = 0
+    for slip, bit in zip(slips, (4, 2, 1)):
+        if count(table, (coarse, fine + bit - 1), 1, target, slip) < FAST_COUNT:
+            fine += bit
+    return fine
+
+
+def search(table, target, slips=(0, 0, 0, 0, 0), centre=CENTRE_FINE):
     """The band that the logic's search keeps for a target, each of its five counts off by its slip.
 
     Coarse is set bit by bit at mid-range with fine at the overlap centre,
-    keeping a bit unless its count is fast. Fine is then found at the fast tap
-    as the slowest code that counts at least FAST_COUNT.
+    keeping a bit unless its count is fast. Fine follows at the fast tap.
     """
-    def count(code, tap, slip):
-        return round(COUNT_PERIODS * table[code][tap] / target) + slip
-
     coarse = 0
-    for step, bit in enumerate((2, 1)):
-        if count((coarse | bit, CENTRE_FINE), 0, slips[step]) <= COUNT_PERIODS:
+    for slip, bit in zip(slips[:2], (2, 1)):
+        if count(table, (coarse | bit, centre), 0, target, slip) <= COUNT_PERIODS:
             coarse |= bit
-    fine = 0
-    for step, bit in enumerate((4, 2, 1)):
-        if count((coarse, fine + bit - 1), 1, slips[2 + step]) < FAST_COUNT:
-            fine += bit
-    return coarse, fine
+    return coarse, fine_search(table, coarse, target, slips[2:])
 
 
-def kept_bands(parameters, targets):
-    """{band: targets} for every band that the search keeps and that reaches the target in the middle 80%.
+def retry(table, code, target, faster, slips):
+    """The band after one retry: a fine step toward the limit, or at fine's end a coarse step and the fine steps again."""
+    coarse, fine = code
+    step = 1 if faster else -1
+    if 0 <= fine + step < FINE_CODES:
+        return coarse, fine + step
+    if not 0 <= coarse + step < COARSE_CODES:
+        return None
+    return coarse + step, fine_search(table, coarse + step, target, slips[2:])
+
+
+RETRIES = 2
+
+
+def kept_bands(parameters, targets, centre=CENTRE_FINE):
+    """{band: targets} for every band in which the search and its retries lock a target.
 
     Every combination of one count either way over the search's five counts
-    is tried. Cases whose kept band can't reach the target, which the logic
-    answers with a retry, are returned apart as (target, band) pairs.
+    is tried. A kept band that can't reach the target within the middle 80%
+    drives vctrl to a limit, which the logic answers with a retry. The
+    second return value lists (target, slips) that still fail after RETRIES,
+    and the third the number of (target, slips) cases that needed a retry.
     """
     table = band_table(parameters)
     low, high = parameters.inner
     reach = {code: sorted((float(band_curve(parameters, code)(low)), float(band_curve(parameters, code)(high))))
              for code in parameters.bands}
-    kept, misses = {}, set()
+    kept, failures, retried = {}, [], 0
     for target in targets:
         for slips in itertools.product(COUNT_SLIPS, repeat=5):
-            code = search(table, target, slips)
-            if reach[code][0] <= target <= reach[code][1]:
-                kept.setdefault(code, set()).add(float(target))
+            code = search(table, target, slips, centre)
+            for attempt in range(RETRIES + 1):
+                if code is None or reach[code][0] <= target <= reach[code][1]:
+                    break
+                retried += attempt == 0
+                code = retry(table, code, target, target > reach[code][1], slips) if attempt < RETRIES else None
+            if code is None:
+                failures.append((float(target), slips))
             else:
-                misses.add((float(target), code))
-    return kept, sorted(misses)
+                kept.setdefault(code, set()).add(float(target))
+    return kept, failures, retried
 
 
 def tracking_cases(parameters, bands, ratio=8):
@@ -464,11 +527,12 @@ def tracking_cases(parameters, bands, ratio=8):
 
 
 def tracking_rows(cases):
-    """bw_min_pct, bw_max_pct, pm_min_deg and the G range over the cases, with the case behind each."""
+    """bw_min_pct, bw_max_pct, pm_min_deg and the range of G over the cases, with the case behind each."""
     rows = {}
     figures = {key: (period_gain(loop), bandwidth_pct(loop), phase_margin_deg(loop)) for key, loop in cases.items()}
-    for name, index, pick in (("g_min", 0, min), ("g_max", 0, max), ("bw_min_pct", 1, min), ("bw_max_pct", 1, max),
-                              ("pm_min_deg", 2, min)):
+    picks = (("period_gain_min", 0, min), ("period_gain_max", 0, max), ("bw_min_pct", 1, min), ("bw_max_pct", 1, max),
+             ("pm_min_deg", 2, min))
+    for name, index, pick in picks:
         key = pick(figures, key=lambda case: figures[case][index])
         rows[name] = (figures[key][index], key)
     return rows

@@ -168,6 +168,25 @@ def test_measured_zero_error_charge_replaces_the_reset_term():
     assert model.static_error(loop) == pytest.approx(0.2e-15 / 102e-6)
 
 
+def test_charge_curve_in_and_beyond_its_points():
+    curve = ((-100e-12, 0.0, 100e-12), (-10e-15, 0.0, 6e-15))
+    loop = replace(loop_with_gain(0.25), offset_charge=-0.1e-15, charge_curve=curve)
+    assert model.loop_charge(loop, 50e-12) == pytest.approx(-0.1e-15 + 3e-15)
+    assert model.loop_charge(loop, -50e-12) == pytest.approx(-0.1e-15 - 5e-15)
+    assert model.loop_charge(loop, 200e-12) == pytest.approx(-0.1e-15 + 12e-15)
+    assert model.loop_charge(loop, -200e-12) == pytest.approx(-0.1e-15 - 20e-15)
+
+
+def test_a_sagging_charge_curve_slows_a_large_step():
+    loop = loop_with_gain(0.25)
+    linear = model.step_errors(loop, 5, 0.04)
+    sagging = replace(loop, charge_curve=((-100e-12, 0.0, 100e-12), (-5e-15, 0.0, 5e-15)))
+    slow = model.step_errors(sagging, 5, 0.04)
+    # 100 uA would give 10 fC for 100 ps, the curve only half of it
+    assert linear[1] / linear[0] == pytest.approx(0.75)
+    assert slow[0] == linear[0] and slow[1] / slow[0] == pytest.approx(0.875)
+
+
 def test_pump_charge_in_both_orders():
     assert model.pump_charge(5e-12, 110e-6, 90e-6, 20e-12) == pytest.approx(110e-6 * 25e-12 - 90e-6 * 20e-12)
     assert model.pump_charge(-5e-12, 110e-6, 90e-6, 20e-12) == pytest.approx(110e-6 * 20e-12 - 90e-6 * 25e-12)
@@ -194,7 +213,10 @@ def parameter_table():
                           "freq_hz": list(top * (1 - 0.5 * (voltage - 0.3)))})
     pump = [{"fref_hz": fref, "vctrl_v": vctrl, "source_a": 100e-6 * fref / 625e6, "sink_a": 98e-6 * fref / 625e6,
              "zero_error_charge_c": -0.1e-15 * vctrl / 0.42} for fref in (312.5e6, 625e6) for vctrl in (0.27, 0.42, 0.58)]
-    return {"corner": "tt", "generator": "pawl.bench blocks", "vdd_v": 0.7, "rscale": 1.0, "cscale": 1.0,
+    curves = [{"fref_hz": fref, "vctrl_v": 0.42, "error_s": [-100e-12, -10e-12, 0.0, 10e-12, 100e-12],
+               "charge_c": [-8e-15 * fref / 625e6, -0.98e-15 * fref / 625e6, 0.0, 1e-15 * fref / 625e6,
+                            6e-15 * fref / 625e6]} for fref in (312.5e6, 625e6)]
+    return {"corner": "tt", "generator": "pawl.bench blocks", "charge_curves": curves, "vdd_v": 0.7, "rscale": 1.0, "cscale": 1.0,
             "vlo_v": 0.27, "vhi_v": 0.58, "preset_middle_v": 0.42, "preset_fast_v": 0.35, "icp_trim": 2,
             "reset_width_s": 20e-12, "bands": bands, "pump": pump,
             "filter": {"r_ohm": 5e3, "c_ripple_f": 30e-15, "c_main_f": 350e-15}}
@@ -218,6 +240,9 @@ def test_parameter_file_reads_back(tmp_path):
     assert loop.icp == pytest.approx(99e-6 * loop.fref / 625e6)
     assert loop.source_minus_sink == pytest.approx(2e-6 * loop.fref / 625e6)
     assert loop.offset_charge == pytest.approx(-0.1e-15 * 0.4 / 0.42)
+    # the 625 MHz curve, scaled from 99 uA at 0.42 V to this loop's current
+    scale = loop.icp / 99e-6
+    assert loop.charge_curve[1] == pytest.approx(tuple(scale * value for value in (-8e-15, -0.98e-15, 0.0, 1e-15, 6e-15)))
     assert model.static_error(loop) == pytest.approx(0.1e-15 * 0.4 / 0.42 / (100e-6 * loop.fref / 625e6))
 
 
@@ -249,6 +274,10 @@ BROKEN = {
     "range out of order": lambda table: table.update(vlo_v=0.6),
     "unknown field": lambda table: table.update(extra=1),
     "bad trim": lambda table: table.update(icp_trim=5),
+    "no charge curve": lambda table: table.update(charge_curves=[]),
+    "curve not through zero": lambda table: table["charge_curves"][0]["charge_c"].__setitem__(2, 1e-17),
+    "curve falling": lambda table: table["charge_curves"][1]["charge_c"].__setitem__(4, 0.5e-15),
+    "curve missing errors": lambda table: table["charge_curves"][1].pop("error_s"),
 }
 
 
@@ -307,7 +336,8 @@ def test_search_result_is_monotonic_in_the_target():
 def test_kept_bands_reach_their_targets(tmp_path):
     parameters = model.read_parameters(write(tmp_path, parameter_table()))
     targets = np.geomspace(2.5e9, 5.0e9, 200)
-    kept, misses = model.kept_bands(parameters, targets)
+    kept, failures, _ = model.kept_bands(parameters, targets)
+    assert failures == []
     low, high = parameters.inner
     for code, reached in kept.items():
         curve = model.band_curve(parameters, code)
@@ -318,8 +348,29 @@ def test_kept_bands_reach_their_targets(tmp_path):
 
 def test_unreachable_target_keeps_no_band(tmp_path):
     parameters = model.read_parameters(write(tmp_path, parameter_table()))
-    kept, misses = model.kept_bands(parameters, [1.0e9])
-    assert kept == {} and misses == [(1.0e9, (0, 0))]
+    kept, failures, retried = model.kept_bands(parameters, [1.0e9])
+    assert kept == {} and len(failures) == 3 ** 5 and retried == 3 ** 5
+
+
+def test_retry_steps_toward_the_limit():
+    table = search_table()
+    assert model.retry(table, (1, 3), 3.0e9, True, (0,) * 5) == (1, 4)
+    assert model.retry(table, (1, 3), 3.0e9, False, (0,) * 5) == (1, 2)
+    # at fine's end the coarse code steps and the fine steps run again
+    target = table[2, 2][1] * 64 / 67
+    assert model.retry(table, (1, 7), target, True, (0,) * 5) == (2, 2)
+    assert model.retry(table, (3, 7), 9e9, True, (0,) * 5) is None
+    assert model.retry(table, (0, 0), 1e9, False, (0,) * 5) is None
+
+
+def test_a_band_out_of_reach_is_left_by_a_retry(tmp_path):
+    # a centre code of 7 makes the coarse step keep a code too slow for targets just above it
+    parameters = model.read_parameters(write(tmp_path, parameter_table()))
+    targets = np.geomspace(2.5e9, 5.0e9, 100)
+    kept, failures, retried = model.kept_bands(parameters, targets, centre=7)
+    assert failures == [] and retried > 0
+    plain, _, plain_retried = model.kept_bands(parameters, targets)
+    assert retried > plain_retried
 
 
 # Tracking rows
@@ -328,8 +379,8 @@ def test_unreachable_target_keeps_no_band(tmp_path):
 def test_tracking_rows_pick_the_worst_in_either_order(order):
     cases = {"narrow": loop_with_gain(0.12, c_ripple=30e-15), "wide": loop_with_gain(0.4, c_ripple=30e-15, r_filter=60e3)}
     rows = model.tracking_rows(dict(list(cases.items())[::order]))
-    assert rows["g_min"] == (pytest.approx(0.12), "narrow")
-    assert rows["g_max"] == (pytest.approx(0.4), "wide")
+    assert rows["period_gain_min"] == (pytest.approx(0.12), "narrow")
+    assert rows["period_gain_max"] == (pytest.approx(0.4), "wide")
     assert rows["bw_min_pct"][1] == "narrow" and rows["bw_max_pct"][1] == "wide"
     assert rows["bw_min_pct"][0] < rows["bw_max_pct"][0]
     assert rows["pm_min_deg"][1] == "wide"
