@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from pawl import corner as corners
-from pawl import lockrun, measure
+from pawl import lockrun, measure, model, parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -565,6 +565,11 @@ def blocks(setting):
     figures = tuning_figures(bands)
     code = nearest_band(bands, TARGET_LOOP, span)
     figures["pushing_pct"], _ = pushing(setting, code, span)
+    # Run as python -m, this file is also imported as pawl.bench by parameters, whose BenchError is another class.
+    try:
+        figures |= parameters.measure_loop(setting, span, bands, run_decks)
+    except (parameters.ParameterError, model.ModelError, parameters.bench.BenchError) as problem:
+        raise BenchError(f"loop model: {problem}") from None
     return figures
 
 

@@ -1,0 +1,426 @@
+"""The loop model's parameters at one corner, from transistor decks of the blocks bench."""
+
+import json
+import math
+import re
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+from pawl import bench, measure, model
+from pawl import corner as corners
+
+FREFS = (312.5e6, 625e6)
+PRESET_FREF = 625e6
+GENERATOR = "pawl.bench blocks (pawl/parameters.py), from its window deck, ring ramps, bias, reset and pump decks"
+
+# biasgen from dc; its pump reference must move less than BIAS_DRIFT over the last BIAS_CHECK periods
+BIAS_PERIODS = 40
+BIAS_STEP = 5e-12
+BIAS_CHECK = 4
+BIAS_DRIFT = 1e-3
+
+# pump decks, one comparison a reference period, its error in seconds
+SMALL = 10e-12
+LEVEL_ERRORS = (0.0, SMALL, -SMALL, 0.0)
+CURVE_ERRORS = (0.0, SMALL, -SMALL, 30e-12, -30e-12, 100e-12, -100e-12, 0.0)
+PUMP_STEP = 2e-12
+STATE_EDGE = 10e-12
+
+RESET_PERIODS = 3
+WINDOW = (-200e-12, 300e-12)
+
+
+class ParameterError(ValueError):
+    """A parameter deck whose output can't be reduced."""
+
+
+# Stimulus helpers
+
+def comparison_time(index, fref):
+    """The reference edge of period index, as the reference source of bench.top() places it."""
+    return (0.25 + index) / fref + 10e-12
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{when:.9g} {value}" for when, value in points) + ")"
+
+
+def pulses(starts, width, edge=20e-12):
+    """Points of a 0-to-vdd pulse train, each pulse `width` long between its edges' midpoints."""
+    points = [(0, 0)]
+    for start, length in zip(starts, np.broadcast_to(width, len(starts))):
+        points += [(start - edge / 2, 0), (start + edge / 2, "{vdd}"), (start + length - edge / 2, "{vdd}"),
+                   (start + length + edge / 2, 0)]
+    return points
+
+
+def driven(name, points, node):
+    """A pwl source through 50 ohm and a kit inverter pair onto node."""
+    return [f"V{name} {name}_source 0 {pwl(points)}", f"R{name} {name}_source {name}_line 50",
+            f"N{name}_n1 {name}_mid {name}_line 0 0 nmos_lvt nfin=2 l=21n",
+            f"N{name}_p1 {name}_mid {name}_line vdd vdd pmos_lvt nfin=2 l=21n",
+            f"N{name}_n2 {node} {name}_mid 0 0 nmos_lvt nfin=4 l=21n",
+            f"N{name}_p2 {node} {name}_mid vdd vdd pmos_lvt nfin=4 l=21n",
+            f"Cw_{name} {node} 0 {{cwire}}"]
+
+
+def reference(fref):
+    period = 1 / fref
+    return ["Vsupply vdd 0 {vdd}",
+            f"Vref ref_source 0 pulse(0 {{vdd}} {period / 4:.9g} 20p 20p {period / 2 - 20e-12:.9g} {period:.9g})",
+            "Rref ref_source ref_in 50",
+            # a pad on the 50 ohm input, as the step stalled there at ff; it adds 1 ps to a 20 ps edge
+            "Cpad ref_in 0 20f",
+            "Xrefrx ref_in refp refn vring vdd 0 refrx",
+            "Xbias refp 0 vdd iref vring vdd 0 biasgen",
+            f"Rring vring 0 {0.585 / bench.RING_AMPS:.4g}"]
+
+
+def bias_nodes(setting):
+    return ["vring"] + [f"xbias.{node}" for node in bench.local_nodes(setting, "biasgen")]
+
+
+# Bias and preset deck
+
+def bias_deck(setting, fref, preset):
+    """refrx and biasgen from dc under the reference, with cpump (pump off, preset on) or its reference diode alone.
+
+    The switched-capacitor bias settles within BIAS_PERIODS, and its nodes are
+    read at the end, at the same reference phase as time zero, to start the
+    pump decks. With the preset, the filter is driven to mid-range and then
+    to the fast tap, each read at the end of its half.
+    """
+    period = 1 / fref
+    stop = BIAS_PERIODS * period
+    half = stop / 2
+    guess = 0.45 * setting.vdd
+    lines = reference(fref)
+    if preset:
+        lines += [
+            "Xpump 0 vdd 0 vdd iref 0 vdd fast vcp vctrl vc_lo vc_hi vdd 0 cpump",
+            "Xfilter vcp vctrl 0 lfilter",
+            "Cw_vcp vcp 0 {cwire}",
+            "Cw_vctrl vctrl 0 {cwire}",
+            f"Vfast fast_driver 0 {bench.driver([(0, 0), (half, 1)])}",
+            "Rfast fast_driver fast 1k",
+            f".ic v(xpump.dummy)={guess:.4f} v(vctrl)={guess:.4f} v(vcp)={guess:.4f}",
+            f".meas tran preset_middle find v(vctrl) at={half - 1e-12:.9g}",
+            f".meas tran preset_fast find v(vctrl) at={stop - 1e-12:.9g}",
+            f".meas tran middle_drift find v(vctrl) at={half - period - 1e-12:.9g}",
+            f".meas tran fast_drift find v(vctrl) at={stop - period - 1e-12:.9g}",
+        ]
+    else:
+        lines += ["Niref iref iref vdd vdd pmos_lvt nfin=8 l=84n", "Cw_iref iref 0 {cwire}"]
+    lines += [f".ic v(refp)=0 v(refn)=0.58 v(xrefrx.refb)={setting.vdd}",
+              ".option gmin=1e-10 rshunt=1e9",
+              f".meas tran iref_end find v(iref) at={stop:.9g}",
+              f".meas tran iref_before find v(iref) at={stop - BIAS_CHECK * period:.9g}"]
+    lines += [f".meas tran snap{index} find v({node}) at={stop:.9g}" for index, node in enumerate(bias_nodes(setting))]
+    return (bench.prologue(setting, f"biasgen settling at {fref / 1e6:g} MHz" + (", preset levels" if preset else ""))
+            + "\n".join(lines) + "\n"
+            + bench.control(f"tran {BIAS_STEP:.3g} {stop:.9g} 0 {BIAS_STEP:.3g}", "bias.txt v(iref)"))
+
+
+def bias_levels(setting, text, preset):
+    """Snapshot of biasgen's nodes, and the two preset levels if the deck had them, from a bias deck's log."""
+    drift = bench.printed(text, "iref_end") - bench.printed(text, "iref_before")
+    if abs(drift) > BIAS_DRIFT:
+        raise ParameterError(f"biasgen has not settled: the pump reference moved {1e3 * drift:.2f} mV "
+                             f"over the last {BIAS_CHECK} reference periods")
+    snapshot = {node: bench.printed(text, f"snap{index}") for index, node in enumerate(bias_nodes(setting))}
+    presets = {}
+    for name, before in (("preset_middle", "middle_drift"), ("preset_fast", "fast_drift")) if preset else ():
+        presets[name] = bench.printed(text, name)
+        # the preset must have settled by the end of its half
+        if abs(presets[name] - bench.printed(text, before)) > 1e-3:
+            raise ParameterError(f"{name} still moved by {1e3 * (presets[name] - bench.printed(text, before)):.2f} mV "
+                                 f"in its last reference period")
+    return snapshot, presets
+
+
+# Reset width deck
+
+def reset_deck(setting, level):
+    """The pfd with ref and fb from matched drivers and no skew, loaded by cpump with vcp and vctrl held.
+
+    An ideal sink stands in for biasgen's reference current, because only the
+    pump's input load matters here.
+    """
+    fref = FREFS[-1]
+    period = 1 / fref
+    starts = [comparison_time(index, fref) for index in range(1, RESET_PERIODS + 1)]
+    stop = starts[-1] + period / 2
+    lines = ["Vsupply vdd 0 {vdd}", f"Iref iref 0 {bench.IREF_NOMINAL}"]
+    lines += driven("pfd_ref", pulses(starts, period / 2), "ref")
+    lines += driven("pfd_fb", pulses(starts, period / 2), "fb")
+    lines += driven("win", pulses([start + WINDOW[0] for start in starts], WINDOW[1] - WINDOW[0]), "win")
+    lines += ["Xpfd ref fb win vdd 0 up upb dn dnb in_window vdd 0 pfd",
+              "Xpump dn dnb up upb iref vdd 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
+              f"Vhold_cp vcp 0 {level:.4f}", f"Vhold_ctrl vctrl 0 {level:.4f}",
+              ".ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0"]
+    vectors = "v(up) v(dn)"
+    return (bench.prologue(setting, "pfd reset width with no skew")
+            + "\n".join(lines) + "\n"
+            + f".save {vectors}\n"
+            + bench.control(f"tran 2p {stop:.9g} 0 2p", f"reset.txt {vectors}")), starts
+
+
+def reset_width(folder, vdd, starts):
+    """Mean width of the up and dn pulses at half supply over the last two comparisons."""
+    t, (up, dn) = measure.read_wrdata(folder / "reset.txt", 2, single_scale=True)
+    widths = []
+    for signal in (up, dn):
+        rises = measure.crossings(t, signal, vdd / 2, "rise")
+        falls = measure.crossings(t, signal, vdd / 2, "fall")
+        for start in starts[-2:]:
+            rise = rises[(rises > start - 100e-12) & (rises < start + 100e-12)]
+            fall = falls[(falls > start) & (falls < start + 200e-12)]
+            if len(rise) != 1 or len(fall) != 1:
+                raise ParameterError(f"no single up or dn pulse near {start * 1e9:.3f} ns in {folder}")
+            widths.append(fall[0] - rise[0])
+    if max(widths) - min(widths) > 5e-12:
+        raise ParameterError(f"up and dn reset pulses differ: {np.round(np.array(widths) * 1e12, 2)} ps")
+    return float(np.mean(widths))
+
+
+# Pump deck
+
+def pump_deck(setting, fref, level, width, snapshot, errors):
+    """biasgen under the reference, started from its settled snapshot, and cpump into lfilter from level.
+
+    The pump's inputs come from the pfd's own output pairs, driven by pulses
+    as the pfd's states would be: the side that comparison's error favours
+    rises that much early, and both fall one reset width after the later
+    edge. A positive error is a fast ring, which turns on the source.
+
+    The filter is held at level through the operating point and released
+    half a period before the first comparison. We let the pump drive the
+    real filter rather than a held vcp, because each pulse lifts the ripple
+    capacitor and the current falls with the headroom that is left.
+    """
+    period = 1 / fref
+    times = [comparison_time(index, fref) for index in range(1, len(errors) + 1)]
+    stop = times[-1] + period / 2 + 20e-12
+    release = times[0] - 0.6 * period
+    lines = reference(fref)
+    for side, (starts, widths) in state_pulses(times, errors, width).items():
+        lines += driven(side, pulses(starts, widths, STATE_EDGE), f"{side}_state")
+    lines += ["Xsource_out source_state source sourceb vdd 0 pfd_outpair",
+              "Xsink_out sink_state sink sinkb vdd 0 pfd_outpair",
+              "Xpump source sourceb sink sinkb iref vdd 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
+              "Xfilter vcp vctrl 0 lfilter",
+              "Cw_vcp vcp 0 {cwire}",
+              "Cw_vctrl vctrl 0 {cwire}",
+              f"Vhold hold 0 {level:.4f}",
+              f"Vrelease release 0 pwl(0 1 {release:.9g} 1 {release + 1e-12:.9g} 0)",
+              "Shold_cp hold vcp release 0 hold_switch",
+              "Shold_ctrl hold vctrl release 0 hold_switch",
+              ".model hold_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12",
+              ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in snapshot.items())
+              + " v(refp)=0 v(refn)=0.58 " + f"v(xrefrx.refb)={setting.vdd}",
+              ".option gmin=1e-10 rshunt=1e9"]
+    vectors = "v(vcp) v(vctrl)"
+    return (bench.prologue(setting, f"pump charge at {fref / 1e6:g} MHz from vctrl {level:.3f} V")
+            + "\n".join(lines) + "\n"
+            + f".save {vectors}\n"
+            + bench.control(f"tran {PUMP_STEP:.3g} {stop:.9g} 0 {PUMP_STEP:.3g}", f"pump.txt {vectors}")), times
+
+
+def state_pulses(times, errors, width):
+    """{side: (starts, widths)} of the pfd states for comparisons at times with the given errors."""
+    result = {}
+    for side, sign in (("source", 1), ("sink", -1)):
+        early = [max(sign * error, 0.0) for error in errors]
+        result[side] = ([time - lead for time, lead in zip(times, early)], [width + lead for lead in early])
+    return result
+
+
+def period_charges(folder, fref, times, capacitors):
+    """Charge that the pump put on the filter in each reference period, centred on its comparison, C.
+
+    capacitors are the totals at vcp and at vctrl, so the filter's charge is
+    read from the two node voltages at the middle of each idle half period.
+    """
+    t, (ripple, control) = measure.read_wrdata(folder / "pump.txt", 2, single_scale=True)
+    period = 1 / fref
+    bounds = [time - period / 2 for time in times] + [times[-1] + period / 2]
+    if t[0] > bounds[0] or t[-1] < bounds[-1]:
+        raise ParameterError(f"{folder}: the run does not cover the comparisons from {times[0] * 1e9:.3f} ns on")
+    stored = capacitors[0] * np.interp(bounds, t, ripple) + capacitors[1] * np.interp(bounds, t, control)
+    return np.diff(stored)
+
+
+def pump_response(errors, charges):
+    """{error: charge} of one deck, each against the zero-error periods before and after it, interpolated.
+
+    The zero-error charge itself is returned under error 0.
+    """
+    errors = np.asarray(errors, dtype=float)
+    zeros = np.nonzero(errors == 0)[0]
+    if len(errors) != len(charges) or len(zeros) < 2 or zeros[0] != 0 or zeros[-1] != len(errors) - 1:
+        raise ParameterError("a pump schedule must start and end with zero-error periods")
+    response = {0.0: float(np.mean(np.asarray(charges)[zeros]))}
+    for index in np.nonzero(errors)[0]:
+        before, after = zeros[zeros < index][-1], zeros[zeros > index][0]
+        baseline = np.interp(index, [before, after], [charges[before], charges[after]])
+        response[float(errors[index])] = float(charges[index] - baseline)
+    return response
+
+
+def small_signal(response):
+    """(source, sink, zero-error charge) from the response to errors of +-SMALL."""
+    source, sink = response[SMALL] / SMALL, -response[-SMALL] / SMALL
+    if min(source, sink) <= 0:
+        raise ParameterError(f"pump currents {source:.4g} and {sink:.4g} A are not both positive")
+    return source, sink, response[0.0]
+
+
+def charge_curve(response):
+    """(errors, charges) of the pump's net charge less its zero-error charge, which must rise with the error."""
+    errors = sorted(response)
+    charges = [0.0 if error == 0 else response[error] for error in errors]
+    if np.any(np.diff(charges) <= 0):
+        raise ParameterError(f"pump charge does not rise with the error: {np.round(np.array(charges) * 1e15, 3)} fC")
+    return errors, charges
+
+
+# Filter
+
+def passive_scales(setting):
+    """rscale and cscale of the setting's corner."""
+    environment = setting.environment
+    if "SIGNOFF_RSCALE" in environment and "SIGNOFF_CSCALE" in environment:
+        return float(environment["SIGNOFF_RSCALE"]), float(environment["SIGNOFF_CSCALE"])
+    params = corners.corners()[setting.corner]["params"]
+    return float(params["rscale"]), float(params["cscale"])
+
+
+def wire_load(setting):
+    """cwire of the setting's corner, F."""
+    if "SIGNOFF_CWIRE" in setting.environment:
+        return float(setting.environment["SIGNOFF_CWIRE"])
+    return float(corners.corners()[setting.corner]["params"]["cwire"])
+
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not found:
+        raise ParameterError(f"not a SPICE number: {text!r}")
+    return float(found.group(1)) * UNITS.get(found.group(2), 1.0)
+
+
+def filter_values(setting):
+    """lfilter's R, ripple C and main C from the cell netlist's defaults, at the corner's scales."""
+    text = setting.netlist.read_text()
+    header = re.search(r"(?im)^\.subckt\s+lfilter\s+(.*)$", text)
+    if not header or "params:" not in header.group(1):
+        raise ParameterError("the cell netlist has no lfilter with parameters")
+    values = dict(item.split("=", 1) for item in header.group(1).split("params:", 1)[1].split())
+    missing = {"r_filter", "c_ripple", "c_main"} - set(values)
+    if missing:
+        raise ParameterError(f"lfilter has no parameter {sorted(missing)}")
+    rscale, cscale = passive_scales(setting)
+    return (spice_number(values["r_filter"]) * rscale, spice_number(values["c_ripple"]) * cscale,
+            spice_number(values["c_main"]) * cscale, rscale, cscale)
+
+
+# Parameter file
+
+def curve_points(band, count=21):
+    low, high = band["fit"].domain
+    voltage = np.linspace(low, high, count)
+    return [round(float(value), 6) for value in voltage], [float(value) for value in band["fit"](voltage)]
+
+
+def parameter_table(setting, span, bands, presets, width, pump, curves, filter_parts):
+    r_filter, c_ripple, c_main, rscale, cscale = filter_parts
+    rows = []
+    for (coarse, fine), band in sorted(bands.items()):
+        voltage, frequency = curve_points(band)
+        rows.append({"coarse": coarse, "fine": fine, "vctrl_v": voltage, "freq_hz": frequency})
+    return {
+        "generator": GENERATOR,
+        "corner": setting.corner,
+        "vdd_v": setting.vdd,
+        "rscale": rscale,
+        "cscale": cscale,
+        "vlo_v": span[0],
+        "vhi_v": span[1],
+        "preset_middle_v": presets["preset_middle"],
+        "preset_fast_v": presets["preset_fast"],
+        "icp_trim": 2,
+        "reset_width_s": width,
+        "filter": {"r_ohm": r_filter, "c_ripple_f": c_ripple, "c_main_f": c_main},
+        "bands": rows,
+        "pump": [{"fref_hz": fref, "vctrl_v": level, "source_a": source, "sink_a": sink, "zero_error_charge_c": charge}
+                 for (fref, level), (source, sink, charge) in sorted(pump.items())],
+        "charge_curves": [{"fref_hz": fref, "vctrl_v": level, "error_s": errors, "charge_c": charges}
+                          for (fref, level), (errors, charges) in sorted(curves.items())],
+    }
+
+
+# The blocks bench's part
+
+TARGETS = np.geomspace(2.5e9, 5.0e9, 700)
+
+
+def measure_loop(setting, span, bands, run_decks):
+    """Run the parameter decks, write model.json and return the tracking rows.
+
+    run_decks is the bench's own runner, so that a failed deck raises the
+    bench's error.
+    """
+    decks = {f"bias_{fref / 1e6:g}": bias_deck(setting, fref, fref == PRESET_FREF) for fref in FREFS}
+    middle = sum(span) / 2
+    reset_text, starts = reset_deck(setting, middle)
+    decks["reset"] = reset_text
+    done = run_decks(setting, decks)
+    width = reset_width(done["reset"][0], setting.vdd, starts)
+    levels = {fref: bias_levels(setting, done[f"bias_{fref / 1e6:g}"][1], fref == PRESET_FREF) for fref in FREFS}
+    presets = levels[PRESET_FREF][1]
+
+    decks, times, schedules = {}, {}, {}
+    for fref in FREFS:
+        for level in (span[0], middle, span[1]):
+            name = f"pump_{fref / 1e6:g}_{level:.3f}"
+            schedules[name] = CURVE_ERRORS if level == middle else LEVEL_ERRORS
+            decks[name], times[name] = pump_deck(setting, fref, level, width, levels[fref][0], schedules[name])
+    done = run_decks(setting, decks)
+    filter_parts = filter_values(setting)
+    cwire = wire_load(setting)
+    capacitors = (filter_parts[1] + cwire, filter_parts[2] + cwire)
+    pump, curves = {}, {}
+    for fref in FREFS:
+        for level in (span[0], middle, span[1]):
+            name = f"pump_{fref / 1e6:g}_{level:.3f}"
+            response = pump_response(schedules[name], period_charges(done[name][0], fref, times[name], capacitors))
+            pump[fref, level] = small_signal(response)
+            if level == middle:
+                curves[fref, level] = charge_curve(response)
+
+    table = parameter_table(setting, span, bands, presets, width, pump, curves, filter_parts)
+    path = setting.folder / "model.json"
+    path.write_text(json.dumps(table, indent=1) + "\n")
+    parameters = model.read_parameters(path)
+
+    kept, failures, retried = model.kept_bands(parameters, TARGETS)
+    if not kept:
+        raise ParameterError("the search keeps no band that reaches a target between 2.5 and 5.0 GHz")
+    rows = model.tracking_rows(model.tracking_cases(parameters, kept))
+    report = [f"{name} {value:.5g} at band {key[0]}, vctrl {key[1]:.4f} V" for name, (value, key) in rows.items()]
+    cases = len(TARGETS) * len(model.COUNT_SLIPS) ** 5
+    report += [f"kept bands {sorted(kept)}",
+               f"search cases {cases}, needing a retry {retried}, failing after {model.RETRIES} retries {len(failures)}",
+               f"targets failing {sorted({round(target / 1e9, 4) for target, _ in failures})}"]
+    (setting.folder / "model_rows.txt").write_text("\n".join(report) + "\n")
+    figures = {name: value for name, (value, _) in rows.items()}
+    figures |= {f"icp_{fref / 1e6:g}mhz_{side}_ua": 1e6 * pump[fref, middle][index]
+                for fref in FREFS for index, side in enumerate(("source", "sink"))}
+    figures |= {f"icp_{fref / 1e6:g}mhz_100ps_ua": 1e6 * (curves[fref, middle][1][-1] - curves[fref, middle][1][0]) / 200e-12
+                for fref in FREFS}
+    figures["reset_width_ps"] = 1e12 * width
+    return figures

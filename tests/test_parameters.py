@@ -1,0 +1,278 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pawl import bench, model, parameters
+from pawl.measure import MeasureError
+from pawl.parameters import ParameterError
+
+FREF = 625e6
+
+
+def write_wrdata(path, t, *vectors):
+    path.write_text("".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in zip(t, *vectors)))
+    return path
+
+
+# Pump charge per period
+
+CAPACITORS = (30e-15, 350e-15)
+
+
+def pump_run(tmp_path, charge, errors=parameters.CURVE_ERRORS, zero=-0.1e-15):
+    """Filter voltages with each period's charge landing on the ripple capacitor and leaking to the main one.
+
+    charge maps an error to the pump's charge for it.
+    """
+    times = [parameters.comparison_time(index, FREF) for index in range(1, len(errors) + 1)]
+    t = np.arange(0, times[-1] + 1 / FREF, 1e-12)
+    ripple, main = np.full_like(t, 0.4), np.full_like(t, 0.4)
+    total = sum(CAPACITORS)
+    for time, error in zip(times, errors):
+        kick = charge(error) + zero
+        after = t >= time
+        settled = kick / total
+        missing = (kick / CAPACITORS[0] - settled) * np.exp(-(t[after] - time) / 150e-12)
+        ripple[after] += settled + missing
+        main[after] += settled - missing * CAPACITORS[0] / CAPACITORS[1]
+    write_wrdata(tmp_path / "pump.txt", t, ripple, main)
+    return times
+
+
+def test_period_charges_read_the_filter(tmp_path):
+    times = pump_run(tmp_path, lambda error: 100e-6 * error)
+    charges = parameters.period_charges(tmp_path, FREF, times, CAPACITORS)
+    expected = [100e-6 * error - 0.1e-15 for error in parameters.CURVE_ERRORS]
+    assert charges == pytest.approx(expected, abs=1e-19)
+
+
+@pytest.mark.parametrize("source, sink", [(110e-6, 95e-6), (95e-6, 110e-6)])
+def test_small_signal_currents_in_both_orders(tmp_path, source, sink):
+    times = pump_run(tmp_path, lambda error: (source if error > 0 else sink) * error, parameters.LEVEL_ERRORS)
+    response = parameters.pump_response(parameters.LEVEL_ERRORS, parameters.period_charges(tmp_path, FREF, times, CAPACITORS))
+    found = parameters.small_signal(response)
+    assert found == pytest.approx((source, sink, -0.1e-15), rel=1e-6)
+
+
+def test_charge_curve_of_a_sagging_pump(tmp_path):
+    def sagging(error):
+        return 150e-6 * error / (1 + abs(error) / 60e-12)
+
+    times = pump_run(tmp_path, sagging)
+    response = parameters.pump_response(parameters.CURVE_ERRORS, parameters.period_charges(tmp_path, FREF, times, CAPACITORS))
+    errors, charges = parameters.charge_curve(response)
+    assert errors == sorted(set(parameters.CURVE_ERRORS))
+    assert charges == pytest.approx([sagging(error) for error in errors], abs=1e-19)
+    assert parameters.small_signal(response)[0] == pytest.approx(150e-6 / (1 + 1 / 6), rel=1e-6)
+
+
+def test_baseline_drift_cancels(tmp_path):
+    errors = parameters.LEVEL_ERRORS
+    charges = np.array([100e-6 * error for error in errors]) + np.linspace(-0.2e-15, 0.2e-15, len(errors))
+    source, sink, zero = parameters.small_signal(parameters.pump_response(errors, charges))
+    assert source == pytest.approx(100e-6) and sink == pytest.approx(100e-6)
+
+
+def test_positive_error_leads_with_the_source():
+    pulses = parameters.state_pulses([1e-9], [30e-12], 15e-12)
+    assert pulses["source"] == ([pytest.approx(0.97e-9)], [pytest.approx(45e-12)])
+    assert pulses["sink"] == ([pytest.approx(1e-9)], [pytest.approx(15e-12)])
+
+
+def test_swapped_pump_sign_fails():
+    charges = np.array([-100e-6 * error for error in parameters.LEVEL_ERRORS])
+    with pytest.raises(ParameterError):
+        parameters.small_signal(parameters.pump_response(parameters.LEVEL_ERRORS, charges))
+
+
+def test_falling_charge_curve_fails():
+    response = {0.0: 0.0, 10e-12: 1e-15, -10e-12: -1e-15, 100e-12: 0.5e-15, -100e-12: -5e-15}
+    with pytest.raises(ParameterError):
+        parameters.charge_curve(response)
+
+
+def test_schedule_without_zero_ends_fails():
+    with pytest.raises(ParameterError):
+        parameters.pump_response((10e-12, 0.0, -10e-12, 0.0), np.zeros(4))
+
+
+def test_a_run_cut_short_fails(tmp_path):
+    times = pump_run(tmp_path, lambda error: 100e-6 * error)
+    with pytest.raises(ParameterError):
+        parameters.period_charges(tmp_path, FREF, times + [times[-1] + 1 / FREF], CAPACITORS)
+
+
+def test_missing_or_garbled_pump_output_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        parameters.period_charges(tmp_path, FREF, [1e-9], CAPACITORS)
+    (tmp_path / "pump.txt").write_text("0 0.4 0.4\n1e-12 oops 0.4\n")
+    with pytest.raises(MeasureError):
+        parameters.period_charges(tmp_path, FREF, [1e-9], CAPACITORS)
+
+
+# Reset width
+
+def reset_run(tmp_path, up_width, dn_width, vdd=0.7, skip=None):
+    starts = [parameters.comparison_time(index, FREF) for index in range(1, parameters.RESET_PERIODS + 1)]
+    t = np.arange(0, starts[-1] + 0.5 / FREF, 0.5e-12)
+    up, dn = np.zeros_like(t), np.zeros_like(t)
+    for start in starts:
+        if start != skip:
+            up[(t >= start) & (t < start + up_width)] = vdd
+        dn[(t >= start + 2e-12) & (t < start + 2e-12 + dn_width)] = vdd
+    write_wrdata(tmp_path / "reset.txt", t, up, dn)
+    return starts
+
+
+def test_reset_width_of_known_pulses(tmp_path):
+    starts = reset_run(tmp_path, 14e-12, 16e-12)
+    assert parameters.reset_width(tmp_path, 0.7, starts) == pytest.approx(15e-12, abs=0.3e-12)
+
+
+def test_reset_width_with_a_missing_pulse_fails(tmp_path):
+    starts = reset_run(tmp_path, 14e-12, 14e-12)
+    starts = reset_run(tmp_path, 14e-12, 14e-12, skip=starts[-1])
+    with pytest.raises(ParameterError):
+        parameters.reset_width(tmp_path, 0.7, starts)
+
+
+def test_reset_widths_far_apart_fail(tmp_path):
+    starts = reset_run(tmp_path, 10e-12, 30e-12)
+    with pytest.raises(ParameterError):
+        parameters.reset_width(tmp_path, 0.7, starts)
+
+
+# Bias deck log
+
+def bias_log(nodes, middle=0.392, fast=0.344, drift=0.0, reference_drift=0.2e-3):
+    lines = [f"snap{index} = {0.1 + 0.01 * index:.6e}" for index in range(len(nodes))]
+    lines += [f"iref_end = {0.3375:.6e}", f"iref_before = {0.3375 + reference_drift:.6e}"]
+    lines += [f"preset_middle = {middle:.6e}", f"preset_fast = {fast:.6e}",
+              f"middle_drift = {middle:.6e}", f"fast_drift = {fast - drift:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+class NetlistSetting:
+    def __init__(self, netlist, corner="tt", environment=None):
+        self.netlist = netlist
+        self.corner = corner
+        self.environment = environment or {}
+
+
+@pytest.fixture
+def cell_setting(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((bench.CIRCUITS / f"{name}.sp").read_text() for name in bench.LEAVES))
+    return NetlistSetting(netlist)
+
+
+def test_bias_levels_read_the_snapshot(cell_setting):
+    nodes = parameters.bias_nodes(cell_setting)
+    snapshot, presets = parameters.bias_levels(cell_setting, bias_log(nodes), True)
+    assert snapshot["vring"] == pytest.approx(0.1)
+    assert snapshot[nodes[-1]] == pytest.approx(0.1 + 0.01 * (len(nodes) - 1))
+    assert presets == {"preset_middle": pytest.approx(0.392), "preset_fast": pytest.approx(0.344)}
+
+
+def test_bias_levels_without_the_preset(cell_setting):
+    snapshot, presets = parameters.bias_levels(cell_setting, bias_log(parameters.bias_nodes(cell_setting), drift=3e-3), False)
+    assert presets == {} and snapshot["vring"] == pytest.approx(0.1)
+
+
+def test_bias_levels_with_a_moving_preset_fail(cell_setting):
+    with pytest.raises(ParameterError):
+        parameters.bias_levels(cell_setting, bias_log(parameters.bias_nodes(cell_setting), drift=3e-3), True)
+
+
+@pytest.mark.parametrize("drift", [2e-3, -2e-3])
+def test_bias_levels_with_an_unsettled_reference_fail(cell_setting, drift):
+    with pytest.raises(ParameterError):
+        parameters.bias_levels(cell_setting, bias_log(parameters.bias_nodes(cell_setting), reference_drift=drift), False)
+
+
+def test_bias_levels_with_a_missing_measure_fail(cell_setting):
+    text = bias_log(parameters.bias_nodes(cell_setting)).replace("snap3 =", "snap3 failed")
+    with pytest.raises(bench.BenchError):
+        parameters.bias_levels(cell_setting, text, True)
+
+
+# Filter
+
+@pytest.mark.parametrize("text, value", [("5k", 5e3), ("30f", 30e-15), ("350f", 350e-15), ("1.5meg", 1.5e6),
+                                         ("2e-12", 2e-12), ("4.7pF", 4.7e-12)])
+def test_spice_numbers(text, value):
+    assert parameters.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "k5", "5 k", "five"])
+def test_garbled_spice_numbers_fail(text):
+    with pytest.raises(ParameterError):
+        parameters.spice_number(text)
+
+
+def test_filter_at_the_slow_corner_scales(cell_setting):
+    cell_setting.corner = "ss"
+    r_filter, c_ripple, c_main, rscale, cscale = parameters.filter_values(cell_setting)
+    assert (rscale, cscale) == (1.2, 1.2)
+    assert r_filter == pytest.approx(6e3) and c_ripple == pytest.approx(36e-15) and c_main == pytest.approx(420e-15)
+
+
+def test_filter_scales_from_signoff(cell_setting):
+    cell_setting.environment = {"SIGNOFF_RSCALE": "0.8", "SIGNOFF_CSCALE": "1.2"}
+    r_filter, c_ripple, c_main, _, _ = parameters.filter_values(cell_setting)
+    assert r_filter == pytest.approx(4e3) and c_main == pytest.approx(420e-15)
+
+
+def test_filter_without_its_parameters_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lfilter vcp vctrl vss params: r_filter=5k c_main=350f\n.ends lfilter\n")
+    with pytest.raises(ParameterError):
+        parameters.filter_values(NetlistSetting(netlist))
+
+
+# Parameter file
+
+class Setting:
+    corner = "tt"
+    vdd = 0.7
+
+
+def test_parameter_table_reads_back(tmp_path):
+    bands = {}
+    for coarse in range(4):
+        for fine in range(8):
+            voltage = np.linspace(0.3, 0.55, 30)
+            top = 2.6e9 * 1.3 ** coarse * 1.07 ** fine
+            bands[coarse, fine] = {"fit": np.polynomial.Polynomial.fit(voltage, top * (1 - 0.5 * (voltage - 0.3)), 3)}
+    pump = {(fref, level): (110e-6 * fref / FREF, 105e-6 * fref / FREF, -0.05e-15)
+            for fref in parameters.FREFS for level in (0.27, 0.42, 0.56)}
+    curves = {(fref, 0.42): ([-10e-12, 0.0, 10e-12], [-1e-15, 0.0, 1e-15]) for fref in parameters.FREFS}
+    table = parameters.parameter_table(Setting(), (0.27, 0.56), bands, {"preset_middle": 0.39, "preset_fast": 0.34},
+                                       15e-12, pump, curves, (5e3, 30e-15, 350e-15, 1.0, 1.0))
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(table))
+    read = model.read_parameters(path)
+    assert read.corner == "tt" and "pawl.bench blocks" in read.generator
+    assert model.band_curve(read, (3, 7))(0.4) == pytest.approx(2.6e9 * 1.3 ** 3 * 1.07 ** 7 * 0.95, rel=1e-9)
+    assert model.pump_at(read, FREF, 0.42) == pytest.approx((110e-6, 105e-6, -0.05e-15))
+
+
+# Committed parameter files
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_parameter_files_read(corner):
+    path = Path(__file__).parent / "cases" / f"model_{corner}.json"
+    read = model.read_parameters(path)
+    assert read.corner == corner and "pawl.bench blocks" in read.generator
+
+
+def test_committed_tt_file_gives_a_decaying_step_at_5_ghz():
+    read = model.read_parameters(Path(__file__).parent / "cases" / "model_tt.json")
+    curve = model.band_curve(read, (2, 3))
+    vctrl = read.inner[0] + (read.inner[1] - read.inner[0]) * np.argmin(
+        np.abs(curve(np.linspace(*read.inner, 201)) - 5e9)) / 200
+    errors = model.step_errors(model.loop_at(read, (2, 3), vctrl, fref=625e6), 40, 0.02)
+    assert errors[0] == pytest.approx(-0.02 / 1.02 / 625e6)
+    assert np.all(errors < 0) and abs(errors[-1]) < 0.01 * abs(errors[0])
