@@ -267,6 +267,78 @@ the reference's falling edge still kicks the ring through the multiplexer (revie
 
 The power row counts only the analog blocks. The logic is not built yet.
 
+Loop model
+----------
+
+The tracking loop is modelled one reference period at a time (``pawl/model.py``). The detector
+error is e = Tref - 8/f, so a fast ring gives e > 0. The pump turns that error into a charge on the
+ripple capacitor at vcp, and lfilter has no zero: a charge reaches vctrl through R with the time
+constant of R and the two capacitors in series. We carry the filter as the settled level plus the
+part of the kicks that has not yet arrived, which decays by p = exp(-Tref/tau) a period. The ring
+sees vctrl averaged over its period, so a fraction phi = (tau/Tref)(1 - p) of each kick is missing
+in the first period after it. With G = 8 |df/dvctrl| Icp / (f^2 C), the open loop from error to the
+next period's correction is L(z) = G [1/(z - 1) - phi/(z - p)]. Without the ripple pole this is the
+first-order loop G z^-1 / (1 - (1 - G) z^-1), whose -3 dB point is fref/60 at G = 0.099 and fref/10
+at G = 0.456, and the tests hold the model to that closed form.
+
+The blocks bench measures the parameters at its own corner and writes them to ``model.json``:
+
+* the tuning curve of every band, from the vctrl ramps;
+* the preset levels, from a deck of refrx, biasgen and cpump that runs 40 reference periods from dc
+  with the preset on;
+* the pfd's reset pulse, with no skew between ref and fb and the pump as its load;
+* the pump's charge per comparison at vlo, mid-range and vhi and at 312.5 and 625 MHz. Each pump
+  deck starts biasgen from the settled snapshot of the bias deck, drives the pump through the pfd's
+  own output pairs into the real filter, and reads the charge from the filter's voltages. Errors of
+  +-10 ps give the small-signal source and sink currents, and at mid-range errors of +-30 and
+  +-100 ps give the charge curve for large errors.
+
+The charge curve matters. A 100 ps pulse lifts the 30 fF ripple capacitor by about 0.2 V, and the
+pump then runs short of headroom. At 625 MHz and mid-range, the charge for +-100 ps is 71% of
+the small-signal current's share at tt, 64% at ss and 76% at ff. The model uses the small-signal
+slope for the bandwidth and phase margin, and the curve for the step response and the logic
+bench's tracker. The first pump decks held vcp with an ideal source, and at tt they read 11% to
+20% more charge for a 30 ps error than the real filter takes.
+
+The bandwidth and phase-margin rows cover every band that the band search keeps for a target
+between 2.5 and 5.0 GHz, or reaches by its retries. We run the search over 700 targets with each of
+its five counts off by one count either way, and evaluate each kept band at both ends of the middle
+80% of the control range, with the reference that the ring locks to there. Figures from the model,
+with parameters from schematic simulation (``python -m pawl.bench blocks --corner X``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G
+     - bw_min_pct
+     - bw_max_pct
+     - pm_min_deg
+     - Source and sink at 625 MHz (uA)
+   * - tt
+     - 0.175 to 0.394
+     - 3.12
+     - 8.33
+     - 77.7
+     - 119, 113
+   * - ss
+     - 0.143 to 0.367
+     - 2.50
+     - 7.61
+     - 78.2
+     - 155, 147
+   * - ff
+     - 0.275 to 0.411
+     - 5.20
+     - 8.78
+     - 77.4
+     - 87, 90
+
+Note that the coarse steps, taken at fine code 4, keep a coarse code that cannot reach the target
+in 35% of the search cases at tt, 43% at ss and 4% at ff, and each of those needs a retry. At tt
+the centre of the overlap of coarse 0 and 1 lies near fine code 1 of coarse 1, not fine code 4.
+No case fails after two retries.
+
 Time step and CPU
 -----------------
 

@@ -270,9 +270,9 @@ def test_committed_parameter_files_read(corner):
 
 def test_committed_tt_file_gives_a_decaying_step_at_5_ghz():
     read = model.read_parameters(Path(__file__).parent / "cases" / "model_tt.json")
-    curve = model.band_curve(read, (2, 3))
+    curve = model.band_curve(read, (2, 4))
     vctrl = read.inner[0] + (read.inner[1] - read.inner[0]) * np.argmin(
         np.abs(curve(np.linspace(*read.inner, 201)) - 5e9)) / 200
-    errors = model.step_errors(model.loop_at(read, (2, 3), vctrl, fref=625e6), 40, 0.02)
+    errors = model.step_errors(model.loop_at(read, (2, 4), vctrl, fref=625e6), 40, 0.02)
     assert errors[0] == pytest.approx(-0.02 / 1.02 / 625e6)
     assert np.all(errors < 0) and abs(errors[-1]) < 0.01 * abs(errors[0])
