@@ -1,11 +1,9 @@
 """The loop model's parameters at one corner, from transistor decks of the blocks bench."""
 
 import json
-import math
 import re
 
 import numpy as np
-from scipy.integrate import trapezoid
 
 from pawl import bench, measure, model
 from pawl import corner as corners
