@@ -438,7 +438,9 @@ def loop_at(parameters, code, vctrl, fref=None, ratio=8):
 
 COUNT_PERIODS = 64
 FAST_COUNT = 66
-CENTRE_FINE = 4
+# Fine code at the centre of each coarse code's overlap with the code below, as
+# rtl/pawl_ctrl.sv's OVERLAP_FINE: the coarse steps are unequal, so it is not one code.
+OVERLAP_FINE = {1: 0, 2: 0, 3: 3}
 COUNT_SLIPS = (-1, 0, 1)
 
 
@@ -465,17 +467,32 @@ def fine_search(table, coarse, target, slips=(0, 0, 0)):
     return fine
 
 
-def search(table, target, slips=(0, 0, 0, 0, 0), centre=CENTRE_FINE):
+def centre_code(centre, coarse):
+    """The fine code that a coarse trial is counted at: one code for all, or one a coarse code."""
+    return centre[coarse] if isinstance(centre, dict) else centre
+
+
+def search(table, target, slips=(0, 0, 0, 0, 0), centre=None):
     """The band that the logic's search keeps for a target, each of its five counts off by its slip.
 
     Coarse is set bit by bit at mid-range with fine at the overlap centre,
     keeping a bit unless its count is fast. Fine follows at the fast tap.
+    When even fine 7 counts under FAST_COUNT, the ring would start slow, so
+    the next coarse code is searched, and at the top coarse code the search
+    fails (None).
     """
+    centre = OVERLAP_FINE if centre is None else centre
     coarse = 0
     for slip, bit in zip(slips[:2], (2, 1)):
-        if count(table, (coarse | bit, centre), 0, target, slip) <= COUNT_PERIODS:
+        if count(table, (coarse | bit, centre_code(centre, coarse | bit)), 0, target, slip) <= COUNT_PERIODS:
             coarse |= bit
-    return coarse, fine_search(table, coarse, target, slips[2:])
+    while True:
+        fine = fine_search(table, coarse, target, slips[2:])
+        if fine < FINE_CODES - 1 or count(table, (coarse, fine), 1, target, slips[-1]) >= FAST_COUNT:
+            return coarse, fine
+        if coarse == COARSE_CODES - 1:
+            return None
+        coarse += 1
 
 
 def retry(table, code, target, faster, slips):
@@ -492,7 +509,7 @@ def retry(table, code, target, faster, slips):
 RETRIES = 2
 
 
-def kept_bands(parameters, targets, centre=CENTRE_FINE):
+def kept_bands(parameters, targets, centre=None):
     """{band: targets} for every band in which the search and its retries lock a target.
 
     Every combination of one count either way over the search's five counts

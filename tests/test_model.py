@@ -311,25 +311,26 @@ def search_table():
 
 def test_search_keeps_the_slowest_fast_enough_fine_code():
     # coarse 2 at fine 4 counts 81 (fast), coarse 1 counts 62; at the fast tap fine 4 counts 64 and fine 5 counts 69
-    assert model.search(search_table(), 3.5e9) == (1, 5)
+    assert model.search(search_table(), 3.5e9, centre=4) == (1, 5)
 
 
 def test_search_count_slips_move_the_choice():
     table = search_table()
     target = table[1, 4][0] * 64 / 64.6
-    assert model.search(table, target) == (0, 7)
-    assert model.search(table, target, (0, -1, 0, 0, 0))[0] == 1
+    # coarse 0 is kept, but even its fine 7 counts 63 at the fast tap, so coarse 1 is searched
+    assert model.search(table, target, centre=4) == (1, 4)
+    assert model.search(table, target, (0, -1, 0, 0, 0), centre=4)[0] == 1
 
     # fine 5 at the fast tap counts exactly 66, which only the second fine step reads
     target = table[1, 5][1] * 64 / 66.3
-    assert model.search(table, target) == (1, 5)
-    assert model.search(table, target, (0, 0, 0, -1, 0)) == (1, 6)
-    assert model.search(table, target, (0, 0, 0, 0, -1)) == (1, 5)
+    assert model.search(table, target, centre=4) == (1, 5)
+    assert model.search(table, target, (0, 0, 0, -1, 0), centre=4) == (1, 6)
+    assert model.search(table, target, (0, 0, 0, 0, -1), centre=4) == (1, 5)
 
 
 def test_search_result_is_monotonic_in_the_target():
     table = search_table()
-    frequencies = [table[model.search(table, target)][1] for target in np.geomspace(2.2e9, 6e9, 400)]
+    frequencies = [table[model.search(table, target, centre=4)][1] for target in np.geomspace(2.2e9, 6e9, 400)]
     assert np.all(np.diff(frequencies) >= 0)
 
 
@@ -363,14 +364,21 @@ def test_retry_steps_toward_the_limit():
     assert model.retry(table, (0, 0), 1e9, False, (0,) * 5) is None
 
 
-def test_a_band_out_of_reach_is_left_by_a_retry(tmp_path):
+def test_a_slow_coarse_choice_moves_up_before_capture(tmp_path):
     # a centre code of 7 makes the coarse step keep a code too slow for targets just above it
     parameters = model.read_parameters(write(tmp_path, parameter_table()))
     targets = np.geomspace(2.5e9, 5.0e9, 100)
-    kept, failures, retried = model.kept_bands(parameters, targets, centre=7)
-    assert failures == [] and retried > 0
-    plain, _, plain_retried = model.kept_bands(parameters, targets)
-    assert retried > plain_retried
+    table = model.band_table(parameters)
+    slow = [target for target in targets
+            if model.count(table, model.search(table, target, centre=7), 1, target, 0) < model.FAST_COUNT]
+    assert slow == []
+    kept, failures, _ = model.kept_bands(parameters, targets, centre=7)
+    assert failures == []
+
+
+def test_search_fails_above_the_top_band():
+    table = search_table()
+    assert model.search(table, 2 * table[3, 7][1], centre=4) is None
 
 
 # Tracking rows
