@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIG := signoff/pawl_tune.toml
 CORNER ?= tt
 
-.PHONY: all venv test blocks loop sim plots signoff ci clean
+.PHONY: all venv test blocks loop logic sim plots signoff ci clean
 
 all: test
 
@@ -24,6 +24,10 @@ test: $(STAMP)
 # one bench at one corner, through signoff
 blocks loop: $(STAMP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# pawl_ctrl around the loop model at tt, ss and ff, in build/logic/bench
+logic: $(STAMP)
+	$(PY) -m pawl.logic
 
 # the same bench outside signoff, folders under build/bench
 sim-%: $(STAMP)

@@ -1,0 +1,220 @@
+"""Command bench logic: pawl_ctrl in Icarus around the loop model, and the reset-to-lock figures."""
+
+import argparse
+import math
+import os
+import resource
+import shutil
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+BENCH = ROOT / "tests" / "logic"
+CASES = ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss", "ff")
+TOP = "pawl_ctrl"
+SEED = 7
+LOCK_PERIOD_US = 1 / 312.5  # one period of the slowest reference
+LOCK_REFERENCES = [312.5e6 + index * 31.25e6 for index in range(11)]
+BEYOND = 1.05
+
+
+class LogicError(RuntimeError):
+    """A simulation that could not run, or a result that can't be read."""
+
+
+def sources():
+    files = sorted(RTL.glob("*.sv"))
+    if not (RTL / f"{TOP}.sv").is_file():
+        raise LogicError(f"no {TOP}.sv under {RTL}")
+    return files
+
+
+def build(folder):
+    """Compile pawl_ctrl for Icarus into folder/sim_build."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise LogicError("Icarus (iverilog, vvp) is not installed")
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources(), hdl_toplevel=TOP, build_args=["-g2012"], timescale=("1ps", "1ps"),
+                     build_dir=folder / "sim_build", always=True)
+    except (SystemExit, Exception) as problem:
+        raise LogicError(f"building {TOP} failed: {problem!r}") from problem
+    return folder / "sim_build"
+
+
+def simulate(build_dir, test_dir, module, model_json, environment=None):
+    """One cocotb run of a test module; returns its results.xml."""
+    from cocotb_tools.runner import get_runner
+    model_json = Path(model_json)
+    if not model_json.is_file():
+        raise LogicError(f"no model file {model_json}")
+    test_dir.mkdir(parents=True, exist_ok=True)
+    results = test_dir / "results.xml"
+    if results.exists():
+        results.unlink()
+    extra = {"PAWL_MODEL_JSON": str(model_json.resolve()), **(environment or {})}
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    for path in (str(ROOT), str(BENCH)):
+        if path not in sys.path:
+            sys.path.append(path)
+    runner = get_runner("icarus")
+    try:
+        runner.test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module=module, seed=SEED,
+                    build_dir=build_dir, test_dir=test_dir, results_xml=str(results), extra_env=extra,
+                    timescale=("1ps", "1ps"))
+    except SystemExit as problem:
+        raise LogicError(f"the {module} run in {test_dir} stopped with exit code {problem.code}") from problem
+    except Exception as problem:
+        raise LogicError(f"the {module} run in {test_dir} could not start: {problem!r}") from problem
+    return results
+
+
+def read_results(path):
+    """(cases, failed case names) from a cocotb results.xml; a case that was skipped or errored counts as failed."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogicError(f"no results file {path}")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as problem:
+        raise LogicError(f"cannot parse {path}: {problem}") from problem
+    cases = root.findall(".//testcase")
+    if not cases:
+        raise LogicError(f"{path} holds no test case")
+    failed = [case.get("name", "?") for case in cases
+              if any(case.find(tag) is not None for tag in ("failure", "error", "skipped"))]
+    return len(cases), failed
+
+
+# Reset to lock
+
+def lock_targets(lowest, highest):
+    """(target, reachable): 8 fref over the reference range, then one above the fastest band and one below the slowest."""
+    return [(8 * fref, True) for fref in LOCK_REFERENCES] + [(highest * BEYOND, False), (lowest / BEYOND, False)]
+
+
+def lock_reduction(records):
+    """lock_us and false_locks from (target_hz, reachable, periods or None) records.
+
+    lock_us is the worst reset-to-lock count of reference periods at 3.2 ns a
+    period, and infinite when a reachable target never locked. false_locks
+    counts unreachable targets that reported lock.
+    """
+    reachable = [periods for _, can_lock, periods in records if can_lock]
+    unreachable = [periods for _, can_lock, periods in records if not can_lock]
+    if not reachable or not unreachable:
+        raise LogicError("the lock run needs reachable and unreachable targets")
+    worst = math.inf if None in reachable else max(reachable)
+    return {"lock_us": worst * LOCK_PERIOD_US, "false_locks": sum(periods is not None for periods in unreachable)}
+
+
+def read_lock_records(path, expected):
+    """Records written by the lock_time module, one a target: target_hz reachable periods|none."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogicError(f"no lock records at {path}")
+    records = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            target, reachable, periods = float(words[0]), {"1": True, "0": False}[words[1]], words[2]
+            periods = None if periods == "none" else int(periods)
+            if len(words) != 3 or not math.isfinite(target) or (periods is not None and periods < 0):
+                raise ValueError
+        except (ValueError, KeyError, IndexError):
+            raise LogicError(f"{path}:{number}: cannot read {line!r}") from None
+        records.append((target, reachable, periods))
+    if len(records) != expected:
+        raise LogicError(f"{path} holds {len(records)} records, not {expected}")
+    return records
+
+
+def lock_figures(model_json_path, folder):
+    """Reset to lock through pawl_ctrl around the model, for targets across the range and two no band reaches."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    expected = len(lock_targets(1.0, 1.0))
+    records_path = folder / "lock_records.txt"
+    if records_path.exists():
+        records_path.unlink()
+    build_dir = build(folder)
+    results = simulate(build_dir, folder / "lock_time", "lock_time", model_json_path,
+                       {"PAWL_LOCK_RECORDS": str(records_path.resolve())})
+    cases, failed = read_results(results)
+    if failed:
+        raise LogicError(f"lock runs that did not finish: {failed}")
+    return lock_reduction(read_lock_records(records_path, expected))
+
+
+# The bench
+
+def reset_unknowns(folder):
+    """Outputs left unknown after reset, from the rtl branch's Icarus reset test."""
+    try:
+        from pawl import logic_reset
+    except ImportError as problem:
+        raise LogicError(f"the Icarus reset test is not there: {problem}") from problem
+    return int(logic_reset.unknown_outputs(folder))
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+def run_corner(build_dir, folder, corner):
+    model_json = CASES / f"model_{corner}.json"
+    results = simulate(build_dir, folder / corner, "bench_pawl_ctrl", model_json)
+    return read_results(results)
+
+
+def bench(folder, jobs):
+    build_dir = build(folder)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {corner: pool.submit(run_corner, build_dir, folder, corner) for corner in CORNERS}
+        outcomes = {corner: future.result() for corner, future in futures.items()}
+    failures = 0
+    for corner, (cases, failed) in outcomes.items():
+        print(f"{corner}: {cases} cases, {len(failed)} failed", file=sys.stderr)
+        for name in failed:
+            print(f"  missed: {corner} {name}", file=sys.stderr)
+        failures += len(failed)
+    unknown = reset_unknowns(folder / "reset")
+    return {"failures": failures, "unknown_outputs": unknown}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run the pawl_ctrl bench around the loop model at tt, ss and ff")
+    parser.parse_args()
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "logic" / "bench"
+        if folder.exists():
+            shutil.rmtree(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    jobs = max(1, int(os.environ.get("PAWL_JOBS", 2)))
+    started = time.time()
+    try:
+        figures = bench(folder, jobs)
+    except LogicError as problem:
+        print(f"logic bench stopped: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.3g}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,312 @@
+"""Self-checking cases of pawl_ctrl around the loop model, on one corner's band table."""
+
+import random
+
+import cocotb
+from cocotb import Param
+
+from plant import DIV_RATIO
+from harness import LOCK_LIMIT, Bench, table_from_environment
+
+TABLE = table_from_environment()
+TARGET_LOW, TARGET_HIGH = 2.5e9, 5.0e9
+SWEEP = [2.5e9, 3.0e9, 3.5e9, 4.0e9, 4.5e9, 5.0e9]
+BOUNDARY_STEPS = range(-3, 4)
+BOUNDARY_STEP = 0.005
+MIDDLE = 4.0e9
+WATCHDOG_LIMIT = 8
+STATES = ["bias", "coarse", "fine", "capture", "pull_in", "lock"]
+
+
+def coarse_boundaries(table):
+    """Where the coarse search flips: fine code 4 of each coarse code at mid-range."""
+    return {coarse: table.frequency(coarse, 4, table.v_mid) for coarse in range(1, 4)}
+
+
+def overlap_centres(table):
+    """Middle of the overlap of each coarse code with the next slower one, where an ideal search would flip."""
+    ranges = {coarse: (min(table.reach(coarse, fine)[0] for fine in range(8)),
+                       max(table.reach(coarse, fine)[1] for fine in range(8))) for coarse in range(4)}
+    return {coarse: (ranges[coarse][0] * ranges[coarse - 1][1]) ** 0.5 for coarse in range(1, 4)}
+
+
+def lock_targets(table):
+    targets = [Param(target, f"sweep_{target / 1e9:.2f}GHz") for target in SWEEP]
+    for kind, boundaries in (("decision", coarse_boundaries(table)), ("overlap", overlap_centres(table))):
+        for coarse, boundary in boundaries.items():
+            for step in BOUNDARY_STEPS:
+                target = boundary * (1 + BOUNDARY_STEP * step)
+                if TARGET_LOW <= target <= TARGET_HIGH:
+                    name = f"{kind}{coarse}_{step * BOUNDARY_STEP * 100:+.1f}pct"
+                    targets.append(Param(target, name))
+    return targets
+
+
+def coarse_retry_target(table):
+    """A reachable target for which the search keeps fine 7, so a slower ring needs the next coarse code."""
+    boundaries = coarse_boundaries(table)
+    for coarse in (2, 1, 0):
+        low = table.frequency(coarse, 6, table.v_fast) * 64 / 66
+        high = table.frequency(coarse, 7, table.v_fast) * 64 / 66
+        target = (low + high) / 2
+        above = boundaries.get(coarse, 0.0)
+        below = boundaries.get(coarse + 1, float("inf"))
+        if TARGET_LOW <= target <= TARGET_HIGH and above * 1.01 < target < below / 1.01:
+            return coarse, target
+    raise RuntimeError(f"no coarse retry target in {TABLE.corner}'s table")
+
+
+def locked_bench(dut, target=MIDDLE, **options):
+    return Bench(dut, TABLE, target, phase=random.uniform(0, DIV_RATIO), **options)
+
+
+async def locked(bench):
+    await bench.start()
+    return await bench.expect_lock()
+
+
+@cocotb.test()
+@cocotb.parametrize(case=lock_targets(TABLE))
+async def lock_target(dut, case):
+    """Reset to lock for a target, and a random count phase."""
+    bench = locked_bench(dut, case)
+    await locked(bench)
+    bench.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(side=["above", "below"])
+async def unreachable(dut, side):
+    """No band reaches the target: search_fail rises and lock stays low."""
+    target = TABLE.highest() * 1.05 if side == "above" else TABLE.lowest() * 0.95
+    bench = locked_bench(dut, target)
+    bench.manual_since = 0.0
+    await bench.start()
+    failed = await bench.wait_for("search_fail", 1, 2 * LOCK_LIMIT)
+    bench.check(failed, f"search_fail did not rise within {2 * LOCK_LIMIT} periods")
+    await bench.periods(200)
+    bench.check(all(value != 1 for _, value in bench.plant.outputs.history["lock"]), "lock rose")
+    bench.check(bench.out("oe") == 0, "the output gate opened")
+    bench.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(phase=[Param(index / 2, f"half_cycle_{index}") for index in range(16)])
+async def div8_phase(dut, phase):
+    """Sixteen div8 phases as injection starts (S2, F6)."""
+    bench = Bench(dut, TABLE, MIDDLE, phase=phase)
+    await locked(bench)
+    bench.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(offset=[2.0, -2.0], gain=[0.1, 0.38])
+async def static_error(dut, offset, gain):
+    """A one-sided settle onto a static error locks without a retry (R1)."""
+    bench = locked_bench(dut, static_error_ps=offset, period_gain=gain)
+    await locked(bench)
+    await bench.periods(200)
+    rises = [when for (_, old), (when, new) in zip(bench.plant.outputs.history["inj_en"],
+                                                   bench.plant.outputs.history["inj_en"][1:]) if old == 0 and new == 1]
+    bench.check(len(rises) == 1, f"{len(rises) - 1} retries")
+    bench.check(bench.out("lock") == 1, "lock fell while settled")
+    bench.finish()
+
+
+@cocotb.test()
+async def stale_in_window(dut):
+    """in_window left high with no reference edge declares no lock (F7)."""
+    bench = locked_bench(dut)
+    await bench.start()
+    await bench.wait_state("pull_in")
+    for _ in range(LOCK_LIMIT):
+        if sum(period.good for period in bench.plant.periods[-20:]) == 20:
+            break
+        await bench.periods(1)
+    bench.check(bench.out("lock") == 0, "lock before the reference stopped; the case lost its point")
+    bench.plant.stop_reference(0)
+    await bench.periods(2)
+    stopped = bench.now()
+    await bench.periods(60)
+    bench.check(all(value != 1 for when, value in bench.plant.outputs.history["lock"] if when >= stopped),
+                "lock rose with the reference stopped and in_window stale")
+    bench.plant.resume_reference()
+    await bench.expect_lock(since=bench.now())
+    bench.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(state=STATES, level=[0, 1])
+async def stopped_reference(dut, state, level):
+    """The reference stops high or low: the watchdog drops lock, cp_en and inj_en, and lock returns (R8, F8).
+
+    The watchdog counts 4 div8 periods without a reference edge, and its
+    synchroniser and the edge's phase may add up to 4 more.
+    """
+    bench = locked_bench(dut)
+    await bench.start()
+    if not await bench.wait_state(state):
+        bench.finish()
+        return
+    await bench.periods(3)
+    bench.plant.stop_reference(level)
+    await bench.periods(1.5)
+    last = bench.plant.edges[-1]
+    division = DIV_RATIO * bench.plant.ring_period()
+    await bench.wait_ps(12 * division)
+    for name in ("lock", "cp_en", "inj_en"):
+        value = bench.value_at(name, last + WATCHDOG_LIMIT * division)
+        bench.check(value == 0, f"{name} is {value} {WATCHDOG_LIMIT} div8 periods after the last reference edge")
+    bench.plant.resume_reference()
+    await bench.expect_lock(since=bench.now())
+    bench.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(state=STATES)
+async def reset_in_state(dut, state):
+    """rst_n in every state, then lock again."""
+    bench = locked_bench(dut)
+    await bench.start()
+    if await bench.wait_state(state):
+        await bench.periods(3)
+        await bench.reset()
+        await bench.expect_lock()
+    bench.finish()
+
+
+@cocotb.test()
+async def slow_drift(dut):
+    """After lock the ring drifts slower across a coarse boundary; retries follow it (S4, F10)."""
+    coarse, _ = coarse_retry_target(TABLE)
+    target = coarse_boundaries(TABLE)[coarse + 1] * 0.985
+    bench = locked_bench(dut, target)
+    await locked(bench)
+    start = bench.out("coarse")
+    final = 0.97 * target / TABLE.frequency(start, 7, TABLE.vlo)
+    while bench.plant.ring_scale > final:
+        bench.plant.ring_scale = max(final, bench.plant.ring_scale - 1e-4)
+        await bench.periods(1)
+    await bench.expect_lock(since=bench.now())
+    bench.check(bench.out("coarse") == start + 1, f"coarse went from {start} to {bench.out('coarse')}, not one up")
+    bench.check(all(value != 1 for _, value in bench.plant.outputs.history["search_fail"]), "search_fail rose")
+    bench.finish()
+
+
+@cocotb.test()
+async def coarse_retry(dut):
+    """The search keeps fine 7 and the ring then slows: one coarse retry, lock within 3 us (F10)."""
+    coarse, target = coarse_retry_target(TABLE)
+    bench = locked_bench(dut, target)
+    await bench.start()
+    await bench.wait_for("inj_en", 1, LOCK_LIMIT)
+    bench.check((bench.out("coarse"), bench.out("fine")) == (coarse, 7),
+                f"the search kept {bench.out('coarse')},{bench.out('fine')}, not {coarse},7; the case lost its point")
+    bench.plant.ring_scale = 0.98 * target / TABLE.frequency(coarse, 7, TABLE.vlo)
+    await bench.expect_lock()
+    bench.check(bench.out("coarse") == coarse + 1, f"lock on coarse {bench.out('coarse')}, not {coarse + 1}")
+    bench.finish()
+
+
+def neighbour(bench):
+    """A fine code next to the locked one that still reaches the target."""
+    coarse, fine = bench.out("coarse"), bench.out("fine")
+    for other in (fine + 1, fine - 1):
+        if 0 <= other <= 7:
+            slow, fast = TABLE.reach(coarse, other)
+            if slow * 1.02 < bench.target < fast / 1.02:
+                return coarse, other
+    raise RuntimeError(f"no neighbour of band {coarse},{fine} reaches the target")
+
+
+@cocotb.test()
+async def write_band(dut):
+    """Manual band writes in lock close the gate, change the band and lock again (R3)."""
+    bench = locked_bench(dut)
+    await locked(bench)
+    coarse, fine = bench.out("coarse"), bench.out("fine")
+    await bench.write(1, coarse << 3 | fine)
+    bench.manual_since = bench.now()
+    await bench.write(0, 0b101)
+    await bench.expect_lock(since=bench.now())
+    new = neighbour(bench)
+    await bench.write(1, new[0] << 3 | new[1])
+    written = bench.now()
+    await bench.expect_lock(since=written)
+    bench.check((bench.out("coarse"), bench.out("fine")) == new, f"band {bench.out('coarse')},{bench.out('fine')} "
+                                                                 f"after writing {new}")
+    bench.finish()
+
+
+@cocotb.test()
+async def write_free_run(dut):
+    """Free run in lock: injection and pump off, output on; leaving it locks again (R3)."""
+    bench = locked_bench(dut)
+    await locked(bench)
+    await bench.write(0, 0b1001)
+    await bench.periods(16)
+    for name, value in {"inj_en": 0, "cp_en": 0, "oe": 1, "lock": 0}.items():
+        bench.check(bench.out(name) == value, f"{name} is {bench.out(name)} in free run")
+    await bench.write(0, 0b0001)
+    await bench.expect_lock(since=bench.now())
+    bench.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(mode=["restart", "disable"])
+async def write_mode(dut, mode):
+    """Restart, or enable off and on, in lock."""
+    bench = locked_bench(dut)
+    await locked(bench)
+    if mode == "restart":
+        await bench.write(0, 0b0011)
+    else:
+        await bench.write(0, 0b0000)
+        await bench.periods(16)
+        for name in ("inj_en", "cp_en", "oe", "lock"):
+            bench.check(bench.out(name) == 0, f"{name} is {bench.out(name)} with enable off")
+        await bench.write(0, 0b0001)
+    await bench.periods(2)
+    bench.check(bench.out("lock") == 0, f"lock still high after {mode}")
+    await bench.expect_lock(since=bench.now())
+    bench.finish()
+
+
+@cocotb.test()
+async def write_pump(dut):
+    """An icp_trim write in lock reaches the pin and lock holds or returns."""
+    bench = locked_bench(dut)
+    await locked(bench)
+    await bench.write(2, 0b01)
+    await bench.periods(4)
+    bench.check(bench.out("icp_trim") == 0b01, f"icp_trim is {bench.out('icp_trim')} after writing 1")
+    await bench.expect_lock(since=bench.now())
+    bench.finish()
+
+
+@cocotb.test()
+async def write_ignored(dut):
+    """Writes to unused addresses and reserved bits change nothing."""
+    bench = locked_bench(dut)
+    await locked(bench)
+    changes = {name: len(history) for name, history in bench.plant.outputs.history.items()}
+    for address in range(4, 8):
+        await bench.write(address, 0xFF)
+    await bench.write(0, 0xF1)
+    await bench.write(2, 0xFE)
+    await bench.periods(100)
+    moved = [name for name, history in bench.plant.outputs.history.items() if len(history) != changes[name]]
+    bench.check(not moved, f"outputs moved after ignored writes: {moved}")
+    bench.finish()
+
+
+@cocotb.test()
+async def write_lock_count(dut):
+    """A lock count of 16 periods, then a restart."""
+    bench = locked_bench(dut)
+    await locked(bench)
+    await bench.write(3, 0x71)
+    bench.lock_count = 16
+    await bench.write(0, 0b0011)
+    await bench.expect_lock(since=bench.now())
+    bench.finish()

@@ -1,0 +1,382 @@
+"""Ring, div8, pfd and pump around pawl_ctrl, on one corner's band table and the loop model."""
+
+from dataclasses import dataclass, field, replace
+
+from cocotb.triggers import Event, Timer
+from cocotb.utils import get_sim_time
+from scipy.optimize import brentq
+
+from pawl import model
+
+DIV_RATIO = 8
+WINDOW_PS = 5.0
+FIRST_WINDOW_PHASE = 7.5
+PFD_DELAY_PS = 100
+
+# Select time-out of the schematic selgen (benches/div8_selgen.sp): how long the
+# ring waits at the multiplexer for a reference edge before it runs on by itself.
+SELECT_TIMEOUT_PS = {"tt": 3260.0, "ss": 4870.0, "ff": 2050.0}
+
+
+class Table:
+    """One corner's bands, control range, presets, pump and filter, from the blocks bench's model.json."""
+
+    def __init__(self, parameters):
+        self.parameters = parameters
+        self.corner = parameters.corner
+        self.vlo, self.vhi = parameters.vlo, parameters.vhi
+        self.v_mid, self.v_fast = parameters.preset_middle, parameters.preset_fast
+        self.curves = {code: model.band_curve(parameters, code) for code in parameters.bands}
+        self.spans = {code: (float(voltage[0]), float(voltage[-1])) for code, (voltage, _) in parameters.bands.items()}
+        self.cache = {}
+        if self.corner not in SELECT_TIMEOUT_PS:
+            raise model.ModelError(f"no select time-out known for corner {self.corner}")
+        if not self.vlo < self.v_fast < self.v_mid < self.vhi:
+            raise model.ModelError(f"expected vlo < fast tap < mid-range < vhi at {self.corner}")
+
+    def frequency(self, coarse, fine, vctrl):
+        """Ring frequency in Hz; beyond the tuning points the band stops tuning."""
+        key = coarse, fine, vctrl
+        if key not in self.cache:
+            low, high = self.spans[coarse, fine]
+            if len(self.cache) > 100000:
+                self.cache.clear()
+            self.cache[key] = float(self.curves[coarse, fine](min(max(vctrl, low), high)))
+        return self.cache[key]
+
+    def vctrl_for(self, coarse, fine, frequency):
+        """The control voltage at which a band runs at this frequency, held to its tuning points."""
+        low, high = self.spans[coarse, fine]
+        for _ in range(40):
+            middle = (low + high) / 2
+            if self.frequency(coarse, fine, middle) > frequency:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def reach(self, coarse, fine):
+        """Slowest and fastest frequency of a band over the control range."""
+        return self.frequency(coarse, fine, self.vhi), self.frequency(coarse, fine, self.vlo)
+
+    def lowest(self):
+        return min(self.reach(*code)[0] for code in self.curves)
+
+    def highest(self):
+        return max(self.reach(*code)[1] for code in self.curves)
+
+    def loop(self, fref, coarse, fine, period_gain=None, static_error_ps=None):
+        """The loop model where the band runs at 8 fref.
+
+        period_gain scales the pump to that G, and static_error_ps sets the
+        pump's source and sink apart so that the loop settles on that error.
+        """
+        vctrl = self.vctrl_for(coarse, fine, DIV_RATIO * fref)
+        loop = model.loop_at(self.parameters, (coarse, fine), vctrl, fref=fref, ratio=DIV_RATIO)
+        if period_gain is not None:
+            loop = replace(loop, icp=loop.icp * period_gain / model.period_gain(loop))
+        if static_error_ps is not None:
+            target = static_error_ps * 1e-12
+            difference = brentq(lambda delta: model.static_error(replace(loop, source_minus_sink=delta)) - target,
+                                -0.9 * loop.icp, 0.9 * loop.icp, xtol=1e-15)
+            loop = replace(loop, source_minus_sink=difference)
+        return loop
+
+
+def read_table(path):
+    return Table(model.read_parameters(path))
+
+
+@dataclass
+class Period:
+    """One reference rising edge as the pfd saw it."""
+    time: float
+    injected: bool
+    compared: bool
+    error: float
+    good: bool
+    pumped: bool
+    vctrl: float
+
+
+@dataclass
+class Start:
+    """The ring as inj_en rises."""
+    time: float
+    coarse: int
+    fine: int
+    vctrl: float
+    frequency: float
+
+
+@dataclass
+class Outputs:
+    """pawl_ctrl's outputs, cached from value changes, with their history."""
+    values: dict = field(default_factory=dict)
+    history: dict = field(default_factory=dict)
+    changed: dict = field(default_factory=dict)
+
+
+class Plant:
+    """The analog blocks as seen by pawl_ctrl.
+
+    The reference and the ring run in one event loop. The ring's phase counts
+    ring cycles since its last start, div8's q rises at cycle 4 and falls at 8,
+    and with injection on the ring waits at the multiplexer from cycle 8 until
+    the reference edge or the select time-out. Times are in ps as floats and
+    are rounded only when an edge is driven.
+    """
+
+    NAMES = ("coarse", "fine", "inj_en", "cp_en", "preset", "fast", "oe", "icp_trim", "lock", "band", "search_fail")
+
+    def __init__(self, dut, table, fref, phase=0.0, static_error_ps=None, period_gain=None):
+        self.dut = dut
+        self.table = table
+        self.fref = fref
+        self.reference_period = 1e12 / fref
+        self.static_error = static_error_ps
+        self.period_gain = period_gain
+        self.timeout = SELECT_TIMEOUT_PS[table.corner]
+        self.outputs = Outputs()
+        self.ring_scale = 1.0
+        self.now = 0.0
+
+        # reference
+        self.reference_level = 0
+        self.next_rise = self.reference_period / 2
+        self.next_fall = None
+        self.stop_level = None
+        self.edges = []
+
+        # ring and div8
+        self.phase = phase % 8
+        self.phase_time = 0.0
+        self.injected = False
+        self.holding = False
+        self.hold_start = None
+        self.sel_rise = None
+        self.armed_at = None
+        self.first_window = False
+        self.q = 1 if 4 <= self.phase < 8 else 0
+        self.periods = []
+        self.timeouts = 0
+        self.starts = []
+
+        # pump and filter
+        self.vctrl = table.v_mid
+        self.tracker = None
+        self.pending = []
+
+    # outputs of pawl_ctrl
+
+    def output(self, name, default=0):
+        value = self.outputs.values.get(name)
+        return default if value is None else value
+
+    async def monitor(self, name):
+        signal = getattr(self.dut, name)
+        event = self.outputs.changed.setdefault(name, Event())
+        history = self.outputs.history.setdefault(name, [])
+        self.record(name, signal, history)
+        while True:
+            await signal.value_change
+            self.record(name, signal, history)
+            event.set()
+            event.clear()
+
+    def record(self, name, signal, history):
+        value = signal.value
+        value = int(value) if value.is_resolvable else None
+        self.outputs.values[name] = value
+        history.append((get_sim_time("ps"), value))
+
+    # ring
+
+    def ring_period(self):
+        coarse, fine = self.output("coarse", 2), self.output("fine", 4)
+        return 1e12 / (self.ring_scale * self.table.frequency(coarse, fine, self.vctrl))
+
+    def advance_ring(self, now):
+        if not self.holding:
+            self.phase = min(self.phase + (now - self.phase_time) / self.ring_period(), 8.0)
+        self.phase_time = now
+
+    def hold(self, now, sel_rise):
+        self.holding = True
+        self.hold_start = now
+        self.sel_rise = sel_rise
+
+    def next_ring_time(self):
+        if self.holding:
+            return self.sel_rise + self.timeout
+        period = self.ring_period()
+        if self.phase < 4:
+            return self.phase_time + (4 - self.phase) * period
+        return self.phase_time + (8 - self.phase) * period
+
+    def ring_event(self, now):
+        """q edge at cycle 4 or 8, or the end of a hold on the select time-out."""
+        if self.holding:
+            self.holding = False
+            self.first_window = False
+            self.phase, self.phase_time = 0.0, now
+            self.timeouts += 1
+            self.drive_q(0)
+            return
+        self.phase_time = now
+        if self.phase < 4:
+            self.phase = 4.0
+            self.drive_q(1)
+            return
+        self.phase = 0.0
+        if self.injected:
+            self.phase = 8.0
+            self.hold(now, now - 0.5 * self.ring_period())
+        self.drive_q(0)
+
+    def drive_q(self, level):
+        if level != self.q:
+            self.q = level
+            self.dut.div_clk.value = level
+
+    # reference, pfd and pump
+
+    def reference_rise(self, now):
+        self.edges.append(now)
+        inj_en = self.output("inj_en")
+        window_open = self.holding or (self.injected and self.phase >= FIRST_WINDOW_PHASE)
+        start = self.first_window or (self.injected and window_open)
+        compared, error, good, pumped = False, 0.0, False, False
+
+        if self.injected and window_open and not self.first_window:
+            eighth = self.hold_start if self.holding else self.phase_time + (8 - self.phase) * self.ring_period()
+            error = now - eighth
+            compared = True
+            good = abs(error) < WINDOW_PS
+            self.pending.append((now + PFD_DELAY_PS, "in_window", int(good)))
+            pumped = bool(self.output("cp_en"))
+        self.pump(error, pumped)
+
+        if start:
+            self.holding = False
+            self.phase, self.phase_time = 0.0, now
+            self.drive_q(0)
+            self.first_window = False
+            self.injected = bool(inj_en)
+        elif self.injected and not inj_en:
+            self.injected = False
+        self.periods.append(Period(now, start, compared, error, good, pumped, self.vctrl))
+
+    def reference_fall(self, now):
+        if self.output("inj_en") and not self.injected and not self.first_window:
+            if self.armed_at is not None and now >= self.armed_at:
+                # The first window holds the ring from here until the reference rises. The real
+                # one waits for the next fb low phase, less than a ring cycle later.
+                self.first_window = True
+                self.advance_ring(now)
+                self.hold(now, now)
+
+    def pump(self, error_ps, pumped):
+        if self.output("preset", 1):
+            self.tracker = None
+            self.vctrl = self.table.v_fast if self.output("fast") else self.table.v_mid
+        else:
+            if self.tracker is None:
+                loop = self.table.loop(self.fref, self.output("coarse", 2), self.output("fine", 4), self.period_gain,
+                                       self.static_error)
+                self.tracker = model.Tracker(loop, self.vctrl, rails=(0.0, self.table.parameters.vdd))
+            self.vctrl = float(self.tracker.advance(error_ps * 1e-12, pumped))
+        self.pending.append((self.now + PFD_DELAY_PS, "vc_lo", int(self.vctrl < self.table.vlo)))
+        self.pending.append((self.now + PFD_DELAY_PS, "vc_hi", int(self.vctrl > self.table.vhi)))
+
+    # reference control from the test
+
+    def stop_reference(self, level):
+        """No reference edge after the next one that leaves the input at this level."""
+        self.stop_level = level
+
+    def resume_reference(self):
+        self.stop_level = None
+        if self.next_rise is None and self.next_fall is None:
+            if self.reference_level:
+                self.next_fall = self.now + 1
+            else:
+                self.next_rise = self.now + 1
+
+    def set_reference(self, fref):
+        self.fref = fref
+        self.reference_period = 1e12 / fref
+
+    # event loop
+
+    async def run(self):
+        dut = self.dut
+        dut.ref_clk.value = 0
+        dut.div_clk.value = self.q
+        dut.in_window.value = 0
+        dut.vc_lo.value = int(self.vctrl < self.table.vlo)
+        dut.vc_hi.value = int(self.vctrl > self.table.vhi)
+        simulated = get_sim_time("ps")
+        self.now = self.phase_time = float(simulated)
+        self.next_rise += simulated
+        while True:
+            events = [(self.next_ring_time(), "ring")]
+            if self.next_rise is not None:
+                events.append((self.next_rise, "rise"))
+            if self.next_fall is not None:
+                events.append((self.next_fall, "fall"))
+            when, kind = min(events)
+            when = max(when, self.now)
+            step = max(1, round(when) - simulated)
+            await Timer(step, unit="ps")
+            simulated += step
+            self.now = when
+            self.apply_pending(when)
+            self.preset_level()
+
+            if kind == "rise":
+                self.advance_ring(when)
+                self.reference_level = 1
+                dut.ref_clk.value = 1
+                self.reference_rise(when)
+                self.next_rise = None
+                self.next_fall = None if self.stop_level == 1 else when + self.reference_period / 2
+            elif kind == "fall":
+                self.advance_ring(when)
+                self.reference_level = 0
+                dut.ref_clk.value = 0
+                self.reference_fall(when)
+                self.next_fall = None
+                self.next_rise = None if self.stop_level == 0 else when + self.reference_period / 2
+            else:
+                self.ring_event(when)
+            self.arm_injection()
+
+    def preset_level(self):
+        if self.output("preset", 1):
+            level = self.table.v_fast if self.output("fast") else self.table.v_mid
+            if level != self.vctrl:
+                self.vctrl = level
+                self.tracker = None
+
+    def arm_injection(self):
+        """inj_en reaches selgen through two ring-clocked flops."""
+        if self.output("inj_en"):
+            if self.armed_at is None:
+                self.armed_at = self.now + 2 * self.ring_period()
+                coarse, fine = self.output("coarse", 2), self.output("fine", 4)
+                self.starts.append(Start(self.now, coarse, fine, self.vctrl, 1e12 / self.ring_period()))
+        else:
+            self.armed_at = None
+            self.first_window = False
+
+    def apply_pending(self, now):
+        if not self.pending:
+            return
+        keep = []
+        for when, name, value in self.pending:
+            if when <= now:
+                getattr(self.dut, name).value = value
+            else:
+                keep.append((when, name, value))
+        self.pending = keep
