@@ -152,11 +152,18 @@ async def stopped_reference(dut, state, level):
     bench.plant.stop_reference(level)
     await bench.periods(1.5)
     last = bench.plant.edges[-1]
-    division = DIV_RATIO * bench.plant.ring_period()
-    await bench.wait_ps(12 * division)
+    for _ in range(200):
+        if sum(when > last for when in bench.plant.q_rises) >= WATCHDOG_LIMIT + 2:
+            break
+        await bench.periods(1)
+    else:
+        bench.miss("div8 stopped with the reference")
+        bench.finish()
+        return
+    limit = [when for when in bench.plant.q_rises if when > last][WATCHDOG_LIMIT - 1]
     for name in ("lock", "cp_en", "inj_en"):
-        value = bench.value_at(name, last + WATCHDOG_LIMIT * division)
-        bench.check(value == 0, f"{name} is {value} {WATCHDOG_LIMIT} div8 periods after the last reference edge")
+        value = bench.value_at(name, limit + 1)
+        bench.check(value == 0, f"{name} is {value} at the {WATCHDOG_LIMIT}th div8 edge after the last reference edge")
     bench.plant.resume_reference()
     await bench.expect_lock(since=bench.now())
     bench.finish()
@@ -177,18 +184,21 @@ async def reset_in_state(dut, state):
 
 @cocotb.test()
 async def slow_drift(dut):
-    """After lock the ring drifts slower across a coarse boundary; retries follow it (S4, F10)."""
-    coarse, _ = coarse_retry_target(TABLE)
-    target = coarse_boundaries(TABLE)[coarse + 1] * 0.985
+    """After lock on fine 7 the ring drifts 0.01% a period slower until only the next coarse code holds it (S4, F10)."""
+    coarse, target = coarse_retry_target(TABLE)
     bench = locked_bench(dut, target)
     await locked(bench)
     start = bench.out("coarse")
-    final = 0.97 * target / TABLE.frequency(start, 7, TABLE.vlo)
+    if not bench.check(start == coarse and bench.out("fine") == 7,
+                       f"lock on {start},{bench.out('fine')}, not {coarse},7; the case lost its point"):
+        bench.finish()
+        return
+    final = 0.97 * target / TABLE.frequency(coarse, 7, TABLE.vlo)
     while bench.plant.ring_scale > final:
         bench.plant.ring_scale = max(final, bench.plant.ring_scale - 1e-4)
         await bench.periods(1)
     await bench.expect_lock(since=bench.now())
-    bench.check(bench.out("coarse") == start + 1, f"coarse went from {start} to {bench.out('coarse')}, not one up")
+    bench.check(bench.out("coarse") == coarse + 1, f"coarse went from {coarse} to {bench.out('coarse')}, not one up")
     bench.check(all(value != 1 for _, value in bench.plant.outputs.history["search_fail"]), "search_fail rose")
     bench.finish()
 
@@ -209,14 +219,13 @@ async def coarse_retry(dut):
 
 
 def neighbour(bench):
-    """A fine code next to the locked one that still reaches the target."""
+    """The band nearest the locked one, other than it, that reaches the target with 2% to spare."""
     coarse, fine = bench.out("coarse"), bench.out("fine")
-    for other in (fine + 1, fine - 1):
-        if 0 <= other <= 7:
-            slow, fast = TABLE.reach(coarse, other)
-            if slow * 1.02 < bench.target < fast / 1.02:
-                return coarse, other
-    raise RuntimeError(f"no neighbour of band {coarse},{fine} reaches the target")
+    reaching = [code for code in TABLE.curves if code != (coarse, fine)
+                and TABLE.reach(*code)[0] * 1.02 < bench.target < TABLE.reach(*code)[1] / 1.02]
+    if not reaching:
+        raise RuntimeError(f"no band but {coarse},{fine} reaches the target")
+    return min(reaching, key=lambda code: (abs(code[0] - coarse) * 8 + abs(code[1] - fine), code))
 
 
 @cocotb.test()

@@ -13,7 +13,6 @@ LOCK_LIMIT = 937
 COUNT_PERIODS = 64
 FAST_COUNT = 66
 GATE_LEAD_PS = 1000
-UNKNOWN_OK = ("icp_trim",)
 
 
 def table_from_environment():
@@ -205,7 +204,7 @@ class Bench:
         first = self.releases[0]
         for name, history in self.plant.outputs.history.items():
             late = [when for when, value in history if value is None and when > first]
-            if self.value_at(name, first + 1) is None and name not in UNKNOWN_OK:
+            if self.value_at(name, first + 1) is None:
                 late.insert(0, first)
             self.check(not late, f"{name} is unknown at {late[0] / 1000:.1f} ns after reset" if late else "")
 

@@ -161,6 +161,7 @@ class Plant:
         self.periods = []
         self.timeouts = 0
         self.starts = []
+        self.q_rises = []
 
         # pump and filter
         self.vctrl = table.v_mid
@@ -229,15 +230,19 @@ class Plant:
             self.drive_q(1)
             return
         self.phase = 0.0
-        if self.injected:
+        if self.injected and self.output("inj_en"):
             self.phase = 8.0
             self.hold(now, now - 0.5 * self.ring_period())
+        else:
+            self.injected = False
         self.drive_q(0)
 
     def drive_q(self, level):
         if level != self.q:
             self.q = level
             self.dut.div_clk.value = level
+            if level:
+                self.q_rises.append(self.now)
 
     # reference, pfd and pump
 
