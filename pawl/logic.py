@@ -162,7 +162,10 @@ def reset_unknowns(folder):
         from pawl import logic_reset
     except ImportError as problem:
         raise LogicError(f"the Icarus reset test is not there: {problem}") from problem
-    return int(logic_reset.unknown_outputs(folder))
+    try:
+        return int(logic_reset.unknown_outputs(folder))
+    except logic_reset.LogicResetError as problem:
+        raise LogicError(f"the Icarus reset test did not run: {problem}") from problem
 
 
 def cpu_seconds():

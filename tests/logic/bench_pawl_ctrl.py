@@ -42,18 +42,39 @@ def lock_targets(table):
     return targets
 
 
-def coarse_retry_target(table):
-    """A reachable target for which the search keeps fine 7, so a slower ring needs the next coarse code."""
-    boundaries = coarse_boundaries(table)
+def end_code_targets(table):
+    """Targets for which the search should keep an end fine code: fine 7 near a coarse code's top, or fine 0."""
+    targets = []
     for coarse in (2, 1, 0):
         low = table.frequency(coarse, 6, table.v_fast) * 64 / 66
         high = table.frequency(coarse, 7, table.v_fast) * 64 / 66
-        target = (low + high) / 2
-        above = boundaries.get(coarse, 0.0)
-        below = boundaries.get(coarse + 1, float("inf"))
-        if TARGET_LOW <= target <= TARGET_HIGH and above * 1.01 < target < below / 1.01:
-            return coarse, target
-    raise RuntimeError(f"no coarse retry target in {TABLE.corner}'s table")
+        targets.append((low + high) / 2)
+    for coarse in (1, 2, 3):
+        target = 0.99 * table.frequency(coarse, 0, table.v_fast) * 64 / 66
+        if table.reach(coarse, 0)[0] * 1.01 < target:
+            targets.append(target)
+    return [target for target in targets if TARGET_LOW <= target <= TARGET_HIGH]
+
+
+def beyond_end(target, coarse, fine, margin):
+    """Ring scale at which the kept end band no longer reaches the target."""
+    if fine == 7:
+        return (1 - margin) * target / TABLE.frequency(coarse, 7, TABLE.vlo)
+    return (1 + margin) * target / TABLE.frequency(coarse, 0, TABLE.vhi)
+
+
+async def end_code_bench(dut):
+    """A bench at capture whose search kept fine 7 below coarse 3 or fine 0 above coarse 0, with its band."""
+    for target in end_code_targets(TABLE):
+        bench = locked_bench(dut, target)
+        await bench.start()
+        if await bench.wait_for("inj_en", 1, LOCK_LIMIT):
+            await bench.periods(1)
+            coarse, fine = bench.out("coarse"), bench.out("fine")
+            if (fine == 7 and coarse < 3) or (fine == 0 and coarse > 0):
+                return bench, coarse, fine
+        bench.stop()
+    raise AssertionError(f"no target in {TABLE.corner}'s table made the search keep an end fine code")
 
 
 def locked_bench(dut, target=MIDDLE, **options):
@@ -85,7 +106,7 @@ async def unreachable(dut, side):
     failed = await bench.wait_for("search_fail", 1, 2 * LOCK_LIMIT)
     bench.check(failed, f"search_fail did not rise within {2 * LOCK_LIMIT} periods")
     await bench.periods(200)
-    bench.check(all(value != 1 for _, value in bench.plant.outputs.history["lock"]), "lock rose")
+    bench.check(not bench.ever("lock", 1), "lock rose")
     bench.check(bench.out("oe") == 0, "the output gate opened")
     bench.finish()
 
@@ -106,9 +127,8 @@ async def static_error(dut, offset, gain):
     bench = locked_bench(dut, static_error_ps=offset, period_gain=gain)
     await locked(bench)
     await bench.periods(200)
-    rises = [when for (_, old), (when, new) in zip(bench.plant.outputs.history["inj_en"],
-                                                   bench.plant.outputs.history["inj_en"][1:]) if old == 0 and new == 1]
-    bench.check(len(rises) == 1, f"{len(rises) - 1} retries")
+    captures = len(bench.rises("inj_en"))
+    bench.check(captures == 1, f"{captures - 1} retries")
     bench.check(bench.out("lock") == 1, "lock fell while settled")
     bench.finish()
 
@@ -184,37 +204,64 @@ async def reset_in_state(dut, state):
 
 @cocotb.test()
 async def slow_drift(dut):
-    """After lock on fine 7 the ring drifts 0.01% a period slower until only the next coarse code holds it (S4, F10)."""
-    coarse, target = coarse_retry_target(TABLE)
-    bench = locked_bench(dut, target)
-    await locked(bench)
-    start = bench.out("coarse")
-    if not bench.check(start == coarse and bench.out("fine") == 7,
-                       f"lock on {start},{bench.out('fine')}, not {coarse},7; the case lost its point"):
-        bench.finish()
-        return
-    final = 0.97 * target / TABLE.frequency(coarse, 7, TABLE.vlo)
-    while bench.plant.ring_scale > final:
-        bench.plant.ring_scale = max(final, bench.plant.ring_scale - 1e-4)
-        await bench.periods(1)
+    """After lock on an end fine code the ring drifts 0.01% a period until only the next coarse code holds it (S4, F10)."""
+    bench, coarse, fine = await end_code_bench(dut)
+    await bench.expect_lock()
+    await drift(bench, beyond_end(bench.target, coarse, fine, 0.03))
     await bench.expect_lock(since=bench.now())
-    bench.check(bench.out("coarse") == coarse + 1, f"coarse went from {coarse} to {bench.out('coarse')}, not one up")
-    bench.check(all(value != 1 for _, value in bench.plant.outputs.history["search_fail"]), "search_fail rose")
+    expected = coarse + 1 if fine == 7 else coarse - 1
+    bench.check(bench.out("coarse") == expected, f"coarse went from {coarse} to {bench.out('coarse')}, not {expected}")
+    bench.check(not bench.ever("search_fail", 1), "search_fail rose")
     bench.finish()
 
 
 @cocotb.test()
 async def coarse_retry(dut):
-    """The search keeps fine 7 and the ring then slows: one coarse retry, lock within 3 us (F10)."""
-    coarse, target = coarse_retry_target(TABLE)
-    bench = locked_bench(dut, target)
-    await bench.start()
-    await bench.wait_for("inj_en", 1, LOCK_LIMIT)
-    bench.check((bench.out("coarse"), bench.out("fine")) == (coarse, 7),
-                f"the search kept {bench.out('coarse')},{bench.out('fine')}, not {coarse},7; the case lost its point")
-    bench.plant.ring_scale = 0.98 * target / TABLE.frequency(coarse, 7, TABLE.vlo)
+    """The search keeps an end fine code and the ring then moves 2% past that band: one coarse retry, lock within 3 us (F10)."""
+    bench, coarse, fine = await end_code_bench(dut)
+    bench.plant.ring_scale = beyond_end(bench.target, coarse, fine, 0.02)
     await bench.expect_lock()
-    bench.check(bench.out("coarse") == coarse + 1, f"lock on coarse {bench.out('coarse')}, not {coarse + 1}")
+    expected = coarse + 1 if fine == 7 else coarse - 1
+    bench.check(bench.out("coarse") == expected, f"lock on coarse {bench.out('coarse')}, not {expected}")
+    bench.finish()
+
+
+async def middle_code_bench(dut, direction):
+    """A locked bench whose band has a fine code beyond it in that direction (+1 faster, -1 slower)."""
+    for target in SWEEP:
+        bench = locked_bench(dut, target)
+        await locked(bench)
+        if bench.out("lock") == 1 and 0 <= bench.out("fine") + direction <= 7:
+            return bench
+        bench.stop()
+    raise AssertionError(f"no sweep target locked on a band with a fine code beyond it in {TABLE.corner}'s table")
+
+
+async def drift(bench, final):
+    """Move the ring's speed 0.01% a reference period toward `final`."""
+    step = 1e-4 if final > bench.plant.ring_scale else -1e-4
+    while (bench.plant.ring_scale - final) * step < 0:
+        bench.plant.ring_scale += step
+        await bench.periods(1)
+
+
+@cocotb.test()
+@cocotb.parametrize(direction=[Param(1, "faster_code"), Param(-1, "slower_code")])
+async def fine_retry(dut, direction):
+    """After lock the ring drifts 2% past its band: exactly one retry, one fine code toward the limit (R1, S4)."""
+    bench = await middle_code_bench(dut, direction)
+    coarse, fine = bench.out("coarse"), bench.out("fine")
+    captures = len(bench.rises("inj_en"))
+    if direction > 0:
+        await drift(bench, 0.98 * bench.target / TABLE.frequency(coarse, fine, TABLE.vlo))
+    else:
+        await drift(bench, 1.02 * bench.target / TABLE.frequency(coarse, fine, TABLE.vhi))
+    await bench.expect_lock(since=bench.now())
+    await bench.periods(100)
+    bench.check((bench.out("coarse"), bench.out("fine")) == (coarse, fine + direction),
+                f"band {bench.out('coarse')},{bench.out('fine')} after the retry from {coarse},{fine}")
+    bench.check(len(bench.rises("inj_en")) == captures + 1, f"{len(bench.rises('inj_en')) - captures} captures after "
+                                                            f"the ring moved, not one")
     bench.finish()
 
 
@@ -237,11 +284,10 @@ async def write_band(dut):
     await bench.write(1, coarse << 3 | fine)
     bench.manual_since = bench.now()
     await bench.write(0, 0b101)
-    await bench.expect_lock(since=bench.now())
+    await bench.relock()
     new = neighbour(bench)
     await bench.write(1, new[0] << 3 | new[1])
-    written = bench.now()
-    await bench.expect_lock(since=written)
+    await bench.relock()
     bench.check((bench.out("coarse"), bench.out("fine")) == new, f"band {bench.out('coarse')},{bench.out('fine')} "
                                                                  f"after writing {new}")
     bench.finish()
@@ -317,5 +363,5 @@ async def write_lock_count(dut):
     await bench.write(3, 0x71)
     bench.lock_count = 16
     await bench.write(0, 0b0011)
-    await bench.expect_lock(since=bench.now())
+    await bench.relock()
     bench.finish()

@@ -152,13 +152,6 @@ class Bench:
             self.misses.append(f"{self.now() / 1000:.1f} ns: {message}")
             self.dut._log.warning("miss: %s", message)
 
-    def ring_frequency(self, coarse, fine, vctrl):
-        return self.plant.ring_scale * self.table.frequency(coarse, fine, vctrl)
-
-    def count(self, coarse, fine, vctrl):
-        """Ideal 64-period count of div8 edges."""
-        return COUNT_PERIODS * self.ring_frequency(coarse, fine, vctrl) / self.target
-
     async def expect_lock(self, periods=LOCK_LIMIT, since=None):
         """Lock within so many reference periods of the last rst_n release (or of `since`)."""
         start = self.releases[-1] if since is None else since
@@ -173,6 +166,23 @@ class Bench:
         self.check(self.out("oe") == 1, "the output gate is still closed 4 periods after lock")
         self.check(self.out("search_fail") == 0, "search_fail is high in lock")
         return taken
+
+    async def relock(self):
+        """After a write that reacquires: lock must fall within 8 periods, then return within the lock limit."""
+        written = self.now()
+        fell = await self.wait_for("lock", 0, 8)
+        self.check(fell, "lock did not fall after a write that changes the band or the mode")
+        return await self.expect_lock(since=written)
+
+    def ever(self, name, value):
+        """The output took this value at some time after the first rst_n release."""
+        return any(level == value for when, level in self.plant.outputs.history[name] if when > self.releases[0])
+
+    def rises(self, name):
+        """Times at which the output went from 0 to 1 after the first rst_n release."""
+        history = self.plant.outputs.history[name]
+        return [when for (_, old), (when, new) in zip(history, history[1:])
+                if old == 0 and new == 1 and when > self.releases[0]]
 
     def value_at(self, name, time):
         """The output's value just before `time`."""
@@ -231,10 +241,8 @@ class Bench:
 
     def check_lock_rises(self):
         """Every lock follows lock_count fresh in-window periods (F7)."""
-        history = self.plant.outputs.history["lock"]
-        rises = [when for (_, old), (when, new) in zip(history, history[1:]) if old == 0 and new == 1]
         periods = self.plant.periods
-        for when in rises:
+        for when in self.rises("lock"):
             before = [period for period in periods if period.time < when]
             best = 0
             for skip in range(5):
@@ -262,7 +270,8 @@ class Bench:
             if self.manual_since is not None and start.time >= self.manual_since:
                 continue
             if start.time in firsts and start.fine > 0:
-                slower = self.count(start.coarse, start.fine - 1, start.vctrl)
+                slower = COUNT_PERIODS * start.ring_scale * self.table.frequency(start.coarse, start.fine - 1,
+                                                                                 start.vctrl) / self.target
                 self.check(slower < FAST_COUNT + 1, f"the search kept fine {start.fine} at {start.time / 1000:.1f} ns "
                                                     f"although fine {start.fine - 1} counts {slower:.1f}")
             fast_pct = 100 * (start.frequency / self.target - 1)

@@ -107,6 +107,7 @@ class Start:
     fine: int
     vctrl: float
     frequency: float
+    ring_scale: float
 
 
 @dataclass
@@ -370,7 +371,7 @@ class Plant:
             if self.armed_at is None:
                 self.armed_at = self.now + 2 * self.ring_period()
                 coarse, fine = self.output("coarse", 2), self.output("fine", 4)
-                self.starts.append(Start(self.now, coarse, fine, self.vctrl, 1e12 / self.ring_period()))
+                self.starts.append(Start(self.now, coarse, fine, self.vctrl, 1e12 / self.ring_period(), self.ring_scale))
         else:
             self.armed_at = None
             self.first_window = False
