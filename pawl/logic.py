@@ -41,8 +41,9 @@ def build(folder):
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
     try:
+        (folder / "sim_build").mkdir(parents=True, exist_ok=True)
         runner.build(sources=sources(), hdl_toplevel=TOP, build_args=["-g2012"], timescale=("1ps", "1ps"),
-                     build_dir=folder / "sim_build", always=True)
+                     build_dir=folder / "sim_build", always=True, log_file=folder / "sim_build" / "build.log")
     except (SystemExit, Exception) as problem:
         raise LogicError(f"building {TOP} failed: {problem!r}") from problem
     return folder / "sim_build"
@@ -67,7 +68,7 @@ def simulate(build_dir, test_dir, module, model_json, environment=None):
     try:
         runner.test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module=module, seed=SEED,
                     build_dir=build_dir, test_dir=test_dir, results_xml=str(results), extra_env=extra,
-                    timescale=("1ps", "1ps"))
+                    timescale=("1ps", "1ps"), log_file=test_dir / "sim.log")
     except SystemExit as problem:
         raise LogicError(f"the {module} run in {test_dir} stopped with exit code {problem.code}") from problem
     except Exception as problem:

@@ -5,8 +5,9 @@ import random
 import cocotb
 from cocotb import Param
 
-from plant import DIV_RATIO
 from harness import LOCK_LIMIT, Bench, table_from_environment
+from pawl.logic import BEYOND
+from plant import DIV_RATIO
 
 TABLE = table_from_environment()
 TARGET_LOW, TARGET_HIGH = 2.5e9, 5.0e9
@@ -18,9 +19,18 @@ WATCHDOG_LIMIT = 8
 STATES = ["bias", "coarse", "fine", "capture", "pull_in", "lock"]
 
 
+def trial_fine_codes():
+    """Fine code of each coarse trial: the top level's OVERLAP_FINE parameter where it has one, else code 4."""
+    try:
+        packed = int(cocotb.top.OVERLAP_FINE.value)
+    except AttributeError:
+        return {coarse: 4 for coarse in range(1, 4)}
+    return {coarse: packed >> (3 * coarse) & 7 for coarse in range(1, 4)}
+
+
 def coarse_boundaries(table):
-    """Where the coarse search flips: fine code 4 of each coarse code at mid-range."""
-    return {coarse: table.frequency(coarse, 4, table.v_mid) for coarse in range(1, 4)}
+    """Where the coarse search flips: each coarse code's trial fine code at mid-range."""
+    return {coarse: table.frequency(coarse, fine, table.v_mid) for coarse, fine in trial_fine_codes().items()}
 
 
 def overlap_centres(table):
@@ -30,7 +40,7 @@ def overlap_centres(table):
     return {coarse: (ranges[coarse][0] * ranges[coarse - 1][1]) ** 0.5 for coarse in range(1, 4)}
 
 
-def lock_targets(table):
+def target_cases(table):
     targets = [Param(target, f"sweep_{target / 1e9:.2f}GHz") for target in SWEEP]
     for kind, boundaries in (("decision", coarse_boundaries(table)), ("overlap", overlap_centres(table))):
         for coarse, boundary in boundaries.items():
@@ -87,7 +97,7 @@ async def locked(bench):
 
 
 @cocotb.test()
-@cocotb.parametrize(case=lock_targets(TABLE))
+@cocotb.parametrize(case=target_cases(TABLE))
 async def lock_target(dut, case):
     """Reset to lock for a target, and a random count phase."""
     bench = locked_bench(dut, case)
@@ -99,9 +109,10 @@ async def lock_target(dut, case):
 @cocotb.parametrize(side=["above", "below"])
 async def unreachable(dut, side):
     """No band reaches the target: search_fail rises and lock stays low."""
-    target = TABLE.highest() * 1.05 if side == "above" else TABLE.lowest() * 0.95
+    target = TABLE.highest() * BEYOND if side == "above" else TABLE.lowest() / BEYOND
     bench = locked_bench(dut, target)
-    bench.manual_since = 0.0
+    # no band can start fast on a target below the slowest
+    bench.starts_unchecked_from = 0.0
     await bench.start()
     failed = await bench.wait_for("search_fail", 1, 2 * LOCK_LIMIT)
     bench.check(failed, f"search_fail did not rise within {2 * LOCK_LIMIT} periods")
@@ -282,7 +293,7 @@ async def write_band(dut):
     await locked(bench)
     coarse, fine = bench.out("coarse"), bench.out("fine")
     await bench.write(1, coarse << 3 | fine)
-    bench.manual_since = bench.now()
+    bench.starts_unchecked_from = bench.now()
     await bench.write(0, 0b101)
     await bench.relock()
     new = neighbour(bench)

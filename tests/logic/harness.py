@@ -7,7 +7,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from plant import Plant, read_table
+from plant import DIV_RATIO, Plant, read_table
 
 LOCK_LIMIT = 937
 COUNT_PERIODS = 64
@@ -16,6 +16,7 @@ GATE_LEAD_PS = 1000
 
 
 def table_from_environment():
+    """The band table of the corner that the runner named in PAWL_MODEL_JSON."""
     path = os.environ.get("PAWL_MODEL_JSON")
     if not path:
         raise RuntimeError("PAWL_MODEL_JSON is not set")
@@ -23,19 +24,20 @@ def table_from_environment():
 
 
 class Bench:
-    def __init__(self, dut, table, target, phase=0.0, static_error_ps=None, period_gain=None, manual=False):
+    """One case: pawl_ctrl, the plant at one target frequency, and the checks that every case shares."""
+
+    def __init__(self, dut, table, target, phase=0.0, static_error_ps=None, period_gain=None):
         self.dut = dut
         self.table = table
         self.target = target
-        self.fref = target / 8
+        self.fref = target / DIV_RATIO
         self.plant = Plant(dut, table, self.fref, phase=phase, static_error_ps=static_error_ps,
                            period_gain=period_gain)
         self.misses = []
         self.repeats = {}
         self.resets = []
         self.releases = []
-        self.manual = manual
-        self.manual_since = None if not manual else 0.0
+        self.starts_unchecked_from = None
         self.lock_count = COUNT_PERIODS
         self.tasks = []
 
@@ -256,7 +258,8 @@ class Bench:
                        f"lock rose at {when / 1000:.1f} ns after only {best} fresh in-window periods", "early lock")
 
     def check_fail_and_lock(self):
-        times = sorted({when for name in ("lock", "search_fail") for when, _ in self.plant.outputs.history[name]})
+        times = sorted({when for name in ("lock", "search_fail") for when, _ in self.plant.outputs.history[name]
+                        if when > self.releases[0]})
         for when in times:
             both = self.value_at("lock", when + 1) == 1 and self.value_at("search_fail", when + 1) == 1
             if not self.check(not both, f"lock and search_fail both high at {when / 1000:.1f} ns"):
@@ -267,7 +270,7 @@ class Bench:
         firsts = {min((start.time for start in self.plant.starts if start.time > release), default=None)
                   for release in self.releases}
         for start in self.plant.starts:
-            if self.manual_since is not None and start.time >= self.manual_since:
+            if self.starts_unchecked_from is not None and start.time >= self.starts_unchecked_from:
                 continue
             if start.time in firsts and start.fine > 0:
                 slower = COUNT_PERIODS * start.ring_scale * self.table.frequency(start.coarse, start.fine - 1,

@@ -10,7 +10,7 @@ from pawl import model
 
 DIV_RATIO = 8
 WINDOW_PS = 5.0
-FIRST_WINDOW_PHASE = 7.5
+SEL_PHASE = 7.5
 PFD_DELAY_PS = 100
 
 # Select time-out of the schematic selgen (benches/div8_selgen.sp): how long the
@@ -123,9 +123,10 @@ class Plant:
 
     The reference and the ring run in one event loop. The ring's phase counts
     ring cycles since its last start, div8's q rises at cycle 4 and falls at 8,
-    and with injection on the ring waits at the multiplexer from cycle 8 until
-    the reference edge or the select time-out. Times are in ps as floats and
-    are rounded only when an edge is driven.
+    and with injection on sel rises at cycle 7.5 and the ring waits at the
+    multiplexer from cycle 8 until the reference edge or the select time-out.
+    Times are in ps as floats and are rounded only where an edge is driven, so
+    the detector error keeps its fractions of a ps.
     """
 
     NAMES = ("coarse", "fine", "inj_en", "cp_en", "preset", "fast", "oe", "icp_trim", "lock", "band", "search_fail")
@@ -160,7 +161,6 @@ class Plant:
         self.first_window = False
         self.q = 1 if 4 <= self.phase < 8 else 0
         self.periods = []
-        self.timeouts = 0
         self.starts = []
         self.q_rises = []
 
@@ -222,7 +222,6 @@ class Plant:
             self.holding = False
             self.first_window = False
             self.phase, self.phase_time = 0.0, now
-            self.timeouts += 1
             self.drive_q(0)
             return
         self.phase_time = now
@@ -250,7 +249,7 @@ class Plant:
     def reference_rise(self, now):
         self.edges.append(now)
         inj_en = self.output("inj_en")
-        window_open = self.holding or (self.injected and self.phase >= FIRST_WINDOW_PHASE)
+        window_open = self.holding or (self.injected and self.phase >= SEL_PHASE)
         start = self.first_window or (self.injected and window_open)
         compared, error, good, pumped = False, 0.0, False, False
 
@@ -308,10 +307,6 @@ class Plant:
                 self.next_fall = self.now + 1
             else:
                 self.next_rise = self.now + 1
-
-    def set_reference(self, fref):
-        self.fref = fref
-        self.reference_period = 1e12 / fref
 
     # event loop
 

@@ -1,0 +1,100 @@
+import json
+import sys
+
+import pytest
+
+from pawl import logic, model
+
+sys.path.insert(0, str(logic.BENCH))
+import plant  # noqa: E402
+
+VOLTAGES = [0.25, 0.325, 0.4, 0.475, 0.55]
+
+
+def speed(coarse, fine):
+    return 2e9 * 1.3 ** coarse * 1.07 ** fine
+
+
+def straight(coarse, fine, vctrl):
+    """A band that slows by 10% of its speed for every 0.1 V."""
+    return speed(coarse, fine) * (1 - (vctrl - 0.25))
+
+
+def parameters(**changes):
+    table = {"corner": "tt", "generator": "straight-line bands for the logic bench's unit tests", "vdd_v": 0.7,
+             "rscale": 1.0, "cscale": 1.0, "vlo_v": 0.28, "vhi_v": 0.52, "preset_middle_v": 0.4,
+             "preset_fast_v": 0.34, "icp_trim": 2, "reset_width_s": 20e-12,
+             "bands": [{"coarse": coarse, "fine": fine, "vctrl_v": VOLTAGES,
+                        "freq_hz": [straight(coarse, fine, vctrl) for vctrl in VOLTAGES]}
+                       for coarse in range(4) for fine in range(8)],
+             "pump": [{"fref_hz": fref, "vctrl_v": vctrl, "source_a": 1.6e-13 * fref, "sink_a": 1.6e-13 * fref}
+                      for fref in (312.5e6, 625e6) for vctrl in (0.28, 0.4, 0.52)],
+             "filter": {"r_ohm": 5e3, "c_ripple_f": 30e-15, "c_main_f": 350e-15}}
+    table.update(changes)
+    return table
+
+
+@pytest.fixture
+def table(tmp_path):
+    path = tmp_path / "model_tt.json"
+    path.write_text(json.dumps(parameters()))
+    return plant.read_table(path)
+
+
+def test_band_frequency_on_the_curve_and_held_beyond_its_points(table):
+    assert table.frequency(2, 5, 0.4) == pytest.approx(straight(2, 5, 0.4), rel=1e-9)
+    assert table.frequency(2, 5, 0.7) == pytest.approx(straight(2, 5, 0.55), rel=1e-9)
+    assert table.frequency(2, 5, 0.0) == pytest.approx(straight(2, 5, 0.25), rel=1e-9)
+
+
+def test_vctrl_for_inverts_the_band(table):
+    assert table.vctrl_for(1, 3, straight(1, 3, 0.43)) == pytest.approx(0.43, abs=1e-6)
+
+
+def test_reach_is_slowest_then_fastest(table):
+    slow, fast = table.reach(0, 0)
+    assert slow == pytest.approx(straight(0, 0, 0.52)) and fast == pytest.approx(straight(0, 0, 0.28))
+    assert table.lowest() == pytest.approx(straight(0, 0, 0.52))
+    assert table.highest() == pytest.approx(straight(3, 7, 0.28))
+
+
+@pytest.mark.parametrize("gain", [0.1, 0.38])
+def test_loop_is_scaled_to_its_period_gain(table, gain):
+    loop = table.loop(500e6, 2, 4, period_gain=gain)
+    assert model.period_gain(loop) == pytest.approx(gain, rel=1e-9)
+    assert loop.ring_freq == pytest.approx(4e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("error_ps", [2.0, -2.0])
+def test_loop_settles_on_the_asked_static_error(table, error_ps):
+    loop = table.loop(500e6, 2, 4, static_error_ps=error_ps)
+    assert model.static_error(loop) == pytest.approx(error_ps * 1e-12, abs=1e-15)
+    tracker = model.Tracker(loop, 0.4)
+    error = 30e-12
+    for _ in range(400):
+        vctrl = tracker.advance(error, True)
+        error = 1 / loop.fref - 8 / table.frequency(2, 4, vctrl)
+    assert error == pytest.approx(error_ps * 1e-12, abs=0.05e-12)
+
+
+def test_presets_out_of_order_fail(tmp_path):
+    path = tmp_path / "model_tt.json"
+    path.write_text(json.dumps(parameters(preset_fast_v=0.45)))
+    with pytest.raises(model.ModelError):
+        plant.read_table(path)
+
+
+def test_unknown_corner_fails(tmp_path):
+    path = tmp_path / "model_xx.json"
+    path.write_text(json.dumps(parameters(corner="xx")))
+    with pytest.raises(model.ModelError, match="select time-out"):
+        plant.read_table(path)
+
+
+def test_missing_band_fails(tmp_path):
+    table = parameters()
+    table["bands"] = table["bands"][:-1]
+    path = tmp_path / "model_tt.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(model.ModelError):
+        plant.read_table(path)
