@@ -167,6 +167,23 @@ async def stale_in_window(dut):
 
 
 @cocotb.test()
+async def missing_pulse(dut):
+    """One reference pulse goes missing while lock is counted: its window times out and in_window goes stale (F7, F8)."""
+    bench = locked_bench(dut)
+    await bench.start()
+    await bench.wait_state("pull_in")
+    for _ in range(LOCK_LIMIT):
+        if sum(period.good for period in bench.plant.periods[-20:]) == 20:
+            break
+        await bench.periods(1)
+    bench.plant.stop_reference(0)
+    await bench.periods(1.5)
+    bench.plant.resume_reference()
+    await bench.expect_lock(since=bench.now())
+    bench.finish()
+
+
+@cocotb.test()
 @cocotb.parametrize(state=STATES, level=[0, 1])
 async def stopped_reference(dut, state, level):
     """The reference stops high or low: the watchdog drops lock, cp_en and inj_en, and lock returns (R8, F8).

@@ -13,6 +13,7 @@ LOCK_LIMIT = 937
 COUNT_PERIODS = 64
 FAST_COUNT = 66
 GATE_LEAD_PS = 1000
+SYNC_PERIODS = 2
 
 
 def table_from_environment():
@@ -242,20 +243,23 @@ class Bench:
                                     f"{GATE_LEAD_PS} ps before", "change behind an open gate")
 
     def check_lock_rises(self):
-        """Every lock follows lock_count fresh in-window periods (F7)."""
-        periods = self.plant.periods
+        """Every lock follows lock_count in-window comparisons in a row (F7).
+
+        Periods without a comparison are passed over, so a stale in_window
+        counts for nothing. in_window reaches the logic through a two-flop
+        synchroniser, so the last 2 periods before lock cannot have counted.
+        """
+        compared = [period for period in self.plant.periods if period.compared]
         for when in self.rises("lock"):
-            before = [period for period in periods if period.time < when]
-            best = 0
-            for skip in range(5):
-                run = 0
-                for period in reversed(before[:len(before) - skip] if skip else before):
-                    if not (period.compared and period.good):
-                        break
-                    run += 1
-                best = max(best, run)
-            self.check(best >= self.lock_count - 2,
-                       f"lock rose at {when / 1000:.1f} ns after only {best} fresh in-window periods", "early lock")
+            counted = [period for period in self.plant.periods if period.time < when][:-SYNC_PERIODS]
+            last = counted[-1].time if counted else -1.0
+            run = 0
+            for period in reversed([period for period in compared if period.time <= last]):
+                if not period.good:
+                    break
+                run += 1
+            self.check(run >= self.lock_count,
+                       f"lock rose at {when / 1000:.1f} ns after {run} in-window comparisons in a row", "early lock")
 
     def check_fail_and_lock(self):
         times = sorted({when for name in ("lock", "search_fail") for when, _ in self.plant.outputs.history[name]
