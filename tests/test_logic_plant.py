@@ -1,4 +1,5 @@
 import json
+import math
 import sys
 
 import pytest
@@ -98,3 +99,14 @@ def test_missing_band_fails(tmp_path):
     path.write_text(json.dumps(table))
     with pytest.raises(model.ModelError):
         plant.read_table(path)
+
+
+@pytest.mark.parametrize("ratio", [3, 5])
+def test_ripple_pole_sits_that_many_times_above_crossover(table, ratio):
+    loop = table.loop(500e6, 2, 4, period_gain=0.25, ripple_ratio=ratio)
+    series = loop.c_ripple * loop.c_main / (loop.c_ripple + loop.c_main)
+    pole = 1 / (2 * math.pi * loop.r_filter * series)
+    crossover = 0.25 * 500e6 / (2 * math.pi)
+    assert pole / crossover == pytest.approx(ratio, rel=1e-9)
+    assert model.phase_margin_deg(table.loop(500e6, 2, 4, period_gain=0.25, ripple_ratio=5)) > model.phase_margin_deg(
+        table.loop(500e6, 2, 4, period_gain=0.25, ripple_ratio=3))

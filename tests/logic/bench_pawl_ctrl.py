@@ -132,10 +132,10 @@ async def div8_phase(dut, phase):
 
 
 @cocotb.test()
-@cocotb.parametrize(offset=[2.0, -2.0], gain=[0.1, 0.38])
-async def static_error(dut, offset, gain):
-    """A one-sided settle onto a static error locks without a retry (R1)."""
-    bench = locked_bench(dut, static_error_ps=offset, period_gain=gain)
+@cocotb.parametrize(offset=[2.0, -2.0], gain=[0.1, 0.38], ripple=[3, 5])
+async def static_error(dut, offset, gain, ripple):
+    """A one-sided settle onto a static error, the ripple pole 3 or 5 times above crossover, locks without a retry (R1)."""
+    bench = locked_bench(dut, static_error_ps=offset, period_gain=gain, ripple_ratio=ripple)
     await locked(bench)
     await bench.periods(200)
     captures = len(bench.rises("inj_en"))

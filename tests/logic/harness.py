@@ -27,13 +27,13 @@ def table_from_environment():
 class Bench:
     """One case: pawl_ctrl, the plant at one target frequency, and the checks that every case shares."""
 
-    def __init__(self, dut, table, target, phase=0.0, static_error_ps=None, period_gain=None):
+    def __init__(self, dut, table, target, phase=0.0, static_error_ps=None, period_gain=None, ripple_ratio=None):
         self.dut = dut
         self.table = table
         self.target = target
         self.fref = target / DIV_RATIO
         self.plant = Plant(dut, table, self.fref, phase=phase, static_error_ps=static_error_ps,
-                           period_gain=period_gain)
+                           period_gain=period_gain, ripple_ratio=ripple_ratio)
         self.misses = []
         self.repeats = {}
         self.resets = []

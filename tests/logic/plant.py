@@ -65,16 +65,21 @@ class Table:
     def highest(self):
         return max(self.reach(*code)[1] for code in self.curves)
 
-    def loop(self, fref, coarse, fine, period_gain=None, static_error_ps=None):
+    def loop(self, fref, coarse, fine, period_gain=None, static_error_ps=None, ripple_ratio=None):
         """The loop model where the band runs at 8 fref.
 
-        period_gain scales the pump to that G, and static_error_ps sets the
-        pump's source and sink apart so that the loop settles on that error.
+        period_gain scales the pump to that G, static_error_ps sets the
+        pump's source and sink apart so that the loop settles on that error,
+        and ripple_ratio sets the filter's R so that the ripple pole lies that
+        many times above the crossover, G fref / 2 pi.
         """
         vctrl = self.vctrl_for(coarse, fine, DIV_RATIO * fref)
         loop = model.loop_at(self.parameters, (coarse, fine), vctrl, fref=fref, ratio=DIV_RATIO)
         if period_gain is not None:
             loop = replace(loop, icp=loop.icp * period_gain / model.period_gain(loop))
+        if ripple_ratio is not None:
+            series = loop.c_ripple * loop.c_main / (loop.c_ripple + loop.c_main)
+            loop = replace(loop, r_filter=1 / (ripple_ratio * series * model.period_gain(loop) * fref))
         if static_error_ps is not None:
             target = static_error_ps * 1e-12
             difference = brentq(lambda delta: model.static_error(replace(loop, source_minus_sink=delta)) - target,
@@ -131,13 +136,14 @@ class Plant:
 
     NAMES = ("coarse", "fine", "inj_en", "cp_en", "preset", "fast", "oe", "icp_trim", "lock", "band", "search_fail")
 
-    def __init__(self, dut, table, fref, phase=0.0, static_error_ps=None, period_gain=None):
+    def __init__(self, dut, table, fref, phase=0.0, static_error_ps=None, period_gain=None, ripple_ratio=None):
         self.dut = dut
         self.table = table
         self.fref = fref
         self.reference_period = 1e12 / fref
         self.static_error = static_error_ps
         self.period_gain = period_gain
+        self.ripple_ratio = ripple_ratio
         self.timeout = SELECT_TIMEOUT_PS[table.corner]
         self.outputs = Outputs()
         self.ring_scale = 1.0
@@ -288,7 +294,7 @@ class Plant:
         else:
             if self.tracker is None:
                 loop = self.table.loop(self.fref, self.output("coarse", 2), self.output("fine", 4), self.period_gain,
-                                       self.static_error)
+                                       self.static_error, self.ripple_ratio)
                 self.tracker = model.Tracker(loop, self.vctrl, rails=(0.0, self.table.parameters.vdd))
             self.vctrl = float(self.tracker.advance(error_ps * 1e-12, pumped))
         self.pending.append((self.now + PFD_DELAY_PS, "vc_lo", int(self.vctrl < self.table.vlo)))
