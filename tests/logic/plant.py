@@ -370,9 +370,10 @@ class Plant:
         """inj_en reaches selgen through two ring-clocked flops."""
         if self.output("inj_en"):
             if self.armed_at is None:
-                self.armed_at = self.now + 2 * self.ring_period()
+                rise = self.outputs.history["inj_en"][-1][0]
+                self.armed_at = rise + 2 * self.ring_period()
                 coarse, fine = self.output("coarse", 2), self.output("fine", 4)
-                self.starts.append(Start(self.now, coarse, fine, self.vctrl, 1e12 / self.ring_period(), self.ring_scale))
+                self.starts.append(Start(rise, coarse, fine, self.vctrl, 1e12 / self.ring_period(), self.ring_scale))
         else:
             self.armed_at = None
             self.first_window = False
