@@ -96,7 +96,7 @@ def read_results(path):
 # Reset to lock
 
 def lock_targets(lowest, highest):
-    """(target, reachable): 8 fref over the reference range, then one above the fastest band and one below the slowest."""
+    """(target, reachable): 8 fref across the reference range, then one past each end of the bands."""
     return [(8 * fref, True) for fref in LOCK_REFERENCES] + [(highest * BEYOND, False), (lowest / BEYOND, False)]
 
 

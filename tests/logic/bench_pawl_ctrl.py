@@ -134,7 +134,7 @@ async def div8_phase(dut, phase):
 @cocotb.test()
 @cocotb.parametrize(offset=[2.0, -2.0], gain=[0.1, 0.38], ripple=[3, 5])
 async def static_error(dut, offset, gain, ripple):
-    """A one-sided settle onto a static error, the ripple pole 3 or 5 times above crossover, locks without a retry (R1)."""
+    """A one-sided settle onto a static error locks without a retry, ripple pole 3 or 5 times above crossover (R1)."""
     bench = locked_bench(dut, static_error_ps=offset, period_gain=gain, ripple_ratio=ripple)
     await locked(bench)
     await bench.periods(200)
@@ -168,7 +168,7 @@ async def stale_in_window(dut):
 
 @cocotb.test()
 async def missing_pulse(dut):
-    """One reference pulse goes missing while lock is counted: its window times out and in_window goes stale (F7, F8)."""
+    """A reference pulse goes missing while lock is counted, so its window times out with in_window stale (F7, F8)."""
     bench = locked_bench(dut)
     await bench.start()
     await bench.wait_state("pull_in")
@@ -232,7 +232,7 @@ async def reset_in_state(dut, state):
 
 @cocotb.test()
 async def slow_drift(dut):
-    """After lock on an end fine code the ring drifts 0.01% a period until only the next coarse code holds it (S4, F10)."""
+    """After lock on an end fine code the ring drifts 0.01% a period until only the next coarse code holds it (S4)."""
     bench, coarse, fine = await end_code_bench(dut)
     await bench.expect_lock()
     await drift(bench, beyond_end(bench.target, coarse, fine, 0.03))
@@ -245,7 +245,7 @@ async def slow_drift(dut):
 
 @cocotb.test()
 async def coarse_retry(dut):
-    """The search keeps an end fine code and the ring then moves 2% past that band: one coarse retry, lock within 3 us (F10)."""
+    """The search keeps an end fine code, then the ring moves 2% past it: one coarse retry, lock within 3 us (F10)."""
     bench, coarse, fine = await end_code_bench(dut)
     bench.plant.ring_scale = beyond_end(bench.target, coarse, fine, 0.02)
     await bench.expect_lock()

@@ -164,7 +164,8 @@ class Bench:
             return None
         taken = self.edges_since(start)
         await self.periods(4)
-        band = (self.out("coarse") << 3) | self.out("fine") if None not in (self.out("coarse"), self.out("fine")) else None
+        coarse, fine = self.out("coarse"), self.out("fine")
+        band = None if None in (coarse, fine) else coarse << 3 | fine
         self.check(self.out("band") == band, f"band reads {self.out('band')}, the codes are {band}")
         self.check(self.out("oe") == 1, "the output gate is still closed 4 periods after lock")
         self.check(self.out("search_fail") == 0, "search_fail is high in lock")
@@ -229,7 +230,8 @@ class Bench:
             events += [(when, f"{name} {old} to {new}") for (_, old), (when, new) in zip(history, history[1:])
                        if old is not None and new != old]
         history = self.plant.outputs.history["inj_en"]
-        events += [(when, "inj_en rising") for (_, old), (when, new) in zip(history, history[1:]) if old == 0 and new == 1]
+        events += [(when, "inj_en rising") for (_, old), (when, new) in zip(history, history[1:])
+                   if old == 0 and new == 1]
         oe = self.plant.outputs.history["oe"]
         for when, what in events:
             if when <= self.releases[0] or self.in_reset(when):

@@ -14,7 +14,8 @@ TABLE = table_from_environment()
 
 
 @cocotb.test()
-@cocotb.parametrize(case=[Param(case, f"{case[0] / 1e9:.3f}GHz") for case in lock_targets(TABLE.lowest(), TABLE.highest())])
+@cocotb.parametrize(case=[Param(case, f"{case[0] / 1e9:.3f}GHz")
+                          for case in lock_targets(TABLE.lowest(), TABLE.highest())])
 async def reset_to_lock(dut, case):
     target, reachable = case
     bench = Bench(dut, TABLE, target, phase=0.0)
