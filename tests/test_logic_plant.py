@@ -28,7 +28,8 @@ def parameters(**changes):
              "bands": [{"coarse": coarse, "fine": fine, "vctrl_v": VOLTAGES,
                         "freq_hz": [straight(coarse, fine, vctrl) for vctrl in VOLTAGES]}
                        for coarse in range(4) for fine in range(8)],
-             "pump": [{"fref_hz": fref, "vctrl_v": vctrl, "source_a": 1.6e-13 * fref, "sink_a": 1.6e-13 * fref}
+             "pump": [{"fref_hz": fref, "vctrl_v": vctrl, "source_a": 1.6e-13 * fref, "sink_a": 1.6e-13 * fref,
+                       "zero_error_charge_c": 1e-17}
                       for fref in (312.5e6, 625e6) for vctrl in (0.28, 0.4, 0.52)],
              "filter": {"r_ohm": 5e3, "c_ripple_f": 30e-15, "c_main_f": 350e-15}}
     table.update(changes)

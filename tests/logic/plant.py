@@ -4,7 +4,6 @@ from dataclasses import dataclass, field, replace
 
 from cocotb.triggers import Event, Timer
 from cocotb.utils import get_sim_time
-from scipy.optimize import brentq
 
 from pawl import model
 
@@ -69,7 +68,7 @@ class Table:
         """The loop model where the band runs at 8 fref.
 
         period_gain scales the pump to that G, static_error_ps sets the
-        pump's source and sink apart so that the loop settles on that error,
+        pump's charge at zero error so that the loop settles on that error,
         and ripple_ratio sets the filter's R so that the ripple pole lies that
         many times above the crossover, G fref / 2 pi.
         """
@@ -81,10 +80,10 @@ class Table:
             series = loop.c_ripple * loop.c_main / (loop.c_ripple + loop.c_main)
             loop = replace(loop, r_filter=1 / (ripple_ratio * series * model.period_gain(loop) * fref))
         if static_error_ps is not None:
-            target = static_error_ps * 1e-12
-            difference = brentq(lambda delta: model.static_error(replace(loop, source_minus_sink=delta)) - target,
-                                -0.9 * loop.icp, 0.9 * loop.icp, xtol=1e-15)
-            loop = replace(loop, source_minus_sink=difference)
+            # the loop settles where the source (fast side) or the sink (slow side) cancels this charge
+            source, sink = model.pump_currents(loop)
+            error = static_error_ps * 1e-12
+            loop = replace(loop, offset_charge=-error * (source if error > 0 else sink))
         return loop
 
 
