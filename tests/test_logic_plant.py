@@ -31,7 +31,10 @@ def parameters(**changes):
              "pump": [{"fref_hz": fref, "vctrl_v": vctrl, "source_a": 1.6e-13 * fref, "sink_a": 1.6e-13 * fref,
                        "zero_error_charge_c": 1e-17}
                       for fref in (312.5e6, 625e6) for vctrl in (0.28, 0.4, 0.52)],
-             "filter": {"r_ohm": 5e3, "c_ripple_f": 30e-15, "c_main_f": 350e-15}}
+             "filter": {"r_ohm": 5e3, "c_ripple_f": 30e-15, "c_main_f": 350e-15},
+             "charge_curves": [{"fref_hz": fref, "vctrl_v": 0.4, "error_s": [-100e-12, 0.0, 100e-12],
+                                "charge_c": [-1.6e-13 * fref * 100e-12, 0.0, 1.6e-13 * fref * 100e-12]}
+                               for fref in (312.5e6, 625e6)]}
     table.update(changes)
     return table
 

@@ -67,23 +67,30 @@ class Table:
     def loop(self, fref, coarse, fine, period_gain=None, static_error_ps=None, ripple_ratio=None):
         """The loop model where the band runs at 8 fref.
 
-        period_gain scales the pump to that G, static_error_ps sets the
-        pump's charge at zero error so that the loop settles on that error,
-        and ripple_ratio sets the filter's R so that the ripple pole lies that
-        many times above the crossover, G fref / 2 pi.
+        period_gain scales the pump and its charge curve to that G,
+        static_error_ps sets the pump's charge at zero error so that the loop
+        settles on that error, and ripple_ratio sets the filter's R so that
+        the ripple pole lies that many times above the crossover, G fref / 2 pi.
         """
         vctrl = self.vctrl_for(coarse, fine, DIV_RATIO * fref)
         loop = model.loop_at(self.parameters, (coarse, fine), vctrl, fref=fref, ratio=DIV_RATIO)
         if period_gain is not None:
-            loop = replace(loop, icp=loop.icp * period_gain / model.period_gain(loop))
+            factor = period_gain / model.period_gain(loop)
+            curve = loop.charge_curve and (loop.charge_curve[0],
+                                           tuple(factor * charge for charge in loop.charge_curve[1]))
+            loop = replace(loop, icp=loop.icp * factor, source_minus_sink=loop.source_minus_sink * factor,
+                           charge_curve=curve)
         if ripple_ratio is not None:
             series = loop.c_ripple * loop.c_main / (loop.c_ripple + loop.c_main)
             loop = replace(loop, r_filter=1 / (ripple_ratio * series * model.period_gain(loop) * fref))
         if static_error_ps is not None:
-            # the loop settles where the source (fast side) or the sink (slow side) cancels this charge
-            source, sink = model.pump_currents(loop)
             error = static_error_ps * 1e-12
-            loop = replace(loop, offset_charge=-error * (source if error > 0 else sink))
+            if loop.charge_curve is None:
+                source, sink = model.pump_currents(loop)
+                charge = error * (source if error > 0 else sink)
+            else:
+                charge = model.curve_charge(error, *loop.charge_curve)
+            loop = replace(loop, offset_charge=-charge)
         return loop
 
 
