@@ -141,6 +141,9 @@ async def static_error(dut, offset, gain, ripple):
     captures = len(bench.rises("inj_en"))
     bench.check(captures == 1, f"{captures - 1} retries")
     bench.check(bench.out("lock") == 1, "lock fell while settled")
+    settled = [period.error for period in bench.plant.periods[-20:]]
+    bench.check(max(abs(error - offset) for error in settled) < 0.3,
+                f"the loop settled at {min(settled):.2f} to {max(settled):.2f} ps, not {offset} ps")
     bench.finish()
 
 
