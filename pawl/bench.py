@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from pawl import corner as corners
-from pawl import lockrun, measure, model, parameters
+from pawl import lockrun, logic, measure, model, parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -570,6 +570,12 @@ def blocks(setting):
         figures |= parameters.measure_loop(setting, span, bands, run_decks)
     except (parameters.ParameterError, model.ModelError, parameters.bench.BenchError) as problem:
         raise BenchError(f"loop model: {problem}") from None
+
+    # reset to lock through pawl_ctrl around this corner's model; without them lock_time and no_band fail
+    try:
+        figures |= logic.lock_figures(setting.folder / "model.json", setting.folder / "logic")
+    except (logic.LogicError, model.ModelError) as problem:
+        print(f"lock figures left out: {problem}", file=sys.stderr)
     return figures
 
 

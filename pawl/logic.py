@@ -36,6 +36,7 @@ def sources():
 
 def build(folder):
     """Compile pawl_ctrl for Icarus into folder/sim_build."""
+    folder = Path(folder).resolve()
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise LogicError("Icarus (iverilog, vvp) is not installed")
     from cocotb_tools.runner import get_runner
@@ -55,6 +56,7 @@ def simulate(build_dir, test_dir, module, model_json, environment=None):
     model_json = Path(model_json)
     if not model_json.is_file():
         raise LogicError(f"no model file {model_json}")
+    build_dir, test_dir = Path(build_dir).resolve(), Path(test_dir).resolve()
     test_dir.mkdir(parents=True, exist_ok=True)
     results = test_dir / "results.xml"
     if results.exists():
@@ -140,7 +142,9 @@ def read_lock_records(path, expected):
 
 def lock_figures(model_json_path, folder):
     """Reset to lock through pawl_ctrl around the model, for targets across the range and two no band reaches."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
+    if not Path(model_json_path).is_file():
+        raise LogicError(f"no model file {model_json_path}")
     folder.mkdir(parents=True, exist_ok=True)
     expected = len(lock_targets(1.0, 1.0))
     records_path = folder / "lock_records.txt"

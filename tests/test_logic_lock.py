@@ -73,3 +73,8 @@ def test_lock_targets_span_the_reference_range_and_both_sides():
     assert min(reachable) == pytest.approx(2.5e9) and max(reachable) == pytest.approx(5.0e9)
     assert len(reachable) == 11
     assert sorted(beyond) == [pytest.approx(2.0e9 / 1.05), pytest.approx(7.0e9 * 1.05)]
+
+
+def test_lock_figures_without_a_model_file_fail(tmp_path):
+    with pytest.raises(LogicError, match="no model file"):
+        logic.lock_figures(tmp_path / "model.json", tmp_path / "logic")
