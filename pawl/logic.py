@@ -196,8 +196,7 @@ def bench(folder, jobs):
         for name in failed:
             print(f"  missed: {corner} {name}", file=sys.stderr)
         failures += len(failed)
-    unknown = reset_unknowns(folder / "reset")
-    return {"failures": failures, "unknown_outputs": unknown}
+    return {"failures": failures}
 
 
 def main():
@@ -212,16 +211,20 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     jobs = max(1, int(os.environ.get("PAWL_JOBS", 2)))
     started = time.time()
+    status = 0
     try:
-        figures = bench(folder, jobs)
+        print(f"failures = {bench(folder, jobs)['failures']}")
     except LogicError as problem:
         print(f"logic bench stopped: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+        status = 1
+    try:
+        print(f"unknown_outputs = {reset_unknowns(folder / 'reset')}")
+    except LogicError as problem:
+        print(f"reset test stopped: {problem}", file=sys.stderr)
+        status = 1
     print(f"cpu_minutes = {cpu_seconds() / 60:.3g}")
     print(f"wall_minutes = {(time.time() - started) / 60:.3g}")
-    return 0
+    return status
 
 
 if __name__ == "__main__":
