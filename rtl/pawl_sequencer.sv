@@ -13,6 +13,7 @@ module pawl_sequencer #(
   parameter int         COARSE_TARGET = 64,
   parameter int         FINE_FLOOR = 66,
   parameter int         RETRY_LIMIT = 2,
+  parameter int         TRACK_LIMIT = 192,
   parameter logic [11:0] OVERLAP_FINE = {3'd3, 3'd0, 3'd0, 3'd0}
 ) (
   input  logic       clk,
@@ -86,6 +87,7 @@ module pawl_sequencer #(
   logic bottom_check;
   logic step_down;
   logic [1:0] retries;
+  logic [7:0] track_timer;
 
   logic slow_coarse;
   logic slow_fine;
@@ -116,6 +118,7 @@ module pawl_sequencer #(
       bottom_check <= 1'b0;
       step_down <= 1'b0;
       retries <= '0;
+      track_timer <= '0;
       coarse <= 2'b10;
       fine <= OVERLAP_FINE[6 +: 3];
       count_run <= 1'b0;
@@ -301,6 +304,7 @@ module pawl_sequencer #(
 
           CAPTURE: begin
             // preset released and pump on together, just after this reference edge
+            track_timer <= '0;
             if (timer == 7'(CAPTURE_PERIODS - 1)) begin
               state <= TRACK;
               preset <= 1'b0;
@@ -309,6 +313,8 @@ module pawl_sequencer #(
           end
 
           TRACK, LOCKED: begin
+            if (state == TRACK && track_timer != 8'(TRACK_LIMIT)) track_timer <= track_timer + 8'd1;
+
             if ((vc_lo || vc_hi) && !manual) begin
               state <= GATE;
               timer <= '0;
@@ -322,6 +328,19 @@ module pawl_sequencer #(
                 if (fine_at_end) action <= COARSE_STEP;
                 else action <= FINE_STEP;
               end
+            // A loop that neither locks nor reaches a limit, for example one that never sees a
+            // reference edge inside its window, captures again and counts it as a retry.
+            end else if (state == TRACK && track_timer == 8'(TRACK_LIMIT) && !manual) begin
+              state <= GATE;
+              timer <= '0;
+              oe <= 1'b0;
+              lock <= 1'b0;
+              if (retries == 2'(RETRY_LIMIT)) begin
+                action <= GIVE_UP;
+              end else begin
+                retries <= retries + 2'd1;
+                action <= RECAPTURE;
+              end
             end else if (state == TRACK && lock_hit) begin
               state <= LOCKED;
               lock <= 1'b1;
@@ -329,6 +348,7 @@ module pawl_sequencer #(
               retries <= '0;
             end else if (state == LOCKED && loss_hit) begin
               state <= TRACK;
+              track_timer <= '0;
               lock <= 1'b0;
             end
           end
