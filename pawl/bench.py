@@ -456,9 +456,39 @@ SLOW = ("xip.vring", "xip.iref", "xip.xbias.drive", "xip.xbias.mirror_gate", "xi
         "xip.xpump.bias_p", "xip.xpump.comp_mid", "xip.xpump.dummy", "xip.xpump.bias_n", "xip.vcp", "vctrl")
 
 
-def reference_edge(index, fref=FREF_LOOP):
-    """Time of the reference source's rising edge number index (from 0), at the middle of its 20 ps ramp."""
-    return (0.25 + index) / fref + 10e-12
+# A slower reference leaves the ring fast, so after the step its eighth edge
+# waits at the multiplexer as it does in capture. A faster one would meet the
+# ring's edge from the late side, the runt case of the capture review.
+REFERENCE_STEP = -0.02
+STEP_EDGE = 2 + CAPTURE_PERIODS + 1 + LOCK_PERIODS
+STEP_PERIODS = 30
+
+
+def reference_edge(index, fref=FREF_LOOP, step=0.0, step_edge=None):
+    """Time of the reference source's rising edge number index (from 0), at the middle of its 20 ps ramp.
+
+    With a step, the period that ends on edge step_edge and every one after it
+    are 1 / (fref (1 + step)) long.
+    """
+    start = (0.25 + index) / fref + 10e-12
+    if step_edge is None or index < step_edge:
+        return start
+    return reference_edge(step_edge - 1, fref) + (index - step_edge + 1) / (fref * (1 + step))
+
+
+def reference_source(fref, step, step_edge, last_edge):
+    """The reference as a pwl with 20 ps edges and a frequency step, behind the same 50 ohm as top()'s pulse.
+
+    Each high phase is half of the period that it starts.
+    """
+    points = ["0 0"]
+    for index in range(last_edge + 2):
+        rise = reference_edge(index, fref, step, step_edge) - 10e-12
+        length = reference_edge(index + 1, fref, step, step_edge) - reference_edge(index, fref, step, step_edge)
+        points += [f"{rise:.10g} 0", f"{rise + 20e-12:.10g} {{vdd}}",
+                   f"{rise + length / 2:.10g} {{vdd}}", f"{rise + length / 2 + 20e-12:.10g} 0"]
+    rows = [" ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+    return "Vref ref_source 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
 def loop_deck(setting, code, levels, step=1e-12):
@@ -479,7 +509,8 @@ def loop_deck(setting, code, levels, step=1e-12):
     period = 1 / FREF_LOOP
     injection = reference_edge(0) + period / 2 + 100e-12
     pump = reference_edge(2 + CAPTURE_PERIODS) + 100e-12
-    stop = pump + (LOCK_PERIODS + 0.5) * period
+    last = STEP_EDGE + STEP_PERIODS
+    stop = reference_edge(last, FREF_LOOP, REFERENCE_STEP, STEP_EDGE) + 100e-12 + 0.5 * period / (1 + REFERENCE_STEP)
     controls = code_pins(*code) | {"inj_en": [(0, 0), (injection, 1)], "cp_en": [(0, 0), (pump, 1)],
                                    "preset": [(0, 1), (pump, 0)], "fast": 1, "oe": 1, "icp_trim0": 0, "icp_trim1": 1}
     vdd, vring = setting.vdd, round(levels["xip.vring"], 4)
@@ -495,27 +526,116 @@ def loop_deck(setting, code, levels, step=1e-12):
               ".model clamp_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
     for index, node in enumerate(node for node in SLOW if node in start):
         clamps += [f"Vclamp{index} clamp{index} 0 {start[node]:.5g}", f"Sclamp{index} {node} clamp{index} release 0 clamp_switch"]
-    vectors = "v(xip.refp) v(xip.fbp) v(xip.up) v(xip.dn) v(vctrl) v(clk_out) i(Vsupply)"
+    vectors = lockrun.VECTORS
     return (prologue(setting, f"whole loop on transistors, coarse {code[0]} fine {code[1]}")
-            + top(setting, FREF_LOOP, controls)
+            + stepped(top(setting, FREF_LOOP, controls), reference_source(FREF_LOOP, REFERENCE_STEP, STEP_EDGE, last))
             + ".ic " + " ".join(f"v({node})={value:.5g}" for node, value in start.items()) + "\n"
             + "\n".join(clamps) + "\n"
             + f".save {vectors}\n"
             + control(f"tran {step:.3g} {stop:.6g} 0 {step:.3g} uic", f"loop.txt {vectors}")), pump
 
 
-def loop_figures(folder, vdd, pump_on, direction):
+def stepped(stimulus, source):
+    lines = stimulus.splitlines(keepends=True)
+    index = next((number for number, line in enumerate(lines) if line.startswith("Vref ")), None)
+    if index is None:
+        raise BenchError("the top stimulus has no Vref line to replace")
+    lines[index] = source + "\n"
+    return "".join(lines)
+
+
+def loop_figures(folder, vdd, pump_on, direction, step_at=None, filter_caps=None):
     """Lock figures of the whole-loop run, from its record of reference periods (periods.txt).
 
     start_error_ps, settled_error_ps, spur_dbc and power_mw come only from a
     run that locked; otherwise they are left out and their rows fail.
+    Returns the figures, the record and the reason for leaving any out.
     """
-    record = lockrun.reduce(folder / "loop.txt", vdd, pump_on, FREF_LOOP, injection=pump_on - (CAPTURE_PERIODS + 0.5) / FREF_LOOP)
+    injection = pump_on - (CAPTURE_PERIODS + 0.5) / FREF_LOOP
+    record = lockrun.reduce(folder / "loop.txt", vdd, pump_on, FREF_LOOP, injection=injection, step_at=step_at,
+                            filter_caps=filter_caps)
     lockrun.write_record(folder / "periods.txt", record, f"pawl.bench from loop.txt, pump on at {pump_on:.6g} s")
-    figures, reason = lockrun.figures(lockrun.read_record(folder / "periods.txt"), direction)
+    record = lockrun.read_record(folder / "periods.txt")
+    figures, reason = lockrun.figures(record, direction)
     if reason:
         print(f"lock figures left out: {reason}", file=sys.stderr)
-    return figures, record.errors
+    return figures, record, reason
+
+
+# The step against the model
+
+SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
+
+
+def spice_value(text):
+    """A SPICE number such as 5k, 350f or 1.2e-3; unit letters after the scale are ignored."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not found:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+
+
+def corner_scale(setting, name):
+    """A corner parameter (rscale, cscale) from the run's header."""
+    found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)", setting.header.read_text())
+    if len(found) != 1:
+        raise BenchError(f"the header {setting.header} sets {name} {len(found)} times, not once")
+    return spice_value(found[0])
+
+
+def filter_values(setting):
+    """lfilter's R, ripple C and main C at the corner's rscale and cscale, from the cell netlist."""
+    body = re.search(r"(?ims)^\.subckt\s+lfilter\b(.*?)^\.ends", setting.netlist.read_text())
+    if not body:
+        raise BenchError("the cell netlist has no subcircuit lfilter")
+    header = body.group(1).split("\n")[0]
+    values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", header.split("params:", 1)[-1]))
+    missing = {"r_filter", "c_ripple", "c_main"} - set(values)
+    if missing:
+        raise BenchError(f"lfilter has no default for {', '.join(sorted(missing))}")
+    rscale, cscale = corner_scale(setting, "rscale"), corner_scale(setting, "cscale")
+    return (spice_value(values["r_filter"]) * rscale, spice_value(values["c_ripple"]) * cscale,
+            spice_value(values["c_main"]) * cscale)
+
+
+def locked_point(record):
+    """vctrl and the pfd's reset width over the 8 periods before the step."""
+    index = record.step_index()
+    if index is None or index < lockrun.BASELINE_PERIODS:
+        raise BenchError("the loop record has no step with 8 locked periods before it")
+    window = slice(index - lockrun.BASELINE_PERIODS, index)
+    overlap = record.overlap[window]
+    if np.any(np.isnan(overlap)):
+        raise BenchError("the detector's pulse overlap is missing in the periods before the step")
+    return float(record.vctrl[window].mean()), float(overlap.mean())
+
+
+def model_comparison(setting, record, band, span):
+    """The model's response to the same step, from this run's own measurements, against the transistors'."""
+    try:
+        from pawl import model, parameters
+    except ImportError as problem:
+        raise BenchError(f"the loop model can't be loaded ({problem})") from None
+
+    vctrl, reset_width = locked_point(record)
+    inner = band["fit"].domain
+    if not inner[0] <= vctrl <= inner[1]:
+        raise BenchError(f"the loop locked at {vctrl:.4f} V, outside the band's fitted range {inner[0]:.4f} to {inner[1]:.4f} V")
+    up, down = parameters.pump_currents_at(setting, FREF_LOOP, vctrl, span)
+    resistance, ripple, main = filter_values(setting)
+    loop = model.Loop(fref=FREF_LOOP, ring_gain=float(band["fit"].deriv()(vctrl)), ring_freq=float(band["fit"](vctrl)),
+                      icp=(up + down) / 2, r_filter=resistance, c_ripple=ripple, c_main=main, reset_width=reset_width)
+    transistors, _ = lockrun.step_response(record)
+    predicted = np.asarray(model.step_errors(loop, len(transistors), REFERENCE_STEP), dtype=float)
+    np.savetxt(setting.folder / "loop" / "step.txt", np.column_stack([np.arange(len(transistors)), transistors * 1e12,
+               predicted * 1e12 if predicted.shape == transistors.shape else np.full(len(transistors), np.nan)]),
+               header="period transistors_ps model_ps, relative to the settled error before the step", fmt="%.4f")
+    figures = {"model_error_pct": lockrun.response_difference_pct(transistors, predicted),
+               "model_g": model.period_gain(loop), "model_vctrl_v": vctrl,
+               "model_ring_gain_ghz_per_v": loop.ring_gain / 1e9, "model_ring_freq_ghz": loop.ring_freq / 1e9,
+               "model_icp_up_ua": up * 1e6, "model_icp_dn_ua": down * 1e6, "model_r_kohm": resistance / 1e3,
+               "model_c_ripple_ff": ripple * 1e15, "model_c_main_ff": main * 1e15, "model_reset_ps": reset_width * 1e12}
+    return figures
 
 
 # Control range
@@ -614,8 +734,17 @@ def loop(setting):
     print(f"loop_coarse = {code[0]}\nloop_fine = {code[1]}\nfast_tap_v = {vtap:.4g}\nstart_fast_pct = {start_pct:.4g}")
     folder, pump_on, step = lock_run(setting, code, levels)
     print(f"loop_step_ps = {step * 1e12:.3g}")
-    figures, _ = loop_figures(folder, setting.vdd, pump_on, np.sign(band["gain"]))
-    return figures
+    _, ripple, main = filter_values(setting)
+    step_at = reference_edge(STEP_EDGE, FREF_LOOP, REFERENCE_STEP, STEP_EDGE)
+    figures, record, reason = loop_figures(folder, setting.vdd, pump_on, np.sign(band["gain"]), step_at, (ripple, main))
+    if reason:
+        print("model_error_pct left out: the run did not lock before the step", file=sys.stderr)
+        return figures
+    try:
+        return figures | model_comparison(setting, record, band, span)
+    except (BenchError, measure.MeasureError) as problem:
+        print(f"model_error_pct left out: {problem}", file=sys.stderr)
+        return figures
 
 
 BENCHES = {"blocks": blocks, "loop": loop}

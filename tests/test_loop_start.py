@@ -72,3 +72,107 @@ def test_lock_run_passes_other_failures_on(monkeypatch):
     monkeypatch.setattr(bench, "loop_deck", lambda setting, code, levels, step: (f"x\ntran {step:.3g} 1e-7", 1e-8))
     with pytest.raises(bench.BenchError, match="unknown subckt"):
         bench.lock_run(None, (2, 5), {})
+
+
+# Reference step
+
+def test_reference_edges_after_the_step_are_2_percent_slower():
+    edges = [bench.reference_edge(index, 625e6, -0.02, 79) for index in range(76, 84)]
+    periods = np.diff(edges)
+    assert periods[:2] == pytest.approx(1.6e-9, abs=1e-18)
+    assert periods[2:] == pytest.approx(1.6e-9 / 0.98, abs=1e-18)
+    assert bench.reference_edge(78, 625e6, -0.02, 79) == bench.reference_edge(78, 625e6)
+
+
+def pwl_points(line):
+    body = line.split("pwl(", 1)[1].rstrip(")").replace("\n+", " ").replace("{vdd}", "1")
+    values = np.array(body.split(), dtype=float)
+    return values[0::2], values[1::2]
+
+
+def test_reference_source_has_20_ps_edges_on_the_stepped_edges():
+    times, levels = pwl_points(bench.reference_source(625e6, -0.02, 5, 8))
+    assert np.all(np.diff(times) > 0)
+    rises = times[1:][(levels[1:] == 1) & (levels[:-1] == 0)]
+    starts = times[:-1][(levels[1:] == 1) & (levels[:-1] == 0)]
+    assert rises - starts == pytest.approx(20e-12, abs=1e-18)
+    middles = (rises + starts) / 2
+    assert middles == pytest.approx([bench.reference_edge(index, 625e6, -0.02, 5) for index in range(10)], abs=1e-16)
+    falls = times[:-1][(levels[1:] == 0) & (levels[:-1] == 1)]
+    # each high phase is half of its own period
+    assert falls[6] - starts[6] == pytest.approx(0.8e-9 / 0.98, abs=1e-16)
+    assert falls[3] - starts[3] == pytest.approx(0.8e-9, abs=1e-16)
+
+
+def test_stepped_replaces_the_pulse_reference_alone():
+    stimulus = "Vsupply vdd 0 {vdd}\nVref ref_source 0 pulse(0 1 1n)\nRref ref_source ref_in 50\n"
+    assert bench.stepped(stimulus, "Vref ref_source 0 pwl(0 0 1n 1)") == (
+        "Vsupply vdd 0 {vdd}\nVref ref_source 0 pwl(0 0 1n 1)\nRref ref_source ref_in 50\n")
+    with pytest.raises(bench.BenchError):
+        bench.stepped("Vsupply vdd 0 {vdd}\n", "Vref ref_source 0 pwl(0 0 1n 1)")
+
+
+# Model parameters
+
+@pytest.mark.parametrize("text, value", [("5k", 5e3), ("350f", 350e-15), ("30fF", 30e-15), ("1.2", 1.2),
+                                         ("2meg", 2e6), ("1e-3", 1e-3), ("0.8", 0.8)])
+def test_spice_values(text, value):
+    assert bench.spice_value(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "k5", "5 k", "{cwire}", "1.2.3"])
+def test_garbled_spice_values_fail(text):
+    with pytest.raises(bench.BenchError):
+        bench.spice_value(text)
+
+
+def filter_setting(tmp_path, header, filter_line):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text(f"* cells\n{filter_line}\nCripple vcp vss 1f\n.ends lfilter\n")
+    return bench.Setting(corner="ss", vdd=0.665, folder=tmp_path, header=tmp_path / "header.spice",
+                         netlist=tmp_path / "cells.spice")
+
+
+def test_filter_values_take_the_corner_scales(tmp_path):
+    setting = filter_setting(tmp_path, ".param vdd=0.665\n.param rscale=1.2\n.param cscale=0.8\n",
+                             ".subckt lfilter vcp vctrl vss params: r_filter=5k c_ripple=30f c_main=350f")
+    resistance, ripple, main = bench.filter_values(setting)
+    assert resistance == pytest.approx(6e3)
+    assert ripple == pytest.approx(24e-15)
+    assert main == pytest.approx(280e-15)
+
+
+@pytest.mark.parametrize("header, line", [
+    (".param rscale=1.2\n", ".subckt lfilter vcp vctrl vss params: r_filter=5k c_ripple=30f c_main=350f"),
+    (".param rscale=1.2\n.param cscale=1\n.param cscale=1.2\n",
+     ".subckt lfilter vcp vctrl vss params: r_filter=5k c_ripple=30f c_main=350f"),
+    (".param rscale=1.2\n.param cscale=1\n", ".subckt lfilter vcp vctrl vss params: r_filter=5k c_main=350f"),
+    (".param rscale=1.2\n.param cscale=1\n", ".subckt filter vcp vctrl vss params: r_filter=5k c_ripple=30f c_main=350f"),
+])
+def test_a_missing_scale_or_filter_value_fails(tmp_path, header, line):
+    with pytest.raises(bench.BenchError):
+        bench.filter_values(filter_setting(tmp_path, header, line))
+
+
+def test_locked_point_averages_the_8_periods_before_the_step():
+    from pawl import lockrun
+
+    count = 40
+    references = 1e-8 + 1.6e-9 * np.arange(count)
+    vctrl = np.where(np.arange(count) < 24, 0.40, 0.41)
+    vctrl[24:32] = 0.42 + 0.001 * np.arange(8)
+    overlap = np.full(count, 30e-12)
+    overlap[24:32] = 12e-12
+    record = lockrun.Record(references=references, errors=np.zeros(count), ring_edges=np.full(count, 8),
+                            vctrl=vctrl, energy=np.ones(count), end=references[-1] + 1.6e-9, clock=references,
+                            capture=references[:0], capture_edges=np.zeros(0, dtype=int), overlap=overlap,
+                            step=float(references[32]))
+    vctrl_locked, reset = bench.locked_point(record)
+    assert vctrl_locked == pytest.approx(0.4235, abs=1e-9)
+    assert reset == pytest.approx(12e-12)
+    record.overlap[30] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.locked_point(record)
+    record.step = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.locked_point(record)
