@@ -39,11 +39,16 @@ def lock(path, out, corner, label="loop bench"):
     """Detector error and vctrl by reference period after the pump turns on, from the run's record."""
     record = lockrun.read_record(path)
     periods = np.arange(len(record.errors))
-    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    axes.plot(periods, record.errors * 1e12, marker=".", color="tab:blue")
+    figure, axes = plt.subplots(figsize=(6.5, 3.8), dpi=100)
+    axes.plot(periods, record.errors * 1e12, marker=".", markersize=4, color="tab:blue")
     axes.axhline(0, color="0.5", linewidth=0.8)
-    axes.set(xlabel="reference period after the pump turns on", ylabel="error at the detector (ps)",
-             title=f"Lock at 5 GHz, {label} at {corner} (schematic)")
+    step = record.step_index()
+    if step is not None:
+        axes.axvline(step - 0.5, color="0.3", linestyle="--", linewidth=0.8)
+        axes.annotate("reference 2% slower", (step - 0.5, 0.06), xycoords=("data", "axes fraction"),
+                      xytext=(-4, 0), textcoords="offset points", ha="right", va="bottom", fontsize=8)
+    axes.set(xlabel="reference period after the pump turns on", ylabel="error at the detector, fb late (ps)",
+             title=f"Lock and step at 5 GHz, {label} at {corner} (schematic)")
     control = axes.twinx()
     control.plot(periods, record.vctrl, color="tab:orange")
     control.set_ylabel("vctrl (V)", color="tab:orange")
@@ -56,13 +61,17 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--blocks", type=Path, help="run folder of the blocks bench")
     parser.add_argument("--loop", type=Path, help="run folder of the loop bench")
+    parser.add_argument("--record", type=Path, help="a loop run's periods.txt, in place of the loop run folder")
     parser.add_argument("--label", default="loop bench", help="the run, for the lock plot's title")
+    parser.add_argument("--only", choices=("tuning", "lock"), help="make one plot alone")
     args = parser.parse_args()
     blocks = args.blocks or SIGNOFF / "blocks" / args.corner
-    loop_folder = args.loop or SIGNOFF / "loop" / args.corner
+    record = args.record or (args.loop or SIGNOFF / "loop" / args.corner) / "loop" / "periods.txt"
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning(blocks / "tuning.txt", OUT / f"tuning_{args.corner}.png", args.corner)
-    lock(loop_folder / "loop" / "periods.txt", OUT / f"lock_{args.corner}.png", args.corner, args.label)
+    if args.only != "lock":
+        tuning(blocks / "tuning.txt", OUT / f"tuning_{args.corner}.png", args.corner)
+    if args.only != "tuning":
+        lock(record, OUT / f"lock_{args.corner}.png", args.corner, args.label)
 
 
 if __name__ == "__main__":
