@@ -10,7 +10,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -610,32 +610,83 @@ def locked_point(record):
     return float(record.vctrl[window].mean()), float(overlap.mean())
 
 
-def model_comparison(setting, record, band, span):
-    """The model's response to the same step, from this run's own measurements, against the transistors'."""
+def pump_at(setting, vctrl, reset_width):
+    """Source and sink currents and the charge curve at vctrl and 625 MHz, from the model's bias and pump decks."""
+    from pawl import parameters
+
+    _, text = run_deck(setting, "bias", parameters.bias_deck(setting, FREF_LOOP))
+    snapshot, _ = parameters.bias_levels(setting, text)
+    errors = parameters.CURVE_ERRORS
+    deck, times = parameters.pump_deck(setting, FREF_LOOP, vctrl, reset_width, snapshot, errors)
+    folder, _ = run_deck(setting, "pump", deck)
+    _, ripple, main, *_ = parameters.filter_values(setting)
+    cwire = parameters.wire_load(setting)
+    response = parameters.pump_response(errors, parameters.period_charges(folder, FREF_LOOP, times,
+                                                                          (ripple + cwire, main + cwire)))
+    source, sink, _ = parameters.small_signal(response)
+    return source, sink, parameters.charge_curve(response)
+
+
+def model_loop(record, band, pump, filter_parts):
+    """The model's Loop at the run's locked point.
+
+    pump holds the source and sink currents and the charge curve (errors,
+    charges) or None, and filter_parts the R, ripple C and main C.
+    """
+    from pawl import model
+
+    vctrl, reset_width = locked_point(record)
+    low, high = band["fit"].domain
+    if not low <= vctrl <= high:
+        raise BenchError(f"the loop locked at {vctrl:.4f} V, outside the band's fit from {low:.4f} to {high:.4f} V")
+    source, sink, curve = pump
+    resistance, ripple, main = filter_parts
+    return model.Loop(fref=FREF_LOOP, ring_gain=float(band["fit"].deriv()(vctrl)), ring_freq=float(band["fit"](vctrl)),
+                      icp=(source + sink) / 2, r_filter=resistance, c_ripple=ripple, c_main=main,
+                      reset_width=reset_width, source_minus_sink=source - sink, charge_curve=curve)
+
+
+def step_comparison(record, loop, folder=None):
+    """model_error_pct of the loop against the record's step, and the model's response; step.txt goes in folder."""
+    from pawl import model
+
+    transistors, _ = lockrun.step_response(record)
+    predicted = np.asarray(model.step_errors(loop, len(transistors), REFERENCE_STEP), dtype=float)
+    difference = lockrun.response_difference_pct(transistors, predicted)
+    if folder is not None:
+        np.savetxt(folder / "step.txt", np.column_stack([np.arange(len(transistors)), transistors * 1e12, predicted * 1e12]),
+                   fmt=["%d", "%.4f", "%.4f"], header="period transistors_ps model_ps, each from its settled error before the step")
+    return difference, predicted
+
+
+def model_comparison(setting, record, band):
+    """The model on the same step, with this bench's own measurements at the locked point.
+
+    The model's pump follows the measured charge curve, which gives a long
+    pulse less than its share of charge. model_error_linear_pct is the same
+    comparison with the small-signal currents alone, to show how much of the
+    difference that curve accounts for.
+    """
     try:
         from pawl import model, parameters
     except ImportError as problem:
         raise BenchError(f"the loop model can't be loaded ({problem})") from None
 
     vctrl, reset_width = locked_point(record)
-    inner = band["fit"].domain
-    if not inner[0] <= vctrl <= inner[1]:
-        raise BenchError(f"the loop locked at {vctrl:.4f} V, outside the band's fitted range {inner[0]:.4f} to {inner[1]:.4f} V")
-    up, down = parameters.pump_currents_at(setting, FREF_LOOP, vctrl, span)
-    resistance, ripple, main = filter_values(setting)
-    loop = model.Loop(fref=FREF_LOOP, ring_gain=float(band["fit"].deriv()(vctrl)), ring_freq=float(band["fit"](vctrl)),
-                      icp=(up + down) / 2, r_filter=resistance, c_ripple=ripple, c_main=main, reset_width=reset_width)
-    transistors, _ = lockrun.step_response(record)
-    predicted = np.asarray(model.step_errors(loop, len(transistors), REFERENCE_STEP), dtype=float)
-    np.savetxt(setting.folder / "loop" / "step.txt", np.column_stack([np.arange(len(transistors)), transistors * 1e12,
-               predicted * 1e12 if predicted.shape == transistors.shape else np.full(len(transistors), np.nan)]),
-               header="period transistors_ps model_ps, relative to the settled error before the step", fmt="%.4f")
-    figures = {"model_error_pct": lockrun.response_difference_pct(transistors, predicted),
-               "model_g": model.period_gain(loop), "model_vctrl_v": vctrl,
-               "model_ring_gain_ghz_per_v": loop.ring_gain / 1e9, "model_ring_freq_ghz": loop.ring_freq / 1e9,
-               "model_icp_up_ua": up * 1e6, "model_icp_dn_ua": down * 1e6, "model_r_kohm": resistance / 1e3,
-               "model_c_ripple_ff": ripple * 1e15, "model_c_main_ff": main * 1e15, "model_reset_ps": reset_width * 1e12}
-    return figures
+    try:
+        source, sink, curve = pump_at(setting, vctrl, reset_width)
+        resistance, ripple, main, *_ = parameters.filter_values(setting)
+        loop = model_loop(record, band, (source, sink, curve), (resistance, ripple, main))
+        difference, _ = step_comparison(record, loop, setting.folder / "loop")
+        linear, _ = step_comparison(record, replace(loop, charge_curve=None))
+        gain = model.period_gain(loop)
+    except (parameters.ParameterError, model.ModelError) as problem:
+        raise BenchError(str(problem)) from None
+    return {"model_error_pct": difference, "model_error_linear_pct": linear, "model_g": gain, "model_vctrl_v": vctrl,
+            "model_ring_gain_ghz_per_v": loop.ring_gain / 1e9, "model_ring_freq_ghz": loop.ring_freq / 1e9,
+            "model_source_ua": source * 1e6, "model_sink_ua": sink * 1e6,
+            "model_charge_100ps_fc": np.interp(100e-12, *curve) * 1e15, "model_r_kohm": resistance / 1e3,
+            "model_c_ripple_ff": ripple * 1e15, "model_c_main_ff": main * 1e15, "model_reset_ps": reset_width * 1e12}
 
 
 # Control range
@@ -741,7 +792,7 @@ def loop(setting):
         print("model_error_pct left out: the run did not lock before the step", file=sys.stderr)
         return figures
     try:
-        return figures | model_comparison(setting, record, band, span)
+        return figures | model_comparison(setting, record, band)
     except (BenchError, measure.MeasureError) as problem:
         print(f"model_error_pct left out: {problem}", file=sys.stderr)
         return figures

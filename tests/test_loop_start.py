@@ -176,3 +176,65 @@ def test_locked_point_averages_the_8_periods_before_the_step():
     record.step = np.nan
     with pytest.raises(bench.BenchError):
         bench.locked_point(record)
+
+
+# The step against the model
+
+def curved_band():
+    """A band of 5.3 GHz at 0.2 V falling along a parabola, -2 GHz/V at 0.2 V and -4 GHz/V at 0.5 V."""
+    voltage = np.linspace(*SPAN, 300)
+    frequency = 5.3e9 - 2e9 * (voltage - 0.2) - (2e9 / 0.6) * (voltage - 0.2) ** 2
+    return bench.band_fit(voltage, frequency, SPAN)
+
+
+def model_record(loop, vctrl=0.35, static=-0.3e-12, before=40, after=30):
+    """A record whose response to the step is the model's own, in the record's sign, on a static error."""
+    from pawl import lockrun, model
+
+    response = model.step_errors(loop, after, bench.REFERENCE_STEP)
+    errors = np.concatenate((np.full(before, static), static - response))
+    count = before + after
+    references = 1e-8 + 1.6e-9 * np.arange(count)
+    return lockrun.Record(references=references, errors=errors, ring_edges=np.full(count, 8),
+                          vctrl=np.full(count, vctrl), energy=np.ones(count), end=references[-1] + 1.6e-9,
+                          clock=references, capture=references[:0], capture_edges=np.zeros(0, dtype=int),
+                          overlap=np.full(count, 15e-12), step=float(references[before]))
+
+
+FILTER = (5e3, 30e-15, 350e-15)
+
+
+def a_loop(**changes):
+    from pawl import model
+
+    values = dict(fref=625e6, ring_gain=-3e9, ring_freq=5e9, icp=100e-6, r_filter=5e3, c_ripple=30e-15,
+                  c_main=350e-15, reset_width=15e-12)
+    return model.Loop(**(values | changes))
+
+
+def test_model_loop_takes_the_band_gain_at_the_locked_vctrl():
+    record = model_record(a_loop(), vctrl=0.35)
+    loop = bench.model_loop(record, curved_band(), (110e-6, 90e-6), FILTER)
+    assert loop.ring_gain == pytest.approx(-3e9, rel=1e-3)
+    assert loop.ring_freq == pytest.approx(5.3e9 - 0.3e9 - 0.075e9, rel=1e-4)
+    assert loop.icp == pytest.approx(100e-6)
+    assert loop.source_minus_sink == pytest.approx(20e-6)
+    assert loop.reset_width == pytest.approx(15e-12)
+    assert (loop.r_filter, loop.c_ripple, loop.c_main) == FILTER
+
+
+def test_model_loop_refuses_a_lock_outside_the_fitted_band():
+    with pytest.raises(bench.BenchError, match="outside"):
+        bench.model_loop(model_record(a_loop(), vctrl=0.49), curved_band(), (100e-6, 100e-6), FILTER)
+
+
+@pytest.mark.parametrize("scale, least, most", [(1.0, 0.0, 1e-9), (0.5, 20.0, 100.0), (2.0, 20.0, 100.0)])
+def test_the_model_against_its_own_response(tmp_path, scale, least, most):
+    record = model_record(a_loop())
+    difference, predicted = bench.step_comparison(record, a_loop(icp=100e-6 * scale), tmp_path)
+    assert least <= difference <= most
+    table = np.loadtxt(tmp_path / "step.txt")
+    assert table.shape == (30, 3)
+    # a slower reference leaves the ring early, positive in the model's sign, 32.65 ps in the first period
+    assert table[0, 1] == pytest.approx(1.6e3 / 0.98 - 1.6e3, abs=1e-3)
+    assert table[:, 2] == pytest.approx(predicted * 1e12, abs=1e-4)
