@@ -576,11 +576,16 @@ def spice_value(text):
 
 
 def corner_scale(setting, name):
-    """A corner parameter (rscale, cscale) from the run's header."""
-    found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)", setting.header.read_text())
-    if len(found) != 1:
-        raise BenchError(f"the header {setting.header} sets {name} {len(found)} times, not once")
-    return spice_value(found[0])
+    """A corner parameter (rscale, cscale, cwire): signoff's SIGNOFF_<NAME>, or the corner table outside signoff."""
+    variable = f"SIGNOFF_{name.upper()}"
+    if variable in setting.environment:
+        return spice_value(setting.environment[variable])
+    if "SIGNOFF_DIR" in setting.environment:
+        raise BenchError(f"signoff set no {variable}")
+    try:
+        return float(corners.corners()[setting.corner]["params"][name])
+    except KeyError:
+        raise BenchError(f"the corner {setting.corner} has no parameter {name}") from None
 
 
 def filter_values(setting):
@@ -619,8 +624,8 @@ def pump_at(setting, vctrl, reset_width):
     errors = parameters.CURVE_ERRORS
     deck, times = parameters.pump_deck(setting, FREF_LOOP, vctrl, reset_width, snapshot, errors)
     folder, _ = run_deck(setting, "pump", deck)
-    _, ripple, main, *_ = parameters.filter_values(setting)
-    cwire = parameters.wire_load(setting)
+    _, ripple, main = filter_values(setting)
+    cwire = corner_scale(setting, "cwire")
     response = parameters.pump_response(errors, parameters.period_charges(folder, FREF_LOOP, times,
                                                                           (ripple + cwire, main + cwire)))
     source, sink, _ = parameters.small_signal(response)
@@ -675,7 +680,7 @@ def model_comparison(setting, record, band):
     vctrl, reset_width = locked_point(record)
     try:
         source, sink, curve = pump_at(setting, vctrl, reset_width)
-        resistance, ripple, main, *_ = parameters.filter_values(setting)
+        resistance, ripple, main = filter_values(setting)
         loop = model_loop(record, band, (source, sink, curve), (resistance, ripple, main))
         difference, _ = step_comparison(record, loop, setting.folder / "loop")
         linear, _ = step_comparison(record, replace(loop, charge_curve=None))
@@ -786,8 +791,10 @@ def loop(setting):
     folder, pump_on, step = lock_run(setting, code, levels)
     print(f"loop_step_ps = {step * 1e12:.3g}")
     _, ripple, main = filter_values(setting)
+    cwire = corner_scale(setting, "cwire")
     step_at = reference_edge(STEP_EDGE, FREF_LOOP, REFERENCE_STEP, STEP_EDGE)
-    figures, record, reason = loop_figures(folder, setting.vdd, pump_on, np.sign(band["gain"]), step_at, (ripple, main))
+    figures, record, reason = loop_figures(folder, setting.vdd, pump_on, np.sign(band["gain"]), step_at,
+                                           (ripple + cwire, main + cwire))
     if reason:
         print("model_error_pct left out: the run did not lock before the step", file=sys.stderr)
         return figures

@@ -126,32 +126,41 @@ def test_garbled_spice_values_fail(text):
         bench.spice_value(text)
 
 
-def filter_setting(tmp_path, header, filter_line):
-    (tmp_path / "header.spice").write_text(header)
+def filter_setting(tmp_path, filter_line, environment=None, corner="ss"):
     (tmp_path / "cells.spice").write_text(f"* cells\n{filter_line}\nCripple vcp vss 1f\n.ends lfilter\n")
-    return bench.Setting(corner="ss", vdd=0.665, folder=tmp_path, header=tmp_path / "header.spice",
-                         netlist=tmp_path / "cells.spice")
+    return bench.Setting(corner=corner, vdd=0.665, folder=tmp_path, header=tmp_path / "header.spice",
+                         netlist=tmp_path / "cells.spice", environment=environment or {})
+
+
+FILTER_LINE = ".subckt lfilter vcp vctrl vss params: r_filter=5k c_ripple=30f c_main=350f"
 
 
 def test_filter_values_take_the_corner_scales(tmp_path):
-    setting = filter_setting(tmp_path, ".param vdd=0.665\n.param rscale=1.2\n.param cscale=0.8\n",
-                             ".subckt lfilter vcp vctrl vss params: r_filter=5k c_ripple=30f c_main=350f")
-    resistance, ripple, main = bench.filter_values(setting)
-    assert resistance == pytest.approx(6e3)
-    assert ripple == pytest.approx(24e-15)
-    assert main == pytest.approx(280e-15)
+    resistance, ripple, main = bench.filter_values(filter_setting(tmp_path, FILTER_LINE))
+    assert (resistance, ripple, main) == pytest.approx((6e3, 36e-15, 420e-15))
+    assert bench.filter_values(filter_setting(tmp_path, FILTER_LINE, corner="ff")) == pytest.approx((4e3, 24e-15, 280e-15))
 
 
-@pytest.mark.parametrize("header, line", [
-    (".param rscale=1.2\n", ".subckt lfilter vcp vctrl vss params: r_filter=5k c_ripple=30f c_main=350f"),
-    (".param rscale=1.2\n.param cscale=1\n.param cscale=1.2\n",
-     ".subckt lfilter vcp vctrl vss params: r_filter=5k c_ripple=30f c_main=350f"),
-    (".param rscale=1.2\n.param cscale=1\n", ".subckt lfilter vcp vctrl vss params: r_filter=5k c_main=350f"),
-    (".param rscale=1.2\n.param cscale=1\n", ".subckt filter vcp vctrl vss params: r_filter=5k c_ripple=30f c_main=350f"),
+def test_filter_values_under_signoff_take_its_scales(tmp_path):
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "0.8"}
+    assert bench.filter_values(filter_setting(tmp_path, FILTER_LINE, environment)) == pytest.approx((6e3, 24e-15, 280e-15))
+    with pytest.raises(bench.BenchError, match="SIGNOFF_CSCALE"):
+        bench.filter_values(filter_setting(tmp_path, FILTER_LINE, {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_RSCALE": "1"}))
+
+
+@pytest.mark.parametrize("line", [
+    ".subckt lfilter vcp vctrl vss params: r_filter=5k c_main=350f",
+    ".subckt filter vcp vctrl vss params: r_filter=5k c_ripple=30f c_main=350f",
+    ".subckt lfilter vcp vctrl vss params: r_filter=5k c_ripple={cfix} c_main=350f",
 ])
-def test_a_missing_scale_or_filter_value_fails(tmp_path, header, line):
+def test_a_missing_filter_value_fails(tmp_path, line):
     with pytest.raises(bench.BenchError):
-        bench.filter_values(filter_setting(tmp_path, header, line))
+        bench.filter_values(filter_setting(tmp_path, line))
+
+
+def test_an_unknown_corner_has_no_scale(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.filter_values(filter_setting(tmp_path, FILTER_LINE, corner="xx"))
 
 
 def test_locked_point_averages_the_8_periods_before_the_step():
@@ -214,7 +223,9 @@ def a_loop(**changes):
 
 def test_model_loop_takes_the_band_gain_at_the_locked_vctrl():
     record = model_record(a_loop(), vctrl=0.35)
-    loop = bench.model_loop(record, curved_band(), (110e-6, 90e-6), FILTER)
+    curve = ((-30e-12, 0.0, 30e-12), (-2.5e-15, 0.0, 2.7e-15))
+    loop = bench.model_loop(record, curved_band(), (110e-6, 90e-6, curve), FILTER)
+    assert loop.charge_curve == curve
     assert loop.ring_gain == pytest.approx(-3e9, rel=1e-3)
     assert loop.ring_freq == pytest.approx(5.3e9 - 0.3e9 - 0.075e9, rel=1e-4)
     assert loop.icp == pytest.approx(100e-6)
@@ -225,7 +236,7 @@ def test_model_loop_takes_the_band_gain_at_the_locked_vctrl():
 
 def test_model_loop_refuses_a_lock_outside_the_fitted_band():
     with pytest.raises(bench.BenchError, match="outside"):
-        bench.model_loop(model_record(a_loop(), vctrl=0.49), curved_band(), (100e-6, 100e-6), FILTER)
+        bench.model_loop(model_record(a_loop(), vctrl=0.49), curved_band(), (100e-6, 100e-6, None), FILTER)
 
 
 @pytest.mark.parametrize("scale, least, most", [(1.0, 0.0, 1e-9), (0.5, 20.0, 100.0), (2.0, 20.0, 100.0)])
@@ -238,3 +249,13 @@ def test_the_model_against_its_own_response(tmp_path, scale, least, most):
     # a slower reference leaves the ring early, positive in the model's sign, 32.65 ps in the first period
     assert table[0, 1] == pytest.approx(1.6e3 / 0.98 - 1.6e3, abs=1e-3)
     assert table[:, 2] == pytest.approx(predicted * 1e12, abs=1e-4)
+
+
+def test_a_charge_curve_that_halves_long_pulses_shows_against_a_linear_record(tmp_path):
+    record = model_record(a_loop())
+    # 100 uA up to 10 ps, then half of that
+    curve = ((-100e-12, -10e-12, 0.0, 10e-12, 100e-12), (-5.5e-15, -1e-15, 0.0, 1e-15, 5.5e-15))
+    difference, _ = bench.step_comparison(record, a_loop(charge_curve=curve), tmp_path)
+    assert difference > 10
+    difference, _ = bench.step_comparison(record, a_loop(charge_curve=((-1e-10, 0.0, 1e-10), (-1e-14, 0.0, 1e-14))))
+    assert difference < 1e-6
