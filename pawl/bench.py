@@ -564,45 +564,6 @@ def loop_figures(folder, vdd, pump_on, direction, step_at=None, filter_caps=None
 
 # The step against the model
 
-SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
-
-
-def spice_value(text):
-    """A SPICE number such as 5k, 350f or 1.2e-3; unit letters after the scale are ignored."""
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
-    if not found:
-        raise BenchError(f"{text!r} is not a SPICE number")
-    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
-
-
-def corner_scale(setting, name):
-    """A corner parameter (rscale, cscale, cwire): signoff's SIGNOFF_<NAME>, or the corner table outside signoff."""
-    variable = f"SIGNOFF_{name.upper()}"
-    if variable in setting.environment:
-        return spice_value(setting.environment[variable])
-    if "SIGNOFF_DIR" in setting.environment:
-        raise BenchError(f"signoff set no {variable}")
-    try:
-        return float(corners.corners()[setting.corner]["params"][name])
-    except KeyError:
-        raise BenchError(f"the corner {setting.corner} has no parameter {name}") from None
-
-
-def filter_values(setting):
-    """lfilter's R, ripple C and main C at the corner's rscale and cscale, from the cell netlist."""
-    body = re.search(r"(?ims)^\.subckt\s+lfilter\b(.*?)^\.ends", setting.netlist.read_text())
-    if not body:
-        raise BenchError("the cell netlist has no subcircuit lfilter")
-    header = body.group(1).split("\n")[0]
-    values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", header.split("params:", 1)[-1]))
-    missing = {"r_filter", "c_ripple", "c_main"} - set(values)
-    if missing:
-        raise BenchError(f"lfilter has no default for {', '.join(sorted(missing))}")
-    rscale, cscale = corner_scale(setting, "rscale"), corner_scale(setting, "cscale")
-    return (spice_value(values["r_filter"]) * rscale, spice_value(values["c_ripple"]) * cscale,
-            spice_value(values["c_main"]) * cscale)
-
-
 def locked_point(record):
     """vctrl and the pfd's reset width over the 8 periods before the step."""
     index = record.step_index()
@@ -617,15 +578,13 @@ def locked_point(record):
 
 def pump_at(setting, vctrl, reset_width):
     """Source and sink currents and the charge curve at vctrl and 625 MHz, from the model's bias and pump decks."""
-    from pawl import parameters
-
-    _, text = run_deck(setting, "bias", parameters.bias_deck(setting, FREF_LOOP))
-    snapshot, _ = parameters.bias_levels(setting, text)
+    _, text = run_deck(setting, "bias", parameters.bias_deck(setting, FREF_LOOP, False))
+    snapshot, _ = parameters.bias_levels(setting, text, False)
     errors = parameters.CURVE_ERRORS
     deck, times = parameters.pump_deck(setting, FREF_LOOP, vctrl, reset_width, snapshot, errors)
     folder, _ = run_deck(setting, "pump", deck)
-    _, ripple, main = filter_values(setting)
-    cwire = corner_scale(setting, "cwire")
+    _, ripple, main, *_ = parameters.filter_values(setting)
+    cwire = parameters.wire_load(setting)
     response = parameters.pump_response(errors, parameters.period_charges(folder, FREF_LOOP, times,
                                                                           (ripple + cwire, main + cwire)))
     source, sink, _ = parameters.small_signal(response)
@@ -638,8 +597,6 @@ def model_loop(record, band, pump, filter_parts):
     pump holds the source and sink currents and the charge curve (errors,
     charges) or None, and filter_parts the R, ripple C and main C.
     """
-    from pawl import model
-
     vctrl, reset_width = locked_point(record)
     low, high = band["fit"].domain
     if not low <= vctrl <= high:
@@ -653,8 +610,6 @@ def model_loop(record, band, pump, filter_parts):
 
 def step_comparison(record, loop, folder=None):
     """model_error_pct of the loop against the record's step, and the model's response; step.txt goes in folder."""
-    from pawl import model
-
     transistors, _ = lockrun.step_response(record)
     predicted = np.asarray(model.step_errors(loop, len(transistors), REFERENCE_STEP), dtype=float)
     difference = lockrun.response_difference_pct(transistors, predicted)
@@ -672,20 +627,15 @@ def model_comparison(setting, record, band):
     comparison with the small-signal currents alone, to show how much of the
     difference that curve accounts for.
     """
-    try:
-        from pawl import model, parameters
-    except ImportError as problem:
-        raise BenchError(f"the loop model can't be loaded ({problem})") from None
-
     vctrl, reset_width = locked_point(record)
     try:
         source, sink, curve = pump_at(setting, vctrl, reset_width)
-        resistance, ripple, main = filter_values(setting)
+        resistance, ripple, main, *_ = parameters.filter_values(setting)
         loop = model_loop(record, band, (source, sink, curve), (resistance, ripple, main))
         difference, _ = step_comparison(record, loop, setting.folder / "loop")
         linear, _ = step_comparison(record, replace(loop, charge_curve=None))
         gain = model.period_gain(loop)
-    except (parameters.ParameterError, model.ModelError) as problem:
+    except (parameters.ParameterError, model.ModelError, parameters.bench.BenchError) as problem:
         raise BenchError(str(problem)) from None
     return {"model_error_pct": difference, "model_error_linear_pct": linear, "model_g": gain, "model_vctrl_v": vctrl,
             "model_ring_gain_ghz_per_v": loop.ring_gain / 1e9, "model_ring_freq_ghz": loop.ring_freq / 1e9,
@@ -795,8 +745,11 @@ def loop(setting):
     print(f"loop_coarse = {code[0]}\nloop_fine = {code[1]}\nfast_tap_v = {vtap:.4g}\nstart_fast_pct = {start_pct:.4g}")
     folder, pump_on, step = lock_run(setting, code, levels)
     print(f"loop_step_ps = {step * 1e12:.3g}")
-    _, ripple, main = filter_values(setting)
-    cwire = corner_scale(setting, "cwire")
+    try:
+        _, ripple, main, *_ = parameters.filter_values(setting)
+    except parameters.ParameterError as problem:
+        raise BenchError(f"loop filter: {problem}") from None
+    cwire = parameters.wire_load(setting)
     step_at = reference_edge(STEP_EDGE, FREF_LOOP, REFERENCE_STEP, STEP_EDGE)
     figures, record, reason = loop_figures(folder, setting.vdd, pump_on, np.sign(band["gain"]), step_at,
                                            (ripple + cwire, main + cwire))

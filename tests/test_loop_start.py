@@ -114,55 +114,6 @@ def test_stepped_replaces_the_pulse_reference_alone():
 
 # Model parameters
 
-@pytest.mark.parametrize("text, value", [("5k", 5e3), ("350f", 350e-15), ("30fF", 30e-15), ("1.2", 1.2),
-                                         ("2meg", 2e6), ("1e-3", 1e-3), ("0.8", 0.8)])
-def test_spice_values(text, value):
-    assert bench.spice_value(text) == pytest.approx(value, rel=1e-12)
-
-
-@pytest.mark.parametrize("text", ["", "k5", "5 k", "{cwire}", "1.2.3"])
-def test_garbled_spice_values_fail(text):
-    with pytest.raises(bench.BenchError):
-        bench.spice_value(text)
-
-
-def filter_setting(tmp_path, filter_line, environment=None, corner="ss"):
-    (tmp_path / "cells.spice").write_text(f"* cells\n{filter_line}\nCripple vcp vss 1f\n.ends lfilter\n")
-    return bench.Setting(corner=corner, vdd=0.665, folder=tmp_path, header=tmp_path / "header.spice",
-                         netlist=tmp_path / "cells.spice", environment=environment or {})
-
-
-FILTER_LINE = ".subckt lfilter vcp vctrl vss params: r_filter=5k c_ripple=30f c_main=350f"
-
-
-def test_filter_values_take_the_corner_scales(tmp_path):
-    resistance, ripple, main = bench.filter_values(filter_setting(tmp_path, FILTER_LINE))
-    assert (resistance, ripple, main) == pytest.approx((6e3, 36e-15, 420e-15))
-    assert bench.filter_values(filter_setting(tmp_path, FILTER_LINE, corner="ff")) == pytest.approx((4e3, 24e-15, 280e-15))
-
-
-def test_filter_values_under_signoff_take_its_scales(tmp_path):
-    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "0.8"}
-    assert bench.filter_values(filter_setting(tmp_path, FILTER_LINE, environment)) == pytest.approx((6e3, 24e-15, 280e-15))
-    with pytest.raises(bench.BenchError, match="SIGNOFF_CSCALE"):
-        bench.filter_values(filter_setting(tmp_path, FILTER_LINE, {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_RSCALE": "1"}))
-
-
-@pytest.mark.parametrize("line", [
-    ".subckt lfilter vcp vctrl vss params: r_filter=5k c_main=350f",
-    ".subckt filter vcp vctrl vss params: r_filter=5k c_ripple=30f c_main=350f",
-    ".subckt lfilter vcp vctrl vss params: r_filter=5k c_ripple={cfix} c_main=350f",
-])
-def test_a_missing_filter_value_fails(tmp_path, line):
-    with pytest.raises(bench.BenchError):
-        bench.filter_values(filter_setting(tmp_path, line))
-
-
-def test_an_unknown_corner_has_no_scale(tmp_path):
-    with pytest.raises(bench.BenchError):
-        bench.filter_values(filter_setting(tmp_path, FILTER_LINE, corner="xx"))
-
-
 def test_locked_point_averages_the_8_periods_before_the_step():
     from pawl import lockrun
 
