@@ -209,10 +209,12 @@ fine codes and keeps the slowest one that runs at least 66/64 of 5 GHz at the fa
 run gives the fast tap. From the start, vctrl is preset at the tap with the pump off, ``inj_en``
 rises 100 ps after the first reference falling edge, and the first injected edge is reference edge
 2. The preset is released and the pump enabled 100 ps after reference edge 18, and the run goes on
-for 60 reference periods more. That is 78 reference periods (125 ns) of the whole IP on
-transistors, about 630 FinFETs.
+for 60 reference periods more, then for 30 periods after a 2% reference step (below). That is 109
+reference periods (177 ns) of the whole IP on transistors, about 630 FinFETs.
 
-Loop bench runs of the committed netlists, schematic, 625 MHz reference:
+Loop bench runs of the committed netlists, schematic, 625 MHz reference (``python -m pawl.bench
+loop --corner X``). The settled error, power and spur come from the last 32 periods before the
+step, and the wrong-way corrections from the first ten after it:
 
 .. list-table::
    :header-rows: 1
@@ -234,16 +236,16 @@ Loop bench runs of the committed netlists, schematic, 625 MHz reference:
      - 0
      - 0
      - 0.335
-     - -29.6
+     - -29.7
    * - ss
      - (3, 5)
      - 5.9%
      - 98.5
-     - 1.06
+     - 0.98
      - 0
      - 0
      - 0.327
-     - -28.7
+     - -28.9
    * - ff
      - (2, 2)
      - 3.6%
@@ -256,7 +258,9 @@ Loop bench runs of the committed netlists, schematic, 625 MHz reference:
 
 .. image:: plots/lock_tt.png
 
-Every one of the 17 capture periods and 60 lock periods had 8 ring edges at every corner. The
+Every one of the 17 capture periods, 60 lock periods and 30 periods after the step had 8 ring
+edges at every corner. The plot is drawn by ``python -m pawl.plots --only lock --record
+doc/plots/lock_tt_periods.txt`` from the tt run's period record, which is kept beside it. The
 error falls by about a quarter a period at tt, but at ss it falls by only 8% a period at first:
 the fast tap sits in the low-gain end of the band, and G grows from about 0.08 to 0.2 as vctrl
 climbs. The ss run is why the lock run lasts 60 periods after the pump turns on. With 52, the
@@ -339,6 +343,113 @@ in 35% of the search cases at tt, 43% at ss and 4% at ff, and each of those need
 the centre of the overlap of coarse 0 and 1 lies near fine code 1 of coarse 1, not fine code 4.
 No case fails after two retries.
 
+Reference step and the model
+----------------------------
+
+After the 60 locked periods the same run steps the reference 2% slower. The period that ends on
+reference edge 79 and every one after it is 1632.65 ps instead of 1600 ps, with the same 50 ohm
+source and 20 ps edges, and the run goes on for 30 periods more. We step it down because a slower
+reference leaves the ring fast, so its eighth edge reaches the multiplexer early and waits there
+for the reference edge, exactly as in capture. A faster reference would meet the ring's edge from
+the late side, which is the runt case of the capture review (S3). Thirty periods cover the whole
+response: at G = 0.1, the lowest loop gain that the bandwidth row allows, the first error of about
+33 ps falls under the 5 ps lock window in 18 periods and to 1.4 ps in 30.
+
+The lock figures (settled error, spur and power) come from the last 32 periods before the step,
+and the run must have locked there (8 ring edges a period and the error inside 5 ps) for them and
+for ``model_error_pct`` to be printed. ``count_errors`` counts every capture and lock period,
+before and after the step. ``wrong_corrections`` is judged on the ten periods from the first late
+reference edge on. The period record keeps the pump's net charge of each period, read as the
+change of the filter's charge, (c_ripple + cwire) vcp + (c_main + cwire) vctrl, between the quiet
+points 80 ps before successive reference edges, where the pump is idle and vcp has settled onto
+vctrl. A period counts as wrong when that charge has the wrong sign for its detector error.
+Errors under 0.5 ps are not judged.
+
+The model runs the same step (``step_errors`` with a step of -0.02) with parameters that the loop
+bench measures at the same corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Where it comes from
+   * - ring_gain, ring_freq
+     - The locked band's ramp (its cubic fit over the middle 80% of the control range), taken at
+       the locked vctrl, which is vctrl averaged over the 8 periods before the step
+   * - icp and the charge curve
+     - The model's pump deck (``pawl/parameters.py``) at 625 MHz, started at the locked vctrl:
+       small-signal source and sink currents from errors of 10 ps, and the pump's charge for
+       errors of 10, 30 and 100 ps either way
+   * - r_filter, c_ripple, c_main
+     - lfilter's values at the corner's rscale and cscale
+   * - reset_width
+     - The shorter of the up and dn pulses in the same 8 locked periods of the loop run
+
+Each response is taken relative to its own settled error (the transistors' mean over the 8 periods
+before the step), in the model's sign, where a ring that is early is positive. ``model_error_pct``
+is the largest period-by-period difference over the 30 periods, as a share of the transistors'
+peak. The bench also prints ``model_error_linear_pct``, the same comparison with the pump's
+small-signal currents alone, and writes both responses to ``step.txt`` in the run folder.
+
+Figures from ``python -m pawl.bench loop --corner X``, the transistor response from the schematic
+and the model's from its parameters measured in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Locked vctrl (V)
+     - Ring gain (GHz/V)
+     - Source, sink (uA)
+     - Reset width (ps)
+     - G
+     - First error (ps)
+     - model_error_pct
+     - model_error_linear_pct
+   * - tt
+     - 0.495
+     - -3.38
+     - 118, 114
+     - 14.3
+     - 0.337
+     - 31.3
+     - 9.1
+     - 11.6
+   * - ss
+     - 0.449
+     - -2.69
+     - 152, 148
+     - 19.1
+     - 0.286
+     - 30.6
+     - 16.8
+     - 10.3
+   * - ff
+     - 0.458
+     - -3.32
+     - 89, 90
+     - 11.4
+     - 0.326
+     - 32.3
+     - 4.0
+     - 9.7
+
+Every corner agrees within the specification's 20%, and the difference is largest in the first two
+periods after the step. Two things account for it. First, the transistors' first error falls short
+of the 32.65 ps that the step puts in (by 1.3 ps at tt, 2.0 ps at ss and 0.3 ps at ff), so the ring
+ran slightly slow during the first long period. We suspect the reference's falling edge, which now
+comes 16 ps later in the ring's cycle and still kicks the ring (review F3), but we have not run a
+case that separates it. Second, the transistors correct more of the first error than the model does
+for the same charge: at ss the error falls by 8.9 ps in the first period against 5.8 ps in the
+model. The pump is not the main cause. The charge that the loop run reads for the first period
+(3.41 fC for 30.6 ps at ss and 2.62 fC for 31.3 ps at tt) lies within 1% and 6% of the pump deck's
+curve (3.37 and 2.78 fC), and the charge per picosecond rises as the error shrinks in both (from
+111 to 146 uA at ss). The ring gain
+averaged over the whole response also matches the band's fit at the locked vctrl (0.89 against
+0.87 ps of error per mV at ss, 1.10 against 1.10 at tt). At ss the small-signal model happens to land closer (10.3%), because its
+stronger pump offsets the faster first correction, so the linear figure should not be read as the
+better model.
+
 Time step and CPU
 -----------------
 
@@ -371,5 +482,7 @@ each bench):
      - 17.0
 
 The whole CI run took 62 CPU-minutes and 17 minutes of wall time, against the 150 CPU-minutes
-that a 2-core machine allows. The whole-transistor lock run stays under the plan's 30 minutes a
+that a 2-core machine allows. That was before the reference step. With the step and the model's
+bias and pump decks, the loop bench took 21.1 CPU-minutes at tt, 20.5 at ss and 22.5 at ff, run on
+its own outside CI, of which the bias and pump decks take about 0.3. The whole-transistor lock run stays under the plan's 30 minutes a
 corner, so it is the lock run, and the two-run form is not used.
