@@ -10,7 +10,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -456,9 +456,39 @@ SLOW = ("xip.vring", "xip.iref", "xip.xbias.drive", "xip.xbias.mirror_gate", "xi
         "xip.xpump.bias_p", "xip.xpump.comp_mid", "xip.xpump.dummy", "xip.xpump.bias_n", "xip.vcp", "vctrl")
 
 
-def reference_edge(index, fref=FREF_LOOP):
-    """Time of the reference source's rising edge number index (from 0), at the middle of its 20 ps ramp."""
-    return (0.25 + index) / fref + 10e-12
+# A slower reference leaves the ring fast, so after the step its eighth edge
+# waits at the multiplexer as it does in capture. A faster one would meet the
+# ring's edge from the late side, the runt case of the capture review.
+REFERENCE_STEP = -0.02
+STEP_EDGE = 2 + CAPTURE_PERIODS + 1 + LOCK_PERIODS
+STEP_PERIODS = 30
+
+
+def reference_edge(index, fref=FREF_LOOP, step=0.0, step_edge=None):
+    """Time of the reference source's rising edge number index (from 0), at the middle of its 20 ps ramp.
+
+    With a step, the period that ends on edge step_edge and every one after it
+    are 1 / (fref (1 + step)) long.
+    """
+    start = (0.25 + index) / fref + 10e-12
+    if step_edge is None or index < step_edge:
+        return start
+    return reference_edge(step_edge - 1, fref) + (index - step_edge + 1) / (fref * (1 + step))
+
+
+def reference_source(fref, step, step_edge, last_edge):
+    """The reference as a pwl with 20 ps edges and a frequency step, behind the same 50 ohm as top()'s pulse.
+
+    Each high phase is half of the period that it starts.
+    """
+    points = ["0 0"]
+    for index in range(last_edge + 2):
+        rise = reference_edge(index, fref, step, step_edge) - 10e-12
+        length = reference_edge(index + 1, fref, step, step_edge) - reference_edge(index, fref, step, step_edge)
+        points += [f"{rise:.10g} 0", f"{rise + 20e-12:.10g} {{vdd}}",
+                   f"{rise + length / 2:.10g} {{vdd}}", f"{rise + length / 2 + 20e-12:.10g} 0"]
+    rows = [" ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+    return "Vref ref_source 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
 def loop_deck(setting, code, levels, step=1e-12):
@@ -479,7 +509,8 @@ def loop_deck(setting, code, levels, step=1e-12):
     period = 1 / FREF_LOOP
     injection = reference_edge(0) + period / 2 + 100e-12
     pump = reference_edge(2 + CAPTURE_PERIODS) + 100e-12
-    stop = pump + (LOCK_PERIODS + 0.5) * period
+    last = STEP_EDGE + STEP_PERIODS
+    stop = reference_edge(last, FREF_LOOP, REFERENCE_STEP, STEP_EDGE) + 100e-12 + 0.5 * period / (1 + REFERENCE_STEP)
     controls = code_pins(*code) | {"inj_en": [(0, 0), (injection, 1)], "cp_en": [(0, 0), (pump, 1)],
                                    "preset": [(0, 1), (pump, 0)], "fast": 1, "oe": 1, "icp_trim0": 0, "icp_trim1": 1}
     vdd, vring = setting.vdd, round(levels["xip.vring"], 4)
@@ -495,27 +526,122 @@ def loop_deck(setting, code, levels, step=1e-12):
               ".model clamp_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
     for index, node in enumerate(node for node in SLOW if node in start):
         clamps += [f"Vclamp{index} clamp{index} 0 {start[node]:.5g}", f"Sclamp{index} {node} clamp{index} release 0 clamp_switch"]
-    vectors = "v(xip.refp) v(xip.fbp) v(xip.up) v(xip.dn) v(vctrl) v(clk_out) i(Vsupply)"
+    vectors = lockrun.VECTORS
     return (prologue(setting, f"whole loop on transistors, coarse {code[0]} fine {code[1]}")
-            + top(setting, FREF_LOOP, controls)
+            + stepped(top(setting, FREF_LOOP, controls), reference_source(FREF_LOOP, REFERENCE_STEP, STEP_EDGE, last))
             + ".ic " + " ".join(f"v({node})={value:.5g}" for node, value in start.items()) + "\n"
             + "\n".join(clamps) + "\n"
             + f".save {vectors}\n"
             + control(f"tran {step:.3g} {stop:.6g} 0 {step:.3g} uic", f"loop.txt {vectors}")), pump
 
 
-def loop_figures(folder, vdd, pump_on, direction):
+def stepped(stimulus, source):
+    lines = stimulus.splitlines(keepends=True)
+    index = next((number for number, line in enumerate(lines) if line.startswith("Vref ")), None)
+    if index is None:
+        raise BenchError("the top stimulus has no Vref line to replace")
+    lines[index] = source + "\n"
+    return "".join(lines)
+
+
+def loop_figures(folder, vdd, pump_on, direction, step_at=None, filter_caps=None):
     """Lock figures of the whole-loop run, from its record of reference periods (periods.txt).
 
     start_error_ps, settled_error_ps, spur_dbc and power_mw come only from a
     run that locked; otherwise they are left out and their rows fail.
+    Returns the figures, the record and the reason for leaving any out.
     """
-    record = lockrun.reduce(folder / "loop.txt", vdd, pump_on, FREF_LOOP, injection=pump_on - (CAPTURE_PERIODS + 0.5) / FREF_LOOP)
+    injection = pump_on - (CAPTURE_PERIODS + 0.5) / FREF_LOOP
+    record = lockrun.reduce(folder / "loop.txt", vdd, pump_on, FREF_LOOP, injection=injection, step_at=step_at,
+                            filter_caps=filter_caps)
     lockrun.write_record(folder / "periods.txt", record, f"pawl.bench from loop.txt, pump on at {pump_on:.6g} s")
-    figures, reason = lockrun.figures(lockrun.read_record(folder / "periods.txt"), direction)
+    record = lockrun.read_record(folder / "periods.txt")
+    figures, reason = lockrun.figures(record, direction)
     if reason:
         print(f"lock figures left out: {reason}", file=sys.stderr)
-    return figures, record.errors
+    return figures, record, reason
+
+
+# The step against the model
+
+def locked_point(record):
+    """vctrl and the pfd's reset width over the 8 periods before the step."""
+    index = record.step_index()
+    if index is None or index < lockrun.BASELINE_PERIODS:
+        raise BenchError("the loop record has no step with 8 locked periods before it")
+    window = slice(index - lockrun.BASELINE_PERIODS, index)
+    overlap = record.overlap[window]
+    if np.any(np.isnan(overlap)):
+        raise BenchError("the detector's pulse overlap is missing in the periods before the step")
+    return float(record.vctrl[window].mean()), float(overlap.mean())
+
+
+def pump_at(setting, vctrl, reset_width):
+    """Source and sink currents and the charge curve at vctrl and 625 MHz, from the model's bias and pump decks."""
+    _, text = run_deck(setting, "bias", parameters.bias_deck(setting, FREF_LOOP, False))
+    snapshot, _ = parameters.bias_levels(setting, text, False)
+    errors = parameters.CURVE_ERRORS
+    deck, times = parameters.pump_deck(setting, FREF_LOOP, vctrl, reset_width, snapshot, errors)
+    folder, _ = run_deck(setting, "pump", deck)
+    _, ripple, main, *_ = parameters.filter_values(setting)
+    cwire = parameters.wire_load(setting)
+    response = parameters.pump_response(errors, parameters.period_charges(folder, FREF_LOOP, times,
+                                                                          (ripple + cwire, main + cwire)))
+    source, sink, _ = parameters.small_signal(response)
+    return source, sink, parameters.charge_curve(response)
+
+
+def model_loop(record, band, pump, filter_parts):
+    """The model's Loop at the run's locked point.
+
+    pump holds the source and sink currents and the charge curve (errors,
+    charges) or None, and filter_parts the R, ripple C and main C.
+    """
+    vctrl, reset_width = locked_point(record)
+    low, high = band["fit"].domain
+    if not low <= vctrl <= high:
+        raise BenchError(f"the loop locked at {vctrl:.4f} V, outside the band's fit from {low:.4f} to {high:.4f} V")
+    source, sink, curve = pump
+    resistance, ripple, main = filter_parts
+    return model.Loop(fref=FREF_LOOP, ring_gain=float(band["fit"].deriv()(vctrl)), ring_freq=float(band["fit"](vctrl)),
+                      icp=(source + sink) / 2, r_filter=resistance, c_ripple=ripple, c_main=main,
+                      reset_width=reset_width, source_minus_sink=source - sink, charge_curve=curve)
+
+
+def step_comparison(record, loop, folder=None):
+    """model_error_pct of the loop against the record's step, and the model's response; step.txt goes in folder."""
+    transistors, _ = lockrun.step_response(record)
+    predicted = np.asarray(model.step_errors(loop, len(transistors), REFERENCE_STEP), dtype=float)
+    difference = lockrun.response_difference_pct(transistors, predicted)
+    if folder is not None:
+        np.savetxt(folder / "step.txt", np.column_stack([np.arange(len(transistors)), transistors * 1e12, predicted * 1e12]),
+                   fmt=["%d", "%.4f", "%.4f"], header="period transistors_ps model_ps, each from its settled error before the step")
+    return difference, predicted
+
+
+def model_comparison(setting, record, band):
+    """The model on the same step, with this bench's own measurements at the locked point.
+
+    The model's pump follows the measured charge curve, which gives a long
+    pulse less than its share of charge. model_error_linear_pct is the same
+    comparison with the small-signal currents alone, to show how much of the
+    difference that curve accounts for.
+    """
+    vctrl, reset_width = locked_point(record)
+    try:
+        source, sink, curve = pump_at(setting, vctrl, reset_width)
+        resistance, ripple, main, *_ = parameters.filter_values(setting)
+        loop = model_loop(record, band, (source, sink, curve), (resistance, ripple, main))
+        difference, _ = step_comparison(record, loop, setting.folder / "loop")
+        linear, _ = step_comparison(record, replace(loop, charge_curve=None))
+        gain = model.period_gain(loop)
+    except (parameters.ParameterError, model.ModelError, parameters.bench.BenchError) as problem:
+        raise BenchError(str(problem)) from None
+    return {"model_error_pct": difference, "model_error_linear_pct": linear, "model_g": gain, "model_vctrl_v": vctrl,
+            "model_ring_gain_ghz_per_v": loop.ring_gain / 1e9, "model_ring_freq_ghz": loop.ring_freq / 1e9,
+            "model_source_ua": source * 1e6, "model_sink_ua": sink * 1e6,
+            "model_charge_100ps_fc": np.interp(100e-12, *curve) * 1e15, "model_r_kohm": resistance / 1e3,
+            "model_c_ripple_ff": ripple * 1e15, "model_c_main_ff": main * 1e15, "model_reset_ps": reset_width * 1e12}
 
 
 # Control range
@@ -625,8 +751,22 @@ def loop(setting):
     print(f"loop_coarse = {code[0]}\nloop_fine = {code[1]}\nfast_tap_v = {vtap:.4g}\nstart_fast_pct = {start_pct:.4g}")
     folder, pump_on, step = lock_run(setting, code, levels)
     print(f"loop_step_ps = {step * 1e12:.3g}")
-    figures, _ = loop_figures(folder, setting.vdd, pump_on, np.sign(band["gain"]))
-    return figures
+    try:
+        _, ripple, main, *_ = parameters.filter_values(setting)
+    except parameters.ParameterError as problem:
+        raise BenchError(f"loop filter: {problem}") from None
+    cwire = parameters.wire_load(setting)
+    step_at = reference_edge(STEP_EDGE, FREF_LOOP, REFERENCE_STEP, STEP_EDGE)
+    figures, record, reason = loop_figures(folder, setting.vdd, pump_on, np.sign(band["gain"]), step_at,
+                                           (ripple + cwire, main + cwire))
+    if reason:
+        print("model_error_pct left out: the run did not lock before the step", file=sys.stderr)
+        return figures
+    try:
+        return figures | model_comparison(setting, record, band)
+    except (BenchError, measure.MeasureError) as problem:
+        print(f"model_error_pct left out: {problem}", file=sys.stderr)
+        return figures
 
 
 BENCHES = {"blocks": blocks, "loop": loop}

@@ -72,3 +72,141 @@ def test_lock_run_passes_other_failures_on(monkeypatch):
     monkeypatch.setattr(bench, "loop_deck", lambda setting, code, levels, step: (f"x\ntran {step:.3g} 1e-7", 1e-8))
     with pytest.raises(bench.BenchError, match="unknown subckt"):
         bench.lock_run(None, (2, 5), {})
+
+
+# Reference step
+
+def test_reference_edges_after_the_step_are_2_percent_slower():
+    edges = [bench.reference_edge(index, 625e6, -0.02, 79) for index in range(76, 84)]
+    periods = np.diff(edges)
+    assert periods[:2] == pytest.approx(1.6e-9, abs=1e-18)
+    assert periods[2:] == pytest.approx(1.6e-9 / 0.98, abs=1e-18)
+    assert bench.reference_edge(78, 625e6, -0.02, 79) == bench.reference_edge(78, 625e6)
+
+
+def pwl_points(line):
+    body = line.split("pwl(", 1)[1].rstrip(")").replace("\n+", " ").replace("{vdd}", "1")
+    values = np.array(body.split(), dtype=float)
+    return values[0::2], values[1::2]
+
+
+def test_reference_source_has_20_ps_edges_on_the_stepped_edges():
+    times, levels = pwl_points(bench.reference_source(625e6, -0.02, 5, 8))
+    assert np.all(np.diff(times) > 0)
+    rises = times[1:][(levels[1:] == 1) & (levels[:-1] == 0)]
+    starts = times[:-1][(levels[1:] == 1) & (levels[:-1] == 0)]
+    assert rises - starts == pytest.approx(20e-12, abs=1e-18)
+    middles = (rises + starts) / 2
+    assert middles == pytest.approx([bench.reference_edge(index, 625e6, -0.02, 5) for index in range(10)], abs=1e-16)
+    falls = times[:-1][(levels[1:] == 0) & (levels[:-1] == 1)]
+    # each high phase is half of its own period
+    assert falls[6] - starts[6] == pytest.approx(0.8e-9 / 0.98, abs=1e-16)
+    assert falls[3] - starts[3] == pytest.approx(0.8e-9, abs=1e-16)
+
+
+def test_stepped_replaces_the_pulse_reference_alone():
+    stimulus = "Vsupply vdd 0 {vdd}\nVref ref_source 0 pulse(0 1 1n)\nRref ref_source ref_in 50\n"
+    assert bench.stepped(stimulus, "Vref ref_source 0 pwl(0 0 1n 1)") == (
+        "Vsupply vdd 0 {vdd}\nVref ref_source 0 pwl(0 0 1n 1)\nRref ref_source ref_in 50\n")
+    with pytest.raises(bench.BenchError):
+        bench.stepped("Vsupply vdd 0 {vdd}\n", "Vref ref_source 0 pwl(0 0 1n 1)")
+
+
+# Model parameters
+
+def test_locked_point_averages_the_8_periods_before_the_step():
+    from pawl import lockrun
+
+    count = 40
+    references = 1e-8 + 1.6e-9 * np.arange(count)
+    vctrl = np.where(np.arange(count) < 24, 0.40, 0.41)
+    vctrl[24:32] = 0.42 + 0.001 * np.arange(8)
+    overlap = np.full(count, 30e-12)
+    overlap[24:32] = 12e-12
+    record = lockrun.Record(references=references, errors=np.zeros(count), ring_edges=np.full(count, 8),
+                            vctrl=vctrl, energy=np.ones(count), end=references[-1] + 1.6e-9, clock=references,
+                            capture=references[:0], capture_edges=np.zeros(0, dtype=int), overlap=overlap,
+                            step=float(references[32]))
+    vctrl_locked, reset = bench.locked_point(record)
+    assert vctrl_locked == pytest.approx(0.4235, abs=1e-9)
+    assert reset == pytest.approx(12e-12)
+    record.overlap[30] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.locked_point(record)
+    record.step = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.locked_point(record)
+
+
+# The step against the model
+
+def curved_band():
+    """A band of 5.3 GHz at 0.2 V falling along a parabola, -2 GHz/V at 0.2 V and -4 GHz/V at 0.5 V."""
+    voltage = np.linspace(*SPAN, 300)
+    frequency = 5.3e9 - 2e9 * (voltage - 0.2) - (2e9 / 0.6) * (voltage - 0.2) ** 2
+    return bench.band_fit(voltage, frequency, SPAN)
+
+
+def model_record(loop, vctrl=0.35, static=-0.3e-12, before=40, after=30):
+    """A record whose response to the step is the model's own, in the record's sign, on a static error."""
+    from pawl import lockrun, model
+
+    response = model.step_errors(loop, after, bench.REFERENCE_STEP)
+    errors = np.concatenate((np.full(before, static), static - response))
+    count = before + after
+    references = 1e-8 + 1.6e-9 * np.arange(count)
+    return lockrun.Record(references=references, errors=errors, ring_edges=np.full(count, 8),
+                          vctrl=np.full(count, vctrl), energy=np.ones(count), end=references[-1] + 1.6e-9,
+                          clock=references, capture=references[:0], capture_edges=np.zeros(0, dtype=int),
+                          overlap=np.full(count, 15e-12), step=float(references[before]))
+
+
+FILTER = (5e3, 30e-15, 350e-15)
+
+
+def a_loop(**changes):
+    from pawl import model
+
+    values = dict(fref=625e6, ring_gain=-3e9, ring_freq=5e9, icp=100e-6, r_filter=5e3, c_ripple=30e-15,
+                  c_main=350e-15, reset_width=15e-12)
+    return model.Loop(**(values | changes))
+
+
+def test_model_loop_takes_the_band_gain_at_the_locked_vctrl():
+    record = model_record(a_loop(), vctrl=0.35)
+    curve = ((-30e-12, 0.0, 30e-12), (-2.5e-15, 0.0, 2.7e-15))
+    loop = bench.model_loop(record, curved_band(), (110e-6, 90e-6, curve), FILTER)
+    assert loop.charge_curve == curve
+    assert loop.ring_gain == pytest.approx(-3e9, rel=1e-3)
+    assert loop.ring_freq == pytest.approx(5.3e9 - 0.3e9 - 0.075e9, rel=1e-4)
+    assert loop.icp == pytest.approx(100e-6)
+    assert loop.source_minus_sink == pytest.approx(20e-6)
+    assert loop.reset_width == pytest.approx(15e-12)
+    assert (loop.r_filter, loop.c_ripple, loop.c_main) == FILTER
+
+
+def test_model_loop_refuses_a_lock_outside_the_fitted_band():
+    with pytest.raises(bench.BenchError, match="outside"):
+        bench.model_loop(model_record(a_loop(), vctrl=0.49), curved_band(), (100e-6, 100e-6, None), FILTER)
+
+
+@pytest.mark.parametrize("scale, least, most", [(1.0, 0.0, 1e-9), (0.5, 20.0, 100.0), (2.0, 20.0, 100.0)])
+def test_the_model_against_its_own_response(tmp_path, scale, least, most):
+    record = model_record(a_loop())
+    difference, predicted = bench.step_comparison(record, a_loop(icp=100e-6 * scale), tmp_path)
+    assert least <= difference <= most
+    table = np.loadtxt(tmp_path / "step.txt")
+    assert table.shape == (30, 3)
+    # a slower reference leaves the ring early, positive in the model's sign, 32.65 ps in the first period
+    assert table[0, 1] == pytest.approx(1.6e3 / 0.98 - 1.6e3, abs=1e-3)
+    assert table[:, 2] == pytest.approx(predicted * 1e12, abs=1e-4)
+
+
+def test_a_charge_curve_that_halves_long_pulses_shows_against_a_linear_record(tmp_path):
+    record = model_record(a_loop())
+    # 100 uA up to 10 ps, then half of that
+    curve = ((-100e-12, -10e-12, 0.0, 10e-12, 100e-12), (-5.5e-15, -1e-15, 0.0, 1e-15, 5.5e-15))
+    difference, _ = bench.step_comparison(record, a_loop(charge_curve=curve), tmp_path)
+    assert difference > 10
+    difference, _ = bench.step_comparison(record, a_loop(charge_curve=((-1e-10, 0.0, 1e-10), (-1e-14, 0.0, 1e-14))))
+    assert difference < 1e-6
