@@ -706,17 +706,26 @@ def blocks(setting):
 
 
 def search_band(setting, span, vtap):
-    """The band that the logic's search keeps for 8 x fref: coarse code first at mid-range, then fine at the fast tap."""
+    """The band that pawl_ctrl's search keeps for 8 x fref.
+
+    Coarse is set bit by bit at mid-range, each trial counted at its own
+    overlap-centre fine code and kept unless it counts fast, then fine at
+    the fast tap. Only the trials and the kept coarse code's bands are ramped.
+    """
     middle = sum(span) / 2
 
     def ramps(codes):
         done = run_decks(setting, {f"ramp_c{coarse}_f{fine}": ramp_deck(setting, coarse, fine, span) for coarse, fine in codes})
         return {code: band_fit(*band_curve(done[f"ramp_c{code[0]}_f{code[1]}"][0]), span) for code in codes}
 
-    middles = ramps([(coarse, FINE_CODES // 2) for coarse in range(COARSE_CODES)])
-    coarse = min(middles, key=lambda code: abs(middles[code]["fit"](middle) - TARGET_LOOP))[0]
-    bands = ramps([(coarse, fine) for fine in range(FINE_CODES) if fine != FINE_CODES // 2])
-    bands[coarse, FINE_CODES // 2] = middles[coarse, FINE_CODES // 2]
+    trials = ramps(sorted(model.OVERLAP_FINE.items()))
+    coarse = 0
+    for bit in (2, 1):
+        code = (coarse | bit, model.OVERLAP_FINE[coarse | bit])
+        if round(COUNT_PERIODS * trials[code]["fit"](middle) / TARGET_LOOP) <= COUNT_PERIODS:
+            coarse |= bit
+    bands = {code: band for code, band in trials.items() if code[0] == coarse}
+    bands |= ramps([(coarse, fine) for fine in range(FINE_CODES) if (coarse, fine) not in bands])
     code = capture_band(bands, coarse, TARGET_LOOP, vtap)
     return code, bands[code]
 
