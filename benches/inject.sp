@@ -119,7 +119,8 @@ Cw_in_window in_window 0 {cwire}
 .ic v(xsel.enable)={vdd*inject*(1-capture)} v(xsel.enhalf)={vdd*(1-inject*(1-capture))}
 .ic v(xsel.armed)={vdd*inject*(1-capture)} v(xsel.started)={vdd*inject*(1-capture)}
 
-.option method=trap
+* The operating point at ff needs the gmin and the 1 Gohm shunt.
+.option method=trap gmin=1e-10 rshunt=1e9
 .csparam vhalf={vhalf} vfb={vfb} vrefmid={vrefmid} tref={tref} periods={periods}
 .csparam tfirst={tfirst} vctrl_start={vctrl} capture={capture} fast={fast} t_enable={t_enable}
 .csparam capture_periods={capture_periods}
@@ -402,7 +403,7 @@ print offset_ps offset_min_ps offset_max_ps e_ps e_detector_ps locked_ps
 * ring edges for the spur
 set wr_singlescale
 set wr_vecnames
-wrdata inject_edges.txt v(fbp) v(refp) v(fbn) v(refn)
+wrdata inject_edges.txt v(fbp) v(refp) v(fbn) v(refn) v(xring.stage1p) v(xring.stage1n) v(sel)
 end
 .endc
 
