@@ -119,8 +119,7 @@ Cw_in_window in_window 0 {cwire}
 .ic v(xsel.enable)={vdd*inject*(1-capture)} v(xsel.enhalf)={vdd*(1-inject*(1-capture))}
 .ic v(xsel.armed)={vdd*inject*(1-capture)} v(xsel.started)={vdd*inject*(1-capture)}
 
-* The operating point at ff needs the gmin and the 1 Gohm shunt.
-.option method=trap gmin=1e-10 rshunt=1e9
+.option method=trap
 .csparam vhalf={vhalf} vfb={vfb} vrefmid={vrefmid} tref={tref} periods={periods}
 .csparam tfirst={tfirst} vctrl_start={vctrl} capture={capture} fast={fast} t_enable={t_enable}
 .csparam capture_periods={capture_periods}
