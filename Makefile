@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIG := signoff/pawl_tune.toml
 CORNER ?= tt
 
-.PHONY: all venv test blocks loop sim plots signoff ci clean
+.PHONY: all venv test blocks loop inject sim plots signoff ci clean
 
 all: test
 
@@ -22,7 +22,7 @@ test: $(STAMP)
 	$(PY) -m pytest -q tests
 
 # one bench at one corner, through signoff
-blocks loop: $(STAMP)
+blocks loop inject: $(STAMP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the same bench outside signoff, folders under build/bench

@@ -55,6 +55,38 @@ reference edge. The pump then pulls the ring in from the fast side. We cannot wa
 instead: with the pump off, the frequency error shows every period as a static error of
 8 Tring - Tref, tens of ps against in_window's 5 ps, so in_window would never rise.
 
+The inject bench (``pawl/inject.py``, a command bench of the configuration) checks this capture
+on the ring, div8, selgen and refrx, with vring and vctrl forced. It runs 2.5 and 5.0 GHz with the
+ring 1.5% and 8% fast, in a band that holds each target inside the control range, and raises
+inj_en just after a reference rising edge, as the logic will. A short free run first sets vctrl
+(secant steps until the ring is within 0.15% of its target) and finds the ring's edges, so that
+the reference falls at one of two ring phases. At 0.05 of a ring period ahead of an fb rising edge
+the first-window flop misses that edge and the window opens late (1.6 to 1.75 ring periods after
+the fall at ss); at 0.3 it opens as early as it can and the first hold is longest. A reference
+edge counts as injected when sel is high as refp crosses its middle, sel falls within 150 ps of
+it and the ring makes eight rising edges from half a ring period after it to the next reference
+edge. Two reference periods are checked from the first one after inj_en, in each of the 8 runs.
+
+.. list-table:: Inject bench, ``signoff sim signoff/pawl_tune.toml inject``, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Reference periods not injected
+     - CPU-minutes
+   * - tt
+     - 0
+     - 2.39
+   * - ss
+     - 0
+     - 2.52
+   * - ff
+     - 0
+     - 2.40
+
+Newton stops at steps of 3.4 ps in most ff runs, so ff runs at 2.5 ps, and any run that stops is
+run again at 1 ps. The ss figure includes a second search step for one case, which the band table
+now starts from.
+
 Blocks
 ------
 
@@ -72,8 +104,9 @@ Blocks
        the node), 30 fins each. At mid-range the split is 39.5/60.5.
    * - delay_stage, mux_stage
      - Pseudo-differential stages with 3 base fins and coarse legs of 2 and 6 fins behind series
-       switches, weak output latches, and an idle-path dummy in each delay stage that copies the
-       multiplexer's idle reference path.
+       switches, weak output latches, and an idle-path dummy in each delay stage. In mux_stage
+       each path has its own 16-fin select devices between its input devices and the outputs,
+       so the idle path's inputs never reach the ring.
    * - div8
      - Four TSPC flops in a twisted ring, with a steering term that brings the unused states back
        into the count.
@@ -119,23 +152,27 @@ lower and the worst gain spread at tt moved from 1.755 to 1.759.
      - Worst gain spread
      - Pushing (%/%)
    * - tt
-     - 1.81
-     - 7.17
-     - 56.8%
-     - 1.76
-     - 0.057
+     - 1.78
+     - 7.08
+     - 56.7%
+     - 1.79
+     - 0.078
    * - ss
-     - 1.67
-     - 6.01
-     - 46.4%
-     - 2.02
-     - 0.014
-   * - ff
+     - 1.66
+     - 5.95
+     - 46.1%
      - 1.99
-     - 8.59
-     - 61.1%
-     - 1.41
-     - 0.079
+     - 0.009
+   * - ff
+     - 1.95
+     - 8.44
+     - 61.2%
+     - 1.37
+     - 0.082
+
+These figures come from ``python -m pawl.bench blocks`` at each corner, run outside signoff with the
+multiplexer whose select devices sit at its outputs. Against the old multiplexer the band edges
+moved by 1 to 2%, and every row kept its margin.
 
 The ring slows as vctrl rises. Near 5 GHz at tt the gain is about -3 GHz/V, or k = -0.6 /V. The
 tuned part is an nMOS with its gate on vctrl and a pMOS with its gate on the node, both of whose

@@ -155,15 +155,18 @@ Findings F1 to F10 follow, with the same columns.
        limit (above 1.8 ns at ff), so it covers every fast error.
      - ``benches/div8_selgen.sp``: 2.05 ns at ff, 3.26 ns at tt, 4.87 ns at ss.
        ``benches/inject.sp`` at 5 GHz with the ring 1.6%, 3% and 8% fast and at 2.5 GHz with it
-       8% fast: every reference edge lands in a window, 8 edges a period. The inject row of the
-       configuration is *pending*.
+       8% fast: every reference edge lands in a window, 8 edges a period. The inject bench of the
+       configuration runs 2.5 and 5.0 GHz, 1.5% and 8% fast, from two ring phases at every
+       corner: no period missed (row inject).
    * - F3
      - The reference's falling edge reaches the multiplexer's idle path in mid-cycle and kicks
        the ring once a reference period, -30.6 dBc at tt against -35 dBc.
      - major
-     - Not fixed yet. The fix goes at the cause in ``circuits/mux_stage.sp``, keeping the two
-       paths matched.
-     - spur row of the loop bench, *pending*.
+     - The select devices of mux_stage sit between the input devices and the outputs, so the
+       idle path never reaches the ring. The kick is gone (-48.4 dBc in the emulated lock at tt),
+       but the loop's spur is now set by a static stretch of the injected cycle that comes from
+       refrx's unmatched refp and refn (``doc/failures.rst``).
+     - ``benches/inject.sp`` in emulated lock; spur row of the loop bench, *pending*.
    * - F4
      - CI took 153 CPU-minutes with 7 of 27 items measured, over the 150 that a 2-core machine
        allows.

@@ -91,6 +91,22 @@ Ring decks under ``benches/ring_free.sp``, 32 bands at three corners with vring 
 - The fine range of one coarse code is 1.47 to 1.56, below the 1.6 of the plan, with the split held
   at 40/60. Left as is: the bands still overlap by over 50%.
 
+- The reference's falling edge kicked the ring once a period (review F3). The multiplexer's select
+  devices sat at the rails, so the idle reference path's input devices stayed on the outputs, and
+  each refp edge switched them onto floating rail nodes and changed the load that the outputs saw.
+  In the emulated lock of ``benches/inject.sp`` at tt, coarse 3 fine 3, the cycle in which refp
+  falls was 5.5 ps short and the flat mux outputs stepped by 25 to 33 mV, for -30.4 dBc. The select
+  devices now sit between the input devices and the outputs: the step is 1.0 to 1.4 mV, the cycles
+  of a period lie within 1.6 ps of each other and the same deck gives -48.4 dBc. The ring is 0.4%
+  slower in that band.
+- Other multiplexers tried in the same deck, each with the ring's own period on target, all leave
+  the detector's error with injection at 4.4 to 5.8 ps, against 4.43 ps for the one kept: the
+  idle internal nodes pulled to the far rail by 1-fin and 2-fin devices (5.15 and 4.72 ps), the
+  internal nodes of each path joined into an inverter and a transmission gate (5.80 ps, ring 2.8%
+  faster), the output latch at 3 fins (4.47 ps), select devices of 8 fins (4.84 ps) and select
+  devices of 20 nMOS and 12 pMOS fins (4.64 ps). That error is what the loop turns into the spur
+  (below).
+
 div8 and selgen
 ---------------
 
@@ -224,6 +240,28 @@ The whole loop
 - Every deck with a .control block and a .tran line ran its analysis twice under ngspice -b. The
   analysis now stands only in the .control block.
 
+Inject bench
+------------
+
+``pawl/inject.py`` at tt, ss and ff.
+
+- At 2.5 GHz, 50 steps a ring cycle stopped Newton within the first 0.25 ns ("timestep too small"
+  at ref_in), at 6.7 ps and at 7.4 ps with a 20 fF pad on ref_in, and 5 ps stopped a capture run.
+  The step is now at most 3.4 ps.
+- At ff, 3.4 ps stopped eight of the thirteen runs, and their reruns at 1 ps took the bench to
+  6.75 CPU-minutes. ff now runs at 2.5 ps: 2.40 CPU-minutes and no rerun.
+- With biasgen in the bench, tt took 3.27 CPU-minutes, over the 3 that the bench may take. vring
+  now comes from a 0.58 V source, and the search finds vctrl for the ring's frequency whatever
+  vring is: 2.39 CPU-minutes.
+- At ss the ideal vring made band (1, 1) need 0.236 V for 2.54 GHz, below the control range, and
+  the first replacement, band (1, 0), could not reach it at all: the secant search asked for
+  -3 V and the ring stopped. The search now fails with the band's name when it leaves 0 to vdd,
+  and ss uses band (1, 2) at 0.360 V.
+- ``benches/inject.sp`` in emulated lock does not find its operating point at ff ("timestep too
+  small" at node c0) with either multiplexer, for coarse 3 fine 0 and for coarse 2 fine 3 near
+  0.49 V. A gmin of 1e-10 with a 1 Gohm shunt got one run through at 0.46 V but not the next at
+  0.49 V, so the emulated-lock figures below have no ff column.
+
 Attempts at missed limits
 -------------------------
 
@@ -240,6 +278,23 @@ spur (at most -35 dBc at 5 GHz)
 
   Measured since, not an attempt: the locked loop run gives -29.6 dBc at tt, -28.7 dBc at ss and
   -32.4 dBc at ff (loop bench, schematic, last 16 periods).
+  3. Select devices of mux_stage between the input devices and the outputs: the kick is gone
+     (emulated lock at tt -48.4 dBc, against -30.4 dBc before), but the loop bench at tt still
+     gives -29.8 dBc. The ring's cycles now differ only in the one that follows each injected
+     edge, 204.3 ps against 199.2 ps for the others at fbp, a static stretch of 5.1 ps. The
+     emulated lock shows its source: with the ring's own period on target, the detector sees the
+     own eighth edge 4.4 ps after the reference, and the loop speeds the ring up until the
+     injected cycle takes up that error. The injected edge is late because refp and refn are not
+     a matched pair (refn falls 3.9 ps after refp rises and takes 26 ps against fbn's 20 ps,
+     from refrx's 1-fin output nMOS against 2-fin pMOS), and the window closes 49 ps after the
+     reference edge, in the middle of stage 2's transition. The old multiplexer hid this, because
+     its idle path loaded the outputs so that the reference path was 3 ps faster.
+     With refrx's two output nMOS at 2 fins (a scratch copy, not the committed refrx) the skew
+     turns to -5.6 ps, the emulated lock's detector error to -0.42 ps and the loop bench at tt,
+     band (2, 5), locks with a settled error of 0.23 ps and a spur of -39.4 dBc. The spur row
+     needs that change in refrx, and the refn dummy loads rebalanced with it.
+     At ss (coarse 3 fine 5) the emulated lock gives -57.9 dBc and a step of 0.3 to 0.4 mV at the
+     reference's falling edge, and the detector's error with injection is 2.93 ps.
 
 lock_typical (largest detector error over the last 32 periods at most 3 ps, tt)
   1. Loop bench from a dc start with gmin of 1e-10 and a 1 Gohm shunt, band (2, 5), 40 periods,

@@ -52,9 +52,10 @@ which is not written yet.
 | supply power of the analog blocks (mW) | 0.335 | | | at most 6 | loop, schematic |
 | reference spur (dBc) | -29.6 | -28.7 | -32.4 | at most -35 | loop, schematic |
 
-The loop locks at every corner. The spur misses its limit, because the reference's falling edge
-still kicks the ring through the multiplexer's idle path, and it stands in `signoff/pending` with
-every other open row. The power figure covers the analog blocks only, as the logic is not built.
+The loop locks at every corner. The spur misses its limit. The kick of the reference's falling edge
+through the multiplexer's idle path is gone, but the cycle after each injected edge is still about
+5 ps long at tt, because refrx's refn lags refp, and the row stands in `signoff/pending` with every
+other open row. The power figure covers the analog blocks only, as the logic is not built.
 `doc/design_notes.rst` explains the capture sequence and the runs.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
