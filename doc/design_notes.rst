@@ -249,7 +249,8 @@ rises 100 ps after the first reference falling edge, and the first injected edge
 for 60 reference periods more. That is 78 reference periods (125 ns) of the whole IP on
 transistors, about 630 FinFETs.
 
-Loop bench runs of the committed netlists, schematic, 625 MHz reference:
+Loop bench runs (``python -m pawl.bench loop`` outside signoff, with the multiplexer whose select
+devices sit at its outputs), schematic, 625 MHz reference:
 
 .. list-table::
    :header-rows: 1
@@ -265,31 +266,31 @@ Loop bench runs of the committed netlists, schematic, 625 MHz reference:
      - Spur (dBc)
    * - tt
      - (2, 5)
-     - 8.8%
-     - 135.5
-     - 0.21
+     - 7.6%
+     - 113.6
+     - 0.29
      - 0
      - 0
      - 0.335
-     - -29.6
+     - -29.8
    * - ss
      - (3, 5)
-     - 5.9%
-     - 98.5
-     - 1.06
+     - 5.4%
+     - 88.9
+     - 0.91
      - 0
      - 0
      - 0.327
-     - -28.7
+     - -32.7
    * - ff
-     - (2, 2)
-     - 3.6%
-     - 77.2
-     - 0.22
+     - (2, 3)
+     - 8.7%
+     - 144.2
+     - 0.14
      - 0
      - 0
-     - 0.393
-     - -32.4
+     - 0.394
+     - -32.9
 
 .. image:: plots/lock_tt.png
 
@@ -299,8 +300,17 @@ the fast tap sits in the low-gain end of the band, and G grows from about 0.08 t
 climbs. The ss run is why the lock run lasts 60 periods after the pump turns on. With 52, the
 largest error over the last 32 periods was 3.9 ps. After the pull-in, the ss error keeps creeping
 by about 0.05 ps a period for tens of periods, which points at a slow settling inside the pump or
-bias rather than the loop itself. The spur misses the specification's -35 dBc at every corner, as
-the reference's falling edge still kicks the ring through the multiplexer (review F3).
+bias rather than the loop itself.
+
+The spur misses the specification's -35 dBc at every corner. The kick of the reference's falling
+edge through the multiplexer is gone (review F3), and the ring's cycles are now even except the
+one after each injected edge, which is 4.1 to 5.1 ps long (204.3 ps against 199.2 ps at tt). The
+detector sees the ring's own eighth edge, and the loop trims the ring until that edge meets the
+reference, but the injected edge then starts the next period late, because refn falls 3.9 ps after
+refp rises at tt and the window closes during stage 2's transition. A static stretch e of the
+cycle gives a spur of about 20 log10(1.026 f e), so 5 ps at 5 GHz alone is -31.8 dBc and -35 dBc needs
+3.5 ps. Scratch runs with refrx's two output nMOS at 2 fins (not committed) gave -39.4 dBc at tt;
+``doc/failures.rst`` has the figures.
 
 The power row counts only the analog blocks. The logic is not built yet.
 

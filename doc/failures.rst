@@ -280,7 +280,8 @@ spur (at most -35 dBc at 5 GHz)
   -32.4 dBc at ff (loop bench, schematic, last 16 periods).
   3. Select devices of mux_stage between the input devices and the outputs: the kick is gone
      (emulated lock at tt -48.4 dBc, against -30.4 dBc before), but the loop bench at tt still
-     gives -29.8 dBc. The ring's cycles now differ only in the one that follows each injected
+     gives -29.8 dBc (-32.7 dBc at ss and -32.9 dBc at ff, all locked with 8 edges in every
+     period). The ring's cycles now differ only in the one that follows each injected
      edge, 204.3 ps against 199.2 ps for the others at fbp, a static stretch of 5.1 ps. The
      emulated lock shows its source: with the ring's own period on target, the detector sees the
      own eighth edge 4.4 ps after the reference, and the loop speeds the ring up until the
