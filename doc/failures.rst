@@ -292,7 +292,8 @@ spur (at most -35 dBc at 5 GHz)
      its idle path loaded the outputs so that the reference path was 3 ps faster.
      With refrx's two output nMOS at 2 fins (a scratch copy, not the committed refrx) the skew
      turns to -5.6 ps, the emulated lock's detector error to -0.42 ps and the loop bench at tt,
-     band (2, 5), locks with a settled error of 0.23 ps and a spur of -39.4 dBc. The spur row
+     band (2, 5), locks with a settled error of 0.23 ps and a spur of -39.4 dBc (ss -47.9 dBc,
+     settled 0.85 ps; ff -42.5 dBc, settled 0.08 ps; 8 edges in every period). The spur row
      needs that change in refrx, and the refn dummy loads rebalanced with it.
      At ss (coarse 3 fine 5) the emulated lock gives -57.9 dBc and a step of 0.3 to 0.4 mV at the
      reference's falling edge, and the detector's error with injection is 2.93 ps.
