@@ -310,8 +310,7 @@ reference, but the injected edge then starts the next period late, because refn 
 refp rises at tt and the window closes during stage 2's transition. A static stretch e of the
 cycle gives a spur of about 20 log10(1.026 f e), so 5 ps at 5 GHz alone is -31.8 dBc and -35 dBc needs
 3.5 ps. Scratch runs with refrx's two output nMOS at 2 fins (not committed) gave -39.4 dBc at tt,
--47.9 dBc at ss and -42.5 dBc at ff;
-``doc/failures.rst`` has the figures.
+-47.9 dBc at ss and -42.5 dBc at ff, and ``doc/failures.rst`` has the figures.
 
 The power row counts only the analog blocks. The logic is not built yet.
 
