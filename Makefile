@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIG := signoff/pawl_tune.toml
 CORNER ?= tt
 
-.PHONY: all venv test blocks loop logic sim plots signoff ci clean lint
+.PHONY: all venv test blocks loop logic inject sim plots signoff ci clean lint
 
 all: test
 
@@ -22,7 +22,7 @@ test: $(STAMP)
 	$(PY) -m pytest -q tests
 
 # one bench at one corner, through signoff
-blocks loop: $(STAMP)
+blocks loop inject: $(STAMP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # pawl_ctrl around the loop model at tt, ss and ff, in build/logic/bench

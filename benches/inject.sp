@@ -402,7 +402,7 @@ print offset_ps offset_min_ps offset_max_ps e_ps e_detector_ps locked_ps
 * ring edges for the spur
 set wr_singlescale
 set wr_vecnames
-wrdata inject_edges.txt v(fbp) v(refp) v(fbn) v(refn)
+wrdata inject_edges.txt v(fbp) v(refp) v(fbn) v(refn) v(xring.stage1p) v(xring.stage1n) v(sel)
 end
 .endc
 
