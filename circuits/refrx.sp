@@ -23,13 +23,13 @@ Nmn_xc true comp vss vss nmos_lvt nfin=1 l=21n
 Nmp_xc true comp vdd vdd pmos_lvt nfin=1 l=21n
 
 * output drivers on vring
-* refp and refn must look like fbp and fbn to the multiplexer, so they swing to
-* vring and are deliberately weak. One nMOS fin (gate at vdd) and two pMOS fins
-* give about 26 ps rise and 20 ps fall, near fbp's 28 and 22 ps at 5 GHz. With
-* two fins each the reference edge still won the multiplexer by 7 ps.
-Nmn_drvp refp comp vss vss nmos_lvt nfin=1 l=21n
+* refp and refn swing to vring like fbp and fbn, and are weak so that their
+* edges come near the ring's. The nMOS has two fins: with one, refn fell 3.9 ps
+* after refp rose, the injected edge started late and the locked cycle after it
+* ran 4 to 5 ps long, which set the spur at -30 dBc at tt.
+Nmn_drvp refp comp vss vss nmos_lvt nfin=2 l=21n
 Nmp_drvp refp comp vring vdd pmos_lvt nfin=2 l=21n
-Nmn_drvn refn true vss vss nmos_lvt nfin=1 l=21n
+Nmn_drvn refn true vss vss nmos_lvt nfin=2 l=21n
 Nmp_drvn refn true vring vdd pmos_lvt nfin=2 l=21n
 
 * output cross-coupled pair, weak, holds refp and refn complementary
