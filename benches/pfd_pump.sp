@@ -25,6 +25,8 @@ pfd and charge pump testbench
 .param en_level=1
 .param fast_level=0
 .param t_timeout=1
+.param ref_skip=0
+.param hold_sample=0
 .param iref_nominal=12.5u
 
 * supplies
@@ -32,7 +34,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * ref and fb from two matched sources, fb shifted by skew
-Vref ref_source 0 PULSE(0 {vdd} {t_first} 20p 20p {tper/2-20p} {tper})
+Vref ref_source 0 PULSE(0 {vdd} {t_first+ref_skip*tper} 20p 20p {tper/2-20p} {tper})
 Vfb fb_source 0 PULSE(0 {vdd} {t_first+skew} 20p 20p {tper/2-20p} {tper})
 Vwin win_source 0 PULSE(0 {vdd} {t_first+skew+win_open} 20p 20p {win_close-win_open-20p} {tper})
 Rref_source ref_source ref_line 50
@@ -71,7 +73,7 @@ Iref iref 0 {iref_nominal}
 
 * blocks under test
 Xpfd ref fb win en timeout up upb dn dnb in_window vdd vss pfd
-Xpump up upb dn dnb iref en preset fast vcp vctrl vc_lo vc_hi vdd vss cpump
+Xpump up upb dn dnb iref en preset fast win timeout vcp vctrl vc_lo vc_hi vdd vss cpump
 Xfilter vcp vctrl vss lfilter
 
 * vctrl stand-in
@@ -81,6 +83,10 @@ Vhold hold 0 PWL(0 {hold_fraction*vdd} 1n {hold_fraction*vdd} {1n+t_ramp} {(hold
 Vrelease release 0 PWL(0 1 {t_release} 1 {t_release+1p} 0)
 Shold_cp hold vcp release 0 hold_switch
 Shold_ctrl hold vctrl release 0 hold_switch
+* The current cases also hold the pump's sampling node, which is cut off
+* from vcp while win is high.
+Vsample_hold sample_hold 0 {hold_sample}
+Shold_sample hold xpump.sample sample_hold 0 hold_switch
 .model hold_switch sw(vt=0.5 vh=0 ron=0.01 roff=1e12)
 
 * next-stage load on the window flag
@@ -89,8 +95,8 @@ Nload_p load_out in_window vdd vdd pmos_lvt nfin=2 l=21n
 
 .csparam vsupply={vdd}
 
-* start from a reset detector
-.ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0
+* start from a reset detector and no time-out held in the pump
+.ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0 v(xpump.held)=0
 
 .control
 set noaskquit
@@ -120,6 +126,7 @@ alterparam hold_rise=0
 * Long single pulses through the detector, read once the switches settle and
 * before the balance loop answers the dummy node excursion. The late reading,
 * 50 to 80 ps after the edge, shows how far that answer moves the current.
+alterparam hold_sample=1
 foreach fraction 0.35 0.386 0.5 0.593 0.7 0.8 0.85
   alterparam t_first=0.5n
   alterparam hold_fraction=$fraction
@@ -157,6 +164,7 @@ foreach fraction 0.35 0.386 0.5 0.593 0.7 0.8 0.85
   let late_mismatch_pct = 100*(up_late-dn_late)/(0.5*(up_late+dn_late))
   echo "RESULT current vctrl_fraction=$fraction up_a=$&up_current dn_a=$&dn_current mismatch_pct=$&mismatch_pct late_up_a=$&up_late late_dn_a=$&dn_late late_mismatch_pct=$&late_mismatch_pct"
 end
+alterparam hold_sample=0
 
 * net charge per reference period against skew, at vlo, mid and vhi
 * The window flag cases at 3 ps and 8 ps run at mid-range only.
@@ -200,9 +208,14 @@ echo "RESULT outside skew=-400p up_peak_v=$&up_peak dn_peak_v=$&dn_peak"
 * reference edge missing, window ended by the select time-out
 * fb sets dn with no reference edge in the window. The time-out 300 ps after
 * fb must reset the detector, so dn is about 300 ps wide and stays low after.
+* win falls 40 ps after the time-out rises, as selgen ends the window. The
+* pump's charge must stay off vcp: at most 7.8 ps of pump current, 2 mV on
+* the filter, so that the four windows before the watchdog acts and the first
+* one after the reference returns move vctrl by less than 10 mV.
 alterparam t_first=0.7n
 alterparam hold_fraction=0.593
 alterparam skew=-400p
+alterparam win_close=340p
 alterparam t_timeout=0.6n
 reset
 tran 1p 2.05n 0 1p
@@ -214,11 +227,34 @@ meas tran dn_after max v(dn) from=0.75n to=1.85n
 meas tran up_after max v(up) from=0.05n to=2n
 let charge = 1
 meas tran charge integ i(Vhold) from=0.2n to=1.9n
+meas tran sample_peak max v(xpump.sample) from=0.2n to=1.9n
+meas tran sample_restored find v(xpump.sample) at=1.65n
+meas tran hold_level find v(hold) at=1.65n
 let equivalent_ps = 1e12*charge/icp_ref
-echo "RESULT timeout dn_width=$&dn_width dn_after_v=$&dn_after up_peak_v=$&up_after equivalent_ps=$&equivalent_ps"
-if dn_width < 250p | dn_width > 350p | dn_after > 0.1 | up_after > 0.1
+let restored_mv = 1e3*(sample_restored - hold_level)
+echo "RESULT timeout dn_width=$&dn_width dn_after_v=$&dn_after up_peak_v=$&up_after equivalent_ps=$&equivalent_ps sample_peak_v=$&sample_peak sample_restored_mv=$&restored_mv"
+if dn_width < 250p | dn_width > 350p | dn_after > 0.1 | up_after > 0.1 | abs(equivalent_ps) > 7.8
   echo "FAIL timeout"
 end
+
+* time-out window, then a window with both edges at zero skew
+* The sampling node, restored after the time-out, joins vcp at the end of the
+* second window. Its error adds to the zero-skew charge.
+alterparam t_first=0.5n
+alterparam skew=0
+alterparam ref_skip=1
+alterparam win_close=300p
+alterparam t_timeout=0.76n
+reset
+tran 1p 3.65n 0 1p
+let charge = 1
+meas tran charge integ i(Vhold) from=0.2n to=3.5n
+let equivalent_ps = 1e12*charge/icp_ref
+echo "RESULT timeout_then_lock equivalent_ps=$&equivalent_ps"
+if abs(equivalent_ps) > 7.8
+  echo "FAIL timeout_then_lock"
+end
+alterparam ref_skip=0
 alterparam t_timeout=1
 
 * pump and detector disabled, ref leading by 20 ps

@@ -1,6 +1,6 @@
 * cpump: current-steering charge pump with enable, preset and vctrl window
 
-.subckt cpump up upb dn dnb iref en preset fast vcp vctrl vc_lo vc_hi vdd vss
+.subckt cpump up upb dn dnb iref en preset fast win timeout vcp vctrl vc_lo vc_hi vdd vss
 + params: vlo_fraction=0.386 vhi_fraction=0.8 fast_position=0.25
 
 * reference diode and its copy into the nMOS side
@@ -27,9 +27,9 @@ Nmn_src src_n bias_n vss vss nmos_lvt nfin=62 l=84n
 Nmp_src src_p bias_p vdd vdd pmos_lvt nfin=256 l=84n
 
 * steering switches, wide so each drops under 90 mV at the ends of the range
-Nmp_up_out vcp gate_up_out src_p vdd pmos_lvt nfin=16 l=21n
+Nmp_up_out sample gate_up_out src_p vdd pmos_lvt nfin=16 l=21n
 Nmp_up_dummy dummy gate_up_dummy src_p vdd pmos_lvt nfin=16 l=21n
-Nmn_dn_out vcp gate_dn_out src_n vss nmos_lvt nfin=16 l=21n
+Nmn_dn_out sample gate_dn_out src_n vss nmos_lvt nfin=16 l=21n
 Nmn_dn_dummy dummy gate_dn_dummy src_n vss nmos_lvt nfin=16 l=21n
 
 * dummy node
@@ -37,6 +37,61 @@ Nmn_dn_dummy dummy gate_dn_dummy src_n vss nmos_lvt nfin=16 l=21n
 * amplifier moves bias_p until this node sits at vctrl, which makes the up
 * current equal to the dn current at the present control voltage.
 Cdummy dummy vss {300f*cscale}
+
+* sampling capacitor
+* The pump charges it alone while win is high, and it joins vcp only after a
+* window that ended on a reference edge. After a time-out its charge is
+* thrown away: it is tied to dummy, which the balance amplifier holds at
+* vctrl, until the next window opens. 40 fF keeps a 100 ps pull-in pulse
+* below the up source's headroom, and lfilter keeps only 10 fF at vcp.
+Csample sample vss {40f*cscale}
+
+* commit switch, sample to vcp, open while win or timeout is high or a time-out is held
+* nfin=4, so its resistance is small against the filter's 5 kohm
+Nmn_commit sample commit vcp vss nmos_lvt nfin=4 l=21n
+Nmp_commit sample commitb vcp vdd pmos_lvt nfin=4 l=21n
+
+* restore switch, sample to dummy while a time-out is held and win is low
+* nfin=2 settles 40 fF within a ring period
+Nmn_restore sample restore dummy vss nmos_lvt nfin=2 l=21n
+Nmp_restore sample restoreb dummy vdd pmos_lvt nfin=2 l=21n
+
+* time-out latch, held = not preset and (timeout or (held and not win))
+* The time-out rises before win falls, so held is set while commit is still
+* open. It clears when the next window opens. It stays set when the watchdog
+* drops cp_en, so vctrl holds and the sampling node waits on dummy. The preset
+* also clears it, which gives it a defined state at power-up. Minimum size,
+* as it changes at most once a period.
+Nmn_win_inv winb win vss vss nmos_lvt nfin=1 l=21n
+Nmp_win_inv winb win vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_held_preset heldb preset_b held_mid vss nmos_lvt nfin=2 l=21n
+Nmn_held_to held_mid timeout vss vss nmos_lvt nfin=2 l=21n
+Nmn_held_keep held_mid held held_low vss nmos_lvt nfin=2 l=21n
+Nmn_held_win held_low winb vss vss nmos_lvt nfin=2 l=21n
+Nmp_held_preset heldb preset_b vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_held_to heldb timeout held_top vdd pmos_lvt nfin=1 l=21n
+Nmp_held_keep held_top held vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_held_win held_top winb vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_held_inv held heldb vss vss nmos_lvt nfin=1 l=21n
+Nmp_held_inv held heldb vdd vdd pmos_lvt nfin=1 l=21n
+
+* commit = nor(win, timeout, held), the pMOS stack at nfin=3
+Nmn_commit_w commit win vss vss nmos_lvt nfin=1 l=21n
+Nmn_commit_t commit timeout vss vss nmos_lvt nfin=1 l=21n
+Nmn_commit_h commit held vss vss nmos_lvt nfin=1 l=21n
+Nmp_commit_w commit_p1 win vdd vdd pmos_lvt nfin=3 l=21n
+Nmp_commit_t commit_p2 timeout commit_p1 vdd pmos_lvt nfin=3 l=21n
+Nmp_commit_h commit held commit_p2 vdd pmos_lvt nfin=3 l=21n
+Nmn_commit_inv commitb commit vss vss nmos_lvt nfin=2 l=21n
+Nmp_commit_inv commitb commit vdd vdd pmos_lvt nfin=2 l=21n
+
+* restore = nor(heldb, win)
+Nmn_restore_h restore heldb vss vss nmos_lvt nfin=1 l=21n
+Nmn_restore_w restore win vss vss nmos_lvt nfin=1 l=21n
+Nmp_restore_h restore_p heldb vdd vdd pmos_lvt nfin=2 l=21n
+Nmp_restore_w restore win restore_p vdd pmos_lvt nfin=2 l=21n
+Nmn_restore_inv restoreb restore vss vss nmos_lvt nfin=1 l=21n
+Nmp_restore_inv restoreb restore vdd vdd pmos_lvt nfin=1 l=21n
 
 * enable = en and not preset
 Nmn_preset_inv preset_b preset vss vss nmos_lvt nfin=1 l=21n
@@ -181,4 +236,18 @@ Cw_lo_outb lo_outb vss {cwire}
 Cw_preset_top preset_top vss {cwire}
 Cw_preset_bottom preset_bottom vss {cwire}
 Cw_preset_fast preset_fast vss {cwire}
+Cw_sample sample vss {cwire}
+Cw_winb winb vss {cwire}
+Cw_heldb heldb vss {cwire}
+Cw_held held vss {cwire}
+Cw_held_mid held_mid vss {cwire}
+Cw_held_low held_low vss {cwire}
+Cw_held_top held_top vss {cwire}
+Cw_commit commit vss {cwire}
+Cw_commitb commitb vss {cwire}
+Cw_commit_p1 commit_p1 vss {cwire}
+Cw_commit_p2 commit_p2 vss {cwire}
+Cw_restore restore vss {cwire}
+Cw_restoreb restoreb vss {cwire}
+Cw_restore_p restore_p vss {cwire}
 .ends cpump

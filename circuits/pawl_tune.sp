@@ -15,7 +15,7 @@ Xsel fbp fbn refp d7 inj_en sel selb win timeout vdd vss selgen
 * The ring slows as vctrl rises, so the detector's up (ring too slow) drives the pump's sink.
 * cp_en enables the pump and holds the detector in reset while low.
 Xpfd refp fbp win cp_en timeout up upb dn dnb in_window vdd vss pfd
-Xpump dn dnb up upb iref cp_en preset fast vcp vctrl vc_lo vc_hi vdd vss cpump
+Xpump dn dnb up upb iref cp_en preset fast win timeout vcp vctrl vc_lo vc_hi vdd vss cpump
 Xfilter vcp vctrl vss lfilter
 
 * output

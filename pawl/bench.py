@@ -430,7 +430,7 @@ def prep_deck(setting, fref, nodes):
              "Xrefrx ref_in refp refn vring vdd 0 refrx",
              "Xbias refp 0 vdd iref vring vdd 0 biasgen",
              f"Rring vring 0 {0.585 / RING_AMPS:.4g}",
-             "Xpump 0 vdd 0 vdd iref 0 vdd vdd vcp vctrl vc_lo vc_hi vdd 0 cpump",
+             "Xpump 0 vdd 0 vdd iref 0 vdd vdd 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
              "Xfilter vcp vctrl 0 lfilter",
              f".ic v(xpump.dummy)={guess:.4f} v(vctrl)={guess:.4f} v(vcp)={guess:.4f} v(refp)=0 v(refn)=0.58 "
              f"v(xrefrx.refb)={setting.vdd}",
@@ -532,7 +532,7 @@ def window_deck(setting):
     """
     low, high, length = WINDOW_RAMP
     lines = ["Vsupply vdd 0 {vdd}", f"Iref iref 0 {IREF_NOMINAL}",
-             "Xpump 0 vdd 0 vdd iref 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump", "Xfilter vcp vctrl 0 lfilter",
+             "Xpump 0 vdd 0 vdd iref 0 0 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump", "Xfilter vcp vctrl 0 lfilter",
              f"Vforce vctrl 0 pwl(0 {low} {length:.6g} {high})",
              "Clo vc_lo 0 1f", "Chi vc_hi 0 1f"]
     return (prologue(setting, "window comparator thresholds") + "\n".join(lines) + "\n"
