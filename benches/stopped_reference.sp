@@ -42,10 +42,12 @@ Rref ref_source ref_in 50
 .if (prep == 1)
 
 * biasgen and cpump under the reference, ring current in a resistor
+* The preset is on, as in the capture sequence, which also clears the pump's
+* time-out latch. Without it the operating point failed at ff.
 Xrefrx ref_in refp refn vring vdd 0 refrx
 Xbias refp 0 vdd iref vring vdd 0 biasgen
 Rring vring 0 3.25k
-Xpump 0 vdd 0 vdd iref 0 0 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump
+Xpump 0 vdd 0 vdd iref 0 vdd 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump
 Xfilter vcp vctrl 0 lfilter
 Vforce vctrl 0 {vctrl}
 

@@ -55,6 +55,68 @@ reference edge. The pump then pulls the ring in from the fast side. We cannot wa
 instead: with the pump off, the frequency error shows every period as a static error of
 8 Tring - Tref, tens of ps against in_window's 5 ps, so in_window would never rise.
 
+A stopped reference
+-------------------
+
+When the reference stops in lock, every window ends on the select time-out. The ring's eighth edge
+sets the pfd's fb-early state, no reference edge follows, and the time-out resets the pfd 2.05 ns
+(ff) to 4.87 ns (ss) later. The logic's watchdog drops ``cp_en`` and ``inj_en`` only after four
+div8 periods, so whatever the pump delivers in those windows reaches the filter first. In the
+first cut it did: the full pump current for the whole time-out, which is 0.5 to 1.3 V of vctrl a
+window against 380 fF, so vctrl sat at a rail before the watchdog acted.
+
+We looked at four ways out. The charge each leaves on the filter with the reference stopped is
+for 100 uA at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Option
+     - Charge on the filter, reference stopped
+     - Why taken or not
+   * - Time-out resets the pfd (first cut)
+     - 326 fC a window, a rail within the watchdog's delay
+     - The failing case.
+   * - A select time-out of 300 ps, apart from the first window's 1.8 ns limit
+     - 30 to 70 fC a window, 80 to 190 mV
+     - Still 30 times too much. The one timer already meets both limits (2.05 ns at ff).
+   * - fb-early pulse held back until the reference edge, by delaying both detector inputs
+       past the largest fast error (8% of 3.2 ns)
+     - none
+     - Two matched 300 ps delays carry several ps of random skew at 15 mV sigma, against a
+       static error budget of 3.6 ps, and add their delay and jitter to the loop.
+   * - Sampling capacitor, committed after a reference edge, thrown away on a time-out
+     - none while the reference is stopped, then once Csample x (restore error)
+     - Chosen. The restore voltage comes from the pump's dummy node.
+
+The pump's output switches now drive a 40 fF sampling capacitor (``sample`` in
+``circuits/cpump.sp``), which a transmission gate connects to vcp only while ``win``, ``timeout``
+and a time-out latch (``held``) are all low. In lock the window closes on the reference edge, the
+gate closes about 35 ps later and the period's charge moves on through the filter's resistor as
+before. A window that ends on its time-out sets ``held`` before ``win`` falls, so the gate stays
+open, and a second gate ties the sampling node to ``dummy`` until the next window opens. The
+balance amplifier already holds ``dummy`` at vctrl, so we get the restore voltage without a new
+buffer. A buffer that restored the node every period would add Csample times its offset to every
+period, 0.2 fC or 2 ps of static error for 5 mV, so the restore is used only after a time-out.
+``held`` stays set after the watchdog drops ``cp_en``, so vctrl is simply held on the main
+capacitor. The next window that opens clears it, and the preset clears it too, which also gives it
+a defined state at power-up.
+
+With the reference stopped, nothing is committed at all. The error reaches vctrl once, at the first
+window that closes on a reference edge again, as Csample times the difference between ``dummy``
+and vcp. The restore also shares the discarded charge with the 300 fF on ``dummy``, and at 0.3 V
+that is about 35 mV there before the balance loop pulls it back, so the worst single error is
+about 1.4 fC, 3.5 mV of vctrl.
+
+Most of the filter's ripple capacitance moved into the pump. lfilter keeps 10 fF at vcp, so the
+ripple capacitance is now 50 fF and the total 400 fF, against 30 fF and 380 fF before. The loop
+gain G is 5% lower and the ripple pole moves from about 1.15 GHz to 0.73 GHz, still far above
+the crossover near G fref. The commit adds about
+20 ps of delay after the end of the pump pulse, 0.03 of a period at 625 MHz. While the window is
+open the pump sees only the sampling capacitor, so a 100 ps pull-in pulse moves its output by
+0.25 V, about as much as it moved vcp before.
+
 Blocks
 ------
 
@@ -85,10 +147,12 @@ Blocks
      - Tri-state detector with gated inputs and a reset from both states, from the select
        time-out, or while cp_en is low, and an in_window flag from two sampling flops.
    * - cpump
-     - Current-steering pump with a balance amplifier that holds the dummy node at vctrl, a preset
-       divider with a middle and a fast tap, and a window comparator on a vdd ladder.
+     - Current-steering pump with a balance amplifier that holds the dummy node at vctrl, a 40 fF
+       sampling capacitor that is committed to vcp after a window closed by a reference edge and
+       restored from the dummy node after a time-out, a preset divider with a middle and a fast
+       tap, and a window comparator on a vdd ladder.
    * - lfilter
-     - 30 fF on the pump output, 5 kohm to vctrl, 350 fF on vctrl.
+     - 10 fF on vcp, 5 kohm to vctrl, 350 fF on vctrl.
    * - biasgen
      - Ring supply regulator (pMOS pass device, error amplifier, beta-multiplier reference) at
        about 0.58 V, and a switched-capacitor pump reference clocked by the reference.

@@ -202,10 +202,14 @@ Findings F1 to F10 follow, with the same columns.
      - With the reference stopped low in lock, fb's edge sets one pfd state that nothing
        resets, and vctrl reaches a rail before the watchdog acts.
      - major
-     - The pfd is reset by the select time-out. This ends the pulse but does not block its
-       charge: with a time-out of 2 to 5 ns the pulse moves vctrl by 0.6 to 1 V in one window,
-       as the behavioural loop shows. Open, listed in ``signoff/pending``.
-     - Glitch transient with the reference stopped low and high, *pending*.
+     - The pfd is reset by the select time-out, and the pump charges a 40 fF sampling
+       capacitor that joins vcp only after a window closed by a reference edge. After a
+       time-out it is restored from the pump's dummy node, which sits at vctrl, until the next
+       window opens.
+     - ``benches/stopped_reference.sp``, whole IP in lock, reference stopped low: vctrl moves
+       195 mV before the fix and 2.1 mV after at tt, 1.7 mV at ss; stopped high 2.3 mV at tt;
+       8 ring edges in every div8 period. ``benches/pfd_pump.sp`` time-out cases. The glitch
+       transient with the logic is *pending*.
    * - F9
      - If a runt kills the pulse, sel holds with fb low, and a reference that then stops high
        stops the ring for good.

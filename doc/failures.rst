@@ -126,8 +126,9 @@ div8 and selgen
   window (review F8). fb's edge sets dn, and the pump runs until the time-out resets the pfd:
   about 100 uA for 3.2 ns into 380 fF, 0.83 V at tt. The behavioural loop
   (``benches/loop_behavioural.sp``) shows it: vcp went from 0.393 to 0.684 V in the first window
-  after the reference stopped, before the watchdog's four div8 periods. Not fixed. The pfd reset
-  on the time-out ends the pulse, but its charge must be kept from vctrl as well.
+  after the reference stopped, before the watchdog's four div8 periods. The pfd reset on the
+  time-out ends the pulse, but its charge must be kept from vctrl as well, which the pump's
+  sampling capacitor now does (below).
 - In the div8 and selgen bench the behavioural ring's delay line aborted at ff with "timestep too
   small". It is now an XSPICE delay. The bench's operating point also failed at ff with the ring
   starting with fbp high, and it now starts low.
@@ -170,6 +171,20 @@ pfd, cpump and lfilter
   18.5 ps at ss and the charge 0.46 ps at most. A variant that took en at reset_n gave 19.3 ps and
   0.59 ps.
 - pfd_pump lost its operating point at ff. A 1 Tohm rshunt in the bench cures it.
+- A stopped reference pumped vctrl to a rail (review F8). The pump now charges a 40 fF sampling
+  capacitor that joins vcp only after a window closed by a reference edge, and is restored from
+  the dummy node after a time-out. In ``benches/pfd_pump.sp`` a 300 ps time-out window committed
+  -298 ps of pump charge before and 0.001 ps after at tt (0.04 ps at ss, -0.005 ps at ff), and a
+  time-out window followed by a zero-skew window commits -0.20 ps at tt, -1.51 ps at ss and
+  -0.95 ps at ff, against 7.8 ps.
+- With the sampling node floating during the window, the zero-skew charge at ss and vhi is
+  0.61 ps, over the 0.5 ps budget of review R5 (0.34 ps at vlo, 0.05 ps at mid; 0.19, 0.04 and
+  -0.11 ps at tt; -0.15, -0.18 and -0.47 ps at ff). Not fixed. The node dips about 3 mV while dn
+  leads up, and the up source, close to triode at vhi, then gives more current. With the node held
+  by the bench it is 0.46 ps. The committed circuit had the same exposure on vcp, which the bench
+  held ideally: with vcp floating behind lfilter it gives 0.71 ps at ss and vhi (0.32 and 0.07 ps
+  at vlo and mid). An 80 fF sampling capacitor gives 0.52 ps. The candidate fix is to align the up
+  and dn switch edges at vhi rather than to grow the capacitor.
 
 biasgen
 -------
@@ -223,6 +238,25 @@ The whole loop
   periods after the pump turns on, which gives 1.06 ps.
 - Every deck with a .control block and a .tran line ran its analysis twice under ngspice -b. The
   analysis now stands only in the .control block.
+
+Stopped reference
+-----------------
+
+``benches/stopped_reference.sp``.
+
+- The first lock runs moved vctrl by up to 390 mV before the reference stopped. From the uic start
+  the select latch set at once and held the ring until the first reference edge, so that window
+  saw a reference edge and no fb edge, the pfd held up for a whole period, and the next count was
+  two edges short. cp_en now rises just after the second reference edge, as in the capture
+  sequence, and the pump's time-out latch is preset to clear.
+- The vctrl search on the free ring stalled at 0.1%: the free runs scatter by about that much, and
+  the secant wandered between -0.31% and +0.12%. The search stops at 0.25%.
+- The biasgen and cpump prep did not find its operating point at ff with the pump's time-out latch
+  free. The prep now runs with the preset on, which clears it.
+- Observed, not in these blocks: after the watchdog the free ring's div8 period grows from 1.59 to
+  1.68 ns over about 8 ns at tt, and the detector error walks by about 20 ps a period in the lock
+  periods after the long first hold. Both look like the ring supply recovering from a load step,
+  but vring was not saved in these runs, so this is not confirmed.
 
 Attempts at missed limits
 -------------------------
