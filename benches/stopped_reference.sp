@@ -207,7 +207,12 @@ alterparam prep=1
 reset
 tran 2p 200n 0 2p
 let at = tfirst + 123.75 * tref
+let vring_level = 0
 meas tran vring_level find v(vring) at=$&at
+if vring_level < 0.3
+  echo "FAIL prep, no clocked steady state"
+  quit
+end
 meas tran iref_level find v(iref) at=$&at
 meas tran drive_level find v(xbias.drive) at=$&at
 meas tran mirror_gate_level find v(xbias.mirror_gate) at=$&at

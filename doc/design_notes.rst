@@ -109,13 +109,53 @@ and vcp. The restore also shares the discarded charge with the 300 fF on ``dummy
 that is about 35 mV there before the balance loop pulls it back, so the worst single error is
 about 1.4 fC, 3.5 mV of vctrl.
 
+``benches/stopped_reference.sp`` runs the whole IP on the loop bench's band at each corner, starts
+it in lock with the pump on, stops the reference low or high after five reference edges and lets a
+watchdog stand-in drop ``cp_en`` and ``inj_en`` on the fourth div8 edge without a reference edge.
+It prints the largest vctrl movement from the stop to the end of the run, two div8 periods after
+the watchdog, and the ring edges of every div8 period. Schematic, 625 MHz reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First cut, stopped low
+     - Sampling capacitor, stopped low
+     - Sampling capacitor, stopped high
+     - cp_en falls after the stop (low, high)
+   * - tt
+     - 195 mV, vcp at the rail
+     - 2.1 mV
+     - 2.3 mV
+     - 14.0 ns, 5.4 ns
+   * - ss
+     - 205 mV, vcp at the rail
+     - 1.7 mV
+     - 3.9 mV (1.3 mV while cp_en is high)
+     - 18.7 ns, 5.4 ns
+   * - ff
+     - FF_BEFORE
+     - 2.3 mV
+     - 1.7 mV
+     - 10.3 ns, 5.3 ns
+
+Every div8 period had 8 ring edges in every run. The first cut was run with the reference stopped
+low only. With the reference stopped low, each div8 period lasts the time-out plus about seven
+ring periods, 4.7 ns at tt, until the watchdog acts. With it stopped high no window opens at all.
+
+The loop bench at tt still locks with the sampling capacitor (``python -m pawl.bench loop``,
+schematic): band (2, 5), start error 135.4 ps, settled error 0.19 ps, no count error and no
+wrong-way correction, -29.6 dBc and 0.335 mW, against 0.21 ps before. LOOP_OTHER
+
 Most of the filter's ripple capacitance moved into the pump. lfilter keeps 10 fF at vcp, so the
 ripple capacitance is now 50 fF and the total 400 fF, against 30 fF and 380 fF before. The loop
 gain G is 5% lower and the ripple pole moves from about 1.15 GHz to 0.73 GHz, still far above
 the crossover near G fref. The commit adds about
 20 ps of delay after the end of the pump pulse, 0.03 of a period at 625 MHz. While the window is
 open the pump sees only the sampling capacitor, so a 100 ps pull-in pulse moves its output by
-0.25 V, about as much as it moved vcp before.
+0.25 V, about as much as it moved vcp before. The moving node costs some gain for large errors: in
+``benches/pfd_pump.sp`` a 20 ps skew now gives 20.7 ps of charge at tt, against 23.2 ps with vcp
+held by the bench, and 5 ps gives 7.0 against 7.5 ps.
 
 Blocks
 ------
