@@ -46,7 +46,7 @@ Cdummy dummy vss {300f*cscale}
 * below the up source's headroom, and lfilter keeps only 10 fF at vcp.
 Csample sample vss {40f*cscale}
 
-* commit switch, sample to vcp, open while win or timeout is high or a time-out is held
+* commit switch, sample to vcp, off while win or timeout is high or a time-out is held
 * nfin=4, so its resistance is small against the filter's 5 kohm
 Nmn_commit sample commit vcp vss nmos_lvt nfin=4 l=21n
 Nmp_commit sample commitb vcp vdd pmos_lvt nfin=4 l=21n
@@ -58,9 +58,9 @@ Nmp_restore sample restoreb dummy vdd pmos_lvt nfin=2 l=21n
 
 * time-out latch, held = not preset and (timeout or (held and not win))
 * The time-out rises before win falls, so held is set while commit is still
-* open. It clears when the next window opens. It stays set when the watchdog
+* off. It clears when the next window opens. It stays set when the watchdog
 * drops cp_en, so vctrl holds and the sampling node waits on dummy. The preset
-* also clears it, which gives it a defined state at power-up. Minimum size,
+* also clears it, which gives it a defined state at power-up. Small devices,
 * as it changes at most once a period.
 Nmn_win_inv winb win vss vss nmos_lvt nfin=1 l=21n
 Nmp_win_inv winb win vdd vdd pmos_lvt nfin=1 l=21n

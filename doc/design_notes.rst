@@ -93,9 +93,9 @@ for 100 uA at tt.
 The pump's output switches now drive a 40 fF sampling capacitor (``sample`` in
 ``circuits/cpump.sp``), which a transmission gate connects to vcp only while ``win``, ``timeout``
 and a time-out latch (``held``) are all low. In lock the window closes on the reference edge, the
-gate closes about 35 ps later and the period's charge moves on through the filter's resistor as
-before. A window that ends on its time-out sets ``held`` before ``win`` falls, so the gate stays
-open, and a second gate ties the sampling node to ``dummy`` until the next window opens. The
+switch turns on about 35 ps later and the period's charge moves on through the filter's resistor
+as before. A window that ends on its time-out sets ``held`` before ``win`` falls, so the switch
+stays off, and a second switch ties the sampling node to ``dummy`` until the next window opens. The
 balance amplifier already holds ``dummy`` at vctrl, so we get the restore voltage without a new
 buffer. A buffer that restored the node every period would add Csample times its offset to every
 period, 0.2 fC or 2 ps of static error for 5 mV, so the restore is used only after a time-out.
@@ -134,24 +134,27 @@ the watchdog, and the ring edges of every div8 period. Schematic, 625 MHz refere
      - 3.9 mV (1.3 mV while cp_en is high)
      - 18.7 ns, 5.4 ns
    * - ff
-     - FF_BEFORE
+     - 294 mV, vcp at the rail
      - 2.3 mV
      - 1.7 mV
      - 10.3 ns, 5.3 ns
 
 Every div8 period had 8 ring edges in every run. The first cut was run with the reference stopped
-low only. With the reference stopped low, each div8 period lasts the time-out plus about seven
+low only, and at ff its prep ran with the fast tap on, as its operating point failed without
+it. With the reference stopped low, each div8 period lasts the time-out plus about seven
 ring periods, 4.7 ns at tt, until the watchdog acts. With it stopped high no window opens at all.
 
 The loop bench at tt still locks with the sampling capacitor (``python -m pawl.bench loop``,
 schematic): band (2, 5), start error 135.4 ps, settled error 0.19 ps, no count error and no
-wrong-way correction, -29.6 dBc and 0.335 mW, against 0.21 ps before. LOOP_OTHER
+wrong-way correction, -29.6 dBc and 0.335 mW, against 0.21 ps before. At ss it gives band (3, 5),
+start 98.5 ps, settled 1.08 ps (1.06 ps before), no count error, no wrong-way correction and
+-28.7 dBc. LOOP_FF
 
 Most of the filter's ripple capacitance moved into the pump. lfilter keeps 10 fF at vcp, so the
 ripple capacitance is now 50 fF and the total 400 fF, against 30 fF and 380 fF before. The loop
 gain G is 5% lower and the ripple pole moves from about 1.15 GHz to 0.73 GHz, still far above
-the crossover near G fref. The commit adds about
-20 ps of delay after the end of the pump pulse, 0.03 of a period at 625 MHz. While the window is
+the crossover near G fref. The commit adds about 20 ps of delay after the end of the pump pulse,
+0.03 of a period at 625 MHz. While the window is
 open the pump sees only the sampling capacitor, so a 100 ps pull-in pulse moves its output by
 0.25 V, about as much as it moved vcp before. The moving node costs some gain for large errors: in
 ``benches/pfd_pump.sp`` a 20 ps skew now gives 20.7 ps of charge at tt, against 23.2 ps with vcp

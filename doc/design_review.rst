@@ -207,8 +207,8 @@ Findings F1 to F10 follow, with the same columns.
        time-out it is restored from the pump's dummy node, which sits at vctrl, until the next
        window opens.
      - ``benches/stopped_reference.sp``, whole IP in lock, reference stopped low: vctrl moves
-       195 mV before the fix and 2.1 mV after at tt, 1.7 mV at ss; stopped high 2.3 mV at tt;
-       8 ring edges in every div8 period. ``benches/pfd_pump.sp`` time-out cases. The glitch
+       195, 205 and 294 mV before the fix and 2.1, 1.7 and 2.3 mV after at tt, ss and ff;
+       stopped high 2.3, 3.9 and 1.7 mV; 8 ring edges in every div8 period. ``benches/pfd_pump.sp`` time-out cases. The glitch
        transient with the logic is *pending*.
    * - F9
      - If a runt kills the pulse, sel holds with fb low, and a reference that then stops high
