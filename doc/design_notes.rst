@@ -148,7 +148,8 @@ The loop bench at tt still locks with the sampling capacitor (``python -m pawl.b
 schematic): band (2, 5), start error 135.4 ps, settled error 0.19 ps, no count error and no
 wrong-way correction, -29.6 dBc and 0.335 mW, against 0.21 ps before. At ss it gives band (3, 5),
 start 98.5 ps, settled 1.08 ps (1.06 ps before), no count error, no wrong-way correction and
--28.7 dBc. LOOP_FF
+-28.7 dBc. At ff it gives band (2, 2), start 77.2 ps, settled 0.26 ps (0.22 ps before), no count
+error, no wrong-way correction and -32.3 dBc.
 
 Most of the filter's ripple capacitance moved into the pump. lfilter keeps 10 fF at vcp, so the
 ripple capacitance is now 50 fF and the total 400 fF, against 30 fF and 380 fF before. The loop
