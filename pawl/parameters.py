@@ -96,7 +96,7 @@ def bias_deck(setting, fref, preset):
     lines = reference(fref)
     if preset:
         lines += [
-            "Xpump 0 vdd 0 vdd iref 0 vdd fast vcp vctrl vc_lo vc_hi vdd 0 cpump",
+            "Xpump 0 vdd 0 vdd iref 0 vdd fast 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
             "Xfilter vcp vctrl 0 lfilter",
             "Cw_vcp vcp 0 {cwire}",
             "Cw_vctrl vctrl 0 {cwire}",
@@ -154,7 +154,7 @@ def reset_deck(setting, level):
     lines += driven("pfd_fb", pulses(starts, period / 2), "fb")
     lines += driven("win", pulses([start + WINDOW[0] for start in starts], WINDOW[1] - WINDOW[0]), "win")
     lines += ["Xpfd ref fb win vdd 0 up upb dn dnb in_window vdd 0 pfd",
-              "Xpump dn dnb up upb iref vdd 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
+              "Xpump dn dnb up upb iref vdd 0 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
               f"Vhold_cp vcp 0 {level:.4f}", f"Vhold_ctrl vctrl 0 {level:.4f}",
               ".ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0"]
     vectors = "v(up) v(dn)"
@@ -206,7 +206,7 @@ def pump_deck(setting, fref, level, width, snapshot, errors):
         lines += driven(side, pulses(starts, widths, STATE_EDGE), f"{side}_state")
     lines += ["Xsource_out source_state source sourceb vdd 0 pfd_outpair",
               "Xsink_out sink_state sink sinkb vdd 0 pfd_outpair",
-              "Xpump source sourceb sink sinkb iref vdd 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
+              "Xpump source sourceb sink sinkb iref vdd 0 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
               "Xfilter vcp vctrl 0 lfilter",
               "Cw_vcp vcp 0 {cwire}",
               "Cw_vctrl vctrl 0 {cwire}",
@@ -312,8 +312,15 @@ def spice_number(text):
 
 
 def filter_values(setting):
-    """lfilter's R, ripple C and main C from the cell netlist's defaults, at the corner's scales."""
+    """The filter's R, ripple C and main C from the cell netlist, at the corner's scales.
+
+    The ripple capacitance is lfilter's plus cpump's sampling capacitor, which
+    the commit switch puts on vcp for all but the window of each period.
+    """
     text = setting.netlist.read_text()
+    sample = re.search(r"(?im)^Csample\s+\S+\s+\S+\s+\{([^*}]+)\*cscale\}", text)
+    if not sample:
+        raise ParameterError("the cell netlist has no sampling capacitor Csample in cpump")
     header = re.search(r"(?im)^\.subckt\s+lfilter\s+(.*)$", text)
     if not header or "params:" not in header.group(1):
         raise ParameterError("the cell netlist has no lfilter with parameters")
@@ -322,7 +329,8 @@ def filter_values(setting):
     if missing:
         raise ParameterError(f"lfilter has no parameter {sorted(missing)}")
     rscale, cscale = passive_scales(setting)
-    return (spice_number(values["r_filter"]) * rscale, spice_number(values["c_ripple"]) * cscale,
+    return (spice_number(values["r_filter"]) * rscale,
+            (spice_number(values["c_ripple"]) + spice_number(sample.group(1))) * cscale,
             spice_number(values["c_main"]) * cscale, rscale, cscale)
 
 

@@ -216,7 +216,8 @@ def test_filter_at_the_slow_corner_scales(cell_setting):
     cell_setting.corner = "ss"
     r_filter, c_ripple, c_main, rscale, cscale = parameters.filter_values(cell_setting)
     assert (rscale, cscale) == (1.2, 1.2)
-    assert r_filter == pytest.approx(6e3) and c_ripple == pytest.approx(36e-15) and c_main == pytest.approx(420e-15)
+    # lfilter's 10 fF and cpump's 40 fF sampling capacitor
+    assert r_filter == pytest.approx(6e3) and c_ripple == pytest.approx(60e-15) and c_main == pytest.approx(420e-15)
 
 
 def test_filter_scales_from_signoff(cell_setting):
@@ -227,7 +228,15 @@ def test_filter_scales_from_signoff(cell_setting):
 
 def test_filter_without_its_parameters_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt lfilter vcp vctrl vss params: r_filter=5k c_main=350f\n.ends lfilter\n")
+    netlist.write_text("Csample sample vss {40f*cscale}\n.subckt lfilter vcp vctrl vss params: r_filter=5k c_main=350f\n"
+                       ".ends lfilter\n")
+    with pytest.raises(ParameterError):
+        parameters.filter_values(NetlistSetting(netlist))
+
+
+def test_filter_without_the_sampling_capacitor_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lfilter vcp vctrl vss params: r_filter=5k c_ripple=10f c_main=350f\n.ends lfilter\n")
     with pytest.raises(ParameterError):
         parameters.filter_values(NetlistSetting(netlist))
 
