@@ -2,6 +2,7 @@
 
 import json
 import re
+import sys
 
 import numpy as np
 
@@ -15,6 +16,7 @@ GENERATOR = "pawl.bench blocks (pawl/parameters.py), from its window deck, ring 
 # biasgen from dc; its pump reference must move less than BIAS_DRIFT over the last BIAS_CHECK periods
 BIAS_PERIODS = 40
 BIAS_STEP = 5e-12
+BIAS_RETRY_STEP = 2e-12
 BIAS_CHECK = 4
 BIAS_DRIFT = 1e-3
 
@@ -24,6 +26,8 @@ LEVEL_ERRORS = (0.0, SMALL, -SMALL, 0.0)
 CURVE_ERRORS = (0.0, SMALL, -SMALL, 30e-12, -30e-12, 100e-12, -100e-12, 0.0)
 PUMP_STEP = 2e-12
 STATE_EDGE = 10e-12
+WINDOW_LEAD = 100e-12
+WINDOW_TAIL = 30e-12
 
 RESET_PERIODS = 3
 WINDOW = (-200e-12, 300e-12)
@@ -81,7 +85,7 @@ def bias_nodes(setting):
 
 # Bias and preset deck
 
-def bias_deck(setting, fref, preset):
+def bias_deck(setting, fref, preset, step=None):
     """refrx and biasgen from dc under the reference, with cpump (pump off, preset on) or its reference diode alone.
 
     The switched-capacitor bias settles within BIAS_PERIODS, and its nodes are
@@ -117,7 +121,21 @@ def bias_deck(setting, fref, preset):
     lines += [f".meas tran snap{index} find v({node}) at={stop:.9g}" for index, node in enumerate(bias_nodes(setting))]
     return (bench.prologue(setting, f"biasgen settling at {fref / 1e6:g} MHz" + (", preset levels" if preset else ""))
             + "\n".join(lines) + "\n"
-            + bench.control(f"tran {BIAS_STEP:.3g} {stop:.9g} 0 {BIAS_STEP:.3g}", "bias.txt v(iref)"))
+            + bench.control(f"tran {step or BIAS_STEP:.3g} {stop:.9g} 0 {step or BIAS_STEP:.3g}", "bias.txt v(iref)"))
+
+
+def bias_run(setting, fref, run_decks):
+    """The bias deck at BIAS_STEP, and again at BIAS_RETRY_STEP alone if Newton stopped on the reference input."""
+    name = f"bias_{fref / 1e6:g}"
+    try:
+        return run_decks(setting, {name: bias_deck(setting, fref, fref == PRESET_FREF)})
+    # the bench's own BenchError, a RuntimeError, which may come from a second copy of its module
+    except RuntimeError as problem:
+        if "timestep too small" not in str(problem).lower():
+            raise
+        print(f"{name} stopped at {BIAS_STEP * 1e12:g} ps ({problem}); running it at {BIAS_RETRY_STEP * 1e12:g} ps",
+              file=sys.stderr)
+        return run_decks(setting, {name: bias_deck(setting, fref, fref == PRESET_FREF, BIAS_RETRY_STEP)})
 
 
 def bias_levels(setting, text, preset):
@@ -204,9 +222,14 @@ def pump_deck(setting, fref, level, width, snapshot, errors):
     lines = reference(fref)
     for side, (starts, widths) in state_pulses(times, errors, width).items():
         lines += driven(side, pulses(starts, widths, STATE_EDGE), f"{side}_state")
+    # win as selgen opens it, from half a 5 GHz cycle before the earlier edge to past the
+    # reset, so the charge is held on cpump's sampling capacitor and committed after it
+    opens = [time - abs(error) - WINDOW_LEAD for time, error in zip(times, errors)]
+    lines += driven("win", pulses(opens, [2 * abs(error) + WINDOW_LEAD + width + WINDOW_TAIL for error in errors],
+                                  STATE_EDGE), "win")
     lines += ["Xsource_out source_state source sourceb vdd 0 pfd_outpair",
               "Xsink_out sink_state sink sinkb vdd 0 pfd_outpair",
-              "Xpump source sourceb sink sinkb iref vdd 0 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
+              "Xpump source sourceb sink sinkb iref vdd 0 0 win 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
               "Xfilter vcp vctrl 0 lfilter",
               "Cw_vcp vcp 0 {cwire}",
               "Cw_vctrl vctrl 0 {cwire}",
@@ -380,11 +403,11 @@ def measure_loop(setting, span, bands, run_decks):
     run_decks is the bench's own runner, so that a failed deck raises the
     bench's error.
     """
-    decks = {f"bias_{fref / 1e6:g}": bias_deck(setting, fref, fref == PRESET_FREF) for fref in FREFS}
     middle = sum(span) / 2
     reset_text, starts = reset_deck(setting, middle)
-    decks["reset"] = reset_text
-    done = run_decks(setting, decks)
+    done = run_decks(setting, {"reset": reset_text})
+    for fref in FREFS:
+        done |= bias_run(setting, fref, run_decks)
     width = reset_width(done["reset"][0], setting.vdd, starts)
     levels = {fref: bias_levels(setting, done[f"bias_{fref / 1e6:g}"][1], fref == PRESET_FREF) for fref in FREFS}
     presets = levels[PRESET_FREF][1]
