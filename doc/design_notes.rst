@@ -348,8 +348,9 @@ settle. The run then follows the capture sequence, with the bench driving the lo
 Lock runs
 ---------
 
-The loop bench chooses its band the way the logic's search will. It ramps fine code 4 of every
-coarse code and keeps the coarse code nearest 5 GHz at mid-range, then ramps that code's other
+The loop bench chooses its band the way pawl_ctrl's search does. It ramps each coarse code's
+overlap-centre fine code (fine 0 for coarse 1 and 2, fine 3 for coarse 3) and sets the coarse code
+bit by bit at mid-range, keeping a bit unless its ramp counts fast, then ramps the kept code's other
 fine codes and keeps the slowest one that runs at least 66/64 of 5 GHz at the fast tap. The preset
 run gives the fast tap. From the start, vctrl is preset at the tap with the pump off, ``inj_en``
 rises 100 ps after the first reference falling edge, and the first injected edge is reference edge
@@ -424,6 +425,31 @@ cycle gives a spur of about 20 log10(1.026 f e), so 5 ps at 5 GHz alone is -31.8
 -47.9 dBc at ss and -42.5 dBc at ff, and ``doc/failures.rst`` has the figures.
 
 The power row counts only the analog blocks. The logic is not built yet.
+
+The logic
+---------
+
+``pawl_ctrl`` (``rtl/``) runs on the reference, with a small part on div8's output, which keeps
+running when the reference stops. ``rtl/README.rst`` gives its sequence, its period counts and the
+table of its clock-domain crossings. Two points came out of the band tables rather than the plan.
+The coarse steps of the built ring are not equal (1.41, 1.49 and 1.14 at tt), so no single fine
+code sits in the middle of every coarse overlap, and each coarse trial is counted at its own code
+(fine 0 for coarse 1 and 2, fine 3 for coarse 3). And when even fine 7 of the kept coarse code
+counts under 66 at the fast tap, the search moves coarse up rather than start the ring slow.
+Tracking that neither locks nor reaches vlo or vhi within 192 periods captures again, as a retry,
+so a loop that never sees a reference edge inside its window still ends in search_fail.
+
+The logic bench (``python -m pawl.logic``, cocotb with Icarus) runs pawl_ctrl around Python models
+of the ring, div8, pfd and pump, on the model files that the blocks bench wrote at tt, ss and ff
+(``tests/cases/model_*.json``). The ring runs at f(coarse, fine, vctrl) from the band's tuning
+curve, every injected reference edge restarts it, the detector error of each period goes through
+the model's pump charge curve and filter, and a stopped reference gives no edges at all. Besides
+each case's own checks, every case checks that no output is unknown after reset, that the output
+gate is closed before every band change and before injection, that lock comes only after the
+lock count of comparisons in a row, and that every capture after a search starts 0 to 11% fast.
+Its cases and what they cover are listed in ``doc/design_review.rst``. The Icarus reset test
+(``tests/rtl/reset_tb.sv``) resets the logic in each of its 13 states with the clocks running or
+stopped and counts outputs that are X or Z at any 50 ps sample.
 
 Loop model
 ----------

@@ -25,7 +25,9 @@ except where a row names the behavioural loop.
      - Lock on a window detector in the pfd (two flip-flops, each input delayed about 5 ps,
        sampling the other), 64 periods in window. Retry only when vctrl crosses vlo or vhi.
      - in_window is built in ``circuits/pfd.sp`` and checked by ``benches/pfd_pump.sp``.
-       The logic bench with G of 0.1 and 0.38 and a static error of 2 ps is *pending* (logic).
+       Logic bench (``python -m pawl.logic``, case static_error): static errors of +2 and -2 ps with G of
+       0.1 and 0.38 and the ripple pole at 3 and 5 times crossover lock with no retry at tt, ss
+       and ff.
    * - R2
      - At ss a coarse step measured at fine 100 over 16 periods keeps coarse 10, whose top
        fine code stops at 4.94 GHz, so search_fail rises for a reachable 5.0 GHz target.
@@ -33,8 +35,10 @@ except where a row names the behavioural loop.
      - 64-period counts, each coarse step measured at the fine code at the centre of the
        overlap of neighbouring coarse codes, retry steps coarse when fine is at its end, band
        plan with coarse step 1.3 and fine range 1.6.
-     - Band table from the blocks bench (``bands.txt``). Logic bench with targets stepped
-       0.5% across each coarse boundary is *pending* (logic).
+     - Logic bench, case lock_target: targets across 2.5 to 5.0 GHz and 0.5% steps across
+       every coarse boundary on the band tables of tt, ss and ff lock with no search_fail. Each
+       coarse trial is counted at the centre of its own overlap (fine 0, 0 and 3 for coarse 1, 2
+       and 3), because the built coarse steps are unequal (``doc/failures.rst``).
    * - R3
      - A ring 5% slow at injection turn-on leaves a 20 to 37 ps low phase at 5 GHz, and at
        6.6% a dropped edge. A fine write, a reset or a free-run exit in lock do the same.
@@ -42,15 +46,19 @@ except where a row names the behavioural loop.
      - clk_out held low by a gate retimed to the ring until lock, closed before every band
        or mode change. div8 restarts from every injected edge.
      - Retimed gate in ``circuits/outbuf.sp`` (``benches/refrx_outbuf.sp``). div8 restart
-       in ``circuits/div8.sp`` (``benches/div8_selgen.sp``). Glitch transient row *pending*.
+       in ``circuits/div8.sp`` (``benches/div8_selgen.sp``). The logic bench checks in every
+       case that the gate is closed before each band change and before injection turns on
+       (cases write_band, write_mode, write_free_run, write_pump). Glitch transient row
+       *pending*.
    * - R4
      - With an R-based pump bias, G moves 2:1 with fref and 2.25:1 with the passives, about
        13:1 in all, against the 4.6:1 that fref/60 to fref/10 allows.
      - major
      - Pump current from a reference-clocked switched capacitor, so G = k V Csc / C.
        Within-band gain spread designed to 1.6, icp_trim for the rest.
-     - ``circuits/biasgen.sp`` (``benches/biasgen.sp``). Bandwidth and phase-margin rows
-       from the model are *pending* (model).
+     - ``circuits/biasgen.sp`` (``benches/biasgen.sp``). Rows bandwidth_low, bandwidth_high
+       and phase_margin of the blocks bench (model, with parameters from that run's decks) over
+       every band the search keeps, both ends of the middle 80% and both reference ends.
    * - R5
      - A NAND2 on fb only is about 6 ps of skew the loop cannot see; pump tolerance and
        mismatch add more, about 10 ps in all (-26 dBc).
@@ -80,7 +88,10 @@ except where a row names the behavioural loop.
      - major
      - A watchdog clocked by div8 drops lock, cp_en and inj_en when no reference edge comes
        within 4 div8 periods.
-     - Logic bench with the reference stopped high and low is *pending* (logic).
+     - Logic bench, case stopped_reference: the reference stopped high and low in six states
+       at tt, ss and ff; lock, cp_en and inj_en fall within the watchdog's bound and the loop
+       captures again when the reference returns. ``benches/stopped_reference.sp`` on
+       transistors (F8).
    * - S1
      - A reference that stops low holds sel high, so the ring stops and div8 with it, and
        the watchdog never counts.
@@ -96,23 +107,26 @@ except where a row names the behavioural loop.
      - major
      - Injection first through a first window that ignores div8, 16 injected periods with the
        pump off and the pfd in reset, then the pump (F1, F6).
-     - The loop bench locks from this sequence at tt, ss and ff. The logic's bench from 16
-       div8 phases is *pending* (logic).
+     - The loop bench locks from this sequence at tt, ss and ff. Logic bench, case div8_phase:
+       16 div8 phases at inj_en lock at every corner's table.
    * - S3
      - A ring 5% slow at injection turn-on leaves a low pulse at fb shorter than one stage
        delay, so the eighth edge can be lost.
      - major
      - The ring is never started slow: vctrl is preset at a fast tap and the fine search keeps
        the slowest code that counts at least 66 in 64 periods (F7).
-     - The loop bench starts 3.6% to 8.8% fast at the three corners and locks. The logic bench
-       showing that every start is fast is *pending*.
+     - The loop bench starts fast at the three corners and locks. The logic bench checks at
+       every capture after a search that the ring starts 0 to 11% fast, and passes at tt, ss
+       and ff. The capture after the retry of the missing_pulse case starts 1.5% slow, a
+       listed miss (*pending*, logic_bench).
    * - S4
      - A retry at the end of the fine field steps coarse but keeps or wraps fine, landing far
        from the target.
      - major
-     - Rerun the whole band search when fine is at its end and coarse is not, and clear the
-       retry count at each lock.
-     - *pending* (logic bench with a slow drift across a coarse boundary).
+     - A retry at fine's end steps coarse with fine at the overlap-centre code and repeats
+       only the fine steps (F10). The retry count clears at each lock.
+     - Logic bench, cases fine_retry, coarse_retry and slow_drift (a drift across a coarse
+       boundary after lock), at every corner's table.
    * - S5
      - The spur read from a ten-period run started in lock sees only part of the static
        error.
@@ -145,8 +159,10 @@ Findings F1 to F10 follow, with the same columns.
      - Capture with the pump off and vctrl preset at the fast tap. After 16 injected periods
        the preset is released and the pump enabled just after a reference edge. The pfd is
        held in reset while cp_en is low (``circuits/pfd.sp``).
-     - The loop bench runs this sequence at every corner (lock_typical, lock_corners).
-       ``benches/inject.sp`` shows injected periods with the pump off.
+     - pawl_ctrl runs this sequence (``rtl/pawl_sequencer.sv``), and the logic bench locks
+       through it at every corner's table. The loop bench runs the same sequence on
+       transistors at every corner (lock_typical, lock_corners), and the inject bench shows
+       injected periods with the pump off (row inject).
    * - F2
      - selgen's time-out of 38 ps at ff loses the window for a ring more than 1.2% fast at
        2.5 GHz, below the search's residual.
@@ -163,10 +179,11 @@ Findings F1 to F10 follow, with the same columns.
        the ring once a reference period, -30.6 dBc at tt against -35 dBc.
      - major
      - The select devices of mux_stage sit between the input devices and the outputs, so the
-       idle path never reaches the ring. The kick is gone (-48.4 dBc in the emulated lock at tt),
-       but the loop's spur is now set by a static stretch of the injected cycle that comes from
-       refrx's unmatched refp and refn (``doc/failures.rst``).
-     - ``benches/inject.sp`` in emulated lock; spur row of the loop bench, *pending*.
+       idle path never reaches the ring. The kick is gone (-48.4 dBc in the emulated lock at
+       tt). The static stretch of the injected cycle that was left came from refrx's refn
+       lagging refp, and refrx's output nMOS went to 2 fins (``doc/failures.rst``).
+     - ``benches/inject.sp`` in emulated lock, and the spur row of the loop bench at every
+       corner.
    * - F4
      - CI took 153 CPU-minutes with 7 of 27 items measured, over the 150 that a 2-core machine
        allows.
@@ -199,8 +216,11 @@ Findings F1 to F10 follow, with the same columns.
      - The fine steps run at the fast tap (``circuits/cpump.sp``) and keep the slowest code
        that counts at least 66. Lock counts only periods in which both windowed edges reached
        the pfd.
-     - The loop bench picks its band by the same rule. The logic bench cases are *pending*
-       (logic).
+     - The loop bench picks its band by the same rule. The logic bench checks that every start
+       after a search is fast, and its case stale_in_window (in_window left high, no reference
+       edge) declares no lock. pawl_ctrl counts a period by its one div8 edge, so a window that
+       ends on its time-out still counts its stale in_window once. That is listed
+       (*pending*, review_stale_window).
    * - F8
      - With the reference stopped low in lock, fb's edge sets one pfd state that nothing
        resets, and vctrl reaches a rail before the watchdog acts.
@@ -226,4 +246,5 @@ Findings F1 to F10 follow, with the same columns.
      - major
      - A retry at fine's end steps coarse with fine at the overlap-centre code and repeats
        only the fine steps, 800 periods.
-     - Logic bench with a target that forces a coarse retry, *pending* (logic).
+     - Logic bench, case coarse_retry, and the lock_time row of the blocks bench (reset to lock
+       through pawl_ctrl around each corner's model, worst over targets across the range).

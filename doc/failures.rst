@@ -296,6 +296,61 @@ Stopped reference
   periods after the long first hold. Both look like the ring supply recovering from a load step,
   but vring was not saved in these runs, so this is not confirmed.
 
+Loop model
+----------
+
+``pawl/parameters.py`` in the blocks bench (``python -m pawl.bench blocks``) at tt, ss and ff.
+
+- cpump's balance loop needs more than 150 ns to settle after biasgen starts. With 60 ns of
+  settling at tt the source current read 60 uA at vlo against 107 uA. A 40-period biasgen deck
+  now checks its own settling, and the pump decks start from its snapshot of node voltages.
+- With vcp held by an ideal source the pump decks read 11 to 20% more charge for a 30 ps error at
+  tt than the real filter takes, because each pulse lifts the ripple capacitor and the pump runs
+  out of headroom (at ss, 625 MHz: 158/149 uA at 10 ps, 121/128 uA at 30 ps, 84/110 uA at
+  100 ps). The pump decks drive the real filter, and the charge at 10, 30 and 100 ps either way
+  goes into the model as a curve.
+- A 5 ps step misread the pump currents by 2 to 7%. At 2 ps they agree with 1 ps within 0.5%.
+- Steps of 10 ps at tt and 5 ps at ff stalled Newton on ref_in. A 20 fF pad on ref_in in the
+  parameter decks fixed it until refrx's output nMOS went to 2 fins, after which both bias decks
+  stopped at 5 ps at ff again. A bias deck that stops is now run again at 2 ps.
+- After the sampling capacitor went into cpump, the pump decks read currents of a few nA: with
+  win tied low the pump's time-out latch kept whatever state the snapshot gave it, and the commit
+  switch stayed off. The pump decks now drive win around each comparison as selgen does, which
+  also makes them charge the sampling capacitor alone while the window is open, as in the IP.
+- The model's ripple capacitance was lfilter's alone. It is now lfilter's 10 fF plus cpump's
+  40 fF sampling capacitor, read from the cell netlist.
+- With every coarse trial counted at fine code 4, the band search kept a coarse code whose band
+  cannot reach the target in 35% of the search cases at tt, 43% at ss and 4% at ff. The ring's
+  coarse steps are not equal (at tt 1.41, 1.49 and 1.14 at fine 0), so fine 4 lies outside the
+  overlap of coarse 1 and 2 with coarse 0 and 1. Each coarse trial is now counted at the fine
+  code at the centre of its own overlap with the code below: fine 0 for coarse 1 and 2, fine 3
+  for coarse 3, read from the band tables of all three corners, at least 4.0%, 1.2% and 15.5%
+  inside the overlaps. The overlap of coarse 1 and 2 at ss is only 5.5% wide, so about 1% of the
+  search cases there still need one retry.
+
+Logic and its bench
+-------------------
+
+``tests/logic`` (cocotb and Icarus, ``python -m pawl.logic``) and ``tests/rtl/reset_tb.sv``.
+
+- The first watchdog sampled a toggle of the reference on div_clk. During the search div8 can run
+  at 0.45 of the reference, and about 2.2 toggles a sample read as no change, so 24 of 160 search
+  cases on a band model never reached capture. It now samples a 3-bit Gray count of reference
+  edges, which holds while div8 runs between 1/7 and 4 times the reference.
+- The lock detector's div8 toggle counted a period with three div8 edges as good. It now uses a
+  2-bit Gray step count and counts a period only with exactly one edge.
+- An unreachable target below the bands at ff never raised search_fail. Its reference (237 MHz)
+  is so slow that every window ended on selgen's 2.05 ns time-out, so nothing was compared and
+  vctrl never reached a limit. pawl_ctrl now captures again, as a retry, when 192 periods of
+  tracking give neither lock nor a limit.
+- With fine 7 of the kept coarse code counting under 66 at the fast tap, the search kept it and
+  would start the ring slow. It now steps coarse up and repeats the fine steps, and fails the
+  search at coarse 3.
+- Bench faults found on the way: a lock check right after a register write raced the lock output,
+  each case's first recorded value carried over from the previous case, the watchdog bound was
+  counted in nominal div8 periods although time-outs lengthen them, and edges rounded to whole ps
+  made every error an integer.
+
 Attempts at missed limits
 -------------------------
 
@@ -324,11 +379,10 @@ spur (at most -35 dBc at 5 GHz)
      from refrx's 1-fin output nMOS against 2-fin pMOS), and the window closes 49 ps after the
      reference edge, in the middle of stage 2's transition. The old multiplexer hid this, because
      its idle path loaded the outputs so that the reference path was 3 ps faster.
-     With refrx's two output nMOS at 2 fins (a scratch copy, not the committed refrx) the skew
+     With refrx's two output nMOS at 2 fins (then a scratch copy) the skew
      turns to -5.6 ps, the emulated lock's detector error to -0.42 ps and the loop bench at tt,
      band (2, 5), locks with a settled error of 0.23 ps and a spur of -39.4 dBc (ss -47.9 dBc,
-     settled 0.85 ps; ff -42.5 dBc, settled 0.08 ps; 8 edges in every period). The spur row
-     needs that change in refrx, and the refn dummy loads rebalanced with it.
+     settled 0.85 ps; ff -42.5 dBc, settled 0.08 ps; 8 edges in every period).
      At ss (coarse 3 fine 5) the emulated lock gives -57.9 dBc and a step of 0.3 to 0.4 mV at the
      reference's falling edge, and the detector's error with injection is 2.93 ps.
 
@@ -347,3 +401,16 @@ lock_typical (largest detector error over the last 32 periods at most 3 ps, tt)
      at a 2 ps step: locked, start 135.5 ps, largest error over the last 32 periods 0.21 ps, 8 ring
      edges in every period, no wrong-way correction. Met. The same deck locks at ss (1.06 ps) and
      ff (0.22 ps).
+
+logic_bench (no failed check in the logic bench)
+  1. pawl_ctrl with the tracking time-out, on the model files of the blocks bench at tt, ss and
+     ff (``python -m pawl.logic``): 2 failures of 275 cases, missing_pulse at tt and at ff. With
+     one reference pulse missing in lock, selgen's window (3.26 ns at tt, 2.05 ns at ff) outlasts
+     the 1.6 ns reference period, so it closes on the next reference edge rather than on its
+     time-out, and the pump commits a 1.6 ns comparison. vctrl goes to a rail, vc_hi steps fine
+     down and the ring restarts 1.5% slow. The fix we see is in the circuits, not the logic: a
+     second, shorter timer in selgen (above the 456 ps that a ring 8% fast at 2.5 GHz keeps sel
+     high, so about 0.5 ns at ff and 1.2 ns at ss) that sets cpump's time-out latch, so that a
+     comparison longer than any error of capture or lock is thrown away, while the long limit
+     still holds the ring for the next reference edge.
+

@@ -786,15 +786,20 @@ def main():
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
     args = parser.parse_args()
-    setting = from_signoff() if "SIGNOFF_DIR" in os.environ else standalone(args.bench, args.corner)
+    return command(args.bench, BENCHES[args.bench], args.corner)
+
+
+def command(name, bench, corner):
+    """Run one bench at its corner, under signoff or standalone, and print its figures and CPU time."""
+    setting = from_signoff() if "SIGNOFF_DIR" in os.environ else standalone(name, corner)
     started = time.time()
     try:
-        figures = BENCHES[args.bench](setting)
+        figures = bench(setting)
     except (BenchError, measure.MeasureError) as problem:
-        print(f"bench {args.bench} stopped at {setting.corner}: {problem}", file=sys.stderr)
+        print(f"bench {name} stopped at {setting.corner}: {problem}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.3g}")
     print(f"wall_minutes = {(time.time() - started) / 60:.3g}")
     return 0

@@ -1,9 +1,7 @@
 """Command bench inject: capture of the reference from inj_en, on the ring, div8, selgen and refrx."""
 
 import argparse
-import os
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -321,19 +319,7 @@ def run(setting):
 def main():
     parser = argparse.ArgumentParser(description="run the inject bench at one corner and print its figure")
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
-    args = parser.parse_args()
-    setting = bench.from_signoff() if "SIGNOFF_DIR" in os.environ else bench.standalone("inject", args.corner)
-    started = time.time()
-    try:
-        figures = run(setting)
-    except (BenchError, measure.MeasureError) as problem:
-        print(f"bench inject stopped at {setting.corner}: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_minutes = {bench.cpu_seconds() / 60:.3g}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.3g}")
-    return 0
+    return bench.command("inject", run, parser.parse_args().corner)
 
 
 if __name__ == "__main__":

@@ -147,16 +147,21 @@ async def static_error(dut, offset, gain, ripple):
     bench.finish()
 
 
+async def in_window_run(bench, count=20):
+    """Wait until the last `count` periods were all in window, or LOCK_LIMIT periods."""
+    for _ in range(LOCK_LIMIT):
+        if sum(period.good for period in bench.plant.periods[-count:]) == count:
+            return
+        await bench.periods(1)
+
+
 @cocotb.test()
 async def stale_in_window(dut):
     """in_window left high with no reference edge declares no lock (F7)."""
     bench = locked_bench(dut)
     await bench.start()
     await bench.wait_state("pull_in")
-    for _ in range(LOCK_LIMIT):
-        if sum(period.good for period in bench.plant.periods[-20:]) == 20:
-            break
-        await bench.periods(1)
+    await in_window_run(bench)
     bench.check(bench.out("lock") == 0, "lock before the reference stopped; the case lost its point")
     bench.plant.stop_reference(0)
     await bench.periods(2)
@@ -175,10 +180,7 @@ async def missing_pulse(dut):
     bench = locked_bench(dut)
     await bench.start()
     await bench.wait_state("pull_in")
-    for _ in range(LOCK_LIMIT):
-        if sum(period.good for period in bench.plant.periods[-20:]) == 20:
-            break
-        await bench.periods(1)
+    await in_window_run(bench)
     bench.plant.stop_reference(0)
     await bench.periods(1.5)
     bench.plant.resume_reference()

@@ -18,17 +18,48 @@ ref_in -[refrx]-+- refp/refn ------------------------+------------------+
                 |   +-[selgen]- sel, win ----->[mux_stage]->[delay_stage x3]-+-[outbuf]-- clk_out (10 fF)
                 |   |     ^                          ^   (8 x varload)       |
                 |   |     +---[div8]<-- fbp ---------+------- fbp/fbn -------+
-                |   v                                           ^
+                |   v           \- q                             ^
                 +->[pfd]- up, dn ->[cpump]- vcp -[lfilter]- vctrl
                       \- in_window     \- vc_lo, vc_hi
 [biasgen] -> vring (regulated ring supply), iref (switched-capacitor pump reference)
+
+rst_n, reg_* --> [pawl_ctrl] --> coarse, fine, inj_en, cp_en, preset, fast, oe, icp_trim (to the analog blocks)
+   ref, q, in_window, vc_lo, vc_hi --^    \--> lock, band, search_fail
 ```
 
 Every leaf block is a hand-written ngspice subcircuit in `circuits/`. `circuits/ring.sp` and
-`circuits/pawl_tune.sp` are the levels above. The control logic (sequencer, band search, lock
-detection and registers) is not built yet, so the loop bench drives the codes and enables the way
-the logic will: vctrl preset at a fast tap with the pump off, injection on, 16 injected periods,
-then the pump.
+`circuits/pawl_tune.sp` are the levels above. The control logic, `pawl_ctrl`, is synthesisable
+SystemVerilog in `rtl/` (`rtl/README.rst` describes its operation and its clock-domain crossings).
+After reset it waits for the bias, searches the band by counting div8 edges over 64 reference
+periods, captures with injection alone (vctrl preset at a fast tap, 16 injected periods), then
+turns the pump on and declares lock after 64 periods inside the pfd's 5 ps window. A reference
+watchdog clocked by div8 drops lock, the pump and injection when the reference stops.
+
+## Pins
+
+| pin | direction | use |
+|---|---|---|
+| ref_in | in | reference, 312.5 to 625 MHz, through a 50 ohm source with 20 ps edges |
+| rst_n | in | asynchronous reset, low active, released synchronously to the reference |
+| reg_we, reg_addr[2:0], reg_wdata[7:0] | in | register writes, synchronous to the reference |
+| clk_out | out | 2.5 to 5.0 GHz into 10 fF, held low until lock |
+| lock | out | high while locked |
+| band[4:0] | out | band code in use, {coarse[1:0], fine[2:0]} |
+| search_fail | out | high when no band reaches the target |
+
+## Registers
+
+There is no read port. A write to an unused address or a reserved bit is ignored.
+
+| register | address | bits | reset |
+|---|---|---|---|
+| ctrl | 0 | [0] enable, [1] restart (self-clearing), [2] manual band, [3] free run (injection and pump off, output on) | enable 1, others 0 |
+| band | 1 | [2:0] manual fine, [4:3] manual coarse | coarse 2, fine 4 |
+| pump | 2 | [1:0] icp_trim | 2 |
+| lockcfg | 3 | [3:0] lock count in 8-period units minus 1, [7:4] loss-of-lock count minus 1 | 7 and 7 (64 periods, 8 misses) |
+
+A write that changes the band or the mode closes the output gate first, then applies the change and
+acquires again.
 
 ## Results
 
@@ -65,28 +96,31 @@ other open row. The power figure covers the analog blocks only, as the logic is 
 
 ## Using it
 
-The project needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and `signoff`, the sign-off
-command of this machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failing item is on the pending list, `signoff/pending`.
+The project needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Icarus Verilog 13 and
+`signoff`, the sign-off command of this machine. Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`.
+`make lint` also needs Verilator and Yosys with `read_slang`.
 
 On a fresh machine:
 
 ```
 make loop     # the whole loop on transistors at tt, through signoff sim
-make test     # the unit tests of the measurement code and tools
+make test     # the unit tests of the measurement code, the model and the reset test
 ```
 
-Both make a Python venv in `.venv` first. `make blocks` runs the block bench at one corner
-(`CORNER=ss`), `make plots` redraws the plots in `doc/plots/` from the last sign-off run, and
-`make ci` runs `.ci/run`, which installs, tests and runs `signoff run` on every configuration.
+Both make a Python venv in `.venv` first. `make blocks` and `make inject` run those benches at one
+corner (`CORNER=ss`), `make logic` runs the logic bench, `make lint` checks `rtl/` with Verilator
+and Yosys, `make plots` redraws the plots in `doc/plots/` from the last sign-off run, and `make ci`
+runs `.ci/run`, which installs, tests and runs `signoff run` on every configuration.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | the analog blocks, one subcircuit a file |
+| `rtl/` | `pawl_ctrl`, the control logic, one module a file |
 | `benches/` | plain ngspice decks of each block, and the behavioural loop |
-| `pawl/` | the command bench (`pawl.bench`), measurement code, the swing-averaging tool, plots |
+| `pawl/` | the command benches (`pawl.bench`, `pawl.inject`, `pawl.logic`), the loop model (`pawl.model`) and its parameter decks, measurement code, the swing-averaging tool, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, design review, failures, plots |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `tests/` | unit tests, the logic bench (`tests/logic`) and the Icarus reset test (`tests/rtl`), with their inputs in `tests/cases/` |
