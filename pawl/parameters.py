@@ -344,10 +344,11 @@ def filter_values(setting):
     sample = re.search(r"(?im)^Csample\s+\S+\s+\S+\s+\{([^*}]+)\*cscale\}", text)
     if not sample:
         raise ParameterError("the cell netlist has no sampling capacitor Csample in cpump")
+    # signoff writes the cells without the params: keyword, so the defaults are the name=value words
     header = re.search(r"(?im)^\.subckt\s+lfilter\s+(.*)$", text)
-    if not header or "params:" not in header.group(1):
-        raise ParameterError("the cell netlist has no lfilter with parameters")
-    values = dict(item.split("=", 1) for item in header.group(1).split("params:", 1)[1].split())
+    if not header:
+        raise ParameterError("the cell netlist has no lfilter")
+    values = dict(item.split("=", 1) for item in header.group(1).replace("params:", " ").split() if "=" in item)
     missing = {"r_filter", "c_ripple", "c_main"} - set(values)
     if missing:
         raise ParameterError(f"lfilter has no parameter {sorted(missing)}")

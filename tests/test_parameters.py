@@ -234,6 +234,14 @@ def test_filter_without_its_parameters_fails(tmp_path):
         parameters.filter_values(NetlistSetting(netlist))
 
 
+def test_filter_as_signoff_writes_it(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("Csample sample vss {40f*cscale}\n"
+                       ".subckt lfilter vcp vctrl vss r_filter=5k c_ripple=10f c_main=350f\n.ends lfilter\n")
+    r_filter, c_ripple, c_main, _, _ = parameters.filter_values(NetlistSetting(netlist))
+    assert (r_filter, c_ripple, c_main) == pytest.approx((5e3, 50e-15, 350e-15))
+
+
 def test_filter_without_the_sampling_capacitor_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt lfilter vcp vctrl vss params: r_filter=5k c_ripple=10f c_main=350f\n.ends lfilter\n")
