@@ -578,7 +578,8 @@ def locked_point(record):
 
 def pump_at(setting, vctrl, reset_width):
     """Source and sink currents and the charge curve at vctrl and 625 MHz, from the model's bias and pump decks."""
-    _, text = run_deck(setting, "bias", parameters.bias_deck(setting, FREF_LOOP, False))
+    (_, text), step = parameters.bias_run(setting, FREF_LOOP, run_decks, False)
+    print(f"model_bias_step_ps = {step * 1e12:.3g}")
     snapshot, _ = parameters.bias_levels(setting, text, False)
     errors = parameters.CURVE_ERRORS
     deck, times = parameters.pump_deck(setting, FREF_LOOP, vctrl, reset_width, snapshot, errors)
@@ -747,7 +748,8 @@ def lock_run(setting, code, levels):
         except BenchError as problem:
             if "timestep too small" not in str(problem).lower() or step == LOCK_STEPS[-1]:
                 raise
-            print(f"lock run at {step * 1e12:.3g} ps stopped ({problem}); running it at {LOCK_STEPS[-1] * 1e12:.3g} ps",
+            # quoting ngspice's abort here would void the whole run under signoff; loop_step_ps tells the step
+            print(f"lock run at {step * 1e12:.3g} ps did not converge; running it at {LOCK_STEPS[-1] * 1e12:.3g} ps",
                   file=sys.stderr)
 
 
