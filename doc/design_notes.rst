@@ -358,9 +358,9 @@ rises 100 ps after the first reference falling edge, and the first injected edge
 for 60 reference periods more, then for 30 periods after a 2% reference step (below). That is 109
 reference periods (177 ns) of the whole IP on transistors, about 630 FinFETs.
 
-Loop bench runs of the committed netlists, schematic, 625 MHz reference (``python -m pawl.bench
-loop --corner X``). The settled error, power and spur come from the last 32 periods before the
-step, and the wrong-way corrections from the first ten after it:
+Loop bench in the CI run of commit 1c42d2e (``signoff run``), schematic, 625 MHz reference. The
+settled error, power and spur come from the last 32 periods before the step, and the wrong-way
+corrections from the first ten after it:
 
 .. list-table::
    :header-rows: 1
@@ -377,30 +377,30 @@ step, and the wrong-way corrections from the first ten after it:
    * - tt
      - (2, 5)
      - 7.6%
-     - 113.6
-     - 0.29
+     - 118.9
+     - 0.21
      - 0
      - 0
-     - 0.335
-     - -29.7
+     - 0.336
+     - -39.3
    * - ss
      - (3, 5)
-     - 5.9%
-     - 98.5
-     - 0.98
+     - 5.4%
+     - 94.3
+     - 0.82
      - 0
      - 0
-     - 0.327
-     - -28.9
+     - 0.328
+     - -48.3
    * - ff
      - (2, 3)
      - 8.7%
-     - 144.2
-     - 0.14
+     - 148.2
+     - 0.01
      - 0
      - 0
-     - 0.394
-     - -32.9
+     - 0.395
+     - -42.4
 
 .. image:: plots/lock_tt.png
 
@@ -414,17 +414,17 @@ largest error over the last 32 periods was 3.9 ps. After the pull-in, the ss err
 by about 0.05 ps a period for tens of periods, which points at a slow settling inside the pump or
 bias rather than the loop itself.
 
-The spur misses the specification's -35 dBc at every corner. The kick of the reference's falling
-edge through the multiplexer is gone (review F3), and the ring's cycles are now even except the
-one after each injected edge, which is 4.1 to 5.1 ps long (204.3 ps against 199.2 ps at tt). The
-detector sees the ring's own eighth edge, and the loop trims the ring until that edge meets the
-reference, but the injected edge then starts the next period late, because refn falls 3.9 ps after
-refp rises at tt and the window closes during stage 2's transition. A static stretch e of the
-cycle gives a spur of about 20 log10(1.026 f e), so 5 ps at 5 GHz alone is -31.8 dBc and -35 dBc needs
-3.5 ps. Scratch runs with refrx's two output nMOS at 2 fins (not committed) gave -39.4 dBc at tt,
--47.9 dBc at ss and -42.5 dBc at ff, and ``doc/failures.rst`` has the figures.
+The spur meets the specification's -35 dBc at every corner, with 4 dB to spare at tt. Two changes
+got it there from -29.6 dBc. The kick of the reference's falling edge through the multiplexer's
+idle path is gone (review F3), and refrx's output nMOS went from one fin to two, so refn falls with
+refp rising. Before that, the ring's cycles were even except the one after each injected edge,
+which was 4.1 to 5.1 ps long (204.3 ps against 199.2 ps at tt): the loop trims the ring until its
+own eighth edge meets the reference, but the injected edge started the next period late. A static
+stretch e of the cycle gives a spur of about 20 log10(1.026 f e), so 5 ps at 5 GHz alone is
+-31.8 dBc and -35 dBc needs 3.5 ps. ``doc/failures.rst`` has each attempt with its figures.
 
-The power row counts only the analog blocks. The logic is not built yet.
+The power row counts only the analog blocks. The logic's power comes from the flow, which is not
+run yet.
 
 The logic
 ---------
@@ -571,8 +571,8 @@ is the largest period-by-period difference over the 30 periods, as a share of th
 peak. The bench also prints ``model_error_linear_pct``, the same comparison with the pump's
 small-signal currents alone, and writes both responses to ``step.txt`` in the run folder.
 
-Figures from ``python -m pawl.bench loop --corner X``, the transistor response from the schematic
-and the model's from its parameters measured in the same run:
+Figures from the loop bench in the CI run of commit 1c42d2e, the transistor response from the
+schematic and the model's from its parameters measured in the same run:
 
 .. list-table::
    :header-rows: 1
@@ -587,48 +587,42 @@ and the model's from its parameters measured in the same run:
      - model_error_pct
      - model_error_linear_pct
    * - tt
-     - 0.495
-     - -3.38
-     - 118, 114
-     - 14.3
-     - 0.337
-     - 31.3
-     - 9.1
-     - 11.6
+     - 0.475
+     - -3.28
+     - 112, 109
+     - 14.4
+     - 0.292
+     - 31.8
+     - 3.4
+     - 8.9
    * - ss
-     - 0.449
-     - -2.69
-     - 152, 148
-     - 19.1
-     - 0.286
-     - 30.6
-     - 16.8
-     - 10.3
+     - 0.436
+     - -2.59
+     - 138, 126
+     - 19.2
+     - 0.229
+     - 31.5
+     - 5.2
+     - 4.2
    * - ff
-     - 0.458
-     - -3.32
-     - 89, 90
-     - 11.4
-     - 0.326
-     - 32.3
-     - 4.0
-     - 9.7
+     - 0.520
+     - -3.42
+     - 86, 88
+     - 11.6
+     - 0.308
+     - 32.4
+     - 2.5
+     - 10.2
 
-Every corner agrees within the specification's 20%, and the difference is largest in the first two
-periods after the step. Two things account for it. First, the transistors' first error falls short
-of the 32.65 ps that the step puts in (by 1.3 ps at tt, 2.0 ps at ss and 0.3 ps at ff), so the ring
-ran slightly slow during the first long period. We suspect the reference's falling edge, which now
-comes 16 ps later in the ring's cycle and still kicks the ring (review F3), but we have not run a
-case that separates it. Second, the transistors correct more of the first error than the model does
-for the same charge: at ss the error falls by 8.9 ps in the first period against 5.8 ps in the
-model. The pump is not the main cause. The charge that the loop run reads for the first period
-(3.41 fC for 30.6 ps at ss and 2.62 fC for 31.3 ps at tt) lies within 1% and 6% of the pump deck's
-curve (3.37 and 2.78 fC), and the charge per picosecond rises as the error shrinks in both (from
-111 to 146 uA at ss). The ring gain
-averaged over the whole response also matches the band's fit at the locked vctrl (0.89 against
-0.87 ps of error per mV at ss, 1.10 against 1.10 at tt). At ss the small-signal model happens to land closer (10.3%), because its
-stronger pump offsets the faster first correction, so the linear figure should not be read as the
-better model.
+Every corner agrees within the specification's 20%, by 2.5 to 5.2%. The first error that the step
+puts in is 32.65 ps, and the transistors show 31.5 to 32.4 ps. Before refrx's output nMOS went to
+two fins (standalone runs of the step's first version) the first error fell 1.3 to 2.0 ps short at
+tt and ss, and the model differed by 9.1% at tt and 16.8% at ss, most of it in the first two
+periods. With the injected edge no longer late, the ring's first long period is no longer slow,
+and the model follows the transistors from the first period on. At ss the small-signal model
+lands slightly closer (4.2% against 5.2%), because the charge curve makes the pump a little weaker
+for the 31 ps first error than the loop run shows. The linear figure is printed for comparison and
+is not the row.
 
 Time step and CPU
 -----------------
@@ -642,8 +636,8 @@ end, so the settled figure agrees to 0.02 ps. The spur over the last 24 periods 
 out 0.22 ps above the 1 ps run, outside the 0.1 ps that we allow. 4 ps aborted either way. If a
 2 ps run aborts, the bench runs it again at 1 ps and prints the step it used (``loop_step_ps``).
 
-CPU time of the benches in a CI run (``.ci/run`` in a fresh clone, 8 cores, ``cpu_minutes`` of
-each bench):
+CPU time of the benches in the CI run of commit 1c42d2e (``.ci/run`` in a fresh clone, 8 cores,
+``cpu_minutes`` of each bench):
 
 .. list-table::
    :header-rows: 1
@@ -653,16 +647,25 @@ each bench):
      - ss
      - ff
    * - blocks (CPU-minutes)
-     - 4.0
-     - 3.6
-     - 5.1
+     - 6.0
+     - 5.7
+     - 7.6
+   * - inject (CPU-minutes)
+     - 2.3
+     - 2.3
+     - 4.1
    * - loop (CPU-minutes)
-     - 16.4
-     - 15.7
-     - 17.0
+     - 21.2
+     - 20.4
+     - 22.2
+   * - logic, no corners (CPU-minutes)
+     - 0.9
+     -
+     -
 
-The whole CI run took 62 CPU-minutes and 17 minutes of wall time, against the 150 CPU-minutes
-that a 2-core machine allows. That was before the reference step. With the step and the model's
-bias and pump decks, the loop bench took 21.1 CPU-minutes at tt, 20.5 at ss and 22.5 at ff, run on
-its own outside CI, of which the bias and pump decks take about 0.3. The whole-transistor lock run stays under the plan's 30 minutes a
+The whole CI run took 93 CPU-minutes and 24 minutes of wall time, against the 150 CPU-minutes that
+a 2-core machine allows. The blocks bench at ff reran both bias decks at 2 ps, as Newton stopped on
+the reference input at 5 ps, which is most of its 1.6 CPU-minutes over tt. The inject bench at ff
+runs at 2.5 ps and reruns some cases at 1 ps, which puts it over its planned 3 CPU-minutes. The
+whole-transistor lock run, now with the reference step, stays under the plan's 30 minutes a
 corner, so it is the lock run, and the two-run form is not used.

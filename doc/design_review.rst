@@ -81,7 +81,8 @@ except where a row names the behavioural loop.
      - The specification's two-run form unless a measured whole-transistor run stays under
        30 minutes a corner. One vctrl ramp a band.
      - Each bench prints its CPU time. The loop bench, with the whole-transistor lock run at a
-       2 ps step, measured 15.7 to 17.0 CPU-minutes a corner in CI (``doc/design_notes.rst``).
+       2 ps step and the 2% reference step, measured 20.4 to 22.2 CPU-minutes a corner in CI
+       (``doc/design_notes.rst``).
        Measured under 30 minutes, so the two-run form is not used.
    * - R8
      - A stopped reference leaves lock high while vctrl runs to a rail.

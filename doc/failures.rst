@@ -385,6 +385,9 @@ spur (at most -35 dBc at 5 GHz)
      settled 0.85 ps; ff -42.5 dBc, settled 0.08 ps; 8 edges in every period).
      At ss (coarse 3 fine 5) the emulated lock gives -57.9 dBc and a step of 0.3 to 0.4 mV at the
      reference's falling edge, and the detector's error with injection is 2.93 ps.
+  4. refrx's output nMOS at 2 fins, committed with the multiplexer above and the sampling
+     capacitor in cpump: the CI run of commit 1c42d2e gives -39.3 dBc at tt, -48.3 dBc at ss and
+     -42.4 dBc at ff (loop bench, schematic, locked with 8 edges in every period). Met.
 
 lock_typical (largest detector error over the last 32 periods at most 3 ps, tt)
   1. Loop bench from a dc start with gmin of 1e-10 and a 1 Gohm shunt, band (2, 5), 40 periods,

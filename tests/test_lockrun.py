@@ -483,10 +483,10 @@ def test_the_committed_tt_record_gives_the_bench_figures():
     record = lockrun.read_record(Path(__file__).parent.parent / "doc" / "plots" / "lock_tt_periods.txt")
     figures, reason = lockrun.figures(record, direction=-1.0)
     assert reason is None
-    assert figures["settled_error_ps"] == pytest.approx(0.2086, abs=1e-3)
-    assert figures["power_mw"] == pytest.approx(0.3348, abs=1e-3)
+    assert figures["settled_error_ps"] == pytest.approx(0.2051, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(0.3359, abs=1e-3)
     assert figures["count_errors"] == 0
     assert figures["wrong_corrections"] == 0
     response, _ = lockrun.step_response(record)
     assert len(response) == 30
-    assert response[0] == pytest.approx(31.33e-12, abs=0.01e-12)
+    assert response[0] == pytest.approx(31.80e-12, abs=0.01e-12)

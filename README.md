@@ -63,35 +63,46 @@ acquires again.
 
 ## Results
 
-Figures from the blocks and loop benches of `signoff run signoff/pawl_tune.toml`, schematic
-(transistor netlists with ideal passives and estimated wire loads). The blocks bench gives the
-ring's tuning and pushing over every band. The loop bench runs the whole IP on transistors at
-5 GHz (625 MHz reference) through capture and lock. No figure here comes from the loop model,
-which is not written yet.
+Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit 1c42d2e. Each row says
+which bench made it and whether it comes from the schematic (transistor netlists with ideal
+passives and estimated wire loads) or from the loop model, whose parameters come from the same
+bench's transistor decks at the same corner. The loop bench runs the whole IP on transistors at
+5 GHz (625 MHz reference) through capture, lock and a 2% reference step.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lowest band frequency (GHz) | 1.81 | 1.67 | 1.99 | at most 2.5 | blocks, schematic |
-| highest band frequency (GHz) | 7.17 | 6.01 | 8.59 | at least 5.0 | blocks, schematic |
-| least overlap of neighbouring bands (%) | 56.8 | 46.4 | 61.1 | at least 20 | blocks, schematic |
-| worst fine-tune gain spread | 1.76 | 2.02 | 1.41 | at most 2.5 | blocks, schematic |
-| pushing (%/%) | 0.057 | 0.014 | 0.079 | at most 0.6 | blocks, schematic |
-| largest detector error, last 32 periods (ps) | 0.21 | 1.06 | 0.22 | at most 3 | loop, schematic |
-| detector error at pump turn-on (ps) | 135.5 | 98.5 | 77.2 | at least 20 | loop, schematic |
+| lowest band frequency (GHz) | 1.78 | 1.66 | 1.95 | at most 2.5 | blocks, schematic |
+| highest band frequency (GHz) | 7.08 | 5.95 | 8.44 | at least 5.0 | blocks, schematic |
+| least overlap of neighbouring bands (%) | 56.7 | 46.1 | 61.2 | at least 20 | blocks, schematic |
+| worst fine-tune gain spread | 1.79 | 1.99 | 1.37 | at most 2.5 | blocks, schematic |
+| pushing (%/%) | 0.078 | 0.009 | 0.082 | at most 0.6 | blocks, schematic |
+| lowest tracking bandwidth (% of fref) | 2.80 | 2.25 | 3.92 | at least 1.667 | blocks, model |
+| highest tracking bandwidth (% of fref) | 7.36 | 5.96 | 7.71 | at most 10 | blocks, model |
+| lowest phase margin (deg) | 78.4 | 79.3 | 77.9 | at least 55 | blocks, model |
+| reset to lock at 312.5 MHz, worst target (us) | 2.55 | 2.57 | 1.83 | at most 3 | blocks, model with pawl_ctrl |
+| locks reported for unreachable targets | 0 | 0 | 0 | 0 | blocks, model with pawl_ctrl |
+| periods not injected after inj_en | 0 | 0 | 0 | 0 | inject, schematic |
+| largest detector error, last 32 periods (ps) | 0.21 | 0.82 | 0.01 | at most 3 | loop, schematic |
+| detector error at pump turn-on (ps) | 118.9 | 94.3 | 148.2 | at least 20 | loop, schematic |
 | periods without 8 ring edges | 0 | 0 | 0 | 0 | loop, schematic |
-| wrong-way corrections, first 10 periods | 0 | 0 | 0 | 0 | loop, schematic |
-| supply power of the analog blocks (mW) | 0.335 | | | at most 6 | loop, schematic |
-| reference spur (dBc) | -29.6 | -28.7 | -32.4 | at most -35 | loop, schematic |
+| wrong-way corrections, first 10 periods after the step | 0 | 0 | 0 | 0 | loop, schematic |
+| supply power of the analog blocks (mW) | 0.336 | | | at most 6 | loop, schematic |
+| reference spur (dBc) | -39.3 | -48.3 | -42.4 | at most -35 | loop, schematic |
+| model against transistors after a 2% step (%) | 3.4 | 5.2 | 2.5 | at most 20 | loop, model and schematic |
+| failed checks of the logic bench | 2 | | | 0 | logic, model with pawl_ctrl |
+| unknown outputs after reset | 0 | | | 0 | logic, Icarus |
 
-The loop locks at every corner. The spur misses its limit. The kick of the reference's falling edge
-through the multiplexer's idle path is gone, but the cycle after each injected edge is still about
-5 ps long at tt, because refrx's refn lags refp, and the row stands in `signoff/pending` with every
-other open row. The power figure covers the analog blocks only, as the logic is not built.
-`doc/design_notes.rst` explains the capture sequence and the runs.
+Every row of the blocks, inject and loop benches is met at every corner. The logic bench misses
+two checks, the missing_pulse case at tt and ff: with one reference pulse missing in lock the
+select window outlasts the reference period and closes on the next reference edge, so the pump
+commits a 1.6 ns comparison (`doc/failures.rst`). That row, and the rows whose benches are not
+built yet (jitter, glitch, mismatch, the flow), stand in `signoff/pending`. The power figure covers
+the analog blocks only, as the logic's power comes from the flow, which is not run yet.
+`doc/design_notes.rst` explains the capture sequence, the model and the runs.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
-![Lock at tt](doc/plots/lock_tt.png)
+![Lock and reference step at tt](doc/plots/lock_tt.png)
 
 
 ## Using it
