@@ -171,7 +171,8 @@ the watchdog, and the ring edges of every div8 period. Schematic, 625 MHz refere
      - 1.7 mV
      - 10.3 ns, 5.3 ns
 
-Every div8 period had 8 ring edges in every run. The first cut was run with the reference stopped
+These runs were made before the multiplexer's select devices and refrx's output nMOS changed
+(review F3), and have not been run again since. Every div8 period had 8 ring edges in every run. The first cut was run with the reference stopped
 low only, and at ff its prep ran with the fast tap on, as its operating point failed without
 it. With the reference stopped low, each div8 period lasts the time-out plus about seven
 ring periods, 4.7 ns at tt, until the watchdog acts. With it stopped high no window opens at all.
@@ -477,9 +478,11 @@ The blocks bench measures the parameters at its own corner and writes them to ``
   +-10 ps give the small-signal source and sink currents, and at mid-range errors of +-30 and
   +-100 ps give the charge curve for large errors.
 
-The charge curve matters. A 100 ps pulse lifts the 30 fF ripple capacitor by about 0.2 V, and the
-pump then runs short of headroom. At 625 MHz and mid-range, the charge for +-100 ps is 71% of
-the small-signal current's share at tt, 64% at ss and 76% at ff. The model uses the small-signal
+The charge curve matters. A 100 ps pulse lifts cpump's 40 fF sampling capacitor by about 0.25 V,
+and the pump then runs short of headroom. At 625 MHz and mid-range, the charge for +-100 ps is 70%
+of the small-signal current's share at tt, 65% at ss and 72% at ff. The pump decks drive win
+around each comparison as selgen does, so the charge is held on the sampling capacitor and
+committed after the window, as in the IP. The model uses the small-signal
 slope for the bandwidth and phase margin, and the curve for the step response and the logic
 bench's tracker. The first pump decks held vcp with an ideal source, and at tt they read 11% to
 20% more charge for a 30 ps error than the real filter takes.
@@ -488,7 +491,7 @@ The bandwidth and phase-margin rows cover every band that the band search keeps 
 between 2.5 and 5.0 GHz, or reaches by its retries. We run the search over 700 targets with each of
 its five counts off by one count either way, and evaluate each kept band at both ends of the middle
 80% of the control range, with the reference that the ring locks to there. Figures from the model,
-with parameters from schematic simulation (``python -m pawl.bench blocks --corner X``):
+with parameters from schematic simulation, in the blocks bench of the CI run of commit 1c42d2e:
 
 .. list-table::
    :header-rows: 1
@@ -500,28 +503,29 @@ with parameters from schematic simulation (``python -m pawl.bench blocks --corne
      - pm_min_deg
      - Source and sink at 625 MHz (uA)
    * - tt
-     - 0.175 to 0.394
-     - 3.12
-     - 8.33
-     - 77.7
-     - 119, 113
+     - 0.158 to 0.357
+     - 2.80
+     - 7.36
+     - 78.4
+     - 115, 108
    * - ss
-     - 0.143 to 0.367
-     - 2.50
-     - 7.61
-     - 78.2
-     - 155, 147
+     - 0.130 to 0.298
+     - 2.25
+     - 5.96
+     - 79.3
+     - 143, 126
    * - ff
-     - 0.275 to 0.411
-     - 5.20
-     - 8.78
-     - 77.4
-     - 87, 90
+     - 0.214 to 0.369
+     - 3.92
+     - 7.71
+     - 77.9
+     - 86, 92
 
-Note that the coarse steps, taken at fine code 4, keep a coarse code that cannot reach the target
-in 35% of the search cases at tt, 43% at ss and 4% at ff, and each of those needs a retry. At tt
-the centre of the overlap of coarse 0 and 1 lies near fine code 1 of coarse 1, not fine code 4.
-No case fails after two retries.
+Each coarse trial is counted at the fine code at the centre of its own overlap with the coarse
+code below (fine 0 for coarse 1 and 2, fine 3 for coarse 3). With fine code 4 for every trial, as
+first built, the search kept a coarse code that cannot reach the target in 35% of the search cases
+at tt, 43% at ss and 4% at ff. Now no case needs a retry at tt and ff, and 2835 of 170100 need one
+at ss, where coarse 1 and 2 overlap by only 5.5%. No case fails after two retries.
 
 Reference step and the model
 ----------------------------

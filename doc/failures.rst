@@ -351,6 +351,21 @@ Logic and its bench
   counted in nominal div8 periods although time-outs lengthen them, and edges rounded to whole ps
   made every error an integer.
 
+Sign-off runs
+-------------
+
+Two ``.ci/run`` runs of this session failed before the one that passed.
+
+- signoff writes the cell netlist without the ``params:`` keyword, so the model's filter reader,
+  which looked for it, found no lfilter, and the blocks bench stopped at every corner. The reader
+  now takes the name=value words of the header in either form, with a test of each.
+- The bias decks at ff stop at 5 ps and rerun at 2 ps, and the rerun's message quoted ngspice's
+  "Timestep too small". signoff voids a run whose output quotes an ngspice abort, so every row of
+  the blocks bench at ff, and of the loop bench at ff through its model comparison, gave no value.
+  The loop's comparison also ran its bias deck without the rerun. Both now use one rerun, which
+  reports only the step it used (``bias_step_ps``, ``model_bias_step_ps``), and the lock run's own
+  rerun message no longer quotes ngspice.
+
 Attempts at missed limits
 -------------------------
 
