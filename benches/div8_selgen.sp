@@ -75,6 +75,13 @@ Nmp_lr1 loadr1 refp vdd vdd pmos_lvt nfin=2 l=21n
 Nmn_lr2 loadr2 refp 0 0 nmos_lvt nfin=2 l=21n
 Nmp_lr2 loadr2 refp vdd vdd pmos_lvt nfin=2 l=21n
 
+* pump reference into a copy of cpump's diode
+* cscale (1.3 + 11.7 x 1.6 ns / tref) uA is 0 to 6% above biasgen's iref at the
+* reset trim, at tt, ss and ff for 312.5 and 625 MHz (benches/biasgen_iref.sp),
+* so the comparison limit here comes up to 6% early.
+Iref_bench iref 0 {cscale*(1.3u+11.7u*1.6n/tref)}
+Nmp_diode iref iref vdd vdd pmos_lvt nfin=8 l=84n
+
 * injection enable, raised at t_enable
 Venable ensrc 0 PWL(0 0 {t_enable} 0 {t_enable+20p} {vdd})
 Nmn_e1 enmid ensrc 0 0 nmos_lvt nfin=1 l=21n
@@ -85,7 +92,7 @@ Nmp_e2 inj_en enmid vdd vdd pmos_lvt nfin=1 l=21n
 * blocks under test
 Vdut vdut 0 {vdd}
 Xdiv fbp sel d7 q vdut 0 div8
-Xsel fbp fbn refp d7 inj_en sel selb win timeout vdut 0 selgen
+Xsel fbp fbn refp d7 inj_en iref sel selb win timeout vdut 0 selgen
 
 * multiplexer select switches, nfin=14 a side, detector window, time-out and logic input
 Nmn_ls loads sel 0 0 nmos_lvt nfin=14 l=21n
@@ -110,6 +117,7 @@ Cw_timeout timeout 0 {cwire}
 Cw_d7 d7 0 {cwire}
 Cw_q q 0 {cwire}
 Cw_inj inj_en 0 {cwire}
+Cw_iref iref 0 {cwire}
 
 * counter at its start state, select low, injection off
 .ic v(xdiv.q0)=0 v(xdiv.q1)={vdd} v(xdiv.q2)=0 v(xdiv.q3)={vdd}
@@ -258,8 +266,9 @@ end
 
 * reference stopped low after two injected periods
 * Each window then ends on its time-out, measured from sel rising. The
-* time-out output is high from the time-out until sel has fallen, and the
-* ring and div8 keep running.
+* timeout output rises on the comparison limit, between a quarter and three
+* quarters of the reference period from sel rising, and stays high until sel
+* has fallen. The ring and div8 keep running.
 let t_stop = 0.4e-9 + 3.75 * tref
 set t_stop_value = $&t_stop
 alterparam t_stop = $&t_stop
@@ -274,6 +283,7 @@ meas tran timeout1 trig v(sel) val=$&vhalf rise=1 td=$t_stop_value targ v(sel) v
 meas tran t_out_rise when v(timeout)=$&vhalf rise=1 td=$t_stop_value
 meas tran t_out_fall when v(timeout)=$&vhalf fall=1 td=$t_stop_value
 meas tran t_sel_fall when v(sel)=$&vhalf fall=1 td=$t_stop_value
+let t_void = t_out_rise - t_rise1
 let out_lead = t_sel_fall - t_out_rise
 let out_lag = t_out_fall - t_sel_fall
 meas tran timeout2 trig v(sel) val=$&vhalf rise=1 td=$&t_sel_fall targ v(sel) val=$&vhalf fall=1 td=$&t_sel_fall
@@ -283,8 +293,9 @@ let timeout1_ns = 1e9 * timeout1
 let timeout2_ns = 1e9 * timeout2
 let cycle_ns = 1e9 * cycle
 set timeout1_value = $&timeout1
-echo "RESULT stopped_low timeout1_ns=$&timeout1_ns timeout2_ns=$&timeout2_ns timeout_out_lead=$&out_lead timeout_out_lag=$&out_lag window_cycle_ns=$&cycle_ns"
-if timeout1 < 1.8e-9 | abs(timeout2 - timeout1) > 20e-12 | out_lead < 0 | out_lag < 0 | abs(cycle - timeout1 - 8 * tr) > tr
+let void_share = t_void / tref
+echo "RESULT stopped_low timeout1_ns=$&timeout1_ns timeout2_ns=$&timeout2_ns void_share=$&void_share timeout_out_lead=$&out_lead timeout_out_lag=$&out_lag window_cycle_ns=$&cycle_ns"
+if timeout1 < 1.8e-9 | abs(timeout2 - timeout1) > 20e-12 | void_share < 0.25 | void_share > 0.75 | out_lead < 0 | out_lag < 0 | abs(cycle - timeout1 - 8 * tr) > tr
   echo "FAIL stopped_low"
   set failed = ( $failed stopped_low )
 end

@@ -59,7 +59,7 @@ Vring vring vss 0.55
 * The detector's up (ring too slow) drives the pump's sink.
 Xring refp refn sel selb vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd vss ring fmid={f_ring_mid} kvco={kvco} vmid={vmid}
 Xdiv8 fbp sel d7 q vdd vss div8
-Xselgen fbp fbn refp d7 inj_en sel selb win timeout vdd vss selgen
+Xselgen fbp fbn refp d7 inj_en iref sel selb win timeout vdd vss selgen
 Xpfd refp fbp win cp_en timeout up upb dn dnb in_window vdd vss pfd
 Xcpump dn dnb up upb iref cp_en preset fast vcp vctrl vc_lo vc_hi vdd vss cpump
 + icp={icp} vlo={vlo} vhi={vhi} fast_position={fast_position}

@@ -9,7 +9,7 @@ Xbias refp icp_trim0 icp_trim1 iref vring vdd vss biasgen
 * ring with its counter and select window
 Xring refp refn sel selb vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd vss ring
 Xdiv fbp sel d7 q vdd vss div8
-Xsel fbp fbn refp d7 inj_en sel selb win timeout vdd vss selgen
+Xsel fbp fbn refp d7 inj_en iref sel selb win timeout vdd vss selgen
 
 * detector, pump and filter
 * The ring slows as vctrl rises, so the detector's up (ring too slow) drives the pump's sink.

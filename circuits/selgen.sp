@@ -1,6 +1,6 @@
 * selgen: select window around the ring's eighth rising edge
 
-.subckt selgen fbp fbn refp d7 inj_en sel selb win timeout vdd vss
+.subckt selgen fbp fbn refp d7 inj_en iref sel selb win timeout vdd vss
 
 * ring inputs, one nfin=2 pair on each of fbp and fbn
 Nmn_fl fblow fbp vss vss nmos_lvt nfin=2 l=21n
@@ -101,13 +101,13 @@ Nmp_s3 setb first set_p vdd pmos_lvt nfin=1 l=21n
 Nmp_s4 set_p started vdd vdd pmos_lvt nfin=1 l=21n
 Nmp_s5 set_p d7 vdd vdd pmos_lvt nfin=1 l=21n
 
-* reset term, resetb = not (fb and ref or timeout)
+* reset term, resetb = not (fb and ref or limit)
 Nmn_r1 resetb fbhigh reset_n vss nmos_lvt nfin=3 l=21n
 Nmn_r2 reset_n refp vss vss nmos_lvt nfin=3 l=21n
-Nmn_r3 resetb timeout vss vss nmos_lvt nfin=2 l=21n
+Nmn_r3 resetb limit vss vss nmos_lvt nfin=2 l=21n
 Nmp_r1 reset_p fbhigh vdd vdd pmos_lvt nfin=2 l=21n
 Nmp_r2 reset_p refp vdd vdd pmos_lvt nfin=2 l=21n
-Nmp_r3 resetb timeout reset_p vdd pmos_lvt nfin=2 l=21n
+Nmp_r3 resetb limit reset_p vdd pmos_lvt nfin=2 l=21n
 
 * select latch, cross-coupled NAND pair, nfin=3 stacks as each side drives four gates
 Nmn_l1 latch setb latch_n vss nmos_lvt nfin=3 l=21n
@@ -133,9 +133,36 @@ Ctimer timer vss {40f*cscale}
 Nmn_td timer winpre vss vss nmos_lvt nfin=2 l=21n
 Nmn_t1 timeoutb timer vss vss nmos_lvt nfin=1 l=21n
 Nmp_t1 timeoutb timer vdd vdd pmos_lvt nfin=1 l=21n
-* nfin=2, drives the reset term here and the detector's reset
-Nmn_t2 timeout timeoutb vss vss nmos_lvt nfin=2 l=21n
-Nmp_t2 timeout timeoutb vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_t2 limit timeoutb vss vss nmos_lvt nfin=1 l=21n
+Nmp_t2 limit timeoutb vdd vdd pmos_lvt nfin=1 l=21n
+
+* comparison limit, a current timer on the pump reference
+* A window still open 0.4 of a reference period after sel rose has lost its
+* reference pulse, as no capture or lock error comes near that. The timer
+* raises timeout then, which resets the detector and makes the pump throw the
+* comparison away, while the ring still waits for the reference up to the
+* select time-out. It charges from a copy of iref, which the switched
+* capacitor bias makes proportional to cscale and fref, so it runs for about
+* the same share of the reference period at every corner and frequency. The
+* copy runs all the time and goes to ground while the window is shut, so its
+* drain hardly moves as the window opens and kicks nothing into iref.
+* nfin=4 at l=84n, half of iref, at the fin density of cpump's diode
+Nmp_vs_copy void_source iref vdd vdd pmos_lvt nfin=4 l=84n
+Nmp_vs_on void_timer winpre void_source vdd pmos_lvt nfin=1 l=21n
+Nmn_vs_off void_source winpre vss vss nmos_lvt nfin=1 l=21n
+* 10 fF trips the inverter near 0.4 of the reference period at the reset trim, and
+* the trim moves it from 0.3 (11) to 0.8 (00)
+Cvoid void_timer vss {10f*cscale}
+Nmn_vs_clear void_timer winpre vss vss nmos_lvt nfin=2 l=21n
+Nmn_v1 voidb void_timer vss vss nmos_lvt nfin=1 l=21n
+Nmp_v1 voidb void_timer vdd vdd pmos_lvt nfin=1 l=21n
+
+* timeout = comparison limit or select time-out, drives the detector's reset and the pump
+* The select time-out is in it for a stopped reference, when iref runs down.
+Nmn_to1 timeout voidb to_mid vss nmos_lvt nfin=4 l=21n
+Nmn_to2 to_mid timeoutb vss vss nmos_lvt nfin=4 l=21n
+Nmp_to1 timeout voidb vdd vdd pmos_lvt nfin=2 l=21n
+Nmp_to2 timeout timeoutb vdd vdd pmos_lvt nfin=2 l=21n
 
 * select drivers, two inverters from each latch node into 28 fins of switch gates
 * The reset edge reaches latchb one NAND delay before latch, so selb rises
@@ -209,6 +236,11 @@ Cw_timer_top timer_top vss {cwire}
 Cw_winpre winpre vss {cwire}
 Cw_timer timer vss {cwire}
 Cw_timeoutb timeoutb vss {cwire}
+Cw_limit limit vss {cwire}
+Cw_void_source void_source vss {cwire}
+Cw_void_timer void_timer vss {cwire}
+Cw_voidb voidb vss {cwire}
+Cw_to_mid to_mid vss {cwire}
 Cw_selpre selpre vss {cwire}
 Cw_selbpre selbpre vss {cwire}
 
