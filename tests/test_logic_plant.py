@@ -1,6 +1,7 @@
 import json
 import math
 import sys
+from types import SimpleNamespace
 
 import pytest
 
@@ -114,3 +115,57 @@ def test_ripple_pole_sits_that_many_times_above_crossover(table, ratio):
     assert pole / crossover == pytest.approx(ratio, rel=1e-9)
     assert model.phase_margin_deg(table.loop(500e6, 2, 4, period_gain=0.25, ripple_ratio=5)) > model.phase_margin_deg(
         table.loop(500e6, 2, 4, period_gain=0.25, ripple_ratio=3))
+
+
+def pin(value=0):
+    return SimpleNamespace(value=value)
+
+
+def running_plant(table, icp_trim=2):
+    """A plant at 625 MHz in lock with the pump on, no simulator behind its pins."""
+    dut = SimpleNamespace(in_window=pin(1), div_clk=pin(), vc_lo=pin(), vc_hi=pin())
+    ring = plant.Plant(dut, table, 625e6)
+    ring.outputs.values.update(cp_en=1, inj_en=1, preset=0, fast=0, coarse=2, fine=4, icp_trim=icp_trim)
+    ring.injected = True
+    return ring
+
+
+def test_comparison_limit_scales_with_the_period_and_against_the_trim(table):
+    ring = running_plant(table)
+    assert ring.comparison_limit() == pytest.approx(0.392 * 1600.0)
+    ring.outputs.values["icp_trim"] = 0
+    assert ring.comparison_limit() == pytest.approx(0.392 * 1600.0 * 2)
+    ring.outputs.values["icp_trim"] = 3
+    assert ring.comparison_limit() == pytest.approx(0.392 * 1600.0 * 0.8)
+
+
+@pytest.mark.parametrize("opened, pumped", [(900.0, True), (1000.0 - 650.0, False)])
+def test_a_window_open_past_the_limit_is_not_pumped(table, opened, pumped):
+    ring = running_plant(table)
+    ring.hold(1000.0, opened)
+    ring.now = 1001.0
+    ring.reference_rise(1001.0)
+    assert ring.periods[-1].compared
+    assert ring.periods[-1].pumped is pumped
+
+
+def test_a_late_reference_on_a_running_ring_is_timed_from_sel(table):
+    ring = running_plant(table)
+    period = ring.ring_period()
+    ring.phase, ring.phase_time, ring.sel_rise = 7.9, 2000.0, 0.0
+    ring.now = 2000.0
+    ring.reference_rise(2000.0)
+    assert ring.periods[-1].compared and ring.periods[-1].pumped
+    assert ring.periods[-1].error == pytest.approx(-0.1 * period)
+
+
+@pytest.mark.parametrize("edges, level", [([], 0), ([1003.0], 1), ([997.0], 1), ([994.0], 0), ([1006.0], 0)])
+def test_eighth_edge_clears_in_window_without_a_reference_near_it(table, edges, level):
+    ring = running_plant(table)
+    ring.edges = list(edges)
+    ring.pending = [(1100.0, "eighth_edge", 1000.0)]
+    ring.apply_pending(1099.0)
+    assert ring.dut.in_window.value == 1
+    ring.apply_pending(1100.0)
+    assert ring.dut.in_window.value == level
+    assert ring.pending == []

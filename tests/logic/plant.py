@@ -16,6 +16,14 @@ PFD_DELAY_PS = 100
 # ring waits at the multiplexer for a reference edge before it runs on by itself.
 SELECT_TIMEOUT_PS = {"tt": 3260.0, "ss": 4870.0, "ff": 2050.0}
 
+# Comparison limit of the schematic selgen at icp_trim 10, as a share of the
+# reference period (benches/div8_selgen.sp, void_share): a window still open
+# this long after sel rose resets the pfd, and the pump throws its comparison
+# away. The timer charges from iref, which is 2, 3, 4 or 5 units for icp_trim
+# 00 to 11, so the limit scales as 4 units over the trim's.
+VOID_SHARE = {"tt": 0.392, "ss": 0.408, "ff": 0.401}
+TRIM_UNITS = (2, 3, 4, 5)
+
 
 class Table:
     """One corner's bands, control range, presets, pump and filter, from the blocks bench's model.json."""
@@ -28,8 +36,8 @@ class Table:
         self.curves = {code: model.band_curve(parameters, code) for code in parameters.bands}
         self.spans = {code: (float(voltage[0]), float(voltage[-1])) for code, (voltage, _) in parameters.bands.items()}
         self.cache = {}
-        if self.corner not in SELECT_TIMEOUT_PS:
-            raise model.ModelError(f"no select time-out known for corner {self.corner}")
+        if self.corner not in SELECT_TIMEOUT_PS or self.corner not in VOID_SHARE:
+            raise model.ModelError(f"no select time-out or comparison limit known for corner {self.corner}")
         if not self.vlo < self.v_fast < self.v_mid < self.vhi:
             raise model.ModelError(f"expected vlo < fast tap < mid-range < vhi at {self.corner}")
 
@@ -136,6 +144,10 @@ class Plant:
     ring cycles since its last start, div8's q rises at cycle 4 and falls at 8,
     and with injection on sel rises at cycle 7.5 and the ring waits at the
     multiplexer from cycle 8 until the reference edge or the select time-out.
+    A compared window that has been open longer than the comparison limit
+    when the reference rises is not pumped. The pfd's window samplers clear
+    in_window at the held eighth edge when no reference edge lies within the
+    window of it, and at a reference edge set it from the error.
     Times are in ps as floats and are rounded only where an edge is driven, so
     the detector error keeps its fractions of a ps.
     """
@@ -151,6 +163,7 @@ class Plant:
         self.period_gain = period_gain
         self.ripple_ratio = ripple_ratio
         self.timeout = SELECT_TIMEOUT_PS[table.corner]
+        self.void_share = VOID_SHARE[table.corner]
         self.outputs = Outputs()
         self.ring_scale = 1.0
         self.now = 0.0
@@ -245,6 +258,7 @@ class Plant:
         if self.injected and self.output("inj_en"):
             self.phase = 8.0
             self.hold(now, now - 0.5 * self.ring_period())
+            self.pending.append((now + PFD_DELAY_PS, "eighth_edge", now))
         else:
             self.injected = False
         self.drive_q(0)
@@ -271,7 +285,8 @@ class Plant:
             compared = True
             good = abs(error) < WINDOW_PS
             self.pending.append((now + PFD_DELAY_PS, "in_window", int(good)))
-            pumped = bool(self.output("cp_en"))
+            opened = self.sel_rise if self.holding else now - (self.phase - SEL_PHASE) * self.ring_period()
+            pumped = bool(self.output("cp_en")) and now - opened <= self.comparison_limit()
         self.pump(error, pumped)
 
         if start:
@@ -292,6 +307,11 @@ class Plant:
                 self.first_window = True
                 self.advance_ring(now)
                 self.hold(now, now)
+
+    def comparison_limit(self):
+        """How long after sel rose a window is still compared, in ps."""
+        units = TRIM_UNITS[self.output("icp_trim", 2)]
+        return self.void_share * self.reference_period * TRIM_UNITS[2] / units
 
     def pump(self, error_ps, pumped):
         if self.output("preset", 1):
@@ -389,8 +409,13 @@ class Plant:
             return
         keep = []
         for when, name, value in self.pending:
-            if when <= now:
-                getattr(self.dut, name).value = value
-            else:
+            if when > now:
                 keep.append((when, name, value))
+            elif name == "eighth_edge":
+                # fb's sampler reads the reference still low: in_window falls,
+                # unless a reference edge came within the window of the eighth edge
+                if not any(abs(edge - value) < WINDOW_PS for edge in self.edges[-2:]):
+                    self.dut.in_window.value = 0
+            else:
+                getattr(self.dut, name).value = value
         self.pending = keep
