@@ -1,4 +1,4 @@
-reference stopped low or high in lock, whole IP on fixed codes
+reference stopped low or high, or one reference pulse missing, in lock; whole IP on fixed codes
 * Run from a folder under build with the corner header beside it.
 
 .include header.spice
@@ -19,11 +19,13 @@ reference stopped low or high in lock, whole IP on fixed codes
 * prep=1 is biasgen and cpump alone under the reference, run to their
 * clocked steady state. prep=0 is the whole IP: with lock=0 a free ring on a
 * forced vctrl for the search, with lock=1 injection on from the start, the
-* pump on from t_pump and the reference stopped at t_stop.
+* pump on from t_pump and the reference stopped at t_stop. With gap=1 the
+* reference is held low for one period from t_stop instead, so one rising
+* edge is missing, and then runs on.
 .param prep=1 lock=0 t_pump=1
 .param coarse=2 fine=5 vctrl=0.45
 .param tref=1.6n tedge=20p tfirst=1n
-.param t_stop=1 stop_level=0
+.param t_stop=1 stop_level=0 gap=0
 .param c1bit={floor(coarse/2)} c0bit={coarse-2*floor(coarse/2)}
 .param f2bit={floor(fine/4)} f1bit={floor((fine-4*floor(fine/4))/2)}
 .param f0bit={fine-2*floor(fine/2)}
@@ -34,9 +36,10 @@ reference stopped low or high in lock, whole IP on fixed codes
 
 Vsupply vdd 0 {vdd}
 
-* reference, 50 ohm source with 20 ps edges, held at stop_level from t_stop
+* reference, 50 ohm source with 20 ps edges, held at stop_level from t_stop,
+* or with gap=1 held low for one period from t_stop
 Vrefa refa 0 PULSE(0 {vdd} {tfirst-tedge/2} {tedge} {tedge} {tref/2-tedge} {tref})
-Bref ref_source 0 V = time < {t_stop} ? v(refa) : {stop_level*vdd}
+Bref ref_source 0 V = time < {t_stop} ? v(refa) : ({gap} > 0.5 ? (time < {t_stop+tref} ? 0 : v(refa)) : {stop_level*vdd})
 Rref ref_source ref_in 50
 
 .if (prep == 1)
@@ -307,15 +310,27 @@ end
 set vctrl_value = $&vctrl_found
 set t_lock_value = $&t_lock
 
-* two runs, the reference stopped low and then high after five reference
-* edges, three of them with the pump on. The run lasts until two div8 periods
-* after the watchdog, with four time-outs of at most the timer's RC before it.
-foreach level 0 1
+* three runs, the reference stopped low and then high after five reference
+* edges, three of them with the pump on, and then one reference pulse
+* missing (level 2), the 22nd, after 19 periods with the pump on for the loop
+* to settle. A stopped run lasts until two div8 periods after the watchdog,
+* with four time-outs of at most the timer's RC before it. The missing-pulse
+* run lasts 30 reference periods after the gap, long enough for the loop to
+* settle again, and the watchdog must not act in it.
+foreach level 0 1 2
   setplot const
   let t_pump = $t_lock_value + tref + 100p
   let t_stop = $t_lock_value + (4.75 - 0.5 * $level) * tref
-  set t_pump_value = $&t_pump
   let t_end = t_stop + 4 * (tref + timer_rc) + 3 * tref
+  alterparam gap=0
+  alterparam stop_level=$level
+  if $level = 2
+    let t_stop = $t_lock_value + 20.75 * tref
+    let t_end = t_stop + 30 * tref
+    alterparam gap=1
+    alterparam stop_level=0
+  end
+  set t_pump_value = $&t_pump
   set t_stop_value = $&t_stop
   set t_end_value = $&t_end
   alterparam lock=1
@@ -323,7 +338,6 @@ foreach level 0 1
   alterparam tfirst=$t_lock_value
   alterparam t_pump=$t_pump_value
   alterparam t_stop=$t_stop_value
-  alterparam stop_level=$level
   reset
   tran 1p $t_end_value 0 1p uic
   let vfb = $vfb_value
@@ -336,9 +350,14 @@ foreach level 0 1
   if $level = 0
     wrdata stopped_low.txt v(vctrl) v(xip.vcp) v(xip.xpump.dummy) v(xip.win) v(xip.timeout) v(xip.refp) v(xip.fbp) v(cp_en) v(xip.up) v(xip.dn) v(q)
     wrdata sample_low.txt v(xip.xpump.sample) v(xip.xpump.held)
-  else
+  end
+  if $level = 1
     wrdata stopped_high.txt v(vctrl) v(xip.vcp) v(xip.xpump.dummy) v(xip.win) v(xip.timeout) v(xip.refp) v(xip.fbp) v(cp_en) v(xip.up) v(xip.dn) v(q)
     wrdata sample_high.txt v(xip.xpump.sample) v(xip.xpump.held)
+  end
+  if $level = 2
+    wrdata missing.txt v(xip.vring) v(vctrl) v(xip.vcp) v(xip.xpump.dummy) v(xip.win) v(xip.timeout) v(xip.refp) v(xip.fbp) v(cp_en) v(xip.up) v(xip.dn) v(q)
+    wrdata sample_missing.txt v(xip.xpump.sample) v(xip.xpump.held)
   end
 
   * detector error of the three windows with the pump on
@@ -354,6 +373,53 @@ foreach level 0 1
     let error_ps = 1e12 * (t_ref_edge - t_fb_edge)
     echo "RESULT lock level=$level reference_edge=$&k error_ps=$&error_ps"
     let k = k + 1
+  end
+
+  * detector error around and after the missing pulse
+  * Edge 22 is the missing one and edge 23 ends the window that waited for
+  * it, whose comparison is thrown away. Edges 17 to 21 show the settled loop
+  * before the gap. From edge 24 on, the error must be inside the 5 ps lock
+  * window again. The periods outside that window from edge 22 on are
+  * counted against pawl_ctrl's loss-of-lock count of 8.
+  if $level = 2
+    let outside = 1
+    let k = 17
+    while k <= 50
+      let t_ref_edge = -1
+      let t_fb_edge = -1
+      let from = t_pump - 100p + (k - 2.5) * tref
+      meas tran t_ref_edge when v(xip.xpfd.ref_gated)=$&vhalf rise=1 td=$&from
+      meas tran t_fb_edge when v(xip.xpfd.fb_gated)=$&vhalf rise=1 td=$&from
+      let error_ps = 1e12 * (t_ref_edge - t_fb_edge)
+      echo "RESULT missing reference_edge=$&k error_ps=$&error_ps"
+      if k >= 23 & (abs(error_ps) >= 5 | t_ref_edge < 0 | t_fb_edge < 0)
+        let outside = outside + 1
+      end
+      if k >= 24 & (abs(error_ps) > 5 | t_ref_edge < 0 | t_fb_edge < 0)
+        echo "FAIL missing reference_edge=$&k"
+        set failed = ( $failed missing_error )
+      end
+      if k = 21
+        let k = 22
+      end
+      let k = k + 1
+    end
+    * in_window after the eighth edge that found no reference, before the
+    * next reference edge: the detector's fb-side sampler must have cleared it
+    let t_gap = t_stop + 0.75 * tref
+    meas tran window_in_gap find v(in_window) at=$&t_gap
+    echo "RESULT missing in_window_in_gap_v=$&window_in_gap periods_outside_window=$&outside"
+    * the ring supply before the gap and its peak while the ring waits
+    let t_before = t_stop - tref
+    let t_after = t_stop + 1.5 * tref
+    meas tran vring_before avg v(xip.vring) from=$&t_before to=$&t_stop
+    meas tran vring_peak max v(xip.vring) from=$&t_stop to=$&t_after
+    let vring_rise_mv = 1e3 * (vring_peak - vring_before)
+    echo "RESULT missing vring_before_v=$&vring_before vring_rise_in_gap_mv=$&vring_rise_mv"
+    if window_in_gap > vhalf
+      echo "FAIL missing in_window"
+      set failed = ( $failed missing_in_window )
+    end
   end
 
   * vctrl from the reference stop, until cp_en falls and to the end
@@ -383,7 +449,12 @@ foreach level 0 1
   end
   let t_off_ns = 1e9 * (t_off - t_stop)
   echo "RESULT stopped level=$level vctrl_v=$&v_stop move_cp_en_high_mv=$&move_on_mv move_total_mv=$&move_all_mv cp_en_off_ns=$&t_off_ns vcp_peak_v=$&vcp_peak"
-  if t_off < 0 | move_on_mv > 10 | move_all_mv > 10
+  * A missing pulse must leave cp_en high; a stopped reference must drop it.
+  let watchdog_wrong = t_off lt 0
+  if $level = 2
+    let watchdog_wrong = t_off gt 0
+  end
+  if watchdog_wrong | move_on_mv > 10 | move_all_mv > 10
     echo "FAIL stopped level=$level vctrl"
     set failed = ( $failed vctrl_$level )
   end
@@ -424,7 +495,11 @@ foreach level 0 1
     let t_q = t_next
   end
   echo "RESULT ring level=$level div8_periods=$&periods after_cp_en_off=$&after_off wrong_counts=$&wrong"
-  if wrong > 0 | after_off < 2
+  let ring_wrong = (wrong gt 0) | (after_off lt 2)
+  if $level = 2
+    let ring_wrong = (wrong gt 0) | (t_off gt 0)
+  end
+  if ring_wrong
     echo "FAIL ring level=$level"
     set failed = ( $failed ring_$level )
   end
