@@ -145,34 +145,35 @@ about 1.4 fC, 3.5 mV of vctrl.
 it in lock with the pump on, stops the reference low or high after five reference edges and lets a
 watchdog stand-in drop ``cp_en`` and ``inj_en`` on the fourth div8 edge without a reference edge.
 It prints the largest vctrl movement from the stop to the end of the run, two div8 periods after
-the watchdog, and the ring edges of every div8 period. Schematic, 625 MHz reference:
+the watchdog, and the ring edges of every div8 period. Schematic, 625 MHz reference; the first cut
+was run before the multiplexer's select devices and refrx's output nMOS changed (review F3), the
+other columns with the circuits as committed, comparison limit included:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - First cut, stopped low
-     - Sampling capacitor, stopped low
-     - Sampling capacitor, stopped high
+     - Stopped low
+     - Stopped high
      - cp_en falls after the stop (low, high)
    * - tt
      - 195 mV, vcp at the rail
-     - 2.1 mV
-     - 2.3 mV
+     - 2.5 mV
+     - 2.4 mV
      - 14.0 ns, 5.4 ns
    * - ss
      - 205 mV, vcp at the rail
-     - 1.7 mV
-     - 3.9 mV (1.3 mV while cp_en is high)
-     - 18.7 ns, 5.4 ns
+     - 1.6 mV
+     - 3.0 mV (0.4 mV while cp_en is high)
+     - 18.8 ns, 5.4 ns
    * - ff
      - 294 mV, vcp at the rail
-     - 2.3 mV
-     - 1.7 mV
-     - 10.3 ns, 5.3 ns
+     - 2.9 mV
+     - 1.5 mV
+     - 10.4 ns, 5.3 ns
 
-These runs were made before the multiplexer's select devices and refrx's output nMOS changed
-(review F3), and have not been run again since. Every div8 period had 8 ring edges in every run. The first cut was run with the reference stopped
+Every div8 period had 8 ring edges in every run. The first cut was run with the reference stopped
 low only, and at ff its prep ran with the fast tap on, as its operating point failed without
 it. With the reference stopped low, each div8 period lasts the time-out plus about seven
 ring periods, 4.7 ns at tt, until the watchdog acts. With it stopped high no window opens at all.
@@ -193,6 +194,110 @@ open the pump sees only the sampling capacitor, so a 100 ps pull-in pulse moves 
 0.25 V, about as much as it moved vcp before. The moving node costs some gain for large errors: in
 ``benches/pfd_pump.sp`` a 20 ps skew now gives 20.7 ps of charge at tt, against 23.2 ps with vcp
 held by the bench, and 5 ps gives 7.0 against 7.5 ps.
+
+A missing reference pulse
+-------------------------
+
+The select time-out has to be long. The first window after ``inj_en`` holds the ring for up to
+half a reference period, 1.6 ns at 312.5 MHz, so the RC timer runs 2.05 ns at ff and 4.87 ns at
+ss. In lock at 625 MHz that is longer than a reference period. When one reference pulse goes
+missing, the window that waited for it is still open at the next reference edge, which ends it as
+it ends any window, and the pfd compares an fb edge one whole period old. In the first cut the
+pump committed that comparison: in the logic bench's missing_pulse case vctrl went to a rail, and
+the retry that followed started the ring 1.5% slow (``doc/failures.rst``, logic_bench).
+
+selgen now has a second, shorter limit that applies to the comparison only. While the window is
+open, a current timer charges 10 fF x cscale from a copy of half of iref. When it trips, it
+raises ``timeout``, which resets the pfd and sets cpump's time-out latch, so the period's charge
+is thrown away and the sampling node is restored, as after a select time-out. The ring is not
+released: only the RC time-out resets the select latch, so the ring still waits for the next
+reference edge and restarts in phase with it. The copy runs all the time and is steered to ground
+while the window is shut, so opening the window does not kick iref. biasgen makes iref
+proportional to cscale and nearly to fref, so the limit is close to a fixed share of the reference
+period at every corner. It has to lie above the longest window of a good period and below the
+window that waited through a missing pulse:
+
+- above 0.17 of a period: a ring 11% fast, the fastest start that the logic bench allows, keeps
+  sel high for 0.11 of a period plus half a ring period;
+- below about 1.0 of a period: after a missing pulse, the window has been open for a period and
+  half a ring period when the next reference edge arrives.
+
+``benches/div8_selgen.sp`` measures the limit from sel rising, with the reference stopped low and
+iref from a current source near biasgen's figure (schematic, 625 MHz, reset trim):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Comparison limit, share of the reference period
+     - Select time-out (ns)
+   * - tt
+     - 0.392
+     - 3.28
+   * - ss
+     - 0.408
+     - 4.89
+   * - ff
+     - 0.401
+     - 2.08
+
+The bench's iref is a current source, 0 to 6% above what biasgen gives, so these limits are a
+little early. ``benches/biasgen_iref.sp`` (schematic, reset trim, into a copy of cpump's input
+diode) gives 12.38 uA at 625 MHz and 6.74 uA at 312.5 MHz at tt, 15.07 and 8.51 uA at ss and
+10.19 and 5.41 uA at ff. At 312.5 MHz the limit is therefore about 0.36 to 0.38 of the period, and
+icp_trim, which sets iref in units of 2 to 5 against 4 at reset, moves it from about 0.8 (00) to
+0.32 (11) of the period. Those figures are scaled from the table, not simulated. All of them lie
+inside the two bounds. In a window of a locked period, where sel is high for about half a ring
+period, ``timeout`` stays within 0.3 mV of ground.
+
+``benches/stopped_reference.sp`` also runs the whole IP with one reference pulse missing, the
+22nd, after 19 periods with the pump on, and runs on for 30 periods. Schematic, 625 MHz, on the
+loop bench's band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Comparison limit trips after win rose (ns)
+     - in_window before the next reference edge
+     - vring rise while the ring waits (mV)
+     - Error of the period after the restart (ps)
+     - vctrl movement (mV)
+     - Periods outside 5 ps from the missing edge on
+   * - tt
+     - 0.665
+     - under 1 uV
+     - 12.3
+     - 41.1
+     - 16.0
+     - 10
+   * - ss
+     - 0.673
+     - under 0.1 mV
+     - 10.4
+     - 31.0
+     - 15.0
+     - 9
+   * - ff
+     - 0.672
+     - under 0.1 mV
+     - 16.7
+     - 36.4
+     - 16.1
+     - 8
+
+The window that waited through the gap commits nothing, every div8 period has 8 ring edges and the
+watchdog stays quiet. The period after the restart is fast all the same: the ring draws no current
+while it waits a whole period, biasgen's regulator lets vring rise, and the ring's first period
+after the restart runs 2.6% fast at tt. The loop takes that as a real error and integrates it,
+then swings back by up to 16, 7 and 26 ps (tt, ss, ff) before it settles again, about 10 periods
+after the gap. Its answer moves vctrl by more than the 10 mV that a stopped reference is held to,
+and 8 to 10 periods fall outside the 5 ps window, as many as pawl_ctrl's loss-of-lock count of 8
+in 64, so the logic may drop lock and capture again after one missing pulse. The case is a listed
+miss (``signoff/pending``, missing_pulse_lock; ``doc/failures.rst``). The logic bench's plant has no
+vring, so it does not show this. The limit trips 0.42 of the reference period after the window
+opened in the whole IP, a little later than in ``benches/div8_selgen.sp``, whose current source
+gives more than biasgen.
 
 Blocks
 ------
@@ -359,7 +464,7 @@ rises 100 ps after the first reference falling edge, and the first injected edge
 for 60 reference periods more, then for 30 periods after a 2% reference step (below). That is 109
 reference periods (177 ns) of the whole IP on transistors, about 630 FinFETs.
 
-Loop bench in the CI run of commit 1c42d2e (``signoff run``), schematic, 625 MHz reference. The
+Loop bench in the CI run of commit b547dc4 (``signoff run``), schematic, 625 MHz reference. The
 settled error, power and spur come from the last 32 periods before the step, and the wrong-way
 corrections from the first ten after it:
 
@@ -379,29 +484,29 @@ corrections from the first ten after it:
      - (2, 5)
      - 7.6%
      - 118.9
-     - 0.21
+     - 0.12
      - 0
      - 0
-     - 0.336
-     - -39.3
+     - 0.341
+     - -39.1
    * - ss
      - (3, 5)
      - 5.4%
      - 94.3
-     - 0.82
+     - 0.88
      - 0
      - 0
-     - 0.328
-     - -48.3
+     - 0.333
+     - -49.2
    * - ff
      - (2, 3)
      - 8.7%
      - 148.2
-     - 0.01
+     - 0.09
      - 0
      - 0
-     - 0.395
-     - -42.4
+     - 0.399
+     - -42.3
 
 .. image:: plots/lock_tt.png
 
@@ -444,7 +549,10 @@ The logic bench (``python -m pawl.logic``, cocotb with Icarus) runs pawl_ctrl ar
 of the ring, div8, pfd and pump, on the model files that the blocks bench wrote at tt, ss and ff
 (``tests/cases/model_*.json``). The ring runs at f(coarse, fine, vctrl) from the band's tuning
 curve, every injected reference edge restarts it, the detector error of each period goes through
-the model's pump charge curve and filter, and a stopped reference gives no edges at all. Besides
+the model's pump charge curve and filter, and a stopped reference gives no edges at all. A
+window still open past selgen's comparison limit (``VOID_SHARE`` in ``tests/logic/plant.py``, from
+``benches/div8_selgen.sp``, scaled by icp_trim) is not pumped, and in_window falls after a held
+eighth edge with no reference edge within 5 ps of it, as the pfd's fb-side sampler clears it. Besides
 each case's own checks, every case checks that no output is unknown after reset, that the output
 gate is closed before every band change and before injection, that lock comes only after the
 lock count of comparisons in a row, and that every capture after a search starts 0 to 11% fast.
@@ -575,7 +683,7 @@ is the largest period-by-period difference over the 30 periods, as a share of th
 peak. The bench also prints ``model_error_linear_pct``, the same comparison with the pump's
 small-signal currents alone, and writes both responses to ``step.txt`` in the run folder.
 
-Figures from the loop bench in the CI run of commit 1c42d2e, the transistor response from the
+Figures from the loop bench in the CI run of commit b547dc4, the transistor response from the
 schematic and the model's from its parameters measured in the same run:
 
 .. list-table::
@@ -593,38 +701,38 @@ schematic and the model's from its parameters measured in the same run:
    * - tt
      - 0.475
      - -3.28
-     - 112, 109
+     - 114, 108
      - 14.4
-     - 0.292
+     - 0.293
      - 31.8
-     - 3.4
-     - 8.9
+     - 3.2
+     - 9.1
    * - ss
      - 0.436
      - -2.59
      - 138, 126
-     - 19.2
-     - 0.229
+     - 19.1
+     - 0.230
      - 31.5
-     - 5.2
-     - 4.2
+     - 5.0
+     - 4.0
    * - ff
      - 0.520
      - -3.42
      - 86, 88
-     - 11.6
+     - 11.5
      - 0.308
-     - 32.4
-     - 2.5
-     - 10.2
+     - 32.3
+     - 2.6
+     - 10.5
 
-Every corner agrees within the specification's 20%, by 2.5 to 5.2%. The first error that the step
-puts in is 32.65 ps, and the transistors show 31.5 to 32.4 ps. Before refrx's output nMOS went to
+Every corner agrees within the specification's 20%, by 2.6 to 5.0%. The first error that the step
+puts in is 32.65 ps, and the transistors show 31.5 to 32.3 ps. Before refrx's output nMOS went to
 two fins (standalone runs of the step's first version) the first error fell 1.3 to 2.0 ps short at
 tt and ss, and the model differed by 9.1% at tt and 16.8% at ss, most of it in the first two
 periods. With the injected edge no longer late, the ring's first long period is no longer slow,
 and the model follows the transistors from the first period on. At ss the small-signal model
-lands slightly closer (4.2% against 5.2%), because the charge curve makes the pump a little weaker
+lands slightly closer (4.0% against 5.0%), because the charge curve makes the pump a little weaker
 for the 31 ps first error than the loop run shows. The linear figure is printed for comparison and
 is not the row.
 
@@ -640,7 +748,7 @@ end, so the settled figure agrees to 0.02 ps. The spur over the last 24 periods 
 out 0.22 ps above the 1 ps run, outside the 0.1 ps that we allow. 4 ps aborted either way. If a
 2 ps run aborts, the bench runs it again at 1 ps and prints the step it used (``loop_step_ps``).
 
-CPU time of the benches in the CI run of commit 1c42d2e (``.ci/run`` in a fresh clone, 8 cores,
+CPU time of the benches in the CI run of commit b547dc4 (``.ci/run`` in a fresh clone, 8 cores,
 ``cpu_minutes`` of each bench):
 
 .. list-table::
@@ -651,25 +759,29 @@ CPU time of the benches in the CI run of commit 1c42d2e (``.ci/run`` in a fresh 
      - ss
      - ff
    * - blocks (CPU-minutes)
-     - 6.0
-     - 5.7
-     - 7.6
+     - 8.4
+     - 8.0
+     - 10.7
    * - inject (CPU-minutes)
-     - 2.3
-     - 2.3
+     - 3.8
+     - 3.4
      - 4.1
    * - loop (CPU-minutes)
-     - 21.2
-     - 20.4
-     - 22.2
+     - 27.5
+     - 26.8
+     - 28.1
    * - logic, no corners (CPU-minutes)
-     - 0.9
+     - 1.4
      -
      -
 
-The whole CI run took 93 CPU-minutes and 24 minutes of wall time, against the 150 CPU-minutes that
-a 2-core machine allows. The blocks bench at ff reran both bias decks at 2 ps, as Newton stopped on
-the reference input at 5 ps, which is most of its 1.6 CPU-minutes over tt. The inject bench at ff
-runs at 2.5 ps and reruns some cases at 1 ps, which puts it over its planned 3 CPU-minutes. The
-whole-transistor lock run, now with the reference step, stays under the plan's 30 minutes a
-corner, so it is the lock run, and the two-run form is not used.
+The whole CI run took 123 CPU-minutes and 32 minutes of wall time, against the 150 CPU-minutes that
+a 2-core machine allows. Three hand-run ngspice decks (``benches/stopped_reference.sp`` at tt, ss
+and ff) shared the 8 cores with it for its whole length, and most benches took 30 to 60% more CPU
+time than in the CI run of commit 1c42d2e (93 CPU-minutes and 24 minutes, with the machine to
+itself), whose benches differed only in selgen's comparison limit and the iref source that it needs.
+The blocks bench at ff reran both bias decks at 2 ps, as Newton stopped on the reference input at 5
+ps, which is most of its CPU time over tt. The inject bench at ff runs at 2.5 ps and reruns some
+cases at 1 ps, which puts it over its planned 3 CPU-minutes. The whole-transistor lock run, now with
+the reference step, stays under the plan's 30 minutes a corner, so it is the lock run, and the
+two-run form is not used.

@@ -118,8 +118,8 @@ except where a row names the behavioural loop.
        the slowest code that counts at least 66 in 64 periods (F7).
      - The loop bench starts fast at the three corners and locks. The logic bench checks at
        every capture after a search that the ring starts 0 to 11% fast, and passes at tt, ss
-       and ff. The capture after the retry of the missing_pulse case starts 1.5% slow, a
-       listed miss (*pending*, logic_bench).
+       and ff, the retry of the missing_pulse case included since selgen has its comparison
+       limit (``doc/failures.rst``, logic_bench).
    * - S4
      - A retry at the end of the fine field steps coarse but keeps or wraps fine, landing far
        from the target.
@@ -219,9 +219,11 @@ Findings F1 to F10 follow, with the same columns.
        the pfd.
      - The loop bench picks its band by the same rule. The logic bench checks that every start
        after a search is fast, and its case stale_in_window (in_window left high, no reference
-       edge) declares no lock. pawl_ctrl counts a period by its one div8 edge, so a window that
-       ends on its time-out still counts its stale in_window once. That is listed
-       (*pending*, review_stale_window).
+       edge) declares no lock. A window that waits through a missing reference pulse is not
+       counted in window: the pfd's fb-side sampler clears in_window at the held eighth edge.
+       ``benches/stopped_reference.sp`` with one pulse missing shows in_window under 0.1 mV
+       before the next reference edge at tt, ss and ff, and the logic bench's plant models it;
+       its case missing_pulse passes at every corner.
    * - F8
      - With the reference stopped low in lock, fb's edge sets one pfd state that nothing
        resets, and vctrl reaches a rail before the watchdog acts.
@@ -232,8 +234,14 @@ Findings F1 to F10 follow, with the same columns.
        window opens.
      - ``benches/stopped_reference.sp``, whole IP in lock, reference stopped low: vctrl moves
        195, 205 and 294 mV before the fix and 2.1, 1.7 and 2.3 mV after at tt, ss and ff;
-       stopped high 2.3, 3.9 and 1.7 mV; 8 ring edges in every div8 period. ``benches/pfd_pump.sp`` time-out cases. The glitch
-       transient with the logic is *pending*.
+       stopped high 2.3, 3.9 and 1.7 mV; 8 ring edges in every div8 period. Rerun with the
+       circuits as committed: stopped low 2.5, 1.6 and 2.9 mV, stopped high 2.4, 3.0 and
+       1.5 mV. ``benches/pfd_pump.sp`` time-out cases. The glitch transient with the logic is
+       *pending*. A window that outlasts selgen's comparison limit, 0.39 to 0.41 of the
+       reference period, is thrown away in the same way, so the window that waits through one
+       missing reference pulse commits nothing. The period after it runs fast, as vring rises
+       while the ring waits, and the loop's answer moves vctrl 15 to 16 mV, a listed miss
+       (*pending*, missing_pulse_lock; ``doc/design_notes.rst``, A missing reference pulse).
    * - F9
      - If a runt kills the pulse, sel holds with fb low, and a reference that then stops high
        stops the ring for good.

@@ -431,4 +431,31 @@ logic_bench (no failed check in the logic bench)
      high, so about 0.5 ns at ff and 1.2 ns at ss) that sets cpump's time-out latch, so that a
      comparison longer than any error of capture or lock is thrown away, while the long limit
      still holds the ring for the next reference edge.
+  2. The comparison limit built into selgen (``circuits/selgen.sp``: a current timer on half of
+     iref and 10 fF x cscale, 0.392, 0.408 and 0.401 of the reference period at tt, ss and ff in
+     ``benches/div8_selgen.sp``, schematic), and the logic bench's plant given that limit and the
+     pfd's clearing of in_window at a held eighth edge with no reference edge near it:
+     ``python -m pawl.logic`` gives 0 failures of 273 cases (91 at each corner). Met. The same
+     plant with the comparison limit taken out and only the in_window change kept still fails
+     missing_pulse at ff: the capture of the retry starts 3.95% slow. The circuit change is what
+     meets the row, and the whole IP shows it in ``benches/stopped_reference.sp`` with one
+     reference pulse missing (``doc/design_notes.rst``, A missing reference pulse).
 
+missing_pulse_lock (one reference pulse missing in lock: vctrl moves under 10 mV and the detector
+error is back under 5 ps from the second period after the gap; ``benches/stopped_reference.sp``)
+  1. selgen with its comparison limit, whole IP on the loop bench's band, schematic, 625 MHz: the
+     window that waits through the missing pulse is thrown away (vctrl moves under 1 mV through
+     it at tt), in_window clears before the next reference edge, every div8 period has 8 ring
+     edges and the watchdog does not act. Missed: the first period after the ring restarts is
+     41 ps fast at tt, 31 ps at ss and 36 ps at ff, and the loop's answer to it moves vctrl by
+     16.0, 15.0 and 16.1 mV. The cause is the ring supply: the ring draws no current while it
+     waits a whole period at the multiplexer, biasgen's regulator lets vring rise by
+     12.3 mV at tt (10.4 at ss, 16.7 at ff), and the ring's first period after the restart runs
+     2.6% fast at tt, the next ones less as vring recovers. The loop takes that as a real error
+     and integrates it, then swings back by up to 16, 7 and 26 ps. 10 periods at tt, 9 at ss
+     and 8 at ff fall outside the 5 ps window from the missing edge on, as many as pawl_ctrl's
+     loss-of-lock count of 8 in 64, so the logic may drop lock and capture again.
+     The logic bench's plant does not model vring, so its missing_pulse case does not show this.
+     The fix to try is to keep the ring's supply current drawn while the ring waits past the
+     comparison limit, with a replica load on vring switched by ``timeout``, or a regulator fast
+     enough to hold vring through a one-period stop.

@@ -483,8 +483,8 @@ def test_the_committed_tt_record_gives_the_bench_figures():
     record = lockrun.read_record(Path(__file__).parent.parent / "doc" / "plots" / "lock_tt_periods.txt")
     figures, reason = lockrun.figures(record, direction=-1.0)
     assert reason is None
-    assert figures["settled_error_ps"] == pytest.approx(0.2051, abs=1e-3)
-    assert figures["power_mw"] == pytest.approx(0.3359, abs=1e-3)
+    assert figures["settled_error_ps"] == pytest.approx(0.116, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(0.3405, abs=1e-3)
     assert figures["count_errors"] == 0
     assert figures["wrong_corrections"] == 0
     response, _ = lockrun.step_response(record)

@@ -63,7 +63,7 @@ acquires again.
 
 ## Results
 
-Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit 1c42d2e. Each row says
+Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit b547dc4. Each row says
 which bench made it and whether it comes from the schematic (transistor netlists with ideal
 passives and estimated wire loads) or from the loop model, whose parameters come from the same
 bench's transistor decks at the same corner. The loop bench runs the whole IP on transistors at
@@ -82,23 +82,26 @@ bench's transistor decks at the same corner. The loop bench runs the whole IP on
 | reset to lock at 312.5 MHz, worst target (us) | 2.55 | 2.57 | 1.83 | at most 3 | blocks, model with pawl_ctrl |
 | locks reported for unreachable targets | 0 | 0 | 0 | 0 | blocks, model with pawl_ctrl |
 | periods not injected after inj_en | 0 | 0 | 0 | 0 | inject, schematic |
-| largest detector error, last 32 periods (ps) | 0.21 | 0.82 | 0.01 | at most 3 | loop, schematic |
+| largest detector error, last 32 periods (ps) | 0.12 | 0.88 | 0.09 | at most 3 | loop, schematic |
 | detector error at pump turn-on (ps) | 118.9 | 94.3 | 148.2 | at least 20 | loop, schematic |
 | periods without 8 ring edges | 0 | 0 | 0 | 0 | loop, schematic |
 | wrong-way corrections, first 10 periods after the step | 0 | 0 | 0 | 0 | loop, schematic |
-| supply power of the analog blocks (mW) | 0.336 | | | at most 6 | loop, schematic |
-| reference spur (dBc) | -39.3 | -48.3 | -42.4 | at most -35 | loop, schematic |
-| model against transistors after a 2% step (%) | 3.4 | 5.2 | 2.5 | at most 20 | loop, model and schematic |
-| failed checks of the logic bench | 2 | | | 0 | logic, model with pawl_ctrl |
+| supply power of the analog blocks (mW) | 0.341 | | | at most 6 | loop, schematic |
+| reference spur (dBc) | -39.1 | -49.2 | -42.3 | at most -35 | loop, schematic |
+| model against transistors after a 2% step (%) | 3.2 | 5.0 | 2.6 | at most 20 | loop, model and schematic |
+| failed checks of the logic bench | 0 | | | 0 | logic, model with pawl_ctrl |
 | unknown outputs after reset | 0 | | | 0 | logic, Icarus |
 
-Every row of the blocks, inject and loop benches is met at every corner. The logic bench misses
-two checks, the missing_pulse case at tt and ff: with one reference pulse missing in lock the
-select window outlasts the reference period and closes on the next reference edge, so the pump
-commits a 1.6 ns comparison (`doc/failures.rst`). That row, and the rows whose benches are not
-built yet (jitter, glitch, mismatch, the flow), stand in `signoff/pending`. The power figure covers
-the analog blocks only, as the logic's power comes from the flow, which is not run yet.
-`doc/design_notes.rst` explains the capture sequence, the model and the runs.
+Every row of the blocks, inject, loop and logic benches is met at every corner. The rows whose
+benches are not built yet (jitter, glitch, mismatch, the flow) stand in `signoff/pending`, with one
+case of the project's own benches that is missed: with one reference pulse missing in lock, the
+window that waits through it is thrown away, but the ring supply rises while the ring waits a whole
+period, and the loop's answer to the fast period after it moves vctrl by 15 to 16 mV, against the 10
+mV that a stopped reference is held to, with 8 to 10 periods outside the lock window, as many as the
+logic's loss-of-lock count of 8 (`benches/stopped_reference.sp`, schematic, missing_pulse_lock in
+`signoff/pending`). The power figure covers the analog blocks only, as the logic's power comes from
+the flow, which is not run yet. `doc/design_notes.rst` explains the capture sequence, the model and
+the runs.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
