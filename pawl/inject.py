@@ -93,7 +93,7 @@ def prologue(setting, title):
 
 
 def pump_reference(period):
-    """biasgen's iref at the reset trim over cscale, in A.
+    """The bench's stand-in for biasgen's iref at the reset trim, per unit of cscale, in A.
 
     It is 0 to 6% above biasgen's figure at tt, ss and ff for 312.5 and
     625 MHz (benches/biasgen_iref.sp).
