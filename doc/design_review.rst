@@ -221,9 +221,9 @@ Findings F1 to F10 follow, with the same columns.
        after a search is fast, and its case stale_in_window (in_window left high, no reference
        edge) declares no lock. A window that waits through a missing reference pulse is not
        counted in window: the pfd's fb-side sampler clears in_window at the held eighth edge.
-       ``benches/stopped_reference.sp`` with one pulse missing shows in_window under 0.1 mV
-       before the next reference edge at tt, ss and ff, and the logic bench's plant models it;
-       its case missing_pulse passes at every corner.
+       ``benches/stopped_reference.sp`` (schematic) with one pulse missing shows in_window
+       under 0.1 mV before the next reference edge at tt, ss and ff, and the logic bench's
+       plant models it; its case missing_pulse passes at every corner.
    * - F8
      - With the reference stopped low in lock, fb's edge sets one pfd state that nothing
        resets, and vctrl reaches a rail before the watchdog acts.
@@ -235,7 +235,7 @@ Findings F1 to F10 follow, with the same columns.
      - ``benches/stopped_reference.sp``, whole IP in lock, reference stopped low: vctrl moves
        195, 205 and 294 mV before the fix and 2.1, 1.7 and 2.3 mV after at tt, ss and ff;
        stopped high 2.3, 3.9 and 1.7 mV; 8 ring edges in every div8 period. Rerun with the
-       circuits as committed: stopped low 2.5, 1.6 and 2.9 mV, stopped high 2.4, 3.0 and
+       circuits as committed (schematic): stopped low 2.5, 1.6 and 2.9 mV, stopped high 2.4, 3.0 and
        1.5 mV. ``benches/pfd_pump.sp`` time-out cases. The glitch transient with the logic is
        *pending*. A window that outlasts selgen's comparison limit, 0.39 to 0.41 of the
        reference period, is thrown away in the same way, so the window that waits through one

@@ -294,7 +294,13 @@ Stopped reference
 - Observed, not in these blocks: after the watchdog the free ring's div8 period grows from 1.59 to
   1.68 ns over about 8 ns at tt, and the detector error walks by about 20 ps a period in the lock
   periods after the long first hold. Both look like the ring supply recovering from a load step,
-  but vring was not saved in these runs, so this is not confirmed.
+  but vring was not saved in these runs, so this is not confirmed. The missing-pulse run saves
+  vring and shows the same effect there: vring rises 10 to 17 mV while the ring waits a whole
+  period (missing_pulse_lock, below).
+- The first missing-pulse version failed the stopped-high case though its figures were inside
+  their limits. Its new checks were written as ``let watchdog_wrong = t_off < 0``, and in an
+  ngspice ``let`` line ``<`` and ``>`` redirect input and output, so the vector was never made and
+  the check that read it gave a false FAIL. The checks now use ``lt`` and ``gt``.
 
 Loop model
 ----------
@@ -435,7 +441,8 @@ logic_bench (no failed check in the logic bench)
      iref and 10 fF x cscale, 0.392, 0.408 and 0.401 of the reference period at tt, ss and ff in
      ``benches/div8_selgen.sp``, schematic), and the logic bench's plant given that limit and the
      pfd's clearing of in_window at a held eighth edge with no reference edge near it:
-     ``python -m pawl.logic`` gives 0 failures of 273 cases (91 at each corner). Met. The same
+     ``python -m pawl.logic`` (model with pawl_ctrl in Icarus) gives 0 failures of 273 cases (91
+     at each corner); the CI run of commit b547dc4 gives the same. Met. The same
      plant with the comparison limit taken out and only the in_window change kept still fails
      missing_pulse at ff: the capture of the retry starts 3.95% slow. The circuit change is what
      meets the row, and the whole IP shows it in ``benches/stopped_reference.sp`` with one
