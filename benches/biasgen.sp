@@ -55,7 +55,8 @@ Xdrv src_r ref vdd 0 ref_driver
 
 * device under test and its loads
 Vsup vdd vdd_bias 0
-Xbias ref icp_trim0 icp_trim1 iref vring vdd_bias 0 biasgen
+Xbias ref 0 0 icp_trim0 icp_trim1 iref itimer vring vdd_bias 0 biasgen
+Nmp_itimer itimer itimer vdd vdd pmos_lvt nfin=4 l=84n
 Vload vring load 0
 Xload load 0 ring_load
 Vpump vdd pump 0

@@ -18,7 +18,8 @@ Xrefrx ref_in refp refn vring vdd 0 refrx
 
 * biasgen at the reset trim (10), the ring as a resistor on vring, as in the
 * prep run of benches/stopped_reference.sp
-Xbias refp 0 vdd iref vring vdd 0 biasgen
+Xbias refp 0 0 0 vdd iref itimer vring vdd 0 biasgen
+Nmp_itimer itimer itimer vdd vdd pmos_lvt nfin=4 l=84n
 Rring vring 0 3.25k
 
 * cpump's input diode, nfin=8 at l=84n, through a meter

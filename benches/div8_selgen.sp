@@ -75,12 +75,11 @@ Nmp_lr1 loadr1 refp vdd vdd pmos_lvt nfin=2 l=21n
 Nmn_lr2 loadr2 refp 0 0 nmos_lvt nfin=2 l=21n
 Nmp_lr2 loadr2 refp vdd vdd pmos_lvt nfin=2 l=21n
 
-* pump reference into a copy of cpump's diode
+* timer unit, half the pump reference
 * cscale (1.3 + 11.7 x 1.6 ns / tref) uA is 0 to 6% above biasgen's iref at the
 * reset trim, at tt, ss and ff for 312.5 and 625 MHz (benches/biasgen_iref.sp),
 * so the comparison limit here comes up to 6% early.
-Iref_bench iref 0 {cscale*(1.3u+11.7u*1.6n/tref)}
-Nmp_diode iref iref vdd vdd pmos_lvt nfin=8 l=84n
+Itimer_bench itimer 0 {0.5*cscale*(1.3u+11.7u*1.6n/tref)}
 
 * injection enable, raised at t_enable
 Venable ensrc 0 PWL(0 0 {t_enable} 0 {t_enable+20p} {vdd})
@@ -92,7 +91,7 @@ Nmp_e2 inj_en enmid vdd vdd pmos_lvt nfin=1 l=21n
 * blocks under test
 Vdut vdut 0 {vdd}
 Xdiv fbp sel d7 q vdut 0 div8
-Xsel fbp fbn refp d7 inj_en iref sel selb win timeout vdut 0 selgen
+Xsel fbp fbn refp d7 inj_en itimer sel selb win timeout vdut 0 selgen
 
 * multiplexer select switches, nfin=14 a side, detector window, time-out and logic input
 Nmn_ls loads sel 0 0 nmos_lvt nfin=14 l=21n
@@ -117,7 +116,7 @@ Cw_timeout timeout 0 {cwire}
 Cw_d7 d7 0 {cwire}
 Cw_q q 0 {cwire}
 Cw_inj inj_en 0 {cwire}
-Cw_iref iref 0 {cwire}
+Cw_itimer itimer 0 {cwire}
 
 * counter at its start state, select low, injection off
 .ic v(xdiv.q0)=0 v(xdiv.q1)={vdd} v(xdiv.q2)=0 v(xdiv.q3)={vdd}

@@ -56,12 +56,11 @@ Nmp_e inj_en ensrc vdd vdd pmos_lvt nfin=1 l=21n
 * ring, counter, select window and detector
 Xring refp refn sel selb vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd 0 ring
 Xdiv fbp sel d7 q vdd 0 div8
-Xsel fbp fbn refp d7 inj_en iref sel selb win timeout vdd 0 selgen
-* pump reference near biasgen's at the reset trim, into a copy of cpump's diode
-* 0 to 6% above biasgen's iref at tt, ss and ff (benches/biasgen_iref.sp)
-Iref_bench iref 0 {cscale*(1.3u+11.7u*1.6n/tref)}
-Nmp_diode iref iref vdd vdd pmos_lvt nfin=8 l=84n
-Cw_iref iref 0 {cwire}
+Xsel fbp fbn refp d7 inj_en itimer sel selb win timeout vdd 0 selgen
+* timer unit, half of a pump reference 0 to 6% above biasgen's iref at the reset
+* trim at tt, ss and ff (benches/biasgen_iref.sp)
+Itimer_bench itimer 0 {0.5*cscale*(1.3u+11.7u*1.6n/tref)}
+Cw_itimer itimer 0 {cwire}
 Xpfd refp fbp win cp_en timeout up upb dn dnb in_window vdd 0 pfd
 
 * pump enable, low in a capture run

@@ -48,7 +48,8 @@ Rref ref_source ref_in 50
 * The preset is on, as in the capture sequence, which also clears the pump's
 * time-out latch. Without it the operating point failed at ff.
 Xrefrx ref_in refp refn vring vdd 0 refrx
-Xbias refp 0 vdd iref vring vdd 0 biasgen
+Xbias refp 0 0 0 vdd iref itimer vring vdd 0 biasgen
+Nmp_itimer itimer itimer vdd vdd pmos_lvt nfin=4 l=84n
 Rring vring 0 3.25k
 Xpump 0 vdd 0 vdd iref 0 vdd 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump
 Xfilter vcp vctrl 0 lfilter
@@ -56,7 +57,7 @@ Vforce vctrl 0 {vctrl}
 
 .else
 
-Xip ref_in clk_out c0 c1 f0 f1 f2 inj_en cp_en preset fast oe icp_trim0 icp_trim1 q in_window vc_lo vc_hi vctrl vdd 0 pawl_tune
+Xip ref_in clk_out c0 c1 f0 f1 f2 inj_en cp_en preset fast oe icp_trim0 icp_trim1 q in_window timeout vc_lo vc_hi vctrl vdd 0 pawl_tune
 Cload clk_out 0 10f
 
 * codes and static pins behind 1 kohm

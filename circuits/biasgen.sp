@@ -1,6 +1,6 @@
 * biasgen: ring supply regulator and reference-clocked pump bias
 
-.subckt biasgen ref icp_trim0 icp_trim1 iref vring vdd vss
+.subckt biasgen ref sel fbp icp_trim0 icp_trim1 iref itimer vring vdd vss
 
 * self-biased current reference
 * Weak-inversion beta multiplier with a 1:8 pair, about 2.3 uA a branch at tt.
@@ -96,6 +96,11 @@ Nmn_sw_trim0 iref icp_trim0 unit0 vss nmos_lvt nfin=2 l=21n
 Nmn_out_trim1 unit1 mirror_gate vss vss nmos_lvt nfin=8 l=42n
 Nmn_sw_trim1 iref icp_trim1 unit1 vss nmos_lvt nfin=4 l=21n
 
+* untrimmed unit for selgen's comparison timer
+* Half the trim-10 output, with the same always-on switch, so icp_trim cannot move the timer.
+Nmn_out_timer timer_unit mirror_gate vss vss nmos_lvt nfin=8 l=42n
+Nmn_sw_timer itimer vdd timer_unit vss nmos_lvt nfin=4 l=21n
+
 * wire loads
 Cw_bias_n bias_n vss {cwire}
 Cw_bias_p bias_p vss {cwire}
@@ -118,5 +123,6 @@ Cw_mirror_gate mirror_gate vss {cwire}
 Cw_base base vss {cwire}
 Cw_unit0 unit0 vss {cwire}
 Cw_unit1 unit1 vss {cwire}
+Cw_timer_unit timer_unit vss {cwire}
 
 .ends biasgen

@@ -1,15 +1,15 @@
 * pawl-tune analog top: every leaf block, wired as the loop
 .subckt pawl_tune ref_in clk_out c0 c1 f0 f1 f2 inj_en cp_en preset fast oe icp_trim0 icp_trim1
-+ q in_window vc_lo vc_hi vctrl vdd vss
++ q in_window timeout vc_lo vc_hi vctrl vdd vss
 
 * reference and bias
 Xrefrx ref_in refp refn vring vdd vss refrx
-Xbias refp icp_trim0 icp_trim1 iref vring vdd vss biasgen
+Xbias refp sel fbp icp_trim0 icp_trim1 iref itimer vring vdd vss biasgen
 
 * ring with its counter and select window
 Xring refp refn sel selb vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd vss ring
 Xdiv fbp sel d7 q vdd vss div8
-Xsel fbp fbn refp d7 inj_en iref sel selb win timeout vdd vss selgen
+Xsel fbp fbn refp d7 inj_en itimer sel selb win timeout vdd vss selgen
 
 * detector, pump and filter
 * The ring slows as vctrl rises, so the detector's up (ring too slow) drives the pump's sink.
@@ -32,6 +32,7 @@ Cw_fbn_dummy fbn_dummy vss {cwire}
 Cw_refp refp vss {cwire}
 Cw_refn refn vss {cwire}
 Cw_iref iref vss {cwire}
+Cw_itimer itimer vss {cwire}
 Cw_sel sel vss {cwire}
 Cw_selb selb vss {cwire}
 Cw_fbp fbp vss {cwire}

@@ -1,6 +1,6 @@
 * selgen: select window around the ring's eighth rising edge
 
-.subckt selgen fbp fbn refp d7 inj_en iref sel selb win timeout vdd vss
+.subckt selgen fbp fbn refp d7 inj_en itimer sel selb win timeout vdd vss
 
 * ring inputs, one nfin=2 pair on each of fbp and fbn
 Nmn_fl fblow fbp vss vss nmos_lvt nfin=2 l=21n
@@ -136,22 +136,23 @@ Nmp_t1 timeoutb timer vdd vdd pmos_lvt nfin=1 l=21n
 Nmn_t2 limit timeoutb vss vss nmos_lvt nfin=1 l=21n
 Nmp_t2 limit timeoutb vdd vdd pmos_lvt nfin=1 l=21n
 
-* comparison limit, a current timer on the pump reference
+* comparison limit, a current timer on biasgen's untrimmed timer unit
 * A window still open 0.4 of a reference period after sel rose has lost its
 * reference pulse, as no capture or lock error comes near that. The timer
 * raises timeout then, which resets the detector and makes the pump throw the
 * comparison away, while the ring still waits for the reference up to the
-* select time-out. It charges from a copy of iref, which the switched
-* capacitor bias makes proportional to cscale and fref, so it runs for about
-* the same share of the reference period at every corner and frequency. The
-* copy runs all the time and goes to ground while the window is shut, so its
-* drain hardly moves as the window opens and kicks nothing into iref.
-* nfin=4 at l=84n, half of iref, at the fin density of cpump's diode
-Nmp_vs_copy void_source iref vdd vdd pmos_lvt nfin=4 l=84n
+* select time-out. Its current comes from the switched capacitor bias, which
+* makes it proportional to cscale and fref, so it runs for about the same
+* share of the reference period at every corner and frequency. The unit is
+* not trimmed, so icp_trim leaves the limit alone. The copy runs all the time
+* and goes to ground while the window is shut, so its drain hardly moves as
+* the window opens.
+* diode and copy at nfin=4, l=84n, the fin density of cpump's diode
+Nmp_timer_diode itimer itimer vdd vdd pmos_lvt nfin=4 l=84n
+Nmp_vs_copy void_source itimer vdd vdd pmos_lvt nfin=4 l=84n
 Nmp_vs_on void_timer winpre void_source vdd pmos_lvt nfin=1 l=21n
 Nmn_vs_off void_source winpre vss vss nmos_lvt nfin=1 l=21n
-* 10 fF trips the inverter near 0.4 of the reference period at the reset trim, and
-* the trim moves it from 0.3 (11) to 0.8 (00)
+* 10 fF trips the inverter near 0.4 of the reference period
 Cvoid void_timer vss {10f*cscale}
 Nmn_vs_clear void_timer winpre vss vss nmos_lvt nfin=2 l=21n
 Nmn_v1 voidb void_timer vss vss nmos_lvt nfin=1 l=21n

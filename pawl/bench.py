@@ -147,7 +147,7 @@ def top(setting, fref, controls, vctrl=None, start=None):
         "Vsupply vdd 0 {vdd}",
         f"Vref ref_source 0 pulse(0 {{vdd}} {period / 4:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
         "Rref ref_source ref_in 50",
-        "Xip ref_in clk_out c0 c1 f0 f1 f2 inj_en cp_en preset fast oe icp_trim0 icp_trim1 q in_window vc_lo vc_hi vctrl vdd 0 pawl_tune",
+        "Xip ref_in clk_out c0 c1 f0 f1 f2 inj_en cp_en preset fast oe icp_trim0 icp_trim1 q in_window timeout vc_lo vc_hi vctrl vdd 0 pawl_tune",
         "Cload clk_out 0 10f",
     ]
     for pin, level in controls.items():
@@ -209,7 +209,8 @@ def ring_stimulus(setting, coarse, fine, vctrl, supply="{vdd}"):
     does not need it, and the pump reference it clocks is not used here.
     """
     lines = [f"Vsupply vdd 0 {supply}", "Xring 0 vring 0 vdd vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd 0 ring",
-             "Xbias 0 0 vdd iref vring vdd 0 biasgen", "Niref iref iref vdd vdd pmos_lvt nfin=8 l=84n",
+             "Xbias 0 0 0 0 vdd iref itimer vring vdd 0 biasgen", "Niref iref iref vdd vdd pmos_lvt nfin=8 l=84n",
+             "Nitimer itimer itimer vdd vdd pmos_lvt nfin=4 l=84n",
              f"Vforce vctrl 0 {vctrl}"]
     for node in ("fbp", "fbn"):
         for index in range(4):
@@ -428,7 +429,8 @@ def prep_deck(setting, fref, nodes):
              f"Vref ref_source 0 pulse(0 {{vdd}} {period / 4:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
              "Rref ref_source ref_in 50",
              "Xrefrx ref_in refp refn vring vdd 0 refrx",
-             "Xbias refp 0 vdd iref vring vdd 0 biasgen",
+             "Xbias refp 0 0 0 vdd iref itimer vring vdd 0 biasgen",
+             "Nitimer itimer itimer vdd vdd pmos_lvt nfin=4 l=84n",
              f"Rring vring 0 {0.585 / RING_AMPS:.4g}",
              "Xpump 0 vdd 0 vdd iref 0 vdd vdd 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
              "Xfilter vcp vctrl 0 lfilter",

@@ -108,7 +108,7 @@ def stimulus(setting, case, vctrl, fall, enable_at=None):
     benches/inject.sp: biasgen would add a tenth to the CPU time, and the
     search sets vctrl for the ring's frequency whatever vring is.
 
-    iref comes from a source into a copy of cpump's diode.
+    The timer unit comes from a source at half that reference into selgen's diode.
 
     Each block that the IP hangs on these nets and that the bench leaves out
     is stood in for by its input gates: pfd on refp, fbp, win and timeout,
@@ -124,10 +124,9 @@ def stimulus(setting, case, vctrl, fall, enable_at=None):
         f"Vring vring 0 {RING_SUPPLY}",
         "Xring refp refn sel selb vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd 0 ring",
         "Xdiv fbp sel d7 q vdd 0 div8",
-        "Xsel fbp fbn refp d7 inj_en iref sel selb win timeout vdd 0 selgen",
+        "Xsel fbp fbn refp d7 inj_en itimer sel selb win timeout vdd 0 selgen",
         f"Vforce vctrl 0 {vctrl:.6g}",
-        f"Iref iref 0 {{cscale*{pump_reference(period):.4g}}}",
-        "Nmp_iref iref iref vdd vdd pmos_lvt nfin=8 l=84n",
+        f"Itimer itimer 0 {{cscale*{0.5 * pump_reference(period):.4g}}}",
     ]
     # Loads on one net are merged into one gate of their summed fins.
     loads = [("refp", 6, 6), ("fbp", 4, 4), ("fbn", 6, 6), ("win", 4, 4), ("timeout", 1, 4), ("q", 1, 1)]
@@ -136,7 +135,7 @@ def stimulus(setting, case, vctrl, fall, enable_at=None):
                   f"Nmp_load{index} load{index} {node} vdd vdd pmos_lvt nfin={pfins} l=21n",
                   f"Cw_load{index} load{index} 0 {{cwire}}"]
     lines += [f"Cw_{node} {node} 0 {{cwire}}" for node in
-              ("ref_in", "refp", "refn", "fbp", "fbn", "sel", "selb", "win", "timeout", "d7", "q", "iref")]
+              ("ref_in", "refp", "refn", "fbp", "fbn", "sel", "selb", "win", "timeout", "d7", "q", "itimer")]
     pins = bench.code_pins(case.coarse, case.fine) | {"inj_en": 0 if enable_at is None else [(0, 0), (enable_at, 1)]}
     for pin, level in pins.items():
         lines += [f"V{pin} {pin}_driver 0 {bench.driver(level)}", f"R{pin} {pin}_driver {pin} 1k"]

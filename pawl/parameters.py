@@ -74,7 +74,8 @@ def reference(fref):
             # a pad on the 50 ohm input, as the step stalled there at ff; it adds 1 ps to a 20 ps edge
             "Cpad ref_in 0 20f",
             "Xrefrx ref_in refp refn vring vdd 0 refrx",
-            "Xbias refp 0 vdd iref vring vdd 0 biasgen",
+            "Xbias refp 0 0 0 vdd iref itimer vring vdd 0 biasgen",
+            "Nitimer itimer itimer vdd vdd pmos_lvt nfin=4 l=84n",
             f"Rring vring 0 {0.585 / bench.RING_AMPS:.4g}"]
 
 
