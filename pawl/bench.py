@@ -613,13 +613,20 @@ def model_loop(record, band, pump, filter_parts):
 
 def step_comparison(record, loop, folder=None):
     """model_error_pct of the loop against the record's step, and the model's response; step.txt goes in folder."""
+    difference, _, predicted = step_differences(record, loop, folder)
+    return difference, predicted
+
+
+def step_differences(record, loop, folder=None):
+    """model_error_pct and model_gain_error_pct of the loop against the record's step, and the model's response."""
     transistors, _ = lockrun.step_response(record)
     predicted = np.asarray(model.step_errors(loop, len(transistors), REFERENCE_STEP), dtype=float)
     difference = lockrun.response_difference_pct(transistors, predicted)
+    summed = lockrun.summed_difference_pct(transistors, predicted)
     if folder is not None:
         np.savetxt(folder / "step.txt", np.column_stack([np.arange(len(transistors)), transistors * 1e12, predicted * 1e12]),
                    fmt=["%d", "%.4f", "%.4f"], header="period transistors_ps model_ps, each from its settled error before the step")
-    return difference, predicted
+    return difference, summed, predicted
 
 
 def model_comparison(setting, record, band):
@@ -635,12 +642,13 @@ def model_comparison(setting, record, band):
         source, sink, curve = pump_at(setting, vctrl, reset_width)
         resistance, ripple, main, *_ = parameters.filter_values(setting)
         loop = model_loop(record, band, (source, sink, curve), (resistance, ripple, main))
-        difference, _ = step_comparison(record, loop, setting.folder / "loop")
+        difference, summed, _ = step_differences(record, loop, setting.folder / "loop")
         linear, _ = step_comparison(record, replace(loop, charge_curve=None))
         gain = model.period_gain(loop)
     except (parameters.ParameterError, model.ModelError, parameters.bench.BenchError) as problem:
         raise BenchError(str(problem)) from None
-    return {"model_error_pct": difference, "model_error_linear_pct": linear, "model_g": gain, "model_vctrl_v": vctrl,
+    return {"model_error_pct": difference, "model_gain_error_pct": summed, "model_error_linear_pct": linear,
+            "model_g": gain, "model_vctrl_v": vctrl,
             "model_ring_gain_ghz_per_v": loop.ring_gain / 1e9, "model_ring_freq_ghz": loop.ring_freq / 1e9,
             "model_source_ua": source * 1e6, "model_sink_ua": sink * 1e6,
             "model_charge_100ps_fc": np.interp(100e-12, *curve) * 1e15, "model_r_kohm": resistance / 1e3,
@@ -773,12 +781,12 @@ def loop(setting):
     figures, record, reason = loop_figures(folder, setting.vdd, pump_on, np.sign(band["gain"]), step_at,
                                            (ripple + cwire, main + cwire))
     if reason:
-        print("model_error_pct left out: the run did not lock before the step", file=sys.stderr)
+        print("model_error_pct and model_gain_error_pct left out: the run did not lock before the step", file=sys.stderr)
         return figures
     try:
         return figures | model_comparison(setting, record, band)
     except (BenchError, measure.MeasureError) as problem:
-        print(f"model_error_pct left out: {problem}", file=sys.stderr)
+        print(f"model_error_pct and model_gain_error_pct left out: {problem}", file=sys.stderr)
         return figures
 
 

@@ -285,25 +285,33 @@ def unlocked_reason(record):
 
 
 def wrong_corrections(record, direction):
-    """Periods among the first ten after the step whose pump charge has the wrong sign for the detector error.
+    """Periods whose pump charge has the wrong sign for the detector error, in two windows of ten.
 
-    direction is the sign of the ring's gain df/dvctrl. None when the run has
-    no step or a detector error or charge among them is undefined, because
-    then the check can't be made.
+    The first window is the first ten periods after the pump turns on, where
+    the error is largest and the pump has least headroom, and the second the
+    ten after the step. direction is the sign of the ring's gain df/dvctrl.
+    None when the run has no step or a detector error or charge in either
+    window is undefined, because then the check can't be made.
     """
     index = record.step_index()
     if index is None:
         return None
-    window = slice(index, index + CORRECTION_PERIODS)
-    errors, charge = record.errors[window], record.charge[window]
-    if len(errors) < CORRECTION_PERIODS:
-        raise MeasureError(f"the record has {len(errors)} periods after the step, not the {CORRECTION_PERIODS} "
-                           "that the corrections are judged on")
-    if np.any(np.isnan(errors)) or np.any(np.isnan(charge)):
-        return None
-    # a late fb needs a faster ring
-    wanted = direction * np.sign(errors)
-    return int(np.sum((np.abs(errors) > CORRECTION_LEAST) & (np.sign(charge) != wanted)))
+    if index < CORRECTION_PERIODS:
+        raise MeasureError(f"the step comes {index} periods after the pump turns on, inside the "
+                           f"{CORRECTION_PERIODS} periods of pull-in that the corrections are judged on")
+    if len(record.references) - index < CORRECTION_PERIODS:
+        raise MeasureError(f"the record has {len(record.references) - index} periods after the step, not the "
+                           f"{CORRECTION_PERIODS} that the corrections are judged on")
+    wrong = 0
+    for start in (0, index):
+        window = slice(start, start + CORRECTION_PERIODS)
+        errors, charge = record.errors[window], record.charge[window]
+        if np.any(np.isnan(errors)) or np.any(np.isnan(charge)):
+            return None
+        # a late fb needs a faster ring
+        wanted = direction * np.sign(errors)
+        wrong += int(np.sum((np.abs(errors) > CORRECTION_LEAST) & (np.sign(charge) != wanted)))
+    return wrong
 
 
 def figures(record, direction):
@@ -374,6 +382,26 @@ def response_difference_pct(transistors, model):
     if peak == 0:
         raise MeasureError("the transistors' step response is flat")
     return 100 * np.abs(transistors - model).max() / peak
+
+
+def summed_difference_pct(transistors, model):
+    """Difference of the model's summed step response from the transistors' sum, in % of the transistors' sum.
+
+    The first period is the step itself, equal in both by construction, so
+    the sums start at the second. Over a settled response the sum is then
+    e0 (1 - G) / G, and a model whose G is 25% high reads 0.2 / (1 - G) off,
+    which is above 20% for any G. With the first period in, it would read
+    exactly 20%.
+    """
+    transistors, model = np.asarray(transistors, dtype=float), np.asarray(model, dtype=float)
+    if transistors.ndim != 1 or transistors.shape != model.shape:
+        raise MeasureError(f"step responses of {transistors.shape} and {model.shape} periods can't be compared")
+    if transistors.size < 2 or not (np.all(np.isfinite(transistors)) and np.all(np.isfinite(model))):
+        raise MeasureError("a step response is shorter than two periods or not finite")
+    total = transistors[1:].sum()
+    if total == 0:
+        raise MeasureError("the transistors' step response sums to zero")
+    return 100 * abs(model[1:].sum() - total) / abs(total)
 
 
 def main():

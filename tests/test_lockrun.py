@@ -64,22 +64,58 @@ def test_a_charge_against_the_gain_is_wrong():
     figures, _ = lockrun.figures(record, direction=1.0)
     assert figures["wrong_corrections"] == 0
     figures, _ = lockrun.figures(record, direction=-1.0)
-    assert figures["wrong_corrections"] == 10
+    assert figures["wrong_corrections"] == 20
     record.charge[48 + 3] *= -1
     figures, _ = lockrun.figures(record, direction=1.0)
     # the fourth period after the step now charges against a fb that is early
     assert figures["wrong_corrections"] == 1
 
 
-def test_corrections_are_judged_on_the_ten_periods_after_the_step_alone():
+def test_corrections_are_judged_on_the_ten_periods_after_pump_on_and_after_the_step():
     record = locked_record(stepped_errors(), step=48)
-    record.charge[:48] *= -1
+    record.charge[10:48] *= -1
     record.charge[58:] *= -1
     figures, _ = lockrun.figures(record, direction=1.0)
     assert figures["wrong_corrections"] == 0
     record.charge[57] *= -1
     figures, _ = lockrun.figures(record, direction=1.0)
     assert figures["wrong_corrections"] == 1
+    record.charge[9] *= -1
+    figures, _ = lockrun.figures(record, direction=1.0)
+    assert figures["wrong_corrections"] == 2
+
+
+@pytest.mark.parametrize("wrong", [(0,), (9,), (48,), (57,), (2, 50), (0, 9, 48, 57)])
+def test_a_wrong_way_period_in_either_window_is_counted(wrong):
+    record = locked_record(stepped_errors(), step=48)
+    for index in wrong:
+        record.charge[index] *= -1
+    figures, _ = lockrun.figures(record, direction=1.0)
+    assert figures["wrong_corrections"] == len(wrong)
+
+
+def test_pull_in_against_the_gain_counts_all_of_both_windows():
+    # a ring that slows as vctrl rises: the same charges are all the wrong way
+    record = locked_record(stepped_errors(), step=48)
+    figures, _ = lockrun.figures(record, direction=-1.0)
+    assert figures["wrong_corrections"] == 20
+
+
+def test_a_missing_charge_at_pull_in_leaves_the_corrections_out():
+    record = locked_record(stepped_errors(), step=48)
+    record.charge[4] = math.nan
+    figures, _ = lockrun.figures(record, direction=1.0)
+    assert "wrong_corrections" not in figures
+    record = locked_record(stepped_errors(), step=48)
+    record.errors[7] = math.nan
+    figures, _ = lockrun.figures(record, direction=1.0)
+    assert "wrong_corrections" not in figures
+
+
+def test_a_step_inside_the_pull_in_window_fails():
+    record = locked_record(stepped_errors(step=8), step=8)
+    with pytest.raises(MeasureError, match="pull-in"):
+        lockrun.wrong_corrections(record, 1.0)
 
 
 def test_corrections_are_judged_on_the_charge_not_on_vctrl():
@@ -461,8 +497,8 @@ def test_loop_bench_writes_the_record_and_reads_its_figures(tmp_path, monkeypatc
     assert figures["wrong_corrections"] == 0
     figures, _, _ = bench.loop_figures(tmp_path, 0.7, references[1] - 10e-12, 1.0,
                                        step_at=references[16], filter_caps=(30e-15, 350e-15))
-    # the tenth period's 0.48 ps is under the judged least
-    assert figures["wrong_corrections"] == 9
+    # at pull-in 15 ps x 0.6^k is judged for k up to 6, and after the step the tenth period's 0.48 ps is under the least
+    assert figures["wrong_corrections"] == 7 + 9
 
 
 # A run that never locked
@@ -490,3 +526,40 @@ def test_the_committed_tt_record_gives_the_bench_figures():
     response, _ = lockrun.step_response(record)
     assert len(response) == 30
     assert response[0] == pytest.approx(31.80e-12, abs=0.01e-12)
+
+
+# The summed step response against the model
+
+def test_the_summed_response_leaves_the_step_itself_out():
+    # first period 32 ps in both, then 24 ps x 0.75^k against 24 ps x 0.5^k: sums 96 and 48 ps
+    transistors = np.concatenate(([32e-12], 24e-12 * 0.75 ** np.arange(200)))
+    model = np.concatenate(([32e-12], 24e-12 * 0.5 ** np.arange(200)))
+    assert lockrun.summed_difference_pct(transistors, model) == pytest.approx(50.0, rel=1e-6)
+    assert lockrun.summed_difference_pct(model, transistors) == pytest.approx(100.0, rel=1e-6)
+    model[0] = 0.0
+    assert lockrun.summed_difference_pct(transistors, model) == pytest.approx(50.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain", [0.14, 0.25, 0.38])
+def test_a_loop_gain_25_percent_high_reads_above_20_percent(gain):
+    periods = np.arange(60)
+    transistors = 32e-12 * (1 - gain) ** periods
+    model = 32e-12 * (1 - 1.25 * gain) ** periods
+    assert lockrun.summed_difference_pct(transistors, model) == pytest.approx(20 / (1 - gain), rel=1e-3)
+    assert lockrun.summed_difference_pct(transistors, model) > 20
+
+
+@pytest.mark.parametrize("transistors, model", [
+    ([32e-12], [32e-12]), ([], []), ([32e-12, 1e-12, math.nan], [32e-12, 1e-12, 0.0]),
+    ([32e-12, 1e-12, 0.0], [32e-12, 1e-12, math.inf]), ([32e-12, 1e-12, -1e-12], [32e-12, 0.0, 0.0]),
+    ([32e-12, 1e-12], [32e-12, 1e-12, 0.0])])
+def test_a_short_garbled_or_empty_summed_response_fails(transistors, model):
+    with pytest.raises(MeasureError):
+        lockrun.summed_difference_pct(transistors, model)
+
+
+def test_the_committed_tt_record_sums_its_response():
+    record = lockrun.read_record(Path(__file__).parent.parent / "doc" / "plots" / "lock_tt_periods.txt")
+    response, _ = lockrun.step_response(record)
+    assert response[1:].sum() == pytest.approx(86.85e-12, abs=0.01e-12)
+    assert lockrun.summed_difference_pct(response, response) == 0

@@ -210,3 +210,42 @@ def test_a_charge_curve_that_halves_long_pulses_shows_against_a_linear_record(tm
     assert difference > 10
     difference, _ = bench.step_comparison(record, a_loop(charge_curve=((-1e-10, 0.0, 1e-10), (-1e-14, 0.0, 1e-14))))
     assert difference < 1e-6
+
+
+# Loop gain from the summed response
+
+@pytest.mark.parametrize("scale, fails", [(1.0, False), (1.25, True), (0.8, True)])
+def test_a_model_loop_gain_25_percent_off_fails_agreement_gain(tmp_path, scale, fails):
+    from pawl import model
+
+    loop = a_loop()
+    record = model_record(loop)
+    assert model.period_gain(a_loop(ring_gain=-3e9 * scale)) == pytest.approx(scale * model.period_gain(loop))
+    peak, summed, _ = bench.step_differences(record, a_loop(ring_gain=-3e9 * scale), tmp_path)
+    assert bool(summed > 20) == fails
+    if not fails:
+        assert summed < 1e-6
+    # the peak comparison alone passes a gain 25% high
+    assert peak < 20
+
+
+def test_the_loop_bench_prints_the_gain_figure_beside_the_peak_figure(tmp_path, monkeypatch):
+    from pawl import parameters
+
+    record = model_record(a_loop())
+    setting = bench.Setting(corner="tt", vdd=0.7, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n")
+    (tmp_path / "loop").mkdir()
+    monkeypatch.setattr(bench, "pump_at", lambda *_: (100e-6, 100e-6, ((-1e-10, 0.0, 1e-10), (-1e-14, 0.0, 1e-14))))
+    monkeypatch.setattr(parameters, "filter_values", lambda _: (5e3, 30e-15, 350e-15, 1.0, 1.0))
+    figures = bench.model_comparison(setting, record, curved_band())
+    assert figures["model_gain_error_pct"] < 5
+    assert "model_error_pct" in figures
+
+
+def test_a_record_with_a_missing_error_after_the_step_gives_no_gain_figure(tmp_path):
+    from pawl.measure import MeasureError
+
+    record = model_record(a_loop())
+    record.errors[45] = np.nan
+    with pytest.raises(MeasureError):
+        bench.step_differences(record, a_loop(), tmp_path)
