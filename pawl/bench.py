@@ -201,12 +201,14 @@ def step_for(frequency):
     return math.floor(1e15 / (STEPS_PER_CYCLE * frequency)) * 1e-15
 
 
-def ring_stimulus(setting, coarse, fine, vctrl, supply="{vdd}"):
+def ring_stimulus(setting, coarse, fine, vctrl, supply="{vdd}", codes_on_supply=False):
     """The ring on biasgen's vring, loaded as in the IP, with injection off.
 
     fbp and fbn each carry one nfin=2 inverter for each block that reads them
     (div8, selgen, pfd, outbuf). The reference is held low: the ring supply
     does not need it, and the pump reference it clocks is not used here.
+    With codes_on_supply the band code pins are tied through 1k to vdd or
+    ground, so that they follow a stepped supply as the logic's outputs would.
     """
     lines = [f"Vsupply vdd 0 {supply}", "Xring 0 vring 0 vdd vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd 0 ring",
              "Xbias 0 0 0 0 vdd iref itimer vring vdd 0 biasgen", "Niref iref iref vdd vdd pmos_lvt nfin=8 l=84n",
@@ -218,7 +220,10 @@ def ring_stimulus(setting, coarse, fine, vctrl, supply="{vdd}"):
                       f"Nmp_{node}{index} {node}_load {node} vdd vdd pmos_lvt nfin=2 l=21n"]
         lines.append(f"Cw_{node} {node} 0 {{cwire}}")
     for pin, level in code_pins(coarse, fine).items():
-        lines += [f"V{pin} {pin}_driver 0 {driver(level)}", f"R{pin} {pin}_driver {pin} 1k"]
+        if codes_on_supply:
+            lines.append(f"R{pin} {'vdd' if level else '0'} {pin} 1k")
+        else:
+            lines += [f"V{pin} {pin}_driver 0 {driver(level)}", f"R{pin} {pin}_driver {pin} 1k"]
     lines.append(".ic " + ring_start(setting, ""))
     return "\n".join(lines) + "\n"
 
@@ -232,9 +237,20 @@ def ring_start(setting, prefix):
     return " ".join(f"v({prefix}{node})={value}" for node, value in levels.items())
 
 
-def ramp_deck(setting, coarse, fine, span):
+# The ramps run RAMP_PAST of the control range beyond vlo and vhi at the same
+# rate, so that each band has ring cycles on both sides of the middle 80%.
+RAMP_PAST = 0.05
+
+
+def ramp_span(span):
     low, high = span
-    stop = SETTLE + RAMP[coarse]
+    width = high - low
+    return low - RAMP_PAST * width, high + RAMP_PAST * width
+
+
+def ramp_deck(setting, coarse, fine, span):
+    low, high = ramp_span(span)
+    stop = SETTLE + RAMP[coarse] * (1 + 2 * RAMP_PAST)
     ramp = f"pwl(0 {low} {SETTLE:.6g} {low} {stop:.6g} {high})"
     step = step_for(fastest(setting.corner, coarse, fine))
     return (prologue(setting, f"ring ramp, coarse {coarse} fine {fine}")
@@ -273,12 +289,24 @@ def band_curve(folder):
 
 
 def band_fit(voltage, frequency, span):
-    """f(vctrl) over the middle 80% of the control range: a cubic fit, its ends and its gain spread."""
+    """f(vctrl) over the middle 80% of the control range: a cubic fit, its ends and its gain spread.
+
+    The fit takes the cycles inside the middle 80% and the nearest one beyond
+    each end, so its domain covers the middle 80% and no figure is read off
+    the fit outside the cycles it was made from.
+    """
     low, high = span
-    inner = (low + 0.1 * (high - low), high - 0.1 * (high - low))
+    width = high - low
+    inner = (low + 0.1 * width, high - 0.1 * width)
+    voltage, frequency = np.asarray(voltage, dtype=float), np.asarray(frequency, dtype=float)
     keep = (voltage >= inner[0]) & (voltage <= inner[1])
     if keep.sum() < 10:
         raise BenchError("too few ring cycles inside the middle 80% of the control range")
+    below, above = np.flatnonzero(voltage < inner[0]), np.flatnonzero(voltage > inner[1])
+    if not below.size or not above.size:
+        raise BenchError(f"the ramp's cycles from {voltage.min():.4f} to {voltage.max():.4f} V do not reach past "
+                         f"both ends of the middle 80%, {inner[0]:.4f} to {inner[1]:.4f} V")
+    keep[below[np.argmax(voltage[below])]] = keep[above[np.argmin(voltage[above])]] = True
     fit = np.polynomial.Polynomial.fit(voltage[keep], frequency[keep], 3)
     grid = np.linspace(*inner, 41)
     values, gains = fit(grid), fit.deriv()(grid)
@@ -305,9 +333,21 @@ def tuning(setting, span):
     return bands
 
 
+def neighbour_overlaps(bands):
+    """{(code, code above): overlap %} of every band with the next one in frequency, across coarse codes.
+
+    The bands are sorted by their low and then their high end, so a gap
+    between any two neighbours, inside a coarse code or between two, gives a
+    negative overlap.
+    """
+    ordered = sorted(bands, key=lambda code: (bands[code]["low"], bands[code]["high"], code))
+    return {(lower, upper): overlap_pct(bands[lower], bands[upper]) for lower, upper in zip(ordered, ordered[1:])}
+
+
 def tuning_figures(bands):
-    overlaps = [overlap_pct(bands[coarse, fine], bands[coarse, fine + 1])
-                for coarse in range(COARSE_CODES) for fine in range(FINE_CODES - 1)]
+    overlaps = list(neighbour_overlaps(bands).values())
+    if not overlaps:
+        raise BenchError("fewer than two bands to overlap")
     return {
         "f_low_ghz": min(band["low"] for band in bands.values()) / 1e9,
         "f_high_ghz": max(band["high"] for band in bands.values()) / 1e9,
@@ -707,6 +747,13 @@ def blocks(setting):
         figures |= parameters.measure_loop(setting, span, bands, run_decks)
     except (parameters.ParameterError, model.ModelError, parameters.bench.BenchError) as problem:
         raise BenchError(f"loop model: {problem}") from None
+
+    # the logic bench's recorded table of this corner against this run's; no row reads it
+    try:
+        figures["table_drift_pct"] = parameters.table_drift_pct(setting.folder / "model.json",
+                                                                parameters.recorded_table(setting.corner))
+    except model.ModelError as problem:
+        print(f"table_drift_pct left out: {problem}", file=sys.stderr)
 
     # reset to lock through pawl_ctrl around this corner's model; without them lock_time and no_band fail
     try:

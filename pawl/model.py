@@ -292,6 +292,7 @@ class Parameters:
     bands: dict          # (coarse, fine) -> (vctrl points, frequency points)
     pump: list           # (fref, vctrl, source, sink, charge at zero error)
     curves: list         # (fref, vctrl, errors, charges)
+    source: str = ""     # the run that recorded a table in tests/cases, empty in a bench's own file
 
     @property
     def inner(self):
@@ -315,7 +316,10 @@ def field(table, name, where):
 
 
 def read_parameters(path):
-    """The model's parameters at one corner; any missing, extra or garbled field fails."""
+    """The model's parameters at one corner; any missing, extra or garbled field fails.
+
+    A recorded table also carries source, the run that made it.
+    """
     path = Path(path)
     try:
         table = json.loads(path.read_text())
@@ -325,10 +329,10 @@ def read_parameters(path):
     expected = set(SCALARS) | {"bands", "pump", "filter", "charge_curves"}
     if not isinstance(table, dict):
         raise ModelError(f"{where} is not a table")
-    if set(table) != expected:
-        raise ModelError(f"{where} has fields {sorted(set(table) ^ expected)} missing or unknown")
-    for name in ("corner", "generator"):
-        if not isinstance(table[name], str) or not table[name]:
+    if set(table) - {"source"} != expected:
+        raise ModelError(f"{where} has fields {sorted((set(table) - {'source'}) ^ expected)} missing or unknown")
+    for name in ("corner", "generator") + (("source",) if "source" in table else ()):
+        if not isinstance(table[name], str) or not table[name].strip():
             raise ModelError(f"{where}: {name} is not a name")
     scalars = {name: number(table[name], name) for name in SCALARS if name not in ("corner", "generator")}
     for name in ("vdd_v", "rscale", "cscale", "reset_width_s"):
@@ -386,7 +390,8 @@ def read_parameters(path):
                       rscale=scalars["rscale"], cscale=scalars["cscale"], vlo=scalars["vlo_v"], vhi=scalars["vhi_v"],
                       preset_middle=scalars["preset_middle_v"], preset_fast=scalars["preset_fast_v"],
                       icp_trim=int(table["icp_trim"]), reset_width=scalars["reset_width_s"], r_filter=r_filter,
-                      c_ripple=c_ripple, c_main=c_main, bands=bands, pump=pump, curves=curves)
+                      c_ripple=c_ripple, c_main=c_main, bands=bands, pump=pump, curves=curves,
+                      source=table.get("source", ""))
 
 
 def band_curve(parameters, code):
@@ -432,6 +437,40 @@ def loop_at(parameters, code, vctrl, fref=None, ratio=8):
                 r_filter=parameters.r_filter, c_ripple=parameters.c_ripple, c_main=parameters.c_main,
                 reset_width=parameters.reset_width, ratio=ratio, source_minus_sink=source - sink,
                 offset_charge=charge, charge_curve=(errors, tuple(scale * value for value in charges)))
+
+
+# Tracking over a grid
+
+GRID_POINTS = 11
+REFERENCE_RANGE = (312.5e6, 625e6)
+
+
+def grid_cases(parameters, bands, points=GRID_POINTS, ratio=8):
+    """The loop of each band at `points` levels evenly across the middle 80%, locked to the reference the ring runs at there.
+
+    A band whose tuning points do not cover the middle 80% fails, because its
+    ends would be read off the fit outside its data. The cases must reach
+    both ends of the reference range, 312.5 and 625 MHz, or the worst case
+    of one end is missing.
+    """
+    if points < 9:
+        raise ModelError(f"a grid of {points} points is too coarse for the tracking rows; at least 9 are needed")
+    low, high = parameters.inner
+    cases = {}
+    for code in sorted(bands):
+        voltage, _ = parameters.bands[code]
+        if voltage[0] > low or voltage[-1] < high:
+            raise ModelError(f"band {code}'s tuning points from {voltage[0]:.4f} to {voltage[-1]:.4f} V do not cover "
+                             f"the middle 80%, {low:.4f} to {high:.4f} V")
+        for vctrl in np.linspace(low, high, points):
+            cases[code, float(vctrl)] = loop_at(parameters, code, float(vctrl), ratio=ratio)
+    if not cases:
+        raise ModelError("no band to take the tracking rows over")
+    references = [loop.fref for loop in cases.values()]
+    if min(references) > REFERENCE_RANGE[0] * 1.0001 or max(references) < REFERENCE_RANGE[1] / 1.0001:
+        raise ModelError(f"the tracking cases lock to {min(references) / 1e6:.1f} to {max(references) / 1e6:.1f} MHz, "
+                         f"short of {REFERENCE_RANGE[0] / 1e6:g} to {REFERENCE_RANGE[1] / 1e6:g} MHz")
+    return cases
 
 
 # Band search and tracking rows

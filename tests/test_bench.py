@@ -132,8 +132,10 @@ def test_step_is_a_fiftieth_of_the_fastest_cycle():
     assert bench.fastest("crossing", 2, 5) == bench.fastest("ff", 2, 5)
     deck = bench.ramp_deck(SETTING, 3, 7, SPAN)
     step = bench.step_for(1.1 * 7.25e9)
-    assert f"tran {step:.6g} 5.5e-09 0 {step:.6g}" in deck
+    # 0.5 ns of settling, then 5 ns ramped 10% longer for its 5% past each end
+    assert f"tran {step:.6g} 6e-09 0 {step:.6g}" in deck
     assert f".tran {step:.6g}" not in deck
+    assert "pwl(0 0.185 5e-10 0.185 6e-09 0.515)" in deck
 
 
 SETTING = bench.Setting(corner="tt", vdd=0.7, folder=Path("."), header=Path("header.spice"),
@@ -178,3 +180,74 @@ def test_free_frequency_counts_ten_cycles_after_the_start(tmp_path):
     np.savetxt(tmp_path / "free.txt", np.column_stack([t, wave, np.full_like(t, 0.58)])[t < 4.5e-9])
     with pytest.raises(bench.BenchError):
         bench.free_frequency(tmp_path)
+
+
+# Fit domain and overlap across coarse codes
+
+def test_band_fit_domain_covers_the_middle_80_percent():
+    # cycles 12 mV apart: the nearest cycle past each end is taken into the fit
+    voltage = np.arange(0.2005, 0.5, 0.012)
+    band = bench.band_fit(voltage, 4e9 + 2e9 * voltage, SPAN)
+    low, high = band["fit"].domain
+    assert low < 0.23 and high > 0.47
+    assert low >= 0.23 - 0.012 and high <= 0.47 + 0.012
+
+
+@pytest.mark.parametrize("stop", [0.46, 0.475])
+def test_band_fit_refuses_a_ramp_that_stops_short_of_the_top(stop):
+    voltage = np.linspace(0.2, stop, 200)
+    if stop < 0.47:
+        with pytest.raises(bench.BenchError):
+            bench.band_fit(voltage, 4e9 + 2e9 * voltage, SPAN)
+    else:
+        assert bench.band_fit(voltage, 4e9 + 2e9 * voltage, SPAN)["fit"].domain[1] > 0.47
+
+
+def test_ramp_runs_past_both_ends_of_the_control_range():
+    low, high = bench.ramp_span((0.27, 0.57))
+    assert low == pytest.approx(0.255) and high == pytest.approx(0.585)
+
+
+def overlapping_bands():
+    """Four coarse codes of eight fine bands, each 30% wide, every band 10% above the one before."""
+    bands = {}
+    for coarse in range(bench.COARSE_CODES):
+        for fine in range(bench.FINE_CODES):
+            low = 2e9 * 1.1 ** (fine + 6 * coarse)
+            bands[coarse, fine] = {"low": low, "high": low * 1.3, "spread": 1.5}
+    return bands
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_gap_between_coarse_codes_fails_the_overlap(order):
+    bands = overlapping_bands()
+    assert bench.tuning_figures(bands)["overlap_pct"] > 20
+    # coarse 1 moved up so that it starts 2% above the top of coarse 0
+    top = max(band["high"] for (coarse, _), band in bands.items() if coarse == 0)
+    shift = 1.02 * top / bands[1, 0]["low"]
+    for fine in range(bench.FINE_CODES):
+        for coarse in range(1, bench.COARSE_CODES):
+            bands[coarse, fine] = {key: value * shift if key != "spread" else value
+                                   for key, value in bands[coarse, fine].items()}
+    figures = bench.tuning_figures(dict(list(bands.items())[::order]))
+    assert figures["overlap_pct"] < 0
+    overlaps = bench.neighbour_overlaps(bands)
+    worst = min(overlaps, key=overlaps.get)
+    assert worst == ((0, 7), (1, 0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_overlap_of_unequal_neighbours_is_a_share_of_the_narrower_in_either_order(order):
+    # a 10% wide band of coarse 1 starts 8% into the top band of coarse 0, 30% wide
+    bands = {(0, 7): {"low": 3.0e9, "high": 3.9e9, "spread": 1.2},
+             (1, 0): {"low": 3.66e9, "high": 4.0e9, "spread": 1.2},
+             (1, 1): {"low": 3.9e9, "high": 4.6e9, "spread": 1.2}}
+    figures = bench.tuning_figures(dict(list(bands.items())[::order]))
+    # (1, 0) and (1, 1): 0.1 GHz over the narrower 0.34 GHz
+    assert figures["overlap_pct"] == pytest.approx(100 * 0.1 / 0.34)
+    assert bench.neighbour_overlaps(bands)[(0, 7), (1, 0)] == pytest.approx(100 * 0.24 / 0.34)
+
+
+def test_a_single_band_has_no_overlap_figure():
+    with pytest.raises(bench.BenchError):
+        bench.tuning_figures({(0, 0): {"low": 1.0, "high": 2.0, "spread": 1.0}})

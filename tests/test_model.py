@@ -401,3 +401,64 @@ def test_tracking_cases_lock_the_reference_to_the_ring(tmp_path):
     for (code, vctrl), loop in cases.items():
         assert vctrl in parameters.inner
         assert loop.fref == pytest.approx(model.band_curve(parameters, code)(vctrl) / 8)
+
+
+# Tracking over a grid
+
+def test_grid_cases_cover_the_middle_80_percent_at_the_locked_reference(tmp_path):
+    parameters = model.read_parameters(write(tmp_path, parameter_table()))
+    cases = model.grid_cases(parameters, [(0, 0), (1, 7)])
+    assert len(cases) == 2 * model.GRID_POINTS
+    levels = sorted({vctrl for _, vctrl in cases})
+    assert levels == pytest.approx(list(np.linspace(*parameters.inner, model.GRID_POINTS)))
+    for (code, vctrl), loop in cases.items():
+        assert loop.fref == pytest.approx(model.band_curve(parameters, code)(vctrl) / 8)
+    references = [loop.fref for loop in cases.values()]
+    assert min(references) < 312.5e6 < 625e6 < max(references)
+
+
+def test_grid_cases_find_a_worst_case_between_the_ends(tmp_path):
+    # a band whose gain is lowest in the middle: the ends alone miss the narrowest bandwidth
+    table = parameter_table()
+    for band in table["bands"]:
+        voltage = np.array(band["vctrl_v"])
+        top = band["freq_hz"][0]
+        band["freq_hz"] = list(top * (1 - 0.5 * (voltage - 0.3) - 8 * (voltage - 0.425) ** 3))
+    parameters = model.read_parameters(write(tmp_path, table))
+    ends = model.tracking_rows(model.tracking_cases(parameters, [(0, 0), (1, 7)]))
+    grid = model.tracking_rows(model.grid_cases(parameters, [(0, 0), (1, 7)]))
+    assert grid["bw_min_pct"][0] < ends["bw_min_pct"][0]
+    assert parameters.inner[0] < grid["bw_min_pct"][1][1] < parameters.inner[1]
+
+
+def test_grid_cases_refuse_a_band_that_does_not_cover_the_middle_80_percent(tmp_path):
+    table = parameter_table()
+    band = table["bands"][0]
+    band["vctrl_v"], band["freq_hz"] = band["vctrl_v"][:-1], band["freq_hz"][:-1]
+    band["vctrl_v"][-1] = 0.54
+    parameters = model.read_parameters(write(tmp_path, table))
+    with pytest.raises(ModelError, match="do not cover"):
+        model.grid_cases(parameters, [(0, 0), (1, 7)])
+
+
+def test_grid_cases_must_reach_both_reference_frequencies(tmp_path):
+    parameters = model.read_parameters(write(tmp_path, parameter_table()))
+    with pytest.raises(ModelError, match="short of"):
+        model.grid_cases(parameters, [(1, 3)])
+    with pytest.raises(ModelError, match="too coarse"):
+        model.grid_cases(parameters, [(0, 0), (1, 7)], points=8)
+
+
+# Recorded tables
+
+def test_a_recorded_table_names_its_source(tmp_path):
+    table = parameter_table() | {"source": "make tables, blocks bench at tt, schematic"}
+    parameters = model.read_parameters(write(tmp_path, table))
+    assert parameters.source == "make tables, blocks bench at tt, schematic"
+    assert model.read_parameters(write(tmp_path, parameter_table())).source == ""
+
+
+@pytest.mark.parametrize("source", ["", "  ", 3, None])
+def test_a_garbled_source_fails(tmp_path, source):
+    with pytest.raises(ModelError, match="source"):
+        model.read_parameters(write(tmp_path, parameter_table() | {"source": source}))
