@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIG := signoff/pawl_tune.toml
 CORNER ?= tt
 
-.PHONY: all venv test blocks loop logic inject sim plots signoff ci clean lint
+.PHONY: all venv test blocks loop logic inject sim plots signoff ci clean lint tables
 
 all: test
 
@@ -28,6 +28,13 @@ blocks loop inject: $(STAMP)
 # pawl_ctrl around the loop model at tt, ss and ff, in build/logic/bench
 logic: $(STAMP)
 	$(PY) -m pawl.logic
+
+# the logic bench's recorded band tables, tests/cases/model_{tt,ss,ff}.json, from new
+# standalone blocks runs, or from a finished run folder with RUN=folder
+TABLE_CORNERS ?= tt ss ff
+TABLES ?= tests/cases
+tables: $(STAMP)
+	$(PY) -m pawl.parameters --corners $(TABLE_CORNERS) --output $(TABLES) $(if $(RUN),--run $(RUN))
 
 # the same bench outside signoff, folders under build/bench
 sim-%: $(STAMP)

@@ -1,7 +1,11 @@
 """The loop model's parameters at one corner, from transistor decks of the blocks bench."""
 
+import argparse
 import json
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -444,7 +448,7 @@ def measure_loop(setting, span, bands, run_decks):
     kept, failures, retried = model.kept_bands(parameters, TARGETS)
     if not kept:
         raise ParameterError("the search keeps no band that reaches a target between 2.5 and 5.0 GHz")
-    rows = model.tracking_rows(model.tracking_cases(parameters, kept))
+    rows = model.tracking_rows(model.grid_cases(parameters, kept))
     report = [f"{name} {value:.5g} at band {key[0]}, vctrl {key[1]:.4f} V" for name, (value, key) in rows.items()]
     cases = len(TARGETS) * len(model.COUNT_SLIPS) ** 5
     report += [f"kept bands {sorted(kept)}",
@@ -459,3 +463,113 @@ def measure_loop(setting, span, bands, run_decks):
     figures["reset_width_ps"] = 1e12 * width
     figures["bias_step_ps"] = 1e12 * max(steps)
     return figures
+
+
+# Recorded band tables
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+DRIFT_POINTS = 11
+
+
+def recorded_table(corner, folder=CASES):
+    return Path(folder) / f"model_{corner}.json"
+
+
+def table_drift_pct(own_path, recorded_path, points=DRIFT_POINTS):
+    """Largest difference of a band table's frequencies from the recorded table's at the same corner, in %.
+
+    Every band is compared at `points` levels across the part of the middle
+    80% that both tables' points cover, so neither curve is extrapolated.
+    """
+    own, recorded = model.read_parameters(own_path), model.read_parameters(recorded_path)
+    if own.corner != recorded.corner:
+        raise model.ModelError(f"{recorded_path} is the table of {recorded.corner}, not of {own.corner}")
+    worst = 0.0
+    for code in sorted(own.bands):
+        low = max(own.inner[0], recorded.inner[0], own.bands[code][0][0], recorded.bands[code][0][0])
+        high = min(own.inner[1], recorded.inner[1], own.bands[code][0][-1], recorded.bands[code][0][-1])
+        if not low < high:
+            raise model.ModelError(f"band {code} of {own_path} and {recorded_path} share no control range to compare")
+        grid = np.linspace(low, high, points)
+        ratio = model.band_curve(own, code)(grid) / model.band_curve(recorded, code)(grid)
+        worst = max(worst, 100 * float(np.abs(ratio - 1).max()))
+    return worst
+
+
+def run_folder_table(run, corner):
+    """model.json of the blocks bench at one corner in a finished run folder, standalone or signoff's."""
+    run = Path(run)
+    candidates = [run / corner / "model.json", run / "blocks" / corner / "model.json",
+                  run / "spec" / "blocks" / corner / "model.json"]
+    candidates += sorted(run.glob(f"*/spec/blocks/{corner}/model.json"))
+    found = [path for path in candidates if path.is_file()]
+    if not found:
+        raise ParameterError(f"{run} holds no model.json of the blocks bench at {corner}")
+    return found[0]
+
+
+def source_commit():
+    """The commit of the circuits and benches, marked when they have changes not committed."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "circuits", "pawl"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as problem:
+        raise ParameterError(f"can't read the commit that makes the tables: {problem}") from None
+    return commit + (" with changes not committed" if changed else "")
+
+
+def fresh_table(corner):
+    """Run the blocks bench standalone at one corner and return its model.json."""
+    done = subprocess.run([sys.executable, "-m", "pawl.bench", "blocks", "--corner", corner], cwd=ROOT)
+    if done.returncode != 0:
+        raise ParameterError(f"the blocks bench at {corner} stopped with exit code {done.returncode}")
+    return ROOT / "build" / "bench" / "blocks" / corner / "model.json"
+
+
+def record_table(path, corner, output, source):
+    """Write the blocks bench's model.json as a recorded table that names its source."""
+    parameters = model.read_parameters(path)
+    if parameters.corner != corner:
+        raise ParameterError(f"{path} is the table of {parameters.corner}, not of {corner}")
+    table = json.loads(Path(path).read_text())
+    table.pop("source", None)
+    table = {"source": source} | table
+    target = recorded_table(corner, output)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(table, indent=1) + "\n")
+    model.read_parameters(target)
+    return target
+
+
+def tables(corners, output, run=None, table_of=fresh_table):
+    """Recorded band tables of the logic bench, from a finished run folder or from fresh blocks runs."""
+    commit = source_commit()
+    written = []
+    for corner in corners:
+        path = run_folder_table(run, corner) if run else table_of(corner)
+        how = "from a finished run folder" if run else "from a standalone run"
+        source = f"make tables, blocks bench at {corner}, schematic, {how}, recorded at commit {commit}"
+        written.append(record_table(path, corner, output, source))
+    return written
+
+
+def main():
+    parser = argparse.ArgumentParser(description="record the logic bench's band tables from the blocks bench")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    parser.add_argument("--output", type=Path, default=CASES)
+    parser.add_argument("--run", type=Path, help="a finished run folder to take the tables from, instead of new runs")
+    args = parser.parse_args()
+    try:
+        for path in tables(args.corners, args.output, args.run):
+            print(path)
+    except (ParameterError, model.ModelError) as problem:
+        print(f"tables: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

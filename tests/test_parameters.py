@@ -293,3 +293,83 @@ def test_committed_tt_file_gives_a_decaying_step_at_5_ghz():
     errors = model.step_errors(model.loop_at(read, (2, 4), vctrl, fref=625e6), 40, 0.02)
     assert errors[0] == pytest.approx(-0.02 / 1.02 / 625e6)
     assert np.all(errors < 0) and abs(errors[-1]) < 0.01 * abs(errors[0])
+
+
+# Recorded band tables
+
+CASES = Path(__file__).parent / "cases"
+
+
+def shifted_table(tmp_path, name, scale=1.0, code=(2, 4), corner="tt"):
+    """The committed tt table with one band's frequencies scaled."""
+    table = json.loads((CASES / "model_tt.json").read_text())
+    table["corner"] = corner
+    for band in table["bands"]:
+        if (band["coarse"], band["fine"]) == code:
+            band["freq_hz"] = [value * scale for value in band["freq_hz"]]
+    path = tmp_path / name
+    path.write_text(json.dumps(table))
+    return path
+
+
+def test_table_drift_of_one_band_in_either_order(tmp_path):
+    recorded = shifted_table(tmp_path, "recorded.json")
+    own = shifted_table(tmp_path, "own.json", scale=1.03)
+    assert parameters.table_drift_pct(own, recorded) == pytest.approx(3.0, rel=1e-6)
+    assert parameters.table_drift_pct(recorded, own) == pytest.approx(100 * (1 - 1 / 1.03), rel=1e-6)
+    assert parameters.table_drift_pct(recorded, recorded) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_table_drift_takes_the_worst_band(tmp_path):
+    table = json.loads((CASES / "model_tt.json").read_text())
+    scales = np.linspace(0.99, 1.01, len(table["bands"]))
+    scales[5] = 0.95
+    for band, scale in zip(table["bands"], scales):
+        band["freq_hz"] = [value * scale for value in band["freq_hz"]]
+    own = tmp_path / "own.json"
+    own.write_text(json.dumps(table))
+    assert parameters.table_drift_pct(own, CASES / "model_tt.json") == pytest.approx(5.0, rel=1e-6)
+
+
+def test_a_missing_or_foreign_table_fails_the_drift(tmp_path):
+    own = shifted_table(tmp_path, "own.json")
+    with pytest.raises(model.ModelError):
+        parameters.table_drift_pct(own, tmp_path / "model_tt.json")
+    with pytest.raises(model.ModelError, match="not of tt"):
+        parameters.table_drift_pct(own, shifted_table(tmp_path, "ss.json", corner="ss"))
+    (tmp_path / "garbled.json").write_text((CASES / "model_tt.json").read_text()[:-40])
+    with pytest.raises(model.ModelError):
+        parameters.table_drift_pct(own, tmp_path / "garbled.json")
+
+
+def test_tables_from_a_finished_run_say_which_run_made_them(tmp_path):
+    run = tmp_path / "run" / "spec" / "blocks" / "tt"
+    run.mkdir(parents=True)
+    (run / "model.json").write_text((CASES / "model_tt.json").read_text())
+    written = parameters.tables(["tt"], tmp_path / "out", run=tmp_path / "run")
+    assert written == [tmp_path / "out" / "model_tt.json"]
+    recorded = model.read_parameters(written[0])
+    assert recorded.source.startswith("make tables, blocks bench at tt, schematic, from a finished run folder")
+    assert next(iter(json.loads(written[0].read_text()))) == "source"
+    assert parameters.table_drift_pct(written[0], CASES / "model_tt.json") == pytest.approx(0.0, abs=1e-9)
+
+
+def test_tables_from_fresh_runs_take_each_corner_from_its_own_run(tmp_path):
+    made = []
+
+    def fresh(corner):
+        made.append(corner)
+        return shifted_table(tmp_path, f"run_{corner}.json", corner=corner)
+
+    written = parameters.tables(["tt", "ss"], tmp_path, table_of=fresh)
+    assert made == ["tt", "ss"]
+    assert [model.read_parameters(path).corner for path in written] == ["tt", "ss"]
+    assert "from a standalone run" in model.read_parameters(written[1]).source
+
+
+def test_tables_refuse_a_missing_run_or_a_table_of_another_corner(tmp_path):
+    with pytest.raises(ParameterError, match="no model.json"):
+        parameters.tables(["ff"], tmp_path / "out", run=tmp_path)
+    with pytest.raises(ParameterError, match="not of ff"):
+        parameters.tables(["ff"], tmp_path / "out", table_of=lambda corner: shifted_table(tmp_path, "tt.json"))
+    assert not (tmp_path / "out").exists()
