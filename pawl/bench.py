@@ -376,36 +376,65 @@ def nearest_band(bands, target, span):
 
 # Pushing at mid-band on fixed codes
 
-PUSH_STEP = 0.02
-PUSH_START = 3e-9
-PUSH_CYCLES = 10
-PUSH_STOP = 6e-9
+# Each supply's deck starts from its own operating point, so the difference
+# between the decks starts settled, and the ring's start-up drift of vring is
+# common to all three and read in the same windows. Two windows of 2 ns must
+# give the same pushing within PUSH_SETTLED, or the figure is left out.
+PUSH_STEP = 0.01
+PUSH_WINDOWS = (8e-9, 10e-9, 12e-9)
+PUSH_LEAST_CYCLES = 8
+PUSH_SETTLED = 0.01
 
 
 def free_deck(setting, coarse, fine, vctrl, supply_scale):
+    """The ring alone at a scaled supply, its band code pins tied to that supply."""
     supply = f"{{vdd*{supply_scale}}}"
     step = step_for(fastest(setting.corner, coarse, fine))
+    stop = PUSH_WINDOWS[-1]
     return (prologue(setting, f"free ring, coarse {coarse} fine {fine}, supply x{supply_scale}")
-            + ring_stimulus(setting, coarse, fine, vctrl, supply)
-            + f".save v(fbp) v(vring)\n.meas tran ring_supply avg v(vring) from={PUSH_START:.6g} to={PUSH_STOP:.6g}\n"
-            + control(f"tran {step:.6g} {PUSH_STOP:.6g} 0 {step:.6g}", "free.txt v(fbp) v(vring)"))
+            + ring_stimulus(setting, coarse, fine, vctrl, supply, codes_on_supply=True)
+            + ".save v(fbp) v(vring)\n"
+            + control(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "free.txt v(fbp) v(vring)"))
 
 
-def free_frequency(folder):
-    """The ring's frequency over PUSH_CYCLES cycles from its first rising edge after PUSH_START."""
-    _, _, edges = ring_edges(folder / "free.txt", 2, PUSH_START)
-    if len(edges) <= PUSH_CYCLES:
-        raise BenchError(f"the ring in {folder} made only {len(edges)} rising edges to measure")
-    return PUSH_CYCLES / (edges[PUSH_CYCLES] - edges[0])
+def window_frequencies(folder):
+    """The ring's mean frequency over its whole cycles in each of the PUSH_WINDOWS."""
+    _, _, edges = ring_edges(folder / "free.txt", 2, PUSH_WINDOWS[0])
+    frequencies = []
+    for start, stop in zip(PUSH_WINDOWS, PUSH_WINDOWS[1:]):
+        inside = edges[(edges >= start) & (edges < stop)]
+        if len(inside) <= PUSH_LEAST_CYCLES:
+            raise BenchError(f"the ring in {folder} made {len(inside)} rising edges from {start * 1e9:.3g} "
+                             f"to {stop * 1e9:.3g} ns, too few to measure")
+        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return frequencies
+
+
+def pushing_figures(frequencies, step=PUSH_STEP):
+    """Pushing up and down in %/% from {supply scale: window frequencies}, and the larger magnitude.
+
+    Each is the relative frequency change over the relative supply change
+    against the nominal deck, read in the last window, and it must agree
+    with the window before it within PUSH_SETTLED.
+    """
+    nominal = np.asarray(frequencies[1.0])
+    figures = {}
+    for name, scale in (("push_up_pct", 1 + step), ("push_down_pct", 1 - step)):
+        slopes = (np.asarray(frequencies[scale]) / nominal - 1) / (scale - 1)
+        if abs(slopes[-1] - slopes[-2]) > PUSH_SETTLED:
+            raise BenchError(f"pushing at supply x{scale:g} moved from {slopes[-2]:.4f} to {slopes[-1]:.4f} %/% "
+                             "between the last two windows: the ring has not settled")
+        figures[name] = float(slopes[-1])
+    figures["pushing_pct"] = max(abs(figures["push_up_pct"]), abs(figures["push_down_pct"]))
+    return figures
 
 
 def pushing(setting, code, span):
     middle = sum(span) / 2
-    scales = (1 - PUSH_STEP, 1.0, 1 + PUSH_STEP)
+    scales = (1.0, 1 + PUSH_STEP, 1 - PUSH_STEP)
     done = run_decks(setting, {f"push_{index}": free_deck(setting, *code, middle, scale) for index, scale in enumerate(scales)})
-    frequency = [free_frequency(done[f"push_{index}"][0]) for index in range(len(scales))]
-    slope = np.polyfit(np.log(scales), np.log(frequency), 1)[0]
-    return abs(slope), [value / 1e9 for value in frequency]
+    frequencies = {scale: window_frequencies(done[f"push_{index}"][0]) for index, scale in enumerate(scales)}
+    return pushing_figures(frequencies) | {"push_ring_ghz": frequencies[1.0][-1] / 1e9}
 
 
 # The whole loop on transistors
@@ -741,7 +770,10 @@ def blocks(setting):
     write_bands(setting, bands)
     figures = tuning_figures(bands)
     code = nearest_band(bands, TARGET_LOOP, span)
-    figures["pushing_pct"], _ = pushing(setting, code, span)
+    try:
+        figures |= pushing(setting, code, span)
+    except (BenchError, measure.MeasureError) as problem:
+        print(f"pushing_pct left out: {problem}", file=sys.stderr)
     # Run as python -m, this file is also imported as pawl.bench by parameters, whose BenchError is another class.
     try:
         figures |= parameters.measure_loop(setting, span, bands, run_decks)

@@ -170,16 +170,55 @@ def test_band_curve_refuses_a_missing_ramp(tmp_path):
         bench.band_curve(tmp_path)
 
 
-def test_free_frequency_counts_ten_cycles_after_the_start(tmp_path):
-    t, wave, _ = sampled_ring(4.8e9, 6e-9, 1 / (55 * 4.8e9))
-    # slower by 1% before the measured window, which must not count
-    t_early, wave_early, _ = sampled_ring(4.8e9 / 1.01, 6e-9, 1 / (55 * 4.8e9))
-    wave = np.where(t < 2.9e-9, wave_early, wave)
+def test_window_frequencies_read_each_window_alone(tmp_path):
+    # 1% slower up to 10 ns, which the first window sees and the second does not
+    t = np.arange(0, 12e-9, 1 / (55 * 4.8e9))
+    frequency = np.where(t < 10e-9, 4.8e9 / 1.01, 4.8e9)
+    phase = np.concatenate(([0.0], np.cumsum(frequency[:-1] * np.diff(t))))
+    wave = 0.29 * (1 + np.tanh(4 * np.sin(2 * np.pi * (phase - 0.3137)) + 1))
     np.savetxt(tmp_path / "free.txt", np.column_stack([t, wave, np.full_like(t, 0.58)]))
-    assert bench.free_frequency(tmp_path) == pytest.approx(4.8e9, rel=1e-5)
-    np.savetxt(tmp_path / "free.txt", np.column_stack([t, wave, np.full_like(t, 0.58)])[t < 4.5e-9])
-    with pytest.raises(bench.BenchError):
-        bench.free_frequency(tmp_path)
+    first, second = bench.window_frequencies(tmp_path)
+    assert first == pytest.approx(4.8e9 / 1.01, rel=1e-3)
+    assert second == pytest.approx(4.8e9, rel=1e-5)
+
+
+def test_window_frequencies_refuse_a_run_cut_short(tmp_path):
+    t, wave, _ = sampled_ring(4.8e9, 12e-9, 1 / (55 * 4.8e9))
+    np.savetxt(tmp_path / "free.txt", np.column_stack([t, wave, np.full_like(t, 0.58)])[t < 11e-9])
+    with pytest.raises(bench.BenchError, match="too few"):
+        bench.window_frequencies(tmp_path)
+    with pytest.raises(MeasureError):
+        bench.window_frequencies(tmp_path / "missing")
+
+
+@pytest.mark.parametrize("up, down", [(0.06, -0.09), (0.09, -0.06), (-0.2, 0.1)])
+def test_pushing_is_the_larger_of_up_and_down_in_either_order(up, down):
+    nominal = [4.5e9, 4.5e9]
+    frequencies = {1.0: nominal, 1.01: [f * (1 + 0.01 * up) for f in nominal],
+                   0.99: [f * (1 - 0.01 * down) for f in nominal]}
+    figures = bench.pushing_figures(frequencies)
+    assert figures["push_up_pct"] == pytest.approx(up, rel=1e-9)
+    assert figures["push_down_pct"] == pytest.approx(down, rel=1e-9)
+    assert figures["pushing_pct"] == pytest.approx(max(abs(up), abs(down)), rel=1e-9)
+
+
+def test_pushing_that_has_not_settled_fails():
+    # the +1% deck reads 0.04 %/% in the first window and 0.06 in the last
+    frequencies = {1.0: [4.5e9, 4.5e9], 1.01: [4.5e9 * 1.0004, 4.5e9 * 1.0006], 0.99: [4.5e9 * 0.9994, 4.5e9 * 0.9994]}
+    with pytest.raises(bench.BenchError, match="not settled"):
+        bench.pushing_figures(frequencies)
+    frequencies[1.01] = [4.5e9 * 1.00055, 4.5e9 * 1.0006]
+    assert bench.pushing_figures(frequencies)["pushing_pct"] == pytest.approx(0.06, rel=1e-6)
+
+
+def test_pushing_deck_ties_the_codes_to_the_pushed_supply():
+    deck = bench.free_deck(SETTING, 2, 5, 0.42, 1.01)
+    assert "Vsupply vdd 0 {vdd*1.01}" in deck
+    # coarse 2 is c1 high, c0 low; fine 5 is f2 and f0 high
+    for pin, node in (("c0", "0"), ("c1", "vdd"), ("f0", "vdd"), ("f1", "0"), ("f2", "vdd")):
+        assert f"R{pin} {node} {pin} 1k" in deck
+    assert "Vc1" not in deck
+    assert "tran" in deck and " 1.2e-08 " in deck
 
 
 # Fit domain and overlap across coarse codes
