@@ -438,6 +438,40 @@ The slope keeps rising across the whole middle 80% at every corner (0.31 to 0.55
 tuned part does not run out of tuning at either end of the range. The sweep's first sample sits at
 2.9 uV, so the averages run from there.
 
+The overlap row now takes every band against its neighbour in frequency, across coarse codes. The
+32 bands are sorted by their low and then their high end, and each is paired with the next, so a
+gap anywhere, between two fine codes or between the top of one coarse code and the bottom of the
+next, gives a negative overlap and fails band_overlap. Before, only fine neighbours within a coarse
+code were compared, and a gap between coarse codes passed every row. Interleaved bands of two
+coarse codes overlap more than fine neighbours do, so the figure moves little: at tt the least
+overlap is 57.6%, between fine 5 and 6 of coarse 0, against 56.7% for fine neighbours alone.
+
+Pushing is read after vring has settled. The ring runs free on biasgen's vring at mid-range on the
+band nearest 5 GHz at mid-range, with the supply at its nominal value, 1% above and 1% below, and
+the band code pins tied through 1k to that supply, as the logic's outputs would be. Each supply's
+deck starts from its own operating point, so the difference between decks starts at its settled
+value, and the start-up drift of vring, which is still 0.1 mV/ns at ss after 15 ns, is common to
+the three decks and read in the same windows. The frequency is read over whole cycles in two
+windows, 8 to 10 ns and 10 to 12 ns. Pushing up and down come from the last window, and each must
+agree with the first window within 0.01 %/%, or the figure is left out and the row fails.
+``pushing_pct`` is the larger magnitude of the two, and ``push_up_pct`` and ``push_down_pct`` are
+printed with their signs.
+
+A hand run of the same decks at ss (band (2, 4) at 0.42 V, 20 ns, schematic) shows why the old
+window was too early. Read from 3 to 4 ns, as the old decks did, pushing is +0.044 up and -0.062
+%/% down, and from 10 ns on it stays at +0.061 and -0.087 within 0.003. A third hand run, with the
+supply stepped by 1% at 8 ns instead, shows that biasgen does not hold vring against a step: vring
+rises 4.0 mV within 9 ns at ss and then falls back by only about 0.13 mV/ns, and the ring's
+frequency moves 0.93% for the 1% step 9 ns after it and still 0.60% 21 ns after it. The row is
+about the settled ring, so this does not enter it, but supply noise above a few MHz reaches the
+ring with about ten times the settled pushing, up to where the decoupling capacitor filters it.
+
+Blocks bench at tt (``PAWL_JOBS=1 python -m pawl.bench blocks --corner tt``, run beside the loop
+bench, the circuits of commit db5e795), from the schematic: bands 1.78 to 7.08 GHz, least overlap
+57.6%, gain spread 1.72, pushing -0.043 %/% up and -0.042 %/% down on band (3, 2) at 5.04 GHz, and
+``table_drift_pct`` 0.038% against ``tests/cases/model_tt.json``. From the model: bw_min 2.79%,
+bw_max 7.49%, pm_min 78.2 degrees, lock_us 2.54 and no false lock.
+
 The start of a loop run
 -----------------------
 
@@ -560,6 +594,19 @@ Its cases and what they cover are listed in ``doc/design_review.rst``. The Icaru
 (``tests/rtl/reset_tb.sv``) resets the logic in each of its 13 states with the clocks running or
 stopped and counts outputs that are X or Z at any 50 ps sample.
 
+The band tables that the logic bench runs on are recorded inputs, not outputs of a bench in the
+same run. ``make tables`` writes them from the blocks bench at tt, ss and ff, either from three
+new standalone runs (``python -m pawl.bench blocks --corner X``) or, with ``RUN=folder``, from the
+``model.json`` files of a finished run, standalone or a sign-off run. Each table then starts with a
+``source`` field, for example "make tables, blocks bench at tt, schematic, from a standalone run,
+recorded at commit 1a2b3c4", and ``model.read_parameters`` accepts that field and nothing else
+new. The tables must be made again whenever a circuit that the band tables depend on changes. To
+show when that is due, the blocks bench prints ``table_drift_pct``: each of the 32 bands of its
+own table and of the recorded table at the same corner is read at 11 levels across the part of the
+middle 80% that both tables cover, and the figure is the largest difference in %. No row reads it.
+A missing or garbled recorded table leaves the figure out with its reason on the bench's error
+output.
+
 Loop model
 ----------
 
@@ -597,9 +644,10 @@ bench's tracker. The first pump decks held vcp with an ideal source, and at tt t
 
 The bandwidth and phase-margin rows cover every band that the band search keeps for a target
 between 2.5 and 5.0 GHz, or reaches by its retries. We run the search over 700 targets with each of
-its five counts off by one count either way, and evaluate each kept band at both ends of the middle
-80% of the control range, with the reference that the ring locks to there. Figures from the model,
-with parameters from schematic simulation, in the blocks bench of the CI run of commit 1c42d2e:
+its five counts off by one count either way, and evaluate each kept band across the middle 80% of
+the control range (at its two ends until the grid below), with the reference that the ring locks
+to there. Figures from the model, with parameters from schematic simulation, in the blocks bench of
+the CI run of commit 1c42d2e, at the two ends:
 
 .. list-table::
    :header-rows: 1
@@ -635,6 +683,19 @@ first built, the search kept a coarse code that cannot reach the target in 35% o
 at tt, 43% at ss and 4% at ff. Now no case needs a retry at tt and ff, and 2835 of 170100 need one
 at ss, where coarse 1 and 2 overlap by only 5.5%. No case fails after two retries.
 
+The tracking rows are now taken over a grid. Each kept band is evaluated at 11 levels evenly
+across the middle 80% of the control range, ends included, each with the reference that the ring
+locks to there, so the cases of the bands kept for 2.5 GHz and for 5.0 GHz take in both ends of the
+312.5 to 625 MHz range. The model fails when the cases do not reach both ends, or when a band's
+tuning points do not cover the middle 80%, so no case is read off the cubic outside the cycles it
+was fitted to. The blocks bench ramps each band 5% of the control range past vlo and vhi, at the
+same rate as before, and fits the cycles inside the middle 80% together with the nearest cycle
+beyond each end. Before that, the fit stopped at the last cycle inside the middle 80%, and the two
+end cases sat up to 14 mV outside it (the cycles of the tt blocks run under Tuning). On that run's
+model, the two ends gave bw_max 7.37%, 11 points give 7.49% and 25 points 7.49%, while bw_min stays
+at 2.79% and pm_min moves from 78.3 to 78.2 degrees, so 11 points are enough and cost 0.3 s of
+Python.
+
 Reference step and the model
 ----------------------------
 
@@ -650,8 +711,8 @@ response: at G = 0.1, the lowest loop gain that the bandwidth row allows, the fi
 The lock figures (settled error, spur and power) come from the last 32 periods before the step,
 and the run must have locked there (8 ring edges a period and the error inside 5 ps) for them and
 for ``model_error_pct`` to be printed. ``count_errors`` counts every capture and lock period,
-before and after the step. ``wrong_corrections`` is judged on the ten periods from the first late
-reference edge on. The period record keeps the pump's net charge of each period, read as the
+before and after the step. ``wrong_corrections`` is judged on the ten periods after the pump
+turns on and the ten from the first late reference edge on. The period record keeps the pump's net charge of each period, read as the
 change of the filter's charge, (c_ripple + cwire) vcp + (c_main + cwire) vctrl, between the quiet
 points 80 ps before successive reference edges, where the pump is idle and vcp has settled onto
 vctrl. A period counts as wrong when that charge has the wrong sign for its detector error.
@@ -736,6 +797,32 @@ lands slightly closer (4.0% against 5.0%), because the charge curve makes the pu
 for the 31 ps first error than the loop run shows. The linear figure is printed for comparison and
 is not the row.
 
+``model_error_pct`` cannot see a wrong loop gain well. The first error after the step is the step
+itself and the same in both responses, and it is also the peak that the difference is divided by,
+so a model whose G is 25% high differs by only 10% (model against its own response at G = 0.25,
+``tests/test_loop_start.py``). The loop bench therefore also prints ``model_gain_error_pct``, the
+difference of the model's summed response from the transistors', as a share of the transistors'
+sum. The error of a settled response sums to the first error over G, because the summed charge is
+what moves vctrl to its new level. We sum from the second period on, leaving out the step itself,
+which both share by construction: the sum is then e0 (1 - G) / G, and a G that is 25% high reads
+0.2 / (1 - G), above 20% for every G (27% at G = 0.25), where the whole sum would read exactly
+20%. The same test gives 33% for a G that is 20% low and 0 for the same G.
+
+``wrong_corrections`` is now judged on two windows of ten periods: the first ten after the pump
+turns on, where the error is largest (119 ps at tt) and the pump has least headroom, and the first
+ten after the step. Either window with a period that has no detector error or no charge leaves the
+figure out, and its row fails.
+
+Loop bench (``signoff sim signoff/pawl_tune.toml loop --corner tt``, schematic, 625 MHz reference,
+the circuits of commit db5e795): band (2, 5), start 7.6% fast at the 0.344 V tap, start error
+118.9 ps, settled error 0.21 ps, -39.3 dBc, 0.345 mW, no count error and no wrong-way correction
+in either window. At pull-in the pump's charge per period falls from 8.8 to 1.5 fC as the error
+falls from 119 to 12 ps, and after the step from 2.9 to 0.07 fC as it falls from 32 to 0.3 ps,
+every period the right way. The model, at the locked vctrl of 0.475 V with G = 0.295, differs by
+3.1% period by period (``model_error_pct``) and by 3.6% in the sum (``model_gain_error_pct``):
+the transistors' response sums to 86.6 ps from the second period on and the model's to 89.7 ps.
+The run took 21.7 CPU-minutes.
+
 Time step and CPU
 -----------------
 
@@ -785,3 +872,11 @@ ps, which is most of its CPU time over tt. The inject bench at ff runs at 2.5 ps
 cases at 1 ps, which puts it over its planned 3 CPU-minutes. The whole-transistor lock run, now with
 the reference step, stays under the plan's 30 minutes a corner, so it is the lock run, and the
 two-run form is not used.
+
+The worst-case changes add CPU time to the blocks bench only. In the blocks run at tt above, each
+deck ran alone on its core, so its wall time is its CPU time: the 32 ramps, 5% past each end of
+the control range, took 222 s, of which the 10% of extra length is about 20 s, and the three
+12 ns pushing decks took 39 s, twice the length of the old 6 ns decks. The 11-point tracking grid
+adds 0.3 s of Python. That is about 0.7 CPU-minutes a corner, 2 in all, and the blocks bench at tt
+took 6.4 CPU-minutes. The loop bench's new figures come from its own record and add nothing
+measurable: it took 21.7 CPU-minutes at tt. ``make tables`` is not part of CI.

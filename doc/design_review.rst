@@ -257,3 +257,57 @@ Findings F1 to F10 follow, with the same columns.
        only the fine steps, 800 periods.
      - Logic bench, case coarse_retry, and the lock_time row of the blocks bench (reset to lock
        through pawl_ctrl around each corner's model, worst over targets across the range).
+   * - G5
+     - The first error after the step is the step itself and also the peak that
+       model_error_pct divides by, so a model whose G is 25% high or 20% low still agrees
+       within 20%.
+     - major
+     - The loop bench prints model_gain_error_pct, the difference of the model's summed step
+       response from the transistors' sum, from the second period after the step on, as a
+       share of the transistors' sum (row agreement_gain).
+     - ``tests/test_loop_start.py``: the model against its own response with G scaled by 1.25
+       reads 26.7% and by 0.8 reads 33.3% (fail), by 1.0 reads 0 (pass), and a record with a
+       missing error after the step gives no figure. Loop bench at tt, schematic: 3.6%.
+   * - G8
+     - lock_sign was judged on the ten periods after the 2% step, not at pull-in, where the
+       error is about 100 ps and the pump has least headroom.
+     - minor
+     - wrong_corrections counts the first ten periods after the pump turns on and the first
+       ten after the step.
+     - ``tests/test_lockrun.py``: a wrong-way period in either window, in both, and a missing
+       charge at pull-in. Loop bench at tt, schematic: 0 wrong-way periods, pull-in from
+       119 ps.
+   * - G9
+     - Bandwidth and phase margin were read at the two ends of the middle 80%, up to 14 mV
+       outside the ramp's fit, and overlap was checked only within a coarse code, so a gap
+       between coarse codes passed.
+     - minor
+     - Ramps run 5% past vlo and vhi and the fit covers the middle 80%. The tracking rows take
+       11 points across it in every kept band, at the reference the ring locks to, and must
+       reach 312.5 and 625 MHz. Overlap pairs every band with its neighbour in frequency
+       across coarse codes.
+     - ``tests/test_bench.py`` (a gap between coarse codes, unequal neighbours in both
+       orders, a ramp short of the middle 80%) and ``tests/test_model.py`` (a worst case
+       between the ends). Blocks bench at tt, schematic and model: bw_max 7.49% against 7.37%
+       at the ends, overlap 57.6%.
+   * - G10
+     - Pushing was read 3 to 6 ns after the ring started, while vring still drifted, and with
+       the band code pins on the nominal supply.
+     - minor
+     - Decks at +1% and -1% from their own operating points, code pins on the pushed supply,
+       read at 10 to 12 ns and checked against 8 to 10 ns within 0.01 %/%; the figure is the
+       larger magnitude.
+     - ``tests/test_bench.py`` (larger of up and down in either order, an unsettled pair
+       fails). Blocks bench at tt, schematic: -0.043 and -0.042 %/%. A hand run at ss read
+       0.062 %/% at 3 ns and 0.087 settled.
+   * - G11
+     - The logic bench ran on band tables written before selgen changed, and its reason said
+       it made them itself.
+     - minor
+     - ``make tables`` records the tables from the blocks bench with a source field, the
+       logic bench's reason says they are recorded inputs, and the blocks bench prints
+       table_drift_pct.
+     - ``tests/test_parameters.py`` (a known drift in either order, a missing, garbled or
+       foreign table fails, tables from a run folder). ``make tables`` on the tt blocks run;
+       drift 0.038% at tt. The committed tables stay those of the older run until
+       ``make tables`` is run on the merged circuits.

@@ -106,6 +106,14 @@ Ring decks under ``benches/ring_free.sp``, 32 bands at three corners with vring 
   faster), the output latch at 3 fins (4.47 ps), select devices of 8 fins (4.84 ps) and select
   devices of 20 nMOS and 12 pMOS fins (4.64 ps). That error is what the loop turns into the spur
   (below).
+- Pushing read 0.009 %/% at ss against 0.08 at tt and ff. The decks were read from 3 to 6 ns after
+  the ring started, where a hand run at ss shows the difference between the supplies still
+  settling (0.062 %/% from 3 to 4 ns, 0.087 from 10 ns on), and the band code pins stayed on the
+  nominal supply. The decks now run the supply 1% above and below, tie the code pins to it, and
+  read 10 to 12 ns against 8 to 10 ns (blocks bench, ``doc/design_notes.rst``, Tuning).
+- The overlap row compared fine neighbours within each coarse code only, so a gap between the top
+  of one coarse code and the bottom of the next would have passed. It now compares every band with
+  its neighbour in frequency.
 
 div8 and selgen
 ---------------
@@ -333,6 +341,10 @@ Loop model
   for coarse 3, read from the band tables of all three corners, at least 4.0%, 1.2% and 15.5%
   inside the overlaps. The overlap of coarse 1 and 2 at ss is only 5.5% wide, so about 1% of the
   search cases there still need one retry.
+- The bandwidth and phase-margin cases at the ends of the middle 80% lay up to 14 mV (tt) outside the
+  ramp's fit, which stopped at the last ring cycle inside the middle 80%. The ramps now run 5% past
+  vlo and vhi, the fit takes the nearest cycle beyond each end, and the rows take 11 points across
+  the middle 80%. At tt bw_max moved from 7.37% to 7.49%.
 
 Logic and its bench
 -------------------

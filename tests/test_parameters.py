@@ -373,3 +373,19 @@ def test_tables_refuse_a_missing_run_or_a_table_of_another_corner(tmp_path):
     with pytest.raises(ParameterError, match="not of ff"):
         parameters.tables(["ff"], tmp_path / "out", table_of=lambda corner: shifted_table(tmp_path, "tt.json"))
     assert not (tmp_path / "out").exists()
+
+
+def test_the_logic_bench_reads_a_recorded_table(tmp_path):
+    import sys
+
+    from pawl import logic
+
+    sys.path.insert(0, str(logic.BENCH))
+    import plant
+
+    run = tmp_path / "run" / "tt"
+    run.mkdir(parents=True)
+    (run / "model.json").write_text((CASES / "model_tt.json").read_text())
+    written = parameters.tables(["tt"], tmp_path / "out", run=tmp_path / "run")
+    table = plant.read_table(written[0])
+    assert table is not None
