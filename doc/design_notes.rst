@@ -470,7 +470,13 @@ Blocks bench at tt (``PAWL_JOBS=1 python -m pawl.bench blocks --corner tt``, run
 bench, the circuits of commit db5e795), from the schematic: bands 1.78 to 7.08 GHz, least overlap
 57.6%, gain spread 1.72, pushing -0.043 %/% up and -0.042 %/% down on band (3, 2) at 5.04 GHz, and
 ``table_drift_pct`` 0.038% against ``tests/cases/model_tt.json``. From the model: bw_min 2.79%,
-bw_max 7.49%, pm_min 78.2 degrees, lock_us 2.54 and no false lock.
+bw_max 7.49%, pm_min 78.2 degrees, lock_us 2.54 and no false lock. The same bench at ss
+(``PAWL_JOBS=1``, same circuits), from the schematic: bands 1.66 to 5.96 GHz, least overlap 45.7%,
+now between fine 7 of coarse 1 and fine 0 of coarse 2 (fine neighbours alone give 46.5%), gain
+spread 1.99, pushing +0.030 %/% up and +0.058 %/% down on band (2, 7) at 5.04 GHz (the first
+window read 0.027 and 0.055), and ``table_drift_pct`` 0.108%. From the model: bw_min 2.30%,
+bw_max 6.03%, pm_min 79.2 degrees, lock_us 2.57 and no false lock. It took 6.0 CPU-minutes. The
+blocks bench was not run at ff.
 
 The start of a loop run
 -----------------------

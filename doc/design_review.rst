@@ -289,7 +289,7 @@ Findings F1 to F10 follow, with the same columns.
      - ``tests/test_bench.py`` (a gap between coarse codes, unequal neighbours in both
        orders, a ramp short of the middle 80%) and ``tests/test_model.py`` (a worst case
        between the ends). Blocks bench at tt, schematic and model: bw_max 7.49% against 7.37%
-       at the ends, overlap 57.6%.
+       at the ends, overlap 57.6%. At ss the least overlap, 45.7%, lies between coarse 1 and 2.
    * - G10
      - Pushing was read 3 to 6 ns after the ring started, while vring still drifted, and with
        the band code pins on the nominal supply.
@@ -298,8 +298,8 @@ Findings F1 to F10 follow, with the same columns.
        read at 10 to 12 ns and checked against 8 to 10 ns within 0.01 %/%; the figure is the
        larger magnitude.
      - ``tests/test_bench.py`` (larger of up and down in either order, an unsettled pair
-       fails). Blocks bench at tt, schematic: -0.043 and -0.042 %/%. A hand run at ss read
-       0.062 %/% at 3 ns and 0.087 settled.
+       fails). Blocks bench, schematic: -0.043 and -0.042 %/% at tt, +0.030 and +0.058 %/%
+       at ss. A hand run at ss read 0.062 %/% at 3 ns and 0.087 settled.
    * - G11
      - The logic bench ran on band tables written before selgen changed, and its reason said
        it made them itself.
