@@ -819,15 +819,16 @@ turns on, where the error is largest (119 ps at tt) and the pump has least headr
 ten after the step. Either window with a period that has no detector error or no charge leaves the
 figure out, and its row fails.
 
-Loop bench (``signoff sim signoff/pawl_tune.toml loop --corner tt``, schematic, 625 MHz reference,
-the circuits of commit db5e795): band (2, 5), start 7.6% fast at the 0.344 V tap, start error
-118.9 ps, settled error 0.21 ps, -39.3 dBc, 0.345 mW, no count error and no wrong-way correction
-in either window. At pull-in the pump's charge per period falls from 8.8 to 1.5 fC as the error
-falls from 119 to 12 ps, and after the step from 2.9 to 0.07 fC as it falls from 32 to 0.3 ps,
-every period the right way. The model, at the locked vctrl of 0.475 V with G = 0.295, differs by
-3.1% period by period (``model_error_pct``) and by 3.6% in the sum (``model_gain_error_pct``):
-the transistors' response sums to 86.6 ps from the second period on and the model's to 89.7 ps.
-The run took 21.7 CPU-minutes.
+Loop bench (``signoff sim signoff/pawl_tune.toml loop --corner tt`` on commit 972a36a, schematic,
+625 MHz reference, the circuits of commit db5e795): band (2, 5), start 7.6% fast at the 0.344 V
+tap, start error 118.9 ps, settled error 0.21 ps, -39.3 dBc, 0.345 mW, no count error and no
+wrong-way correction in either window. At pull-in the pump's charge per period falls from 8.8 to
+1.5 fC as the error falls from 119 to 12 ps, and after the step from 2.9 to 0.07 fC as it falls
+from 32 to 0.3 ps, every period the right way. The model, at the locked vctrl of 0.475 V with
+G = 0.295, differs by 3.1% period by period (``model_error_pct``) and by 3.4% in the sum
+(``model_gain_error_pct``): the transistors' response sums to 86.6 ps from the second period on
+and the model's to 89.6 ps. The run took 21.3 CPU-minutes. An earlier run of the same circuits,
+before the ramps ran past vlo and vhi, gave the same lock figures and 3.1% and 3.6%.
 
 Time step and CPU
 -----------------
@@ -885,4 +886,4 @@ the control range, took 222 s, of which the 10% of extra length is about 20 s, a
 12 ns pushing decks took 39 s, twice the length of the old 6 ns decks. The 11-point tracking grid
 adds 0.3 s of Python. That is about 0.7 CPU-minutes a corner, 2 in all, and the blocks bench at tt
 took 6.4 CPU-minutes. The loop bench's new figures come from its own record and add nothing
-measurable: it took 21.7 CPU-minutes at tt. ``make tables`` is not part of CI.
+measurable: it took 21.3 CPU-minutes at tt. ``make tables`` is not part of CI.

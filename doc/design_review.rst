@@ -267,7 +267,7 @@ Findings F1 to F10 follow, with the same columns.
        share of the transistors' sum (row agreement_gain).
      - ``tests/test_loop_start.py``: the model against its own response with G scaled by 1.25
        reads 26.7% and by 0.8 reads 33.3% (fail), by 1.0 reads 0 (pass), and a record with a
-       missing error after the step gives no figure. Loop bench at tt, schematic: 3.6%.
+       missing error after the step gives no figure. Loop bench at tt, schematic: 3.4%.
    * - G8
      - lock_sign was judged on the ten periods after the 2% step, not at pull-in, where the
        error is about 100 ps and the pump has least headroom.
