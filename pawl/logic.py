@@ -19,7 +19,10 @@ CORNERS = ("tt", "ss", "ff")
 TOP = "pawl_ctrl"
 SEED = 7
 LOCK_PERIOD_US = 1 / 312.5  # one period of the slowest reference
-LOCK_REFERENCES = [312.5e6 + index * 31.25e6 for index in range(11)]
+LOCK_STEP = 0.005
+LOCK_STEPS = range(-2, 3)
+LOCK_PHASES = (0.0, 2.0, 4.0, 6.0)
+TARGET_LOW, TARGET_HIGH = 2.5e9, 5.0e9
 BEYOND = 1.05
 
 
@@ -97,20 +100,59 @@ def read_results(path):
 
 # Reset to lock
 
-def lock_targets(lowest, highest):
-    """(target, reachable): 8 fref across the reference range, then one past each end of the bands."""
-    return [(8 * fref, True) for fref in LOCK_REFERENCES] + [(highest * BEYOND, False), (lowest / BEYOND, False)]
+def lock_targets(parameters):
+    """(target, div8 phase, reachable): 0.5% steps across every coarse boundary at four div8 phases, then
+    one target past each end of the bands."""
+    from pawl import model
+    targets = sorted({boundary * (1 + LOCK_STEP * step) for boundary in model.coarse_boundaries(parameters)
+                      for step in LOCK_STEPS})
+    reachable = [(target, phase, True) for target in targets if TARGET_LOW <= target <= TARGET_HIGH
+                 for phase in LOCK_PHASES]
+    if not reachable:
+        raise LogicError("no coarse boundary lies between 2.5 and 5.0 GHz")
+    reaches = [float(model.band_curve(parameters, code)(level)) for code in parameters.bands
+               for level in (parameters.vlo, parameters.vhi)]
+    return reachable + [(max(reaches) * BEYOND, 0.0, False), (min(reaches) / BEYOND, 0.0, False)]
+
+
+def write_lock_targets(targets, path):
+    with open(path, "w") as file:
+        file.write("# target_hz phase reachable\n")
+        for target, phase, reachable in targets:
+            file.write(f"{target:.6e} {phase:g} {int(reachable)}\n")
+
+
+def read_lock_targets(path):
+    """The targets that lock_figures wrote for the lock_time module."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogicError(f"no lock targets at {path}")
+    targets = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            target, phase, reachable = float(words[0]), float(words[1]), {"1": True, "0": False}[words[2]]
+            if len(words) != 3 or not math.isfinite(target) or target <= 0 or not 0 <= phase < 8:
+                raise ValueError
+        except (ValueError, KeyError, IndexError):
+            raise LogicError(f"{path}:{number}: cannot read {line!r}") from None
+        targets.append((target, phase, reachable))
+    if not targets:
+        raise LogicError(f"{path} holds no target")
+    return targets
 
 
 def lock_reduction(records):
-    """lock_us and false_locks from (target_hz, reachable, periods or None) records.
+    """lock_us and false_locks from (target_hz, phase, reachable, periods or None) records.
 
     lock_us is the worst reset-to-lock count of reference periods at 3.2 ns a
     period, and infinite when a reachable target never locked. false_locks
     counts unreachable targets that reported lock.
     """
-    reachable = [periods for _, can_lock, periods in records if can_lock]
-    unreachable = [periods for _, can_lock, periods in records if not can_lock]
+    reachable = [periods for _, _, can_lock, periods in records if can_lock]
+    unreachable = [periods for _, _, can_lock, periods in records if not can_lock]
     if not reachable or not unreachable:
         raise LogicError("the lock run needs reachable and unreachable targets")
     worst = math.inf if None in reachable else max(reachable)
@@ -118,7 +160,7 @@ def lock_reduction(records):
 
 
 def read_lock_records(path, expected):
-    """Records written by the lock_time module, one a target: target_hz reachable periods|none."""
+    """Records written by the lock_time module, one a target and phase: target_hz phase reachable periods|none."""
     path = Path(path)
     if not path.is_file():
         raise LogicError(f"no lock records at {path}")
@@ -128,35 +170,40 @@ def read_lock_records(path, expected):
         if not words or words[0].startswith("#"):
             continue
         try:
-            target, reachable, periods = float(words[0]), {"1": True, "0": False}[words[1]], words[2]
+            target, phase = float(words[0]), float(words[1])
+            reachable, periods = {"1": True, "0": False}[words[2]], words[3]
             periods = None if periods == "none" else int(periods)
-            if len(words) != 3 or not math.isfinite(target) or (periods is not None and periods < 0):
+            if (len(words) != 4 or not math.isfinite(target) or not 0 <= phase < 8
+                    or (periods is not None and periods < 0)):
                 raise ValueError
         except (ValueError, KeyError, IndexError):
             raise LogicError(f"{path}:{number}: cannot read {line!r}") from None
-        records.append((target, reachable, periods))
+        records.append((target, phase, reachable, periods))
     if len(records) != expected:
         raise LogicError(f"{path} holds {len(records)} records, not {expected}")
     return records
 
 
 def lock_figures(model_json_path, folder):
-    """Reset to lock through pawl_ctrl around the model, for targets across the range and two no band reaches."""
+    """Reset to lock through pawl_ctrl around the model, across the coarse boundaries and past both ends."""
+    from pawl import model
     folder = Path(folder).resolve()
     if not Path(model_json_path).is_file():
         raise LogicError(f"no model file {model_json_path}")
     folder.mkdir(parents=True, exist_ok=True)
-    expected = len(lock_targets(1.0, 1.0))
+    targets = lock_targets(model.read_parameters(model_json_path))
+    targets_path = folder / "lock_targets.txt"
+    write_lock_targets(targets, targets_path)
     records_path = folder / "lock_records.txt"
     if records_path.exists():
         records_path.unlink()
     build_dir = build(folder)
     results = simulate(build_dir, folder / "lock_time", "lock_time", model_json_path,
-                       {"PAWL_LOCK_RECORDS": str(records_path.resolve())})
+                       {"PAWL_LOCK_RECORDS": str(records_path.resolve()), "PAWL_LOCK_TARGETS": str(targets_path)})
     cases, failed = read_results(results)
     if failed:
         raise LogicError(f"lock runs that did not finish: {failed}")
-    return lock_reduction(read_lock_records(records_path, expected))
+    return lock_reduction(read_lock_records(records_path, len(targets)))
 
 
 # The bench

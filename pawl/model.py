@@ -453,6 +453,20 @@ def band_table(parameters):
     return table
 
 
+def coarse_boundaries(parameters):
+    """Targets at which the search's kept coarse code changes, in Hz.
+
+    These are each coarse trial's frequency at mid-range, where the coarse
+    step flips, and for each coarse code but the top the target at which
+    fine 7 counts FAST_COUNT at the fast tap, above which the search moves
+    coarse up.
+    """
+    table = band_table(parameters)
+    trials = [table[coarse, OVERLAP_FINE[coarse]][0] for coarse in range(1, COARSE_CODES)]
+    ends = [table[coarse, FINE_CODES - 1][1] * COUNT_PERIODS / FAST_COUNT for coarse in range(COARSE_CODES - 1)]
+    return sorted(trials + ends)
+
+
 def count(table, code, tap, target, slip):
     """div8 rising edges in COUNT_PERIODS reference periods, at preset tap 0 (mid-range) or 1 (fast)."""
     return round(COUNT_PERIODS * table[code][tap] / target) + slip

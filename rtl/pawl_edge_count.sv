@@ -41,11 +41,13 @@ module pawl_edge_count (
     end
   end
 
-  // CDC: counting, div_clk to ref_clk, two-flop synchroniser (handshake acknowledge)
+  // CDC: run_sync, div_clk to ref_clk, two-flop synchroniser (handshake acknowledge). edges
+  // takes its last step on the div_clk edge at which run_sync falls, so it is already held
+  // when the acknowledge starts to fall.
   pawl_sync u_ack_sync (
     .clk(clk),
     .rst_n(rst_n),
-    .d(counting),
+    .d(run_sync),
     .q(acknowledge)
   );
 

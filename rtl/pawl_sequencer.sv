@@ -4,8 +4,9 @@
 // with injection alone before the pump takes over. vctrl at either end of the control range steps
 // the band and captures again, and every band or mode change first closes the output gate.
 module pawl_sequencer #(
-  parameter int         BIAS_PERIODS = 32,
-  parameter int         SETTLE_PERIODS = 4,
+  parameter int         BIAS_PERIODS = 16,
+  parameter int         SETTLE_PERIODS = 1,
+  parameter int         FREE_PERIODS = 4,
   parameter int         COUNT_PERIODS = 64,
   parameter int         CAPTURE_PERIODS = 16,
   parameter int         GATE_PERIODS = 2,
@@ -86,6 +87,7 @@ module pawl_sequencer #(
   logic [1:0] bit_index;
   logic bottom_check;
   logic step_down;
+  logic stepped_down;
   logic [1:0] retries;
   logic [7:0] track_timer;
 
@@ -117,6 +119,7 @@ module pawl_sequencer #(
       bit_index <= '0;
       bottom_check <= 1'b0;
       step_down <= 1'b0;
+      stepped_down <= 1'b0;
       retries <= '0;
       track_timer <= '0;
       coarse <= 2'b10;
@@ -154,9 +157,10 @@ module pawl_sequencer #(
       end else begin
         case (state)
           BIAS: begin
+            // The gate has been closed since reset, so GATE moves on at its next edge.
             if (timer == 7'(BIAS_PERIODS - 1)) begin
               state <= GATE;
-              timer <= '0;
+              timer <= 7'(GATE_PERIODS - 1);
             end
           end
 
@@ -175,6 +179,7 @@ module pawl_sequencer #(
               case (action)
                 START: begin
                   retries <= '0;
+                  stepped_down <= 1'b0;
                   search_fail <= 1'b0;
                   if (!enable) begin
                     state <= IDLE;
@@ -200,6 +205,7 @@ module pawl_sequencer #(
                 // The fine steps always open at the binary midpoint 3'b100.
                 COARSE_STEP: begin
                   coarse <= step_down ? coarse - 2'd1 : coarse + 2'd1;
+                  stepped_down <= step_down;
                   fine <= 3'b100;
                   searching <= 1'b1;
                   fine_phase <= 1'b1;
@@ -219,7 +225,7 @@ module pawl_sequencer #(
           end
 
           FREE_WAIT: begin
-            if (timer == 7'(SETTLE_PERIODS - 1)) begin
+            if (timer == 7'(FREE_PERIODS - 1)) begin
               state <= FREE;
               oe <= 1'b1;
             end
@@ -229,7 +235,7 @@ module pawl_sequencer #(
             // Hold off while the watchdog has the reference lost, and start a count only once
             // the previous window's handshake has ended, unless the ring has stopped.
             if (ref_lost) timer <= '0;
-            else if (timer >= 7'(SETTLE_PERIODS - 1)
+            else if (8'(timer) + 8'd1 >= 8'(SETTLE_PERIODS)
                      && (!searching || count_idle || timer >= 7'(HANDSHAKE_LIMIT - 1))) begin
               timer <= '0;
               if (searching) begin
@@ -289,9 +295,15 @@ module pawl_sequencer #(
                 fine <= 3'd0;
                 bottom_check <= 1'b1;
               // Code 7 slow at the fast tap would start the ring slow, so the next coarse code
-              // is searched instead, and at coarse 3 the target is out of reach.
+              // is searched instead, and at coarse 3 the target is out of reach. After a retry
+              // that stepped coarse down, the code above has already run out at vhi, so we keep
+              // code 7, which the band plan puts above that code's vhi end at the fast tap.
+              end else if (fine_level == 3'd7 && stepped_down) begin
+                fine <= 3'd7;
+                searching <= 1'b0;
               end else if (fine_level == 3'd7) begin
                 state <= GATE;
+                timer <= 7'(GATE_PERIODS - 1);
                 step_down <= 1'b0;
                 if (coarse == 2'd3) action <= GIVE_UP;
                 else action <= COARSE_STEP;

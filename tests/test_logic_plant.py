@@ -123,20 +123,19 @@ def pin(value=0):
 
 def running_plant(table, icp_trim=2):
     """A plant at 625 MHz in lock with the pump on, no simulator behind its pins."""
-    dut = SimpleNamespace(in_window=pin(1), div_clk=pin(), vc_lo=pin(), vc_hi=pin())
+    dut = SimpleNamespace(in_window=pin(1), timeout=pin(), div_clk=pin(), vc_lo=pin(), vc_hi=pin())
     ring = plant.Plant(dut, table, 625e6)
     ring.outputs.values.update(cp_en=1, inj_en=1, preset=0, fast=0, coarse=2, fine=4, icp_trim=icp_trim)
     ring.injected = True
     return ring
 
 
-def test_comparison_limit_scales_with_the_period_and_against_the_trim(table):
-    ring = running_plant(table)
+@pytest.mark.parametrize("icp_trim", [0, 2, 3])
+def test_comparison_limit_scales_with_the_period_and_not_the_trim(table, icp_trim):
+    ring = running_plant(table, icp_trim)
     assert ring.comparison_limit() == pytest.approx(0.392 * 1600.0)
-    ring.outputs.values["icp_trim"] = 0
-    assert ring.comparison_limit() == pytest.approx(0.392 * 1600.0 * 2)
-    ring.outputs.values["icp_trim"] = 3
-    assert ring.comparison_limit() == pytest.approx(0.392 * 1600.0 * 0.8)
+    ring.reference_period = 3200.0
+    assert ring.comparison_limit() == pytest.approx(0.392 * 3200.0)
 
 
 @pytest.mark.parametrize("opened, pumped", [(900.0, True), (1000.0 - 650.0, False)])
@@ -169,3 +168,45 @@ def test_eighth_edge_clears_in_window_without_a_reference_near_it(table, edges, 
     ring.apply_pending(1100.0)
     assert ring.dut.in_window.value == level
     assert ring.pending == []
+
+
+def test_timeout_rises_at_the_comparison_limit_and_falls_as_the_window_closes(table):
+    ring = running_plant(table)
+    ring.simulated = 1000
+    ring.hold(1000.0, 900.0)
+    assert ring.timeout_time() == pytest.approx(900.0 + 0.392 * 1600.0)
+    ring.raise_timeout()
+    assert ring.dut.timeout.value == 1 and ring.timeout_rises == [1000]
+    assert ring.timeout_time() is None
+    ring.now = 1700.0
+    ring.reference_rise(1700.0)
+    assert ring.dut.timeout.value == 0
+    assert ring.periods[-1].compared and not ring.periods[-1].pumped
+    assert ring.last_window_expired
+
+
+def test_select_time_out_raises_timeout_when_it_comes_first(table):
+    ring = running_plant(table)
+    ring.reference_period = 20000.0
+    ring.hold(1000.0, 900.0)
+    assert ring.timeout_time() == pytest.approx(900.0 + ring.timeout - 1.0)
+
+
+@pytest.mark.parametrize("expired, pumped", [(False, True), (True, False)])
+def test_the_window_after_a_timed_out_window_is_not_pumped(table, expired, pumped):
+    ring = running_plant(table)
+    ring.last_window_expired = expired
+    ring.hold(1000.0, 950.0)
+    ring.now = 1002.0
+    ring.reference_rise(1002.0)
+    assert ring.periods[-1].compared and ring.periods[-1].pumped is pumped
+    assert not ring.last_window_expired
+
+
+@pytest.mark.parametrize("stale, level", [(False, 0), (True, 1)])
+def test_stale_window_mode_keeps_in_window_at_a_lone_eighth_edge(table, stale, level):
+    ring = running_plant(table)
+    ring.stale_window = stale
+    ring.pending = [(1100.0, "eighth_edge", 1000.0)]
+    ring.apply_pending(1100.0)
+    assert ring.dut.in_window.value == level

@@ -1,9 +1,11 @@
 """Self-checking cases of pawl_ctrl around the loop model, on one corner's band table."""
 
 import random
+import re
 
 import cocotb
 from cocotb import Param
+from cocotb.triggers import RisingEdge
 
 from harness import LOCK_LIMIT, Bench, table_from_environment
 from pawl.logic import BEYOND
@@ -16,6 +18,10 @@ BOUNDARY_STEPS = range(-3, 4)
 BOUNDARY_STEP = 0.005
 MIDDLE = 4.0e9
 WATCHDOG_LIMIT = 8
+STALE_PERIODS = 150
+LOSS_LIMIT = 16
+RETRY_LIMIT = 2
+TRACK_LIMIT = 192
 STATES = ["bias", "coarse", "fine", "capture", "pull_in", "lock"]
 
 
@@ -156,35 +162,87 @@ async def in_window_run(bench, count=20):
 
 
 @cocotb.test()
-async def stale_in_window(dut):
-    """in_window left high with no reference edge declares no lock (F7)."""
-    bench = locked_bench(dut)
+@cocotb.parametrize(stage=["pull_in", "lock"])
+async def stale_in_window(dut, stage):
+    """Every window ends on selgen's time-out with in_window left high: lock neither rises nor holds (F7, G7).
+
+    The pfd keeps in_window at a lone eighth edge here. The reference is then
+    slowed to the ring's period with its time-out hold, 7.5 ring cycles and
+    the select time-out, and placed 3 ring cycles after each release, so it
+    never meets a window while div8 still makes one edge a period.
+    """
+    bench = locked_bench(dut, stale_window=True)
     await bench.start()
-    await bench.wait_state("pull_in")
-    await in_window_run(bench)
-    bench.check(bench.out("lock") == 0, "lock before the reference stopped; the case lost its point")
-    bench.plant.stop_reference(0)
-    await bench.periods(2)
-    stopped = bench.now()
-    await bench.periods(60)
-    bench.check(all(value != 1 for when, value in bench.plant.outputs.history["lock"] if when >= stopped),
-                "lock rose with the reference stopped and in_window stale")
-    bench.plant.resume_reference()
-    await bench.expect_lock(since=bench.now())
+    if stage == "lock":
+        await bench.expect_lock()
+    else:
+        await bench.wait_state("pull_in")
+        await in_window_run(bench)
+        bench.check(bench.out("lock") == 0, "lock before the reference slowed; the case lost its point")
+    await RisingEdge(dut.ref_clk)
+    ring = bench.plant.ring_period()
+    period = 7.5 * ring + bench.plant.timeout
+    bench.plant.retime_reference(period, bench.plant.now + period + 3 * ring)
+    slowed = bench.now()
+    bench.starts_unchecked_from = slowed
+    await bench.periods(STALE_PERIODS)
+    after = [kind for edge, kind in bench.period_kinds() if edge > slowed + 2 * period]
+    bench.check(after and all(kind == "bad" for kind in after), "a period after the slowdown did not time out")
+    bench.check(dut.in_window.value == 1, "in_window is not stale high; the case lost its point")
+    if stage == "lock":
+        fell = [when for when, value in bench.plant.outputs.history["lock"] if when > slowed and value == 0]
+        bench.check(fell and fell[0] - slowed < LOSS_LIMIT * period, f"lock held {LOSS_LIMIT} periods after "
+                                                                      f"every window began to time out")
+        slowed = fell[0] if fell else slowed
+    bench.check(all(value != 1 for when, value in bench.plant.outputs.history["lock"] if when > slowed),
+                "lock rose with every window timed out and in_window stale high")
     bench.finish()
 
 
 @cocotb.test()
-async def missing_pulse(dut):
-    """A reference pulse goes missing while lock is counted, so its window times out with in_window stale (F7, F8)."""
-    bench = locked_bench(dut)
+@cocotb.parametrize(target=[Param(2.5e9, "312MHz"), Param(3.6e9, "450MHz"), Param(5.0e9, "625MHz")])
+async def missing_pulse(dut, target):
+    """One reference pulse goes missing in lock: lock holds, its window is one miss and the next is not counted (G1)."""
+    bench = locked_bench(dut, target)
+    await locked(bench)
+    await bench.periods(80)
+    gap = bench.now()
+    bench.plant.drop_pulse()
+    await bench.periods(14)
+    bench.check(all(value == 1 for when, value in bench.plant.outputs.history["lock"] if when > gap),
+                "lock fell after one missing reference pulse")
+    kinds = [kind for edge, kind in bench.period_kinds() if edge > gap]
+    # At low reference frequencies the ring is released before the late edge, and its next window
+    # can time out too.
+    pattern = re.fullmatch(r"g*b+sg*", "".join(kind[0] for kind in kinds))
+    bench.check(pattern is not None, f"periods after the gap were {' '.join(kinds)}, not timed-out ones, "
+                                     f"one skipped and good ones")
+    bench.check(len(bench.rises("inj_en")) == 1, "injection restarted after one missing pulse")
+    expected, taken = bench.expected_misses()
+    misses = int(dut.u_lock_detect.misses.value)
+    bench.check(misses == expected, f"pawl_ctrl holds {misses} misses, the lock rule gives {expected}")
+    bench.finish()
+
+
+@cocotb.test()
+async def static_error_beyond_window(dut):
+    """A reachable target whose band settles 8 ps off: three captures 192 periods apart, search_fail, no lock (G7)."""
+    bench = locked_bench(dut, static_error_ps=8.0)
     await bench.start()
-    await bench.wait_state("pull_in")
-    await in_window_run(bench)
-    bench.plant.stop_reference(0)
-    await bench.periods(1.5)
-    bench.plant.resume_reference()
-    await bench.expect_lock(since=bench.now())
+    failed = await bench.wait_for("search_fail", 1, 3 * LOCK_LIMIT)
+    bench.check(failed, f"search_fail did not rise within {3 * LOCK_LIMIT} periods")
+    await bench.periods(50)
+    captures = len(bench.rises("inj_en"))
+    bench.check(captures == RETRY_LIMIT + 1, f"{captures} captures, not {RETRY_LIMIT + 1}")
+    bench.check(not bench.ever("lock", 1), "lock rose")
+    history = bench.plant.outputs.history["cp_en"]
+    falls = [when for (_, old), (when, new) in zip(history, history[1:])
+             if old == 1 and new == 0 and when > bench.releases[0]]
+    for rise, fall in zip(bench.rises("cp_en"), falls):
+        tracked = bench.edges_between(rise, fall)
+        bench.check(TRACK_LIMIT < tracked <= TRACK_LIMIT + 4, f"tracking lasted {tracked} periods, not "
+                                                            f"{TRACK_LIMIT} and the gate")
+    bench.check(len(falls) == RETRY_LIMIT + 1, f"the pump was turned off {len(falls)} times, not {RETRY_LIMIT + 1}")
     bench.finish()
 
 

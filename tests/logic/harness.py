@@ -13,7 +13,10 @@ LOCK_LIMIT = 937
 COUNT_PERIODS = 64
 FAST_COUNT = 66
 GATE_LEAD_PS = 1000
-SYNC_PERIODS = 2
+# in_window and the div8 and timeout counts reach the lock flop 3 reference edges after the
+# edge that ends their period
+SYNC_PERIODS = 3
+HISTORY_PERIODS = 64
 
 
 def table_from_environment():
@@ -27,13 +30,14 @@ def table_from_environment():
 class Bench:
     """One case: pawl_ctrl, the plant at one target frequency, and the checks that every case shares."""
 
-    def __init__(self, dut, table, target, phase=0.0, static_error_ps=None, period_gain=None, ripple_ratio=None):
+    def __init__(self, dut, table, target, phase=0.0, static_error_ps=None, period_gain=None, ripple_ratio=None,
+                 stale_window=False):
         self.dut = dut
         self.table = table
         self.target = target
         self.fref = target / DIV_RATIO
         self.plant = Plant(dut, table, self.fref, phase=phase, static_error_ps=static_error_ps,
-                           period_gain=period_gain, ripple_ratio=ripple_ratio)
+                           period_gain=period_gain, ripple_ratio=ripple_ratio, stale_window=stale_window)
         self.misses = []
         self.repeats = {}
         self.resets = []
@@ -94,6 +98,11 @@ class Bench:
 
     def edges_since(self, time):
         return len(self.plant.edges) - bisect.bisect_right(self.plant.edges, time)
+
+    def edges_between(self, start, end):
+        """Reference edges after simulator time `start` up to and including `end`, both in integer ps."""
+        edges = [period.edge for period in self.plant.periods]
+        return bisect.bisect_right(edges, end) - bisect.bisect_right(edges, start)
 
     async def wait_for(self, name, value, periods):
         """Wait until an output takes a value; False if it has not within so many reference periods."""
@@ -244,24 +253,58 @@ class Bench:
             self.check(gate_closed, f"{what} at {when / 1000:.1f} ns with the output gate open or closed less than "
                                     f"{GATE_LEAD_PS} ps before", "change behind an open gate")
 
-    def check_lock_rises(self):
-        """Every lock follows lock_count in-window comparisons in a row (F7).
+    def period_kinds(self):
+        """(edge, kind) for every reference edge, by the lock rule (F7, G1).
 
-        Periods without a comparison are passed over, so a stale in_window
-        counts for nothing. in_window reaches the logic through a two-flop
-        synchroniser, so the last 2 periods before lock cannot have counted.
+        A period ends at a reference edge and holds that edge's comparison,
+        the div8 rises since the edge before and the timeout rises since then.
+        kind is "skip" for the period after one whose window timed out, "bad"
+        for a timed-out period or one with one div8 rise and no in-window
+        comparison, "good" for one div8 rise and an in-window comparison, and
+        "pass" for any other count of div8 rises. Times are the simulator's
+        integer ps, so no edge is placed by a rounded plant time.
         """
-        compared = [period for period in self.plant.periods if period.compared]
+        rises, timeouts = self.plant.q_rise_edges, self.plant.timeout_rises
+        kinds, last, expired_before = [], None, False
+        for period in self.plant.periods:
+            low = -1 if last is None else last
+            count = bisect.bisect_left(rises, period.edge) - bisect.bisect_right(rises, low)
+            expired = bisect.bisect_left(timeouts, period.edge) > bisect.bisect_right(timeouts, low)
+            if expired_before and not expired:
+                kind = "skip"
+            elif expired:
+                kind = "bad"
+            elif count == 1:
+                kind = "good" if period.compared and period.good else "bad"
+            else:
+                kind = "pass"
+            kinds.append((period.edge, kind))
+            last, expired_before = period.edge, expired
+        return kinds
+
+    def counted_before(self, when):
+        """Period kinds that pawl_ctrl has taken in by the reference edge at `when`."""
+        return [kind for edge, kind in self.period_kinds() if edge <= when][:-SYNC_PERIODS]
+
+    def check_lock_rises(self):
+        """Every lock follows lock_count good periods in a row, skips and passes passed over (F7, G1)."""
         for when in self.rises("lock"):
-            counted = [period for period in self.plant.periods if period.time < when][:-SYNC_PERIODS]
-            last = counted[-1].time if counted else -1.0
             run = 0
-            for period in reversed([period for period in compared if period.time <= last]):
-                if not period.good:
+            for kind in reversed(self.counted_before(when)):
+                if kind == "bad":
                     break
-                run += 1
+                run += kind == "good"
             self.check(run >= self.lock_count,
-                       f"lock rose at {when / 1000:.1f} ns after {run} in-window comparisons in a row", "early lock")
+                       f"lock rose at {when / 1000:.1f} ns after {run} in-window periods in a row", "early lock")
+
+    def expected_misses(self):
+        """Misses that pawl_ctrl should hold now, by the lock rule, since lock last rose."""
+        rise = self.rises("lock")[-1]
+        edges = [period.edge for period in self.plant.periods]
+        index = bisect.bisect_right(edges, rise) - 1
+        kinds = self.counted_before(self.plant.periods[-1].edge)
+        taken = kinds[index - SYNC_PERIODS + 1:][-HISTORY_PERIODS:]
+        return sum(kind in ("bad", "pass") for kind in taken), taken
 
     def check_fail_and_lock(self):
         times = sorted({when for name in ("lock", "search_fail") for when, _ in self.plant.outputs.history[name]

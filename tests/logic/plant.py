@@ -16,13 +16,12 @@ PFD_DELAY_PS = 100
 # ring waits at the multiplexer for a reference edge before it runs on by itself.
 SELECT_TIMEOUT_PS = {"tt": 3260.0, "ss": 4870.0, "ff": 2050.0}
 
-# Comparison limit of the schematic selgen at icp_trim 10, as a share of the
-# reference period (benches/div8_selgen.sp, void_share): a window still open
-# this long after sel rose resets the pfd, and the pump throws its comparison
-# away. The timer charges from iref, which is 2, 3, 4 or 5 units for icp_trim
-# 00 to 11, so the limit scales as 4 units over the trim's.
+# Comparison limit of the schematic selgen, as a share of the reference period
+# (benches/div8_selgen.sp, void_share, at icp_trim 10): a window still open
+# this long after sel rose raises timeout, which resets the pfd and makes the
+# pump throw its comparison away. The timer runs on biasgen's untrimmed unit,
+# so icp_trim does not move it.
 VOID_SHARE = {"tt": 0.392, "ss": 0.408, "ff": 0.401}
-TRIM_UNITS = (2, 3, 4, 5)
 
 
 class Table:
@@ -108,8 +107,9 @@ def read_table(path):
 
 @dataclass
 class Period:
-    """One reference rising edge as the pfd saw it."""
+    """One reference rising edge as the pfd saw it, at its plant time and at the simulator's ps."""
     time: float
+    edge: int
     injected: bool
     compared: bool
     error: float
@@ -150,11 +150,19 @@ class Plant:
     window of it, and at a reference edge set it from the error.
     Times are in ps as floats and are rounded only where an edge is driven, so
     the detector error keeps its fractions of a ps.
+
+    selgen's timeout rises when a window has been open for the comparison
+    limit, or for the select time-out if that is shorter, and falls when the
+    window closes. Neither that window nor the next one is pumped. With
+    stale_window set, the pfd keeps in_window at a held eighth edge with no
+    reference edge, as a pfd without its fb-side clearing would, so in_window
+    changes only at a compared reference edge.
     """
 
     NAMES = ("coarse", "fine", "inj_en", "cp_en", "preset", "fast", "oe", "icp_trim", "lock", "band", "search_fail")
 
-    def __init__(self, dut, table, fref, phase=0.0, static_error_ps=None, period_gain=None, ripple_ratio=None):
+    def __init__(self, dut, table, fref, phase=0.0, static_error_ps=None, period_gain=None, ripple_ratio=None,
+                 stale_window=False):
         self.dut = dut
         self.table = table
         self.fref = fref
@@ -164,6 +172,7 @@ class Plant:
         self.ripple_ratio = ripple_ratio
         self.timeout = SELECT_TIMEOUT_PS[table.corner]
         self.void_share = VOID_SHARE[table.corner]
+        self.stale_window = stale_window
         self.outputs = Outputs()
         self.ring_scale = 1.0
         self.now = 0.0
@@ -173,7 +182,9 @@ class Plant:
         self.next_rise = self.reference_period / 2
         self.next_fall = None
         self.stop_level = None
+        self.rise_at = None
         self.edges = []
+        self.simulated = 0
 
         # ring and div8
         self.phase = phase % 8
@@ -188,6 +199,13 @@ class Plant:
         self.periods = []
         self.starts = []
         self.q_rises = []
+        self.q_rise_edges = []
+
+        # selgen's timeout
+        self.timeout_level = 0
+        self.window_expired = False
+        self.last_window_expired = False
+        self.timeout_rises = []
 
         # pump and filter
         self.vctrl = table.v_mid
@@ -233,6 +251,26 @@ class Plant:
         self.hold_start = now
         self.sel_rise = sel_rise
 
+    def timeout_time(self):
+        """When the open window's timeout rises, or None."""
+        if not self.holding or self.timeout_level:
+            return None
+        return self.sel_rise + min(self.comparison_limit(), self.timeout - 1.0)
+
+    def close_window(self):
+        """The window has closed: timeout falls, and the next window knows whether this one timed out."""
+        self.last_window_expired = self.window_expired
+        self.window_expired = False
+        if self.timeout_level:
+            self.timeout_level = 0
+            self.dut.timeout.value = 0
+
+    def raise_timeout(self):
+        self.timeout_level = 1
+        self.window_expired = True
+        self.timeout_rises.append(self.simulated)
+        self.dut.timeout.value = 1
+
     def next_ring_time(self):
         if self.holding:
             return self.sel_rise + self.timeout
@@ -246,6 +284,7 @@ class Plant:
         if self.holding:
             self.holding = False
             self.first_window = False
+            self.close_window()
             self.phase, self.phase_time = 0.0, now
             self.drive_q(0)
             return
@@ -269,6 +308,7 @@ class Plant:
             self.dut.div_clk.value = level
             if level:
                 self.q_rises.append(self.now)
+                self.q_rise_edges.append(self.simulated)
 
     # reference, pfd and pump
 
@@ -278,6 +318,7 @@ class Plant:
         window_open = self.holding or (self.injected and self.phase >= SEL_PHASE)
         start = self.first_window or (self.injected and window_open)
         compared, error, good, pumped = False, 0.0, False, False
+        after_timeout = self.last_window_expired
 
         if self.injected and window_open and not self.first_window:
             eighth = self.hold_start if self.holding else self.phase_time + (8 - self.phase) * self.ring_period()
@@ -286,10 +327,13 @@ class Plant:
             good = abs(error) < WINDOW_PS
             self.pending.append((now + PFD_DELAY_PS, "in_window", int(good)))
             opened = self.sel_rise if self.holding else now - (self.phase - SEL_PHASE) * self.ring_period()
-            pumped = bool(self.output("cp_en")) and now - opened <= self.comparison_limit()
+            pumped = (bool(self.output("cp_en")) and now - opened <= self.comparison_limit()
+                      and not self.window_expired and not after_timeout)
         self.pump(error, pumped)
 
         if start:
+            if window_open:
+                self.close_window()
             self.holding = False
             self.phase, self.phase_time = 0.0, now
             self.drive_q(0)
@@ -297,7 +341,7 @@ class Plant:
             self.injected = bool(inj_en)
         elif self.injected and not inj_en:
             self.injected = False
-        self.periods.append(Period(now, start, compared, error, good, pumped, self.vctrl))
+        self.periods.append(Period(now, self.simulated, start, compared, error, good, pumped, self.vctrl))
 
     def reference_fall(self, now):
         if self.output("inj_en") and not self.injected and not self.first_window:
@@ -310,8 +354,7 @@ class Plant:
 
     def comparison_limit(self):
         """How long after sel rose a window is still compared, in ps."""
-        units = TRIM_UNITS[self.output("icp_trim", 2)]
-        return self.void_share * self.reference_period * TRIM_UNITS[2] / units
+        return self.void_share * self.reference_period
 
     def pump(self, error_ps, pumped):
         if self.output("preset", 1):
@@ -332,6 +375,18 @@ class Plant:
         """No reference edge after the next one that leaves the input at this level."""
         self.stop_level = level
 
+    def drop_pulse(self):
+        """The next reference pulse goes missing: the input stays low for one more period."""
+        if self.next_rise is not None:
+            self.next_rise += self.reference_period
+        else:
+            self.rise_at = self.next_fall + 1.5 * self.reference_period
+
+    def retime_reference(self, period, next_rise):
+        """A new reference period from the next falling edge on, with the next rising edge at next_rise."""
+        self.reference_period = period
+        self.rise_at = next_rise
+
     def resume_reference(self):
         self.stop_level = None
         if self.next_rise is None and self.next_fall is None:
@@ -347,6 +402,7 @@ class Plant:
         dut.ref_clk.value = 0
         dut.div_clk.value = self.q
         dut.in_window.value = 0
+        dut.timeout.value = 0
         dut.vc_lo.value = int(self.vctrl < self.table.vlo)
         dut.vc_hi.value = int(self.vctrl > self.table.vhi)
         simulated = get_sim_time("ps")
@@ -354,6 +410,8 @@ class Plant:
         self.next_rise += simulated
         while True:
             events = [(self.next_ring_time(), "ring")]
+            if self.timeout_time() is not None:
+                events.append((self.timeout_time(), "timeout"))
             if self.next_rise is not None:
                 events.append((self.next_rise, "rise"))
             if self.next_fall is not None:
@@ -363,6 +421,10 @@ class Plant:
             step = max(1, round(when) - simulated)
             await Timer(step, unit="ps")
             simulated += step
+            self.simulated = simulated
+            if kind == "rise" and (self.next_rise is None or self.next_rise > when):
+                # the test moved this edge while we waited for it
+                continue
             self.now = when
             self.apply_pending(when)
             self.preset_level()
@@ -381,6 +443,10 @@ class Plant:
                 self.reference_fall(when)
                 self.next_fall = None
                 self.next_rise = None if self.stop_level == 0 else when + self.reference_period / 2
+                if self.rise_at is not None and self.next_rise is not None:
+                    self.next_rise, self.rise_at = max(self.rise_at, when + 1), None
+            elif kind == "timeout":
+                self.raise_timeout()
             else:
                 self.ring_event(when)
             self.arm_injection()
@@ -414,7 +480,7 @@ class Plant:
             elif name == "eighth_edge":
                 # fb's sampler reads the reference still low: in_window falls,
                 # unless a reference edge came within the window of the eighth edge
-                if not any(abs(edge - value) < WINDOW_PS for edge in self.edges[-2:]):
+                if not self.stale_window and not any(abs(edge - value) < WINDOW_PS for edge in self.edges[-2:]):
                     self.dut.in_window.value = 0
             else:
                 getattr(self.dut, name).value = value

@@ -14,6 +14,7 @@ module reset_tb;
   logic [2:0] reg_addr = '0;
   logic [7:0] reg_wdata = '0;
   logic       in_window = 1'b1;
+  logic       timeout = 1'b0;
   logic       vc_lo = 1'b0;
   logic       vc_hi = 1'b0;
   logic [1:0] coarse;
@@ -50,6 +51,14 @@ module reset_tb;
   always begin
     #(div_half());
     if (div_running) div_clk = !div_clk;
+  end
+
+  // A time-out pulse now and then, free of both clocks, so its count runs through the resets too
+  always begin
+    #(97 * 2 * REF_HALF + 313);
+    timeout = 1'b1;
+    #(1000);
+    timeout = 1'b0;
   end
 
   // samples
