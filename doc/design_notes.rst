@@ -560,6 +560,54 @@ Its cases and what they cover are listed in ``doc/design_review.rst``. The Icaru
 (``tests/rtl/reset_tb.sv``) resets the logic in each of its 13 states with the clocks running or
 stopped and counts outputs that are X or Z at any 50 ps sample.
 
+pawl_ctrl also takes selgen's ``timeout``, which rises when a window passes the comparison limit
+or the select time-out and falls when the window closes. A period whose window timed out counts as
+out of window, and the period after it is passed over, neither a step toward lock nor a miss,
+since after a missing reference pulse the ring was released early or stalled with vring rising
+and its next comparison says nothing about the loop. The pulse is only 0.1 to 2 ns long, so it
+clocks a 2-bit Gray count that ref_clk samples like the div8 count. in_window is now taken on the
+falling edge of ref_clk: a window that waits for a late reference edge clears it well before that
+edge, and a sample on the rising edge charged the clearing to the period before, which showed up
+as one extra miss for every missing pulse. With the logic bench's plant at tt, one missing pulse
+in lock now costs one miss at 312.5, 450 and 625 MHz, and two at ff from 312.5 MHz, where the
+window after the early release times out as well.
+
+The bench's lock check now classifies every reference period by the lock rule, from the plant's
+own record on the simulator's integer edge times (one div8 rise, an in-window comparison, a
+time-out in the period or in the one before), and drops the 3 periods that the synchronisers
+take. Three cases were added because the old ones could not fail (review G7). stale_in_window
+runs a plant whose pfd keeps in_window at a lone eighth edge and slows the reference to the
+ring's own period with its time-out hold, so every window times out while the reference still
+clocks the logic and in_window stays high; lock must not rise from pull-in and must fall within
+16 periods from lock. missing_pulse drops one pulse in lock at 312.5, 450 and 625 MHz and compares
+the RTL's miss count with the rule's. static_error_beyond_window settles on an 8 ps static error,
+outside the 5 ps window, and must capture three times, 192 tracking periods apart, then raise
+search_fail without lock.
+
+Each of three slips was applied once to a copy of the RTL (``python -m pawl.logic --slip
+tests/cases/PATCH``, model with pawl_ctrl in Icarus, all three corners), and the bench failed on
+each. With the window guard removed (``rtl_window_guard_removed.patch``, good taken from the
+synchronised in_window alone) both stale_in_window cases failed at tt, ss and ff and the other 93
+passed. With lock after 63 periods (``rtl_lock_at_63.patch``) 91 of 95 cases failed at each
+corner, every case that locks, on the lock check. With retries not counted
+(``rtl_retries_not_counted.patch``) static_error_beyond_window failed at tt, ss and ff, and the
+unreachable target below the bands at ff failed too. ``tests/test_logic_slips.py`` repeats each
+slip at tt on the cases named, with the unpatched design passing the same cases.
+
+The bias wait, the settling after each code change and the count's handshake were shortened to
+bring reset to lock under 2.4 us, 20% inside the 3 us row; ``rtl/README.rst`` gives the choices
+and why the decisions stay safe. ``pawl.logic.lock_figures``, which the blocks bench runs at each
+corner, now takes targets in 0.5% steps from -1% to +1% around every coarse boundary at four div8
+phases. On the band tables in ``tests/cases`` (model with pawl_ctrl in Icarus) it gives 2.37 us at
+tt (741 periods, 2.55 us before the changes), 1.70 us at ff and 3.30 us at ss, with no false lock.
+The ss figure is one target, 3.439 GHz, 0.5% above the point where coarse 1's fine 7 counts 66 at
+the fast tap. There the search keeps coarse 2 fine 0, which reaches the target only at vhi, the
+loop runs into vc_hi and a coarse retry locks on coarse 1 fine 7 (1030 periods); every other ss
+target locks within 747 periods (2.39 us). Before the retry kept fine 7, this target ended in
+search_fail. The table's coarse 1 and 2 leave only 0.9% between coarse 1's fast-start top
+(3.422 GHz) and coarse 2 fine 0 at vhi (3.392 GHz), and the table is from circuits older than
+the present ones.
+
 Loop model
 ----------
 

@@ -257,3 +257,47 @@ Findings F1 to F10 follow, with the same columns.
        only the fine steps, 800 periods.
      - Logic bench, case coarse_retry, and the lock_time row of the blocks bench (reset to lock
        through pawl_ctrl around each corner's model, worst over targets across the range).
+   * - G1 (logic)
+     - After a missing reference pulse the next window's comparison says nothing about the
+       loop, because the ring was released early by selgen's time-out or stalled with vring
+       rising, yet pawl_ctrl counted that period.
+     - major
+     - pawl_ctrl takes selgen's ``timeout`` (a 2-bit Gray count clocked by it, synchronised
+       to ref_clk). A timed-out period counts as out of window, and the period after it is
+       neither a step of the lock streak nor a miss. in_window is sampled on the falling edge
+       of ref_clk, so the clearing by a window that waits for a late edge is charged to that
+       window.
+     - Logic bench (``python -m pawl.logic``, model with pawl_ctrl in Icarus), case
+       missing_pulse at 312.5, 450 and 625 MHz at tt, ss and ff: lock holds, the periods after
+       the gap are one timed-out period (two at ff from 312.5 MHz), one period passed over and
+       then good ones, and the RTL's miss count equals the lock rule's. ``make lint`` and the
+       Icarus reset test (unknown_outputs 0) with the new port.
+   * - G7
+     - Three logic bench cases could not fail: the stale in_window case stopped the
+       reference, so lock could not rise anyway, the lock-count check dropped two periods
+       against the RTL's three and compared float plant times with integer simulation times,
+       and no case reached the third retry or the 192-period recapture.
+     - major
+     - A plant mode in which in_window keeps its value at a lone eighth edge, with a case in
+       which every window times out while the reference runs and in_window stays high, from
+       pull-in and from lock. The lock check classifies every period on integer edge times by
+       the lock rule and drops three periods. A case with an 8 ps static error.
+     - Logic bench, cases stale_in_window, static_error_beyond_window and the lock check of
+       every case. Each slip applied to a copy of the RTL fails the bench at tt, ss and ff
+       (``python -m pawl.logic --slip``, patches in ``tests/cases/``): the window guard removed
+       fails both stale_in_window cases, lock after 63 periods fails 91 of 95 cases, and
+       retries not counted fails static_error_beyond_window (and unreachable below the bands at
+       ff). ``tests/test_logic_slips.py``
+       repeats each at tt on the cases named.
+   * - G9 (lock time)
+     - lock_us came from 11 targets at one div8 phase and had 14% margin (2.55 us), so one
+       retry during reset to lock would break it.
+     - minor
+     - lock_us over targets in 0.5% steps from -1% to +1% around every coarse boundary at four
+       div8 phases. Bias wait 16 periods, 1 period of settling a step, the count's acknowledge
+       one div8 period earlier, and no gate wait when the gate was closed: 69 periods a step
+       instead of 74. A retry that steps coarse down keeps fine 7 instead of stepping back up.
+     - ``pawl.logic.lock_figures`` on the band tables in ``tests/cases`` (model with
+       pawl_ctrl in Icarus): tt 2.37 us, ff 1.70 us, no false lock. ss 3.30 us, a miss: at
+       3.439 GHz the search keeps coarse 2 fine 0, which reaches the target only at vhi, and
+       locks after a coarse retry (``doc/failures.rst``, lock time).

@@ -356,6 +356,20 @@ Logic and its bench
   each case's first recorded value carried over from the previous case, the watchdog bound was
   counted in nominal div8 periods although time-outs lengthen them, and edges rounded to whole ps
   made every error an integer.
+- With selgen's ``timeout`` taken in, one missing reference pulse still cost two misses. A window
+  that waits for the late edge clears in_window long before that edge, and the rising-edge
+  synchroniser charged the clearing to the period before. in_window is now sampled on the falling
+  edge of ref_clk first.
+- The lock-time sweep across the coarse boundaries found a reachable target at ss, 3.439 GHz, that
+  ended in search_fail. The search kept coarse 2 fine 0, which reaches it only at vhi, the retry
+  stepped coarse down, and the fine steps on coarse 1 found fine 7 under 66 and stepped coarse
+  back up, twice. A retry that has stepped coarse down now keeps fine 7. The model's retry already
+  did so.
+- Bench faults found on the way: the lock check counted periods by float plant times against
+  integer simulation times and dropped two periods against the RTL's three, so a lock after 63
+  comparisons passed about half the time; a missing pulse moved by the test while the plant waited
+  for that edge still came; and under pytest the cocotb runner exits on a failed case by itself,
+  so ``pawl.logic`` now hides pytest from it and reads results.xml as before.
 
 Sign-off runs
 -------------
@@ -447,6 +461,17 @@ logic_bench (no failed check in the logic bench)
      missing_pulse at ff: the capture of the retry starts 3.95% slow. The circuit change is what
      meets the row, and the whole IP shows it in ``benches/stopped_reference.sp`` with one
      reference pulse missing (``doc/design_notes.rst``, A missing reference pulse).
+
+lock_us (reset to lock at most 3 us at 312.5 MHz; the design aims at 2.4 us)
+  1. ``pawl.logic.lock_figures`` over 11 targets at one div8 phase (blocks bench, model with
+     pawl_ctrl in Icarus): 2.55 us at tt. Met with 14% margin, but over too few points.
+  2. Targets in 0.5% steps from -1% to +1% around every coarse boundary at four div8 phases, with
+     the bias wait at 16 periods, 1 period of settling a step, the count's acknowledge one div8
+     period earlier and no gate wait while the gate is closed, on the band tables in
+     ``tests/cases``: tt 2.37 us, ff 1.70 us, ss 3.30 us. Missed at ss by one target, 3.439 GHz,
+     whose search keeps a band that reaches it only at vhi, so it locks after a coarse retry
+     (1030 periods). Every other ss target locks within 2.39 us. The band table is older than the
+     circuits, so the figure has to be taken again on the regenerated tables.
 
 missing_pulse_lock (one reference pulse missing in lock: vctrl moves under 10 mV and the detector
 error is back under 5 ps from the second period after the gap; ``benches/stopped_reference.sp``)

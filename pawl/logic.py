@@ -5,6 +5,7 @@ import math
 import os
 import resource
 import shutil
+import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
@@ -30,15 +31,16 @@ class LogicError(RuntimeError):
     """A simulation that could not run, or a result that can't be read."""
 
 
-def sources():
-    files = sorted(RTL.glob("*.sv"))
-    if not (RTL / f"{TOP}.sv").is_file():
-        raise LogicError(f"no {TOP}.sv under {RTL}")
+def sources(rtl=None):
+    rtl = RTL if rtl is None else Path(rtl)
+    files = sorted(rtl.glob("*.sv"))
+    if not (rtl / f"{TOP}.sv").is_file():
+        raise LogicError(f"no {TOP}.sv under {rtl}")
     return files
 
 
-def build(folder):
-    """Compile pawl_ctrl for Icarus into folder/sim_build."""
+def build(folder, rtl=None):
+    """Compile pawl_ctrl (from rtl/, or from `rtl`) for Icarus into folder/sim_build."""
     folder = Path(folder).resolve()
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise LogicError("Icarus (iverilog, vvp) is not installed")
@@ -46,7 +48,7 @@ def build(folder):
     runner = get_runner("icarus")
     try:
         (folder / "sim_build").mkdir(parents=True, exist_ok=True)
-        runner.build(sources=sources(), hdl_toplevel=TOP, build_args=["-g2012"], timescale=("1ps", "1ps"),
+        runner.build(sources=sources(rtl), hdl_toplevel=TOP, build_args=["-g2012"], timescale=("1ps", "1ps"),
                      build_dir=folder / "sim_build", always=True, log_file=folder / "sim_build" / "build.log")
     except (SystemExit, Exception) as problem:
         raise LogicError(f"building {TOP} failed: {problem!r}") from problem
@@ -70,6 +72,8 @@ def simulate(build_dir, test_dir, module, model_json, environment=None):
         if path not in sys.path:
             sys.path.append(path)
     runner = get_runner("icarus")
+    # Under pytest the runner exits on a failed case itself; we read results.xml instead.
+    pytest_name = os.environ.pop("PYTEST_CURRENT_TEST", None)
     try:
         runner.test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module=module, seed=SEED,
                     build_dir=build_dir, test_dir=test_dir, results_xml=str(results), extra_env=extra,
@@ -78,6 +82,9 @@ def simulate(build_dir, test_dir, module, model_json, environment=None):
         raise LogicError(f"the {module} run in {test_dir} stopped with exit code {problem.code}") from problem
     except Exception as problem:
         raise LogicError(f"the {module} run in {test_dir} could not start: {problem!r}") from problem
+    finally:
+        if pytest_name is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = pytest_name
     return results
 
 
@@ -226,10 +233,34 @@ def cpu_seconds():
     return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
-def run_corner(build_dir, folder, corner):
+def run_corner(build_dir, folder, corner, test_filter=None):
     model_json = CASES / f"model_{corner}.json"
-    results = simulate(build_dir, folder / corner, "bench_pawl_ctrl", model_json)
+    environment = {} if test_filter is None else {"COCOTB_TEST_FILTER": test_filter}
+    results = simulate(build_dir, folder / corner, "bench_pawl_ctrl", model_json, environment)
     return read_results(results)
+
+
+def patched_rtl(patch, folder):
+    """A copy of rtl/ under folder with a deliberate test bug applied."""
+    patch, folder = Path(patch).resolve(), Path(folder).resolve()
+    if not patch.is_file():
+        raise LogicError(f"no patch {patch}")
+    if not patch.read_text().startswith("Deliberate test bug"):
+        raise LogicError(f"{patch.name} does not say that it is a deliberate test bug")
+    if (folder / "rtl").exists():
+        shutil.rmtree(folder / "rtl")
+    shutil.copytree(RTL, folder / "rtl")
+    done = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(patch)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise LogicError(f"{patch.name} does not apply: {(done.stdout + done.stderr).strip()}")
+    return folder / "rtl"
+
+
+def slip(patch, folder, corners=CORNERS, test_filter=None):
+    """The bench on a copy of the RTL with a deliberate test bug: {corner: (cases, failed case names)}."""
+    folder = Path(folder).resolve()
+    build_dir = build(folder, patched_rtl(patch, folder))
+    return {corner: run_corner(build_dir, folder, corner, test_filter) for corner in corners}
 
 
 def bench(folder, jobs):
@@ -248,7 +279,10 @@ def bench(folder, jobs):
 
 def main():
     parser = argparse.ArgumentParser(description="run the pawl_ctrl bench around the loop model at tt, ss and ff")
-    parser.parse_args()
+    parser.add_argument("--slip", type=Path, help="run on a copy of the RTL with this deliberate test bug instead")
+    args = parser.parse_args()
+    if args.slip is not None:
+        return slip_main(args.slip)
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
@@ -272,6 +306,22 @@ def main():
     print(f"cpu_minutes = {cpu_seconds() / 60:.3g}")
     print(f"wall_minutes = {(time.time() - started) / 60:.3g}")
     return status
+
+
+def slip_main(patch):
+    """Every corner of the bench on a slipped copy of the RTL; the bench must fail."""
+    folder = ROOT / "build" / "logic" / "slip" / Path(patch).stem
+    try:
+        outcomes = slip(patch, folder)
+    except LogicError as problem:
+        print(f"slip run stopped: {problem}", file=sys.stderr)
+        return 1
+    for corner, (cases, failed) in outcomes.items():
+        print(f"{corner}: {cases} cases, {len(failed)} failed")
+        for name in failed:
+            print(f"  failed: {corner} {name}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.3g}")
+    return 0 if any(failed for _, failed in outcomes.values()) else 1
 
 
 if __name__ == "__main__":
