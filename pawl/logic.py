@@ -12,6 +12,8 @@ import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from pawl import model
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = ROOT / "tests" / "logic"
@@ -108,9 +110,12 @@ def read_results(path):
 # Reset to lock
 
 def lock_targets(parameters):
-    """(target, div8 phase, reachable): 0.5% steps across every coarse boundary at four div8 phases, then
-    one target past each end of the bands."""
-    from pawl import model
+    """(target, div8 phase, reachable) for the lock-time runs.
+
+    Targets step 0.5% across every coarse boundary of the band table between
+    2.5 and 5.0 GHz, each at four div8 phases, and one target lies past each
+    end of the bands.
+    """
     targets = sorted({boundary * (1 + LOCK_STEP * step) for boundary in model.coarse_boundaries(parameters)
                       for step in LOCK_STEPS})
     reachable = [(target, phase, True) for target in targets if TARGET_LOW <= target <= TARGET_HIGH
@@ -193,7 +198,6 @@ def read_lock_records(path, expected):
 
 def lock_figures(model_json_path, folder):
     """Reset to lock through pawl_ctrl around the model, across the coarse boundaries and past both ends."""
-    from pawl import model
     folder = Path(folder).resolve()
     if not Path(model_json_path).is_file():
         raise LogicError(f"no model file {model_json_path}")

@@ -210,3 +210,43 @@ def test_stale_window_mode_keeps_in_window_at_a_lone_eighth_edge(table, stale, l
     ring.pending = [(1100.0, "eighth_edge", 1000.0)]
     ring.apply_pending(1100.0)
     assert ring.dut.in_window.value == level
+
+
+import harness  # noqa: E402
+
+
+def kinds_of(periods, rises, timeouts):
+    """Period kinds of a made-up record: periods as (edge, compared, good)."""
+    record = SimpleNamespace(periods=[SimpleNamespace(edge=edge, compared=compared, good=good)
+                                      for edge, compared, good in periods],
+                             q_rise_edges=rises, timeout_rises=timeouts)
+    return SimpleNamespace(plant=record)
+
+
+def test_period_kinds_follow_the_lock_rule():
+    edges = [1000 * index for index in range(1, 8)]
+    periods = [(edge, True, True) for edge in edges]
+    periods[4] = (5000, False, False)
+    rises = [500, 1500, 2500, 3500, 4500, 5500, 5600, 6500]
+    bench = kinds_of(periods, rises, timeouts=[3900])
+    kinds = [kind for _, kind in harness.Bench.period_kinds(bench)]
+    assert kinds == ["good", "good", "good", "bad", "skip", "pass", "good"]
+
+
+def test_a_rise_at_the_same_ps_as_an_edge_belongs_to_the_period_that_edge_begins():
+    bench = kinds_of([(1000, True, True), (2000, True, True)], rises=[1000, 1999], timeouts=[])
+    assert [kind for _, kind in harness.Bench.period_kinds(bench)] == ["pass", "pass"]
+
+
+def test_two_timed_out_periods_in_a_row_are_both_bad_and_only_the_next_is_skipped():
+    periods = [(1000 * index, True, True) for index in range(1, 5)]
+    bench = kinds_of(periods, rises=[500, 1500, 2500, 3500], timeouts=[1700, 2700])
+    assert [kind for _, kind in harness.Bench.period_kinds(bench)] == ["good", "bad", "bad", "skip"]
+
+
+def test_the_lock_check_drops_the_three_periods_of_synchroniser_latency():
+    periods = [(1000 * index, True, True) for index in range(1, 7)]
+    bench = kinds_of(periods, rises=[1000 * index - 500 for index in range(1, 7)], timeouts=[])
+    bench.period_kinds = lambda: harness.Bench.period_kinds(bench)
+    assert len(harness.Bench.counted_before(bench, 6000)) == 3
+    assert len(harness.Bench.counted_before(bench, 5999)) == 2

@@ -257,7 +257,9 @@ class Bench:
         """(edge, kind) for every reference edge, by the lock rule (F7, G1).
 
         A period ends at a reference edge and holds that edge's comparison,
-        the div8 rises since the edge before and the timeout rises since then.
+        the div8 rises since the edge before and the timeout rises since then
+        (one at the same ps as an edge belongs to the period that edge begins,
+        as the logic samples at the edge).
         kind is "skip" for the period after one whose window timed out, "bad"
         for a timed-out period or one with one div8 rise and no in-window
         comparison, "good" for one div8 rise and an in-window comparison, and
@@ -268,8 +270,8 @@ class Bench:
         kinds, last, expired_before = [], None, False
         for period in self.plant.periods:
             low = -1 if last is None else last
-            count = bisect.bisect_left(rises, period.edge) - bisect.bisect_right(rises, low)
-            expired = bisect.bisect_left(timeouts, period.edge) > bisect.bisect_right(timeouts, low)
+            count = bisect.bisect_left(rises, period.edge) - bisect.bisect_left(rises, low)
+            expired = bisect.bisect_left(timeouts, period.edge) > bisect.bisect_left(timeouts, low)
             if expired_before and not expired:
                 kind = "skip"
             elif expired:
