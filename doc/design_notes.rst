@@ -583,12 +583,14 @@ clocks the logic and in_window stays high; lock must not rise from pull-in and m
 the RTL's miss count with the rule's. static_error_beyond_window settles on an 8 ps static error,
 outside the 5 ps window, and must capture three times, 192 tracking periods apart, then raise
 search_fail without lock.
+With these cases the bench runs 96 cases a corner, and ``python -m pawl.logic`` on the band
+tables in ``tests/cases`` gives 0 failures of 288 and unknown_outputs 0 in 0.92 CPU-minutes.
 
 Each of three slips was applied once to a copy of the RTL (``python -m pawl.logic --slip
 tests/cases/PATCH``, model with pawl_ctrl in Icarus, all three corners), and the bench failed on
 each. With the window guard removed (``rtl_window_guard_removed.patch``, good taken from the
-synchronised in_window alone) both stale_in_window cases failed at tt, ss and ff and the other 93
-passed. With lock after 63 periods (``rtl_lock_at_63.patch``) 91 of 95 cases failed at each
+synchronised in_window alone) both stale_in_window cases failed at tt, ss and ff and the other 94
+passed. With lock after 63 periods (``rtl_lock_at_63.patch``) 92 of 96 cases failed at each
 corner, every case that locks, on the lock check. With retries not counted
 (``rtl_retries_not_counted.patch``) static_error_beyond_window failed at tt, ss and ff, and the
 unreachable target below the bands at ff failed too. ``tests/test_logic_slips.py`` repeats each
@@ -599,14 +601,17 @@ bring reset to lock under 2.4 us, 20% inside the 3 us row; ``rtl/README.rst`` gi
 and why the decisions stay safe. ``pawl.logic.lock_figures``, which the blocks bench runs at each
 corner, now takes targets in 0.5% steps from -1% to +1% around every coarse boundary at four div8
 phases. On the band tables in ``tests/cases`` (model with pawl_ctrl in Icarus) it gives 2.37 us at
-tt (741 periods, 2.55 us before the changes), 1.70 us at ff and 3.30 us at ss, with no false lock.
+tt (741 periods, 2.55 us before the changes), 1.70 us at ff and 2.85 us at ss, with no false lock.
 The ss figure is one target, 3.439 GHz, 0.5% above the point where coarse 1's fine 7 counts 66 at
-the fast tap. There the search keeps coarse 2 fine 0, which reaches the target only at vhi, the
-loop runs into vc_hi and a coarse retry locks on coarse 1 fine 7 (1030 periods); every other ss
-target locks within 747 periods (2.39 us). Before the retry kept fine 7, this target ended in
-search_fail. The table's coarse 1 and 2 leave only 0.9% between coarse 1's fast-start top
-(3.422 GHz) and coarse 2 fine 0 at vhi (3.392 GHz), and the table is from circuits older than
-the present ones.
+the fast tap. There the search keeps coarse 2 fine 0, whose tuning points end at 3.447 GHz, so
+the loop runs into vc_hi and a coarse retry locks on coarse 1 fine 7 (891 periods). Every other
+ss target locks within 747 periods (2.39 us). At first this target ended in search_fail, because
+the retry's fine steps on coarse 1 stepped coarse back up; then, with fine 7 kept, it locked
+after 1030 periods, and counting fine 7 first on a retry down brought that to 891. The fast tap
+sits only 1.2% to 2.9% above mid-range in these tables, so near such a point the search can
+start on a band that cannot reach the target, and the tables are older than the circuits.
+The case coarse_down_retry drives the ring faster until its band runs out at fine 0 and checks
+the coarse step down at every corner.
 
 Loop model
 ----------

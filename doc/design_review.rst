@@ -285,7 +285,7 @@ Findings F1 to F10 follow, with the same columns.
      - Logic bench, cases stale_in_window, static_error_beyond_window and the lock check of
        every case. Each slip applied to a copy of the RTL fails the bench at tt, ss and ff
        (``python -m pawl.logic --slip``, patches in ``tests/cases/``): the window guard removed
-       fails both stale_in_window cases, lock after 63 periods fails 91 of 95 cases, and
+       fails both stale_in_window cases, lock after 63 periods fails 92 of 96 cases, and
        retries not counted fails static_error_beyond_window (and unreachable below the bands at
        ff). ``tests/test_logic_slips.py``
        repeats each at tt on the cases named.
@@ -296,8 +296,10 @@ Findings F1 to F10 follow, with the same columns.
      - lock_us over targets in 0.5% steps from -1% to +1% around every coarse boundary at four
        div8 phases. Bias wait 16 periods, 1 period of settling a step, the count's acknowledge
        one div8 period earlier, and no gate wait when the gate was closed: 69 periods a step
-       instead of 74. A retry that steps coarse down keeps fine 7 instead of stepping back up.
+       instead of 74. A retry that steps coarse down counts fine 7 first and keeps it under 70,
+       and never steps back up.
      - ``pawl.logic.lock_figures`` on the band tables in ``tests/cases`` (model with
-       pawl_ctrl in Icarus): tt 2.37 us, ff 1.70 us, no false lock. ss 3.30 us, a miss: at
-       3.439 GHz the search keeps coarse 2 fine 0, which reaches the target only at vhi, and
-       locks after a coarse retry (``doc/failures.rst``, lock time).
+       pawl_ctrl in Icarus): tt 2.37 us, ff 1.70 us, ss 2.85 us, no false lock. The 2.4 us
+       aim is missed at ss by one target, 3.439 GHz, where the search keeps coarse 2 fine 0,
+       which cannot reach it, and locks after a coarse retry (``doc/failures.rst``,
+       lock_us). Logic bench, case coarse_down_retry.

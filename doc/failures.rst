@@ -472,6 +472,9 @@ lock_us (reset to lock at most 3 us at 312.5 MHz; the design aims at 2.4 us)
      whose search keeps a band that reaches it only at vhi, so it locks after a coarse retry
      (1030 periods). Every other ss target locks within 2.39 us. The band table is older than the
      circuits, so the figure has to be taken again on the regenerated tables.
+  3. As 2, with a retry that steps coarse down counting fine 7 first and keeping it under 70
+     counts: tt 2.37 us, ss 2.85 us (891 periods), ff 1.70 us, no false lock. The 3 us row is met
+     at every corner; the 2.4 us aim is missed at ss by the same target.
 
 missing_pulse_lock (one reference pulse missing in lock: vctrl moves under 10 mV and the detector
 error is back under 5 ps from the second period after the gap; ``benches/stopped_reference.sp``)

@@ -438,6 +438,8 @@ def loop_at(parameters, code, vctrl, fref=None, ratio=8):
 
 COUNT_PERIODS = 64
 FAST_COUNT = 66
+# A retry that steps coarse down counts fine 7 first and keeps it under this count.
+TOP_COUNT = 70
 # Fine code at the centre of each coarse code's overlap with the code below, as
 # rtl/pawl_ctrl.sv's OVERLAP_FINE: the coarse steps are unequal, so it is not one code.
 OVERLAP_FINE = {1: 0, 2: 0, 3: 3}
@@ -510,13 +512,19 @@ def search(table, target, slips=(0, 0, 0, 0, 0), centre=None):
 
 
 def retry(table, code, target, faster, slips):
-    """The band after one retry: a fine step toward the limit, or at fine's end a coarse step and the fine steps again."""
+    """The band after one retry: a fine step toward the limit, or at fine's end a coarse step and the fine steps again.
+
+    Stepping coarse down, fine 7 is counted first and kept when it counts
+    under TOP_COUNT, and the fine steps never move coarse back up.
+    """
     coarse, fine = code
     step = 1 if faster else -1
     if 0 <= fine + step < FINE_CODES:
         return coarse, fine + step
     if not 0 <= coarse + step < COARSE_CODES:
         return None
+    if not faster and count(table, (coarse + step, FINE_CODES - 1), 1, target, slips[2]) < TOP_COUNT:
+        return coarse + step, FINE_CODES - 1
     return coarse + step, fine_search(table, coarse + step, target, slips[2:])
 
 

@@ -13,6 +13,7 @@ module pawl_sequencer #(
   parameter int         HANDSHAKE_LIMIT = 32,
   parameter int         COARSE_TARGET = 64,
   parameter int         FINE_FLOOR = 66,
+  parameter int         TOP_CEILING = 70,
   parameter int         RETRY_LIMIT = 2,
   parameter int         TRACK_LIMIT = 192,
   parameter logic [11:0] OVERLAP_FINE = {3'd3, 3'd0, 3'd0, 3'd0}
@@ -86,6 +87,7 @@ module pawl_sequencer #(
   logic fine_phase;
   logic [1:0] bit_index;
   logic bottom_check;
+  logic top_check;
   logic step_down;
   logic stepped_down;
   logic [1:0] retries;
@@ -118,6 +120,7 @@ module pawl_sequencer #(
       fine_phase <= 1'b0;
       bit_index <= '0;
       bottom_check <= 1'b0;
+      top_check <= 1'b0;
       step_down <= 1'b0;
       stepped_down <= 1'b0;
       retries <= '0;
@@ -202,11 +205,13 @@ module pawl_sequencer #(
 
                 FINE_STEP: fine <= step_down ? fine - 3'd1 : fine + 3'd1;
 
-                // The fine steps always open at the binary midpoint 3'b100.
+                // The fine steps open at the binary midpoint 3'b100. Stepping down, code 7 is
+                // measured first, as it is the likely answer just below the code that ran out.
                 COARSE_STEP: begin
                   coarse <= step_down ? coarse - 2'd1 : coarse + 2'd1;
                   stepped_down <= step_down;
-                  fine <= 3'b100;
+                  top_check <= step_down;
+                  fine <= step_down ? 3'd7 : 3'b100;
                   searching <= 1'b1;
                   fine_phase <= 1'b1;
                   bit_index <= 2'd2;
@@ -282,6 +287,14 @@ module pawl_sequencer #(
                   fine <= 3'b100;
                   fast <= 1'b1;
                 end
+
+              // Code 7 is kept when it counts under 70, at most 9.4% fast. Code 6, about 7%
+              // slower, would count under 66 then, so the binary steps would mostly end there
+              // too, and this saves two steps of a retry.
+              end else if (top_check) begin
+                top_check <= 1'b0;
+                if (count < 7'(TOP_CEILING)) searching <= 1'b0;
+                else fine <= 3'b100;
 
               // Fine steps find the fastest code that is slow, and keep the next code up. Code 0
               // is measured only when code 1 was fast enough, as a fourth step.

@@ -124,3 +124,17 @@ def test_missing_targets_file_fails(tmp_path):
 def test_lock_figures_without_a_model_file_fail(tmp_path):
     with pytest.raises(LogicError, match="no model file"):
         logic.lock_figures(tmp_path / "model.json", tmp_path / "logic")
+
+
+@pytest.mark.parametrize("counted, fine", [(65, 7), (69.4, 7), (76, 5)])
+def test_a_retry_that_steps_coarse_down_keeps_fine_7_under_70(table_parameters, counted, fine):
+    """Straight-line bands 7% a fine code apart: at 76 counts fine 5 counts 66 and the fine steps keep it."""
+    table = model.band_table(table_parameters)
+    target = 64 * table[1, 7][1] / counted
+    assert model.retry(table, (2, 0), target, False, (0,) * 5) == (1, fine)
+
+
+def test_a_retry_that_steps_coarse_up_runs_the_fine_steps(table_parameters):
+    table = model.band_table(table_parameters)
+    target = 64 * table[2, 7][1] / 68
+    assert model.retry(table, (1, 7), target, True, (0,) * 5) == (2, model.fine_search(table, 2, target))

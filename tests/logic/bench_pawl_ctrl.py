@@ -8,6 +8,7 @@ from cocotb import Param
 from cocotb.triggers import RisingEdge
 
 from harness import LOCK_LIMIT, Bench, table_from_environment
+from pawl import model
 from pawl.logic import BEYOND
 from plant import DIV_RATIO
 
@@ -58,17 +59,19 @@ def target_cases(table):
     return targets
 
 
-def end_code_targets(table):
+def end_code_targets(table, ends=(7, 0)):
     """Targets for which the search should keep an end fine code: fine 7 near a coarse code's top, or fine 0."""
     targets = []
-    for coarse in (2, 1, 0):
-        low = table.frequency(coarse, 6, table.v_fast) * 64 / 66
-        high = table.frequency(coarse, 7, table.v_fast) * 64 / 66
-        targets.append((low + high) / 2)
-    for coarse in (1, 2, 3):
-        target = 0.99 * table.frequency(coarse, 0, table.v_fast) * 64 / 66
-        if table.reach(coarse, 0)[0] * 1.01 < target:
-            targets.append(target)
+    if 7 in ends:
+        for coarse in (2, 1, 0):
+            low = table.frequency(coarse, 6, table.v_fast) * 64 / 66
+            high = table.frequency(coarse, 7, table.v_fast) * 64 / 66
+            targets.append((low + high) / 2)
+    if 0 in ends:
+        for coarse in (1, 2, 3):
+            target = 0.99 * table.frequency(coarse, 0, table.v_fast) * 64 / 66
+            if table.reach(coarse, 0)[0] * 1.01 < target:
+                targets.append(target)
     return [target for target in targets if TARGET_LOW <= target <= TARGET_HIGH]
 
 
@@ -79,15 +82,15 @@ def beyond_end(target, coarse, fine, margin):
     return (1 + margin) * target / TABLE.frequency(coarse, 0, TABLE.vhi)
 
 
-async def end_code_bench(dut):
+async def end_code_bench(dut, ends=(7, 0)):
     """A bench at capture whose search kept fine 7 below coarse 3 or fine 0 above coarse 0, with its band."""
-    for target in end_code_targets(TABLE):
+    for target in end_code_targets(TABLE, ends):
         bench = locked_bench(dut, target)
         await bench.start()
         if await bench.wait_for("inj_en", 1, LOCK_LIMIT):
             await bench.periods(1)
             coarse, fine = bench.out("coarse"), bench.out("fine")
-            if (fine == 7 and coarse < 3) or (fine == 0 and coarse > 0):
+            if (fine == 7 and coarse < 3 and 7 in ends) or (fine == 0 and coarse > 0 and 0 in ends):
                 return bench, coarse, fine
         bench.stop()
     raise AssertionError(f"no target in {TABLE.corner}'s table made the search keep an end fine code")
@@ -314,6 +317,36 @@ async def coarse_retry(dut):
     await bench.expect_lock()
     expected = coarse + 1 if fine == 7 else coarse - 1
     bench.check(bench.out("coarse") == expected, f"lock on coarse {bench.out('coarse')}, not {expected}")
+    bench.finish()
+
+
+@cocotb.test()
+async def coarse_down_retry(dut):
+    """The ring speeds up until its band runs out at fine 0: fine retries down, then one coarse step down and lock.
+
+    The search can keep fine 0 above coarse 0 only for a few targets, so
+    the case starts from the lowest fine code that a sweep target locks on
+    and steps down to fine 0 by retries first. Stepping coarse down, the
+    retry counts fine 7 first.
+    """
+    bands = model.band_table(TABLE.parameters)
+    kept = {target: model.search(bands, target) for target in SWEEP}
+    targets = [target for target, band in kept.items() if band is not None and band[0] >= 1]
+    if not targets:
+        raise AssertionError(f"no sweep target keeps a band above coarse 0 in {TABLE.corner}'s table")
+    bench = locked_bench(dut, min(targets, key=lambda target: (kept[target][1], target)))
+    await locked(bench)
+    coarse = bench.out("coarse")
+    for _ in range(8):
+        if bench.out("coarse") != coarse:
+            break
+        band = bench.out("coarse"), bench.out("fine")
+        await drift(bench, 1.02 * bench.target / TABLE.frequency(*band, TABLE.vhi))
+        if await bench.expect_lock(since=bench.now()) is None:
+            break
+    bench.check(bench.out("coarse") == coarse - 1, f"coarse went from {coarse} to {bench.out('coarse')}, "
+                                                   f"not {coarse - 1}")
+    bench.check(not bench.ever("search_fail", 1), "search_fail rose")
     bench.finish()
 
 
