@@ -477,6 +477,8 @@ def grid_cases(parameters, bands, points=GRID_POINTS, ratio=8):
 
 COUNT_PERIODS = 64
 FAST_COUNT = 66
+# A retry that steps coarse down counts fine 7 first and keeps it under this count.
+TOP_COUNT = 70
 # Fine code at the centre of each coarse code's overlap with the code below, as
 # rtl/pawl_ctrl.sv's OVERLAP_FINE: the coarse steps are unequal, so it is not one code.
 OVERLAP_FINE = {1: 0, 2: 0, 3: 3}
@@ -490,6 +492,20 @@ def band_table(parameters):
         curve = band_curve(parameters, code)
         table[code] = (float(curve(parameters.preset_middle)), float(curve(parameters.preset_fast)))
     return table
+
+
+def coarse_boundaries(parameters):
+    """Targets at which the search's kept coarse code changes, in Hz.
+
+    These are each coarse trial's frequency at mid-range, where the coarse
+    step flips, and for each coarse code but the top the target at which
+    fine 7 counts FAST_COUNT at the fast tap, above which the search moves
+    coarse up.
+    """
+    table = band_table(parameters)
+    trials = [table[coarse, OVERLAP_FINE[coarse]][0] for coarse in range(1, COARSE_CODES)]
+    ends = [table[coarse, FINE_CODES - 1][1] * COUNT_PERIODS / FAST_COUNT for coarse in range(COARSE_CODES - 1)]
+    return sorted(trials + ends)
 
 
 def count(table, code, tap, target, slip):
@@ -535,13 +551,19 @@ def search(table, target, slips=(0, 0, 0, 0, 0), centre=None):
 
 
 def retry(table, code, target, faster, slips):
-    """The band after one retry: a fine step toward the limit, or at fine's end a coarse step and the fine steps again."""
+    """The band after one retry: a fine step toward the limit, or at fine's end a coarse step and the fine steps again.
+
+    Stepping coarse down, fine 7 is counted first and kept when it counts
+    under TOP_COUNT, and the fine steps never move coarse back up.
+    """
     coarse, fine = code
     step = 1 if faster else -1
     if 0 <= fine + step < FINE_CODES:
         return coarse, fine + step
     if not 0 <= coarse + step < COARSE_CODES:
         return None
+    if not faster and count(table, (coarse + step, FINE_CODES - 1), 1, target, slips[2]) < TOP_COUNT:
+        return coarse + step, FINE_CODES - 1
     return coarse + step, fine_search(table, coarse + step, target, slips[2:])
 
 

@@ -4,14 +4,16 @@
 // with injection alone before the pump takes over. vctrl at either end of the control range steps
 // the band and captures again, and every band or mode change first closes the output gate.
 module pawl_sequencer #(
-  parameter int         BIAS_PERIODS = 32,
-  parameter int         SETTLE_PERIODS = 4,
+  parameter int         BIAS_PERIODS = 16,
+  parameter int         SETTLE_PERIODS = 1,
+  parameter int         FREE_PERIODS = 4,
   parameter int         COUNT_PERIODS = 64,
   parameter int         CAPTURE_PERIODS = 16,
   parameter int         GATE_PERIODS = 2,
   parameter int         HANDSHAKE_LIMIT = 32,
   parameter int         COARSE_TARGET = 64,
   parameter int         FINE_FLOOR = 66,
+  parameter int         TOP_CEILING = 70,
   parameter int         RETRY_LIMIT = 2,
   parameter int         TRACK_LIMIT = 192,
   parameter logic [11:0] OVERLAP_FINE = {3'd3, 3'd0, 3'd0, 3'd0}
@@ -85,7 +87,9 @@ module pawl_sequencer #(
   logic fine_phase;
   logic [1:0] bit_index;
   logic bottom_check;
+  logic top_check;
   logic step_down;
+  logic stepped_down;
   logic [1:0] retries;
   logic [7:0] track_timer;
 
@@ -116,7 +120,9 @@ module pawl_sequencer #(
       fine_phase <= 1'b0;
       bit_index <= '0;
       bottom_check <= 1'b0;
+      top_check <= 1'b0;
       step_down <= 1'b0;
+      stepped_down <= 1'b0;
       retries <= '0;
       track_timer <= '0;
       coarse <= 2'b10;
@@ -154,9 +160,10 @@ module pawl_sequencer #(
       end else begin
         case (state)
           BIAS: begin
+            // The gate has been closed since reset, so GATE moves on at its next edge.
             if (timer == 7'(BIAS_PERIODS - 1)) begin
               state <= GATE;
-              timer <= '0;
+              timer <= 7'(GATE_PERIODS - 1);
             end
           end
 
@@ -175,6 +182,7 @@ module pawl_sequencer #(
               case (action)
                 START: begin
                   retries <= '0;
+                  stepped_down <= 1'b0;
                   search_fail <= 1'b0;
                   if (!enable) begin
                     state <= IDLE;
@@ -197,10 +205,13 @@ module pawl_sequencer #(
 
                 FINE_STEP: fine <= step_down ? fine - 3'd1 : fine + 3'd1;
 
-                // The fine steps always open at the binary midpoint 3'b100.
+                // The fine steps open at the binary midpoint 3'b100. Stepping down, code 7 is
+                // measured first, as it is the likely answer just below the code that ran out.
                 COARSE_STEP: begin
                   coarse <= step_down ? coarse - 2'd1 : coarse + 2'd1;
-                  fine <= 3'b100;
+                  stepped_down <= step_down;
+                  top_check <= step_down;
+                  fine <= step_down ? 3'd7 : 3'b100;
                   searching <= 1'b1;
                   fine_phase <= 1'b1;
                   bit_index <= 2'd2;
@@ -219,7 +230,7 @@ module pawl_sequencer #(
           end
 
           FREE_WAIT: begin
-            if (timer == 7'(SETTLE_PERIODS - 1)) begin
+            if (timer == 7'(FREE_PERIODS - 1)) begin
               state <= FREE;
               oe <= 1'b1;
             end
@@ -229,7 +240,7 @@ module pawl_sequencer #(
             // Hold off while the watchdog has the reference lost, and start a count only once
             // the previous window's handshake has ended, unless the ring has stopped.
             if (ref_lost) timer <= '0;
-            else if (timer >= 7'(SETTLE_PERIODS - 1)
+            else if (8'(timer) + 8'd1 >= 8'(SETTLE_PERIODS)
                      && (!searching || count_idle || timer >= 7'(HANDSHAKE_LIMIT - 1))) begin
               timer <= '0;
               if (searching) begin
@@ -277,6 +288,14 @@ module pawl_sequencer #(
                   fast <= 1'b1;
                 end
 
+              // Code 7 is kept when it counts under 70, at most 9.4% fast. Code 6, about 7%
+              // slower, would count under 66 then, so the binary steps would mostly end there
+              // too, and this saves two steps of a retry.
+              end else if (top_check) begin
+                top_check <= 1'b0;
+                if (count < 7'(TOP_CEILING)) searching <= 1'b0;
+                else fine <= 3'b100;
+
               // Fine steps find the fastest code that is slow, and keep the next code up. Code 0
               // is measured only when code 1 was fast enough, as a fourth step.
               end else if (bottom_check) begin
@@ -289,9 +308,15 @@ module pawl_sequencer #(
                 fine <= 3'd0;
                 bottom_check <= 1'b1;
               // Code 7 slow at the fast tap would start the ring slow, so the next coarse code
-              // is searched instead, and at coarse 3 the target is out of reach.
+              // is searched instead, and at coarse 3 the target is out of reach. After a retry
+              // that stepped coarse down, the code above has already run out at vhi, so we keep
+              // code 7, which the band plan puts above that code's vhi end at the fast tap.
+              end else if (fine_level == 3'd7 && stepped_down) begin
+                fine <= 3'd7;
+                searching <= 1'b0;
               end else if (fine_level == 3'd7) begin
                 state <= GATE;
+                timer <= 7'(GATE_PERIODS - 1);
                 step_down <= 1'b0;
                 if (coarse == 2'd3) action <= GIVE_UP;
                 else action <= COARSE_STEP;
