@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIG := signoff/pawl_tune.toml
 CORNER ?= tt
 
-.PHONY: all venv test blocks loop logic inject sim plots signoff ci clean lint
+.PHONY: all venv test blocks loop logic inject sim plots signoff ci clean lint pump-seeds
 
 all: test
 
@@ -28,6 +28,10 @@ blocks loop inject: $(STAMP)
 # pawl_ctrl around the loop model at tt, ss and ff, in build/logic/bench
 logic: $(STAMP)
 	$(PY) -m pawl.logic
+
+# pfd and pump mismatch over 10 fixed seeds at ss near vhi, in build/mismatch/pump
+pump-seeds: $(STAMP)
+	$(PY) -m pawl.mismatch --corner ss
 
 # the same bench outside signoff, folders under build/bench
 sim-%: $(STAMP)
