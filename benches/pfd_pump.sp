@@ -167,7 +167,8 @@ end
 alterparam hold_sample=0
 
 * net charge per reference period against skew, at vlo, mid and vhi
-* The window flag cases at 3 ps and 8 ps run at mid-range only.
+* The window flag cases at 3 ps and 8 ps run at mid-range only. At zero skew
+* the net charge must stay within 0.5 ps at each of the three points.
 foreach fraction 0.386 0.593 0.8
   if $fraction = 0.593
     set delays = ( -20p -8p -5p -3p -2p 0 2p 3p 5p 8p 20p )
@@ -190,6 +191,11 @@ foreach fraction 0.386 0.593 0.8
     meas tran up_width trig v(up) val=0.35 rise=1 targ v(up) val=0.35 fall=1
     meas tran dn_width trig v(dn) val=0.35 rise=1 targ v(dn) val=0.35 fall=1
     echo "RESULT charge vctrl_fraction=$fraction skew=$delay equivalent_ps=$&equivalent_ps in_window=$&window_flag up_width=$&up_width dn_width=$&dn_width"
+    if $delay = 0
+      if abs(equivalent_ps) > 0.5
+        echo "FAIL zero_skew vctrl_fraction=$fraction"
+      end
+    end
   end
 end
 

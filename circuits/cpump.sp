@@ -4,31 +4,35 @@
 + params: vlo_fraction=0.386 vhi_fraction=0.8 fast_position=0.25
 
 * reference diode and its copy into the nMOS side
-* Eight fins each, the same fin density as the pump sources, so a 15 mV
-* threshold spread averages down before it reaches the pump current.
-Nmp_ref iref iref vdd vdd pmos_lvt nfin=8 l=84n
-Nmp_copy bias_n iref vdd vdd pmos_lvt nfin=8 l=84n
+* Matching sizes assume 15 mV sigma of threshold offset for one fin, falling
+* as one over the root of the fins, with length not counted. Near vhi the up
+* source cannot follow a change of the dn current, so the reference chain,
+* the balance pair and its mirror all set up against dn there.
+Nmp_ref iref iref vdd vdd pmos_lvt nfin=32 l=84n
+Nmp_copy bias_n iref vdd vdd pmos_lvt nfin=32 l=84n
 
 * nMOS reference under a switch replica
 * The replica, gate at vdd like a closed dn switch, drops the reference
 * drain to about the source node of the pump at mid-range, so the copy
 * ratio holds across the control range despite the short channel's low output
 * resistance.
-Nmn_ref_switch bias_n vdd ref_drain vss nmos_lvt nfin=1 l=21n
-Nmn_ref ref_drain bias_n vss vss nmos_lvt nfin=8 l=84n
+Nmn_ref_switch bias_n vdd ref_drain vss nmos_lvt nfin=4 l=21n
+Nmn_ref ref_drain bias_n vss vss nmos_lvt nfin=32 l=84n
 
 * current sources
 * The dn source is wide, so it runs near weak inversion with little headroom
-* at vlo. It has 62 fins against the reference's 8, a little under 8 x iref,
+* at vlo. It has 248 fins against the reference's 32, a little under 8 x iref,
 * because its current still rises by about 8% from vlo to vhi and we centre
 * that rise on 100 uA. The up source is set by the balance amplifier, and it
 * is wide for headroom at vhi.
-Nmn_src src_n bias_n vss vss nmos_lvt nfin=62 l=84n
-Nmp_src src_p bias_p vdd vdd pmos_lvt nfin=256 l=84n
+Nmn_src src_n bias_n vss vss nmos_lvt nfin=248 l=84n
+Nmp_src src_p bias_p vdd vdd pmos_lvt nfin=384 l=84n
 
-* steering switches, wide so each drops under 90 mV at the ends of the range
-Nmp_up_out sample gate_up_out src_p vdd pmos_lvt nfin=16 l=21n
-Nmp_up_dummy dummy gate_up_dummy src_p vdd pmos_lvt nfin=16 l=21n
+* steering switches
+* The up switches are wide so that the up source keeps about 100 mV at vhi
+* at ss, where it is in triode and its current follows its drain voltage.
+Nmp_up_out sample gate_up_out src_p vdd pmos_lvt nfin=40 l=21n
+Nmp_up_dummy dummy gate_up_dummy src_p vdd pmos_lvt nfin=40 l=21n
 Nmn_dn_out sample gate_dn_out src_n vss nmos_lvt nfin=16 l=21n
 Nmn_dn_dummy dummy gate_dn_dummy src_n vss nmos_lvt nfin=16 l=21n
 
@@ -113,14 +117,14 @@ Nmp_enable enable disable vdd vdd pmos_lvt nfin=2 l=21n
 * source node's charge on dummy.
 
 * gate_up_out = nand(up, enable)
-Nmn_uo_a gate_up_out up uo_mid vss nmos_lvt nfin=4 l=21n
-Nmn_uo_b uo_mid enable vss vss nmos_lvt nfin=4 l=21n
-Nmp_uo_a gate_up_out up vdd vdd pmos_lvt nfin=6 l=21n
-Nmp_uo_b gate_up_out enable vdd vdd pmos_lvt nfin=4 l=21n
+Nmn_uo_a gate_up_out up uo_mid vss nmos_lvt nfin=9 l=21n
+Nmn_uo_b uo_mid enable vss vss nmos_lvt nfin=9 l=21n
+Nmp_uo_a gate_up_out up vdd vdd pmos_lvt nfin=12 l=21n
+Nmp_uo_b gate_up_out enable vdd vdd pmos_lvt nfin=8 l=21n
 
 * gate_up_dummy = not upb
-Nmn_ud gate_up_dummy upb vss vss nmos_lvt nfin=6 l=21n
-Nmp_ud gate_up_dummy upb vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_ud gate_up_dummy upb vss vss nmos_lvt nfin=12 l=21n
+Nmp_ud gate_up_dummy upb vdd vdd pmos_lvt nfin=4 l=21n
 
 * gate_dn_out = nor(dnb, disable)
 Nmn_do_a gate_dn_out dnb vss vss nmos_lvt nfin=6 l=21n
@@ -132,20 +136,26 @@ Nmp_do_b do_mid disable vdd vdd pmos_lvt nfin=7 l=21n
 Nmn_dd gate_dn_dummy dn vss vss nmos_lvt nfin=1 l=21n
 Nmp_dd gate_dn_dummy dn vdd vdd pmos_lvt nfin=6 l=21n
 
-* input load trim, so up and dn see n4 + p6 fins, upb and dnb n6 + p7
-Nmn_trim_dn vss dn vss vss nmos_lvt nfin=3 l=21n
+* input load trim, so up and dn see n9 + p12 fins
+* dnb sees n8 + p9 against n12 + p9 on upb. That trim sets the net charge at
+* zero skew, which it holds within 0.5 ps from vlo to vhi at every corner.
+Nmn_trim_dn vss dn vss vss nmos_lvt nfin=8 l=21n
+Nmp_trim_dn vdd dn vdd vdd pmos_lvt nfin=6 l=21n
 Nmp_trim_upb vdd upb vdd vdd pmos_lvt nfin=5 l=21n
+Nmn_trim_dnb vss dnb vss vss nmos_lvt nfin=2 l=21n
+Nmp_trim_dnb vdd dnb vdd vdd pmos_lvt nfin=2 l=21n
 
 * balance amplifier onto bias_p
 * An nMOS pair alone reaches from vlo to vhi. Wide input devices keep the
 * gate-source voltage low, so the tail stays out of triode at vlo. Near vhi
 * the up source is in triode and a few mV of error here costs several
-* percent of up current, so the pair and the mirror are long for gain.
-Nmn_bal_tail bal_tail bias_n vss vss nmos_lvt nfin=2 l=84n
-Nmn_bal_plus bal_load dummy bal_tail vss nmos_lvt nfin=4 l=168n
-Nmn_bal_minus bias_p vctrl bal_tail vss nmos_lvt nfin=4 l=168n
-Nmp_bal_diode bal_load bal_load vdd vdd pmos_lvt nfin=2 l=168n
-Nmp_bal_mirror bias_p bal_load vdd vdd pmos_lvt nfin=2 l=168n
+* percent of up current, so the pair and the mirror are long for gain and
+* wide for matching.
+Nmn_bal_tail bal_tail bias_n vss vss nmos_lvt nfin=8 l=84n
+Nmn_bal_plus bal_load dummy bal_tail vss nmos_lvt nfin=16 l=168n
+Nmn_bal_minus bias_p vctrl bal_tail vss nmos_lvt nfin=16 l=168n
+Nmp_bal_diode bal_load bal_load vdd vdd pmos_lvt nfin=8 l=168n
+Nmp_bal_mirror bias_p bal_load vdd vdd pmos_lvt nfin=8 l=168n
 
 * balance loop compensation
 * The loop has a second high-impedance node at dummy, so bias_p carries the
@@ -164,7 +174,7 @@ Rladder_bottom tap_lo vss {350k*rscale*vlo_fraction}
 * inverter switches high, near the diode voltage, and the devices are long,
 * because a drain voltage difference in the pair and mirror put the trip
 * 35 mV below the tap at ss.
-Nmn_hi_tail hi_tail bias_n vss vss nmos_lvt nfin=1 l=84n
+Nmn_hi_tail hi_tail bias_n vss vss nmos_lvt nfin=4 l=84n
 Nmn_hi_plus hi_load vctrl hi_tail vss nmos_lvt nfin=4 l=84n
 Nmn_hi_minus hi_out tap_hi hi_tail vss nmos_lvt nfin=4 l=84n
 Nmp_hi_diode hi_load hi_load vdd vdd pmos_lvt nfin=4 l=168n
@@ -175,7 +185,7 @@ Nmn_hi_inv2 vc_hi hi_outb vss vss nmos_lvt nfin=2 l=21n
 Nmp_hi_inv2 vc_hi hi_outb vdd vdd pmos_lvt nfin=2 l=21n
 
 * vc_lo comparator, pMOS pair for the lower threshold, arranged like vc_hi
-Nmp_lo_tail lo_tail iref vdd vdd pmos_lvt nfin=2 l=84n
+Nmp_lo_tail lo_tail iref vdd vdd pmos_lvt nfin=8 l=84n
 Nmp_lo_plus lo_load tap_lo lo_tail vdd pmos_lvt nfin=4 l=42n
 Nmp_lo_minus lo_out vctrl lo_tail vdd pmos_lvt nfin=4 l=42n
 Nmn_lo_diode lo_load lo_load vss vss nmos_lvt nfin=4 l=84n
