@@ -343,6 +343,251 @@ Blocks
      - Differential-to-single-ended converter with an output gate retimed to the ring, driving
        10 fF.
 
+Pump matching
+-------------
+
+The pump's up current is not a copy of the reference. The dn source mirrors iref, and the up source
+gives whatever the balance amplifier asks of it. Both currents meet at the dummy node whenever they
+are not steered to the sampling capacitor, so at dc the up current equals the dn current, and the
+amplifier moves ``bias_p`` until the dummy node sits at vctrl. What can still differ is the drain
+voltage of the up source: into the dummy node it sees vctrl plus the amplifier's offset, into the
+sampling node it sees vctrl. Near vhi at ss the up source is in triode, so a few mV of offset there
+is a few percent of up current. A shift of the dn current does the same near vhi, because the up
+source has no headroom left to follow it.
+
+We found the devices that matter by giving one device at a time +15 mV of ``delvtrand`` in the
+committed pump, before the change, and reading ``benches/pfd_pump.sp``'s current case at 0.8 of vdd
+at ss (schematic, up against dn 15 to 35 ps into a long pulse, -0.66% with no draw):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fins
+     - Up against dn for +15 mV
+   * - reference copy (``Nmp_copy``)
+     - 8
+     - -7.2%
+   * - balance pair, one side (``Nmn_bal_plus``)
+     - 4
+     - -5.7%
+   * - balance mirror (``Nmp_bal_mirror``)
+     - 2
+     - -5.7%
+   * - nMOS reference (``Nmn_ref``)
+     - 8
+     - +2.2%
+   * - up output switch
+     - 16
+     - +2.1%
+   * - dn output switch
+     - 16
+     - -1.9%
+
+With each device's own sigma (below) these add to about 8% sigma, 1.5 ps of static error with the 19
+ps reset, close to what review G4 predicted. So every device on that list was made wider at its own
+length, and the up source was given more headroom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Fins before
+     - Fins now
+   * - reference diode and copy, nMOS reference, its switch replica, dn source
+     - 8, 8, 8, 1, 62
+     - 32, 32, 32, 4, 248
+   * - balance pair and mirror (l = 168 nm)
+     - 4 and 2
+     - 16 and 8
+   * - balance, vc_hi and vc_lo tails, to keep their currents
+     - 2, 1, 2
+     - 8, 4, 8
+   * - up source
+     - 256
+     - 384
+   * - up output and dummy switches
+     - 16
+     - 40
+   * - up switch drivers (NAND n/p, dummy inverter n/p)
+     - 4/6, 6/2
+     - 9/12, 12/4
+
+Every ratio and current density of the reference chain is unchanged, so the pump current and the
+comparator thresholds stay where they were. The sigma rule is 15 mV of threshold offset for a
+one-fin device, falling as one over the root of the fins, with length not counted. That is
+pessimistic for the long devices, and it is the rule that ``pawl/mismatch.py`` draws with.
+
+The wider switches and drivers load the pfd's outputs more, and the up and dn pulses no longer leave
+the pfd with the same width (up is 1.1 to 2.2 ps narrower). We set the up drivers and the trim on
+``dnb`` so that the net charge at zero skew stays within 0.5 ps from vlo to vhi at every corner,
+rather than for equal loads. ``benches/pfd_pump.sp`` now fails a zero-skew charge over 0.5 ps. The
+figures below are from that bench at each corner (schematic). The earlier columns are the committed
+pump before the change, from the run recorded in ``doc/failures.rst`` and, at ss, rerun:
+
+.. list-table:: Net charge at zero skew (ps of 100 uA)
+   :header-rows: 1
+
+   * - Corner
+     - vlo, earlier
+     - mid, earlier
+     - vhi, earlier
+     - vlo
+     - mid
+     - vhi
+   * - tt
+     - 0.19
+     - 0.04
+     - -0.11
+     - -0.28
+     - 0.40
+     - 0.01
+   * - ss
+     - 0.34
+     - 0.05
+     - 0.61
+     - -0.25
+     - 0.12
+     - -0.18
+   * - ff
+     - -0.15
+     - -0.18
+     - -0.47
+     - -0.11
+     - 0.44
+     - 0.10
+
+The up source now keeps 95 mV at vhi at ss (39 mV before), 117 mV at tt and 132 mV at ff, read 15 to
+35 ps into a long up pulse. The balance amplifier's answer after a pulse, up against dn 50 to 80 ps
+into it, is within 0.14% at 0.8 of vdd at ss (5.8% before) and within 1.9% from 0.35 to 0.85 of vdd
+at every corner. The early reading, 15 to 35 ps in, moved the other way: the wider switch and source
+take longer to settle, and it reads -6.8% at 0.8 of vdd at ss (-0.7% before), -5.0% at tt and -4.2%
+at ff, and +4.6% at vlo at ss. What the loop sees is the zero-skew charge above, which includes that
+settling. At ss the window comparator moved by under 0.2 mV (vlo 0.2534 V and vhi 0.5272 V), and the
+preset, disabled and outside-window cases are unchanged.
+
+The balance amplifier lost most of its systematic offset. In the bench's current case at 0.8 of vdd
+at ss, before the pulse, the dummy node sits 1 mV above vctrl, against 10 mV before. That offset had
+been hiding how far the restore after a time-out falls short. The restore switch leaves the sampling
+node 12 mV under the dummy node when the next window opens at ss, and the bench's time-out case now
+reads a restore error of -14.3 mV at ss, -7.5 mV at tt and -5.0 mV at ff (-4.5 mV at ss before). The
+time-out window followed by a zero-skew window commits -5.2 ps at ss, -2.6 ps at tt and -1.0 ps at
+ff (-1.5, -0.2 and -0.95 ps before), inside its 7.8 ps limit. That is 0.5 fC, about 1.3 mV of vctrl,
+once after a time-out. A wider restore switch would close it.
+
+Mismatch seeds
+~~~~~~~~~~~~~~
+
+``make pump-seeds`` runs the pfd and pump deck of ``benches/pfd_pump.sp`` at ss with vctrl at 0.8 of
+vdd over seeds 1 to 10 (``python -m pawl.mismatch``). Every transistor of pfd and cpump, with pfd's
+flops, output pairs and samplers copied for each instance, gets its own ``delvtrand`` from a seeded
+numpy generator, with a sigma of 15 mV over the root of its fins. A positive value makes a device
+stronger. Each seed reads the up and dn currents 15 to 35 ps into long pulses and the reset width
+and net charge at zero skew. The static error is the current spread times the reset width. Each
+seed's run folder, with its draws, is under ``build/mismatch/pump/ss``.
+
+.. list-table:: ``make pump-seeds``, pfd and cpump drawn, ss, vctrl at 0.8 of vdd, schematic
+   :header-rows: 1
+
+   * - Seed
+     - Up (uA)
+     - Dn (uA)
+     - Up against dn (%)
+     - Reset width (ps)
+     - Static error (ps)
+     - Net charge at zero skew (ps)
+   * - 1
+     - 106.0
+     - 115.5
+     - -8.6
+     - 15.8
+     - -1.35
+     - 3.00
+   * - 2
+     - 102.9
+     - 104.1
+     - -1.2
+     - 16.0
+     - -0.19
+     - 1.90
+   * - 3
+     - 93.7
+     - 102.5
+     - -9.0
+     - 17.3
+     - -1.55
+     - -3.81
+   * - 4
+     - 105.1
+     - 98.8
+     - 6.1
+     - 16.0
+     - 0.98
+     - 2.90
+   * - 5
+     - 118.2
+     - 116.6
+     - 1.3
+     - 16.3
+     - 0.21
+     - -1.02
+   * - 6
+     - 99.6
+     - 105.4
+     - -5.7
+     - 16.4
+     - -0.93
+     - -3.00
+   * - 7
+     - 100.0
+     - 104.6
+     - -4.5
+     - 17.3
+     - -0.78
+     - -0.14
+   * - 8
+     - 86.6
+     - 92.5
+     - -6.7
+     - 18.1
+     - -1.21
+     - 0.18
+   * - 9
+     - 109.5
+     - 117.8
+     - -7.3
+     - 15.8
+     - -1.15
+     - -3.24
+   * - 10
+     - 92.3
+     - 102.3
+     - -10.3
+     - 16.8
+     - -1.72
+     - 0.39
+
+Over the ten seeds up against dn is -4.6% on average with 5.2% sigma, and the static error has 0.86
+ps sigma. The worst seed is 10, at -1.72 ps. The average is the early reading's own offset at ss and
+vhi (-6.8% with no draws), which the loop does not see in full, as the zero-skew charge without
+draws shows. The spread of the net charge at zero skew is much wider, -3.8 to +3.0 ps (2.5 ps
+sigma), because it also carries the pfd's own pulse width mismatch: the reset width alone moves from
+15.8 to 18.2 ps between seeds. With cpump drawn alone (``python -m pawl.mismatch --corner ss
+--blocks cpump``, same seeds), up against dn is -5.6% with 4.0% sigma, the static error has 0.68 ps
+sigma with the worst seed at -1.89 ps (seed 10), and the net charge at zero skew lies between -0.89
+and +1.53 ps (0.74 ps sigma). The pump's share of the static error is now well inside the budget,
+and the pfd's pulse width mismatch is the larger term.
+
+The loop bench at tt with the pump as committed (``signoff sim signoff/pawl_tune.toml loop --corner
+tt``, schematic, run in ``build/signoff/pawl_tune.sim.loop``) locks on band (2, 5) with a start
+error of 119.0 ps, a settled error of 0.068 ps, no count error and no wrong-way correction, a
+reference spur of -39.2 dBc and 0.348 mW, against 0.12 ps, -39.1 dBc and 0.341 mW before. Its model
+comparison gave no figure: the model's pump deck (``pawl/parameters.py``) starts cpump from its
+operating point with biasgen's snapshot, bias_n falls by about 38 mV in the first 0.5 ns, and the
+balance amplifier, whose bias_p moves about 1.5 mV/ns, lets the dummy node run up to 0.64 V. The
+zero-error periods then drift, and the small-signal pump currents came out as -136 uA and 598 uA,
+which the bench rejects.
+
 Tuning
 ------
 

@@ -257,3 +257,34 @@ Findings F1 to F10 follow, with the same columns.
        only the fine steps, 800 periods.
      - Logic bench, case coarse_retry, and the lock_time row of the blocks bench (reset to lock
        through pawl_ctrl around each corner's model, worst over targets across the range).
+
+Review of the logic, model and corners
+--------------------------------------
+
+A third reading covered the logic, the loop model and the corner runs. Its findings use the same
+columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G4
+     - At ss with vctrl at vhi the up source is in triode, so the balance amplifier's offset and a
+       shift of the dn current reach up against dn: about 8% sigma, 1.5 ps of static error with
+       the 19 ps reset, where the loop locks.
+     - major
+     - Reference chain, balance pair and mirror at four times the fins at their own lengths. A
+       384-fin up source and 40-fin up switches keep 95 mV across the source at vhi at ss. The up
+       drivers and the dnb trim are set for the zero-skew charge.
+     - ``benches/pfd_pump.sp``: zero-skew charge -0.28 to 0.44 ps at vlo, mid and vhi at tt, ss
+       and ff (0.61 ps at ss and vhi before). ``make pump-seeds`` (ss, 0.8 of vdd, 10 seeds,
+       schematic): static error from the current spread 0.86 ps sigma, worst -1.72 ps, and
+       0.68 ps sigma with cpump drawn alone. The zero-skew charge spreads -3.8 to +3.0 ps with
+       the pfd drawn, -0.89 to +1.53 ps without. Loop bench at tt (schematic): -39.2 dBc,
+       settled error 0.068 ps, 0.348 mW. Its model comparison gave no figure (``doc/failures.rst``).
+       The spur_mismatch row over pfd, cpump, mux_stage and refrx is *pending*.

@@ -201,6 +201,35 @@ pfd, cpump and lfilter
   held ideally: with vcp floating behind lfilter it gives 0.71 ps at ss and vhi (0.32 and 0.07 ps
   at vlo and mid). An 80 fF sampling capacitor gives 0.52 ps. The candidate fix is to align the up
   and dn switch edges at vhi rather than to grow the capacitor.
+- Mismatch near vhi (review G4): with +15 mV on one device at a time at ss and 0.8 of vdd, up
+  against dn moved 7.2% for the reference copy, 5.7% for one balance pair device and for the
+  balance mirror, 2.2% for the nMOS reference and about 2% for each output switch, about 8% sigma in
+  all. The reference chain, balance pair and mirror went to four times the fins, the up source to
+  384 fins and the up switches to 40 (95 mV across the up source at vhi at ss, 39 mV before).
+- The first wide up switches (48 fins) on the old 4/6-fin drivers turned on so slowly that the up
+  current 15 to 35 ps into a pulse was 44% low at ss and vhi, and the zero-skew charge was -6.1 to
+  -6.6 ps at ss. With drivers twice as wide it was -1.3, -1.1 and -1.8 ps (vlo, mid, vhi): the
+  NAND that the up line now drives loads the pfd's output more than the trims on dn, and up left
+  the pfd 1.5 ps narrower than dn. The drivers, switch width, up source width and the dnb trim
+  were then set by the zero-skew charge at every corner. In those trials the nine points (tt, ss
+  and ff at vlo, mid and vhi) spread over 0.9 to 1.0 ps, and the chosen sizes put them between
+  -0.28 and 0.44 ps (``benches/pfd_pump.sp``).
+- One trial, with 42-fin up switches, lost its operating point at ff and mid-range despite the
+  bench's rshunt. The chosen sizes run at every corner.
+- The balance amplifier with its old 4 and 2-fin devices held the dummy node about 10 mV above
+  vctrl at ss and 0.8 of vdd, and that offset hid part of the restore error after a time-out. With
+  the matched amplifier (1 mV) the time-out case reads a restore error of -14.3 mV at ss (-4.5 mV
+  before) and the time-out window followed by a zero-skew window commits -5.2 ps at ss, -2.6 ps at
+  tt and -1.0 ps at ff, against 7.8 ps. The restore switch leaves the sampling node about 12 mV
+  short of the dummy node at ss. Not fixed here, as the restore section is being changed.
+- With the matched pump, the loop bench at tt (``signoff sim signoff/pawl_tune.toml loop --corner
+  tt``) locks and meets its rows, but model_error_pct is left out: the model's pump deck gave
+  small-signal currents of -136 uA and 598 uA. That deck starts cpump from its operating point
+  with biasgen's snapshot. iref there starts at 0.370 V against 0.419 V settled, bias_n falls from
+  0.307 to 0.270 V within 0.5 ns, and the balance amplifier moves bias_p at about 1.5 mV/ns, so the
+  dummy node runs up to 0.64 V and the zero-error periods drift by several fC. Not fixed. A
+  longer hold before the first comparison in the deck, or a faster slew of the balance amplifier,
+  are the candidates.
 
 biasgen
 -------

@@ -289,13 +289,13 @@ PUMP_MEASURES = ["t_up", "up_current", "t_dn", "dn_current", "up_a", "dn_a", "ch
                  "zero_skew_ps"]
 
 
-def pump_deck(seed, fraction, bench_text=None):
-    """The pump bench with its own control block and every pfd and cpump device drawn for the seed."""
+def pump_deck(seed, fraction, bench_text=None, blocks=PUMP_BLOCKS):
+    """The pump bench with its own control block and every device of the blocks drawn for the seed."""
     text = inline_circuits(PUMP_BENCH.read_text() if bench_text is None else bench_text)
     head, separator, _ = text.partition("\n.control")
     if not separator:
         raise MismatchError("the pump bench has no .control block")
-    drawn, draws = apply_mismatch(head + "\n", PUMP_BLOCKS, seed)
+    drawn, draws = apply_mismatch(head + "\n", blocks, seed)
     return drawn + PUMP_CONTROL.format(fraction=fraction, icp=ICP_NOMINAL), draws
 
 
@@ -328,11 +328,11 @@ def read_seed(log_text, where):
     return seed_figures(values)
 
 
-def run_seed(folder, corner, seed, fraction):
+def run_seed(folder, corner, seed, fraction, blocks=PUMP_BLOCKS):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corners.header(corner))
     (folder / ".spiceinit").write_text(corners.spiceinit())
-    deck, draws = pump_deck(seed, fraction)
+    deck, draws = pump_deck(seed, fraction, blocks=blocks)
     (folder / "deck.sp").write_text(deck)
     (folder / "draws.txt").write_text("".join(f"{draw.path}.{draw.device} nfin={draw.fins:g} sigma={draw.sigma:.4e} "
                                               f"delvtrand={draw.value:.6e}\n" for draw in draws))
@@ -379,12 +379,13 @@ def main():
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--fraction", type=float, default=0.8, help="vctrl as a fraction of vdd")
     parser.add_argument("--seeds", type=int, nargs="+", default=SEEDS)
+    parser.add_argument("--blocks", nargs="+", default=PUMP_BLOCKS, choices=PUMP_BLOCKS, help="blocks given draws")
     args = parser.parse_args()
 
-    base = ROOT / "build" / "mismatch" / "pump" / args.corner
+    base = ROOT / "build" / "mismatch" / "_".join(["pump"] + ([] if args.blocks == PUMP_BLOCKS else args.blocks)) / args.corner
     jobs = bench.worker_count(1)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {seed: pool.submit(run_seed, base / f"seed_{seed}", args.corner, seed, args.fraction)
+        futures = {seed: pool.submit(run_seed, base / f"seed_{seed}", args.corner, seed, args.fraction, args.blocks)
                    for seed in args.seeds}
         try:
             results = {seed: future.result() for seed, future in futures.items()}
@@ -392,7 +393,7 @@ def main():
             print(f"pump seeds stopped: {problem}", file=sys.stderr)
             return 1
 
-    print(f"pfd and cpump at {args.corner}, vctrl at {args.fraction} of vdd, threshold sigma "
+    print(f"{' and '.join(args.blocks)} at {args.corner}, vctrl at {args.fraction} of vdd, threshold sigma "
           f"{SIGMA_ONE_FIN * 1e3:g} mV over root nfin, seeds {args.seeds[0]} to {args.seeds[-1]}")
     print(table(results))
     for name, value in summary(results).items():

@@ -208,3 +208,9 @@ def test_worst_seed_in_both_orders():
     assert worst_seed({2: high, 1: low}) == 2
     with pytest.raises(MismatchError):
         worst_seed({})
+
+
+def test_pump_deck_with_cpump_alone():
+    deck, draws = pump_deck(1, 0.8, blocks=["cpump"])
+    assert draws and {draw.path for draw in draws} == {"Xpump"}
+    assert "pfd_mc1" not in deck and "delvtrand" not in deck.split(".subckt cpump_mc1")[0]
