@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIG := signoff/pawl_tune.toml
 CORNER ?= tt
 
-.PHONY: all venv test blocks loop logic inject sim plots signoff ci clean lint tables
+.PHONY: all venv test blocks loop logic inject sim plots signoff ci clean lint tables pump-seeds
 
 all: test
 
@@ -35,6 +35,10 @@ TABLE_CORNERS ?= tt ss ff
 TABLES ?= tests/cases
 tables: $(STAMP)
 	$(PY) -m pawl.parameters --corners $(TABLE_CORNERS) --output $(TABLES) $(if $(RUN),--run $(RUN))
+
+# pfd and pump mismatch over 10 fixed seeds at ss near vhi, in build/mismatch/pump
+pump-seeds: $(STAMP)
+	$(PY) -m pawl.mismatch --corner ss
 
 # the same bench outside signoff, folders under build/bench
 sim-%: $(STAMP)

@@ -22,9 +22,9 @@ Xbias refp 0 0 0 vdd iref itimer vring vdd 0 biasgen
 Nmp_itimer itimer itimer vdd vdd pmos_lvt nfin=4 l=84n
 Rring vring 0 3.25k
 
-* cpump's input diode, nfin=8 at l=84n, through a meter
+* cpump's input diode, nfin=32 at l=84n, through a meter
 Vmeter vdd diode_top 0
-Nmp_diode iref iref diode_top vdd pmos_lvt nfin=8 l=84n
+Nmp_diode iref iref diode_top vdd pmos_lvt nfin=32 l=84n
 Cw_iref iref 0 {cwire}
 
 .option method=trap

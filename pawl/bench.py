@@ -211,7 +211,7 @@ def ring_stimulus(setting, coarse, fine, vctrl, supply="{vdd}", codes_on_supply=
     ground, so that they follow a stepped supply as the logic's outputs would.
     """
     lines = [f"Vsupply vdd 0 {supply}", "Xring 0 vring 0 vdd vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd 0 ring",
-             "Xbias 0 0 0 0 vdd iref itimer vring vdd 0 biasgen", "Niref iref iref vdd vdd pmos_lvt nfin=8 l=84n",
+             "Xbias 0 0 0 0 vdd iref itimer vring vdd 0 biasgen", "Niref iref iref vdd vdd pmos_lvt nfin=32 l=84n",
              "Nitimer itimer itimer vdd vdd pmos_lvt nfin=4 l=84n",
              f"Vforce vctrl 0 {vctrl}"]
     for node in ("fbp", "fbn"):

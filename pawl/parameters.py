@@ -117,7 +117,7 @@ def bias_deck(setting, fref, preset, step=None):
             f".meas tran fast_drift find v(vctrl) at={stop - period - 1e-12:.9g}",
         ]
     else:
-        lines += ["Niref iref iref vdd vdd pmos_lvt nfin=8 l=84n", "Cw_iref iref 0 {cwire}"]
+        lines += ["Niref iref iref vdd vdd pmos_lvt nfin=32 l=84n", "Cw_iref iref 0 {cwire}"]
     lines += [f".ic v(refp)=0 v(refn)=0.58 v(xrefrx.refb)={setting.vdd}",
               ".option gmin=1e-10 rshunt=1e9",
               f".meas tran iref_end find v(iref) at={stop:.9g}",
