@@ -75,20 +75,60 @@ Nmp_held_win held_top winb vdd vdd pmos_lvt nfin=1 l=21n
 Nmn_held_inv held heldb vss vss nmos_lvt nfin=1 l=21n
 Nmp_held_inv held heldb vdd vdd pmos_lvt nfin=1 l=21n
 
-* commit = nor(win, timeout, held), the pMOS stack at nfin=3
+* window after a time-out, skip = held sampled as win rises, kept to the next rise
+* After a time-out the ring was either released early by the select time-out
+* or held for a whole period with vring rising, so the next comparison is
+* thrown away as well. A master latch follows held while win is low and a
+* slave takes it when win opens, both cleared by the preset. held clears
+* three gate delays after win rises, well after the master has closed.
+Nmp_carry_in1 carry_in_p held vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_carry_in2 carryb win carry_in_p vdd pmos_lvt nfin=1 l=21n
+Nmn_carry_in2 carryb winb carry_in_n vss nmos_lvt nfin=1 l=21n
+Nmn_carry_in1 carry_in_n held vss vss nmos_lvt nfin=1 l=21n
+Nmp_carry_keep1 carry_keep_p carry vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_carry_keep2 carryb winb carry_keep_p vdd pmos_lvt nfin=1 l=21n
+Nmn_carry_keep2 carryb win carry_keep_n vss nmos_lvt nfin=1 l=21n
+Nmn_carry_keep1 carry_keep_n carry vss vss nmos_lvt nfin=1 l=21n
+Nmp_carry_nor1 carry_nor_p preset vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_carry_nor2 carry carryb carry_nor_p vdd pmos_lvt nfin=1 l=21n
+Nmn_carry_nor1 carry preset vss vss nmos_lvt nfin=1 l=21n
+Nmn_carry_nor2 carry carryb vss vss nmos_lvt nfin=1 l=21n
+
+Nmp_skip_in1 skip_in_p carry vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_skip_in2 skipb winb skip_in_p vdd pmos_lvt nfin=1 l=21n
+Nmn_skip_in2 skipb win skip_in_n vss nmos_lvt nfin=1 l=21n
+Nmn_skip_in1 skip_in_n carry vss vss nmos_lvt nfin=1 l=21n
+Nmp_skip_keep1 skip_keep_p skip vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_skip_keep2 skipb win skip_keep_p vdd pmos_lvt nfin=1 l=21n
+Nmn_skip_keep2 skipb winb skip_keep_n vss nmos_lvt nfin=1 l=21n
+Nmn_skip_keep1 skip_keep_n skip vss vss nmos_lvt nfin=1 l=21n
+Nmp_skip_nor1 skip_nor_p preset vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_skip_nor2 skip skipb skip_nor_p vdd pmos_lvt nfin=1 l=21n
+Nmn_skip_nor1 skip preset vss vss nmos_lvt nfin=1 l=21n
+Nmn_skip_nor2 skip skipb vss vss nmos_lvt nfin=1 l=21n
+
+* hold = held or skip
+Nmn_holdb_h holdb held vss vss nmos_lvt nfin=1 l=21n
+Nmn_holdb_s holdb skip vss vss nmos_lvt nfin=1 l=21n
+Nmp_holdb_h holdb_p held vdd vdd pmos_lvt nfin=2 l=21n
+Nmp_holdb_s holdb skip holdb_p vdd pmos_lvt nfin=2 l=21n
+Nmn_hold_inv hold holdb vss vss nmos_lvt nfin=1 l=21n
+Nmp_hold_inv hold holdb vdd vdd pmos_lvt nfin=1 l=21n
+
+* commit = nor(win, timeout, hold), the pMOS stack at nfin=3
 Nmn_commit_w commit win vss vss nmos_lvt nfin=1 l=21n
 Nmn_commit_t commit timeout vss vss nmos_lvt nfin=1 l=21n
-Nmn_commit_h commit held vss vss nmos_lvt nfin=1 l=21n
+Nmn_commit_h commit hold vss vss nmos_lvt nfin=1 l=21n
 Nmp_commit_w commit_p1 win vdd vdd pmos_lvt nfin=3 l=21n
 Nmp_commit_t commit_p2 timeout commit_p1 vdd pmos_lvt nfin=3 l=21n
-Nmp_commit_h commit held commit_p2 vdd pmos_lvt nfin=3 l=21n
+Nmp_commit_h commit hold commit_p2 vdd pmos_lvt nfin=3 l=21n
 Nmn_commit_inv commitb commit vss vss nmos_lvt nfin=2 l=21n
 Nmp_commit_inv commitb commit vdd vdd pmos_lvt nfin=2 l=21n
 
-* restore = nor(heldb, win)
-Nmn_restore_h restore heldb vss vss nmos_lvt nfin=1 l=21n
+* restore = nor(holdb, win)
+Nmn_restore_h restore holdb vss vss nmos_lvt nfin=1 l=21n
 Nmn_restore_w restore win vss vss nmos_lvt nfin=1 l=21n
-Nmp_restore_h restore_p heldb vdd vdd pmos_lvt nfin=2 l=21n
+Nmp_restore_h restore_p holdb vdd vdd pmos_lvt nfin=2 l=21n
 Nmp_restore_w restore win restore_p vdd pmos_lvt nfin=2 l=21n
 Nmn_restore_inv restoreb restore vss vss nmos_lvt nfin=1 l=21n
 Nmp_restore_inv restoreb restore vdd vdd pmos_lvt nfin=1 l=21n
@@ -250,4 +290,21 @@ Cw_commit_p2 commit_p2 vss {cwire}
 Cw_restore restore vss {cwire}
 Cw_restoreb restoreb vss {cwire}
 Cw_restore_p restore_p vss {cwire}
+Cw_carry_in_p carry_in_p vss {cwire}
+Cw_carry_in_n carry_in_n vss {cwire}
+Cw_carry_keep_p carry_keep_p vss {cwire}
+Cw_carry_keep_n carry_keep_n vss {cwire}
+Cw_carry_nor_p carry_nor_p vss {cwire}
+Cw_carryb carryb vss {cwire}
+Cw_carry carry vss {cwire}
+Cw_skip_in_p skip_in_p vss {cwire}
+Cw_skip_in_n skip_in_n vss {cwire}
+Cw_skip_keep_p skip_keep_p vss {cwire}
+Cw_skip_keep_n skip_keep_n vss {cwire}
+Cw_skip_nor_p skip_nor_p vss {cwire}
+Cw_skipb skipb vss {cwire}
+Cw_skip skip vss {cwire}
+Cw_holdb holdb vss {cwire}
+Cw_holdb_p holdb_p vss {cwire}
+Cw_hold hold vss {cwire}
 .ends cpump
