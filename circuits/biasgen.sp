@@ -49,8 +49,45 @@ Nmn_kick_sense kick feedback kick_s vss nmos_lvt nfin=1 l=42n
 Nmn_kick_sense2 kick_s feedback vss vss nmos_lvt nfin=1 l=42n
 Nmn_kick drive kick vss vss nmos_lvt nfin=1 l=42n
 
-* pass device, 4 mA at 85 mV drop with ss, 125 C and 0.665 V
-Nmp_pass vring drive vdd vdd pmos_lvt nfin=1280 l=21n
+* pass device, 1 mA at 85 mV drop with ss, 125 C and 0.665 V
+* The ring draws about 0.18 mA at 5 GHz and tt.
+Nmp_pass vring drive vdd vdd pmos_lvt nfin=320 l=21n
+
+* stall detector, stall while sel and fbp are both high
+* fbp swings to vring, which leaves its pMOS a little on when high. The
+* pull-down then wins easily, and it only happens while the ring waits.
+Nmn_stall_sel stallb sel stall_n vss nmos_lvt nfin=1 l=21n
+Nmn_stall_fb stall_n fbp vss vss nmos_lvt nfin=1 l=21n
+Nmp_stall_sel stallb sel vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_stall_fb stallb fbp vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_stall_inv stall stallb vss vss nmos_lvt nfin=1 l=21n
+Nmp_stall_inv stall stallb vdd vdd pmos_lvt nfin=1 l=21n
+
+* sink enable, a stall that outlasts about 60 ps
+* In a locked period sel and fbp overlap for the few gate delays from the
+* reference edge to sel falling. The RC keeps the sink off for those, and the
+* enable still drops at once when the stall ends.
+R_stall_delay stall stall_late {45k*rscale}
+C_stall_delay stall_late vss {2f*cscale}
+Nmn_sink_en_a sinkb stall sink_en_n vss nmos_lvt nfin=2 l=21n
+Nmn_sink_en_b sink_en_n stall_late vss vss nmos_lvt nfin=2 l=21n
+Nmp_sink_en_a sinkb stall vdd vdd pmos_lvt nfin=2 l=21n
+Nmp_sink_en_b sinkb stall_late vdd vdd pmos_lvt nfin=2 l=21n
+
+* stall sink
+* While the ring waits at the multiplexer it draws nothing, and the pass
+* device would pour its current into the decoupling capacitor. A copy of the
+* pass device on the same gate feeds a cascoded nMOS mirror that takes that
+* current from vring instead, so it follows band, vctrl and corner. The copy
+* is switched off and the mirror gate held at ground outside a stall, so the
+* sink draws nothing in a locked period.
+Nmp_sink_copy copy_drain drive vdd vdd pmos_lvt nfin=80 l=21n
+Nmp_sink_on sink_gate sinkb copy_drain vdd pmos_lvt nfin=16 l=21n
+Nmn_sink_off sink_gate sinkb vss vss nmos_lvt nfin=2 l=21n
+Nmn_sink_diode sink_gate sink_gate sink_tap vss nmos_lvt nfin=16 l=21n
+Nmn_sink_diode_low sink_tap sink_tap vss vss nmos_lvt nfin=16 l=21n
+Nmn_sink vring sink_gate sink_mid vss nmos_lvt nfin=64 l=21n
+Nmn_sink_low sink_mid sink_tap vss vss nmos_lvt nfin=64 l=21n
 
 * compensation and decoupling
 C_miller drive vring {0.4p*cscale}
@@ -124,5 +161,15 @@ Cw_base base vss {cwire}
 Cw_unit0 unit0 vss {cwire}
 Cw_unit1 unit1 vss {cwire}
 Cw_timer_unit timer_unit vss {cwire}
+Cw_stallb stallb vss {cwire}
+Cw_stall_n stall_n vss {cwire}
+Cw_stall stall vss {cwire}
+Cw_stall_late stall_late vss {cwire}
+Cw_sinkb sinkb vss {cwire}
+Cw_sink_en_n sink_en_n vss {cwire}
+Cw_copy_drain copy_drain vss {cwire}
+Cw_sink_gate sink_gate vss {cwire}
+Cw_sink_tap sink_tap vss {cwire}
+Cw_sink_mid sink_mid vss {cwire}
 
 .ends biasgen
