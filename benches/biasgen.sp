@@ -16,14 +16,16 @@ Cw_b b vss {cwire}
 .ends ref_driver
 
 * ring stand-in
-* A current pulse every 200 ps (5 GHz) averaging 1 mA, a resistor for the
-* ring's conductance, and a stepped DC current for the load step. Both current
-* sources wait for the end of the supply ramp, because they would otherwise
-* pull vring below ground before the pass device turns on.
-.subckt ring_load vring vss
-Ipulse vring vss pulse(0 2.667m 100n 25p 25p 50p 200p)
-Rring vring vss 1.16k
-Istep vring vss pwl(0 0 100n 0 110n 1m 640n 1m 640.1n 2.5m 700n 2.5m 700.1n 0)
+* A current pulse every 200 ps (5 GHz) averaging 0.12 mA and a conductance of
+* 0.06 mA at 0.58 V, about the ring at 5 GHz and tt, both stopped while run is
+* low, and a stepped DC current for the load step. The current sources wait
+* for the end of the supply ramp, because they would otherwise pull vring
+* below ground before the pass device turns on.
+.subckt ring_load vring run vss
+Vshape shape 0 pulse(0 1 100n 25p 25p 50p 200p)
+Bpulse vring vss I = v(run) * 0.32m * v(shape)
+Bring vring vss I = v(run) * v(vring) / 9.7k
+Istep vring vss pwl(0 0 100n 0 110n 0.25m 640n 0.25m 640.1n 0.82m 700n 0.82m 700.1n 0)
 .ends ring_load
 
 * charge pump input, diode-connected pMOS
@@ -55,10 +57,15 @@ Xdrv src_r ref vdd 0 ref_driver
 
 * device under test and its loads
 Vsup vdd vdd_bias 0
-Xbias ref 0 0 icp_trim0 icp_trim1 iref itimer vring vdd_bias 0 biasgen
+Xbias ref sel fbp icp_trim0 icp_trim1 iref itimer vring vdd_bias 0 biasgen
 Nmp_itimer itimer itimer vdd vdd pmos_lvt nfin=4 l=84n
 Vload vring load 0
-Xload load 0 ring_load
+Xload load run 0 ring_load
+
+* ring stall of 1.7 ns from 780 ns, sel and fbp high, the stand-in stopped
+Vrun run 0 pwl(0 1 780n 1 780.02n 0 781.7n 0 781.72n 1)
+Vsel sel 0 pwl(0 0 780n 0 780.02n {vmid} 781.7n {vmid} 781.72n 0)
+Vfbp fbp 0 pwl(0 0 780n 0 780.02n 0.58 781.7n 0.58 781.72n 0)
 Vpump vdd pump 0
 Xpump iref pump pump_diode
 
@@ -73,8 +80,8 @@ Rimean imean 0 1k
 Cimean imean 0 10p
 
 .control
-save v(vdd) v(vring) v(vmean) v(imean) v(ref) i(vsup) i(vload) i(vpump)
-tran 0.5p 760n 0 1p
+save v(vdd) v(vring) v(vmean) v(imean) v(ref) i(vsup) i(vload) i(vpump) v(sel) v(fbp)
+tran 0.5p 790n 0 1p
 rusage totiter
 echo "tran finished"
 
@@ -122,7 +129,7 @@ let ripple625 = ir625_pp/ir625_10
 let ir625_settle = ir625_10*0.98e3
 meas tran t625_in when v(imean)=ir625_settle cross=1 from=456n
 
-* load step, 2.5 to 4 mA and back to 1 mA
+* load step, 0.43 to 1 mA and back to 0.18 mA
 meas tran vr_before avg v(vring) from=620n to=640n
 meas tran vr_min min v(vmean) from=640n to=700n
 meas tran vr_heavy avg v(vring) from=685n to=700n
@@ -132,12 +139,23 @@ meas tran vr_pp_heavy pp v(vring) from=690n to=700n
 let undershoot = vr_heavy-vr_min
 let overshoot = vr_max-vr_light
 
+* ring stall, vring's peak over the ripple peak before it, and the sink's
+* current after the stall has ended
+meas tran vr_ripple_peak max v(vring) from=776n to=780n
+meas tran vr_stall_peak max v(vring) from=780n to=782n
+meas tran vr_stall_end find v(vring) at=781.7n
+meas tran isup_stall avg i(vsup) from=781n to=781.7n
+meas tran isup_after avg i(vsup) from=785n to=790n
+meas tran isup_before avg i(vsup) from=770n to=780n
+let stall_rise = vr_stall_peak-vr_ripple_peak
+
 print vr_start ir_start t_vr_in t_vr_over t_ir_in vr_peak ir_peak
 print vr_665 vr_700 vr_735 sens ir_665 ir_700 ir_735 ipush
 print isup_700 iload_700 iown vr_pp_700
 print ir312_00 ir312_01 ir312_10 ir312_11 ir312_pp ripple312
 print ir625_00 ir625_01 ir625_10 ir625_11 ir625_pp ripple625 t625_in
 print vr_before vr_min vr_heavy vr_max vr_light undershoot overshoot vr_pp_heavy
+print vr_ripple_peak vr_stall_peak vr_stall_end stall_rise isup_before isup_stall isup_after
 
 wrdata waves.txt v(vdd) v(vmean) v(imean)
 .endc
