@@ -64,12 +64,16 @@ Xload load run 0 ring_load
 
 * ring stall of 1.7 ns from 780 ns, sel and fbp high, the stand-in stopped
 Vrun run 0 pwl(0 1 780n 1 780.02n 0 781.7n 0 781.72n 1)
-Vsel sel 0 pwl(0 0 780n 0 780.02n {vmid} 781.7n {vmid} 781.72n 0)
-Vfbp fbp 0 pwl(0 0 780n 0 780.02n 0.58 781.7n 0.58 781.72n 0)
+Vsel sel_src 0 pwl(0 0 780n 0 780.02n {vmid} 781.7n {vmid} 781.72n 0)
+Rsel sel_src sel 1k
+Vfbp fbp_src 0 pwl(0 0 780n 0 780.02n 0.58 781.7n 0.58 781.72n 0)
+Rfbp fbp_src fbp 1k
 Vpump vdd pump 0
 Xpump iref pump pump_diode
 
 Cw_ref ref 0 {cwire}
+Cw_sel sel 0 {cwire}
+Cw_fbp fbp 0 {cwire}
 Cw_iref iref 0 {cwire}
 
 * averaging filters for settling, 2 ns on vring and 10 ns on iref

@@ -53,7 +53,7 @@ Nmn_kick drive kick vss vss nmos_lvt nfin=1 l=42n
 * The ring draws about 0.18 mA at 5 GHz and tt.
 Nmp_pass vring drive vdd vdd pmos_lvt nfin=320 l=21n
 
-* stall detector, stall while sel and fbp are both high
+* stall detector, sel and fbp both high
 * fbp swings to vring, which leaves its pMOS a little on when high. The
 * pull-down then wins easily, and it only happens while the ring waits.
 Nmn_stall_sel stallb sel stall_n vss nmos_lvt nfin=1 l=21n
@@ -80,7 +80,9 @@ Nmp_sink_en_b sinkb stall_late vdd vdd pmos_lvt nfin=2 l=21n
 * pass device on the same gate feeds a cascoded nMOS mirror that takes that
 * current from vring instead, so it follows band, vctrl and corner. The copy
 * is switched off and the mirror gate held at ground outside a stall, so the
-* sink draws nothing in a locked period.
+* sink draws nothing in a locked period. The stacked diodes keep the copy's
+* drain within about 0.1 V of vdd, near the pass device's own drop, because a
+* short channel's current moves by 30% with drain voltage.
 Nmp_sink_copy copy_drain drive vdd vdd pmos_lvt nfin=80 l=21n
 Nmp_sink_on sink_gate sinkb copy_drain vdd pmos_lvt nfin=16 l=21n
 Nmn_sink_off sink_gate sinkb vss vss nmos_lvt nfin=2 l=21n

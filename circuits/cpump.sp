@@ -46,12 +46,12 @@ Cdummy dummy vss {300f*cscale}
 * below the up source's headroom, and lfilter keeps only 10 fF at vcp.
 Csample sample vss {40f*cscale}
 
-* commit switch, sample to vcp, off while win or timeout is high or a time-out is held
+* commit switch, sample to vcp, off while win or timeout is high or hold is set
 * nfin=4, so its resistance is small against the filter's 5 kohm
 Nmn_commit sample commit vcp vss nmos_lvt nfin=4 l=21n
 Nmp_commit sample commitb vcp vdd pmos_lvt nfin=4 l=21n
 
-* restore switch, sample to dummy while a time-out is held and win is low
+* restore switch, sample to dummy while hold is set and win is low
 * nfin=2 settles 40 fF within a ring period
 Nmn_restore sample restore dummy vss nmos_lvt nfin=2 l=21n
 Nmp_restore sample restoreb dummy vdd pmos_lvt nfin=2 l=21n
@@ -77,8 +77,8 @@ Nmp_held_inv held heldb vdd vdd pmos_lvt nfin=1 l=21n
 
 * window after a time-out, skip = held sampled as win rises, kept to the next rise
 * After a time-out the ring was either released early by the select time-out
-* or held for a whole period with vring rising, so the next comparison is
-* thrown away as well. A master latch follows held while win is low and a
+* or held through a whole period, so the next comparison says nothing about
+* the loop and is thrown away as well. A master latch follows held while win is low and a
 * slave takes it when win opens, both cleared by the preset. held clears
 * three gate delays after win rises, well after the master has closed.
 Nmp_carry_in1 carry_in_p held vdd vdd pmos_lvt nfin=1 l=21n

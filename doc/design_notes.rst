@@ -299,6 +299,98 @@ vring, so it does not show this. The limit trips 0.42 of the reference period af
 opened in the whole IP, a little later than in ``benches/div8_selgen.sp``, whose current source
 gives more than biasgen.
 
+Two changes now carry the loop through a missing pulse. While the ring waits at the multiplexer,
+biasgen sinks the current that its pass device keeps delivering, and the pump throws away the
+window after a time-out as well as the window that timed out.
+
+The ring waits whenever sel and fbp are both high. In a locked period that lasts only from the
+reference edge until sel falls, a few gate delays, while a missing pulse holds the ring for a
+period or more. biasgen's stall detector is a NAND of sel and fbp, and an RC of 45 kohm and 2 fF
+holds the sink's enable back by about 60 ps, so the short overlap of a locked period never reaches
+it. Once enabled, a pMOS copy of the pass device on the same gate (``drive``), a quarter of its
+fins, feeds a cascoded nMOS mirror of ratio 4 that draws the same current from vring to ground. The
+sink therefore follows band, vctrl and corner without a trim. Outside a stall the copy is switched
+off and the mirror gate is held at ground, so the sink draws nothing. The pass device went from
+1280 fins, sized for 4 mA, to 320, which still gives 1 mA at 85 mV drop at ss, against the 0.18 mA
+that the ring draws at 5 GHz and tt. In the missing-pulse run at 625 MHz and tt the enable fell
+three times: for the first hold of the uic start (2.36 ns), for a 328 ps hold while the pump pulled
+the ring in, and for the missing pulse (1.53 ns), never in a locked period.
+
+cpump's time-out latch (``held``) now has a follower, ``skip``: a master latch follows held while
+``win`` is low and a slave takes it when a window opens, so skip is set from the opening of the
+window after a time-out until the next window opens. The commit switch stays off and the restore
+switch on while held or skip is set, so the window after a time-out commits nothing and its sample
+is restored from ``dummy`` like the one before. held clears three gate delays after win rises,
+after the master has closed. The preset clears both latches.
+
+``benches/biasgen.sp`` now loads vring with a stand-in at the ring's own current (0.18 mA at 5 GHz
+and tt), steps it to 0.43 mA and 1 mA, and stops it for 1.7 ns with sel and fbp high. At tt
+(schematic) vring rises 1.4 mV over its ripple peak through the stall. The supply current is
+249 uA during the stall, 213 uA before it and 210 uA after it, so the sink turns off with the
+stall. BIASGEN_COMPARE
+
+``benches/stopped_reference.sp`` now takes the reference frequency from its header (``fref``) and
+picks the band by frequency and corner. One pulse missing, schematic, 30 periods after the gap,
+periods outside the 5 ps window counted from the missing edge on, including periods with no
+comparison:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, reference
+     - Band
+     - vring rise while the ring waits (mV)
+     - vctrl movement (mV)
+     - Periods outside 5 ps
+     - cp_en, div8 periods with 8 ring edges
+   * - tt, 625 MHz
+     - (2, 5)
+     - 2.35
+     - 6.9
+     - 3
+     - high, 45 of 45
+   * - tt, 450 MHz
+     - (1, 6)
+     - 1.28
+     - 8.9
+     - 6
+     - high, 45 of 45
+   * - tt, 312.5 MHz
+     - (0, 6)
+     - 1.00
+     - 11.5
+     - 7
+     - high, 45 of 45
+   * - ff, 625 MHz
+     - (2, 2)
+     - 2.74
+     - 10.3
+     - 5
+     - high, 45 of 45
+
+The ring supply is held: vring rises 1.0 to 2.7 mV against 10 to 17 mV before, and the first
+period after the restart is within 4 ps at 625 MHz. At 312.5 MHz the window that waits for the
+missing edge ends on the select time-out 0.14 ns before the next reference edge, the ring runs
+free for a period and its next eighth edge comes 101 ps early. That window now commits nothing.
+
+What is left is the restore. In the window that waits for the missing edge the pump drives the
+sampling node until the comparison limit, about 0.4 of a period less half a ring period, so the
+node sits at the rail for most of it and the up source delivers nothing to ``dummy``. The balance
+amplifier winds bias_p down meanwhile, and after the restore dummy keeps rising. At 625 MHz and tt
+the restored node was 30 mV above vctrl and 58 mV above it when the next committing window opened;
+at 312.5 MHz, where the pulse is twice as long, 40 and 115 mV. That commit moves vctrl by 7 and
+11 mV, and the loop takes 6 to 8 periods to work it off, which gives most of the periods outside
+the window. The fix we see lies in the pump's switches or its balance amplifier: keep the up
+current flowing into dummy while the sampling node sits at the rail, or limit the amplifier's
+output swing, so that bias_p cannot wind up. A comparison limit nearer its lower bound of 0.17 of
+a period would also shorten the pulse.
+
+The stopped cases still pass with both changes (625 MHz, tt, schematic): vctrl moves 2.5 mV with
+the reference stopped low and 1.0 mV with it stopped high, against 2.5 and 2.4 mV before, cp_en
+falls 14.1 and 5.3 ns after the stop, and every div8 period has 8 ring edges. With the reference
+stopped low every window stalls the ring until the select time-out, and the sink holds vring
+through each of them.
+
 Blocks
 ------
 

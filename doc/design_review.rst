@@ -257,3 +257,30 @@ Findings F1 to F10 follow, with the same columns.
        only the fine steps, 800 periods.
      - Logic bench, case coarse_retry, and the lock_time row of the blocks bench (reset to lock
        through pawl_ctrl around each corner's model, worst over targets across the range).
+
+Review of the logic, model and corners
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - With one reference pulse missing in lock, vring rises 10 to 17 mV while the ring waits a
+       whole period, the next period runs 31 to 41 ps fast and the loop moves vctrl 15 to 16 mV.
+       At 312.5 MHz at tt and 370 to 520 MHz at ff the select time-out releases the ring 0.1 to
+       0.8 ns before the next reference edge, and the next eighth edge is compared that early.
+     - major
+     - biasgen sinks a copy of its pass device's current while sel and fbp are both high, and
+       the pass device is cut to 320 fins. cpump's ``skip`` latch keeps the window after a
+       time-out from committing. pawl_ctrl's side (not counting that period) is separate.
+     - ``benches/stopped_reference.sp``, one pulse missing, schematic: vring rises 1.0 to
+       2.7 mV; vctrl moves 6.9, 8.9 and 11.5 mV at tt (625, 450, 312.5 MHz) and 10.3 mV
+       at ff and 625 MHz, with 3 to 7 periods outside 5 ps, lock held. Still missed at 312.5 MHz
+       tt and 625 MHz ff, through the restore after the time-out (*pending*,
+       missing_pulse_lock; ``doc/failures.rst``). ff at 450 and 312.5 MHz not run.

@@ -466,3 +466,19 @@ error is back under 5 ps from the second period after the gap; ``benches/stopped
      The fix to try is to keep the ring's supply current drawn while the ring waits past the
      comparison limit, with a replica load on vring switched by ``timeout``, or a regulator fast
      enough to hold vring through a one-period stop.
+  2. biasgen sinks a copy of its pass device's current while sel and fbp are both high (the ring
+     waiting at the multiplexer), the pass device cut from 1280 to 320 fins, and cpump's ``skip``
+     latch, so that the window after a time-out commits nothing either.
+     ``benches/stopped_reference.sp`` with one pulse missing, schematic:
+     vring rises 2.35, 1.28 and 1.00 mV while the ring waits at tt (625, 450 and
+     312.5 MHz) and 2.74 mV at ff and 625 MHz. vctrl moves 6.9, 8.9 and 11.5 mV at tt and
+     10.3 mV at ff and 625 MHz, with 3, 6, 7 and 5 periods outside the 5 ps window.
+     cp_en stays high and every div8 period has 8 ring edges. Missed at tt and 312.5 MHz and at ff
+     and 625 MHz. The vring rise is gone. What moves vctrl now is the restore after the time-out:
+     the sampling node sits at the rail through the pulse of the window that waits for the
+     missing edge, the up source then feeds nothing to ``dummy``, the balance amplifier winds
+     bias_p down, and dummy drifts 58 mV (625 MHz) and 115 mV (312.5 MHz, tt) above vctrl by the
+     time the first committing window opens, whose commit moves vctrl by 7 and 11 mV. Not run:
+     ff at 450 and 312.5 MHz. Fix to try: keep the balance loop out of wind-up while a
+     thrown-away pulse holds the sampling node at the rail (the pump's switches or its balance
+     amplifier), or a shorter comparison limit.
