@@ -327,7 +327,11 @@ after the master has closed. The preset clears both latches.
 and tt), steps it to 0.43 mA and 1 mA, and stops it for 1.7 ns with sel and fbp high. At tt
 (schematic) vring rises 1.4 mV over its ripple peak through the stall. The supply current is
 249 uA during the stall, 213 uA before it and 210 uA after it, so the sink turns off with the
-stall. BIASGEN_COMPARE
+stall. On the same bench the circuit before this change (1280-fin pass device, no sink) lets vring
+rise 11.7 mV through the stall. The smaller pass device costs some load-step response: the step
+from 0.43 to 1 mA dips the 2 ns average of vring by 31 mV and the step back to 0.18 mA lifts it by
+50 mV, against 20 and 35 mV with 1280 fins. vring sits at 0.581 V against 0.584 V, and its supply
+sensitivity is 0.005%/% against -0.002%/%.
 
 ``benches/stopped_reference.sp`` now takes the reference frequency from its header (``fref``) and
 picks the band by frequency and corner. One pulse missing, schematic, 30 periods after the gap,
