@@ -395,6 +395,11 @@ falls 14.1 and 5.3 ns after the stop, and every div8 period has 8 ring edges. Wi
 stopped low every window stalls the ring until the select time-out, and the sink holds vring
 through each of them.
 
+The loop bench at tt with both changes (``signoff sim signoff/pawl_tune.toml loop --corner tt``,
+schematic) keeps band (2, 5) and gives a start error of 103.4 ps, a settled error of 0.20 ps, no
+count error and no wrong-way correction, 0.343 mW and -39.1 dBc, against 118.9 ps, 0.12 ps,
+0.341 mW and -39.1 dBc in the CI run of commit b547dc4. The model agrees with it within 3.1%.
+
 Blocks
 ------
 
