@@ -334,9 +334,10 @@ from 0.43 to 1 mA dips the 2 ns average of vring by 31 mV and the step back to 0
 sensitivity is 0.005%/% against -0.002%/%.
 
 ``benches/stopped_reference.sp`` now takes the reference frequency from its header (``fref``) and
-picks the band by frequency and corner. One pulse missing, schematic, 30 periods after the gap,
-periods outside the 5 ps window counted from the missing edge on, including periods with no
-comparison:
+picks the band by frequency and corner. vctrl may move at most 10 mV from its value at the gap to
+the end of the run, and fewer periods than pawl_ctrl's loss-of-lock count of 8 may fall outside
+the 5 ps window, counted from the missing edge on and including periods with no comparison. One
+pulse missing, schematic, 30 periods after the gap:
 
 .. list-table::
    :header-rows: 1
@@ -372,8 +373,9 @@ comparison:
      - 5
      - high, 45 of 45
 
-The ring supply is held: vring rises 1.0 to 2.7 mV against 10 to 17 mV before, and the first
-period after the restart is within 4 ps at 625 MHz. At 312.5 MHz the window that waits for the
+tt at 312.5 MHz and ff at 625 MHz still miss the 10 mV, and ff at 450 and 312.5 MHz was not run.
+The ring supply is held: vring rises 1.0 to 2.7 mV against 10 to 17 mV at 625 MHz before, and the
+first period after the restart is within 4 ps at 625 MHz. At 312.5 MHz the window that waits for the
 missing edge ends on the select time-out 0.14 ns before the next reference edge, the ring runs
 free for a period and its next eighth edge comes 101 ps early. That window now commits nothing.
 
