@@ -331,7 +331,8 @@ stall. On the same bench the circuit before this change (1280-fin pass device, n
 rise 11.7 mV through the stall. The smaller pass device costs some load-step response: the step
 from 0.43 to 1 mA dips the 2 ns average of vring by 31 mV and the step back to 0.18 mA lifts it by
 50 mV, against 20 and 35 mV with 1280 fins. vring sits at 0.581 V against 0.584 V, and its supply
-sensitivity is 0.005%/% against -0.002%/%.
+sensitivity is 0.005%/% against -0.002%/%. At ss, on the same bench with its supply at 0.70 V
+during the stall, vring rises 1.9 mV through the stall and the two load steps give 39 and 58 mV.
 
 ``benches/stopped_reference.sp`` now takes the reference frequency from its header (``fref``) and
 picks the band by frequency and corner. vctrl may move at most 10 mV from its value at the gap to
