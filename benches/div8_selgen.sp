@@ -32,15 +32,25 @@
 
 Vdd vdd 0 {vdd}
 
-* codes and vctrl, static
-Vc0 c0 0 {vdd*c0bit}
-Vc1 c1 0 {vdd*c1bit}
-Vf0 f0 0 {vdd*f0bit}
-Vf1 f1 0 {vdd*f1bit}
-Vf2 f2 0 {vdd*f2bit}
-Vctrl vctrl 0 {vctrl}
-Vtrim0 icp_trim0 0 {vdd*trim0}
-Vtrim1 icp_trim1 0 {vdd*trim1}
+* codes, trim and vctrl, static behind 1 kohm
+* Ideal sources straight onto these gates stopped runs at reference edges
+* with "timestep too small".
+Vc0 c0_source 0 {vdd*c0bit}
+Rc0 c0_source c0 1k
+Vc1 c1_source 0 {vdd*c1bit}
+Rc1 c1_source c1 1k
+Vf0 f0_source 0 {vdd*f0bit}
+Rf0 f0_source f0 1k
+Vf1 f1_source 0 {vdd*f1bit}
+Rf1 f1_source f1 1k
+Vf2 f2_source 0 {vdd*f2bit}
+Rf2 f2_source f2 1k
+Vctrl vctrl_source 0 {vctrl}
+Rctrl vctrl_source vctrl 1k
+Vtrim0 trim0_source 0 {vdd*trim0}
+Rtrim0 trim0_source icp_trim0 1k
+Vtrim1 trim1_source 0 {vdd*trim1}
+Rtrim1 trim1_source icp_trim1 1k
 
 * behavioural ring
 * The multiplexer is the real stage, and the rest of the ring is a digital
@@ -104,7 +114,8 @@ Xbias refp sel fbp icp_trim0 icp_trim1 iref itimer vring vdd 0 biasgen
 Nmp_iref iref iref vdd vdd pmos_lvt nfin=8 l=84n
 
 * injection enable, raised at t_enable
-Venable ensrc 0 PWL(0 0 {t_enable} 0 {t_enable+20p} {vdd})
+Venable ensrc_source 0 PWL(0 0 {t_enable} 0 {t_enable+20p} {vdd})
+Renable ensrc_source ensrc 1k
 Nmn_e1 enmid ensrc 0 0 nmos_lvt nfin=1 l=21n
 Nmp_e1 enmid ensrc vdd vdd pmos_lvt nfin=1 l=21n
 Nmn_e2 inj_en enmid 0 0 nmos_lvt nfin=1 l=21n
