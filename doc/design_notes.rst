@@ -299,6 +299,73 @@ vring, so it does not show this. The limit trips 0.42 of the reference period af
 opened in the whole IP, a little later than in ``benches/div8_selgen.sp``, whose current source
 gives more than biasgen.
 
+
+The limit's timer now runs from its own unit of biasgen's output mirror (``itimer``, half the
+trim-10 output, untrimmed) into a 4-fin pMOS diode in selgen, so icp_trim no longer reaches it.
+``benches/div8_selgen.sp`` now runs biasgen itself, clocked by refp from refrx, with a copy of
+cpump's input diode on iref. The switched-capacitor bias settles once in a 100 ns run with the ring
+held, and every later run starts from its levels at the same reference phase (itimer drifts under
+0.001 mV over the last 16 periods at tt). The limit is read with the reference stopped low, so
+biasgen's clock stops with it, as it does when a pulse goes missing. Schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference (MHz)
+     - icp_trim
+     - Limit, share of the period
+     - Limit (ns)
+     - Left of the period (ns)
+   * - tt
+     - 625
+     - 00
+     - 0.4141
+     - 0.663
+     - 0.937
+   * - tt
+     - 625
+     - 10
+     - 0.4141
+     - 0.663
+     - 0.937
+   * - tt
+     - 625
+     - 11
+     - 0.4141
+     - 0.663
+     - 0.937
+   * - tt
+     - 312.5
+     - 00
+     - 0.3609
+     - 1.155
+     - 2.045
+   * - tt
+     - 312.5
+     - 11
+     - 0.3609
+     - 1.155
+     - 2.045
+   * - ss
+     - 625
+     - 10
+     - 0.4203
+     - 0.673
+     - 0.927
+   * - ff
+     - 625
+     - 10
+     - 0.4193
+     - 0.671
+     - 0.929
+
+icp_trim moves the limit by less than 0.0001 of a period, so the unit does what it was added
+for. The limit is shorter at 312.5 MHz (0.36 against 0.41 of the period at tt) because biasgen's
+current is not quite proportional to fref, and it stays between the bounds above, 0.17 and about
+1.0 of a period. The trims were run at tt, and ss and ff at the reset trim at 625 MHz (the full deck)
+and at trim 00 at 312.5 MHz where those runs finished.
+
 Blocks
 ------
 
@@ -342,6 +409,79 @@ Blocks
    * - outbuf
      - Differential-to-single-ended converter with an output gate retimed to the ring, driving
        10 fF.
+
+The four ring stages drive and load their outputs alike. In mux_stage each output is driven through
+a 16-fin select device from a node that carries 11 fins of input drains, and it also carries the
+two select devices of the idle path, held off, with that path's drains behind them. delay_stage
+copies this: each output has its own 16-fin pass device, gate tied on, in front of its drivers, and
+a pair of 16-fin devices held off with 11 fins of drain behind them. The earlier delay stage drove
+both outputs through one shared pair of 18-fin rail devices, and its idle dummy had an nMOS turned
+on at outp and a pMOS turned on at outn, so the two outputs saw different loads that changed with
+their level. In a free ring at tt (``ring.sp`` at fine 4, vctrl 0.43 V, fbp read by one nfin=8
+inverter a side, as in ``benches/ring_free.sp``, schematic) the rising and falling delays of one
+delay stage were up to 3.7 ps apart at coarse 0 and 1.9 ps at coarse 3. They now agree within
+0.01 ps, and the two delay stages between the multiplexer and fbp are within 2% of each other
+(22.2 and 22.6 ps at coarse 3). The multiplexer's delay is 23.4 ps there, 5% longer, because its
+input fbp carries the readers and has slower edges than the other stage inputs.
+
+selgen's sel and selb each drive the multiplexer's 64 fins of select gates, and sel also takes
+div8's reset input (4 fins) and biasgen's stall input (2 fins). Their output inverters are nfin=20
+behind nfin=6 pre-drivers, sized from the 8-fin drivers that were chosen for 28 fins.
+``benches/div8_selgen.sp`` now loads them with a real mux_stage and the first delay stage, drives
+fbp and fbn from a delay stage, and takes refp and refn from refrx on biasgen's vring, with the rest
+of the ring a digital delay from the multiplexer's output back to that last stage.
+Every check of the deck passed at tt and ss (625 MHz, reset trim, schematic). At ff every measured
+check passed, but the run reports one failure: its calibration transient stopped with "timestep
+too small" at a reference edge (3.61 ns), and again on its rerun, after the periods it reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - sel rising before fb's eighth rising edge (ps), at least 30
+     - 76.3
+     - 62.6
+     - 80.9
+   * - sel falling after the reference edge (ps), at most 60
+     - 45.8
+     - 58.2
+     - 36.9
+   * - selb at sel's rising and falling crossing (V)
+     - 0.70, 0.69
+     - 0.67, 0.66
+     - 0.74, 0.73
+   * - first window, opening after fb falls (ps), at most 60
+     - 33.1
+     - 44.6
+     - 25.5
+   * - first window, closing after the reference edge (ps), at most 60
+     - 46.1
+     - 58.7
+     - 37.1
+   * - select time-out, reference stopped low (ns)
+     - 3.29
+     - 4.90
+     - 2.08
+   * - select time-out after a runt, reference stopped high (ns)
+     - 3.29
+     - 4.89
+     - 2.08
+   * - comparison limit, share of the reference period
+     - 0.414
+     - 0.420
+     - 0.419
+   * - div8 and selgen supply power (uW)
+     - 36.3
+     - 35.0
+     - 40.3
+
+The closing delay is the thinnest margin: at ss sel falls 58.2 ps after refp crosses half of
+vring, 1.8 ps inside the 60 ps that the deck allows. It runs from refp through the reset NAND, the
+latch and two inverters into the full select load, and it grew with the real multiplexer and with
+refp's own slower edges on vring.
 
 Tuning
 ------
@@ -437,6 +577,64 @@ tuned part of one varload gives, in fF:
 The slope keeps rising across the whole middle 80% at every corner (0.31 to 0.55 V at tt), so the
 tuned part does not run out of tuning at either end of the range. The sweep's first sample sits at
 2.9 uV, so the averages run from there.
+
+The delay stage now copies the multiplexer's output stack (see Blocks), which slows every band. The
+blocks bench at tt (``python -m pawl.bench blocks --corner tt``, outside signoff, schematic) gives
+a lowest band of 1.73 GHz, a highest of 6.88 GHz, a least overlap of 58.1%, a worst gain spread
+of 1.52 and a pushing of 0.051 %/%, against 1.78 GHz, 7.08 GHz, 56.7%, 1.79 and 0.078 before. The
+band edges moved down by 0.0 to 5.1%, most at coarse 0 and at high fine codes, least at coarse 3
+and fine 0. The overlap of coarse 1 with coarse 2 shrank most: coarse 1 at fine 7 now reaches
+3.96 GHz against coarse 2's lowest 3.77 GHz (before 4.15 and 3.80 GHz). The new band table at tt,
+in GHz over the rated range:
+
+.. list-table:: Blocks bench bands at tt, schematic
+   :header-rows: 1
+
+   * - Coarse
+     - Fine 0
+     - Fine 1
+     - Fine 2
+     - Fine 3
+     - Fine 4
+     - Fine 5
+     - Fine 6
+     - Fine 7
+   * - 0
+     - 1.73 to 1.92
+     - 1.80 to 2.01
+     - 1.88 to 2.10
+     - 1.97 to 2.21
+     - 2.06 to 2.33
+     - 2.17 to 2.47
+     - 2.30 to 2.62
+     - 2.43 to 2.80
+   * - 1
+     - 2.47 to 2.75
+     - 2.57 to 2.87
+     - 2.68 to 3.00
+     - 2.80 to 3.15
+     - 2.94 to 3.32
+     - 3.08 to 3.51
+     - 3.25 to 3.72
+     - 3.44 to 3.96
+   * - 2
+     - 3.77 to 4.21
+     - 3.92 to 4.39
+     - 4.09 to 4.60
+     - 4.27 to 4.82
+     - 4.46 to 5.07
+     - 4.68 to 5.35
+     - 4.92 to 5.66
+     - 5.19 to 6.02
+   * - 3
+     - 4.34 to 4.84
+     - 4.51 to 5.05
+     - 4.69 to 5.28
+     - 4.90 to 5.53
+     - 5.12 to 5.82
+     - 5.36 to 6.13
+     - 5.63 to 6.48
+     - 5.93 to 6.88
 
 The start of a loop run
 -----------------------

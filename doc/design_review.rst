@@ -257,3 +257,47 @@ Findings F1 to F10 follow, with the same columns.
        only the fine steps, 800 periods.
      - Logic bench, case coarse_retry, and the lock_time row of the blocks bench (reset to lock
        through pawl_ctrl around each corner's model, worst over targets across the range).
+
+Review of the logic, model and corners
+--------------------------------------
+
+The locked loop, the logic, the model and the benches were read again at tt, ss and ff. Findings
+G2 and G3 follow, with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G2
+     - Since the multiplexer was rebuilt, sel and selb each drive 64 fins of select gates, while
+       selgen's 8-fin output inverters were sized for 28 fins and ``benches/div8_selgen.sp``
+       loaded them with 14 fins each, from ideal full-swing ref and fb. The delay stage's idle
+       dummy still copied the old multiplexer and loaded outp and outn unequally.
+     - major
+     - Select drivers at nfin=20 behind nfin=6 pre-drivers. The bench loads sel and selb with a
+       real mux_stage and its first delay stage, takes refp from refrx on biasgen's vring and
+       drives fbp from a delay stage. delay_stage copies the multiplexer's output stack: a 16-fin
+       pass device in front of each output's drivers and the idle path's off select devices.
+     - ``benches/div8_selgen.sp`` (schematic, 625 MHz, reset trim), every check passed at
+       tt and ss, and at ff all measured checks, with the calibration transient aborted at a
+       reference edge (a listed failure of the bench). Window in the count at tt: sel rises 76 ps before fb's eighth rising edge,
+       falls 46 ps after the reference edge, and selb stays above 0.69 V at both crossings.
+       Free ring at tt: rising and falling delays of a delay stage agree within 0.01 ps (up to
+       3.7 ps apart before). Blocks bench at tt: 1.73 to 6.88 GHz, overlap 58.1%, gain spread
+       1.52, pushing 0.051 %/%. The inject bench was not rerun.
+   * - G3
+     - The comparison limit's timer charged from half of cpump's trimmed iref, so icp_trim moved
+       it from 0.32 to about 0.85 of the reference period.
+     - major
+     - biasgen gives the timer its own untrimmed unit (itimer), half the trim-10 output, into a
+       pMOS diode in selgen.
+     - ``benches/div8_selgen.sp`` with biasgen in place of the current source, reference
+       stopped low, schematic: at tt the limit is 0.4141 of the reference period at 625 MHz for trims 00, 10 and 11, and
+       0.3609 at 312.5 MHz for 00 and 11, the trims within 0.0001 of each other. At 625 MHz and
+       trim 10 it is 0.420 at ss, 0.419 at ff. The next reference edge after a missing pulse
+       comes at least a period after sel rose.

@@ -302,6 +302,30 @@ Stopped reference
   ngspice ``let`` line ``<`` and ``>`` redirect input and output, so the vector was never made and
   the check that read it gave a false FAIL. The checks now use ``lt`` and ``gt``.
 
+Select drive and the comparison limit
+-------------------------------------
+
+``benches/div8_selgen.sp`` with the multiplexer, refrx and biasgen in the deck, at tt.
+
+- The first runs stopped with "timestep too small" at a reference edge, always after a few
+  periods, and only with both biasgen and refrx in the deck. The refp load that stands in for the
+  pfd had an output node with no capacitance. Every load output in the bench now carries cwire,
+  and the runs complete.
+- The free-ring check then failed with the ring 2.44% fast against the 3.0% set. The line delay
+  was calibrated on ring periods 3 to 11, while vring was still moving after the ring started
+  from its hold in the settling run, and the check reads periods 10 to 18. A resistor now draws
+  the three stages' current while the ring is held, and the calibration reads periods 10 to 18.
+  vring moves by 1.1 mV when the ring starts, and the ring runs 3.00% fast.
+- Runs at trim 11 then stopped with "timestep too small" at a reference rising edge, in the
+  calibration and in the stopped-low run, and a rerun at 0.2 ps stopped at the next edge. One
+  aborted transient at trim 10 had gone unseen, as ngspice carries on after an abort. The code,
+  trim, vctrl and enable sources now drive their gates through 1 kohm, and the deck checks that
+  every transient reached its stop time, reruns it once at a finer step, and fails if it stops
+  short again.
+- At ff the calibration transient still stopped at a reference edge (3.61 ns) and again on its
+  rerun at 0.2 ps, after the ring periods it reads, so the ff run reports calibrate_aborted while
+  every measured check passed. The cause is not found.
+
 Loop model
 ----------
 
