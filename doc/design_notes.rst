@@ -363,8 +363,9 @@ biasgen's clock stops with it, as it does when a pulse goes missing. Schematic:
 icp_trim moves the limit by less than 0.0001 of a period, so the unit does what it was added
 for. The limit is shorter at 312.5 MHz (0.36 against 0.41 of the period at tt) because biasgen's
 current is not quite proportional to fref, and it stays between the bounds above, 0.17 and about
-1.0 of a period. The trims were run at tt, and ss and ff at the reset trim at 625 MHz (the full deck)
-and at trim 00 at 312.5 MHz where those runs finished.
+1.0 of a period. The trims were run at tt, and ss and ff at the reset trim at 625 MHz (the full deck). At
+ss and 312.5 MHz biasgen had not settled within the 100 ns run (itimer still drifting 0.65 mV
+over 16 periods), and the ss and ff runs at 312.5 MHz were not completed.
 
 Blocks
 ------
