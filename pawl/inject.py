@@ -15,6 +15,7 @@ RING_EDGES = 8
 FAST = (0.015, 0.08)
 FREQUENCIES = (2.5e9, 5.0e9)
 CAPTURE_PERIODS = 16
+FIRST_PERIODS = 2
 
 # The two worst ring phases at inj_en, as the share of a ring period by which
 # the reference's falling edge leads an fb rising edge. At 0.05 the first-window
@@ -52,7 +53,7 @@ SENSE_OHMS = 1.0
 
 # Newton stops ("timestep too small") at 5 ps and more, which 50 steps a
 # cycle would give at 2.5 GHz, and at ff in most runs at 3.4 ps. A run that
-# stops anyway is run again at FALLBACK_STEP.
+# stops anyway is run again at 0.7 of its step, and then at FALLBACK_STEP.
 LONGEST_STEP = {"tt": 3.4e-12, "ss": 3.4e-12, "ff": 2.5e-12}
 FALLBACK_STEP = 1e-12
 
@@ -165,20 +166,26 @@ def capture_deck(setting, case, band, fall, stop, step):
             + bench.control(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", f"capture.txt {vectors}"))
 
 
-def run_steps(setting, makers, steps=None):
-    """Run {name: (frequency, deck for a step)} on the setting's workers, each again at the fallback step if Newton stops.
+def ring_steps(frequency, corner):
+    first = step(frequency, corner)
+    return first, round(0.7 * first, 15), FALLBACK_STEP
 
-    The steps are the ring's (the corner's longest or 50 a cycle, then FALLBACK_STEP) unless given.
+
+def run_steps(setting, makers, steps=None):
+    """Run {name: (frequency, deck for a step)} on the setting's workers, each again at a smaller step if Newton stops.
+
+    The steps are the ring's (ring_steps) unless given.
     """
     def one(name, frequency, make):
-        first, fallback = steps or (step(frequency, setting.corner), FALLBACK_STEP)
-        try:
-            return bench.run_deck(setting, name, make(first))
-        except BenchError as problem:
-            if "timestep too small" not in str(problem).lower():
-                raise
-            print(f"{name} stopped at {first * 1e12:.3g} ps; running it at {fallback * 1e12:.3g} ps", file=sys.stderr)
-            return bench.run_deck(setting, name, make(fallback))
+        tried = steps or ring_steps(frequency, setting.corner)
+        for index, size in enumerate(tried):
+            try:
+                return bench.run_deck(setting, name, make(size))
+            except BenchError as problem:
+                if "timestep too small" not in str(problem).lower() or index == len(tried) - 1:
+                    raise
+                print(f"{name} stopped at {size * 1e12:.3g} ps; running it at {tried[index + 1] * 1e12:.3g} ps",
+                      file=sys.stderr)
 
     with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
         futures = {name: pool.submit(one, name, frequency, make) for name, (frequency, make) in makers.items()}
@@ -340,16 +347,16 @@ class Band:
 
 # Capture runs
 
-def timing(case, free, phase):
-    """The reference source's first falling edge and the stop time that put refp's falling edge
-    `phase` of a ring period ahead of an fb rising edge of the free ring."""
+def timing(case, free, phase, periods):
+    """The reference source's first falling edge that puts refp's falling edge `phase` of a ring period
+    ahead of an fb rising edge of the free ring, and the stop time for `periods` capture periods."""
     lead = phase * free.ring_period
     candidates = free.ring_edges - lead - free.reference_latency
     candidates = candidates[candidates >= FIRST_FALL * free.ring_period]
     if len(candidates) == 0:
         raise BenchError(f"the free run of {case.name} is too short to place phase {phase}")
     fall = candidates[0]
-    last = fall + case.reference_period / 2 + free.reference_latency + CAPTURE_PERIODS * case.reference_period
+    last = fall + case.reference_period / 2 + free.reference_latency + periods * case.reference_period
     return fall, last + 0.6 * free.ring_period
 
 
@@ -450,32 +457,51 @@ def bands(setting, work):
     return result, free
 
 
+def case_missed(first, full):
+    """Periods missed in one case: every period of the full run, and the first periods of the other phase's run.
+
+    first holds the short runs of both phases, and full the long run of one of them.
+    """
+    others = [capture for capture in first if not full.name.startswith(capture.name)]
+    if len(others) != len(first) - 1:
+        raise BenchError(f"{full.name} is not the long run of exactly one of {[capture.name for capture in first]}")
+    return full.missed + sum(capture.missed for capture in others)
+
+
 def run(setting):
     work = cases()
     chosen, free = bands(setting, work)
-    makers, rings = {}, {}
-    for case in work:
-        for phase_name, phase in PHASES.items():
-            fall, stop = timing(case, free[case.name], phase)
-            name = f"capture_{case.name}_{phase_name}"
-            rings[name] = case
+
+    def captures(names, periods):
+        makers = {}
+        for name, (case, phase) in names.items():
+            fall, stop = timing(case, free[case.name], PHASES[phase], periods)
             makers[name] = (case.ring_target, lambda step, case=case, fall=fall, stop=stop:
                             capture_deck(setting, case, chosen[case.name], fall, stop, step))
-    done = run_steps(setting, makers)
-    captures = []
-    for name, case in rings.items():
-        folder, _ = done[name]
-        band, ring = chosen[case.name], free[case.name]
-        capture = read_capture(folder / "capture.txt", name, ENABLE_AT, ring.ring_period, CAPTURE_PERIODS, setting.vdd)
-        print(f"{name}: coarse {band.code[0]} fine {band.code[1]} vctrl {band.vctrl:.4f} V, ring "
-              f"{100 * (case.reference_period / (RING_EDGES * ring.ring_period) - 1):.2f}% fast at "
-              f"{ring.ring_amps * 1e3:.3f} mA, vring {band.bias['vring']:.4f} V, first hold {capture.hold * 1e12:.0f} ps with vring up "
-              f"{capture.vring_rise * 1e3:.2f} mV, {CAPTURE_PERIODS - capture.missed} of {CAPTURE_PERIODS} "
-              f"periods injected", file=sys.stderr)
-        captures.append(capture)
-    longest, highest = worst(captures, "hold"), worst(captures, "vring_rise")
+        done = run_steps(setting, makers)
+        result = {}
+        for name, (case, phase) in names.items():
+            band, ring = chosen[case.name], free[case.name]
+            capture = read_capture(done[name][0] / "capture.txt", name, ENABLE_AT, ring.ring_period, periods, setting.vdd)
+            print(f"{name}: coarse {band.code[0]} fine {band.code[1]} vctrl {band.vctrl:.4f} V, ring "
+                  f"{100 * (case.reference_period / (RING_EDGES * ring.ring_period) - 1):.2f}% fast at "
+                  f"{ring.ring_amps * 1e3:.3f} mA, vring {band.bias['vring']:.4f} V, first hold "
+                  f"{capture.hold * 1e12:.0f} ps with vring up {capture.vring_rise * 1e3:.2f} mV, "
+                  f"{periods - capture.missed} of {periods} periods injected", file=sys.stderr)
+            result[name] = capture
+        return result
+
+    # both phases over their first periods, then the one whose first hold lifted vring more over all 16
+    first = captures({f"capture_{case.name}_{phase}": (case, phase) for case in work for phase in PHASES},
+                     FIRST_PERIODS)
+    worse = {case.name: worst([first[f"capture_{case.name}_{phase}"] for phase in PHASES], "vring_rise") for case in work}
+    full = captures({f"{worse[case.name].name}_full": (case, worse[case.name].name.rsplit("_", 1)[1]) for case in work},
+                    CAPTURE_PERIODS)
+    missed = sum(case_missed([first[f"capture_{case.name}_{phase}"] for phase in PHASES],
+                             full[f"{worse[case.name].name}_full"]) for case in work)
+    longest, highest = worst(list(first.values()), "hold"), worst(list(first.values()), "vring_rise")
     print(f"longest first hold in {longest.name}; largest vring rise in {highest.name}", file=sys.stderr)
-    return {"missed_periods": sum(capture.missed for capture in captures), "first_hold_ps": longest.hold * 1e12,
+    return {"missed_periods": missed, "first_hold_ps": longest.hold * 1e12,
             "first_hold_vring_mv": highest.vring_rise * 1e3}
 
 

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -277,7 +279,7 @@ def test_phase_places_the_reference_fall_ahead_of_a_ring_edge():
     ring = case.reference_period / 8 / 1.05
     free = inject.Free(0.4, 0.02e-9 + ring * np.arange(20), ring, 25e-12, 0.2e-3)
     for phase in (0.05, 0.3):
-        fall, stop = inject.timing(case, free, phase)
+        fall, stop = inject.timing(case, free, phase, inject.CAPTURE_PERIODS)
         seen = fall + free.reference_latency
         lead = free.ring_edges[free.ring_edges > seen][0] - seen
         assert lead == pytest.approx(phase * ring, abs=1e-15)
@@ -291,9 +293,27 @@ def test_phase_needs_a_long_enough_free_run():
     ring = case.reference_period / 8 / 1.05
     free = inject.Free(0.4, 0.02e-9 + ring * np.arange(3), ring, 25e-12, 0.2e-3)
     with pytest.raises(inject.BenchError):
-        inject.timing(case, free, 0.3)
+        inject.timing(case, free, 0.3, inject.CAPTURE_PERIODS)
 
 
 def test_both_frequencies_and_errors():
     assert sorted((case.frequency, case.fast) for case in inject.cases()) == [
         (2.5e9, 0.015), (2.5e9, 0.08), (5.0e9, 0.015), (5.0e9, 0.08)]
+
+
+def test_case_missed_counts_the_long_run_and_the_other_phase():
+    late = inject.Capture("capture_f5_fast8_late", 0, 0.47e-9, 4.2e-3)
+    early = inject.Capture("capture_f5_fast8_early", 1, 0.62e-9, 5.5e-3)
+    full = inject.Capture("capture_f5_fast8_early_full", 2, 0.62e-9, 5.5e-3)
+    assert inject.case_missed([late, early], full) == 2
+    assert inject.case_missed([early, late], full) == 2
+    assert inject.case_missed([early, replace(late, missed=1)], full) == 3
+    with pytest.raises(inject.BenchError):
+        inject.case_missed([late, early], inject.Capture("capture_f2p5_fast8_early_full", 0, 1e-9, 5e-3))
+
+
+def test_the_long_run_goes_to_the_phase_that_lifted_vring_more():
+    late = inject.Capture("capture_f2p5_fast8_late", 0, 1.36e-9, 6.9e-3)
+    early = inject.Capture("capture_f2p5_fast8_early", 0, 1.27e-9, 6.4e-3)
+    assert inject.worst([late, early], "vring_rise") is late
+    assert inject.worst([early, late], "vring_rise") is late
