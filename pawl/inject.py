@@ -15,13 +15,14 @@ RING_EDGES = 8
 FAST = (0.015, 0.08)
 FREQUENCIES = (2.5e9, 5.0e9)
 CAPTURE_PERIODS = 16
-FIRST_PERIODS = 2
+FIRST_PERIODS = 1
 
 # The two worst ring phases at inj_en, as the share of a ring period by which
 # the reference's falling edge leads an fb rising edge. At 0.05 the first-window
-# flop misses that edge and the window opens one ring period late; at 0.3 it
-# takes it and the window opens as early as it can, which gives the longest
-# first hold against the select time-out.
+# flop can miss that edge and open the window one ring period late; at 0.3 it
+# takes it and the window opens as early as it can. Which one holds the ring
+# longer at the first window depends on the frequency (at tt, 0.05 at 2.5 GHz
+# and 0.3 at 5 GHz), so both are run.
 PHASES = {"late": 0.05, "early": 0.3}
 
 # The run opens just after a reference rising edge, with the reference high,
@@ -46,7 +47,7 @@ GAIN_GUESS = -0.55
 # From the clocked state of the first bias deck, biasgen settles onto each
 # case's ring current within SETTLE_TIME. vring follows a load step within
 # about 8 ns, and then vref on its 400 kohm divider takes some 20 ns more.
-SETTLE_TIME = 48e-9
+SETTLE_TIME = 40e-9
 SETTLE_STEPS = (5e-12, 2e-12)
 SETTLE_DRIFT = 0.5e-3
 SENSE_OHMS = 1.0
@@ -491,7 +492,7 @@ def run(setting):
             result[name] = capture
         return result
 
-    # both phases over their first periods, then the one whose first hold lifted vring more over all 16
+    # both phases over the first period, then the one whose first hold lifted vring more over all 16
     first = captures({f"capture_{case.name}_{phase}": (case, phase) for case in work for phase in PHASES},
                      FIRST_PERIODS)
     worse = {case.name: worst([first[f"capture_{case.name}_{phase}"] for phase in PHASES], "vring_rise") for case in work}
