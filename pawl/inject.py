@@ -219,7 +219,8 @@ def settle_deck(setting, fref, ring_amps, start, step):
     lines += [f".meas tran snap{index} find v({node}) at={stop:.9g}" for index, node in enumerate(nodes)]
     return (prologue(setting, f"biasgen onto a ring of {ring_amps * 1e3:.4f} mA at {fref / 1e6:g} MHz")
             + "\n".join(lines) + "\n"
-            + bench.control(f"tran {step:.3g} {stop:.9g} 0 {step:.3g}", "settle.txt v(vring)")), nodes
+            # a few steps past the snapshot, so that rounding cannot leave it outside the run
+            + bench.control(f"tran {step:.3g} {stop + 4 * step:.9g} 0 {step:.3g}", "settle.txt v(vring)")), nodes
 
 
 def settled_bias(text, nodes):
