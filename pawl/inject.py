@@ -182,12 +182,26 @@ def run_steps(setting, makers, steps=None):
         tried = steps or ring_steps(frequency, setting.corner)
         for index, size in enumerate(tried):
             try:
-                return bench.run_deck(setting, name, make(size))
+                return operating(name, make(size))
             except BenchError as problem:
                 if "timestep too small" not in str(problem).lower() or index == len(tried) - 1:
                     raise
                 print(f"{name} stopped at {size * 1e12:.3g} ps; running it at {tried[index + 1] * 1e12:.3g} ps",
                       file=sys.stderr)
+
+    def operating(name, deck):
+        """The deck, and once more with a 1 Gohm shunt on every node if its operating point failed.
+
+        At ff a free run's operating point went singular on div8's and selgen's dynamic nodes.
+        """
+        try:
+            return bench.run_deck(setting, name, deck)
+        except BenchError:
+            log = (setting.folder / name / "log.txt").read_text(errors="replace")
+            if "operating point could not be simulated" not in log:
+                raise
+            print(f"{name} found no operating point; running it with a 1 Gohm shunt on every node", file=sys.stderr)
+            return bench.run_deck(setting, name, deck.replace(".control\n", ".option gmin=1e-10 rshunt=1e9\n.control\n", 1))
 
     with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
         futures = {name: pool.submit(one, name, frequency, make) for name, (frequency, make) in makers.items()}
