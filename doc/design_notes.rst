@@ -56,36 +56,89 @@ instead: with the pump off, the frequency error shows every period as a static e
 8 Tring - Tref, tens of ps against in_window's 5 ps, so in_window would never rise.
 
 The inject bench (``pawl/inject.py``, a command bench of the configuration) checks this capture
-on the ring, div8, selgen and refrx, with vring and vctrl forced. It runs 2.5 and 5.0 GHz with the
-ring 1.5% and 8% fast, in a band that holds each target inside the control range, and raises
-inj_en just after a reference rising edge, as the logic will. A short free run first sets vctrl
-(secant steps until the ring is within 0.15% of its target) and finds the ring's edges, so that
-the reference falls at one of two ring phases. At 0.05 of a ring period ahead of an fb rising edge
-the first-window flop misses that edge and the window opens late (1.6 to 1.75 ring periods after
-the fall at ss); at 0.3 it opens as early as it can and the first hold is longest. A reference
-edge counts as injected when sel is high as refp crosses its middle, sel falls within 150 ps of
-it and the ring makes eight rising edges from half a ring period after it to the next reference
-edge. Two reference periods are checked from the first one after inj_en, in each of the 8 runs.
+on the ring, div8, selgen, refrx and biasgen, with vctrl forced and the pump left out. biasgen is
+clocked by refp, its sel and fbp pins are wired to the ring's, its pump reference (trim 10) runs
+into a stand-in for cpump's input diode, and its timer unit feeds selgen. The ring therefore runs
+from the real regulator, and the first hold at capture, a stall of the ring at the multiplexer,
+lifts vring as it would in the IP. The bench runs 2.5 and 5.0 GHz with the ring 1.5% and 8% fast
+and raises inj_en just after a reference rising edge, as the logic will.
+
+The bench finds its own bands, in the same run. It reads the control range from cpump's window
+comparator, runs the ring free at mid-range on fine codes 0 and 7 of every coarse code, and gives
+each case the band whose mid-range frequency (taken as geometric in fine between the two probes)
+lies nearest its target. Secant steps on vctrl then bring the free ring within 0.15% of the
+target. At tt the bands were coarse 0 fine 5 and coarse 1 fine 0 at 2.5 GHz, and coarse 3 fine 2
+and 3 at 5 GHz, at 0.358 to 0.412 V in a control range of 0.275 to 0.562 V.
+
+biasgen's switched-capacitor bias takes about 100 ns to settle from dc, which the bench's free
+and capture runs, 1 to 54 ns each, cannot each afford. A deck of refrx and biasgen alone under the
+reference (40 periods, with a resistor for a ring of 0.18 mA) settles it first, and every free run
+starts from its last period. The last free run of each case also measures the ring's own supply
+current through a 1 ohm sense resistor, 0.09 to 0.20 mA at tt. A second deck then settles biasgen
+onto a resistor that draws that current, for 72 ns, and the capture runs start from its last
+period. Without that second deck the capture would open on a load step: from 0.18 to 0.09 mA vring
+rises 11 mV in 8 ns at tt and then drifts back with a time constant of some 25 ns (12 mV and
+0.16 mV/ns still 40 ns after the step at ss).
+
+Each capture run places the reference's falling edge at one of two ring phases, from the ring's
+edges in the last free run: 0.05 or 0.3 of a ring period ahead of an fb rising edge. A reference
+edge counts as injected when sel is high as refp crosses its middle, sel falls within 150 ps of it
+and the ring makes eight rising edges from half a ring period after it to the next reference edge.
+Periods are counted from the first reference edge after inj_en. Each case first runs both phases
+over the first capture period, which also gives each phase's first hold (sel rising to the
+reference edge that ends it) and how far vring rose during it. The phase whose first hold lifted
+vring more then runs again over all 16 capture periods. The other phase's later periods are not
+run: from the first injected edge on, the reference restarts the ring in both runs, and the two
+differ only by what the first hold left on vring, of which the longer run has more. The row
+therefore counts 16 periods of one phase and the first of the other in each of the four cases, 68
+in all.
 
 .. list-table:: Inject bench, ``signoff sim signoff/pawl_tune.toml inject``, schematic
    :header-rows: 1
 
    * - Corner
-     - Reference periods not injected
+     - Periods not injected, of 68
+     - Longest first hold (ps)
+     - Largest vring rise in the first hold (mV)
      - CPU-minutes
    * - tt
      - 0
-     - 2.39
+     - 1361
+     - 6.93
+     - 9.75
    * - ss
      - 0
-     - 2.52
+     - 1277
+     - 4.88
+     - 11.8
    * - ff
-     - 0
-     - 2.40
+     - not finished
+     - 1373
+     - 7.87
+     - over 15
 
-Newton stops at steps of 3.4 ps in most ff runs, so ff runs at 2.5 ps, and any run that stops is
-run again at 1 ps. The ss figure includes a second search step for one case, which the band table
-now starts from.
+The tt row comes from the bench with a 40 ns settle deck, the ss and ff rows from the 72 ns one.
+At ff the bench did not finish within its 15 minutes with one worker: its four settle decks
+stopped Newton at 5 ps and ran again at 2 ps, a 16-period run at 2.5 GHz stopped at 2.5 ps and ran
+again at 1.75 ps, and the run was stopped during the 16-period runs. All 8 first periods at ff were
+injected, and the first-hold figures in its row come from those runs.
+
+At tt the first hold lasts 1.25 to 1.36 ns at 2.5 GHz and 0.47 to 0.62 ns at 5 GHz, and vring rises
+4.9 to 6.9 mV and 3.9 to 5.5 mV during it (the tt run above). At 2.5 GHz the 0.05 phase gives the
+longer hold, by about a quarter of a ring period, and at 5 GHz the 0.3 phase. The ring then takes
+every reference edge of the 16 periods, so the rise of vring does not cost a period here. At ss,
+where vring sits at 0.604 V against 0.587 V at tt, the 0.3 phase holds longer in every case (1.26 to
+1.28 ns at 2.5 GHz, 0.60 to 0.61 ns at 5 GHz) and lifts vring by 3.8 to 4.9 mV. At ff the rings
+draw more (0.12 and 0.24 mA) and the first hold lifts vring by 5.4 to 7.9 mV.
+
+We first ran all 16 periods in all 8 runs. That took 13.5 CPU-minutes at tt (standalone run, no
+period missed), of which the 16-period captures took 667 s, 105 s at 2.5 GHz and 60 s at 5 GHz
+each. Under signoff at tt two of those runs stopped Newton at 3.4 ps and ran again at 1 ps, one of
+them for 311 s, and the bench passed its 15-minute limit with one worker. At ff, where the step is
+2.5 ps, the same bench would take some 18 CPU-minutes. Newton stops at steps of 5 ps and more in
+the first ring cycles at 2.5 GHz, and at 3.4 ps at ff, so the step stays at 3.4 ps at tt and ss and
+2.5 ps at ff. A run that stops is run again at 0.7 of its step and then at 1 ps, and a run whose
+operating point fails is run again with a 1 Gohm shunt on every node.
 
 A stopped reference
 -------------------

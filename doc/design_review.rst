@@ -257,3 +257,35 @@ Findings F1 to F10 follow, with the same columns.
        only the fine steps, 800 periods.
      - Logic bench, case coarse_retry, and the lock_time row of the blocks bench (reset to lock
        through pawl_ctrl around each corner's model, worst over targets across the range).
+
+Review of the logic, model and corners
+--------------------------------------
+
+The locked loop, pawl_ctrl, the model and the benches were read again at tt, ss and ff. Findings
+G1 to G11 follow, with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G6
+     - The inject row was judged on an ideal 0.58 V vring and an ideal timer current, over the
+       first two periods after inj_en only, with band codes from a table of an earlier blocks
+       run. An ideal vring cannot show the first hold at capture lifting vring, as biasgen's
+       regulator does.
+     - major
+     - biasgen in every deck of the bench, clocked by refp and started from its clocked state
+       on the case's own ring current. Both ring phases run over the first capture period, and
+       the one whose first hold lifts vring more over all 16. Bands and vctrl come from the
+       bench's own free runs at mid-range and secant steps.
+     - Row inject (``signoff sim``, schematic): 0 of 68 periods missed at tt and ss, in 9.75
+       and 11.8 CPU-minutes. At ff the bench passed its 15-minute limit with one worker, after
+       its 8 first periods were all injected (*open*). The first hold lasts up to 1.37 ns and
+       lifts vring by up to 7.9 mV (ff). All 16 periods in all 8 runs missed none at tt
+       (standalone run, 13.5 CPU-minutes) but passed the limit under signoff.
+       ``tests/test_inject.py`` counts a miss at period 12 of 16 and fails a cut record.

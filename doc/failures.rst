@@ -276,6 +276,39 @@ Inject bench
   small" at node c0) with either multiplexer, for coarse 3 fine 0 and for coarse 2 fine 3 near
   0.49 V. A gmin of 1e-10 with a 1 Gohm shunt got one run through at 0.46 V but not the next at
   0.49 V, so the emulated-lock figures below have no ff column.
+- With biasgen in the bench and all 16 capture periods checked (review G6), the capture runs were
+  first started from biasgen's state on a resistor for a ring of 0.18 mA. The rings draw 0.09 to
+  0.20 mA, so every capture would have opened on a load step, and a 16 ns deck that settled
+  biasgen onto each ring's current left vring still moving 4 mV in its last two reference periods
+  at tt (2.5 GHz, 1.5% fast): vring rises 11 mV in 8 ns after the step and comes back over some
+  40 ns. The settle deck then ran 48 ns.
+- The same bench at tt took 13.5 CPU-minutes (standalone run, one worker), against 2.3 with two
+  periods and an ideal vring. The eight 16-period capture runs take 667 s of it (105 s at
+  2.5 GHz and 60 s at 5 GHz each). Steps of 5 to 7 ps at 2.5 GHz stop Newton at 0.24 to 0.98 ns
+  (tt, capture and free decks), also with a 20 or 200 fF pad or a 1 ohm source on ref_in, with
+  gear and with a 1 Gohm shunt on every node, and trap with an xmu of 0.4 stopped at 2.8 ns. At ff
+  3.4 ps stopped a 5 GHz capture at 1.9 ns and a 2.5 GHz one at 9.5 ns, and 3.4 ps with a 20 fF
+  pad at 0.77 ns, so ff stays at 2.5 ps.
+- Under ``signoff sim`` at tt the same bench did not finish within its 15 minutes: two capture runs
+  stopped Newton at 3.4 ps and ran again at 1 ps, one of them for 311 s. The bench now runs both
+  phases over the first two periods and only the phase whose first hold lifts vring more over all
+  16, and a run that stops is tried at 0.7 of its step before 1 ps. That met the row at tt in
+  12.1 CPU-minutes, with two runs at 2.38 ps, which would have left ff (all at 2.5 ps) at about
+  15 minutes. The other phase now runs over the first period only, and the settle deck ran 40 ns.
+- At ss the 40 ns settle deck left vring moving 0.69 mV over its last two reference periods
+  (2.5 GHz), over the bench's 0.5 mV, and the bench stopped: the drift back after the load step
+  has a time constant of some 25 ns there. The settle deck now runs 72 ns.
+- The first 72 ns settle deck at ss failed every snapshot measure ("out of interval"): the
+  snapshot fell on the run's last time point, which rounding put just before it. The deck now
+  runs four steps past its snapshot.
+- At ff the first free run of the 5 GHz, 1.5% fast case (coarse 2 fine 2, 0.435 V) found no
+  operating point: the matrix went singular on div8's and selgen's dynamic nodes. A deck whose
+  operating point fails now runs once more with a 1 Gohm shunt on every node, which got that deck
+  through. No tt or ss deck needed it.
+- With that, the bench at ff under ``signoff sim`` (one worker) passed its 15-minute limit: the four
+  settle decks stopped Newton at 5 ps and ran again at 2 ps, a 16-period run at 2.5 GHz stopped at
+  2.5 ps and ran again at 1.75 ps, and the 16-period runs did not finish. The 8 first-period runs
+  at ff were all injected. The inject row has no ff figure from this bench yet.
 
 Stopped reference
 -----------------
