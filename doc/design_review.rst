@@ -257,60 +257,36 @@ Findings F1 to F10 follow, with the same columns.
        only the fine steps, 800 periods.
      - Logic bench, case coarse_retry, and the lock_time row of the blocks bench (reset to lock
        through pawl_ctrl around each corner's model, worst over targets across the range).
-   * - G5
-     - The first error after the step is the step itself and also the peak that
-       model_error_pct divides by, so a model whose G is 25% high or 20% low still agrees
-       within 20%.
+
+Review of the logic, model and corners
+--------------------------------------
+
+A third reading covered the logic, the loop model and the corner runs after the loop locked at tt,
+ss and ff (findings G1 to G11), with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - With one reference pulse missing in lock, vring rises 10 to 17 mV while the ring waits a
+       whole period, the next period runs 31 to 41 ps fast and the loop moves vctrl 15 to 16 mV.
+       At 312.5 MHz at tt and 370 to 520 MHz at ff the select time-out releases the ring 0.1 to
+       0.8 ns before the next reference edge, and the next eighth edge is compared that early.
      - major
-     - The loop bench prints model_gain_error_pct, the difference of the model's summed step
-       response from the transistors' sum, from the second period after the step on, as a
-       share of the transistors' sum (row agreement_gain).
-     - ``tests/test_loop_start.py``: the model against its own response with G scaled by 1.25
-       reads 26.7% and by 0.8 reads 33.3% (fail), by 1.0 reads 0 (pass), and a record with a
-       missing error after the step gives no figure. Loop bench at tt, schematic: 3.4%.
-   * - G8
-     - lock_sign was judged on the ten periods after the 2% step, not at pull-in, where the
-       error is about 100 ps and the pump has least headroom.
-     - minor
-     - wrong_corrections counts the first ten periods after the pump turns on and the first
-       ten after the step.
-     - ``tests/test_lockrun.py``: a wrong-way period in either window, in both, and a missing
-       charge at pull-in. Loop bench at tt, schematic: 0 wrong-way periods, pull-in from
-       119 ps.
-   * - G9
-     - Bandwidth and phase margin were read at the two ends of the middle 80%, up to 14 mV
-       outside the ramp's fit, and overlap was checked only within a coarse code, so a gap
-       between coarse codes passed.
-     - minor
-     - Ramps run 5% past vlo and vhi and the fit covers the middle 80%. The tracking rows take
-       11 points across it in every kept band, at the reference the ring locks to, and must
-       reach 312.5 and 625 MHz. Overlap pairs every band with its neighbour in frequency
-       across coarse codes.
-     - ``tests/test_bench.py`` (a gap between coarse codes, unequal neighbours in both
-       orders, a ramp short of the middle 80%) and ``tests/test_model.py`` (a worst case
-       between the ends). Blocks bench at tt, schematic and model: bw_max 7.49% against 7.37%
-       at the ends, overlap 57.6%. At ss the least overlap, 45.7%, lies between coarse 1 and 2.
-   * - G10
-     - Pushing was read 3 to 6 ns after the ring started, while vring still drifted, and with
-       the band code pins on the nominal supply.
-     - minor
-     - Decks at +1% and -1% from their own operating points, code pins on the pushed supply,
-       read at 10 to 12 ns and checked against 8 to 10 ns within 0.01 %/%; the figure is the
-       larger magnitude.
-     - ``tests/test_bench.py`` (larger of up and down in either order, an unsettled pair
-       fails). Blocks bench, schematic: -0.043 and -0.042 %/% at tt, +0.030 and +0.058 %/%
-       at ss. A hand run at ss read 0.062 %/% at 3 ns and 0.087 settled.
-   * - G11
-     - The logic bench ran on band tables written before selgen changed, and its reason said
-       it made them itself.
-     - minor
-     - ``make tables`` records the tables from the blocks bench with a source field, the
-       logic bench's reason says they are recorded inputs, and the blocks bench prints
-       table_drift_pct.
-     - ``tests/test_parameters.py`` (a known drift in either order, a missing, garbled or
-       foreign table fails, tables from a run folder). ``make tables`` on the tt blocks run;
-       drift 0.038% at tt. The committed tables stay those of the older run until
-       ``make tables`` is run on the merged circuits.
+     - biasgen sinks a copy of its pass device's current while sel and fbp are both high, and
+       the pass device is cut to 320 fins. cpump's ``skip`` latch keeps the window after a
+       time-out from committing. pawl_ctrl's side (not counting that period) is separate.
+     - ``benches/stopped_reference.sp``, one pulse missing, schematic: vring rises 1.0 to
+       2.7 mV; vctrl moves 6.9, 8.9 and 11.5 mV at tt (625, 450, 312.5 MHz) and 10.3 mV
+       at ff and 625 MHz, with 3 to 7 periods outside 5 ps, lock held. Still missed at 312.5 MHz
+       tt and 625 MHz ff, through the restore after the time-out (*pending*,
+       missing_pulse_lock; ``doc/failures.rst``). ff at 450 and 312.5 MHz not run.
    * - G1 (logic)
      - After a missing reference pulse the next window's comparison says nothing about the
        loop, because the ring was released early by selgen's time-out or stalled with vring
@@ -326,84 +302,6 @@ Findings F1 to F10 follow, with the same columns.
        the gap are one timed-out period (two at ff from 312.5 MHz), one period passed over and
        then good ones, and the RTL's miss count equals the lock rule's. ``make lint`` and the
        Icarus reset test (unknown_outputs 0) with the new port.
-   * - G7
-     - Three logic bench cases could not fail: the stale in_window case stopped the
-       reference, so lock could not rise anyway, the lock-count check dropped two periods
-       against the RTL's three and compared float plant times with integer simulation times,
-       and no case reached the third retry or the 192-period recapture.
-     - major
-     - A plant mode in which in_window keeps its value at a lone eighth edge, with a case in
-       which every window times out while the reference runs and in_window stays high, from
-       pull-in and from lock. The lock check classifies every period on integer edge times by
-       the lock rule and drops three periods. A case with an 8 ps static error.
-     - Logic bench, cases stale_in_window, static_error_beyond_window and the lock check of
-       every case. Each slip applied to a copy of the RTL fails the bench at tt, ss and ff
-       (``python -m pawl.logic --slip``, patches in ``tests/cases/``): the window guard removed
-       fails both stale_in_window cases, lock after 63 periods fails 92 of 96 cases, and
-       retries not counted fails static_error_beyond_window (and unreachable below the bands at
-       ff). ``tests/test_logic_slips.py``
-       repeats each at tt on the cases named.
-   * - G9 (lock time)
-     - lock_us came from 11 targets at one div8 phase and had 14% margin (2.55 us), so one
-       retry during reset to lock would break it.
-     - minor
-     - lock_us over targets in 0.5% steps from -1% to +1% around every coarse boundary at four
-       div8 phases. Bias wait 16 periods, 1 period of settling a step, the count's acknowledge
-       one div8 period earlier, and no gate wait when the gate was closed: 69 periods a step
-       instead of 74. A retry that steps coarse down counts fine 7 first and keeps it under 70,
-       and never steps back up.
-     - ``pawl.logic.lock_figures`` on the band tables in ``tests/cases`` (model with
-       pawl_ctrl in Icarus): tt 2.37 us, ff 1.70 us, ss 2.85 us, no false lock. The 2.4 us
-       aim is missed at ss by one target, 3.439 GHz, where the search keeps coarse 2 fine 0,
-       which cannot reach it, and locks after a coarse retry (``doc/failures.rst``,
-       lock_us). Logic bench, case coarse_down_retry.
-
-Review of the logic, model and corners
---------------------------------------
-
-A third reading covered the logic, the loop model and the corner runs. Its findings use the same
-columns.
-The locked loop, the logic, the model and the benches were read again at tt, ss and ff. Findings
-G2 and G3 follow, with the same columns.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 10 28 22
-
-   * - ID
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run
-   * - G4
-     - At ss with vctrl at vhi the up source is in triode, so the balance amplifier's offset and a
-       shift of the dn current reach up against dn: about 8% sigma, 1.5 ps of static error with
-       the 19 ps reset, where the loop locks.
-     - major
-     - Reference chain, balance pair and mirror at four times the fins at their own lengths. A
-       384-fin up source and 40-fin up switches keep 95 mV across the source at vhi at ss. The up
-       drivers and the dnb trim are set for the zero-skew charge.
-     - ``benches/pfd_pump.sp``: zero-skew charge -0.28 to 0.44 ps at vlo, mid and vhi at tt, ss
-       and ff (0.61 ps at ss and vhi before). ``make pump-seeds`` (ss, 0.8 of vdd, 10 seeds,
-       schematic): static error from the current spread 0.86 ps sigma, worst -1.72 ps, and
-       0.68 ps sigma with cpump drawn alone. The zero-skew charge spreads -3.8 to +3.0 ps with
-       the pfd drawn, -0.89 to +1.53 ps without. Loop bench at tt (schematic): -39.2 dBc,
-       settled error 0.068 ps, 0.348 mW. Its model comparison gave no figure (``doc/failures.rst``).
-       The spur_mismatch row over pfd, cpump, mux_stage and refrx is *pending*.
-   * - G1
-     - With one reference pulse missing in lock, vring rises 10 to 17 mV while the ring waits a
-       whole period, the next period runs 31 to 41 ps fast and the loop moves vctrl 15 to 16 mV.
-       At 312.5 MHz at tt and 370 to 520 MHz at ff the select time-out releases the ring 0.1 to
-       0.8 ns before the next reference edge, and the next eighth edge is compared that early.
-     - major
-     - biasgen sinks a copy of its pass device's current while sel and fbp are both high, and
-       the pass device is cut to 320 fins. cpump's ``skip`` latch keeps the window after a
-       time-out from committing. pawl_ctrl's side (not counting that period) is separate.
-     - ``benches/stopped_reference.sp``, one pulse missing, schematic: vring rises 1.0 to
-       2.7 mV; vctrl moves 6.9, 8.9 and 11.5 mV at tt (625, 450, 312.5 MHz) and 10.3 mV
-       at ff and 625 MHz, with 3 to 7 periods outside 5 ps, lock held. Still missed at 312.5 MHz
-       tt and 625 MHz ff, through the restore after the time-out (*pending*,
-       missing_pulse_lock; ``doc/failures.rst``). ff at 450 and 312.5 MHz not run.
    * - G2
      - Since the multiplexer was rebuilt, sel and selb each drive 64 fins of select gates, while
        selgen's 8-fin output inverters were sized for 28 fins and ``benches/div8_selgen.sp``
@@ -432,3 +330,120 @@ G2 and G3 follow, with the same columns.
        0.3609 at 312.5 MHz for 00 and 11, the trims within 0.0001 of each other. At 625 MHz and
        trim 10 it is 0.420 at ss, 0.419 at ff. The next reference edge after a missing pulse
        comes at least a period after sel rose.
+   * - G4
+     - At ss with vctrl at vhi the up source is in triode, so the balance amplifier's offset and a
+       shift of the dn current reach up against dn: about 8% sigma, 1.5 ps of static error with
+       the 19 ps reset, where the loop locks.
+     - major
+     - Reference chain, balance pair and mirror at four times the fins at their own lengths. A
+       384-fin up source and 40-fin up switches keep 95 mV across the source at vhi at ss. The up
+       drivers and the dnb trim are set for the zero-skew charge.
+     - ``benches/pfd_pump.sp``: zero-skew charge -0.28 to 0.44 ps at vlo, mid and vhi at tt, ss
+       and ff (0.61 ps at ss and vhi before). ``make pump-seeds`` (ss, 0.8 of vdd, 10 seeds,
+       schematic): static error from the current spread 0.86 ps sigma, worst -1.72 ps, and
+       0.68 ps sigma with cpump drawn alone. The zero-skew charge spreads -3.8 to +3.0 ps with
+       the pfd drawn, -0.89 to +1.53 ps without. Loop bench at tt (schematic): -39.2 dBc,
+       settled error 0.068 ps, 0.348 mW. Its model comparison gave no figure (``doc/failures.rst``).
+       The spur_mismatch row over pfd, cpump, mux_stage and refrx is *pending*.
+   * - G5
+     - The first error after the step is the step itself and also the peak that
+       model_error_pct divides by, so a model whose G is 25% high or 20% low still agrees
+       within 20%.
+     - major
+     - The loop bench prints model_gain_error_pct, the difference of the model's summed step
+       response from the transistors' sum, from the second period after the step on, as a
+       share of the transistors' sum (row agreement_gain).
+     - ``tests/test_loop_start.py``: the model against its own response with G scaled by 1.25
+       reads 26.7% and by 0.8 reads 33.3% (fail), by 1.0 reads 0 (pass), and a record with a
+       missing error after the step gives no figure. Loop bench at tt, schematic: 3.4%.
+   * - G6
+     - The inject row was judged on an ideal 0.58 V vring and an ideal timer current, over the
+       first two periods after inj_en only, with band codes from a table of an earlier blocks
+       run. An ideal vring cannot show the first hold at capture lifting vring, as biasgen's
+       regulator does.
+     - major
+     - biasgen in every deck of the bench, clocked by refp and started from its clocked state
+       on the case's own ring current. Both ring phases run over the first capture period, and
+       the one whose first hold lifts vring more over all 16. Bands and vctrl come from the
+       bench's own free runs at mid-range and secant steps.
+     - Row inject (``signoff sim``, schematic): 0 of 68 periods missed at tt and ss, in 9.75
+       and 11.8 CPU-minutes. At ff the bench passed its 15-minute limit with one worker, after
+       its 8 first periods were all injected (*open*). The first hold lasts up to 1.37 ns and
+       lifts vring by up to 7.9 mV (ff). All 16 periods in all 8 runs missed none at tt
+       (standalone run, 13.5 CPU-minutes) but passed the limit under signoff.
+       ``tests/test_inject.py`` counts a miss at period 12 of 16 and fails a cut record.
+   * - G7
+     - Three logic bench cases could not fail: the stale in_window case stopped the
+       reference, so lock could not rise anyway, the lock-count check dropped two periods
+       against the RTL's three and compared float plant times with integer simulation times,
+       and no case reached the third retry or the 192-period recapture.
+     - major
+     - A plant mode in which in_window keeps its value at a lone eighth edge, with a case in
+       which every window times out while the reference runs and in_window stays high, from
+       pull-in and from lock. The lock check classifies every period on integer edge times by
+       the lock rule and drops three periods. A case with an 8 ps static error.
+     - Logic bench, cases stale_in_window, static_error_beyond_window and the lock check of
+       every case. Each slip applied to a copy of the RTL fails the bench at tt, ss and ff
+       (``python -m pawl.logic --slip``, patches in ``tests/cases/``): the window guard removed
+       fails both stale_in_window cases, lock after 63 periods fails 92 of 96 cases, and
+       retries not counted fails static_error_beyond_window (and unreachable below the bands at
+       ff). ``tests/test_logic_slips.py``
+       repeats each at tt on the cases named.
+   * - G8
+     - lock_sign was judged on the ten periods after the 2% step, not at pull-in, where the
+       error is about 100 ps and the pump has least headroom.
+     - minor
+     - wrong_corrections counts the first ten periods after the pump turns on and the first
+       ten after the step.
+     - ``tests/test_lockrun.py``: a wrong-way period in either window, in both, and a missing
+       charge at pull-in. Loop bench at tt, schematic: 0 wrong-way periods, pull-in from
+       119 ps.
+   * - G9
+     - Bandwidth and phase margin were read at the two ends of the middle 80%, up to 14 mV
+       outside the ramp's fit, and overlap was checked only within a coarse code, so a gap
+       between coarse codes passed.
+     - minor
+     - Ramps run 5% past vlo and vhi and the fit covers the middle 80%. The tracking rows take
+       11 points across it in every kept band, at the reference the ring locks to, and must
+       reach 312.5 and 625 MHz. Overlap pairs every band with its neighbour in frequency
+       across coarse codes.
+     - ``tests/test_bench.py`` (a gap between coarse codes, unequal neighbours in both
+       orders, a ramp short of the middle 80%) and ``tests/test_model.py`` (a worst case
+       between the ends). Blocks bench at tt, schematic and model: bw_max 7.49% against 7.37%
+       at the ends, overlap 57.6%. At ss the least overlap, 45.7%, lies between coarse 1 and 2.
+   * - G9 (lock time)
+     - lock_us came from 11 targets at one div8 phase and had 14% margin (2.55 us), so one
+       retry during reset to lock would break it.
+     - minor
+     - lock_us over targets in 0.5% steps from -1% to +1% around every coarse boundary at four
+       div8 phases. Bias wait 16 periods, 1 period of settling a step, the count's acknowledge
+       one div8 period earlier, and no gate wait when the gate was closed: 69 periods a step
+       instead of 74. A retry that steps coarse down counts fine 7 first and keeps it under 70,
+       and never steps back up.
+     - ``pawl.logic.lock_figures`` on the band tables in ``tests/cases`` (model with
+       pawl_ctrl in Icarus): tt 2.37 us, ff 1.70 us, ss 2.85 us, no false lock. The 2.4 us
+       aim is missed at ss by one target, 3.439 GHz, where the search keeps coarse 2 fine 0,
+       which cannot reach it, and locks after a coarse retry (``doc/failures.rst``,
+       lock_us). Logic bench, case coarse_down_retry.
+
+   * - G10
+     - Pushing was read 3 to 6 ns after the ring started, while vring still drifted, and with
+       the band code pins on the nominal supply.
+     - minor
+     - Decks at +1% and -1% from their own operating points, code pins on the pushed supply,
+       read at 10 to 12 ns and checked against 8 to 10 ns within 0.01 %/%; the figure is the
+       larger magnitude.
+     - ``tests/test_bench.py`` (larger of up and down in either order, an unsettled pair
+       fails). Blocks bench, schematic: -0.043 and -0.042 %/% at tt, +0.030 and +0.058 %/%
+       at ss. A hand run at ss read 0.062 %/% at 3 ns and 0.087 settled.
+   * - G11
+     - The logic bench ran on band tables written before selgen changed, and its reason said
+       it made them itself.
+     - minor
+     - ``make tables`` records the tables from the blocks bench with a source field, the
+       logic bench's reason says they are recorded inputs, and the blocks bench prints
+       table_drift_pct.
+     - ``tests/test_parameters.py`` (a known drift in either order, a missing, garbled or
+       foreign table fails, tables from a run folder). ``make tables`` on the tt blocks run;
+       drift 0.038% at tt. The committed tables stay those of the older run until
+       ``make tables`` is run on the merged circuits.

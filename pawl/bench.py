@@ -740,7 +740,9 @@ def window_deck(setting):
     lines = ["Vsupply vdd 0 {vdd}", f"Iref iref 0 {IREF_NOMINAL}",
              "Xpump 0 vdd 0 vdd iref 0 0 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump", "Xfilter vcp vctrl 0 lfilter",
              f"Vforce vctrl 0 pwl(0 {low} {length:.6g} {high})",
-             "Clo vc_lo 0 1f", "Chi vc_hi 0 1f"]
+             "Clo vc_lo 0 1f", "Chi vc_hi 0 1f",
+             # cpump's skip latch, with win held low, left the ff operating point without a solution
+             ".option gmin=1e-10 rshunt=1e9"]
     return (prologue(setting, "window comparator thresholds") + "\n".join(lines) + "\n"
             + ".save v(vctrl) v(vc_lo) v(vc_hi)\n"
             + control(f"tran 20p {length:.6g} 0 20p", "window.txt v(vctrl) v(vc_lo) v(vc_hi)"))
