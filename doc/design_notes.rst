@@ -555,13 +555,38 @@ Blocks
        restored from the dummy node after a time-out, a preset divider with a middle and a fast
        tap, and a window comparator on a vdd ladder.
    * - lfilter
-     - 10 fF on vcp, 5 kohm to vctrl, 350 fF on vctrl.
+     - 10 fF on vcp, 5 kohm to vctrl, 470 fF on vctrl.
    * - biasgen
      - Ring supply regulator (pMOS pass device, error amplifier, beta-multiplier reference) at
        about 0.58 V, and a switched-capacitor pump reference clocked by the reference.
    * - outbuf
      - Differential-to-single-ended converter with an output gate retimed to the ring, driving
        10 fF.
+
+We tried to make the four ring stages drive and load their outputs alike. In mux_stage each
+output is driven through a 16-fin select device from a node that carries 11 fins of input drains,
+and it also carries the two select devices of the idle path, held off, with that path's drains
+behind them. The committed delay_stage drives both outputs through one shared pair of 18-fin rail
+devices, and its idle dummy has an nMOS turned on at outp and a pMOS turned on at outn, so the two
+outputs see different loads that change with their level. A delay stage that copied the
+multiplexer's stack (its own 16-fin pass device on each output, gate tied on, and a pair of 16-fin
+devices held off with 11 fins of drain behind them) brought the rising and falling delays of one
+stage from up to 3.7 ps apart to within 0.01 ps in a free ring at tt (``ring.sp`` at fine 4,
+vctrl 0.43 V, schematic). It also slowed the low coarse codes most, and the blocks bench at ss on
+the merged circuits then gave only 5.1% overlap between coarse 1 at fine 7 (top 3.30 GHz) and
+coarse 2 at fine 0 (bottom 3.29 GHz). That stage was taken out again, so the stages are still not
+matched, and the coarse legs have to be resized with the matched stage (``signoff/pending``,
+stage_matching).
+
+selgen's sel and selb each drive the multiplexer's 64 fins of select gates, and sel also takes
+div8's reset input (4 fins) and biasgen's stall input (2 fins). Their output inverters are nfin=20
+behind nfin=6 pre-drivers, sized from the 8-fin drivers that were chosen for 28 fins.
+``benches/div8_selgen.sp`` now loads them with a real mux_stage and the first delay stage, drives
+fbp and fbn from a delay stage, and takes refp and refn from refrx on biasgen's vring, with the rest
+of the ring a digital delay from the multiplexer's output back to that last stage.
+Every check of the deck passed at tt and ss (625 MHz, reset trim, schematic). At ff every measured
+check passed, but the run reports one failure: its calibration transient stopped with "timestep
+too small" at a reference edge (3.61 ns), and again on its rerun, after the periods it reads.
 
 Pump matching
 -------------
@@ -578,29 +603,6 @@ source has no headroom left to follow it.
 We found the devices that matter by giving one device at a time +15 mV of ``delvtrand`` in the
 committed pump, before the change, and reading ``benches/pfd_pump.sp``'s current case at 0.8 of vdd
 at ss (schematic, up against dn 15 to 35 ps into a long pulse, -0.66% with no draw):
-The four ring stages drive and load their outputs alike. In mux_stage each output is driven through
-a 16-fin select device from a node that carries 11 fins of input drains, and it also carries the
-two select devices of the idle path, held off, with that path's drains behind them. delay_stage
-copies this: each output has its own 16-fin pass device, gate tied on, in front of its drivers, and
-a pair of 16-fin devices held off with 11 fins of drain behind them. The earlier delay stage drove
-both outputs through one shared pair of 18-fin rail devices, and its idle dummy had an nMOS turned
-on at outp and a pMOS turned on at outn, so the two outputs saw different loads that changed with
-their level. In a free ring at tt (``ring.sp`` at fine 4, vctrl 0.43 V, fbp read by one nfin=8
-inverter a side, as in ``benches/ring_free.sp``, schematic) the rising and falling delays of one
-delay stage were up to 3.7 ps apart at coarse 0 and 1.9 ps at coarse 3. They now agree within
-0.01 ps, and the two delay stages between the multiplexer and fbp are within 2% of each other
-(22.2 and 22.6 ps at coarse 3). The multiplexer's delay is 23.4 ps there, 5% longer, because its
-input fbp carries the readers and has slower edges than the other stage inputs.
-
-selgen's sel and selb each drive the multiplexer's 64 fins of select gates, and sel also takes
-div8's reset input (4 fins) and biasgen's stall input (2 fins). Their output inverters are nfin=20
-behind nfin=6 pre-drivers, sized from the 8-fin drivers that were chosen for 28 fins.
-``benches/div8_selgen.sp`` now loads them with a real mux_stage and the first delay stage, drives
-fbp and fbn from a delay stage, and takes refp and refn from refrx on biasgen's vring, with the rest
-of the ring a digital delay from the multiplexer's output back to that last stage.
-Every check of the deck passed at tt and ss (625 MHz, reset trim, schematic). At ff every measured
-check passed, but the run reports one failure: its calibration transient stopped with "timestep
-too small" at a reference edge (3.61 ns), and again on its rerun, after the periods it reads.
 
 .. list-table::
    :header-rows: 1
@@ -1010,63 +1012,54 @@ spread 1.99, pushing +0.030 %/% up and +0.058 %/% down on band (2, 7) at 5.04 GH
 window read 0.027 and 0.055), and ``table_drift_pct`` 0.108%. From the model: bw_min 2.30%,
 bw_max 6.03%, pm_min 79.2 degrees, lock_us 2.57 and no false lock. It took 6.0 CPU-minutes. The
 blocks bench was not run at ff.
-The delay stage now copies the multiplexer's output stack (see Blocks), which slows every band. The
-blocks bench at tt (``python -m pawl.bench blocks --corner tt``, outside signoff, schematic) gives
-a lowest band of 1.73 GHz, a highest of 6.88 GHz, a least overlap of 58.1%, a worst gain spread
-of 1.52 and a pushing of 0.051 %/%, against 1.78 GHz, 7.08 GHz, 56.7%, 1.79 and 0.078 before. The
-band edges moved down by 0.0 to 5.1%, most at coarse 0 and at high fine codes, least at coarse 3
-and fine 0. The overlap of coarse 1 with coarse 2 shrank most: coarse 1 at fine 7 now reaches
-3.96 GHz against coarse 2's lowest 3.77 GHz (before 4.15 and 3.80 GHz). The new band table at tt,
-in GHz over the rated range:
+On the merged circuits (selgen's new drivers, biasgen's stall sink and 320-fin pass device, the
+resized pump and lfilter's 470 fF, with the committed delay_stage), the blocks bench outside
+signoff (``PAWL_JOBS=2 python -m pawl.bench blocks --corner X``, schematic and model) gives:
 
-.. list-table:: Blocks bench bands at tt, schematic
+.. list-table:: Blocks bench on the merged circuits
    :header-rows: 1
 
-   * - Coarse
-     - Fine 0
-     - Fine 1
-     - Fine 2
-     - Fine 3
-     - Fine 4
-     - Fine 5
-     - Fine 6
-     - Fine 7
-   * - 0
-     - 1.73 to 1.92
-     - 1.80 to 2.01
-     - 1.88 to 2.10
-     - 1.97 to 2.21
-     - 2.06 to 2.33
-     - 2.17 to 2.47
-     - 2.30 to 2.62
-     - 2.43 to 2.80
-   * - 1
-     - 2.47 to 2.75
-     - 2.57 to 2.87
-     - 2.68 to 3.00
-     - 2.80 to 3.15
-     - 2.94 to 3.32
-     - 3.08 to 3.51
-     - 3.25 to 3.72
-     - 3.44 to 3.96
-   * - 2
-     - 3.77 to 4.21
-     - 3.92 to 4.39
-     - 4.09 to 4.60
-     - 4.27 to 4.82
-     - 4.46 to 5.07
-     - 4.68 to 5.35
-     - 4.92 to 5.66
-     - 5.19 to 6.02
-   * - 3
-     - 4.34 to 4.84
-     - 4.51 to 5.05
-     - 4.69 to 5.28
-     - 4.90 to 5.53
-     - 5.12 to 5.82
-     - 5.36 to 6.13
-     - 5.63 to 6.48
-     - 5.93 to 6.88
+   * - Corner
+     - Bands (GHz)
+     - Least overlap
+     - Gain spread
+     - Pushing (%/%)
+     - Bandwidth (% of fref)
+     - Phase margin
+     - lock_us
+     - CPU-minutes
+   * - tt
+     - 1.77 to 7.01
+     - 58.2%
+     - 1.66
+     - 0.039
+     - 2.79 to 8.07
+     - 77.5 deg
+     - 2.39
+     - 9.9
+   * - ss
+     - 1.59 to 5.72
+     - 34.1%
+     - 1.74
+     - 0.033
+     - 2.65 to 7.05
+     - 77.9 deg
+     - 2.41
+     - 9.0
+   * - ff
+     - 1.94 to 8.38
+     - 62.6%
+     - 1.37
+     - 0.049
+     - 3.55 to 8.04
+     - 77.5 deg
+     - 1.72
+     - 12.2
+
+The three runs shared the machine with other simulations, so their CPU times read high. The ss
+bands lie up to 5.3% below the tables recorded before the merge (``table_drift_pct``), most at the
+top codes, where the ring draws most current from the smaller pass device. ``make tables`` then
+recorded these three runs for the logic bench.
 
 The start of a loop run
 -----------------------
