@@ -57,9 +57,6 @@ Rring vring 0 3.25k
 Xpump 0 vdd 0 vdd iref 0 vdd 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump
 Xfilter vcp vctrl 0 lfilter
 Vforce vctrl 0 {vctrl}
-* The pump's floating nodes need a guess for the operating point at ff.
-.nodeset v(xpump.dummy)={vctrl} v(xpump.spill)={vctrl} v(xpump.src_n)={vctrl} v(xpump.src_p)={vctrl}
-.nodeset v(xpump.bias_p)=0.67 v(xpump.comp_mid)=0.67 v(xpump.bal_load)=0.65 v(xpump.bal_tail)=0.41
 
 .else
 
@@ -181,7 +178,7 @@ Shold_vcp xip.vcp hold_vctrl release 0 bench_switch
 .ic v(xip.xbias.start)={start_start} v(xip.xbias.bias_n)={bias_n_start} v(xip.xbias.bias_p)={bias_p_start}
 .ic v(xip.xbias.mirror)={mirror_start} v(xip.xbias.tail)={tail_start}
 .ic v(xip.xpump.bias_p)={pump_bias_p_start} v(xip.xpump.comp_mid)={pump_comp_mid_start} v(xip.xpump.bias_n)={pump_bias_n_start}
-.ic v(xip.xpump.dummy)={vctrl} v(xip.xpump.spill)={vctrl} v(xip.xpump.sample)={vctrl} v(xip.vcp)={vctrl} v(vctrl)={vctrl}
+.ic v(xip.xpump.dummy)={vctrl} v(xip.xpump.sample)={vctrl} v(xip.vcp)={vctrl} v(vctrl)={vctrl}
 .ic v(xip.xpump.held)=0 v(xip.xpump.heldb)={vdd} v(xip.xpump.hold)=0 v(xip.xpump.holdb)={vdd}
 .ic v(xip.xpump.carry)=0 v(xip.xpump.carryb)={vdd} v(xip.xpump.skip)=0 v(xip.xpump.skipb)={vdd}
 .ic v(xip.xbias.stallb)={vdd} v(xip.xbias.stall)=0 v(xip.xbias.stall_late)=0 v(xip.xbias.sinkb)={vdd}
@@ -401,7 +398,7 @@ foreach level 0 1 2
   end
   if $level = 2
     wrdata missing.txt v(xip.vring) v(xip.sel) v(xip.xbias.drive) v(vctrl) v(xip.vcp) v(xip.xpump.dummy) v(xip.win) v(timeout) v(xip.refp) v(xip.fbp) v(cp_en) v(xip.up) v(xip.dn) v(q)
-    wrdata sample_missing.txt v(xip.xpump.sample) v(xip.xpump.spill) v(xip.xpump.bias_p) v(xip.xpump.held) v(xip.xpump.hold) v(xip.xpump.commit) v(xip.xbias.sinkb) v(xip.xbias.sink_gate) i(vsupply)
+    wrdata sample_missing.txt v(xip.xpump.sample) v(xip.xpump.held) v(xip.xpump.hold) v(xip.xpump.commit) v(xip.xbias.sinkb) v(xip.xbias.sink_gate) i(vsupply)
   end
 
   * detector error of the three windows with the pump on

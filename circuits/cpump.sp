@@ -32,19 +32,9 @@ Nmp_src src_p bias_p vdd vdd pmos_lvt nfin=384 l=84n
 * The up switches are wide so that the up source keeps about 100 mV at vhi
 * at ss, where it is in triode and its current follows its drain voltage.
 Nmp_up_out sample gate_up_out src_p vdd pmos_lvt nfin=40 l=21n
-Nmp_up_dummy spill gate_up_dummy src_p vdd pmos_lvt nfin=40 l=21n
+Nmp_up_dummy dummy gate_up_dummy src_p vdd pmos_lvt nfin=40 l=21n
 Nmn_dn_out sample gate_dn_out src_n vss nmos_lvt nfin=16 l=21n
-Nmn_dn_dummy spill gate_dn_dummy src_n vss nmos_lvt nfin=16 l=21n
-
-* spill switch, dummy switches to dummy while win is low
-* While win is high the current that is not steered to the sample stays on
-* the switches' own drains, so the balance amplifier sees no error. A window
-* that waits for a missing edge otherwise ran dummy to the rail, and the
-* amplifier wound bias_p until well after the restore. On reconnection only
-* the drains' charge reaches dummy, and in lock that is the same charge as
-* before.
-Nmn_spill spill winb dummy vss nmos_lvt nfin=4 l=21n
-Nmp_spill spill win dummy vdd pmos_lvt nfin=4 l=21n
+Nmn_dn_dummy dummy gate_dn_dummy src_n vss nmos_lvt nfin=16 l=21n
 
 * dummy node
 * Both currents meet here whenever they are not steered to vcp. The balance
@@ -76,8 +66,8 @@ Nmp_restore sample restoreb dummy vdd pmos_lvt nfin=2 l=21n
 * drops cp_en, so vctrl holds and the sampling node waits on dummy. The preset
 * also clears it, which gives it a defined state at power-up. Small devices,
 * as it changes at most once a period.
-Nmn_win_inv winb win vss vss nmos_lvt nfin=2 l=21n
-Nmp_win_inv winb win vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_win_inv winb win vss vss nmos_lvt nfin=1 l=21n
+Nmp_win_inv winb win vdd vdd pmos_lvt nfin=1 l=21n
 Nmn_held_preset heldb preset_b held_mid vss nmos_lvt nfin=2 l=21n
 Nmn_held_to held_mid timeout vss vss nmos_lvt nfin=2 l=21n
 Nmn_held_keep held_mid held held_low vss nmos_lvt nfin=2 l=21n
@@ -270,7 +260,6 @@ Cw_src_n src_n vss {cwire}
 Cw_src_p src_p vss {cwire}
 Cw_bias_p bias_p vss {cwire}
 Cw_dummy dummy vss {cwire}
-Cw_spill spill vss {cwire}
 Cw_preset_b preset_b vss {cwire}
 Cw_disable disable vss {cwire}
 Cw_disable_mid disable_mid vss {cwire}
