@@ -263,6 +263,39 @@ end
 alterparam ref_skip=0
 alterparam t_timeout=1
 
+* long time-out, as in the window that waits for a missing reference edge
+* fb sets dn and the time-out comes 1.1 ns later, as at 312.5 MHz in lock,
+* with no reference edge until 3.9 ns. The
+* dummy node then carries only the up current, and the balance amplifier
+* answers. Read the dummy node's peak, bias_p's move and the
+* restored sampling node 2 ns after the time-out.
+alterparam tper=3.2n
+alterparam t_first=0.7n
+alterparam skew=-400p
+alterparam ref_skip=1
+alterparam win_close=1.14n
+alterparam t_timeout=1.4n
+reset
+tran 1p 3.45n 0 1p
+meas tran dummy_before find v(xpump.dummy) at=0.28n
+meas tran bias_p_before find v(xpump.bias_p) at=0.28n
+meas tran dummy_peak max v(xpump.dummy) from=0.28n to=3.4n
+meas tran bias_p_peak max v(xpump.bias_p) from=0.28n to=3.4n
+meas tran bias_p_at_timeout find v(xpump.bias_p) at=1.4n
+meas tran sample_late find v(xpump.sample) at=3.4n
+meas tran dummy_late find v(xpump.dummy) at=3.4n
+meas tran hold_level find v(hold) at=3.4n
+let dummy_rise_mv = 1e3*(dummy_peak - dummy_before)
+let bias_p_pulse_mv = 1e3*(bias_p_at_timeout - bias_p_before)
+let bias_p_peak_mv = 1e3*(bias_p_peak - bias_p_before)
+let sample_late_mv = 1e3*(sample_late - hold_level)
+let dummy_late_mv = 1e3*(dummy_late - hold_level)
+echo "RESULT long_timeout dummy_rise_mv=$&dummy_rise_mv bias_p_at_timeout_mv=$&bias_p_pulse_mv bias_p_peak_mv=$&bias_p_peak_mv sample_2ns_after_mv=$&sample_late_mv dummy_2ns_after_mv=$&dummy_late_mv"
+alterparam tper=1.6n
+alterparam ref_skip=0
+alterparam win_close=300p
+alterparam t_timeout=1
+
 * pump and detector disabled, ref leading by 20 ps
 * en holds the detector in reset, so neither up nor dn may pulse.
 alterparam t_first=0.5n
