@@ -392,6 +392,29 @@ current flowing into dummy while the sampling node sits at the rail, or limit th
 output swing, so that bias_p cannot wind up. A comparison limit nearer its lower bound of 0.17 of
 a period would also shorten the pulse.
 
+We then tried to keep the amplifier out of it by isolating dummy while win is high (attempt 3 of
+missing_pulse_lock in ``doc/failures.rst``). The dummy switches fed a node of their own, joined to
+dummy by a 4-fin transmission gate only while win was low. It cost the pump its gain and its
+zero-skew balance, and it was taken out. The 300 fF on dummy is what holds the source nodes steady
+while one current goes to the sample and the other waits. On the switches' own drains the waiting
+source's node moves by tens of mV in a few ps, and when that source is switched over, the charge
+comes back out of the sample. In ``benches/pfd_pump.sp`` at tt (schematic) a 20 ps skew gave
+13.6, 14.0 and 10.1 ps of charge at vlo, mid and vhi, against 21.0, 20.2 and 17.4 ps in the same
+bench without the change, and the zero-skew charge went to -1.29, 1.12 and 2.45 ps, against -0.15,
+0.35 and -0.12 ps.
+
+The bench now has a long time-out case, in which dn is held for 1.1 ns before the time-out, as in
+the window that waits for the missing edge at 312.5 MHz. At tt (schematic) dummy rises 244 mV during
+the pulse, about 73 fC on its 300 fF, and bias_p has moved 18 mV by the time-out (214 mV and 20 mV
+at ss, 279 mV and 16 mV at ff). That charge is the waiting source's own current over the pulse, and
+the balance loop has to return it whatever holds its state meanwhile, so holding bias_p through the
+window would only start the same recovery later. The step we see next is to end a pulse in the pump
+once the sample has nothing more to gain. 100 uA into 40 fF takes the sampling node from mid-range
+to a rail in about 120 to 170 ps, so a pump that steers a source back to dummy after about 200 ps of
+continuous pulse keeps every useful pull-in charge and cuts the charge on dummy to about 20 fC. That
+needs a delayed copy of up and dn in the switch drivers, and the zero-skew trim has to be done again
+at every corner.
+
 The stopped cases still pass with both changes (625 MHz, tt, schematic): vctrl moves 2.5 mV with
 the reference stopped low and 1.0 mV with it stopped high, against 2.5 and 2.4 mV before, cp_en
 falls 14.1 and 5.3 ns after the stop, and every div8 period has 8 ring edges. With the reference

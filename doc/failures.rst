@@ -551,3 +551,25 @@ error is back under 5 ps from the second period after the gap; ``benches/stopped
      ff at 450 and 312.5 MHz. Fix to try: keep the balance loop out of wind-up while a
      thrown-away pulse holds the sampling node at the rail (the pump's switches or its balance
      amplifier), or a shorter comparison limit.
+  3. cpump's dummy switches on a node of their own, joined to ``dummy`` by a 4-fin transmission gate
+     only while win is low, so that the balance amplifier sees no error while a window is open,
+     however long. ``benches/pfd_pump.sp`` at tt, schematic, against the same bench without the
+     change: zero-skew charge -1.29, 1.12 and 2.45 ps at vlo, mid and vhi (FAIL zero_skew at all
+     three; -0.15, 0.35 and -0.12 ps without), 13.6, 14.0 and 10.1 ps of charge for a 20 ps skew
+     (21.0, 20.2 and 17.4 ps without), time-out restore error -10.1 mV (-7.5 mV without). Missed,
+     and taken out. The 300 fF on dummy is what holds the waiting source's node while the other
+     current goes to the sample. On the switches' drains alone that node moves by tens of mV in a
+     few ps, and its charge comes back out of the sample when the source is switched over. With the
+     change, ``benches/stopped_reference.sp`` at ff and 625 MHz found its operating point only with
+     guesses for the pump's floating nodes, and both missing-pulse runs (tt at 312.5 MHz, ff at 625
+     MHz) were stopped before their lock runs ended once the pump bench had failed, so no
+     missing-pulse figure came from this attempt. The circuit is back as in attempt 2, whose figures
+     stand. The pump bench now has a long time-out case (dn held 1.1 ns before the time-out, as at
+     312.5 MHz): without the change, at tt, dummy rises 244 mV during the pulse, about 73 fC, and
+     bias_p moves 18 mV by the time-out (214 mV and 20 mV at ss, 279 mV and 16 mV at ff). With the
+     circuit as in attempt 2 the bench gives a zero-skew charge of -0.16, 0.27 and -0.05 ps at ss
+     and 0.10, 0.34 and -0.30 ps at ff, but at ss its disabled case commits 0.22 ps against its 0.2
+     ps limit (FAIL disabled, fast at 0 and 1). That also happens with the bench as committed before
+     the new case, so it is not from this attempt. Fix to try: end a continuous pulse in the pump
+     after about 200 ps, by when the sampling node has reached its rail, which limits the charge on
+     dummy to about 20 fC; the zero-skew trim has to be redone at every corner.
