@@ -310,15 +310,17 @@ ss and ff (findings G1 to G11), with the same columns.
      - major
      - Select drivers at nfin=20 behind nfin=6 pre-drivers. The bench loads sel and selb with a
        real mux_stage and its first delay stage, takes refp from refrx on biasgen's vring and
-       drives fbp from a delay stage. delay_stage copies the multiplexer's output stack: a 16-fin
-       pass device in front of each output's drivers and the idle path's off select devices.
+       drives fbp from a delay stage. A delay_stage that copied the multiplexer's output stack
+       (a 16-fin pass device in front of each output's drivers and the idle path's off select
+       devices) matched the edges but left 5.1% overlap at ss, so it was taken out until the
+       coarse legs are resized with it (*pending*, stage_matching).
      - ``benches/div8_selgen.sp`` (schematic, 625 MHz, reset trim), every check passed at
        tt and ss, and at ff all measured checks, with the calibration transient aborted at a
        reference edge (a listed failure of the bench). Window in the count at tt: sel rises 76 ps before fb's eighth rising edge,
        falls 46 ps after the reference edge, and selb stays above 0.69 V at both crossings.
-       Free ring at tt: rising and falling delays of a delay stage agree within 0.01 ps (up to
-       3.7 ps apart before). Blocks bench at tt: 1.73 to 6.88 GHz, overlap 58.1%, gain spread
-       1.52, pushing 0.051 %/%. The inject bench was not rerun.
+       Free ring at tt with the matched stage: rising and falling delays agree within 0.01 ps
+       (up to 3.7 ps apart with the committed stage). Blocks bench on the merged circuits with
+       the committed stage: least overlap 58.2, 34.1 and 62.6% at tt, ss and ff.
    * - G3
      - The comparison limit's timer charged from half of cpump's trimmed iref, so icp_trim moved
        it from 0.32 to about 0.85 of the reference period.

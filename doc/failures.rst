@@ -469,6 +469,27 @@ Logic and its bench
   for that edge still came; and under pytest the cocotb runner exits on a failed case by itself,
   so ``pawl.logic`` now hides pytest from it and reads results.xml as before.
 
+Merge of the repairs
+--------------------
+
+Blocks bench outside signoff (``python -m pawl.bench blocks --corner X``) on the repairs merged
+together, schematic for the ring and model for the tracking rows.
+
+- The window deck stopped at ff with no operating point (gmin and source stepping failed), with
+  win held low. It solved with the pump as resized for matching and failed once cpump's skip
+  latch was added. The deck now sets gmin 1e-10 and a 1 Gohm shunt, as the pump decks already do.
+- bw_max read 10.93% at tt and 10.88% at ff, over the 10% row (bw_min 3.94% and 5.10%). The
+  resized pump has faster switch drivers and a shorter reset (12.3 against 14.3 ps at tt), so the
+  pump decks' small-signal source and sink currents rose from 114 and 108 uA to 154 and 134 uA
+  while the charge of a 100 ps pulse stayed at 6.5 fC, and the model's G rose from 0.295 to 0.38.
+  lfilter's main capacitor went from 350 to 470 fF, which brings G back near 0.29: bw 2.79 to
+  8.07% at tt, 2.65 to 7.05% at ss and 3.55 to 8.04% at ff, phase margin at least 77.5 degrees.
+- The least overlap at ss fell to 5.1%, between coarse 1 at fine 7 (top 3.30 GHz) and coarse 2 at
+  fine 0 (bottom 3.29 GHz), with the delay stage that copies the multiplexer's output stack. It
+  slows the low coarse codes more than the high ones. That stage was taken out and the earlier
+  one restored, which gives 34.1% at ss. Matching the stages needs the coarse legs resized with
+  it (``signoff/pending``, stage_matching).
+
 Sign-off runs
 -------------
 
