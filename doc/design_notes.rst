@@ -1500,7 +1500,7 @@ end, so the settled figure agrees to 0.02 ps. The spur over the last 24 periods 
 out 0.22 ps above the 1 ps run, outside the 0.1 ps that we allow. 4 ps aborted either way. If a
 2 ps run aborts, the bench runs it again at 1 ps and prints the step it used (``loop_step_ps``).
 
-CPU time of the benches in the CI run of commit b547dc4 (``.ci/run`` in a fresh clone, 8 cores,
+CPU time of the benches in the CI run of commit eab3fb8 (``.ci/run`` in a fresh clone, 8 cores,
 ``cpu_minutes`` of each bench):
 
 .. list-table::
@@ -1511,34 +1511,32 @@ CPU time of the benches in the CI run of commit b547dc4 (``.ci/run`` in a fresh 
      - ss
      - ff
    * - blocks (CPU-minutes)
-     - 8.4
-     - 8.0
-     - 10.7
+     - 8.6
+     - 8.3
+     - 10.8
    * - inject (CPU-minutes)
-     - 3.8
-     - 3.4
-     - 4.1
+     - 12.4
+     - 11.9
+     - 23.8
    * - loop (CPU-minutes)
-     - 27.5
-     - 26.8
-     - 28.1
+     - 28.5
+     - 27.9
+     - 29.8
    * - logic, no corners (CPU-minutes)
-     - 1.4
+     - 0.7
      -
      -
 
-The whole CI run took 123 CPU-minutes and 32 minutes of wall time, against the 150 CPU-minutes that
-a 2-core machine allows. Three hand-run ngspice decks (``benches/stopped_reference.sp`` at tt, ss
-and ff) shared the 8 cores with it for its whole length, and most benches took 30 to 60% more CPU
-time than in the CI run of commit 1c42d2e (93 CPU-minutes and 24 minutes, with the machine to
-itself), whose benches differed only in selgen's comparison limit and the iref source that it needs.
-The blocks bench at ff reran both bias decks at 2 ps, as Newton stopped on the reference input at 5
-ps, which is most of its CPU time over tt. The inject bench at ff runs at 2.5 ps and reruns some
-cases at 1 ps, which puts it over its planned 3 CPU-minutes. The whole-transistor lock run, now with
-the reference step, stays under the plan's 30 minutes a corner, so it is the lock run, and the
-two-run form is not used.
+The whole CI run took 164 CPU-minutes and 33 minutes of wall time, over the 150 CPU-minutes that a
+2-core machine allows. The inject bench now runs biasgen under the reference in every deck and
+counts all 16 capture periods of one phase, which took it from about 4 to 12 CPU-minutes a corner,
+and at ff its 16-period runs stop at 2.5 ps and run again at 1.75 ps, which doubles their cost. The
+loop bench grew by about 1.5 CPU-minutes a corner with the resized pump and the stall sink. The
+budget is not met: the inject bench's ff reruns and the loop's lock run are the places to cut.
+The whole-transistor lock run stays under the plan's 30 minutes a corner, so it is the lock run,
+and the two-run form is not used.
 
-The worst-case changes add CPU time to the blocks bench only. In the blocks run at tt above, each
+The worst-case changes add CPU time to the blocks bench only. In a blocks run at tt outside signoff, each
 deck ran alone on its core, so its wall time is its CPU time: the 32 ramps, 5% past each end of
 the control range, took 222 s, of which the 10% of extra length is about 20 s, and the three
 12 ns pushing decks took 39 s, twice the length of the old 6 ns decks. The 11-point tracking grid

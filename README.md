@@ -63,7 +63,7 @@ acquires again.
 
 ## Results
 
-Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit b547dc4. Each row says
+Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit eab3fb8. Each row says
 which bench made it and whether it comes from the schematic (transistor netlists with ideal
 passives and estimated wire loads) or from the loop model, whose parameters come from the same
 bench's transistor decks at the same corner. The loop bench runs the whole IP on transistors at
@@ -71,37 +71,39 @@ bench's transistor decks at the same corner. The loop bench runs the whole IP on
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lowest band frequency (GHz) | 1.78 | 1.66 | 1.95 | at most 2.5 | blocks, schematic |
-| highest band frequency (GHz) | 7.08 | 5.95 | 8.44 | at least 5.0 | blocks, schematic |
-| least overlap of neighbouring bands (%) | 56.7 | 46.1 | 61.2 | at least 20 | blocks, schematic |
-| worst fine-tune gain spread | 1.79 | 1.99 | 1.37 | at most 2.5 | blocks, schematic |
-| pushing (%/%) | 0.078 | 0.009 | 0.082 | at most 0.6 | blocks, schematic |
-| lowest tracking bandwidth (% of fref) | 2.80 | 2.25 | 3.92 | at least 1.667 | blocks, model |
-| highest tracking bandwidth (% of fref) | 7.36 | 5.96 | 7.71 | at most 10 | blocks, model |
-| lowest phase margin (deg) | 78.4 | 79.3 | 77.9 | at least 55 | blocks, model |
-| reset to lock at 312.5 MHz, worst target (us) | 2.55 | 2.57 | 1.83 | at most 3 | blocks, model with pawl_ctrl |
+| lowest band frequency (GHz) | 1.77 | 1.59 | 1.94 | at most 2.5 | blocks, schematic |
+| highest band frequency (GHz) | 7.01 | 5.72 | 8.38 | at least 5.0 | blocks, schematic |
+| least overlap of neighbouring bands, across coarse codes (%) | 58.2 | 34.1 | 62.6 | at least 20 | blocks, schematic |
+| worst fine-tune gain spread | 1.66 | 1.74 | 1.37 | at most 2.5 | blocks, schematic |
+| pushing, larger of +1% and -1% (%/%) | 0.039 | 0.033 | 0.049 | at most 0.6 | blocks, schematic |
+| lowest tracking bandwidth (% of fref) | 2.79 | 2.65 | 3.55 | at least 1.667 | blocks, model |
+| highest tracking bandwidth (% of fref) | 8.07 | 7.05 | 8.04 | at most 10 | blocks, model |
+| lowest phase margin (deg) | 77.5 | 77.9 | 77.5 | at least 55 | blocks, model |
+| reset to lock at 312.5 MHz, worst target (us) | 2.39 | 2.41 | 1.72 | at most 3 | blocks, model with pawl_ctrl |
 | locks reported for unreachable targets | 0 | 0 | 0 | 0 | blocks, model with pawl_ctrl |
 | periods not injected after inj_en | 0 | 0 | 0 | 0 | inject, schematic |
-| largest detector error, last 32 periods (ps) | 0.12 | 0.88 | 0.09 | at most 3 | loop, schematic |
-| detector error at pump turn-on (ps) | 118.9 | 94.3 | 148.2 | at least 20 | loop, schematic |
+| largest detector error, last 32 periods (ps) | 0.14 | 0.56 | 0.08 | at most 3 | loop, schematic |
+| detector error at pump turn-on (ps) | 103.2 | 115.6 | 139.8 | at least 20 | loop, schematic |
 | periods without 8 ring edges | 0 | 0 | 0 | 0 | loop, schematic |
-| wrong-way corrections, first 10 periods after the step | 0 | 0 | 0 | 0 | loop, schematic |
-| supply power of the analog blocks (mW) | 0.341 | | | at most 6 | loop, schematic |
-| reference spur (dBc) | -39.1 | -49.2 | -42.3 | at most -35 | loop, schematic |
-| model against transistors after a 2% step (%) | 3.2 | 5.0 | 2.6 | at most 20 | loop, model and schematic |
-| failed checks of the logic bench | 0 | | | 0 | logic, model with pawl_ctrl |
-| unknown outputs after reset | 0 | | | 0 | logic, Icarus |
+| wrong-way corrections, first 10 periods after pump turn-on and after the step | 0 | 0 | 0 | 0 | loop, schematic |
+| supply power of the analog blocks (mW) | 0.348 |  |  | at most 6 | loop, schematic |
+| reference spur (dBc) | -40.9 | -48.6 | -41.1 | at most -35 | loop, schematic |
+| model against transistors after a 2% step (%) | 6.2 | 4.1 | 6.5 | at most 20 | loop, model and schematic |
+| model's summed error after the step against the transistors' (%) | 7.8 | 4.1 | 10.9 | at most 20 | loop, model and schematic |
+| failed checks of the logic bench | 0 |  |  | 0 | logic, model with pawl_ctrl |
+| unknown outputs after reset | 0 |  |  | 0 | logic, Icarus |
 
 Every row of the blocks, inject, loop and logic benches is met at every corner. The rows whose
-benches are not built yet (jitter, glitch, mismatch, the flow) stand in `signoff/pending`, with one
-case of the project's own benches that is missed: with one reference pulse missing in lock, the
-window that waits through it is thrown away, but the ring supply rises while the ring waits a whole
-period, and the loop's answer to the fast period after it moves vctrl by 15 to 16 mV, against the 10
-mV that a stopped reference is held to, with 8 to 10 periods outside the lock window, as many as the
-logic's loss-of-lock count of 8 (`benches/stopped_reference.sp`, schematic, missing_pulse_lock in
-`signoff/pending`). The power figure covers the analog blocks only, as the logic's power comes from
-the flow, which is not run yet. `doc/design_notes.rst` explains the capture sequence, the model and
-the runs.
+benches are not built yet (jitter, glitch, mismatch, the flow) stand in `signoff/pending`, with three
+cases of the project's own benches that are missed. With one reference pulse missing in lock,
+biasgen's stall sink now holds the ring supply within 3 mV and the window after the time-out commits
+nothing, but the pulse that waits for the missing edge winds up the pump's balance loop, and vctrl
+moves 11.5 mV at tt and 312.5 MHz and 10.3 mV at ff and 625 MHz against 10 mV, with lock held
+(`benches/stopped_reference.sp`, schematic, three recorded attempts, missing_pulse_lock). The delay
+stages still load their two outputs unequally (stage_matching), and the pump bench's disabled case
+at ss commits 0.22 ps against 0.2 (pump_disabled_ss). The power figure covers the analog blocks
+only, as the logic's power comes from the flow, which is not run yet. `doc/design_notes.rst`
+explains the capture sequence, the model and the runs.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
