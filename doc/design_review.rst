@@ -357,7 +357,8 @@ ss and ff (findings G1 to G11), with the same columns.
        share of the transistors' sum (row agreement_gain).
      - ``tests/test_loop_start.py``: the model against its own response with G scaled by 1.25
        reads 26.7% and by 0.8 reads 33.3% (fail), by 1.0 reads 0 (pass), and a record with a
-       missing error after the step gives no figure. Loop bench at tt, schematic: 3.4%.
+       missing error after the step gives no figure. Loop bench in the CI run of eab3fb8, model
+       and schematic: 7.8, 4.1 and 10.9% at tt, ss and ff.
    * - G6
      - The inject row was judged on an ideal 0.58 V vring and an ideal timer current, over the
        first two periods after inj_en only, with band codes from a table of an earlier blocks
@@ -398,8 +399,8 @@ ss and ff (findings G1 to G11), with the same columns.
      - wrong_corrections counts the first ten periods after the pump turns on and the first
        ten after the step.
      - ``tests/test_lockrun.py``: a wrong-way period in either window, in both, and a missing
-       charge at pull-in. Loop bench at tt, schematic: 0 wrong-way periods, pull-in from
-       119 ps.
+       charge at pull-in. Loop bench in the CI run of eab3fb8, schematic: 0 wrong-way periods at
+       tt, ss and ff, pull-in from 103, 116 and 140 ps.
    * - G9
      - Bandwidth and phase margin were read at the two ends of the middle 80%, up to 14 mV
        outside the ramp's fit, and overlap was checked only within a coarse code, so a gap
@@ -437,7 +438,8 @@ ss and ff (findings G1 to G11), with the same columns.
        larger magnitude.
      - ``tests/test_bench.py`` (larger of up and down in either order, an unsettled pair
        fails). Blocks bench, schematic: -0.043 and -0.042 %/% at tt, +0.030 and +0.058 %/%
-       at ss. A hand run at ss read 0.062 %/% at 3 ns and 0.087 settled.
+       at ss, before the merge. A hand run at ss read 0.062 %/% at 3 ns and 0.087 settled. CI run
+       of eab3fb8, schematic: 0.039, 0.033 and 0.049 %/% at tt, ss and ff.
    * - G11
      - The logic bench ran on band tables written before selgen changed, and its reason said
        it made them itself.
@@ -447,5 +449,6 @@ ss and ff (findings G1 to G11), with the same columns.
        table_drift_pct.
      - ``tests/test_parameters.py`` (a known drift in either order, a missing, garbled or
        foreign table fails, tables from a run folder). ``make tables`` on the tt blocks run;
-       drift 0.038% at tt. The committed tables stay those of the older run until
-       ``make tables`` is run on the merged circuits.
+       drift 0.038% at tt. ``make tables`` then recorded the blocks runs of the merged circuits at
+       tt, ss and ff (commit b8d7fb8), which differed from the older tables by up to 1.2, 5.3
+       and 1.0%, and the logic bench on them gave 0 failures.
