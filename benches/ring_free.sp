@@ -55,7 +55,7 @@ Cread_n read_n 0 2f
 .option method=trap
 .tran 1p {tstop}
 
-* The fixed form prints the frequency over four cycles after start-up. The ramp form writes
+* The fixed form prints the frequency over four cycles after start-up and the stage edges. The ramp form writes
 * fbp, fbn and vctrl against time (ramp.txt), from which f(vctrl) is read cycle by cycle.
 .control
 run
@@ -67,6 +67,43 @@ if v(ramp_flag)[0] < 0.5
   let iring_ma = -iring*1e3
   echo "freq_ghz = $&freq_ghz"
   echo "iring_ma = $&iring_ma"
+
+  * Stage edges, at half of vring. Skew is the rise delay of an output less its fall
+  * delay, each taken from the input edge that causes it. The mux_stage outputs
+  * (stage1) are compared with the first delay stage's (stage2).
+  let half = v(vring)[0]/2
+  meas tran mux_p_in_fall when v(fbn)=$&half fall=1 td=$&cycle_start
+  meas tran mux_p_rise when v(xring.stage1p)=$&half rise=1 td=$&mux_p_in_fall
+  meas tran mux_p_in_rise when v(fbn)=$&half rise=1 td=$&mux_p_rise
+  meas tran mux_p_fall when v(xring.stage1p)=$&half fall=1 td=$&mux_p_in_rise
+  meas tran mux_p_next when v(xring.stage1p)=$&half rise=1 td=$&mux_p_fall
+  let mux_p_skew_ps = ((mux_p_rise - mux_p_in_fall) - (mux_p_fall - mux_p_in_rise))*1e12
+  let mux_p_duty = (mux_p_fall - mux_p_rise)/(mux_p_next - mux_p_rise)
+  echo "mux_p_skew_ps = $&mux_p_skew_ps  mux_p_duty = $&mux_p_duty"
+  meas tran mux_n_in_fall when v(fbp)=$&half fall=1 td=$&cycle_start
+  meas tran mux_n_rise when v(xring.stage1n)=$&half rise=1 td=$&mux_n_in_fall
+  meas tran mux_n_in_rise when v(fbp)=$&half rise=1 td=$&mux_n_rise
+  meas tran mux_n_fall when v(xring.stage1n)=$&half fall=1 td=$&mux_n_in_rise
+  meas tran mux_n_next when v(xring.stage1n)=$&half rise=1 td=$&mux_n_fall
+  let mux_n_skew_ps = ((mux_n_rise - mux_n_in_fall) - (mux_n_fall - mux_n_in_rise))*1e12
+  let mux_n_duty = (mux_n_fall - mux_n_rise)/(mux_n_next - mux_n_rise)
+  echo "mux_n_skew_ps = $&mux_n_skew_ps  mux_n_duty = $&mux_n_duty"
+  meas tran delay_p_in_fall when v(xring.stage1p)=$&half fall=1 td=$&cycle_start
+  meas tran delay_p_rise when v(xring.stage2p)=$&half rise=1 td=$&delay_p_in_fall
+  meas tran delay_p_in_rise when v(xring.stage1p)=$&half rise=1 td=$&delay_p_rise
+  meas tran delay_p_fall when v(xring.stage2p)=$&half fall=1 td=$&delay_p_in_rise
+  meas tran delay_p_next when v(xring.stage2p)=$&half rise=1 td=$&delay_p_fall
+  let delay_p_skew_ps = ((delay_p_rise - delay_p_in_fall) - (delay_p_fall - delay_p_in_rise))*1e12
+  let delay_p_duty = (delay_p_fall - delay_p_rise)/(delay_p_next - delay_p_rise)
+  echo "delay_p_skew_ps = $&delay_p_skew_ps  delay_p_duty = $&delay_p_duty"
+  meas tran delay_n_in_fall when v(xring.stage1n)=$&half fall=1 td=$&cycle_start
+  meas tran delay_n_rise when v(xring.stage2n)=$&half rise=1 td=$&delay_n_in_fall
+  meas tran delay_n_in_rise when v(xring.stage1n)=$&half rise=1 td=$&delay_n_rise
+  meas tran delay_n_fall when v(xring.stage2n)=$&half fall=1 td=$&delay_n_in_rise
+  meas tran delay_n_next when v(xring.stage2n)=$&half rise=1 td=$&delay_n_fall
+  let delay_n_skew_ps = ((delay_n_rise - delay_n_in_fall) - (delay_n_fall - delay_n_in_rise))*1e12
+  let delay_n_duty = (delay_n_fall - delay_n_rise)/(delay_n_next - delay_n_rise)
+  echo "delay_n_skew_ps = $&delay_n_skew_ps  delay_n_duty = $&delay_n_duty"
 else
   wrdata ramp.txt v(fbp) v(fbn) v(vctrl)
 end
