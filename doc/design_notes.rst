@@ -558,10 +558,12 @@ Blocks
        terminal on the fine bits, and a tuned part of an nMOS (gate on vctrl) and a pMOS (gate on
        the node), 30 fins each. At mid-range the split is 39.5/60.5.
    * - delay_stage, mux_stage
-     - Pseudo-differential stages with 3 base fins and coarse legs of 2 and 6 fins behind series
-       switches, weak output latches, and an idle-path dummy in each delay stage. In mux_stage
-       each path has its own 16-fin select devices between its input devices and the outputs,
-       so the idle path's inputs never reach the ring.
+     - Pseudo-differential stages with 3 base fins and coarse legs of 2, 3 and 5 fins behind
+       series switches, each leg on from its own coarse code, and weak output latches. In
+       mux_stage each path has its own 16-fin select devices between its input devices and the
+       outputs, so the idle path's inputs never reach the ring. delay_stage drives through
+       16-fin pass devices held on and carries a copy of the idle path's off select devices, so
+       every stage drives and loads its outputs alike.
    * - div8
      - Four TSPC flops in a twisted ring, with a steering term that brings the unused states back
        into the count.
@@ -586,20 +588,66 @@ Blocks
      - Differential-to-single-ended converter with an output gate retimed to the ring, driving
        10 fF.
 
-We tried to make the four ring stages drive and load their outputs alike. In mux_stage each
-output is driven through a 16-fin select device from a node that carries 11 fins of input drains,
-and it also carries the two select devices of the idle path, held off, with that path's drains
-behind them. The committed delay_stage drives both outputs through one shared pair of 18-fin rail
-devices, and its idle dummy has an nMOS turned on at outp and a pMOS turned on at outn, so the two
-outputs see different loads that change with their level. A delay stage that copied the
-multiplexer's stack (its own 16-fin pass device on each output, gate tied on, and a pair of 16-fin
-devices held off with 11 fins of drain behind them) brought the rising and falling delays of one
-stage from up to 3.7 ps apart to within 0.01 ps in a free ring at tt (``ring.sp`` at fine 4,
-vctrl 0.43 V, schematic). It also slowed the low coarse codes most, and the blocks bench at ss on
-the merged circuits then gave only 5.1% overlap between coarse 1 at fine 7 (top 3.30 GHz) and
-coarse 2 at fine 0 (bottom 3.29 GHz). That stage was taken out again, so the stages are still not
-matched, and the coarse legs have to be resized with the matched stage (``signoff/pending``,
-stage_matching).
+Every ring stage drives and loads its outputs alike. In mux_stage each output is driven through a
+16-fin select device from a node that carries the drains of 13 input fins, and it also carries the
+two select devices of the idle path, held off, with that path's drains behind them. delay_stage
+copies that stack: a 16-fin pass device with its gate tied on in front of each output's drivers,
+and on each output a pair of 16-fin devices held off with 13 fins of drain behind them. The stage
+before it drove both outputs through one shared pair of 18-fin rail devices and carried an idle
+dummy whose nMOS was on at outp and whose pMOS was on at outn, so outp and outn saw different
+loads.
+
+The fixed form of ``benches/ring_free.sp`` prints the edges of the multiplexer's outputs and of the
+first delay stage's. Skew is an output's rise delay less its fall delay, at half of vring, each
+taken from the input edge that causes it, and duty is read at the same level. Free ring at tt,
+coarse 2, fine 4, vctrl 0.43 V, vring 0.58 V from a source, schematic:
+
+.. list-table:: Stage edges in the free ring at tt
+   :header-rows: 1
+
+   * - Output
+     - Skew, matched (ps)
+     - Duty, matched
+     - Skew, stage before (ps)
+     - Duty, stage before
+   * - mux_stage outp
+     - 4.83
+     - 0.494
+     - 2.21
+     - 0.476
+   * - mux_stage outn
+     - 4.83
+     - 0.494
+     - 3.84
+     - 0.493
+   * - delay_stage outp
+     - 4.85
+     - 0.485
+     - 4.03
+     - 0.505
+   * - delay_stage outn
+     - 4.85
+     - 0.485
+     - -0.49
+     - 0.509
+
+The skew is now the same on every output within 0.03 ps, so outp and outn of either kind of stage
+rise and fall with the same delays. What is left is common to all of them: each output rises
+about 4.8 ps slower than it falls. The multiplexer's duty sits 0.9% above the delay stage's. We have not
+traced that; note that the multiplexer is the only stage driven from fbp and fbn, which also carry
+the readers. The ring runs at 4.23 GHz there, against 4.82 GHz before, because coarse 2 now drives
+8 fins instead of 9.
+
+The coarse code switches three legs, of 2, 3 and 5 fins, each on from its own code (1, 2 and 3),
+so a stage drives 3, 5, 8 or 13 fins and the coarse steps come out nearly equal, 1.38 to 1.41 at
+fine 0 at ss. Two binary legs cannot give equal steps: with 3, 5, 9 and 11 fins the step from
+code 1 to 2 was 1.50, and the matched stack then left a gap there at ss (``doc/failures.rst``,
+Stage matching). Each stage decodes c0 and c1 itself. en1 (code 1 and up) and en3 (code 3) pass
+c0 through a transmission gate controlled by c1, with a pull-up or a pull-down while the gate is
+off, because a NOR or NAND stack leaves a floating middle node at some codes and the ring's
+operating point then failed at ff. The multiplexer's reference inputs now load refp and refn with
+13 fins on each side, against 11, and selgen's load is unchanged (64 fins of 16-fin select gates).
+The inject and loop benches were not rerun on this ring.
 
 selgen's sel and selb each drive the multiplexer's 64 fins of select gates, and sel also takes
 div8's reset input (4 fins) and biasgen's stall input (2 fins). Their output inverters are nfin=20
@@ -1083,6 +1131,70 @@ The three runs shared the machine with other simulations, so their CPU times rea
 bands lie up to 5.3% below the tables recorded before the merge (``table_drift_pct``), most at the
 top codes, where the ring draws most current from the smaller pass device. ``make tables`` then
 recorded these three runs for the logic bench.
+
+With the matched stages and three coarse legs (``delay_stage`` and ``mux_stage`` above), the same
+bench outside signoff (``PAWL_JOBS=3 python -m pawl.bench blocks --corner X``, run folders
+``build/bench/blocks/X``) gives the figures below, bands and pushing from the schematic and the
+tracking rows from the model. No corner found a false lock.
+
+.. list-table:: Blocks bench with the matched stages
+   :header-rows: 1
+
+   * - Corner
+     - Bands (GHz)
+     - Least overlap
+     - Gain spread
+     - Pushing (%/%)
+     - Bandwidth (% of fref)
+     - Phase margin
+     - lock_us
+     - CPU-minutes
+   * - tt
+     - 1.68 to 7.35
+     - 59.1%
+     - 1.50
+     - 0.028
+     - 2.91 to 7.27
+     - 78.5 deg
+     - 1.72
+     - 9.7
+   * - ss
+     - 1.53 to 6.02
+     - 53.3%
+     - 1.65
+     - 0.092
+     - 2.49 to 6.62
+     - 78.5 deg
+     - 2.40
+     - 10.8
+   * - ff
+     - 1.82 to 8.75
+     - 62.9%
+     - 1.23
+     - left out
+     - 3.84 to 7.17
+     - 78.7 deg
+     - 1.72
+     - 13.6
+
+Every band edge lies further outside 2.5 and 5.0 GHz than with the stage before, and the least
+overlap at ss, now between fine neighbours, rose from 34.1% to 53.3%. The coarse families meet
+with room to spare: at ss coarse 1's top band overlaps coarse 2's bottom one by 93.8% of the
+narrower band. At ff the pushing figure was left out because the ring had not settled in the
+bench's windows (``doc/failures.rst``, Stage matching). A hand run of those decks to 32 ns reads
+-0.11 %/% once vring has settled. ``table_drift_pct`` reads 14.2, 12.8 and 15.0% at tt, ss and
+ff against the recorded tables, which were not regenerated.
+
+The ramps' step bounds in ``pawl/bench.py`` (``FASTEST_TT``, ``FINE_STEP``, ``CORNER_SPEED``)
+were left as they were. Every ramp's fastest cycle stays inside its bound, the nearest at 0.989 of
+it (tt, coarse 3 fine 0), so the 10% margin is nearly used up there. Read from these runs, the
+fastest fine-7 cycles at tt are 2.72, 3.87, 5.37 and 7.46 GHz by coarse code, the smallest fine
+step is 1.044 (ss) and ff runs up to 1.2005 times as fast as tt.
+
+The doubled-wire-load case at ss (``signoff sim signoff/pawl_tune.toml blocks --corner ss --at
+cwire=0.3e-15``, schematic and model) gives bands of 1.48 to 5.65 GHz, least overlap 54.1%, gain
+spread 1.65, pushing 0.075 %/%, bandwidth 2.49 to 6.63% of fref, phase margin 78.6 degrees and
+lock_us 2.39, with every row of the bench met. tt and ff were not run with doubled wire loads.
 
 The start of a loop run
 -----------------------

@@ -310,17 +310,22 @@ ss and ff (findings G1 to G11), with the same columns.
      - major
      - Select drivers at nfin=20 behind nfin=6 pre-drivers. The bench loads sel and selb with a
        real mux_stage and its first delay stage, takes refp from refrx on biasgen's vring and
-       drives fbp from a delay stage. A delay_stage that copied the multiplexer's output stack
-       (a 16-fin pass device in front of each output's drivers and the idle path's off select
-       devices) matched the edges but left 5.1% overlap at ss, so it was taken out until the
-       coarse legs are resized with it (*pending*, stage_matching).
+       drives fbp from a delay stage. delay_stage copies the multiplexer's output stack (a
+       16-fin pass device held on in front of each output's drivers, and the idle path's off
+       select devices with their drains), and both stages switch three coarse legs of 2, 3 and
+       5 fins, each on from its own code, decoded without floating nodes, so the coarse steps
+       are nearly equal.
      - ``benches/div8_selgen.sp`` (schematic, 625 MHz, reset trim), every check passed at
        tt and ss, and at ff all measured checks, with the calibration transient aborted at a
        reference edge (a listed failure of the bench). Window in the count at tt: sel rises 76 ps before fb's eighth rising edge,
        falls 46 ps after the reference edge, and selb stays above 0.69 V at both crossings.
-       Free ring at tt with the matched stage: rising and falling delays agree within 0.01 ps
-       (up to 3.7 ps apart with the committed stage). Blocks bench on the merged circuits with
-       the committed stage: least overlap 58.2, 34.1 and 62.6% at tt, ss and ff.
+       ``benches/ring_free.sp`` at tt (coarse 2, fine 4, 0.43 V, schematic): rise less fall
+       delay 4.83 ps on both mux_stage outputs and 4.85 ps on both delay_stage outputs, duty
+       0.494 and 0.485 (before: 2.21 and 3.84 ps, 4.03 and -0.49 ps). Blocks bench outside
+       signoff (schematic): bands 1.68 to 7.35, 1.53 to 6.02 and 1.82 to 8.75 GHz, least
+       overlap 59.1, 53.3 and 62.9% at tt, ss and ff; pushing at ff left out, the ring not
+       settled in the bench's windows (``doc/failures.rst``, Stage matching). Doubled wire
+       loads at ss: 1.48 to 5.65 GHz, 54.1%.
    * - G3
      - The comparison limit's timer charged from half of cpump's trimmed iref, so icp_trim moved
        it from 0.32 to about 0.85 of the reference period.

@@ -490,6 +490,38 @@ together, schematic for the ring and model for the tracking rows.
   one restored, which gives 34.1% at ss. Matching the stages needs the coarse legs resized with
   it (``signoff/pending``, stage_matching).
 
+Stage matching
+--------------
+
+The blocks bench's 32 ramp decks run alone on the merged circuits (schematic, with the control
+range of the window deck), then the whole blocks bench outside signoff.
+
+- The delay stage that copies the multiplexer's output stack, run again at ss, gave bands of 1.55
+  to 5.58 GHz, with coarse 1's top at 3.30 GHz and coarse 2's bottom at 3.29 GHz (5.3% overlap).
+  Two binary legs of 2 and 6 fins drive 3, 5, 9 and 11 fins, so the step from code 1 to 2 is 1.8
+  in drive and 1.50 in frequency, against 1.41 and 1.14 for the other two, and anything that slows
+  code 1 more than code 2 opens a gap there. The top band also fell 2.6% below the 5.72 GHz of
+  the committed stage.
+- Three legs of 2, 3 and 5 fins, each switched on from its own code (3, 5, 8 and 13 fins), bring
+  the three steps to 1.38 to 1.41 at ss. Decoded by a NOR and a NAND gate they gave 1.53 to
+  6.02 GHz and 53.4% at ss and 1.68 to 7.35 GHz at tt, but at ff the ramp of coarse 3 fine 0
+  found no operating point (gmin stepping, source stepping and the transient operating point all
+  failed). The same deck converged with ``rshunt`` at 1 Gohm, so a floating node was the cause:
+  the middle node of the NOR's pMOS pair floats at code 3, and the NAND's nMOS pair at code 0.
+- The next decode used two parallel switches (on c0 and on c1) for leg 1 and two series switches
+  for leg 3. The ramp of coarse 0 fine 0 at ff failed the same way, with the middle node of the
+  series switches floating at code 0.
+- The decode that was kept passes c0 through a transmission gate controlled by c1, with a pull-up
+  (en1) or a pull-down (en3) while the gate is off, so none of its nodes floats. Every ramp ran at
+  tt, ss and ff.
+- With that stage the pushing figure at ff was left out. On band (2, 5) pushing at +1% moved from
+  -0.110 to -0.127 %/% between the bench's two windows (8 to 10 and 10 to 12 ns), against the
+  0.01 %/% allowed, because vring still rises by about 0.6 mV/ns there after the ring starts. The
+  same decks run by hand to 32 ns read -0.110 to -0.113 %/% in every 2 ns window from 14 ns on,
+  with vring settled at 586.2 mV from about 18 ns. The committed stage's decks on band (2, 2) show
+  the same rise of vring and give -0.088 %/%, inside the tolerance. Not fixed: the windows would
+  have to start after about 14 ns at ff, or biasgen settle faster.
+
 Sign-off runs
 -------------
 
