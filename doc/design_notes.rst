@@ -633,10 +633,10 @@ coarse 2, fine 4, vctrl 0.43 V, vring 0.58 V from a source, schematic:
 
 The skew is now the same on every output within 0.03 ps, so outp and outn of either kind of stage
 rise and fall with the same delays. What is left is common to all of them: each output rises
-about 4.8 ps slower than it falls. The multiplexer's duty sits 0.9% above the delay stage's. We have not
-traced that; note that the multiplexer is the only stage driven from fbp and fbn, which also carry
-the readers. The ring runs at 4.23 GHz there, against 4.82 GHz before, because coarse 2 now drives
-8 fins instead of 9.
+about 4.8 ps slower than it falls. The multiplexer's duty is 0.009 above the delay stage's. We
+have not traced that, but note that the multiplexer is the only stage driven from fbp and fbn,
+which also carry the readers. The ring runs at 4.23 GHz there, against 4.82 GHz before, with
+coarse 2 now driving 8 fins instead of 9, through the matched stack.
 
 The coarse code switches three legs, of 2, 3 and 5 fins, each on from its own code (1, 2 and 3),
 so a stage drives 3, 5, 8 or 13 fins and the coarse steps come out nearly equal, 1.38 to 1.41 at
@@ -1184,6 +1184,14 @@ narrower band. At ff the pushing figure was left out because the ring had not se
 bench's windows (``doc/failures.rst``, Stage matching). A hand run of those decks to 32 ns reads
 -0.11 %/% once vring has settled. ``table_drift_pct`` reads 14.2, 12.8 and 15.0% at tt, ss and
 ff against the recorded tables, which were not regenerated.
+
+The coarse trials' fine codes (``OVERLAP_FINE``, fine 0 for coarse 1 and 2 and fine 3 for coarse
+3, in ``rtl/pawl_ctrl.sv`` and ``pawl/model.py``) were read from the old bands and were not
+changed. With equal coarse steps fine 0 suits all three trials. On these runs' model tables, the
+two coarse counts alone (targets 2.5 to 5.0 GHz in 10 MHz steps, each count off by -1, 0 or +1)
+keep a coarse code that cannot reach the target in 17.7% of the cases at ss with the present
+codes and in none with fine 0 for every trial, and in none at tt and ff either way. The fine
+search then steps coarse up, which the lock_us figures above include.
 
 The ramps' step bounds in ``pawl/bench.py`` (``FASTEST_TT``, ``FINE_STEP``, ``CORNER_SPEED``)
 were left as they were. Every ramp's fastest cycle stays inside its bound, the nearest at 0.989 of
