@@ -647,7 +647,11 @@ c0 through a transmission gate controlled by c1, with a pull-up or a pull-down w
 off, because a NOR or NAND stack leaves a floating middle node at some codes and the ring's
 operating point then failed at ff. The multiplexer's reference inputs now load refp and refn with
 13 fins on each side, against 11, and selgen's load is unchanged (64 fins of 16-fin select gates).
-The inject and loop benches were not rerun on this ring.
+The inject bench at tt (``PAWL_JOBS=3 python -m pawl.inject --corner tt``, schematic) injected
+every period on this ring (missed_periods 0), with first holds up to 1363 ps and vring rising up
+to 2.56 mV. There the ring draws 0.23 mA at 5 GHz (coarse 3, fine 0 and 2), against the 0.18 mA
+for which the bias decks' resistor is sized (``RING_AMPS``). The inject bench at ss and ff and
+the loop bench were not run on this ring.
 
 selgen's sel and selb each drive the multiplexer's 64 fins of select gates, and sel also takes
 div8's reset input (4 fins) and biasgen's stall input (2 fins). Their output inverters are nfin=20

@@ -518,9 +518,10 @@ range of the window deck), then the whole blocks bench outside signoff.
   -0.110 to -0.127 %/% between the bench's two windows (8 to 10 and 10 to 12 ns), against the
   0.01 %/% allowed, because vring still rises by about 0.6 mV/ns there after the ring starts. The
   same decks run by hand to 32 ns read -0.110 to -0.113 %/% in every 2 ns window from 14 ns on,
-  with vring settled at 586.2 mV from about 18 ns. The committed stage's decks on band (2, 2) show
-  the same rise of vring and give -0.088 %/%, inside the tolerance. Not fixed: the windows would
-  have to start after about 14 ns at ff, or biasgen settle faster.
+  with vring settled at 586.2 mV from about 18 ns. The bench's pushing decks run by hand on the
+  stage before, band (2, 2), show the same rise of vring and give -0.088 %/%, inside the
+  tolerance. Not fixed: the windows would have to start after about 14 ns at ff, or biasgen
+  settle faster.
 
 Sign-off runs
 -------------
