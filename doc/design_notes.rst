@@ -651,7 +651,12 @@ The inject bench at tt (``PAWL_JOBS=3 python -m pawl.inject --corner tt``, schem
 every period on this ring (missed_periods 0), with first holds up to 1363 ps and vring rising up
 to 2.56 mV. There the ring draws 0.23 mA at 5 GHz (coarse 3, fine 0 and 2), against the 0.18 mA
 for which the bias decks' resistor is sized (``RING_AMPS``). The inject bench at ss and ff and
-the loop bench were not run on this ring.
+the loop bench were not run on this ring. ``benches/refrx_outbuf.sp`` at tt (schematic) puts
+refrx's delay at 35.2 ps with these multiplexer inputs, against 34.0 ps with the 11-fin ones, and
+refp's rise at 23.7 against 22.0 ps. ``benches/div8_selgen.sp`` at tt (schematic) passed every
+check except ``free`` (``doc/failures.rst``, Stage matching). Its window margins stay as before:
+sel rises 77 ps before fb's eighth rising edge and falls 46 ps after the reference edge, and selb
+stays above 0.69 V at both crossings.
 
 selgen's sel and selb each drive the multiplexer's 64 fins of select gates, and sel also takes
 div8's reset input (4 fins) and biasgen's stall input (2 fins). Their output inverters are nfin=20

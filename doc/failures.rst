@@ -522,6 +522,11 @@ range of the window deck), then the whole blocks bench outside signoff.
   stage before, band (2, 2), show the same rise of vring and give -0.088 %/%, inside the
   tolerance. Not fixed: the windows would have to start after about 14 ns at ff, or biasgen
   settle faster.
+- ``benches/div8_selgen.sp`` at tt on the new stages failed its ``free`` check: the ring ran
+  2.63% fast against 3.0 +- 0.3%, after the deck's one calibration step had moved the
+  behavioural ring's ``loop_extra`` from 60 to 57.0 ps. Every other check of the deck passed. The
+  deck's starting ``loop_extra`` was set for the old stage delays. Not fixed here, and a new
+  starting value was not tried.
 
 Sign-off runs
 -------------
