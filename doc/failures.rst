@@ -517,13 +517,13 @@ range of the window deck), then the whole blocks bench outside signoff.
 - With that stage the pushing figure at ff was left out. On band (2, 5) pushing at +1% moved from
   -0.110 to -0.127 %/% between the bench's two windows (8 to 10 and 10 to 12 ns), against the
   0.01 %/% allowed, because vring still rises by about 0.6 mV/ns there after the ring starts. The
-  same decks run by hand to 32 ns read -0.110 to -0.113 %/% in every 2 ns window from 14 ns on,
+  same decks run by hand to 32 ns read -0.110 to -0.114 %/% in every 2 ns window from 14 ns on,
   with vring settled at 586.2 mV from about 18 ns. The bench's pushing decks run by hand on the
   stage before, band (2, 2), show the same rise of vring and give -0.088 %/%, inside the
   tolerance. Not fixed: the windows would have to start after about 14 ns at ff, or biasgen
   settle faster.
 - ``benches/div8_selgen.sp`` at tt on the new stages failed its ``free`` check: the ring ran
-  2.63% fast against 3.0 +- 0.3%, after the deck's one calibration step had moved the
+  2.63% fast against 3.0% with 0.3% allowed, after the deck's one calibration step had moved the
   behavioural ring's ``loop_extra`` from 60 to 57.0 ps. Every other check of the deck passed. The
   deck's starting ``loop_extra`` was set for the old stage delays. Not fixed here, and a new
   starting value was not tried.
