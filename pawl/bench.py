@@ -84,13 +84,17 @@ def prologue(setting, title):
     return f"* {title}\n" + "".join(f".include {path}\n" for path in includes)
 
 
+# KLU took 6 to 16% off the transient decks with the same figures; it breaks .noise, so no noise deck may use control()
+SOLVER = ".option klu"
+
+
 def control(analysis, written):
-    """A .control block that runs the analysis once and writes the vectors.
+    """The solver and a .control block that runs the analysis once and writes the vectors.
 
     The analysis stays out of the netlist: with a .tran line there too,
     ngspice -b runs it twice.
     """
-    return f".control\nset wr_singlescale\n{analysis}\nwrdata {written}\n.endc\n.end\n"
+    return f"{SOLVER}\n.control\nset wr_singlescale\n{analysis}\nwrdata {written}\n.endc\n.end\n"
 
 
 def run_deck(setting, name, deck):
@@ -451,14 +455,37 @@ def capture_band(bands, coarse, target, vtap):
     A count of 66 is 3.1% fast, so the ring starts fast of the target by that
     and at most one fine step more, and the pump pulls it in from the fast side.
     """
-    floor = target * FAST_COUNT / COUNT_PERIODS
-    fast_enough = [fine for fine in range(FINE_CODES) if bands[coarse, fine]["fit"](vtap) >= floor]
-    if not fast_enough:
+    fine = fine_steps(lambda fine: bands[coarse, fine]["fit"](vtap), target)
+    if fine is None:
+        floor = target * FAST_COUNT / COUNT_PERIODS
         raise BenchError(f"no fine code of coarse {coarse} reaches {floor / 1e9:.3f} GHz at the fast tap {vtap:.3f} V")
-    return coarse, min(fast_enough)
+    return coarse, fine
 
 
-PREP_STOP = 200e-9
+def fine_steps(frequency, target):
+    """The slowest fine code whose frequency(fine) at the fast tap counts at least 66, or None.
+
+    The logic finds it in three steps, one a bit, on bands that get faster
+    with the fine code, and so do we. Fine 7 is tried once more when every
+    step came out slow.
+    """
+    floor = target * FAST_COUNT / COUNT_PERIODS
+    fine = 0
+    for bit in (4, 2, 1):
+        if frequency(fine + bit - 1) < floor:
+            fine += bit
+    if fine == FINE_CODES - 1 and frequency(fine) < floor:
+        return None
+    return fine
+
+
+# The prep starts biasgen from its clocked state in the model's bias deck, so
+# only cpump's balance loop has to settle, within 16 periods at tt and 32 at ss.
+# Every snapped net must then move less than PREP_DRIFT over the last
+# PREP_CHECK periods, or the bench stops.
+PREP_PERIODS = 48
+PREP_CHECK = 4
+PREP_DRIFT = 0.1e-3
 RING_AMPS = 0.18e-3
 CLAMP = 100e-12
 
@@ -484,15 +511,16 @@ def local_nodes(setting, block):
     return nodes
 
 
-def prep_deck(setting, fref, nodes):
+def prep_deck(setting, fref, nodes, bias):
     """biasgen and cpump alone under the reference, with a resistor for the ring's current and vctrl preset at the fast tap.
 
     From a dc start the switched-capacitor reference and the pump's balance loop
-    take some 100 ns to settle, which the whole IP can't afford, so we settle
-    them here and start the whole IP from this run's last period.
+    take 100 to 200 ns to settle, which the whole IP can't afford, so we settle
+    them here and start the whole IP from this run's last period. biasgen
+    starts from `bias`, a clocked snapshot at the same reference phase.
     """
     period = 1 / fref
-    at = (round(PREP_STOP / period) - 1) * period
+    at = (PREP_PERIODS - 1) * period
     guess = 0.45 * setting.vdd
     lines = ["Vsupply vdd 0 {vdd}",
              f"Vref ref_source 0 pulse(0 {{vdd}} {period / 4:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
@@ -503,21 +531,36 @@ def prep_deck(setting, fref, nodes):
              f"Rring vring 0 {0.585 / RING_AMPS:.4g}",
              "Xpump 0 vdd 0 vdd iref 0 vdd vdd 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
              "Xfilter vcp vctrl 0 lfilter",
-             f".ic v(xpump.dummy)={guess:.4f} v(vctrl)={guess:.4f} v(vcp)={guess:.4f} v(refp)=0 v(refn)=0.58 "
-             f"v(xrefrx.refb)={setting.vdd}",
+             # dummy is left to the operating point, which then balances the pump on biasgen's clocked current
+             f".ic v(vctrl)={guess:.4f} v(vcp)={guess:.4f} v(refp)=0 v(refn)=0.58 v(xrefrx.refb)={setting.vdd}",
+             ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in bias.items()),
              ".option gmin=1e-10 rshunt=1e9",
-             ".save " + " ".join(f"v({node})" for node in nodes),
-             f".tran 2p {PREP_STOP:.6g} 0 2p"]
-    lines += [f".meas tran snap{index} find v({node}) at={at:.6g}" for index, node in enumerate(nodes)]
-    return prologue(setting, "biasgen and cpump under the reference") + "\n".join(lines) + "\n.end\n"
+             ".save " + " ".join(f"v({node})" for node in nodes)]
+    for index, node in enumerate(nodes):
+        lines += [f".meas tran snap{index} find v({node}) at={at:.6g}",
+                  f".meas tran before{index} find v({node}) at={at - PREP_CHECK * period:.6g}"]
+    return (prologue(setting, "biasgen and cpump under the reference") + "\n".join(lines) + "\n"
+            + control(f"tran 2p {PREP_PERIODS * period:.6g} 0 2p", "prep.txt v(vctrl)"))
 
 
-def prep_levels(setting, fref):
+def prep_levels(setting, fref, bias):
     """Clocked steady state of biasgen's and cpump's nets, on the whole IP's hierarchy, and vctrl at the fast tap."""
     nodes = [f"xbias.{node}" for node in local_nodes(setting, "biasgen")]
     nodes += [f"xpump.{node}" for node in local_nodes(setting, "cpump")] + ["vring", "iref", "vcp", "vctrl"]
-    _, text = run_deck(setting, "prep", prep_deck(setting, fref, nodes))
-    levels = {f"xip.{node}": printed(text, f"snap{index}") for index, node in enumerate(nodes)}
+    _, text = run_deck(setting, "prep", prep_deck(setting, fref, nodes, bias))
+    return settled_levels(text, nodes)
+
+
+def settled_levels(text, nodes):
+    """The prep's snapshot from its log; a net that still moves more than PREP_DRIFT fails."""
+    levels = {}
+    for index, node in enumerate(nodes):
+        level = printed(text, f"snap{index}")
+        drift = level - printed(text, f"before{index}")
+        if abs(drift) > PREP_DRIFT:
+            raise BenchError(f"the prep has not settled: {node} moved {drift * 1e3:.3f} mV over its last "
+                             f"{PREP_CHECK} reference periods")
+        levels[f"xip.{node}"] = level
     levels["vctrl"] = levels.pop("xip.vctrl")
     return levels
 
@@ -532,7 +575,7 @@ SLOW = ("xip.vring", "xip.iref", "xip.xbias.drive", "xip.xbias.mirror_gate", "xi
 # ring's edge from the late side, the runt case of the capture review.
 REFERENCE_STEP = -0.02
 STEP_EDGE = 2 + CAPTURE_PERIODS + 1 + LOCK_PERIODS
-STEP_PERIODS = 30
+STEP_PERIODS = 20
 
 
 def reference_edge(index, fref=FREF_LOOP, step=0.0, step_edge=None):
@@ -647,11 +690,11 @@ def locked_point(record):
     return float(record.vctrl[window].mean()), float(overlap.mean())
 
 
-def pump_at(setting, vctrl, reset_width):
-    """Source and sink currents and the charge curve at vctrl and 625 MHz, from the model's bias and pump decks."""
-    (_, text), step = parameters.bias_run(setting, FREF_LOOP, run_decks, False)
-    print(f"model_bias_step_ps = {step * 1e12:.3g}")
-    snapshot, _ = parameters.bias_levels(setting, text, False)
+def pump_at(setting, vctrl, reset_width, snapshot):
+    """Source and sink currents and the charge curve at vctrl and 625 MHz, from the model's pump decks.
+
+    snapshot is biasgen's clocked state from the model's bias deck at 625 MHz.
+    """
     errors = parameters.CURVE_ERRORS
     deck, times = parameters.pump_deck(setting, FREF_LOOP, vctrl, reset_width, snapshot, errors)
     folder, _ = run_deck(setting, "pump", deck)
@@ -698,7 +741,7 @@ def step_differences(record, loop, folder=None):
     return difference, summed, predicted
 
 
-def model_comparison(setting, record, band):
+def model_comparison(setting, record, band, snapshot):
     """The model on the same step, with this bench's own measurements at the locked point.
 
     The model's pump follows the measured charge curve, which gives a long
@@ -708,7 +751,7 @@ def model_comparison(setting, record, band):
     """
     vctrl, reset_width = locked_point(record)
     try:
-        source, sink, curve = pump_at(setting, vctrl, reset_width)
+        source, sink, curve = pump_at(setting, vctrl, reset_width, snapshot)
         resistance, ripple, main, *_ = parameters.filter_values(setting)
         loop = model_loop(record, band, (source, sink, curve), (resistance, ripple, main))
         difference, summed, _ = step_differences(record, loop, setting.folder / "loop")
@@ -801,25 +844,37 @@ def search_band(setting, span, vtap):
     """The band that pawl_ctrl's search keeps for 8 x fref.
 
     Coarse is set bit by bit at mid-range, each trial counted at its own
-    overlap-centre fine code and kept unless it counts fast, then fine at
-    the fast tap. Only the trials and the kept coarse code's bands are ramped.
+    overlap-centre fine code and kept unless it counts fast, then fine bit by
+    bit at the fast tap. As in the logic, each step ramps only the band it
+    tries, six ramps at most.
     """
     middle = sum(span) / 2
 
-    def ramps(codes):
-        done = run_decks(setting, {f"ramp_c{coarse}_f{fine}": ramp_deck(setting, coarse, fine, span) for coarse, fine in codes})
-        return {code: band_fit(*band_curve(done[f"ramp_c{code[0]}_f{code[1]}"][0]), span) for code in codes}
+    class Ramps(dict):
+        def __missing__(self, code):
+            folder, _ = run_deck(setting, f"ramp_c{code[0]}_f{code[1]}", ramp_deck(setting, *code, span))
+            self[code] = band_fit(*band_curve(folder), span)
+            return self[code]
 
-    trials = ramps(sorted(model.OVERLAP_FINE.items()))
+    bands = Ramps()
     coarse = 0
     for bit in (2, 1):
         code = (coarse | bit, model.OVERLAP_FINE[coarse | bit])
-        if round(COUNT_PERIODS * trials[code]["fit"](middle) / TARGET_LOOP) <= COUNT_PERIODS:
+        if round(COUNT_PERIODS * bands[code]["fit"](middle) / TARGET_LOOP) <= COUNT_PERIODS:
             coarse |= bit
-    bands = {code: band for code, band in trials.items() if code[0] == coarse}
-    bands |= ramps([(coarse, fine) for fine in range(FINE_CODES) if (coarse, fine) not in bands])
     code = capture_band(bands, coarse, TARGET_LOOP, vtap)
     return code, bands[code]
+
+
+def bias_state(setting):
+    """biasgen's clocked state at 625 MHz from the model's bias deck, and its pump reference voltage."""
+    (_, text), step = parameters.bias_run(setting, FREF_LOOP, run_decks, False)
+    print(f"model_bias_step_ps = {step * 1e12:.3g}")
+    try:
+        snapshot, _ = parameters.bias_levels(setting, text, False)
+    except parameters.ParameterError as problem:
+        raise BenchError(f"biasgen at 625 MHz: {problem}") from None
+    return snapshot, printed(text, "iref_end")
 
 
 LOCK_STEPS = (2e-12, 1e-12)
@@ -846,7 +901,8 @@ def lock_run(setting, code, levels):
 
 def loop(setting):
     span = control_range(setting)
-    levels = prep_levels(setting, FREF_LOOP)
+    snapshot, iref = bias_state(setting)
+    levels = prep_levels(setting, FREF_LOOP, snapshot | {"iref": iref})
     vtap = levels["vctrl"]
     code, band = search_band(setting, span, vtap)
     start_pct = 100 * (band["fit"](vtap) / TARGET_LOOP - 1)
@@ -865,7 +921,7 @@ def loop(setting):
         print("model_error_pct and model_gain_error_pct left out: the run did not lock before the step", file=sys.stderr)
         return figures
     try:
-        return figures | model_comparison(setting, record, band)
+        return figures | model_comparison(setting, record, band, snapshot)
     except (BenchError, measure.MeasureError) as problem:
         print(f"model_error_pct and model_gain_error_pct left out: {problem}", file=sys.stderr)
         return figures

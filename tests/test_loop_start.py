@@ -43,6 +43,44 @@ def test_capture_band_fails_when_no_code_is_fast_enough():
         bench.capture_band(bands, 0, TARGET, 0.275)
 
 
+def test_fine_steps_try_three_codes_and_keep_the_slowest_fast_enough():
+    # 66 / 64 of 5 GHz is 5.156 GHz; the scan over all eight codes keeps fine 4
+    speeds = [4.9e9, 4.95e9, 5.0e9, 5.1e9, 5.16e9, 5.3e9, 5.5e9, 5.7e9]
+    for kept in range(8):
+        shifted = [speed * 5.16e9 / speeds[kept] * (1.0001 if fine >= kept else 0.999) for fine, speed in enumerate(speeds)]
+        tried = []
+        found = bench.fine_steps(lambda fine: tried.append(fine) or shifted[fine], TARGET)
+        scan = min(fine for fine in range(8) if shifted[fine] >= TARGET * 66 / 64)
+        assert found == scan == kept
+        assert len(tried) == (4 if kept == 7 else 3)
+
+
+def test_fine_steps_give_none_when_fine_7_is_too_slow():
+    tried = []
+    assert bench.fine_steps(lambda fine: tried.append(fine) or 5.0e9 + 0.01e9 * fine, TARGET) is None
+    assert tried == [3, 5, 6, 7]
+
+
+def test_search_band_ramps_only_the_bands_it_tries(monkeypatch):
+    # coarse 2 counts 64 at mid-range and coarse 3 counts fast, so coarse 2 is kept; fine 5 is 3.2% fast at the tap
+    bands = bands_of(2, [4.5e9 + 0.15e9 * fine for fine in range(8)])
+    bands |= bands_of(3, [6.5e9 + 0.3e9 * fine for fine in range(8)])
+    ramped = []
+    monkeypatch.setattr(bench, "ramp_deck", lambda setting, coarse, fine, span: (coarse, fine))
+    monkeypatch.setattr(bench, "run_deck", lambda setting, name, deck: (deck, ""))
+    monkeypatch.setattr(bench, "band_curve", lambda code: ramped.append(code) or curve_of(bands[code]))
+    code, band = bench.search_band(None, SPAN, SPAN[0])
+    scan = bench.capture_band(bands, 2, 8 * bench.FREF_LOOP, SPAN[0])
+    assert code == scan == (2, 5)
+    assert band is not None and len(ramped) == len(set(ramped)) <= 6
+    assert ramped[:2] == [(2, 0), (3, 3)]
+
+
+def curve_of(band):
+    voltage = np.linspace(*band["fit"].domain, 50)
+    return voltage, band["fit"](voltage)
+
+
 def test_reference_edges_are_one_period_apart_from_a_quarter_period():
     assert bench.reference_edge(0, 625e6) == pytest.approx(0.4e-9 + 10e-12)
     assert bench.reference_edge(18, 625e6) - bench.reference_edge(2, 625e6) == pytest.approx(16 * 1.6e-9)
@@ -237,7 +275,7 @@ def test_the_loop_bench_prints_the_gain_figure_beside_the_peak_figure(tmp_path, 
     (tmp_path / "loop").mkdir()
     monkeypatch.setattr(bench, "pump_at", lambda *_: (100e-6, 100e-6, ((-1e-10, 0.0, 1e-10), (-1e-14, 0.0, 1e-14))))
     monkeypatch.setattr(parameters, "filter_values", lambda _: (5e3, 30e-15, 350e-15, 1.0, 1.0))
-    figures = bench.model_comparison(setting, record, curved_band())
+    figures = bench.model_comparison(setting, record, curved_band(), {})
     assert figures["model_gain_error_pct"] < 5
     assert "model_error_pct" in figures
 
@@ -249,3 +287,44 @@ def test_a_record_with_a_missing_error_after_the_step_gives_no_gain_figure(tmp_p
     record.errors[45] = np.nan
     with pytest.raises(MeasureError):
         bench.step_differences(record, a_loop(), tmp_path)
+
+
+# The prep's settling check
+
+def prep_log(levels, before):
+    lines = [f"snap{index} = {level:.6e}\nbefore{index} = {earlier:.6e}" for index, (level, earlier)
+             in enumerate(zip(levels, before))]
+    return "\n".join(lines) + "\n"
+
+
+def test_settled_levels_map_the_nets_onto_the_ip():
+    nodes = ["xbias.vref", "xpump.dummy", "vring", "vctrl"]
+    levels = bench.settled_levels(prep_log([0.386, 0.3446, 0.5828, 0.3443], [0.386, 0.34455, 0.5828, 0.3443]), nodes)
+    assert levels == {"xip.xbias.vref": 0.386, "xip.xpump.dummy": 0.3446, "xip.vring": 0.5828, "vctrl": 0.3443}
+
+
+@pytest.mark.parametrize("moved", [0.2e-3, -0.2e-3])
+def test_settled_levels_fail_on_a_net_that_still_moves(moved):
+    nodes = ["xbias.vref", "xpump.dummy", "vctrl"]
+    with pytest.raises(bench.BenchError, match="xpump.dummy moved"):
+        bench.settled_levels(prep_log([0.386, 0.3446, 0.3443], [0.386, 0.3446 - moved, 0.3443]), nodes)
+
+
+def test_settled_levels_fail_on_a_missing_measure():
+    text = prep_log([0.386, 0.3446], [0.386, 0.3446]).replace("before1", "other1")
+    with pytest.raises(bench.BenchError, match="before1"):
+        bench.settled_levels(text, ["xbias.vref", "xpump.dummy"])
+
+
+def test_prep_deck_starts_biasgen_from_its_snapshot(tmp_path):
+    setting = bench.Setting(corner="tt", vdd=0.7, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n")
+    deck = bench.prep_deck(setting, 625e6, ["xpump.dummy", "vctrl"], {"vring": 0.5828, "xbias.vref": 0.386})
+    assert ".ic v(vring)=0.5828 v(xbias.vref)=0.386\n" in deck
+    assert "xpump.dummy)=" not in deck
+    period = 1.6e-9
+    snap = float(deck.split(".meas tran snap1 find v(vctrl) at=")[1].split()[0])
+    before = float(deck.split(".meas tran before1 find v(vctrl) at=")[1].split()[0])
+    assert snap == pytest.approx((bench.PREP_PERIODS - 1) * period)
+    assert snap - before == pytest.approx(bench.PREP_CHECK * period)
+    assert f"tran 2p {bench.PREP_PERIODS * period:.6g} " in deck
+    assert deck.index(".option klu") < deck.index(".control")
