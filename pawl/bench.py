@@ -575,7 +575,7 @@ SLOW = ("xip.vring", "xip.iref", "xip.xbias.drive", "xip.xbias.mirror_gate", "xi
 # ring's edge from the late side, the runt case of the capture review.
 REFERENCE_STEP = -0.02
 STEP_EDGE = 2 + CAPTURE_PERIODS + 1 + LOCK_PERIODS
-STEP_PERIODS = 20
+STEP_PERIODS = 30
 
 
 def reference_edge(index, fref=FREF_LOOP, step=0.0, step_edge=None):
