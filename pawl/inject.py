@@ -47,9 +47,9 @@ GAIN_GUESS = -0.55
 # From the clocked state of the first bias deck, biasgen settles onto each
 # case's ring current within SETTLE_TIME. vring follows a load step within
 # about 8 ns, and then drifts back with a time constant of some 25 ns at ss
-# (40 ns left it moving 0.7 mV in two periods).
+# (40 ns left it moving 0.7 mV in two periods). The steps are the bias deck's.
 SETTLE_TIME = 72e-9
-SETTLE_STEPS = (5e-12, 2e-12)
+SETTLE_STEPS = parameters.BIAS_STEPS
 SETTLE_DRIFT = 0.5e-3
 SENSE_OHMS = 1.0
 

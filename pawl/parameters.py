@@ -16,10 +16,10 @@ FREFS = (312.5e6, 625e6)
 PRESET_FREF = 625e6
 GENERATOR = "pawl.bench blocks (pawl/parameters.py), from its window deck, ring ramps, bias, reset and pump decks"
 
-# biasgen from dc; its pump reference must move less than BIAS_DRIFT over the last BIAS_CHECK periods
+# biasgen from dc; its pump reference must move less than BIAS_DRIFT over the last BIAS_CHECK periods.
+# At ff 5 ps stops Newton within the first few ns, and 3.5 ps gave the 2 ps snapshot within 0.03 mV.
 BIAS_PERIODS = 40
-BIAS_STEP = 5e-12
-BIAS_RETRY_STEP = 2e-12
+BIAS_STEPS = (5e-12, 3.5e-12, 2e-12)
 BIAS_CHECK = 4
 BIAS_DRIFT = 1e-3
 
@@ -125,22 +125,22 @@ def bias_deck(setting, fref, preset, step=None):
     lines += [f".meas tran snap{index} find v({node}) at={stop:.9g}" for index, node in enumerate(bias_nodes(setting))]
     return (bench.prologue(setting, f"biasgen settling at {fref / 1e6:g} MHz" + (", preset levels" if preset else ""))
             + "\n".join(lines) + "\n"
-            + bench.control(f"tran {step or BIAS_STEP:.3g} {stop:.9g} 0 {step or BIAS_STEP:.3g}", "bias.txt v(iref)"))
+            + bench.control(f"tran {step or BIAS_STEPS[0]:.3g} {stop:.9g} 0 {step or BIAS_STEPS[0]:.3g}", "bias.txt v(iref)"))
 
 
 def bias_run(setting, fref, run_decks, preset):
-    """((folder, log), step) of the bias deck at BIAS_STEP, or at BIAS_RETRY_STEP if Newton stopped on the reference input.
+    """((folder, log), step) of the bias deck at the first of BIAS_STEPS at which Newton does not stop on the reference input.
 
     signoff voids a run whose output quotes an ngspice abort, so the retry is
     reported only as the step that the caller prints.
     """
     name = f"bias_{fref / 1e6:g}"
-    for step in (BIAS_STEP, BIAS_RETRY_STEP):
+    for step in BIAS_STEPS:
         try:
             return run_decks(setting, {name: bias_deck(setting, fref, preset, step)})[name], step
         # the bench's own BenchError, a RuntimeError, which may come from a second copy of its module
         except RuntimeError as problem:
-            if "timestep too small" not in str(problem).lower() or step == BIAS_RETRY_STEP:
+            if "timestep too small" not in str(problem).lower() or step == BIAS_STEPS[-1]:
                 raise
 
 

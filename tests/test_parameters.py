@@ -389,3 +389,46 @@ def test_the_logic_bench_reads_a_recorded_table(tmp_path):
     written = parameters.tables(["tt"], tmp_path / "out", run=tmp_path / "run")
     table = plant.read_table(written[0])
     assert table is not None
+
+
+# Bias deck steps
+
+def bias_runner(stops_above):
+    """A run_decks that stops Newton on every bias deck whose step is above stops_above, and the steps it saw."""
+    seen = []
+
+    def run_decks(setting, decks):
+        (name, deck), = decks.items()
+        step = float(deck.split("\ntran ")[1].split()[0])
+        seen.append(step)
+        if step > stops_above:
+            raise bench.BenchError(f"deck {name} failed at ff: Timestep too small")
+        return {name: ("folder", "log")}
+
+    return run_decks, seen
+
+
+@pytest.mark.parametrize("stops_above, used", [(6e-12, 5e-12), (4e-12, 3.5e-12), (3e-12, 2e-12)])
+def test_bias_run_takes_the_first_step_that_runs(monkeypatch, stops_above, used):
+    monkeypatch.setattr(parameters, "bias_deck", lambda setting, fref, preset, step: f"x\ntran {step:.3g} 6.4e-08")
+    run_decks, seen = bias_runner(stops_above)
+    assert parameters.bias_run(None, FREF, run_decks, False) == (("folder", "log"), used)
+    assert seen == [step for step in parameters.BIAS_STEPS if step >= used]
+
+
+def test_bias_run_fails_when_the_finest_step_stops(monkeypatch):
+    monkeypatch.setattr(parameters, "bias_deck", lambda setting, fref, preset, step: f"x\ntran {step:.3g} 6.4e-08")
+    run_decks, seen = bias_runner(1e-12)
+    with pytest.raises(bench.BenchError, match="Timestep too small"):
+        parameters.bias_run(None, FREF, run_decks, False)
+    assert seen == list(parameters.BIAS_STEPS)
+
+
+def test_bias_run_passes_other_failures_on(monkeypatch):
+    monkeypatch.setattr(parameters, "bias_deck", lambda setting, fref, preset, step: f"x\ntran {step:.3g} 6.4e-08")
+
+    def run_decks(setting, decks):
+        raise bench.BenchError("deck bias_625 failed at ff: unknown subckt")
+
+    with pytest.raises(bench.BenchError, match="unknown subckt"):
+        parameters.bias_run(None, FREF, run_decks, False)
