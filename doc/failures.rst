@@ -291,6 +291,25 @@ The whole loop
   periods after the pump turns on, which gives 1.06 ps.
 - Every deck with a .control block and a .tran line ran its analysis twice under ngspice -b. The
   analysis now stands only in the .control block.
+- The 200 ns prep was not settled at ss. Run with a snapshot every 8 periods (standalone deck of
+  the CI run of eab3fb8, schematic), cpump's dummy node still moved 5 mV between 178 and 190 ns at
+  ss, and at tt it came within 0.01 mV of its end only after 140 ns. The prep's operating point
+  took biasgen's dc state (iref still 0.51 V after 8 periods, against 0.42 V clocked) with dummy
+  held by its .ic, so bias_p started 80 to 200 mV away from its level and slewed through the 2 pF
+  compensation capacitor while dummy sat at a rail. Without the .ic on dummy it was no better. The prep now starts biasgen from the clocked
+  snapshot of the bias deck that the loop bench runs for the model anyway, leaves dummy to the
+  operating point, and runs 48 periods. Every net then moves less than 0.05 mV over 4 periods
+  after 16 periods at tt, 32 at ss and 20 at ff, and the bench stops if any net moves more than
+  0.1 mV over the last 4. The fast tap came out at 0.3443, 0.3160 and 0.3696 V at tt, ss and ff,
+  as in the 200 ns prep.
+- Twenty periods after the step, instead of 30, changed the step comparison by less than half a
+  point at every corner (the CI records of eab3fb8, cut short), but they leave the summed
+  comparison blind at the lowest loop gain: at G = 0.1 a model 25% high differs in its sum over
+  20 periods by 17.2%, under the 20% of its row, against 20.1% over 30. The run keeps 30.
+- A 2.5 ps lock run (the tt, ss and ff decks of the loop bench, 20 periods after the step) stopped
+  at ff at 1.65 ns with "timestep too small" at ref_in, and at tt its settled error came out
+  0.27 ps against 0.14 ps at 2 ps and model_gain_error_pct 8.9 against 7.6%. The lock run stays
+  at 2 ps.
 
 Inject bench
 ------------
@@ -346,6 +365,19 @@ Inject bench
   settle decks stopped Newton at 5 ps and ran again at 2 ps, a 16-period run at 2.5 GHz stopped at
   2.5 ps and ran again at 1.75 ps, and the 16-period runs did not finish. The 8 first-period runs
   at ff were all injected. The inject row has no ff figure from this bench yet.
+- The 16-period run at 2.5 GHz, 8% fast, late phase, which stops at 2.5 ps at ff, stops at 5.54 ns,
+  where sel opens the first window: the whole select path and div8 switch within one step, refn is
+  kicked 42 mV above vring through the multiplexer's reference legs, and the devices' internal
+  drain nodes ring from step to step as the trapezoidal rule leaves them. ngspice names ref_in. The
+  same run stopped at 27.9 ns with a 20 fF pad on ref_in, at 34.3 ns with gear integration and at
+  27.9 ns with xmu at 0.4, and at 5.54 ns with KLU, so none of them is a cure. The runs that stop do
+  so early, so the rerun at 1.75 ps costs about 1.4 times the run rather than twice. The cause is
+  not found, and the rerun stays.
+- At ff the settle decks stopped at 5 ps within the first nanoseconds and ran at 2 ps. They now try
+  3.5 ps first, as the bias decks do. At ff 3.5 ps gave every snapshot of the 2 ps runs within
+  0.03 mV (bias decks at 312.5 and 625 MHz and two settle decks, CI decks of eab3fb8 rerun), and
+  took 34 s against 63 s (bias deck at 625 MHz) and 14 s against 28 s (settle deck, 5 GHz 8% fast)
+  on one core of the shared machine.
 
 Stopped reference
 -----------------

@@ -84,7 +84,8 @@ def prologue(setting, title):
     return f"* {title}\n" + "".join(f".include {path}\n" for path in includes)
 
 
-# KLU took 6 to 16% off the transient decks with the same figures; it breaks .noise, so no noise deck may use control()
+# KLU takes 6 to 16% off a transient deck and leaves its figures as they were. It breaks .noise,
+# so a noise deck must not be written through control().
 SOLVER = ".option klu"
 
 
