@@ -1500,6 +1500,12 @@ end, so the settled figure agrees to 0.02 ps. The spur over the last 24 periods 
 out 0.22 ps above the 1 ps run, outside the 0.1 ps that we allow. 4 ps aborted either way. If a
 2 ps run aborts, the bench runs it again at 1 ps and prints the step it used (``loop_step_ps``).
 
+We tried 2.5 ps again on the present netlists with the loop bench's own decks (20 periods after
+the step, against the same decks at 2 ps). At ff the whole IP stopped at 1.65 ns ("timestep too
+small" at ref_in). At tt the settled error came out 0.27 ps against 0.14 ps and
+``model_gain_error_pct`` 8.9% against 7.6%, outside the 0.1 ps and the one point that we allow, while
+ss agreed (0.55 against 0.56 ps). The lock run stays at 2 ps.
+
 CPU time of the benches in the CI run of commit eab3fb8 (``.ci/run`` in a fresh clone, 8 cores,
 ``cpu_minutes`` of each bench):
 
@@ -1528,13 +1534,175 @@ CPU time of the benches in the CI run of commit eab3fb8 (``.ci/run`` in a fresh 
      -
 
 The whole CI run took 164 CPU-minutes and 33 minutes of wall time, over the 150 CPU-minutes that a
-2-core machine allows. The inject bench now runs biasgen under the reference in every deck and
-counts all 16 capture periods of one phase, which took it from about 4 to 12 CPU-minutes a corner,
-and at ff its 16-period runs stop at 2.5 ps and run again at 1.75 ps, which doubles their cost. The
-loop bench grew by about 1.5 CPU-minutes a corner with the resized pump and the stall sink. The
-budget is not met: the inject bench's ff reruns and the loop's lock run are the places to cut.
-The whole-transistor lock run stays under the plan's 30 minutes a corner, so it is the lock run,
-and the two-run form is not used.
+2-core machine allows, and the jitter, mismatch, buffer, glitch, flow and fault runs are still to
+come. The loop bench's whole-transistor lock run stays under the plan's 30 minutes a corner, so it
+is the lock run, and the two-run form is not used.
+
+We cut the benches' time in four places and compared every figure with the CI run of eab3fb8,
+whose circuits are the ones we ran:
+
+- Every deck written through ``pawl.bench.control`` runs with ``.option klu``. On one core of the
+  shared machine, the tt prep deck took 162 s against 174 s with the default solver, the first
+  20 ns of the tt lock deck 106 s against 112 s, and an ff capture deck of the inject bench, up to
+  the point where it stops, 15.5 s against 18.5 s. The prep's 99 levels agreed to 7 digits. KLU
+  breaks ``.noise``, so a noise deck must not be written through ``control()``.
+- The loop bench's prep ran biasgen and cpump for 200 ns from their dc state. It now starts
+  biasgen from the clocked snapshot of the 625 MHz bias deck, which the bench runs for the model
+  anyway, and runs 48 reference periods. With a snapshot every 4 periods, every net moved less than
+  0.05 mV over 4 periods from period 16 on at tt, 32 at ss and 20 at ff, while the 200 ns prep was
+  still moving 5 mV at its end at ss (``doc/failures.rst``). The bench stops if any net moves more
+  than 0.1 mV over the last 4 periods. The prep took 66 s at tt against 328 s in CI.
+- The loop bench finds its band with the logic's own steps: the two coarse trials, then fine bit
+  by bit at the fast tap. That ramps 4 or 5 bands instead of 11, and it kept the same band as the
+  CI run at every corner (coarse 2 fine 5 at tt, 3 and 6 at ss, 2 and 3 at ff).
+- The bias and settle decks try 3.5 ps between 5 and 2 ps. At ff 5 ps stops Newton within the
+  first nanoseconds, and 3.5 ps gave every snapshot of the 2 ps runs within 0.03 mV in half the
+  time. At tt and ss these decks still run at 5 ps.
+
+The loop bench on these changes (standalone, commit f6dc4b3, ``build/bench/loop``, schematic)
+against the CI run of eab3fb8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, CI
+     - tt
+     - ss, CI
+     - ss
+     - ff, CI
+     - ff
+   * - settled_error_ps
+     - 0.1435
+     - 0.1435
+     - 0.5648
+     - 0.5647
+     - 0.0837
+     - 0.0837
+   * - spur_dbc
+     - -40.907
+     - -40.907
+     - -48.567
+     - -48.566
+     - -41.100
+     - -41.099
+   * - start_error_ps
+     - 103.215
+     - 103.215
+     - 115.597
+     - 115.597
+     - 139.838
+     - 139.838
+   * - power_mw
+     - 0.3479
+     - 0.3479
+     - 0.3300
+     - 0.3300
+     - 0.4072
+     - 0.4072
+   * - model_error_pct
+     - 6.175
+     - 6.175
+     - 4.088
+     - 4.088
+     - 6.469
+     - 6.453
+   * - model_gain_error_pct
+     - 7.834
+     - 7.834
+     - 4.113
+     - 4.113
+     - 10.883
+     - 10.808
+   * - count_errors, wrong_corrections
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - cpu_minutes
+     - 28.5
+     - 26.1
+     - 27.9
+     - 23.9
+     - 29.8
+     - 27.0
+
+The lock figures agree to the digits printed at every corner. At ff the model's bias deck now
+runs at 3.5 ps, which moved the pump's source current by 0.13% and ``model_gain_error_pct`` by
+0.08 point, within the one point that we allow.
+
+The inject bench (standalone, same commit, ``build/bench/inject``, schematic) gave every capture
+line of the CI run at tt: the same band, vctrl, ring current, first hold and vring rise in each
+of the 12 runs, 0 missed periods, in 11.1 CPU-minutes against 12.4. At ff INJECT_FF The blocks
+bench at tt (``build/bench/blocks``) gave every figure of the CI run within its fifth digit, but
+took 10.6 CPU-minutes against 8.6. KLU does not speed up the ring ramps, which are most of that
+bench: three pairs of the same tt ramp, run side by side, took 11.1 to 12.9 s with KLU and 11.2
+to 14.6 s without, and that spread is also how far a bench's CPU time moves with the load of the
+machine.
+
+What we did not change, and why:
+
+- The lock run keeps its 60 periods after the pump turns on. The settled error is the largest
+  over the last 32 of them, and at tt the error still falls through 0.14 ps at period 29, so with
+  57 periods the figure would read 0.29 ps, 0.14 ps off.
+- It keeps its 30 periods after the step. Twenty periods moved the step comparison by less than
+  half a point at every corner (the CI records, cut short), but at G = 0.1, the lowest loop gain
+  that the bandwidth row allows, a model 25% high would then differ in its sum by only 17.2%,
+  under the row's 20%.
+- The inject bench's 16-period runs at ff that stop at 2.5 ps still run again at 1.75 ps. No
+  cure was found (``doc/failures.rst``). In the deck we timed the stop came at 5.5 of 54 ns, so the
+  rerun costs about 1.4 times the run, not twice.
+- Newton takes 3.8 iterations a time point in the lock deck (tt, first 20 ns), and a reltol of
+  0.002 brought that only to 3.7 and gear integration left it at 3.8 (and ran
+  slower), so neither is used.
+
+CPU time of the benches on commit f6dc4b3, standalone with one worker each (``PAWL_JOBS=1``),
+against the CI run above. Three of our benches ran side by side with three to five ngspice runs of
+other work on the 8 cores, a load of 4 to 8, so a figure can move by the 20% that the ramp pairs
+above moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - blocks (CPU-minutes, CI)
+     - 8.6
+     - 8.3
+     - 10.8
+   * - blocks (CPU-minutes)
+     - 10.6
+     - not run
+     - not run
+   * - inject (CPU-minutes, CI)
+     - 12.4
+     - 11.9
+     - 23.8
+   * - inject (CPU-minutes)
+     - 11.1
+     - not run
+     - INJECT_FF_CPU
+   * - loop (CPU-minutes, CI)
+     - 28.5
+     - 27.9
+     - 29.8
+   * - loop (CPU-minutes)
+     - 26.1
+     - 23.9
+     - 27.0
+
+The loop bench's lock run is now nine tenths of it: 1420, 1307 and 1471 s at tt, ss and ff,
+against 1405 s at tt in CI, while the prep took 66 s (174 s for the 200 ns prep alone on one core
+of this machine) and the ramps 34 s. With the benches that did not run taken at their CI figures
+less what these changes take off them, CI comes to about SUM CPU-minutes. That is under 150 but far
+above the 90 or so that would leave room for the benches still to come, so the budget is still
+missed (``signoff/pending``, ci_cpu_budget). The lock run is where the time is: 88,000 time points
+at 3.8 Newton iterations each, on some 300 FinFETs. Cutting it needs fewer periods than its rows
+read, a coarser step than its figures allow, or the specification's two-run form (review R7).
 
 The worst-case changes add CPU time to the blocks bench only. In a blocks run at tt outside signoff, each
 deck ran alone on its core, so its wall time is its CPU time: the 32 ramps, 5% past each end of

@@ -452,3 +452,20 @@ ss and ff (findings G1 to G11), with the same columns.
        drift 0.038% at tt. ``make tables`` then recorded the blocks runs of the merged circuits at
        tt, ss and ff (commit b8d7fb8), which differed from the older tables by up to 1.2, 5.3
        and 1.0%, and the logic bench on them gave 0 failures.
+   * - C1
+     - The CI run of eab3fb8 took 164 CPU-minutes, over the 150 that a 2-core machine allows in
+       120 minutes, before the jitter, mismatch, buffer, glitch, flow and fault runs. The loop
+       bench's prep ran 200 ns and still moved 5 mV at its end at ss, the bench ramped 11 bands
+       for one, and the bias and settle decks at ff ran at 2 ps after stopping at 5 ps.
+     - major
+     - KLU for every transient deck, the prep from biasgen's clocked snapshot for 48 periods with
+       a settling check, the band found with the logic's own steps (4 or 5 ramps), and 3.5 ps
+       before 2 ps for the bias and settle decks. The lock run keeps its 2 ps step and its 60 and
+       30 periods, which its figures need (``doc/failures.rst``). Still over budget: *pending*
+       ci_cpu_budget.
+     - ``tests/test_loop_start.py`` (fine steps against a scan for every kept code, the ramps a
+       search runs, a prep net that moves in either direction or a missing measure fails) and
+       ``tests/test_parameters.py`` (the bias step ladder). Loop bench at tt, ss and ff, inject
+       bench at tt and ff, blocks bench at tt, standalone on commit f6dc4b3, schematic: every
+       lock figure as in the CI run, the model comparison within 0.08 point
+       (``doc/design_notes.rst``, Time step and CPU).
