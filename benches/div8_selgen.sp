@@ -196,16 +196,18 @@ if $?limit_only
 end
 
 * biasgen settling, ring held
-* The switched-capacitor bias takes some 100 ns to settle, which every run
-* can't afford. It settles here once at a coarse step, and every later run
-* starts from its levels at the same reference phase, a whole number of
-* periods in. The ring is held with fbp low, and rheld draws its current
-* meanwhile, so vring hardly moves when it starts.
+* The switched-capacitor bias takes tens of reference periods to settle, which
+* every run can't afford. It settles here once at a coarse step, and every
+* later run starts from its levels at the same reference phase, a whole
+* number of periods in. The ring is held with fbp low, and rheld draws its
+* current meanwhile, so vring hardly moves when it starts. The settling is
+* counted in periods, as each period moves one packet of charge, and it fails
+* if itimer or vring still drift over the last 16.
 alterparam t_enable=1
 alterparam hold_start=0
 alterparam rheld=4.4k
 reset
-let periods = floor(100e-9 / tref)
+let periods = 96
 let t_snap = periods * tref
 let t_early = t_snap - 16 * tref
 let t_end = t_snap + 0.1e-9
@@ -233,6 +235,7 @@ let snap_tail = -1
 let snap_top_b = -1
 let snap_itimer = -1
 let itimer_early = -1
+let vring_early = -1
 meas tran snap_vring find v(vring) at=$&t_snap
 meas tran snap_drive find v(xbias.drive) at=$&t_snap
 meas tran snap_mirror_gate find v(xbias.mirror_gate) at=$&t_snap
@@ -246,9 +249,11 @@ meas tran snap_tail find v(xbias.tail) at=$&t_snap
 meas tran snap_top_b find v(xbias.top_b) at=$&t_snap
 meas tran snap_itimer find v(itimer) at=$&t_snap
 meas tran itimer_early find v(itimer) at=$&t_early
+meas tran vring_early find v(vring) at=$&t_early
 let itimer_drift_mv = 1e3 * (snap_itimer - itimer_early)
-echo "RESULT settle trim=$&trim tref=$&tref vring=$&snap_vring mirror_gate=$&snap_mirror_gate itimer=$&snap_itimer itimer_drift_16_periods_mv=$&itimer_drift_mv"
-if snap_vring lt 0 | snap_drive lt 0 | snap_mirror_gate lt 0 | snap_dump lt 0 | snap_vref lt 0 | snap_start lt 0 | snap_bias_n lt 0 | snap_bias_p lt 0 | snap_mirror lt 0 | snap_tail lt 0 | snap_top_b lt 0 | snap_itimer lt 0 | itimer_early lt 0 | abs(itimer_drift_mv) gt 0.5
+let vring_drift_mv = 1e3 * (snap_vring - vring_early)
+echo "RESULT settle trim=$&trim tref=$&tref periods=$&periods vring=$&snap_vring mirror_gate=$&snap_mirror_gate itimer=$&snap_itimer itimer_drift_16_periods_mv=$&itimer_drift_mv vring_drift_16_periods_mv=$&vring_drift_mv"
+if snap_vring lt 0 | snap_drive lt 0 | snap_mirror_gate lt 0 | snap_dump lt 0 | snap_vref lt 0 | snap_start lt 0 | snap_bias_n lt 0 | snap_bias_p lt 0 | snap_mirror lt 0 | snap_tail lt 0 | snap_top_b lt 0 | snap_itimer lt 0 | itimer_early lt 0 | vring_early lt 0 | abs(itimer_drift_mv) gt 0.5 | abs(vring_drift_mv) gt 0.5
   echo "FAIL settle"
   set failed = ( $failed settle )
 end
