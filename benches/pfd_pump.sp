@@ -96,10 +96,14 @@ Nload_p load_out in_window vdd vdd pmos_lvt nfin=2 l=21n
 .csparam vsupply={vdd}
 
 * start from a reset detector and no time-out held in the pump
-* The skip latch needs its own start. Left to the operating point it came up
-* set at ss and ff, so the first window began from the sampling node restored
-* to dummy and committed the balance amplifier's offset with the period.
-.ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0 v(xpump.held)=0 v(xpump.skip)=0
+* All three latches and their complements are set. Left to the operating
+* point the skip latch came up set at ss and ff, so the first window began
+* from the sampling node restored to dummy and committed the balance
+* amplifier's offset with the period, and with only some of them set the ff
+* operating point failed in some cases.
+.ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0
+.ic v(xpump.held)=0 v(xpump.heldb)={vdd} v(xpump.carry)=0 v(xpump.carryb)={vdd}
+.ic v(xpump.skip)=0 v(xpump.skipb)={vdd}
 
 .control
 set noaskquit
