@@ -341,6 +341,8 @@ foreach fast_setting 0 1
     alterparam t_preset_off=21n
     reset
     tran 5p 26n 0 5p
+    let vctrl_preset = -1
+    let vctrl_late = -1
     meas tran vctrl_preset find v(vctrl) at=20.9n
     meas tran vcp_preset find v(vcp) at=20.9n
     meas tran vctrl_release find v(vctrl) at=21.5n
@@ -360,6 +362,9 @@ foreach fast_setting 0 1
     let ladder_position = (vctrl_preset/vsupply - 0.386)/(0.8 - 0.386)
     let window_position = (vctrl_preset - $vlo_value)/($vhi_value - $vlo_value)
     echo "RESULT preset fast=$fast_setting start_fraction=$fraction vctrl_v=$&vctrl_preset vcp_v=$&vcp_preset ladder_position=$&ladder_position window_position=$&window_position settle_10mv_ns=$&settle_ns release_step_mv=$&release_step_mv drift_4p5ns_mv=$&drift_mv supply_idle_a=$&supply_idle"
+    if vctrl_preset < 0 | vctrl_late < 0
+      echo "FAIL preset fast=$fast_setting start_fraction=$fraction"
+    end
   end
 end
 .endc
