@@ -111,17 +111,11 @@ Nmp_skip_nor2 skip skipb skip_nor_p vdd pmos_lvt nfin=1 l=21n
 Nmn_skip_nor1 skip preset vss vss nmos_lvt nfin=1 l=21n
 Nmn_skip_nor2 skip skipb vss vss nmos_lvt nfin=1 l=21n
 
-* hold = held or skip or disable
-* A disabled pump holds as well, so its sampling node waits on dummy and
-* nothing is committed until the pump is enabled. Otherwise the first window
-* after a held period would carry the balance amplifier's offset into vcp
-* with the pump off, and every later one the commit switch's own leakage.
+* hold = held or skip
 Nmn_holdb_h holdb held vss vss nmos_lvt nfin=1 l=21n
 Nmn_holdb_s holdb skip vss vss nmos_lvt nfin=1 l=21n
-Nmn_holdb_d holdb disable vss vss nmos_lvt nfin=1 l=21n
 Nmp_holdb_h holdb_p held vdd vdd pmos_lvt nfin=2 l=21n
-Nmp_holdb_s holdb_p2 skip holdb_p vdd pmos_lvt nfin=2 l=21n
-Nmp_holdb_d holdb disable holdb_p2 vdd pmos_lvt nfin=2 l=21n
+Nmp_holdb_s holdb skip holdb_p vdd pmos_lvt nfin=2 l=21n
 Nmn_hold_inv hold holdb vss vss nmos_lvt nfin=1 l=21n
 Nmp_hold_inv hold holdb vdd vdd pmos_lvt nfin=1 l=21n
 
@@ -322,6 +316,5 @@ Cw_skipb skipb vss {cwire}
 Cw_skip skip vss {cwire}
 Cw_holdb holdb vss {cwire}
 Cw_holdb_p holdb_p vss {cwire}
-Cw_holdb_p2 holdb_p2 vss {cwire}
 Cw_hold hold vss {cwire}
 .ends cpump
