@@ -238,6 +238,27 @@ pfd, cpump and lfilter
   dummy node runs up to 0.64 V and the zero-error periods drift by several fC. Not fixed. A
   longer hold before the first comparison in the deck, or a faster slew of the balance amplifier,
   are the candidates.
+- At ss the disabled case (en low, reference 20 ps ahead) committed 0.22 ps against its 0.2 ps
+  (pump_disabled_ss). A copy of that case with meters on the commit switch, the preset resistors
+  and the output and restore switches found 0.18 ps through the commit switch and 0.04 ps from the
+  preset divider. The bench set ``held`` at the start but not ``skip``, and the operating point
+  left ``skip`` set, so the sampling node sat on dummy, 0.66 mV above vctrl, until the first window,
+  and the commit after it carried that into vcp with the pump off. The off output switches gave
+  0.007 ps. The bench now starts all three of the pump's latches cleared, and the case commits
+  0.042 ps at ss (``benches/pfd_pump.sp``, schematic), most of it from the preset divider's open
+  switches.
+- The same start state had moved the zero-skew charge: at ff and vhi it read -0.30 ps with
+  ``skip`` set at the start and 0.04 ps with it cleared, and at ss -0.16, 0.27 and -0.05 ps (vlo,
+  mid, vhi) against -0.25, 0.11 and -0.18 ps. A start that cleared ``skip`` alone found no
+  operating point at ff for the preset case from 0.95 of vdd, which printed no figures, as that
+  case had no check. The bench now sets all three latches and their complements, and a preset case
+  without figures fails.
+- A disabled pump that also held (``disable`` joined to ``hold``, so the sampling node waited on
+  dummy and nothing was committed while en was low) gave 0.039 ps at ss whether ``skip`` started
+  set or cleared. With it the prep of ``benches/stopped_reference.sp`` (biasgen and cpump with the
+  preset on) found no operating point at ff, also with guesses for the pump's floating nodes or
+  its latches, while the committed pump solves there, so it was taken out again. The missing-pulse
+  run at tt and 312.5 MHz (below, missing_pulse_lock) was made with it.
 
 biasgen
 -------
