@@ -855,51 +855,60 @@ operating point with biasgen's snapshot, bias_n falls by about 38 mV in the firs
 balance amplifier, whose bias_p moves about 1.5 mV/ns, lets the dummy node run up to 0.64 V. The
 zero-error periods then drift, and the small-signal pump currents came out as -136 uA and 598 uA,
 which the bench rejects.
-   * - Figure
+
+Disabled pump
+~~~~~~~~~~~~~
+
+The pump bench's disabled case (en low, reference 20 ps ahead) committed 0.22 ps a period at ss
+against its 0.2 ps. Little of it was leakage. The bench started the time-out latch cleared but left
+the skip latch to the operating point, which set it at ss and ff, so the sampling node waited on
+dummy until the first window, and the commit after that window carried the balance amplifier's
+offset into vcp with the pump off (0.66 mV on 48 fF at ss, 0.3 ps). With meters on each path into
+vcp and vctrl, in a copy of that case at ss, 0.18 ps came through the commit switch and 0.04 ps
+from the preset divider's open switches, and the off output switches gave 0.007 ps. The same start
+moved the zero-skew cases as well: at ff and vhi it read -0.30 ps with the skip latch set at the
+start and 0.04 ps with it cleared.
+
+In the IP the preset clears all three latches, and a time-out sets them in order, so the bench now
+starts them cleared as well. The circuit is unchanged, so the pump's small-signal currents, the
+loop model's G and the bandwidth rows stay as they were, and lfilter keeps its 470 fF. We also
+tried a pump that holds while it is disabled (``disable`` joined to ``hold``, so that the sampling
+node waits on dummy and nothing is committed while en is low). It gave 0.039 ps at ss whatever the
+latches' start, but the prep of ``benches/stopped_reference.sp`` found no operating point at ff
+with it, so it was taken out again. ``benches/pfd_pump.sp`` at each corner (schematic), every
+check passed:
+
+.. list-table:: ``benches/pfd_pump.sp``, the pump's latches cleared at the start
+   :header-rows: 1
+
+   * - Case
      - tt
      - ss
      - ff
-   * - sel rising before fb's eighth rising edge (ps), at least 30
-     - 76.3
-     - 62.6
-     - 80.9
-   * - sel falling after the reference edge (ps), at most 60
-     - 45.8
-     - 58.2
-     - 36.9
-   * - selb at sel's rising and falling crossing (V)
-     - 0.70, 0.69
-     - 0.67, 0.66
-     - 0.74, 0.73
-   * - first window, opening after fb falls (ps), at most 60
-     - 33.1
-     - 44.6
-     - 25.5
-   * - first window, closing after the reference edge (ps), at most 60
-     - 46.1
-     - 58.7
-     - 37.1
-   * - select time-out, reference stopped low (ns)
-     - 3.29
-     - 4.90
-     - 2.08
-   * - select time-out after a runt, reference stopped high (ns)
-     - 3.29
-     - 4.89
-     - 2.08
-   * - comparison limit, share of the reference period
-     - 0.414
-     - 0.420
-     - 0.419
-   * - div8 and selgen supply power (uW)
-     - 36.3
-     - 35.0
-     - 40.3
+   * - zero-skew charge at vlo, mid, vhi (ps), each within 0.5
+     - -0.27, 0.39, 0.01
+     - -0.25, 0.12, -0.17
+     - -0.10, 0.46, 0.04
+   * - disabled, fast tap off and on (ps), within 0.2
+     - 0.003, 0.003
+     - 0.042, 0.042
+     - 0.015, 0.015
+   * - time-out window (ps), within 7.8
+     - -0.025
+     - 0.025
+     - -0.018
+   * - sampling node after the time-out restore, against vctrl (mV)
+     - -7.5
+     - -14.4
+     - -5.0
+   * - time-out window, then a zero-skew window (ps), within 7.8
+     - 0.08
+     - 0.16
+     - 0.10
 
-The closing delay is the thinnest margin: at ss sel falls 58.2 ps after refp crosses half of
-vring, 1.8 ps inside the 60 ps that the deck allows. It runs from refp through the reset NAND, the
-latch and two inverters into the full select load, and it grew with the real multiplexer and with
-refp's own slower edges on vring.
+The up and dn readings of the bench's current case moved by under 0.2% with the new start. The
+time-out window followed by a zero-skew window now commits about 0.1 ps, against the -5.2 ps at ss
+quoted above, because the skip latch, which came later, throws that second window away as well.
 
 Tuning
 ------
