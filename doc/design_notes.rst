@@ -906,9 +906,9 @@ check passed:
      - 0.16
      - 0.10
 
-The up and dn readings of the bench's current case moved by under 0.2% with the new start. The
-time-out window followed by a zero-skew window now commits about 0.1 ps, against the -5.2 ps at ss
-quoted above, because the skip latch, which came later, throws that second window away as well.
+The up and dn readings of the bench's current case moved by under 0.2% at ss with the new start.
+The time-out window followed by a zero-skew window now commits about 0.1 ps, against the -5.2 ps at
+ss quoted above, because the skip latch, which came later, throws that second window away as well.
 
 Tuning
 ------

@@ -340,8 +340,10 @@ ss and ff (findings G1 to G11), with the same columns.
      - Reference chain, balance pair and mirror at four times the fins at their own lengths. A
        384-fin up source and 40-fin up switches keep 95 mV across the source at vhi at ss. The up
        drivers and the dnb trim are set for the zero-skew charge.
-     - ``benches/pfd_pump.sp``: zero-skew charge -0.28 to 0.44 ps at vlo, mid and vhi at tt, ss
-       and ff (0.61 ps at ss and vhi before). ``make pump-seeds`` (ss, 0.8 of vdd, 10 seeds,
+     - ``benches/pfd_pump.sp``, the pump's latches cleared at the start: zero-skew charge -0.27
+       to 0.46 ps at vlo, mid and vhi at tt, ss and ff (0.61 ps at ss and vhi before), and the
+       disabled case 0.003, 0.042 and 0.015 ps against 0.2 ps (0.22 ps at ss with the skip latch
+       left set at the start). ``make pump-seeds`` (ss, 0.8 of vdd, 10 seeds,
        schematic): static error from the current spread 0.86 ps sigma, worst -1.72 ps, and
        0.68 ps sigma with cpump drawn alone. The zero-skew charge spreads -3.8 to +3.0 ps with
        the pfd drawn, -0.89 to +1.53 ps without. Loop bench at tt (schematic): -39.2 dBc,
