@@ -96,7 +96,14 @@ Nload_p load_out in_window vdd vdd pmos_lvt nfin=2 l=21n
 .csparam vsupply={vdd}
 
 * start from a reset detector and no time-out held in the pump
-.ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0 v(xpump.held)=0
+* All three latches and their complements are set. Left to the operating
+* point the skip latch came up set at ss and ff, so the first window began
+* from the sampling node restored to dummy and committed the balance
+* amplifier's offset with the period, and with only some of them set the ff
+* operating point failed in some cases.
+.ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0
+.ic v(xpump.held)=0 v(xpump.heldb)={vdd} v(xpump.carry)=0 v(xpump.carryb)={vdd}
+.ic v(xpump.skip)=0 v(xpump.skipb)={vdd}
 
 .control
 set noaskquit
@@ -334,6 +341,8 @@ foreach fast_setting 0 1
     alterparam t_preset_off=21n
     reset
     tran 5p 26n 0 5p
+    let vctrl_preset = -1
+    let vctrl_late = -1
     meas tran vctrl_preset find v(vctrl) at=20.9n
     meas tran vcp_preset find v(vcp) at=20.9n
     meas tran vctrl_release find v(vctrl) at=21.5n
@@ -353,6 +362,9 @@ foreach fast_setting 0 1
     let ladder_position = (vctrl_preset/vsupply - 0.386)/(0.8 - 0.386)
     let window_position = (vctrl_preset - $vlo_value)/($vhi_value - $vlo_value)
     echo "RESULT preset fast=$fast_setting start_fraction=$fraction vctrl_v=$&vctrl_preset vcp_v=$&vcp_preset ladder_position=$&ladder_position window_position=$&window_position settle_10mv_ns=$&settle_ns release_step_mv=$&release_step_mv drift_4p5ns_mv=$&drift_mv supply_idle_a=$&supply_idle"
+    if vctrl_preset < 0 | vctrl_late < 0
+      echo "FAIL preset fast=$fast_setting start_fraction=$fraction"
+    end
   end
 end
 .endc
