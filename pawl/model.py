@@ -481,7 +481,7 @@ FAST_COUNT = 66
 TOP_COUNT = 70
 # Fine code at the centre of each coarse code's overlap with the code below, as
 # rtl/pawl_ctrl.sv's OVERLAP_FINE: the coarse steps are unequal, so it is not one code.
-OVERLAP_FINE = {1: 0, 2: 0, 3: 3}
+OVERLAP_FINE = {1: 0, 2: 0, 3: 0}
 COUNT_SLIPS = (-1, 0, 1)
 
 

@@ -3,7 +3,7 @@
 // watchdog run on div_clk, which keeps going when the reference stops.
 module pawl_ctrl #(
   // fine code at the centre of each coarse code's overlap with the code below, {c3, c2, c1, unused}
-  parameter logic [11:0] OVERLAP_FINE = {3'd3, 3'd0, 3'd0, 3'd0}
+  parameter logic [11:0] OVERLAP_FINE = {3'd0, 3'd0, 3'd0, 3'd0}
 ) (
   input  logic       ref_clk,
   input  logic       div_clk,

@@ -16,7 +16,7 @@ module pawl_sequencer #(
   parameter int         TOP_CEILING = 70,
   parameter int         RETRY_LIMIT = 2,
   parameter int         TRACK_LIMIT = 192,
-  parameter logic [11:0] OVERLAP_FINE = {3'd3, 3'd0, 3'd0, 3'd0}
+  parameter logic [11:0] OVERLAP_FINE = {3'd0, 3'd0, 3'd0, 3'd0}
 ) (
   input  logic       clk,
   input  logic       rst_n,
