@@ -73,7 +73,7 @@ def test_search_band_ramps_only_the_bands_it_tries(monkeypatch):
     scan = bench.capture_band(bands, 2, 8 * bench.FREF_LOOP, SPAN[0])
     assert code == scan == (2, 5)
     assert band is not None and len(ramped) == len(set(ramped)) <= 6
-    assert ramped[:2] == [(2, 0), (3, 3)]
+    assert ramped[:2] == [(2, 0), (3, 0)]
 
 
 def curve_of(band):
