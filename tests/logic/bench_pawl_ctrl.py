@@ -389,6 +389,20 @@ async def fine_retry(dut, direction):
     bench.finish()
 
 
+def shared_target(table, near=MIDDLE):
+    """A target near `near` that two fine neighbours both reach with 2% to spare: the centre of their overlap."""
+    centres = []
+    for coarse, fine in table.curves:
+        if (coarse, fine + 1) in table.curves:
+            low = max(table.reach(coarse, fine)[0], table.reach(coarse, fine + 1)[0])
+            high = min(table.reach(coarse, fine)[1], table.reach(coarse, fine + 1)[1])
+            if low * 1.02 < high / 1.02:
+                centres.append((low * high) ** 0.5)
+    if not centres:
+        raise RuntimeError("no two fine neighbours overlap by more than 4%")
+    return min(centres, key=lambda centre: abs(centre - near))
+
+
 def neighbour(bench):
     """The band nearest the locked one, other than it, that reaches the target with 2% to spare."""
     coarse, fine = bench.out("coarse"), bench.out("fine")
@@ -402,7 +416,7 @@ def neighbour(bench):
 @cocotb.test()
 async def write_band(dut):
     """Manual band writes in lock close the gate, change the band and lock again (R3)."""
-    bench = locked_bench(dut)
+    bench = locked_bench(dut, shared_target(TABLE))
     await locked(bench)
     coarse, fine = bench.out("coarse"), bench.out("fine")
     await bench.write(1, coarse << 3 | fine)
