@@ -53,7 +53,7 @@ Rref ref_source ref_in 50
 Xrefrx ref_in refp refn vring vdd 0 refrx
 Xbias refp 0 0 0 vdd iref itimer vring vdd 0 biasgen
 Nmp_itimer itimer itimer vdd vdd pmos_lvt nfin=4 l=84n
-Rring vring 0 3.25k
+Rring vring 0 2.54k
 Xpump 0 vdd 0 vdd iref 0 vdd 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump
 Xfilter vcp vctrl 0 lfilter
 Vforce vctrl 0 {vctrl}
@@ -198,41 +198,40 @@ set noaskquit
 set failed = none
 
 * codes that hold the target inside the control range at each corner
-* At 5 GHz they are the bands that the loop bench's search keeps: (2, 5) at
-* tt, (3, 5) at ss and (2, 2) at ff, told apart by the supply. Below 4 GHz
-* they are the codes of the recorded band tables nearest mid-range at 2.5 and
-* 3.6 GHz.
+* They are the bands that the model's search keeps on the recorded band
+* tables (tests/cases) at 2.5, 3.6 and 5 GHz, told apart by the supply.
 let ring_ghz = 8e-9 / tref
 if ring_ghz < 3
   alterparam coarse=0
-  alterparam fine=6
+  alterparam fine=7
   if vsupply < 0.68
     alterparam coarse=1
-    alterparam fine=1
+    alterparam fine=3
   end
   if vsupply > 0.72
-    alterparam fine=3
+    alterparam fine=5
   end
 end
 if ring_ghz >= 3 & ring_ghz < 4.3
-  alterparam coarse=1
-  alterparam fine=6
+  alterparam coarse=2
+  alterparam fine=0
   if vsupply < 0.68
-    alterparam coarse=2
-    alterparam fine=1
+    alterparam fine=4
   end
   if vsupply > 0.72
-    alterparam fine=4
+    alterparam coarse=1
+    alterparam fine=5
   end
 end
 if ring_ghz >= 4.3
+  alterparam coarse=2
+  alterparam fine=7
   if vsupply < 0.68
     alterparam coarse=3
-    alterparam fine=5
+    alterparam fine=4
   end
   if vsupply > 0.72
-    alterparam coarse=2
-    alterparam fine=2
+    alterparam fine=5
   end
 end
 

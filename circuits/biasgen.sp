@@ -50,7 +50,7 @@ Nmn_kick_sense2 kick_s feedback vss vss nmos_lvt nfin=1 l=42n
 Nmn_kick drive kick vss vss nmos_lvt nfin=1 l=42n
 
 * pass device, 1 mA at 85 mV drop with ss, 125 C and 0.665 V
-* The ring draws about 0.18 mA at 5 GHz and tt.
+* The ring draws about 0.23 mA at 5 GHz and tt.
 Nmp_pass vring drive vdd vdd pmos_lvt nfin=320 l=21n
 
 * stall detector, sel and fbp both high
