@@ -1203,13 +1203,14 @@ bench's windows (``doc/failures.rst``, Stage matching). A hand run of those deck
 -0.11 %/% once vring has settled. ``table_drift_pct`` reads 14.2, 12.8 and 15.0% at tt, ss and
 ff against the recorded tables, which were not regenerated.
 
-The coarse trials' fine codes (``OVERLAP_FINE``, fine 0 for coarse 1 and 2 and fine 3 for coarse
-3, in ``rtl/pawl_ctrl.sv`` and ``pawl/model.py``) were read from the old bands and were not
-changed. With equal coarse steps fine 0 suits all three trials. On these runs' model tables, the
-two coarse counts alone (targets 2.5 to 5.0 GHz in 10 MHz steps, each count off by -1, 0 or +1)
-keep a coarse code that cannot reach the target in 17.7% of the cases at ss with the present
-codes and in none with fine 0 for every trial, and in none at tt and ff either way. The fine
-search then steps coarse up, which the lock_us figures above include.
+The coarse trials' fine codes (``OVERLAP_FINE`` in ``rtl/pawl_ctrl.sv`` and ``pawl/model.py``)
+had been read from the old bands: fine 0 for coarse 1 and 2 and fine 3 for coarse 3. With nearly
+equal coarse steps fine 0 suits all three trials. On these runs' model tables, the two coarse
+counts alone (targets 2.5 to 5.0 GHz in 10 MHz steps, each count off by -1, 0 or +1) kept a coarse
+code that cannot reach the target in 17.7% of the cases at ss with the old codes and in none with
+fine 0 for every trial, and in none at tt and ff either way, so every trial now counts at fine 0.
+The fine search steps coarse up when the kept code cannot reach, which the lock_us figures above
+include.
 
 The ramps' step bounds in ``pawl/bench.py`` (``FASTEST_TT``, ``FINE_STEP``, ``CORNER_SPEED``)
 were left as they were. Every ramp's fastest cycle stays inside its bound, the nearest at 0.989 of
@@ -1239,7 +1240,7 @@ Lock runs
 ---------
 
 The loop bench chooses its band the way pawl_ctrl's search does. It ramps each coarse code's
-overlap-centre fine code (fine 0 for coarse 1 and 2, fine 3 for coarse 3) and sets the coarse code
+trial fine code (``OVERLAP_FINE``, now fine 0 for every coarse code) and sets the coarse code
 bit by bit at mid-range, keeping a bit unless its ramp counts fast, then ramps the kept code's other
 fine codes and keeps the slowest one that runs at least 66/64 of 5 GHz at the fast tap. The preset
 run gives the fast tap. From the start, vctrl is preset at the tap with the pump off, ``inj_en``
@@ -1324,7 +1325,9 @@ running when the reference stops. ``rtl/README.rst`` gives its sequence, its per
 table of its clock-domain crossings. Two points came out of the band tables rather than the plan.
 The coarse steps of the built ring are not equal (1.41, 1.49 and 1.14 at tt), so no single fine
 code sits in the middle of every coarse overlap, and each coarse trial is counted at its own code
-(fine 0 for coarse 1 and 2, fine 3 for coarse 3). And when even fine 7 of the kept coarse code
+(fine 0 for coarse 1 and 2, fine 3 for coarse 3). The matched stages later made the coarse steps
+nearly equal, and every trial now counts at fine 0 (Tuning, above). And when even fine 7
+of the kept coarse code
 counts under 66 at the fast tap, the search moves coarse up rather than start the ring slow.
 Tracking that neither locks nor reaches vlo or vhi within 192 periods captures again, as a retry,
 so a loop that never sees a reference edge inside its window still ends in search_fail.
@@ -1483,7 +1486,9 @@ Each coarse trial is counted at the fine code at the centre of its own overlap w
 code below (fine 0 for coarse 1 and 2, fine 3 for coarse 3). With fine code 4 for every trial, as
 first built, the search kept a coarse code that cannot reach the target in 35% of the search cases
 at tt, 43% at ss and 4% at ff. Now no case needs a retry at tt and ff, and 2835 of 170100 need one
-at ss, where coarse 1 and 2 overlap by only 5.5%. No case fails after two retries.
+at ss, where coarse 1 and 2 overlap by only 5.5%. No case fails after two retries. These figures
+are from the ring before its stages were matched. On the matched ring every trial counts at fine
+0 (Tuning, above).
 
 The tracking rows are now taken over a grid. Each kept band is evaluated at 11 levels evenly
 across the middle 80% of the control range, ends included, each with the reference that the ring

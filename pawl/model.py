@@ -479,8 +479,8 @@ COUNT_PERIODS = 64
 FAST_COUNT = 66
 # A retry that steps coarse down counts fine 7 first and keeps it under this count.
 TOP_COUNT = 70
-# Fine code at the centre of each coarse code's overlap with the code below, as
-# rtl/pawl_ctrl.sv's OVERLAP_FINE: the coarse steps are unequal, so it is not one code.
+# Fine code that each coarse trial is counted at, as rtl/pawl_ctrl.sv's OVERLAP_FINE.
+# The matched stages give nearly equal coarse steps, so it is fine 0 for all three.
 OVERLAP_FINE = {1: 0, 2: 0, 3: 0}
 COUNT_SLIPS = (-1, 0, 1)
 

@@ -2,7 +2,7 @@
 // reference watchdog. Most of it runs on ref_clk. The band count, the div8 edge count and the
 // watchdog run on div_clk, which keeps going when the reference stops.
 module pawl_ctrl #(
-  // fine code at the centre of each coarse code's overlap with the code below, {c3, c2, c1, unused}
+  // fine code of each coarse trial, {c3, c2, c1, unused}
   parameter logic [11:0] OVERLAP_FINE = {3'd0, 3'd0, 3'd0, 3'd0}
 ) (
   input  logic       ref_clk,
