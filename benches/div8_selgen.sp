@@ -273,8 +273,13 @@ alterparam hold_start=1
 alterparam rheld=1e12
 
 * ring calibration, injection off
-* The line delay is trimmed once so that eight ring periods are (1 - fast) tref.
+* The line delay is trimmed so that eight ring periods are (1 - fast) tref.
+* One secant step left the ring 0.4% off at tt, because the multiplexer's
+* own delay moves with the line's, so the trim is taken twice.
 alterparam t_enable=6n
+let extra = loop_extra
+let pass = 1
+repeat 2
 reset
 let t_end = 0.5e-9 + 2.5 * tref
 tran 0.5p $&t_end 0 1p
@@ -299,10 +304,12 @@ let vring_high = -1
 meas tran vring_low min v(vring) from=0 to=$&t_end
 meas tran vring_high max v(vring) from=0 to=$&t_end
 let start_mv = 1e3 * (vring_high - vring_low)
-echo "RESULT calibrate vring_span_mv=$&start_mv"
-let trim_extra = loop_extra + (ring_period / 8 - tr) / 2
-alterparam loop_extra = $&trim_extra
-set loop_extra_value = $&trim_extra
+let extra = extra + (ring_period / 8 - tr) / 2
+echo "RESULT calibrate pass=$&pass vring_span_mv=$&start_mv loop_extra=$&extra"
+alterparam loop_extra = $&extra
+let pass = pass + 1
+end
+set loop_extra_value = $&extra
 
 if only_limit eq 0
 

@@ -53,7 +53,9 @@ Rref ref_source ref_in 50
 Xrefrx ref_in refp refn vring vdd 0 refrx
 Xbias refp 0 0 0 vdd iref itimer vring vdd 0 biasgen
 Nmp_itimer itimer itimer vdd vdd pmos_lvt nfin=4 l=84n
-Rring vring 0 2.54k
+* 0.18 mA, below the ring's 0.23 mA at 5 GHz and tt, as with 2.54k the
+* operating point of this prep fails at ff
+Rring vring 0 3.25k
 Xpump 0 vdd 0 vdd iref 0 vdd 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump
 Xfilter vcp vctrl 0 lfilter
 Vforce vctrl 0 {vctrl}

@@ -1200,8 +1200,11 @@ overlap at ss, now between fine neighbours, rose from 34.1% to 53.3%. The coarse
 with room to spare: at ss coarse 1's top band overlaps coarse 2's bottom one by 93.8% of the
 narrower band. At ff the pushing figure was left out because the ring had not settled in the
 bench's windows (``doc/failures.rst``, Stage matching). A hand run of those decks to 32 ns reads
--0.11 %/% once vring has settled. ``table_drift_pct`` reads 14.2, 12.8 and 15.0% at tt, ss and
-ff against the recorded tables, which were not regenerated.
+-0.11 %/% once vring has settled, so the windows now start at 14 ns, and the next blocks runs
+outside signoff (commit 4dd2dc1, schematic) read 0.036, 0.092 and 0.115 %/% at tt, ss and ff.
+``table_drift_pct`` read 14.2, 12.8 and 15.0% at tt, ss and ff against the recorded tables of
+the stage before. ``make tables`` then recorded those blocks runs (``tests/cases``), and the
+logic bench on them gave 0 failures of 293 cases.
 
 The coarse trials' fine codes (``OVERLAP_FINE`` in ``rtl/pawl_ctrl.sv`` and ``pawl/model.py``)
 had been read from the old bands: fine 0 for coarse 1 and 2 and fine 3 for coarse 3. With nearly

@@ -573,8 +573,9 @@ range of the window deck), then the whole blocks bench outside signoff.
   same decks run by hand to 32 ns read -0.110 to -0.114 %/% in every 2 ns window from 14 ns on,
   with vring settled at 586.2 mV from about 18 ns. The bench's pushing decks run by hand on the
   stage before, band (2, 2), show the same rise of vring and give -0.088 %/%, inside the
-  tolerance. Not fixed: the windows would have to start after about 14 ns at ff, or biasgen
-  settle faster.
+  tolerance. The windows now run from 14 to 16 and 16 to 18 ns. The blocks bench outside
+  signoff on commit 4dd2dc1 (schematic) then gave 0.036, 0.092 and 0.115 %/% at tt, ss and ff,
+  with both windows agreeing at every corner.
 - ``benches/div8_selgen.sp`` at tt on the new stages failed its ``free`` check: the ring ran
   2.63% fast against 3.0% with 0.3% allowed, after the deck's one calibration step had moved the
   behavioural ring's ``loop_extra`` from 60 to 57.0 ps. Every other check of the deck passed. The
