@@ -521,6 +521,11 @@ Logic and its bench
   comparisons passed about half the time; a missing pulse moved by the test while the plant waited
   for that edge still came; and under pytest the cocotb runner exits on a failed case by itself,
   so ``pawl.logic`` now hides pytest from it and reads results.xml as before.
+- On the band tables of the matched stages the write_band case failed at ss before it wrote
+  anything. Its target, 4.0 GHz, lies in band (2, 6) only, as the fine neighbours (2, 5) and
+  (2, 7) reach 4.01 and 3.94 GHz at the ends of the control range, so the case found no second
+  band to write. The case now locks at the centre of the overlap of the two fine neighbours
+  nearest 4.0 GHz, which both reach it with 2% to spare, and passes at tt, ss and ff.
 
 Merge of the repairs
 --------------------
