@@ -277,8 +277,9 @@ alterparam rheld=1e12
 * One secant step left the ring 0.4% off at tt, because the multiplexer's
 * own delay moves with the line's, so the trim is taken twice.
 alterparam t_enable=6n
-let extra = loop_extra
-let pass = 1
+* Each tran makes a new current plot, so the trim is carried in variables.
+set extra_value = "$&loop_extra"
+set pass_value = 1
 repeat 2
 reset
 let t_end = 0.5e-9 + 2.5 * tref
@@ -304,12 +305,14 @@ let vring_high = -1
 meas tran vring_low min v(vring) from=0 to=$&t_end
 meas tran vring_high max v(vring) from=0 to=$&t_end
 let start_mv = 1e3 * (vring_high - vring_low)
-let extra = extra + (ring_period / 8 - tr) / 2
-echo "RESULT calibrate pass=$&pass vring_span_mv=$&start_mv loop_extra=$&extra"
+let extra = $extra_value + (ring_period / 8 - tr) / 2
+echo "RESULT calibrate pass=$pass_value vring_span_mv=$&start_mv loop_extra=$&extra"
 alterparam loop_extra = $&extra
-let pass = pass + 1
+set extra_value = "$&extra"
+let next_pass = $pass_value + 1
+set pass_value = "$&next_pass"
 end
-set loop_extra_value = $&extra
+set loop_extra_value = $extra_value
 
 if only_limit eq 0
 

@@ -5,7 +5,9 @@
 .include ../../../circuits/mux_stage.sp
 .include ../../../circuits/varload.sp
 
-.option method=trap
+* 1 Tohm shunts, as the off fine switches leave the varactors' tune nodes
+* floating and the operating point at ff and -40 C singular without them
+.option method=trap rshunt=1e12
 .param vring=0.58 vctrl=0.5
 .param tref625=1.6n tref312=3.2n
 .param t25=400p t50=200p t65={1n/6.5}

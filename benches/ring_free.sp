@@ -52,7 +52,9 @@ Cread_n read_n 0 2f
 * start from a state the loop cannot hold
 .ic v(fbp)=0 v(fbn)={vring} v(xring.stage1n)={vring} v(xring.stage1p)=0 v(xring.stage2p)={vring} v(xring.stage2n)=0
 
-.option method=trap
+* 1 Tohm shunts, as the off fine switches leave the varactors' tune nodes
+* floating and the operating point at ff and -40 C singular without them
+.option method=trap rshunt=1e12
 .tran 1p {tstop}
 
 * The fixed form prints the frequency over four cycles after start-up and the stage edges. The ramp form writes

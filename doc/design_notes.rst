@@ -1781,8 +1781,8 @@ runs at 3.5 ps, which moved the pump's source current by 0.13% and ``model_gain_
 
 The inject bench (standalone, same commit, ``build/bench/inject``, schematic) gave every capture
 line of the CI run at tt: the same band, vctrl, ring current, first hold and vring rise in each
-of the 12 runs, 0 missed periods, in 11.1 CPU-minutes against 12.4. At ff INJECT_FF The blocks
-bench at tt (``build/bench/blocks``) gave every figure of the CI run within its fifth digit, but
+of the 12 runs, 0 missed periods, in 11.1 CPU-minutes against 12.4. It was not run at ss and
+ff. The blocks bench at tt (``build/bench/blocks``) gave every figure of the CI run within its fifth digit, but
 took 10.6 CPU-minutes against 8.6. KLU does not speed up the ring ramps, which are most of that
 bench: three pairs of the same tt ramp, run side by side, took 11.1 to 12.9 s with KLU and 11.2
 to 14.6 s without, and that spread is also how far a bench's CPU time moves with the load of the
@@ -1831,7 +1831,7 @@ above moved:
    * - inject (CPU-minutes)
      - 11.1
      - not run
-     - INJECT_FF_CPU
+     - not run
    * - loop (CPU-minutes, CI)
      - 28.5
      - 27.9
@@ -1843,10 +1843,10 @@ above moved:
 
 The loop bench's lock run is now nine tenths of it: 1420, 1307 and 1471 s at tt, ss and ff,
 against 1405 s at tt in CI, while the prep took 66 s (174 s for the 200 ns prep alone on one core
-of this machine) and the ramps 34 s. With the benches that did not run taken at their CI figures
-less what these changes take off them, CI comes to about SUM CPU-minutes. That is under 150 but far
-above the 90 or so that would leave room for the benches still to come, so the budget is still
-missed (``signoff/pending``, ci_cpu_budget). The lock run is where the time is: 88,000 time points
+of this machine) and the ramps 34 s. The three loop benches together take about 77 CPU-minutes,
+the inject benches about 47, so with the blocks benches CI stays near 150 CPU-minutes, far above
+the 90 or so that would leave room for the benches still to come. The budget is still missed
+(``signoff/pending``, ci_cpu_budget). The lock run is where the time is: 88,000 time points
 at 3.8 Newton iterations each, on some 300 FinFETs. Cutting it needs fewer periods than its rows
 read, a coarser step than its figures allow, or the specification's two-run form (review R7).
 
