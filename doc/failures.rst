@@ -584,8 +584,17 @@ range of the window deck), then the whole blocks bench outside signoff.
 - ``benches/div8_selgen.sp`` at tt on the new stages failed its ``free`` check: the ring ran
   2.63% fast against 3.0% with 0.3% allowed, after the deck's one calibration step had moved the
   behavioural ring's ``loop_extra`` from 60 to 57.0 ps. Every other check of the deck passed. The
-  deck's starting ``loop_extra`` was set for the old stage delays. Not fixed here, and a new
-  starting value was not tried.
+  deck's starting ``loop_extra`` was set for the old stage delays. The one secant step of the
+  calibration undershoots, because the multiplexer's own delay moves with the line's: the step
+  should have moved the ring period by 5.9 ps and moved it by 6.7 ps. The deck now takes the
+  trim twice and then ran 3.09% fast at tt (schematic). A first form kept the trim in vectors,
+  which each ``tran`` leaves behind in the previous plot, so the second pass read no value and
+  the ring ran 5.97% fast. The trim is now carried in control variables.
+- ``benches/ring_free.sp`` and ``benches/refrx_outbuf.sp`` at ff found no operating point
+  ("timestep too small" at c0, singular matrix at the varactors' tune nodes). An off fine
+  switch leaves its varactor's tune node on the switch's leakage alone, which at ff and -40 C is
+  too small for the solver. The command benches' decks already carried shunts. These two decks
+  now carry 1 Tohm ones (``rshunt``) and run at ff.
 
 Sign-off runs
 -------------
