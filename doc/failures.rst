@@ -610,6 +610,12 @@ Two ``.ci/run`` runs of this session failed before the one that passed.
   The loop's comparison also ran its bias deck without the rerun. Both now use one rerun, which
   reports only the step it used (``bias_step_ps``, ``model_bias_step_ps``), and the lock run's own
   rerun message no longer quotes ngspice.
+- A ``.ci/run`` of commit fc73d56 in a fresh clone failed because the loop bench passed its
+  45-minute limit at tt, ss and ff. Six whole-IP runs of ``benches/stopped_reference.sp`` and
+  three blocks decks ran by hand beside it, so the machine carried a load of up to 17 on 8 cores,
+  and the lock decks had used 28.5 CPU-minutes each when they were stopped, against 23.7 alone.
+  The other benches passed, in 18 to 41 CPU-minutes a corner, about twice their figures on a
+  quiet machine. Hand runs now wait while CI runs.
 
 Attempts at missed limits
 -------------------------
