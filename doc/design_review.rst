@@ -315,13 +315,15 @@ ss and ff (findings G1 to G11), with the same columns.
        select devices with their drains), and both stages switch three coarse legs of 2, 3 and
        5 fins, each on from its own code, decoded without floating nodes, so the coarse steps
        are nearly equal.
-     - ``benches/div8_selgen.sp`` (schematic, 625 MHz, reset trim), every check passed at
-       tt and ss, and at ff all measured checks, with the calibration transient aborted at a
-       reference edge (a listed failure of the bench). Window in the count at tt: sel rises 76 ps before fb's eighth rising edge,
-       falls 46 ps after the reference edge, and selb stays above 0.69 V at both crossings.
+     - ``benches/div8_selgen.sp`` on the matched stages (schematic, 625 MHz, reset trim), every
+       check passed at tt (the line trim taken twice), ss and ff (one trim): the behavioural ring
+       3.09, 3.01 and 2.98% fast against 3.0%. Window in the count at tt: sel rises 76 ps before
+       fb's eighth rising edge, falls 46 ps after the reference edge, and selb stays above 0.69 V
+       at both crossings.
        ``benches/ring_free.sp`` at tt (coarse 2, fine 4, 0.43 V, schematic): rise less fall
        delay 4.83 ps on both mux_stage outputs and 4.85 ps on both delay_stage outputs, duty
-       0.494 and 0.485 (before: 2.21 and 3.84 ps, 4.03 and -0.49 ps). Blocks bench outside
+       0.494 and 0.485 (before: 2.21 and 3.84 ps, 4.03 and -0.49 ps), and 7.02 to 7.04 and 2.67
+       to 2.74 ps at ss and ff, each stage's outputs within 0.02 ps. Blocks bench outside
        signoff (schematic): bands 1.68 to 7.35, 1.53 to 6.02 and 1.82 to 8.75 GHz, least
        overlap 59.1, 53.3 and 62.9% at tt, ss and ff; pushing at ff left out, the ring not
        settled in the bench's windows (``doc/failures.rst``, Stage matching). Doubled wire

@@ -616,6 +616,13 @@ Two ``.ci/run`` runs of this session failed before the one that passed.
   and the lock decks had used 28.5 CPU-minutes each when they were stopped, against 23.7 alone.
   The other benches passed, in 18 to 41 CPU-minutes a corner, about twice their figures on a
   quiet machine. Hand runs now wait while CI runs.
+- The next ``.ci/run``, of commit ded59b6 with nothing else running, failed the same way. The
+  benches' own workers put up to 15 ngspice runs on the 8 cores while the blocks and inject
+  benches ran, and the three lock decks had used 34 CPU-minutes each at the 45-minute limit,
+  against 23.7 for the lock deck of the stage before on a quiet core. The matched stages carry
+  more devices (a third coarse leg, the decoders' transmission gates and the copied output
+  stack). The loop bench now has 75 minutes, and the lock run's length against the
+  specification's 30 minutes a corner stands in ``signoff/pending`` (loop_run_time).
 
 Attempts at missed limits
 -------------------------
