@@ -1331,6 +1331,60 @@ stretch e of the cycle gives a spur of about 20 log10(1.026 f e), so 5 ps at 5 G
 The power row counts only the analog blocks. The logic's power comes from the flow, which is not
 run yet.
 
+On the matched stages the loop bench keeps other bands, because the new coarse steps are nearly
+equal and every coarse trial counts at fine 0. Loop bench outside signoff (``python -m pawl.bench
+loop``, commit 4dd2dc1 with the tables of 4bd878e, schematic), with the same rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band (coarse, fine)
+     - Fast at the tap
+     - Error at pump on (ps)
+     - Largest error, last 32 periods (ps)
+     - Periods without 8 edges
+     - Wrong-way corrections
+     - Power (mW)
+     - Spur (dBc)
+   * - tt
+     - (3, 0)
+     - 3.5%
+     - 65.6
+     - 0.17
+     - 0
+     - 0
+     - 0.388
+     - -40.8
+   * - ss
+     - (3, 4)
+     - 3.7%
+     - 69.9
+     - 0.34
+     - 0
+     - 0
+     - 0.345
+     - -52.1
+   * - ff
+     - (2, 5)
+     - 5.9%
+     - 118.5
+     - 0.62
+     - 0
+     - 0
+     - 0.398
+     - -39.0
+
+The model comparison after the 2% step read 6.4, 4.4 and 8.8% (``model_error_pct``) and 9.6, 5.2
+and 19.9% (``model_gain_error_pct``) at tt, ss and ff. The ff figure meets the 20% of the row
+with almost nothing to spare. From the third to the ninth period after the step the
+transistors' error falls by a factor of 0.74 to 0.77 a period at ff and the model's by 0.70, while
+at tt and ss the two agree within 0.02 over those periods. So at ff the model's loop gain is
+about a quarter higher than the transistors' (the model's G is 0.318 there). We have not traced
+it. The ff band locks at 0.489 V, 0.10 V from vhi, and vctrl moves about 28 mV after the step,
+so the ring gain that the model takes at the locked point is one candidate, and the pump's source current, 16% below its sink current at that level, is
+another, as the model uses their mean.
+
 The logic
 ---------
 
