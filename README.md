@@ -63,7 +63,7 @@ acquires again.
 
 ## Results
 
-Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit eab3fb8. Each row says
+Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit 439a68a. Each row says
 which bench made it and whether it comes from the schematic (transistor netlists with ideal
 passives and estimated wire loads) or from the loop model, whose parameters come from the same
 bench's transistor decks at the same corner. The loop bench runs the whole IP on transistors at
@@ -71,39 +71,40 @@ bench's transistor decks at the same corner. The loop bench runs the whole IP on
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lowest band frequency (GHz) | 1.77 | 1.59 | 1.94 | at most 2.5 | blocks, schematic |
-| highest band frequency (GHz) | 7.01 | 5.72 | 8.38 | at least 5.0 | blocks, schematic |
-| least overlap of neighbouring bands, across coarse codes (%) | 58.2 | 34.1 | 62.6 | at least 20 | blocks, schematic |
-| worst fine-tune gain spread | 1.66 | 1.74 | 1.37 | at most 2.5 | blocks, schematic |
-| pushing, larger of +1% and -1% (%/%) | 0.039 | 0.033 | 0.049 | at most 0.6 | blocks, schematic |
-| lowest tracking bandwidth (% of fref) | 2.79 | 2.65 | 3.55 | at least 1.667 | blocks, model |
-| highest tracking bandwidth (% of fref) | 8.07 | 7.05 | 8.04 | at most 10 | blocks, model |
-| lowest phase margin (deg) | 77.5 | 77.9 | 77.5 | at least 55 | blocks, model |
-| reset to lock at 312.5 MHz, worst target (us) | 2.39 | 2.41 | 1.72 | at most 3 | blocks, model with pawl_ctrl |
+| lowest band frequency (GHz) | 1.68 | 1.53 | 1.82 | at most 2.5 | blocks, schematic |
+| highest band frequency (GHz) | 7.35 | 6.02 | 8.75 | at least 5.0 | blocks, schematic |
+| least overlap of neighbouring bands, across coarse codes (%) | 59.1 | 53.3 | 62.9 | at least 20 | blocks, schematic |
+| worst fine-tune gain spread | 1.50 | 1.65 | 1.23 | at most 2.5 | blocks, schematic |
+| pushing, larger of +1% and -1% (%/%) | 0.036 | 0.092 | 0.115 | at most 0.6 | blocks, schematic |
+| lowest tracking bandwidth (% of fref) | 2.79 | 2.48 | 3.84 | at least 1.667 | blocks, model |
+| highest tracking bandwidth (% of fref) | 7.26 | 6.58 | 7.16 | at most 10 | blocks, model |
+| lowest phase margin (deg) | 78.5 | 78.6 | 78.7 | at least 55 | blocks, model |
+| reset to lock at 312.5 MHz, worst target (us) | 1.72 | 2.40 | 1.72 | at most 3 | blocks, model with pawl_ctrl |
 | locks reported for unreachable targets | 0 | 0 | 0 | 0 | blocks, model with pawl_ctrl |
 | periods not injected after inj_en | 0 | 0 | 0 | 0 | inject, schematic |
-| largest detector error, last 32 periods (ps) | 0.14 | 0.56 | 0.08 | at most 3 | loop, schematic |
-| detector error at pump turn-on (ps) | 103.2 | 115.6 | 139.8 | at least 20 | loop, schematic |
+| largest detector error, last 32 periods (ps) | 0.17 | 0.34 | 0.62 | at most 3 | loop, schematic |
+| detector error at pump turn-on (ps) | 65.6 | 69.9 | 118.5 | at least 20 | loop, schematic |
 | periods without 8 ring edges | 0 | 0 | 0 | 0 | loop, schematic |
 | wrong-way corrections, first 10 periods after pump turn-on and after the step | 0 | 0 | 0 | 0 | loop, schematic |
-| supply power of the analog blocks (mW) | 0.348 |  |  | at most 6 | loop, schematic |
-| reference spur (dBc) | -40.9 | -48.6 | -41.1 | at most -35 | loop, schematic |
-| model against transistors after a 2% step (%) | 6.2 | 4.1 | 6.5 | at most 20 | loop, model and schematic |
-| model's summed error after the step against the transistors' (%) | 7.8 | 4.1 | 10.9 | at most 20 | loop, model and schematic |
+| supply power of the analog blocks (mW) | 0.388 |  |  | at most 6 | loop, schematic |
+| reference spur (dBc) | -40.8 | -52.1 | -39.0 | at most -35 | loop, schematic |
+| model against transistors after a 2% step (%) | 6.4 | 4.4 | 8.8 | at most 20 | loop, model and schematic |
+| model's summed error after the step against the transistors' (%) | 9.6 | 5.2 | 19.9 | at most 20 | loop, model and schematic |
 | failed checks of the logic bench | 0 |  |  | 0 | logic, model with pawl_ctrl |
 | unknown outputs after reset | 0 |  |  | 0 | logic, Icarus |
 
-Every row of the blocks, inject, loop and logic benches is met at every corner. The rows whose
-benches are not built yet (jitter, glitch, mismatch, the flow) stand in `signoff/pending`, with three
-cases of the project's own benches that are missed. With one reference pulse missing in lock,
-biasgen's stall sink now holds the ring supply within 3 mV and the window after the time-out commits
-nothing, but the pulse that waits for the missing edge winds up the pump's balance loop, and vctrl
-moves 11.5 mV at tt and 312.5 MHz and 10.3 mV at ff and 625 MHz against 10 mV, with lock held
-(`benches/stopped_reference.sp`, schematic, three recorded attempts, missing_pulse_lock). The delay
-stages still load their two outputs unequally (stage_matching), and the pump bench's disabled case
-at ss commits 0.22 ps against 0.2 (pump_disabled_ss). The power figure covers the analog blocks
-only, as the logic's power comes from the flow, which is not run yet. `doc/design_notes.rst`
-explains the capture sequence, the model and the runs.
+Every row of the blocks, inject, loop and logic benches is met at every corner. The model's
+summed error after the step at ff, 19.9% against 20%, is met with almost no margin: there the
+model's loop gain is about a quarter higher than the transistors' (`doc/design_notes.rst`, Lock
+runs). The rows whose benches are not built yet (jitter, glitch, mismatch, the flow) stand in
+`signoff/pending`, with the project's open items. With one reference pulse missing in lock, vctrl
+now moves 3.9 to 8.5 mV against 10 mV at tt and ff from 312.5 to 625 MHz, with lock held, but the
+run at ff and 312.5 MHz has not finished, so missing_pulse_lock stays open
+(`benches/stopped_reference.sp`, schematic). The loop bench's whole-transistor lock run now takes
+over 30 minutes a corner on shared cores (loop_run_time), and CI is over its CPU budget
+(ci_cpu_budget). The power figure covers the analog blocks only, as the logic's power comes from
+the flow, which is not run yet. `doc/design_notes.rst` explains the capture sequence, the model
+and the runs.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
