@@ -661,8 +661,9 @@ operating point then failed at ff. The multiplexer's reference inputs now load r
 The inject bench at tt (``PAWL_JOBS=3 python -m pawl.inject --corner tt``, schematic) injected
 every period on this ring (missed_periods 0), with first holds up to 1363 ps and vring rising up
 to 2.56 mV. There the ring draws 0.23 mA at 5 GHz (coarse 3, fine 0 and 2), against the 0.18 mA
-for which the bias decks' resistor is sized (``RING_AMPS``). The inject bench at ss and ff and
-the loop bench were not run on this ring. ``benches/refrx_outbuf.sp`` at tt (schematic) puts
+for which the bias decks' resistor was sized (``RING_AMPS``, now 0.23 mA). The inject and loop
+benches ran on this ring in the CI run of commit 439a68a: no period missed at any corner, and
+the lock figures under Lock runs. ``benches/refrx_outbuf.sp`` at tt (schematic) puts
 refrx's delay at 35.2 ps with these multiplexer inputs, against 34.0 ps with the 11-fin ones, and
 refp's rise at 23.7 against 22.0 ps. ``benches/div8_selgen.sp`` at tt (schematic) passed every
 check except ``free`` (``doc/failures.rst``, Stage matching). Its window margins stay as before:
@@ -1333,7 +1334,8 @@ run yet.
 
 On the matched stages the loop bench keeps other bands, because the new coarse steps are nearly
 equal and every coarse trial counts at fine 0. Loop bench outside signoff (``python -m pawl.bench
-loop``, commit 4dd2dc1 with the tables of 4bd878e, schematic), with the same rows:
+loop``, commit 4dd2dc1 with the tables of 4bd878e, schematic), with the same rows. The CI run of
+commit 439a68a gave the same figures to the digits printed:
 
 .. list-table::
    :header-rows: 1
@@ -1914,6 +1916,43 @@ the 90 or so that would leave room for the benches still to come. The budget is 
 (``signoff/pending``, ci_cpu_budget). The lock run is where the time is: 88,000 time points
 at 3.8 Newton iterations each, on some 300 FinFETs. Cutting it needs fewer periods than its rows
 read, a coarser step than its figures allow, or the specification's two-run form (review R7).
+
+CPU time of the benches in the CI run of commit 439a68a, on the matched stages (``.ci/run`` in a
+fresh clone, 8 cores, ``cpu_minutes`` of each bench). signoff ran eight benches at once, each with
+two workers, so up to 15 ngspice runs shared the 8 cores for the first 25 minutes, and every
+figure here is inflated by that sharing. The lock deck alone at tt took 23.7 CPU-minutes on a quiet
+core with the stage before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - blocks (CPU-minutes)
+     - 16.7
+     - 15.9
+     - 20.1
+   * - inject (CPU-minutes)
+     - 20.1
+     - 20.2
+     - 33.4
+   * - loop (CPU-minutes)
+     - 38.2
+     - 37.8
+     - 40.2
+   * - logic, no corners (CPU-minutes)
+     - 1.3
+     -
+     -
+
+The whole CI run took 245 CPU-minutes and 47 minutes of wall time. That is far over the 150
+CPU-minutes that a 2-core machine allows (ci_cpu_budget), and each loop bench is over the 30
+minutes a corner under which the whole-transistor run may stand in place of the two-run form
+(loop_run_time). How much of the rise is the matched stages' extra devices and how much is the
+sharing was not measured: a CI run with one bench a core, or the lock deck alone on a quiet core,
+would tell them apart.
 
 The worst-case changes add CPU time to the blocks bench only. In a blocks run at tt outside signoff, each
 deck ran alone on its core, so its wall time is its CPU time: the 32 ramps, 5% past each end of
