@@ -369,7 +369,9 @@ ss and ff (findings G1 to G11), with the same columns.
      - ``tests/test_loop_start.py``: the model against its own response with G scaled by 1.25
        reads 26.7% and by 0.8 reads 33.3% (fail), by 1.0 reads 0 (pass), and a record with a
        missing error after the step gives no figure. Loop bench in the CI run of eab3fb8, model
-       and schematic: 7.8, 4.1 and 10.9% at tt, ss and ff.
+       and schematic: 7.8, 4.1 and 10.9% at tt, ss and ff. CI run of 439a68a, on the matched
+       stages: 9.6, 5.2 and 19.9%, the ff figure met with no margin to speak of
+       (``doc/design_notes.rst``, Lock runs).
    * - G6
      - The inject row was judged on an ideal 0.58 V vring and an ideal timer current, over the
        first two periods after inj_en only, with band codes from a table of an earlier blocks
@@ -411,7 +413,8 @@ ss and ff (findings G1 to G11), with the same columns.
        ten after the step.
      - ``tests/test_lockrun.py``: a wrong-way period in either window, in both, and a missing
        charge at pull-in. Loop bench in the CI run of eab3fb8, schematic: 0 wrong-way periods at
-       tt, ss and ff, pull-in from 103, 116 and 140 ps.
+       tt, ss and ff, pull-in from 103, 116 and 140 ps. CI run of 439a68a: 0 at every corner,
+       pull-in from 66, 70 and 119 ps.
    * - G9
      - Bandwidth and phase margin were read at the two ends of the middle 80%, up to 14 mV
        outside the ramp's fit, and overlap was checked only within a coarse code, so a gap
@@ -450,7 +453,9 @@ ss and ff (findings G1 to G11), with the same columns.
      - ``tests/test_bench.py`` (larger of up and down in either order, an unsettled pair
        fails). Blocks bench, schematic: -0.043 and -0.042 %/% at tt, +0.030 and +0.058 %/%
        at ss, before the merge. A hand run at ss read 0.062 %/% at 3 ns and 0.087 settled. CI run
-       of eab3fb8, schematic: 0.039, 0.033 and 0.049 %/% at tt, ss and ff.
+       of eab3fb8, schematic: 0.039, 0.033 and 0.049 %/% at tt, ss and ff. On the matched stages
+       vring settles later at ff, so the windows now run from 14 to 18 ns: CI run of 439a68a,
+       0.036, 0.092 and 0.115 %/%.
    * - G11
      - The logic bench ran on band tables written before selgen changed, and its reason said
        it made them itself.
@@ -462,7 +467,10 @@ ss and ff (findings G1 to G11), with the same columns.
        foreign table fails, tables from a run folder). ``make tables`` on the tt blocks run;
        drift 0.038% at tt. ``make tables`` then recorded the blocks runs of the merged circuits at
        tt, ss and ff (commit b8d7fb8), which differed from the older tables by up to 1.2, 5.3
-       and 1.0%, and the logic bench on them gave 0 failures.
+       and 1.0%, and the logic bench on them gave 0 failures. On the matched stages the drift
+       read 14.2, 12.8 and 15.0%, and ``make tables`` recorded the blocks runs of commit 4dd2dc1
+       (tables of 4bd878e). The logic bench on them gave 0 failures of 293 cases once the
+       band-write case took a target that two bands reach (``doc/failures.rst``).
    * - C1
      - The CI run of eab3fb8 took 164 CPU-minutes, over the 150 that a 2-core machine allows in
        120 minutes, before the jitter, mismatch, buffer, glitch, flow and fault runs. The loop
@@ -477,6 +485,8 @@ ss and ff (findings G1 to G11), with the same columns.
      - ``tests/test_loop_start.py`` (fine steps against a scan for every kept code, the ramps a
        search runs, a prep net that moves in either direction or a missing measure fails) and
        ``tests/test_parameters.py`` (the bias step ladder). Loop bench at tt, ss and ff, inject
-       bench at tt and ff, blocks bench at tt, standalone on commit f6dc4b3, schematic: every
-       lock figure as in the CI run, the model comparison within 0.08 point
-       (``doc/design_notes.rst``, Time step and CPU).
+       bench at tt, blocks bench at tt, standalone on commit f6dc4b3, schematic: every lock
+       figure as in the CI run, the model comparison within 0.08 point
+       (``doc/design_notes.rst``, Time step and CPU). The CI run of 439a68a, on the matched
+       stages and 8 shared cores, took 245 CPU-minutes, with the loop bench over 30 minutes a
+       corner (*pending*, ci_cpu_budget and loop_run_time).
