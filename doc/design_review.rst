@@ -287,8 +287,9 @@ ss and ff (findings G1 to G11), with the same columns.
        at ff and 625 MHz, with 3 to 7 periods outside 5 ps, lock held. Still missed at 312.5 MHz
        tt and 625 MHz ff, through the restore after the time-out (*pending*,
        missing_pulse_lock; ``doc/failures.rst``). On the matched stages: 3.9, 6.1 and 8.3 mV
-       at tt (625, 450, 312.5 MHz) and 5.4 and 8.5 mV at ff (625, 450 MHz), 2 to 7 periods
-       outside 5 ps, every check passed. ff at 312.5 MHz not finished.
+       at tt (625, 450, 312.5 MHz) and 5.4, 8.5 and 4.9 mV at ff, 2 to 7 periods outside 5 ps
+       against 8, every check passed: met, and missing_pulse_lock left the pending list. ss not
+       run.
    * - G1 (logic)
      - After a missing reference pulse the next window's comparison says nothing about the
        loop, because the ring was released early by selgen's time-out or stalled with vring

@@ -777,7 +777,7 @@ error is back under 5 ps from the second period after the gap; ``benches/stopped
   outside the 5 ps window, at tt and 450 MHz 6.1 mV and 4, at tt and 312.5 MHz 8.3 mV and 7, at
   ff and 625 MHz 5.4 mV and 4, at ff and 450 MHz 8.5 mV and 6. vring rises 1.0 to 2.4 mV in the
   gap, every div8 period has 8 ring edges and no check of the deck fails. The prep's ring
-  resistor draws 0.23 mA at tt, and 0.18 mA at ff, where 0.23 mA gave no operating point. The
-  312.5 MHz run at ff was paused while CI ran and had not finished when these figures were
-  written, so the row stays open with that case unrun. The margins are thin at 312.5 MHz and tt:
-  1.7 mV of the 10 mV and one period of the eight.
+  resistor draws 0.23 mA at tt, and 0.18 mA at ff, where 0.23 mA gave no operating point. At ff
+  and 312.5 MHz vctrl moves 4.9 mV with 6 periods outside. Met at all six, and the case leaves
+  the pending list. The margins are thin at 312.5 MHz and tt: 1.7 mV of the 10 mV and one period
+  of the eight. ss was not run.

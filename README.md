@@ -98,9 +98,9 @@ summed error after the step at ff, 19.9% against 20%, is met with almost no marg
 model's loop gain is about a quarter higher than the transistors' (`doc/design_notes.rst`, Lock
 runs). The rows whose benches are not built yet (jitter, glitch, mismatch, the flow) stand in
 `signoff/pending`, with the project's open items. With one reference pulse missing in lock, vctrl
-now moves 3.9 to 8.5 mV against 10 mV at tt and ff from 312.5 to 625 MHz, with lock held, but the
-run at ff and 312.5 MHz has not finished, so missing_pulse_lock stays open
-(`benches/stopped_reference.sp`, schematic). The loop bench's whole-transistor lock run now takes
+moves 3.9 to 8.5 mV against 10 mV at tt and ff from 312.5 to 625 MHz, with at most 7 periods
+outside the 5 ps window and lock held (`benches/stopped_reference.sp`, schematic, hand runs outside
+CI). The loop bench's whole-transistor lock run now takes
 over 30 minutes a corner on shared cores (loop_run_time), and CI is over its CPU budget
 (ci_cpu_budget). The power figure covers the analog blocks only, as the logic's power comes from
 the flow, which is not run yet. `doc/design_notes.rst` explains the capture sequence, the model
