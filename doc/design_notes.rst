@@ -542,6 +542,51 @@ current is not quite proportional to fref, and it stays between the bounds above
 ss and 312.5 MHz biasgen had not settled within the 100 ns run (itimer still drifting 0.65 mV
 over 16 periods), and the ss and ff runs at 312.5 MHz were not completed.
 
+On the matched stages, with the bands that the model's search keeps on the recorded tables, the
+missing-pulse case passes every check of ``benches/stopped_reference.sp`` (schematic, hand runs
+of commit f2fa1cd at tt and of the same deck with its 0.18 mA prep resistor at ff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, reference
+     - Band (coarse, fine)
+     - vctrl movement (mV), at most 10
+     - Periods outside 5 ps, under 8
+     - vring rise in the gap (mV)
+   * - tt, 625 MHz
+     - (2, 7)
+     - 3.9
+     - 2
+     - 2.1
+   * - tt, 450 MHz
+     - (2, 0)
+     - 6.1
+     - 4
+     - 2.1
+   * - tt, 312.5 MHz
+     - (0, 7)
+     - 8.3
+     - 7
+     - 1.0
+   * - ff, 625 MHz
+     - (2, 5)
+     - 5.4
+     - 4
+     - 2.4
+   * - ff, 450 MHz
+     - (1, 5)
+     - 8.5
+     - 6
+     - 1.4
+   * - ff, 312.5 MHz
+     - (0, 5)
+     - 4.9
+     - 6
+     - 1.1
+
+The tt case at 312.5 MHz is the closest, with 1.7 mV and one period to spare. ss was not run.
+
 Blocks
 ------
 
