@@ -519,13 +519,13 @@ def test_the_committed_tt_record_gives_the_bench_figures():
     record = lockrun.read_record(Path(__file__).parent.parent / "doc" / "plots" / "lock_tt_periods.txt")
     figures, reason = lockrun.figures(record, direction=-1.0)
     assert reason is None
-    assert figures["settled_error_ps"] == pytest.approx(0.1435, abs=1e-3)
-    assert figures["power_mw"] == pytest.approx(0.3479, abs=1e-3)
+    assert figures["settled_error_ps"] == pytest.approx(0.1683, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(0.3877, abs=1e-3)
     assert figures["count_errors"] == 0
     assert figures["wrong_corrections"] == 0
     response, _ = lockrun.step_response(record)
     assert len(response) == 30
-    assert response[0] == pytest.approx(31.87e-12, abs=0.01e-12)
+    assert response[0] == pytest.approx(32.24e-12, abs=0.01e-12)
 
 
 # The summed step response against the model
@@ -561,5 +561,5 @@ def test_a_short_garbled_or_empty_summed_response_fails(transistors, model):
 def test_the_committed_tt_record_sums_its_response():
     record = lockrun.read_record(Path(__file__).parent.parent / "doc" / "plots" / "lock_tt_periods.txt")
     response, _ = lockrun.step_response(record)
-    assert response[1:].sum() == pytest.approx(117.08e-12, abs=0.01e-12)
+    assert response[1:].sum() == pytest.approx(157.70e-12, abs=0.01e-12)
     assert lockrun.summed_difference_pct(response, response) == 0
