@@ -683,14 +683,15 @@ have not traced that, but note that the multiplexer is the only stage driven fro
 which also carry the readers. The ring runs at 4.23 GHz there, against 4.82 GHz before, with
 coarse 2 now driving 8 fins instead of 9, through the matched stack.
 
-The same deck at ss and ff (schematic, commit 4dd2dc1 with the shunts below) gives skews of 7.04,
+The same deck at ss (schematic, as committed in 4dd2dc1) and at ff (the same with the shunts
+below, committed in 8c19a1c) gives skews of 7.04,
 7.02, 6.98 and 6.98 ps at ss and 2.68, 2.67, 2.73 and 2.74 ps at ff, in the order of the table,
 and duties of 0.491 and 0.483 at ss and 0.499 and 0.488 at ff for the multiplexer and the delay
 stage. Both outputs of a stage stay within 0.02 ps of each other at every corner. At ff the
 operating point of this deck and of ``benches/refrx_outbuf.sp`` was singular, because an off fine
 switch leaves its varactor's tune node with nothing but the switch's leakage at -40 C, so both
 decks now carry 1 Tohm shunts (``rshunt``), as the command benches' decks already did.
-``benches/refrx_outbuf.sp`` on the same commit puts refrx's delay at 43.5 ps at ss and 29.6 ps at
+``benches/refrx_outbuf.sp``, run the same way, puts refrx's delay at 43.5 ps at ss and 29.6 ps at
 ff, with the rise 6.8 and 5.0 ps slower than the fall, and outbuf passes 2.5, 5.0 and 6.5 GHz
 with a duty of 49.0 to 49.9% and a delay of 35 to 78 ps.
 

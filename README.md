@@ -100,8 +100,8 @@ runs). The rows whose benches are not built yet (jitter, glitch, mismatch, the f
 `signoff/pending`, with the project's open items. With one reference pulse missing in lock, vctrl
 moves 3.9 to 8.5 mV against 10 mV at tt and ff from 312.5 to 625 MHz, with at most 7 periods
 outside the 5 ps window and lock held (`benches/stopped_reference.sp`, schematic, hand runs outside
-CI). The loop bench's whole-transistor lock run now takes
-over 30 minutes a corner on shared cores (loop_run_time), and CI is over its CPU budget
+CI). In the CI run of 439a68a the loop bench's whole-transistor lock run took over 30 minutes a
+corner on shared cores (loop_run_time), and CI took 245 CPU-minutes, over its budget of 150
 (ci_cpu_budget). The power figure covers the analog blocks only, as the logic's power comes from
 the flow, which is not run yet. `doc/design_notes.rst` explains the capture sequence, the model
 and the runs.
