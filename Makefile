@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIG := signoff/pawl_tune.toml
 CORNER ?= tt
 
-.PHONY: all venv test blocks loop logic inject sim plots signoff ci clean lint tables pump-seeds
+.PHONY: all venv test blocks loop logic inject sim plots signoff ci clean lint tables pump-seeds doubled doubled-table
 
 all: test
 
@@ -39,6 +39,16 @@ tables: $(STAMP)
 # pfd and pump mismatch over 10 fixed seeds at ss near vhi, in build/mismatch/pump
 pump-seeds: $(STAMP)
 	$(PY) -m pawl.mismatch --corner ss
+
+# every corner bench at every corner with each cwire doubled (0.3 fF), in build/doubled;
+# not part of CI. doubled-table sets its figures beside a nominal run's (NOMINAL=values.csv).
+DOUBLED_JOBS ?= 4
+NOMINAL ?= build/signoff/pawl_tune/spec/values.csv
+doubled: $(STAMP)
+	$(PY) -m pawl.doubled run --jobs $(DOUBLED_JOBS)
+
+doubled-table: $(STAMP)
+	$(PY) -m pawl.doubled table $(NOMINAL) build/doubled/spec/values.csv
 
 # the same bench outside signoff, folders under build/bench
 sim-%: $(STAMP)
