@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from pawl import corner as corners
-from pawl import lockrun, logic, measure, model, parameters
+from pawl import lockrun, logic, measure, model, parameters, spur_mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -822,6 +822,12 @@ def blocks(setting):
         figures |= pushing(setting, code, span)
     except (BenchError, measure.MeasureError) as problem:
         print(f"pushing_pct left out: {problem}", file=sys.stderr)
+    # mismatch seeds at tt, where the spur_mismatch row is judged
+    if setting.corner == "tt":
+        try:
+            figures |= spur_mismatch.spur_mismatch(setting, code, sum(span) / 2)
+        except (spur_mismatch.MismatchError, spur_mismatch.bench.BenchError, measure.MeasureError) as problem:
+            print(f"spur_mismatch_dbc left out: {problem}", file=sys.stderr)
     # Run as python -m, this file is also imported as pawl.bench by parameters, whose BenchError is another class.
     try:
         figures |= parameters.measure_loop(setting, span, bands, run_decks)

@@ -237,6 +237,38 @@ def inline_circuits(text, folder=CIRCUITS):
     return re.sub(r"(?im)^\s*\.include\s+(\S+)\s*$", replace, text)
 
 
+# Drawn decks for the command benches
+
+def drawn_deck(setting, title, lines, blocks, seed, levels=()):
+    """A deck on the setting's header and cell netlist, written out with the top-level lines.
+
+    Every device of the named blocks gets its draw for the seed, and seed
+    None draws nothing. levels are files of circuits/ that the lines
+    instance above the cells (ring.sp), put in before the draws so that
+    their children are copied per instance. Returns the deck, without its
+    .control block, and the draws.
+    """
+    text = setting.netlist.read_text() + "".join((CIRCUITS / name).read_text() for name in levels)
+    text += "\n" + lines
+    draws = []
+    if seed is not None:
+        text, draws = apply_mismatch(text, blocks, seed)
+    return f"* {title}\n.include {setting.header}\n" + text, draws
+
+
+def write_draws(folder, draws):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "draws.txt").write_text("".join(f"{draw.path}.{draw.device} nfin={draw.fins:g} sigma={draw.sigma:.4e} "
+                                              f"delvtrand={draw.value:.6e}\n" for draw in draws))
+
+
+def worst_seed(results, key="static_ps"):
+    """The seed whose figure under key is largest in magnitude."""
+    if not results:
+        raise MismatchError("no seed results")
+    return max(results, key=lambda seed: abs(results[seed][key]))
+
+
 # The pump's seed run
 
 PUMP_BENCH = ROOT / "benches" / "pfd_pump.sp"
@@ -334,8 +366,7 @@ def run_seed(folder, corner, seed, fraction, blocks=PUMP_BLOCKS):
     (folder / ".spiceinit").write_text(corners.spiceinit())
     deck, draws = pump_deck(seed, fraction, blocks=blocks)
     (folder / "deck.sp").write_text(deck)
-    (folder / "draws.txt").write_text("".join(f"{draw.path}.{draw.device} nfin={draw.fins:g} sigma={draw.sigma:.4e} "
-                                              f"delvtrand={draw.value:.6e}\n" for draw in draws))
+    write_draws(folder, draws)
     setting = bench.Setting(corner=corner, vdd=corners.corners()[corner]["vdd"], folder=folder.parent,
                             header=folder / "header.spice", netlist=folder / "deck.sp",
                             environment={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
@@ -344,13 +375,6 @@ def run_seed(folder, corner, seed, fraction, blocks=PUMP_BLOCKS):
     except bench.BenchError as problem:
         raise MismatchError(str(problem)) from None
     return read_seed(text, f"seed {seed}")
-
-
-def worst_seed(results):
-    """The seed whose static error is largest in magnitude."""
-    if not results:
-        raise MismatchError("no seed results")
-    return max(results, key=lambda seed: abs(results[seed]["static_ps"]))
 
 
 def summary(results):
