@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIG := signoff/pawl_tune.toml
 CORNER ?= tt
 
-.PHONY: all venv test blocks loop logic inject sim plots signoff ci clean lint tables pump-seeds
+.PHONY: all venv test blocks loop logic inject buffer sim plots signoff ci clean lint tables pump-seeds spur-seeds
 
 all: test
 
@@ -22,7 +22,7 @@ test: $(STAMP)
 	$(PY) -m pytest -q tests
 
 # one bench at one corner, through signoff
-blocks loop inject: $(STAMP)
+blocks loop inject buffer: $(STAMP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # pawl_ctrl around the loop model at tt, ss and ff, in build/logic/bench
@@ -39,6 +39,10 @@ tables: $(STAMP)
 # pfd and pump mismatch over 10 fixed seeds at ss near vhi, in build/mismatch/pump
 pump-seeds: $(STAMP)
 	$(PY) -m pawl.mismatch --corner ss
+
+# the blocks bench's injection spur seeds at tt alone, band (3, 0) at mid-range, in build/bench/spur_mismatch
+spur-seeds: $(STAMP)
+	$(PY) -m pawl.spur_mismatch --corner tt
 
 # the same bench outside signoff, folders under build/bench
 sim-%: $(STAMP)

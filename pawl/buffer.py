@@ -129,21 +129,22 @@ def seed_run(setting, seeds=SEEDS, blocks=BLOCKS, nominal=True):
     return results
 
 
-def buffer(setting, seeds=SEEDS, blocks=BLOCKS):
-    """Lowest and highest duty over the seeds, each seed's duty and ring frequency, and the run without draws.
+def buffer(setting, seeds=SEEDS, blocks=BLOCKS, nominal=False):
+    """Lowest and highest duty over the seeds, each seed's duty and ring frequency, and the run without draws if nominal.
 
     The band, vctrl and vring are tt's, where the rows are judged.
     """
     try:
-        results = seed_run(setting, seeds, blocks)
+        results = seed_run(setting, seeds, blocks, nominal)
     except MismatchError as problem:
         raise bench.BenchError(str(problem)) from None
-    nominal = results.pop(None)
     print(f"buffer: {', '.join(blocks)} drawn, delvtrand sigma {mismatch.SIGMA_ONE_FIN * 1e3:g} mV for one fin over "
           f"the root of the fins (positive is stronger), seeds {seeds[0]} to {seeds[-1]}, band {CODE}, vctrl {VCTRL} V, "
           f"vring {VRING} V from a source, clk_out into 10 fF", file=sys.stderr)
-    figures = {"sigma_one_fin_mv": mismatch.SIGMA_ONE_FIN * 1e3, "duty_nominal_pct": nominal["duty_pct"],
-               "ring_nominal_ghz": nominal["ring_ghz"]}
+    figures = {"sigma_one_fin_mv": mismatch.SIGMA_ONE_FIN * 1e3}
+    if nominal:
+        without = results.pop(None)
+        figures |= {"duty_nominal_pct": without["duty_pct"], "ring_nominal_ghz": without["ring_ghz"]}
     for seed, result in results.items():
         figures |= {f"duty_seed{seed}_pct": result["duty_pct"], f"ring_seed{seed}_ghz": result["ring_ghz"]}
     duties = {seed: result["duty_pct"] for seed, result in results.items()}
@@ -157,8 +158,10 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
     parser.add_argument("--seeds", type=int, nargs="+", default=SEEDS)
     parser.add_argument("--blocks", nargs="+", default=BLOCKS, choices=BLOCKS, help="blocks given draws")
+    parser.add_argument("--nominal", action="store_true", help="also run the deck without draws")
     args = parser.parse_args()
-    return bench.command("buffer", lambda setting: buffer(setting, args.seeds, args.blocks), args.corner)
+    return bench.command("buffer", lambda setting: buffer(setting, args.seeds, args.blocks, args.nominal),
+                         args.corner)
 
 
 if __name__ == "__main__":

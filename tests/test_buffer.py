@@ -79,7 +79,7 @@ def results(order):
 @pytest.mark.parametrize("order", [[None, 3, 8, 5], [None, 5, 8, 3]])
 def test_lowest_and_highest_seed_in_both_orders(setting, monkeypatch, order):
     monkeypatch.setattr(buffer, "seed_run", lambda *args: results(order))
-    figures = buffer.buffer(setting, seeds=[3, 5, 8])
+    figures = buffer.buffer(setting, seeds=[3, 5, 8], nominal=True)
     assert (figures["duty_min_seed"], figures["duty_min_pct"]) == (3, 47.5)
     assert (figures["duty_max_seed"], figures["duty_max_pct"]) == (8, 52.5)
     assert figures["duty_nominal_pct"] == 49.7
@@ -101,7 +101,7 @@ def test_a_deck_without_its_vectors_fails_the_bench(setting, monkeypatch):
             found[name] = (setting.folder / name, "")
         return found
     monkeypatch.setattr(buffer.bench, "run_decks", empty)
-    with pytest.raises(bench.BenchError, match="nominal"):
+    with pytest.raises(bench.BenchError, match="seed_7"):
         buffer.buffer(setting, seeds=[7])
 
 
