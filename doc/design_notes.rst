@@ -1025,6 +1025,271 @@ The up and dn readings of the bench's current case moved by under 0.2% at ss wit
 The time-out window followed by a zero-skew window now commits about 0.1 ps, against the -5.2 ps at
 ss quoted above, because the skip latch, which came later, throws that second window away as well.
 
+Mismatch: injection spur
+------------------------
+
+In lock the loop holds fbp where the pump's net charge over a comparison is zero, and the
+multiplexer then hands the ring's eighth edge over to the reference. Anything that makes the
+injected edge leave the multiplexer earlier or later than the ring's own edge would have is a
+static error at injection. It comes back every reference period as a sawtooth on the ring's edges,
+and that sawtooth is the reference spur. We split the error into three parts, each positive when
+the ring's own edge would reach the multiplexer output after the injected edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What it is
+   * - detector
+     - The skew of fbp against refp (at half of vring) at which the pfd's dn and up pulses leave it
+       equally wide.
+   * - pump
+     - The further skew at which the pump's net charge is zero, with the detector's up driving the
+       sink as in the IP.
+   * - multiplexer
+     - The feedback path's delay from fbp less the reference path's from refp, both to the
+       multiplexer's differential output. refrx's skew of refn on refp shows up here.
+
+The spur follows from the sum by the relation behind the loop bench's ``spur_dbc``
+(``measure.spur_from_pattern``): edge k of each reference period sits k e / 8 off an even grid,
+which gives 20 log10(1.026 f e) at 5 GHz. -35 dBc allows 3.47 ps, and the budget's 3.6 ps gives
+-34.7 dBc.
+
+The deck (``pawl/spur_mismatch.py``) holds refrx on the reference through 50 ohm with 20 ps edges,
+mux_stage loaded by the first delay stage, and pfd and cpump wired as in the IP, the detector's
+up on the pump's dn inputs (``benches/pfd_pump.sp`` and ``make pump-seeds`` wire them the other
+way round). The ring's last
+stage is a delay_stage fed at vring swing, every ring node carries its varload, and refp, fbp and
+fbn carry a kit inverter for each reader outside these blocks. sel, selb and win come from kit
+inverter drivers, vcp and vctrl are held at mid-range by sources, vring is 0.587 V from a source and
+iref an ideal 12.5 uA sink. A free fbp edge passes the feedback path with sel low, and one ring
+period later refp and fbp meet with sel high, sel having opened 80 ps before, as selgen opens it in
+lock. The pump's charge is read on its sampling capacitor while the window holds it, so only the
+charge's zero is used and the capacitor's value does not matter.
+
+Each seed takes two decks of 0.45 ns. The net charge is far from linear in the skew: without
+draws it falls by 1.3 pump currents a picosecond at -10 ps and by 1.9 near its zero, because the
+pfd's output pairs shorten a narrow state pulse more than a wide one. Reading charge over 100 uA at
+zero skew, as the pump bench does, would put a seed's lock point picoseconds off. So the first deck
+meets fbp with refp at -2.4 ps, where the loop holds it without draws, and the second at the first
+deck's own estimate of its zero. Both zeros are read on the line through the two decks. We first
+put three comparisons into one deck, but each window's charge moved the next window's by up to
+1 ps (the sampling node's leftover and the balance amplifier's answer), so every deck now starts
+from its operating point with one comparison.
+
+Every transistor of pfd (its flops, output pairs and samplers copied for each instance), cpump,
+mux_stage and refrx gets its own ``delvtrand`` from ``pawl/mismatch.py``, seeds 1 to 10, with a
+sigma of 15 mV for a one-fin device over the root of its fins. A positive value makes a device
+stronger. The deck's delay stages, varloads, readers and drivers get no draw, and biasgen and
+selgen are not in the deck.
+
+Blocks bench at tt (``PAWL_JOBS=1 python -m pawl.bench blocks --corner tt``, standalone, commit
+e78747e, schematic, band (3, 0), vctrl 0.418 V), parts and error in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Detector
+     - Pump
+     - Multiplexer
+     - Error
+     - Spur (dBc)
+   * - without draws
+     - -3.09
+     - 0.71
+     - 2.33
+     - -0.05
+     - -71.0
+   * - 1
+     - -3.63
+     - 0.94
+     - 1.68
+     - -1.01
+     - -45.7
+   * - 2
+     - -3.32
+     - 0.32
+     - 2.62
+     - -0.38
+     - -54.3
+   * - 3
+     - -1.41
+     - 1.03
+     - 3.17
+     - 2.79
+     - -36.9
+   * - 4
+     - -3.42
+     - 1.02
+     - 1.60
+     - -0.80
+     - -47.7
+   * - 5
+     - -3.34
+     - 0.35
+     - 2.88
+     - -0.11
+     - -65.0
+   * - 6
+     - -1.99
+     - 0.63
+     - 2.33
+     - 0.98
+     - -46.0
+   * - 7
+     - -1.85
+     - -0.17
+     - 2.46
+     - 0.45
+     - -52.8
+   * - 8
+     - -3.00
+     - 1.77
+     - 2.41
+     - 1.19
+     - -44.3
+   * - 9
+     - -3.62
+     - -0.13
+     - 2.31
+     - -1.44
+     - -42.6
+   * - 10
+     - -2.65
+     - 0.22
+     - 1.49
+     - -0.94
+     - -46.3
+
+The worst seed is 3, at 2.79 ps and -36.9 dBc (``spur_mismatch_dbc``), which meets the row's
+-35 dBc with 1.9 dB to spare and is within the budget's 3.6 ps but not its 2 ps. The error has
+1.30 ps sigma over the seeds, the detector 0.81 ps, the pump 0.60 ps and the multiplexer 0.56 ps.
+The multiplexer's spread is close to its 0.5 ps budget. The detector is the largest term, and in
+seeds 3, 6 and 7 it lies 1.1 to 1.7 ps above the run without draws. The parts without draws, -3.09, +0.71 and
++2.33 ps, nearly cancel.
+
+The deck does not hold everything that the whole loop shows. Without draws it puts the error at
+-0.05 ps, while the tt loop run on the same circuits gives a -40.8 dBc spur, about 1.8 ps. In the
+committed tt lock record (``doc/plots/lock_tt_periods.txt``, from the run of b547dc4, before the
+stages were matched) the injected period runs 2.2 ps long, which is a negative error here. We have
+not traced the difference. biasgen's vring, which refrx's drivers and the ring share, and the ring's
+recovery after the injected edge are candidates. If the loop's 1.8 ps adds, with that sign, to each
+seed's change from the deck without draws, the worst seed would be 9 at about -3.2 ps (-35.7 dBc).
+That is an estimate from two runs, not a run.
+
+The seed decks add 2.5 CPU-minutes to the tt blocks bench (``python -m pawl.spur_mismatch``, the
+same 22 decks standalone, one core). The whole tt blocks bench took 17.8 CPU-minutes on one
+worker. At ss and ff the blocks bench does not run these decks, as the row is judged at tt.
+
+Mismatch: output duty
+---------------------
+
+clk_out's duty cycle is set by the ring's own outputs and by outbuf, which turns fbp and fbn into
+one clock on vdd. A threshold offset in either moves the crossing at which clk_out rises or falls.
+The buffer bench (``pawl/buffer.py``, the command bench ``buffer``) runs refrx, the ring and outbuf
+over seeds 1 to 20 at tt. The ring runs free on band (3, 0) with vctrl at 0.418 V and vring at
+0.587 V from a source, sel held low through 1 kohm, so the multiplexer's idle reference path sees
+refrx toggle at 625 MHz through 50 ohm as it does between injections. outbuf has oe high and drives
+10 fF, and refp, fbp and fbn carry a kit inverter for each reader outside these blocks. The ring
+starts from one wavefront, and the duty is read at half of vdd over four whole cycles of clk_out
+(rise to rise) from 0.3 ns. Each cycle's own duty must lie within 0.1 of the others, or the seed
+fails. The decks run at 2 ps, about 100 steps a cycle, because at 1 ps the bench passed its
+3-minute budget. A 1 ps run gave the same duty within 0.01 without draws and with seed 1.
+
+Every transistor of refrx, of the ring (mux_stage, the three delay stages and the eight varloads,
+each copied per instance) and of outbuf gets its own ``delvtrand`` from ``pawl/mismatch.py``, with
+15 mV sigma for a one-fin device over the root of its fins and a positive value making a device
+stronger. The readers and the sources get no draw, and biasgen, selgen and the logic are not in
+the deck.
+
+Buffer bench at tt (``signoff sim signoff/pawl_tune.toml buffer --corner tt``, commit bec8a90,
+schematic), duty in % and ring frequency in GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Duty
+     - Ring
+     - Seed
+     - Duty
+     - Ring
+   * - 1
+     - 47.92
+     - 5.113
+     - 11
+     - 49.76
+     - 5.132
+   * - 2
+     - 50.09
+     - 5.143
+     - 12
+     - 49.74
+     - 5.130
+   * - 3
+     - 50.49
+     - 5.063
+     - 13
+     - 49.83
+     - 5.142
+   * - 4
+     - 49.25
+     - 5.122
+     - 14
+     - 49.25
+     - 5.126
+   * - 5
+     - 51.41
+     - 5.096
+     - 15
+     - 50.17
+     - 5.088
+   * - 6
+     - 49.60
+     - 5.097
+     - 16
+     - 48.84
+     - 5.140
+   * - 7
+     - 50.02
+     - 5.077
+     - 17
+     - 50.36
+     - 5.079
+   * - 8
+     - 48.98
+     - 5.091
+     - 18
+     - 50.27
+     - 5.126
+   * - 9
+     - 51.08
+     - 5.129
+     - 19
+     - 50.39
+     - 5.098
+   * - 10
+     - 48.97
+     - 5.108
+     - 20
+     - 48.62
+     - 5.049
+
+The lowest duty is seed 1 at 47.92% (``duty_min_pct``) and the highest seed 5 at 51.41%
+(``duty_max_pct``), so both stretch rows are met, with 0.9 and 1.6 points to spare. Over the seeds
+the duty has 0.85 points of sigma about a mean of 49.75%. The same deck without draws,
+which the bench also ran at commit e78747e, gives 49.65% at 5.106 GHz, so the offset
+without draws is small against the spread. We have not split the spread between the ring and
+outbuf. The seeds keep the ring within 5.05 to 5.14 GHz.
+
+``signoff sim`` without ``--corner`` ran the bench at tt alone, because it runs a bench at the
+corners of its rows, and both duty rows are tt rows. The bench took 2.45 CPU-minutes in the run above, on one core. One
+seed's deck takes 6.6 s of ngspice on an idle core, and the printed figure grows with the load of
+the shared machine: at commit e78747e, with the deck without draws in the bench, the same bench
+read 2.69 CPU-minutes standalone and 3.5 under ``signoff sim`` beside other runs, over its
+3-minute budget, which is why that deck now runs only on request.
+
 Tuning
 ------
 

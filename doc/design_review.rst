@@ -66,7 +66,8 @@ except where a row names the behavioural loop.
      - Matched dummy gate and load on the pfd's ref input, up within 3% of dn, reset at
        most 20 ps, repeated mirror and multiplexer devices.
      - ``benches/pfd_pump.sp`` (net charge at zero skew), the spur row of the loop bench.
-       The spur_mismatch row over 10 seeds is *pending*.
+       The spur_mismatch row over 10 seeds (blocks bench at tt, commit e78747e, standalone,
+       schematic decks): worst seed 3 at 2.79 ps, -36.9 dBc, 1.30 ps sigma.
    * - R6
      - An nMOS capacitor on vctrl stops tuning at the top of the control range, so the gain
        spread comes out at 10 to 30.
@@ -358,7 +359,9 @@ ss and ff (findings G1 to G11), with the same columns.
        0.68 ps sigma with cpump drawn alone. The zero-skew charge spreads -3.8 to +3.0 ps with
        the pfd drawn, -0.89 to +1.53 ps without. Loop bench at tt (schematic): -39.2 dBc,
        settled error 0.068 ps, 0.348 mW. Its model comparison gave no figure (``doc/failures.rst``).
-       The spur_mismatch row over pfd, cpump, mux_stage and refrx is *pending*.
+       The spur_mismatch row over pfd, cpump, mux_stage and refrx at tt (blocks bench, commit
+       e78747e, standalone): -36.9 dBc at the worst of 10 seeds, the pump's part -0.17 to
+       1.77 ps. Its ss run near vhi is ``make pump-seeds`` above.
    * - G5
      - The first error after the step is the step itself and also the peak that
        model_error_pct divides by, so a model whose G is 25% high or 20% low still agrees
