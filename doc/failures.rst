@@ -624,6 +624,36 @@ Two ``.ci/run`` runs of this session failed before the one that passed.
   stack). The loop bench now has 75 minutes, and the lock run's length against the
   specification's 30 minutes a corner stands in ``signoff/pending`` (loop_run_time).
 
+Crossings, first run
+--------------------
+
+``make crossings`` (branch cross, commit 84c15b7, not merged, schematic) ran each block's shortest
+bench once at the four crossings. Its driver stopped while writing its results file after the last
+run, so the figures below are from its printed lines. None of the causes has been traced and
+nothing has been mended yet, so ``crossings_run`` stays in ``signoff/pending``.
+
+- ss at -40 C: the refrx_outbuf, div8_selgen, pfd_pump and biasgen_iref decks found no
+  operating point ("Transient op failed, timestep too small"). The blocks bench gave gain spread
+  6.23 against 2.5, pushing that had not settled between its last two windows, and no model
+  figures, because its reset deck failed.
+- ff at 125 C and 0.665 V: the blocks bench's highest tracking bandwidth came out 11.37% of fref
+  against 10% (model, on that run's parameters). Every other figure there was met.
+- ff with the passives at 1.2: highest tracking bandwidth 10.91% of fref. div8_selgen aborted at
+  1.24 ns, and the pump bench's preset case found no operating point.
+- ss with the passives at 0.8: pushing 0.78 %/% against 0.6.
+- The control range came out under the plan's 0.3 V at three of the four crossings (0.266 to
+  0.277 V). That figure gates nothing.
+
+Pump bench wiring
+-----------------
+
+``benches/pfd_pump.sp`` wires the detector's up to the pump's source inputs. In
+``circuits/pawl_tune.sp`` the detector's up drives the sink, because the ring slows as vctrl rises.
+The bench's zero-skew trim and ``make pump-seeds`` therefore pair the pfd's and cpump's halves the
+other way round from the IP. Found while the injection-spur seeds were being built, whose own deck
+wires them as the IP does. The bench is not rewired yet and its runs are not repeated
+(``signoff/pending``, pump_bench_wiring).
+
 Attempts at missed limits
 -------------------------
 

@@ -96,8 +96,12 @@ bench's transistor decks at the same corner. The loop bench runs the whole IP on
 Every row of the blocks, inject, loop and logic benches is met at every corner. The model's
 summed error after the step at ff, 19.9% against 20%, is met with almost no margin: there the
 model's loop gain is about a quarter higher than the transistors' (`doc/design_notes.rst`, Lock
-runs). The rows whose benches are not built yet (jitter, glitch, mismatch, the flow) stand in
-`signoff/pending`, with the project's open items. With one reference pulse missing in lock, vctrl
+runs). The rows whose benches are not built yet (jitter, glitch, the flow) stand in
+`signoff/pending`, with the project's open items. The mismatch rows came later than the CI run
+above and are not in its table. In the blocks bench at tt (standalone, commit e78747e,
+schematic decks) the worst of 10 seeds gives a -36.9 dBc injection spur, and the buffer bench
+(`signoff sim`, commit bec8a90, schematic) gives clk_out's duty cycle between 47.92 and 51.41%
+over 20 seeds (`doc/design_notes.rst`, Mismatch). With one reference pulse missing in lock, vctrl
 moves 3.9 to 8.5 mV against 10 mV at tt and ff from 312.5 to 625 MHz, with at most 7 periods
 outside the 5 ps window and lock held (`benches/stopped_reference.sp`, schematic, hand runs outside
 CI). In the CI run of 439a68a the loop bench's whole-transistor lock run took over 30 minutes a
