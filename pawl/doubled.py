@@ -21,12 +21,9 @@ class TableError(ValueError):
 def configuration(path=CONFIG):
     """The rows and benches of the configuration, its included limits first."""
     table = tomllib.loads(path.read_text())
-    rows, benches = [], []
-    for name in [table.get("include")] if table.get("include") else []:
-        included = tomllib.loads((ROOT / name).read_text())
-        rows += included.get("spec", [])
-        benches += included.get("bench", [])
-    return rows + table.get("spec", []), benches + table.get("bench", [])
+    included = tomllib.loads((ROOT / table["include"]).read_text()) if "include" in table else {}
+    return (included.get("spec", []) + table.get("spec", []),
+            included.get("bench", []) + table.get("bench", []))
 
 
 def corner_benches(benches):
