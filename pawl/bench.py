@@ -51,10 +51,10 @@ class Setting:
 
 def from_signoff():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    # signoff runs several benches side by side, one core each, so each takes a quarter of the machine
+    # signoff already runs a bench on every core, so each bench runs one ngspice at a time
     return Setting(corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]), folder=folder,
                    header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-                   environment=dict(os.environ), jobs=worker_count(max(1, (os.cpu_count() or 1) // 4)))
+                   environment=dict(os.environ), jobs=worker_count(1))
 
 
 def standalone(bench, corner):
@@ -130,6 +130,11 @@ def printed(text, name):
     if not found:
         raise BenchError(f"the measure {name} gave no value")
     return float(found[-1])
+
+
+def progress(setting, what):
+    """A line on stderr as a stage starts, so that a long run shows where it is; signoff reads only stdout."""
+    print(f"{time.strftime('%H:%M:%S')} {setting.corner}: {what}", file=sys.stderr, flush=True)
 
 
 def cpu_seconds():
@@ -812,23 +817,28 @@ def control_range(setting):
 # Benches
 
 def blocks(setting):
+    progress(setting, "window comparator")
     span = control_range(setting)
     print(f"vlo = {span[0]:.4g}\nvhi = {span[1]:.4g}")
+    progress(setting, f"ring ramps, {COARSE_CODES * FINE_CODES} bands")
     bands = tuning(setting, span)
     write_bands(setting, bands)
     figures = tuning_figures(bands)
     code = nearest_band(bands, TARGET_LOOP, span)
+    progress(setting, f"pushing on band {code}")
     try:
         figures |= pushing(setting, code, span)
     except (BenchError, measure.MeasureError) as problem:
         print(f"pushing_pct left out: {problem}", file=sys.stderr)
     # mismatch seeds at tt, where the spur_mismatch row is judged
     if setting.corner == "tt":
+        progress(setting, "injection spur seeds")
         try:
             figures |= spur_mismatch.spur_mismatch(setting, code, sum(span) / 2)
         except (spur_mismatch.MismatchError, spur_mismatch.bench.BenchError, measure.MeasureError) as problem:
             print(f"spur_mismatch_dbc left out: {problem}", file=sys.stderr)
     # Run as python -m, this file is also imported as pawl.bench by parameters, whose BenchError is another class.
+    progress(setting, "model: reset, bias and pump decks")
     try:
         figures |= parameters.measure_loop(setting, span, bands, run_decks)
     except (parameters.ParameterError, model.ModelError, parameters.bench.BenchError) as problem:
@@ -842,6 +852,7 @@ def blocks(setting):
         print(f"table_drift_pct left out: {problem}", file=sys.stderr)
 
     # reset to lock through pawl_ctrl around this corner's model; without them lock_time and no_band fail
+    progress(setting, "reset to lock in Icarus")
     try:
         figures |= logic.lock_figures(setting.folder / "model.json", setting.folder / "logic")
     except (logic.LogicError, model.ModelError) as problem:
@@ -909,13 +920,18 @@ def lock_run(setting, code, levels):
 
 
 def loop(setting):
+    progress(setting, "window comparator")
     span = control_range(setting)
+    progress(setting, "bias deck")
     snapshot, iref = bias_state(setting)
+    progress(setting, "bias and pump prep")
     levels = prep_levels(setting, FREF_LOOP, snapshot | {"iref": iref})
     vtap = levels["vctrl"]
+    progress(setting, "ring ramps of the band search")
     code, band = search_band(setting, span, vtap)
     start_pct = 100 * (band["fit"](vtap) / TARGET_LOOP - 1)
     print(f"loop_coarse = {code[0]}\nloop_fine = {code[1]}\nfast_tap_v = {vtap:.4g}\nstart_fast_pct = {start_pct:.4g}")
+    progress(setting, f"lock run, whole IP on transistors, band {code}")
     folder, pump_on, step = lock_run(setting, code, levels)
     print(f"loop_step_ps = {step * 1e12:.3g}")
     try:
@@ -929,6 +945,7 @@ def loop(setting):
     if reason:
         print("model_error_pct and model_gain_error_pct left out: the run did not lock before the step", file=sys.stderr)
         return figures
+    progress(setting, "model: pump deck and step comparison")
     try:
         return figures | model_comparison(setting, record, band, snapshot)
     except (BenchError, measure.MeasureError) as problem:

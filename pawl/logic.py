@@ -294,7 +294,8 @@ def main():
         if folder.exists():
             shutil.rmtree(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    jobs = max(1, int(os.environ.get("PAWL_JOBS", 2)))
+    # one simulator at a time under signoff, which already runs a bench on every core
+    jobs = max(1, int(os.environ.get("PAWL_JOBS", 1 if "SIGNOFF_DIR" in os.environ else 2)))
     started = time.time()
     status = 0
     try:
