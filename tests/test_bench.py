@@ -290,3 +290,32 @@ def test_overlap_of_unequal_neighbours_is_a_share_of_the_narrower_in_either_orde
 def test_a_single_band_has_no_overlap_figure():
     with pytest.raises(bench.BenchError):
         bench.tuning_figures({(0, 0): {"low": 1.0, "high": 2.0, "spread": 1.0}})
+
+
+# Workers and progress
+
+SIGNOFF_ENVIRONMENT = {"SIGNOFF_DIR": "run", "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.63",
+                       "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+
+
+def test_a_bench_under_signoff_runs_one_ngspice_at_a_time(monkeypatch):
+    for name, value in SIGNOFF_ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("PAWL_JOBS", raising=False)
+    setting = bench.from_signoff()
+    assert (setting.jobs, setting.corner, setting.vdd) == (1, "ss", 0.63)
+
+
+def test_pawl_jobs_still_sets_the_workers_under_signoff(monkeypatch):
+    for name, value in SIGNOFF_ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("PAWL_JOBS", "3")
+    assert bench.from_signoff().jobs == 3
+
+
+def test_progress_goes_to_stderr_and_is_not_read_as_a_figure(capsys):
+    bench.progress(SETTING, "ring ramps, 32 bands")
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.endswith("tt: ring ramps, 32 bands\n")
+    assert "=" not in err
