@@ -2272,3 +2272,39 @@ the control range, took 222 s, of which the 10% of extra length is about 20 s, a
 adds 0.3 s of Python. That is about 0.7 CPU-minutes a corner, 2 in all, and the blocks bench at tt
 took 6.4 CPU-minutes. The loop bench's new figures come from its own record and add nothing
 measurable: it took 21.3 CPU-minutes at tt. ``make tables`` is not part of CI.
+
+CPU budget of the runs still to come
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Under signoff every bench now runs one ngspice at a time, because signoff already runs eight
+benches at once on the 8 cores (``PAWL_JOBS`` still sets the count for a run by hand). With a
+quarter of the cores for each bench, up to 15 ngspice runs shared them, which is how the CI run of
+439a68a above came to 245 CPU-minutes. The logic bench likewise runs one Icarus at a time under
+signoff. A bench's wall time is now about its CPU time, so the inject bench's limit went from 30
+to 40 minutes for its ff run. The clean CI run of commit 90ae958, with nothing else on the machine, took 149
+CPU-minutes: tests 1, blocks 9.1 to 11.6 a corner, inject 11.5 to 18.8, loop 22.9 to 24.8, buffer
+1.7 and logic 0.9. That leaves 1 of the 150 CPU-minutes that CI allows.
+
+The jitter and glitch rows, the flow and four faults are still to come. A fault reruns its row's
+bench at every corner, so every fault must be aimed at a bench that takes a few CPU-minutes a
+corner, 2 at most (6 over the three corners), or at the logic bench, which has no corners and took
+0.9 to 1.3 CPU-minutes. A fault is never aimed at the loop bench (three runs, about 71
+CPU-minutes) or at the whole blocks bench (about 32). The four faults together may then take at
+most 24 CPU-minutes, and CI can afford them only once the benches above have given up that much
+and what the jitter, glitch and flow runs add. For example, a fault on the bandwidth row needs a
+short bench of its own, since only the whole blocks bench gives that row today.
+
+We looked for decks that the inject and blocks benches run twice with the same circuit and
+stimulus in one run, and for decks whose figures nothing reads. In the inject bench, each
+16-period capture repeats the first-period run of its own phase, about 2 of its 17.5 reference
+periods. The bench must see the first period of both phases before it knows which one to run for
+16 periods, so that run stays. Every other deck differs from the rest: each settle deck carries
+its own ring current, and the probes and the free runs of the vctrl search each run at their own
+vctrl. In the blocks bench the 32 ramps, the 3 pushing decks and the window, reset, bias and pump
+decks each feed a row or the model table. Only the injection spur pair without draws, 2 of the 22
+spur decks at tt, gives figures that no row reads (``spur_nominal_*``), about 0.2 CPU-minutes.
+No deck was dropped. The inject bench at tt (standalone, ``PAWL_JOBS=1``, schematic) took 12.5
+CPU-minutes on commit 90ae958 and 13.6 on branch logic, commit 0beb633, with the same figures
+(0 missed periods, first hold 1359.76 ps, vring rise 2.58 mV), while other runs shared the machine.
+Its four 16-period captures took 7.7 and 8.4 minutes of that, and its eight first-period runs
+about 2.
