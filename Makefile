@@ -22,8 +22,14 @@ test: $(STAMP)
 	$(PY) -m pytest -q tests
 
 # one bench at one corner, through signoff
+# signoff sim shows the bench's output only at its end, so we follow the bench's log for its
+# progress lines (a loop run takes about half an hour).
+SIM_LOG = build/signoff/$(basename $(notdir $(CONFIG))).sim.$@/spec/$@/$(CORNER)/command.log
 blocks loop inject buffer: $(STAMP)
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	@rm -f $(SIM_LOG)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) & run=$$!; \
+	tail -n +1 -F --pid=$$run $(SIM_LOG) 2>/dev/null & \
+	wait $$run; status=$$?; wait; exit $$status
 
 # pawl_ctrl around the loop model at tt, ss and ff, in build/logic/bench
 logic: $(STAMP)

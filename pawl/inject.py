@@ -450,8 +450,10 @@ def worst(captures, key):
 
 def bands(setting, work):
     """Each case's band, vctrl and settled bias, all from this bench's own runs."""
+    bench.progress(setting, "window comparator and bias decks")
     span = bench.control_range(setting)
     biases = {frequency: bias_snapshot(setting, frequency / RING_EDGES) for frequency in FREQUENCIES}
+    bench.progress(setting, "band probes")
     probes = probe_bands(setting, span, biases[PROBE_FREF * RING_EDGES])
     estimates = fine_estimates(probes)
     codes = {}
@@ -461,11 +463,13 @@ def bands(setting, work):
     print(f"control range {span[0]:.4f} to {span[1]:.4f} V; at mid-range "
           + ", ".join(f"c{coarse} f{fine} {frequency / 1e9:.3f} GHz" for (coarse, fine), frequency in sorted(probes.items())),
           file=sys.stderr)
+    bench.progress(setting, "vctrl search on the free ring")
     free = search(setting, work, span, codes, biases)
     nodes = list(biases[FREQUENCIES[0]])
     makers = {f"settle_{case.name}": (1 / SETTLE_STEPS[0], lambda step, case=case: settle_deck(
         setting, case.frequency / RING_EDGES, free[case.name].ring_amps, biases[case.frequency], step)[0])
         for case in work}
+    bench.progress(setting, "biasgen settling onto each ring")
     done = run_steps(setting, makers, SETTLE_STEPS)
     result = {}
     for case in work:
@@ -509,9 +513,11 @@ def run(setting):
         return result
 
     # both phases over the first period, then the one whose first hold lifted vring more over all 16
+    bench.progress(setting, f"first period of {len(work) * len(PHASES)} captures")
     first = captures({f"capture_{case.name}_{phase}": (case, phase) for case in work for phase in PHASES},
                      FIRST_PERIODS)
     worse = {case.name: worst([first[f"capture_{case.name}_{phase}"] for phase in PHASES], "vring_rise") for case in work}
+    bench.progress(setting, f"{CAPTURE_PERIODS} periods of {len(work)} captures")
     full = captures({f"{worse[case.name].name}_full": (case, worse[case.name].name.rsplit("_", 1)[1]) for case in work},
                     CAPTURE_PERIODS)
     missed = sum(case_missed([first[f"capture_{case.name}_{phase}"] for phase in PHASES],
