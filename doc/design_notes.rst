@@ -2304,7 +2304,7 @@ vctrl. In the blocks bench the 32 ramps, the 3 pushing decks and the window, res
 decks each feed a row or the model table. Only the injection spur pair without draws, 2 of the 22
 spur decks at tt, gives figures that no row reads (``spur_nominal_*``), about 0.2 CPU-minutes.
 No deck was dropped. The inject bench at tt (standalone, ``PAWL_JOBS=1``, schematic) took 12.5
-CPU-minutes on commit 90ae958 and 13.6 on branch logic, commit 0beb633, with the same figures
+CPU-minutes on commit 90ae958 and 13.6 with one simulator a bench (branch logic), with the same figures
 (0 missed periods, first hold 1359.76 ps, vring rise 2.58 mV), while other runs shared the machine.
 Its four 16-period captures took 7.7 and 8.4 minutes of that, and its eight first-period runs
 about 2.

@@ -526,6 +526,18 @@ Logic and its bench
   (2, 7) reach 4.01 and 3.94 GHz at the ends of the control range, so the case found no second
   band to write. The case now locks at the centre of the overlap of the two fine neighbours
   nearest 4.0 GHz, which both reach it with 2% to spare, and passes at tt, ss and ff.
+- A reset in lock loads coarse 2 and its trial fine code at once, while outbuf still lets one or
+  two ring cycles through, so the output changes frequency before it stops (review H5). Band
+  outputs held through the reset until ``oe`` had been low at two reference edges were built and
+  passed the logic bench with a new case, ``reset_in_lock``, in a version that was not merged.
+  They failed the Icarus reset test, because its first reset comes with both clocks stopped, and
+  flops that hold through a reset are unknown until a clock runs. No flop can both keep its value
+  through a reset and be known from the start of the first one, so the hold was not merged and
+  the reset test stays as it was. The harness still lets a code change during reset pass, and
+  ``reset_in_lock`` is not in the bench. By the review's reading the change before the gate closes is at most two
+  ring cycles at the reset band's frequency, none shorter than that band's half period; no bench
+  has measured it yet. It stands in
+  ``signoff/pending`` (review_reset_band_hold) until the glitch bench's rst_n case measures it.
 
 Merge of the repairs
 --------------------
