@@ -27,8 +27,13 @@ FREE_EDGE = 0.1e-9
 FREE_HIGH = 0.1e-9
 COMPARE = 0.3e-9
 HIGH = 0.1e-9
+# selgen itself drives sel and selb, so the window ends as in the IP, once fbp and refp are
+# both high, through its own latch and drivers. d7 sets it SEL_OPEN before the comparison
+# and falls again D7_HIGH later, as div8 clears it once sel is high.
 SEL_OPEN = 80e-12
-SEL_CLOSE = 50e-12
+D7_HIGH = 40e-12
+# selgen's timer unit at a 625 MHz reference (benches/inject.sp)
+ITIMER = 6.5e-6
 WINDOW = (-80e-12, 130e-12)
 # Lead of each source edge on its edge at the detector at tt: refrx's delay from the
 # 50 ohm source, and the last stage's.
@@ -77,7 +82,8 @@ def injection_lines(code, vctrl, skew):
     The ring's last stage is a delay_stage fed at vring swing, each ring node
     carries its varload, and the multiplexer drives the first delay stage.
     vcp and vctrl are held at vctrl. The readers of refp, fbp and fbn outside
-    these blocks are kit inverters (selgen's and biasgen's sizes on refp).
+    these blocks are kit inverters (biasgen's size on refp), and selgen
+    makes sel and selb from fbp, fbn and refp.
     """
     coarse, fine = code
     feedback = [(FREE_EDGE, FREE_HIGH), (COMPARE - FEEDBACK_LEAD + skew, HIGH)]
@@ -87,7 +93,7 @@ def injection_lines(code, vctrl, skew):
     stage3p = steps(0, [change for start, width in feedback for change in ((start, VRING), (start + width, 0))],
                     RING_EDGE)
     reference = COMPARE - REFERENCE_LEAD
-    sel_on, sel_off = COMPARE - SEL_OPEN, COMPARE + SEL_CLOSE
+    sel_on = COMPARE - SEL_OPEN
     lines = ["Vsupply vdd 0 {vdd}", f"Vring vring 0 {VRING}", f"Iref iref 0 {bench.IREF_NOMINAL}",
              f"Vref ref_source 0 {parameters.pwl(steps(0, [(reference, '{vdd}'), (reference + HIGH, 0)], EDGE))}",
              "Rref ref_source ref_in 50",
@@ -106,18 +112,28 @@ def injection_lines(code, vctrl, skew):
     for node in ("refp", "refn", "fbp", "fbn", "stage1p", "stage1n", "stage2p", "stage2n", "up", "upb", "dn", "dnb",
                  "vcp", "vctrl"):
         lines.append(f"Cw_{node} {node} 0 {{cwire}}")
-    lines += inverter_load("selgen_ref", "refp", 3) + inverter_load("biasgen_ref", "refp", 4)
-    for reader in ("div8", "selgen", "outbuf"):
+    lines += inverter_load("biasgen_ref", "refp", 4)
+    for reader in ("div8", "outbuf"):
         lines += inverter_load(f"{reader}_fbp", "fbp")
-    for reader in ("selgen", "outbuf", "dummy1", "dummy2"):
+    for reader in ("outbuf", "dummy1", "dummy2"):
         lines += inverter_load(f"{reader}_fbn", "fbn")
-    lines += parameters.driven("sel", steps(0, [(sel_on, "{vdd}"), (sel_off, 0)], EDGE), "sel")
-    lines += parameters.driven("selb", steps("{vdd}", [(sel_on, 0), (sel_off, "{vdd}")], EDGE), "selb")
+
+    # select window
+    lines += ["Xsel fbp fbn refp d7 inj_en itimer sel selb selgen_win selgen_timeout vdd 0 selgen",
+              "Rinj_en inj_en vdd 1k", f"Itimer itimer 0 {ITIMER}",
+              "Cselgen_win selgen_win 0 1f", "Cselgen_timeout selgen_timeout 0 1f"]
+    lines += parameters.driven("d7", steps(0, [(sel_on, "{vdd}"), (sel_on + D7_HIGH, 0)], EDGE), "d7")
+    lines += inverter_load("div8_sel", "sel", 4) + inverter_load("biasgen_sel", "sel", 2)
+    for node in ("sel", "selb", "itimer"):
+        lines.append(f"Cw_{node} {node} 0 {{cwire}}")
     lines += parameters.driven("win", steps(0, [(COMPARE + WINDOW[0], "{vdd}"), (COMPARE + WINDOW[1], 0)], EDGE),
                                "win")
     for pin, level in bench.code_pins(coarse, fine).items():
         lines.append(f"V{pin} {pin} 0 {{{level}*vdd}}")
     lines += [".ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0",
+              # selgen as after its first window
+              ".ic v(xsel.latch)=0 v(xsel.latchb)={vdd} v(xsel.timer)=0 v(xsel.first)=0",
+              ".ic v(xsel.enable)={vdd} v(xsel.enhalf)=0 v(xsel.armed)={vdd} v(xsel.started)={vdd}",
               ".ic v(xpump.held)=0 v(xpump.heldb)={vdd} v(xpump.carry)=0 v(xpump.carryb)={vdd}",
               ".ic v(xpump.skip)=0 v(xpump.skipb)={vdd}",
               # the off fine switches leave the varactors' tune nodes floating at dc

@@ -165,6 +165,13 @@ def test_deck_draws_pfd_cpump_mux_and_refrx_only(setting):
     assert nominal == []
 
 
+def test_selgen_drives_sel_and_selb(setting):
+    deck_text, _ = spur_mismatch.injection_deck(setting, (3, 0), 0.42, None, -2 * PS)
+    assert re.search(r"(?m)^Xsel fbp fbn refp d7 inj_en itimer sel selb \S+ \S+ vdd 0 selgen$", deck_text)
+    assert not re.search(r"(?m)^V\S* sel", deck_text)
+    assert not re.search(r"(?m)^N\S* (sel|selb) \S+_mid ", deck_text)
+
+
 def test_a_failed_deck_fails_the_seed_run(setting, monkeypatch):
     def failed(setting, decks):
         raise spur_mismatch.bench.BenchError("deck spur_seed_2_first failed at tt: timestep too small")
