@@ -165,26 +165,22 @@ Nmn_to2 to_mid timeoutb vss vss nmos_lvt nfin=4 l=21n
 Nmp_to1 timeout voidb vdd vdd pmos_lvt nfin=2 l=21n
 Nmp_to2 timeout timeoutb vdd vdd pmos_lvt nfin=2 l=21n
 
-* select drivers from the latch node
+* select drivers, two inverters from each latch node
 * sel and selb each drive 64 fins of select gates in the multiplexer, and sel
 * also drives div8's 4-fin reset input and biasgen's 2-fin stall input. The
 * nfin=20 outputs see about 3.5 fins of gate a fin, as the old 8-fin drivers
-* did into 28, and the nfin=6 stages step up to them by 3.3.
-* Both come from latch, sel through an inverter and selb through an always-on
-* transmission gate of the same size, so the two cross within a few ps at both
-* ends of the window. Taken from latch and latchb, the node that the set or
-* reset reached first led by a NAND delay (12.5 ps at tt). For that time all
-* four select nMOS of the multiplexer were on, so outn, rising at the opening,
-* met the reference path's nMOS node left at 0 V, and outp, high at the close,
-* met the feedback path's. That lengthened the ring cycle that holds the
-* opening by 1.0 ps and pulled outp down by 81 mV at the close
-* (benches/select_crossing.sp).
+* did into 28, and the nfin=6 pre-drivers step up to them by 3.3.
+* The reset edge reaches latchb one NAND delay before latch, so selb rises
+* before sel falls, and on set sel rises before selb falls. Both chains are
+* the same, so that order holds. Both crossings sit high, where the
+* multiplexer briefly has only its pull-downs on while both of its inputs
+* agree, and its output latch holds the level.
 Nmn_o1 selpre latch vss vss nmos_lvt nfin=6 l=21n
 Nmp_o1 selpre latch vdd vdd pmos_lvt nfin=6 l=21n
 Nmn_o2 sel selpre vss vss nmos_lvt nfin=20 l=21n
 Nmp_o2 sel selpre vdd vdd pmos_lvt nfin=20 l=21n
-Nmn_o3 selbpre vdd latch vss nmos_lvt nfin=6 l=21n
-Nmp_o3 selbpre vss latch vdd pmos_lvt nfin=6 l=21n
+Nmn_o3 selbpre latchb vss vss nmos_lvt nfin=6 l=21n
+Nmp_o3 selbpre latchb vdd vdd pmos_lvt nfin=6 l=21n
 Nmn_o4 selb selbpre vss vss nmos_lvt nfin=20 l=21n
 Nmp_o4 selb selbpre vdd vdd pmos_lvt nfin=20 l=21n
 
