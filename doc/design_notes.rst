@@ -1060,12 +1060,14 @@ mux_stage loaded by the first delay stage, and pfd and cpump wired as in the IP,
 up on the pump's dn inputs (``benches/pfd_pump.sp`` and ``make pump-seeds`` wire them the other
 way round). The ring's last
 stage is a delay_stage fed at vring swing, every ring node carries its varload, and refp, fbp and
-fbn carry a kit inverter for each reader outside these blocks. sel, selb and win come from kit
-inverter drivers, vcp and vctrl are held at mid-range by sources, vring is 0.587 V from a source and
+fbn carry a kit inverter for each reader outside these blocks. selgen itself drives sel and selb:
+a d7 pulse opens its window 80 ps before the comparison, as in lock, and the window closes once
+fbp and refp are both high. win comes from a kit inverter driver and stays open 130 ps after the
+comparison, vcp and vctrl are held at mid-range by sources, vring is 0.587 V from a source and
 iref an ideal 12.5 uA sink. A free fbp edge passes the feedback path with sel low, and one ring
-period later refp and fbp meet with sel high, sel having opened 80 ps before, as selgen opens it in
-lock. The pump's charge is read on its sampling capacitor while the window holds it, so only the
-charge's zero is used and the capacitor's value does not matter.
+period later refp and fbp meet with sel high. The pump's charge is read on its sampling capacitor
+while the window holds it, so only the charge's zero is used and the capacitor's value does not
+matter.
 
 Each seed takes two decks of 0.45 ns. The net charge is far from linear in the skew: without
 draws it falls by 1.3 pump currents a picosecond at -10 ps and by 1.9 near its zero, because the
@@ -1080,11 +1082,11 @@ from its operating point with one comparison.
 Every transistor of pfd (its flops, output pairs and samplers copied for each instance), cpump,
 mux_stage and refrx gets its own ``delvtrand`` from ``pawl/mismatch.py``, seeds 1 to 10, with a
 sigma of 15 mV for a one-fin device over the root of its fins. A positive value makes a device
-stronger. The deck's delay stages, varloads, readers and drivers get no draw, and biasgen and
-selgen are not in the deck.
+stronger. The deck's delay stages, varloads, selgen, readers and drivers get no draw, and
+biasgen is not in the deck.
 
-Blocks bench at tt (``PAWL_JOBS=1 python -m pawl.bench blocks --corner tt``, standalone, commit
-e78747e, schematic, band (3, 0), vctrl 0.418 V), parts and error in ps:
+The seed decks standalone at tt (``make spur-seeds``, branch select, commit 33466d6, schematic,
+band (3, 0), vctrl 0.418 V), parts and error in ps:
 
 .. list-table::
    :header-rows: 1
@@ -1096,91 +1098,165 @@ e78747e, schematic, band (3, 0), vctrl 0.418 V), parts and error in ps:
      - Error
      - Spur (dBc)
    * - without draws
-     - -3.09
-     - 0.71
-     - 2.33
-     - -0.05
-     - -71.0
+     - -3.56
+     - 0.67
+     - 2.81
+     - -0.08
+     - -67.6
    * - 1
-     - -3.63
-     - 0.94
-     - 1.68
-     - -1.01
-     - -45.7
+     - -4.09
+     - 0.92
+     - 2.15
+     - -1.02
+     - -45.6
    * - 2
-     - -3.32
+     - -3.81
      - 0.32
-     - 2.62
-     - -0.38
-     - -54.3
+     - 3.04
+     - -0.45
+     - -52.7
    * - 3
-     - -1.41
-     - 1.03
-     - 3.17
-     - 2.79
+     - -1.90
+     - 1.01
+     - 3.70
+     - 2.80
      - -36.9
    * - 4
-     - -3.42
-     - 1.02
-     - 1.60
-     - -0.80
-     - -47.7
+     - -3.88
+     - 0.93
+     - 2.11
+     - -0.84
+     - -47.3
    * - 5
-     - -3.34
-     - 0.35
-     - 2.88
-     - -0.11
-     - -65.0
+     - -3.83
+     - 0.36
+     - 3.38
+     - -0.10
+     - -65.9
    * - 6
-     - -1.99
-     - 0.63
-     - 2.33
-     - 0.98
-     - -46.0
+     - -2.50
+     - 0.65
+     - 2.81
+     - 0.96
+     - -46.2
    * - 7
-     - -1.85
+     - -2.35
      - -0.17
-     - 2.46
-     - 0.45
-     - -52.8
+     - 2.94
+     - 0.41
+     - -53.5
    * - 8
-     - -3.00
-     - 1.77
-     - 2.41
-     - 1.19
-     - -44.3
+     - -3.42
+     - 1.70
+     - 2.86
+     - 1.13
+     - -44.7
    * - 9
-     - -3.62
-     - -0.13
-     - 2.31
-     - -1.44
-     - -42.6
+     - -4.09
+     - 0.00
+     - 2.80
+     - -1.29
+     - -43.6
    * - 10
-     - -2.65
-     - 0.22
-     - 1.49
-     - -0.94
-     - -46.3
+     - -3.16
+     - 0.25
+     - 1.99
+     - -0.92
+     - -46.5
 
-The worst seed is 3, at 2.79 ps and -36.9 dBc (``spur_mismatch_dbc``), which meets the row's
+The worst seed is 3, at 2.80 ps and -36.9 dBc (``spur_mismatch_dbc``), which meets the row's
 -35 dBc with 1.9 dB to spare and is within the budget's 3.6 ps but not its 2 ps. The error has
-1.30 ps sigma over the seeds, the detector 0.81 ps, the pump 0.60 ps and the multiplexer 0.56 ps.
-The multiplexer's spread is close to its 0.5 ps budget. The detector is the largest term, and in
-seeds 3, 6 and 7 it lies 1.1 to 1.7 ps above the run without draws. The parts without draws, -3.09, +0.71 and
-+2.33 ps, nearly cancel.
+1.28 ps sigma over the seeds. The detector is the largest term, and in seeds 3, 6 and 7 it lies
+1.1 to 1.7 ps above the run without draws. The parts without draws, -3.56, +0.67 and +2.81 ps,
+nearly cancel. Before selgen drove sel and selb in this deck (blocks bench at tt, commit e78747e,
+kit inverters driving sel and selb together), the worst seed was also 3, at 2.79 ps and
+-36.9 dBc, with parts of -3.09, +0.71 and +2.33 ps and an error of -0.05 ps without draws.
 
 The deck does not hold everything that the whole loop shows. Without draws it puts the error at
--0.05 ps, while the tt loop run on the same circuits gives a -40.8 dBc spur, about 1.8 ps. In the
-committed tt lock record (``doc/plots/lock_tt_periods.txt``, from the run of b547dc4, before the
-stages were matched) the injected period runs 2.2 ps long, which is a negative error here. We have
-not traced the difference. biasgen's vring, which refrx's drivers and the ring share, and the ring's
-recovery after the injected edge are candidates. If the loop's 1.8 ps adds, with that sign, to each
-seed's change from the deck without draws, the worst seed would be 9 at about -3.2 ps (-35.7 dBc).
-That is an estimate from two runs, not a run.
+-0.08 ps, while the tt loop run on the same circuits gives a -40.8 dBc spur, about 1.8 ps. Its
+last ring stage is driven by sources, so a disturbance of stages 1 and 2 never reaches its fbp,
+and it reads the multiplexer at the multiplexer's own output. Both select crossings disturb
+exactly those stages (Select crossings, below).
 
 The seed decks add 2.5 CPU-minutes to the tt blocks bench (``python -m pawl.spur_mismatch``, the
 same 22 decks standalone, one core). The whole tt blocks bench took 17.8 CPU-minutes on one
 worker. At ss and ff the blocks bench does not run these decks, as the row is judged at tt.
+
+Select crossings
+----------------
+
+The multiplexer's two paths each keep an nMOS node and a pMOS node behind their select devices.
+The idle path's nodes follow its inputs, so one of each pair sits at the level the outputs are
+about to take and the other is left at the opposite rail, floating. While sel and selb cross,
+all four select nMOS or all four select pMOS are briefly on together, and each output then shares
+charge with whichever idle node does not match it. selgen takes sel and selb from the two nodes
+of its latch, and the node that the set or reset reaches first leads by a NAND delay. At the
+window's close selb rises 12.5 ps before sel falls, 47 ps after the reference edge, just as
+stage 2 switches (46 ps after it), and outp meets the feedback path's nMOS node at 0 V. At the
+opening sel rises first, on fb's falling edge, and the rising outn meets the reference path's
+nMOS node.
+
+``benches/select_crossing.sp`` shows what each crossing does to the ring's cycles. It runs the
+ring, div8, selgen, refrx and pfd at tt on band (3, 0), with vring at 0.587 V from a source. A
+free run sets vctrl so that eight cycles make 1.6 ns (0.466 V), and the injected run places the
+first reference edge 2.4 ps after the ring's own eighth edge at fbp, where the spur deck's detector
+and pump hold it without draws. For each reference period the deck prints the fifteen cycles at
+fbp around the injected edge, the select edges, and how far outp dips and outn rises against the
+cycle before, each aligned on its own rise of outp. The opening cycle is the one that ends on the
+ring's own eighth edge, and the window opens in it. The launch offset is the delay from refp to
+fbp less the mean of the seven cycles after it, which the loop adds to its own lock skew. The
+figures are from the second reference period (tt, schematic):
+
+.. list-table:: Select crossings in the emulated lock at tt
+   :header-rows: 1
+
+   * - selgen
+     - Opening cycle (ps)
+     - Other six (ps)
+     - Launch offset (ps)
+     - sel falls after refp (ps)
+     - selb leads sel (ps)
+     - outp dip (mV)
+     - outn rise (mV)
+   * - sel and selb from latch and latchb (deck at commit 33466d6)
+     - 201.00
+     - 199.99 to 200.07
+     - -3.56
+     - 47.3
+     - 12.5
+     - 81
+     - 26
+   * - the same with four inverters in the reset path (scratch copy)
+     - 201.01
+     - 199.99 to 200.01
+     - -4.19
+     - 65.8
+     - 12.6
+     - not read
+     - not read
+   * - sel and selb from latch, selb through a transmission gate (commit 3aab09f, reverted)
+     - 199.89
+     - 199.95 to 200.00
+     - -3.86
+     - 59.4
+     - 6.7
+     - 35
+     - 11
+
+The opening cycle runs 1.0 ps long, so the ring's own eighth edge reaches the detector that much
+late. Delaying the close by 18.5 ps moved the launch by 0.6 ps but left the opening alone. With
+both outputs taken from the latch node the opening cycle came within 0.1 ps of the others and the
+dip at the close fell from 81 to 35 mV, but the close moved 12 ps later and the opening's order
+reversed, which ``benches/div8_selgen.sp`` does not allow, so that change was reverted
+(``doc/failures.rst``, Select crossings). Holding the idle nodes at their level in the
+multiplexer removes both dips but speeds the ring up by 11 to 23%. The spur deck sees neither
+crossing, because its last ring stage is driven by sources and it reads the multiplexer at its
+own output.
+
+The deck does not reproduce the loop's pattern within 0.5 ps. In the CI run of commit 90ae958 at
+tt (loop bench, schematic) one cycle in eight ran 201.9 ps and the other seven 199.2 to 199.9 ps,
+against the deck's 201.0 ps. The deck holds vring at a source and places the reference at the spur
+deck's lock skew, while the loop runs on biasgen's vring and holds its own skew.
 
 Mismatch: output duty
 ---------------------

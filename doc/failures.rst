@@ -654,6 +654,46 @@ other way round from the IP. Found while the injection-spur seeds were being bui
 wires them as the IP does. The bench is not rewired yet and its runs are not repeated
 (``signoff/pending``, pump_bench_wiring).
 
+Select crossings
+----------------
+
+``benches/select_crossing.sp`` at tt (schematic), the spur seeds' deck (``python -m
+pawl.spur_mismatch``) and ``benches/ring_free.sp`` at tt, with the scratch copies named below.
+
+- The review's estimate put the loop's long cycle on the window's close, where selb rose 12.5 ps
+  before sel fell and outp met the feedback path's nMOS node at 0 V. The short deck confirms the
+  dip (81 mV on outp) but finds the larger effect at the opening, where sel also led by a NAND
+  delay: the cycle that holds the opening ran 1.0 ps long, and the close moved only the launch
+  (0.6 ps for 18.5 ps of delay). The spur seeds' deck cannot see either crossing, because its last
+  stage is driven by sources. With selgen's own drivers in it, its error without draws went from
+  -0.05 to -0.08 ps.
+- The deck does not reproduce the loop within 0.5 ps: 201.0 ps against the 201.9 ps of the CI
+  run of commit 90ae958 (tt, loop bench), with vring from a source and the reference at the
+  spur deck's lock skew. The difference is not traced.
+- The aim of a static error under 0.5 ps at every corner (a spur under -50 dBc) is missed. The
+  circuits are those of commit 90ae958, so the loop's figures stay those of its CI run: -40.8,
+  -52.1 and -39.0 dBc at tt, ss and ff. The loop bench was not run again at ss and ff.
+- Transmission-gate select pairs (each path's nMOS and pMOS nodes joined, and delay_stage's copy
+  joined the same way, scratch copy): both crossings become harmless and the rise-less-fall skew
+  of all four outputs falls from 4.8 to 0.2 ps, within 0.004 ps of each other, but the free ring
+  at coarse 2, fine 4, 0.43 V ran at 4.70 GHz against 4.23 GHz, and band (3, 0) needed 0.73 V
+  for 5 GHz, outside the control range. With 10- and 8-fin select pairs it ran at 4.92 GHz. The
+  old stage is slow because each edge also charges the off node of the other polarity through
+  the select device (our reading), so every fix that holds the idle nodes at their level speeds
+  up every band.
+  Not kept: it moves the bands by 11 to 15% and past the blocks bench's frequency bounds.
+- Two-fin keepers on each select node (scratch copy): 5.22 GHz at the same point. Not kept, for
+  the same reason.
+- Four inverters in selgen's reset path (scratch copy): the close moved from 47.3 to 65.8 ps after
+  refp and the launch offset from -3.56 to -4.19 ps, with the opening cycle unchanged. Not kept.
+- sel and selb both from selgen's latch node, selb through an always-on transmission gate of the
+  pre-driver's size (commit 3aab09f): the opening cycle came within 0.1 ps of the others, the dip
+  at the close fell to 35 mV and selb led sel by 6.7 ps there. ``benches/div8_selgen.sp`` at tt
+  then failed its window check: selb had already fallen (0.04 V) when sel rose, where the check
+  wants both crossings high, and sel fell 59.2 ps after the reference edge, against 60 ps allowed,
+  which ss would not meet, because the transmission gate loads the latch node. Reverted in
+  commit 47c411c.
+
 Attempts at missed limits
 -------------------------
 
