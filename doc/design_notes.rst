@@ -1199,8 +1199,8 @@ nMOS node.
 ``benches/select_crossing.sp`` shows what each crossing does to the ring's cycles. It runs the
 ring, div8, selgen, refrx and pfd at tt on band (3, 0), with vring at 0.587 V from a source. A
 free run sets vctrl so that eight cycles make 1.6 ns (0.466 V), and the injected run places the
-first reference edge 2.4 ps after the ring's own eighth edge at fbp, where the spur deck's detector
-and pump hold it without draws. For each reference period the deck prints the fifteen cycles at
+first reference edge about 2.4 ps after the ring's own eighth edge at fbp, where the spur deck's
+detector and pump hold it without draws. For each reference period the deck prints the fifteen cycles at
 fbp around the injected edge, the select edges, and how far outp dips and outn rises against the
 cycle before, each aligned on its own rise of outp. The opening cycle is the one that ends on the
 ring's own eighth edge, and the window opens in it. The launch offset is the delay from refp to
@@ -1234,7 +1234,7 @@ figures are from the second reference period (tt, schematic):
      - 12.6
      - not read
      - not read
-   * - sel and selb from latch, selb through a transmission gate (commit 3aab09f, reverted)
+   * - sel and selb from latch, selb through a transmission gate (scratch copy with the devices of commit 3aab09f, reverted)
      - 199.89
      - 199.95 to 200.00
      - -3.86
@@ -1249,7 +1249,7 @@ both outputs taken from the latch node the opening cycle came within 0.1 ps of t
 dip at the close fell from 81 to 35 mV, but the close moved 12 ps later and the opening's order
 reversed, which ``benches/div8_selgen.sp`` does not allow, so that change was reverted
 (``doc/failures.rst``, Select crossings). Holding the idle nodes at their level in the
-multiplexer removes both dips but speeds the ring up by 11 to 23%. The spur deck sees neither
+multiplexer would remove both, but it speeds the ring up by 11 to 23%. The spur deck sees neither
 crossing, because its last ring stage is driven by sources and it reads the multiplexer at its
 own output.
 

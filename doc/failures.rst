@@ -674,14 +674,14 @@ pawl.spur_mismatch``) and ``benches/ring_free.sp`` at tt, with the scratch copie
   circuits are those of commit 90ae958, so the loop's figures stay those of its CI run: -40.8,
   -52.1 and -39.0 dBc at tt, ss and ff. The loop bench was not run again at ss and ff.
 - Transmission-gate select pairs (each path's nMOS and pMOS nodes joined, and delay_stage's copy
-  joined the same way, scratch copy): both crossings become harmless and the rise-less-fall skew
-  of all four outputs falls from 4.8 to 0.2 ps, within 0.004 ps of each other, but the free ring
-  at coarse 2, fine 4, 0.43 V ran at 4.70 GHz against 4.23 GHz, and band (3, 0) needed 0.73 V
-  for 5 GHz, outside the control range. With 10- and 8-fin select pairs it ran at 4.92 GHz. The
-  old stage is slow because each edge also charges the off node of the other polarity through
-  the select device (our reading), so every fix that holds the idle nodes at their level speeds
-  up every band.
-  Not kept: it moves the bands by 11 to 15% and past the blocks bench's frequency bounds.
+  joined the same way, scratch copy), which would make both crossings harmless. The
+  rise-less-fall skew fell from 4.8 to 0.20 and 0.22 ps, each stage's two outputs within
+  0.004 ps of each other, but the free ring at coarse 2, fine 4, 0.43 V ran at 4.70 GHz against
+  4.23 GHz, and band (3, 0) needed 0.73 V for 5 GHz, outside the control range. With 10- and
+  8-fin select pairs it ran at 4.92 GHz. We read the old stage as slow because each edge also
+  charges the off node of the other polarity through the select device, so every fix that holds
+  the idle nodes at their level speeds up every band. Not kept: it moves the bands by 11 to 15%
+  and past the blocks bench's frequency bounds.
 - Two-fin keepers on each select node (scratch copy): 5.22 GHz at the same point. Not kept, for
   the same reason.
 - Four inverters in selgen's reset path (scratch copy): the close moved from 47.3 to 65.8 ps after
@@ -691,7 +691,7 @@ pawl.spur_mismatch``) and ``benches/ring_free.sp`` at tt, with the scratch copie
   at the close fell to 35 mV and selb led sel by 6.7 ps there. ``benches/div8_selgen.sp`` at tt
   then failed its window check: selb had already fallen (0.04 V) when sel rose, where the check
   wants both crossings high, and sel fell 59.2 ps after the reference edge, against 60 ps allowed,
-  which ss would not meet, because the transmission gate loads the latch node. Reverted in
+  because the transmission gate loads the latch node. ss and ff were not run. Reverted in
   commit 47c411c.
 
 Attempts at missed limits
