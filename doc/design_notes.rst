@@ -1248,7 +1248,9 @@ late. Delaying the close by 18.5 ps moved the launch by 0.6 ps but left the open
 both outputs taken from the latch node the opening cycle came within 0.1 ps of the others and the
 dip at the close fell from 81 to 35 mV, but the close moved 12 ps later and the opening's order
 reversed, which ``benches/div8_selgen.sp`` does not allow, so that change was reverted
-(``doc/failures.rst``, Select crossings). Holding the idle nodes at their level in the
+(``doc/failures.rst``, Select crossings). On that change the loop bench at tt (branch select,
+commit 3aab09f, schematic) gave a spur of -49.1 dBc against -40.8 dBc, so the aligned crossings
+are worth another driver that keeps the window's margins. Holding the idle nodes at their level in the
 multiplexer would remove both, but it speeds the ring up by 11 to 23%. The spur deck sees neither
 crossing, because its last ring stage is driven by sources and it reads the multiplexer at its
 own output.

@@ -691,8 +691,13 @@ pawl.spur_mismatch``) and ``benches/ring_free.sp`` at tt, with the scratch copie
   at the close fell to 35 mV and selb led sel by 6.7 ps there. ``benches/div8_selgen.sp`` at tt
   then failed its window check: selb had already fallen (0.04 V) when sel rose, where the check
   wants both crossings high, and sel fell 59.2 ps after the reference edge, against 60 ps allowed,
-  because the transmission gate loads the latch node. ss and ff were not run. Reverted in
-  commit 47c411c.
+  because the transmission gate loads the latch node. ss and ff were not run. The loop bench at
+  tt on that commit (``signoff sim signoff/pawl_tune.toml loop --corner tt``, branch select,
+  commit 3aab09f, schematic) locked with a spur of -49.1 dBc against -40.8 dBc, a settled error
+  of 0.18 ps and 8 ring edges in every period, with clk_out's cycles over the last 16 periods at
+  199.4 ps for the one after the reference edge and 199.98 to 200.17 ps for the other seven, in
+  22.6 CPU-minutes. So the crossings are the cause, and a driver that aligns them within the
+  window margins is the fix still to make. Reverted in commit 47c411c.
 
 Attempts at missed limits
 -------------------------
