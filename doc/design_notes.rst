@@ -1243,8 +1243,9 @@ figures are from the second reference period (tt, schematic):
      - 35
      - 11
 
-The opening cycle runs 1.0 ps long, so the ring's own eighth edge reaches the detector that much
-late. Delaying the close by 18.5 ps moved the launch by 0.6 ps but left the opening alone. With
+The dip and rise are read against a cycle driven through the feedback path, so they also hold the
+difference between the two paths' edges. The opening cycle runs 1.0 ps long, so the ring's own
+eighth edge reaches the detector that much late. Delaying the close by 18.5 ps moved the launch by 0.6 ps but left the opening alone. With
 both outputs taken from the latch node the opening cycle came within 0.1 ps of the others and the
 dip at the close fell from 81 to 35 mV, but the close moved 12 ps later and the opening's order
 reversed, which ``benches/div8_selgen.sp`` does not allow, so that change was reverted

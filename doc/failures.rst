@@ -678,7 +678,8 @@ pawl.spur_mismatch``) and ``benches/ring_free.sp`` at tt, with the scratch copie
   rise-less-fall skew fell from 4.8 to 0.20 and 0.22 ps, each stage's two outputs within
   0.004 ps of each other, but the free ring at coarse 2, fine 4, 0.43 V ran at 4.70 GHz against
   4.23 GHz, and band (3, 0) needed 0.73 V for 5 GHz, outside the control range. With 10- and
-  8-fin select pairs it ran at 4.92 GHz. We read the old stage as slow because each edge also
+  8-fin select pairs it ran at 4.92 GHz. In ``benches/select_crossing.sp`` (vctrl 0.733 V) the
+  opening cycle came to 200.03 ps against 199.85 to 199.98 ps for the others. We read the old stage as slow because each edge also
   charges the off node of the other polarity through the select device, so every fix that holds
   the idle nodes at their level speeds up every band. Not kept: it moves the bands by 11 to 15%
   and past the blocks bench's frequency bounds.
