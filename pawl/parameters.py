@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import re
 import subprocess
 import sys
@@ -10,7 +11,6 @@ from pathlib import Path
 import numpy as np
 
 from pawl import bench, measure, model
-from pawl import corner as corners
 
 FREFS = (312.5e6, 625e6)
 PRESET_FREF = 625e6
@@ -314,20 +314,52 @@ def charge_curve(response):
 
 # Filter
 
+def header_params(path):
+    """{name: value} of the .param lines in a corner header, as signoff and pawl.corner write it."""
+    try:
+        text = Path(path).read_text()
+    except OSError as problem:
+        raise ParameterError(f"can't read the corner header: {problem}") from None
+    values = {}
+    for line in re.findall(r"(?im)^\s*\.param\s+(.*)$", text):
+        # name=value pairs, with or without spaces around the sign
+        words = re.sub(r"\s*=\s*", "=", line.split("$")[0]).split()
+        for word in words:
+            name, sign, value = word.partition("=")
+            if not sign or not name or not value:
+                raise ParameterError(f"garbled .param line in {path}: {line.strip()!r}")
+            values[name.lower()] = value.strip("{}'\"")
+    return values
+
+
+def header_value(setting, name):
+    """A parameter that the setting's decks ran with, read from its corner header.
+
+    Under signoff the environment also holds it as SIGNOFF_<NAME>. The two
+    must agree, because the decks read the header and a model that takes the
+    other value mixes two corners (the pump at one cscale, the filter at another).
+    """
+    values = header_params(setting.header)
+    if name not in values:
+        raise ParameterError(f"the corner header {setting.header} sets no {name}")
+    value = spice_number(values[name])
+    variable = f"SIGNOFF_{name.upper()}"
+    if variable in setting.environment:
+        stated = spice_number(setting.environment[variable])
+        if not math.isclose(stated, value, rel_tol=1e-9, abs_tol=1e-21):
+            raise ParameterError(f"the corner header sets {name}={values[name]} but {variable} is "
+                                 f"{setting.environment[variable]}: the run's decks and its environment disagree")
+    return value
+
+
 def passive_scales(setting):
-    """rscale and cscale of the setting's corner."""
-    environment = setting.environment
-    if "SIGNOFF_RSCALE" in environment and "SIGNOFF_CSCALE" in environment:
-        return float(environment["SIGNOFF_RSCALE"]), float(environment["SIGNOFF_CSCALE"])
-    params = corners.corners()[setting.corner]["params"]
-    return float(params["rscale"]), float(params["cscale"])
+    """rscale and cscale that the setting's decks ran with."""
+    return header_value(setting, "rscale"), header_value(setting, "cscale")
 
 
 def wire_load(setting):
-    """cwire of the setting's corner, F."""
-    if "SIGNOFF_CWIRE" in setting.environment:
-        return float(setting.environment["SIGNOFF_CWIRE"])
-    return float(corners.corners()[setting.corner]["params"]["cwire"])
+    """cwire that the setting's decks ran with, F."""
+    return header_value(setting, "cwire")
 
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from pawl import bench, model, parameters
+from pawl import corner as corners
 from pawl.measure import MeasureError
 from pawl.parameters import ParameterError
 
@@ -155,10 +156,16 @@ def bias_log(nodes, middle=0.392, fast=0.344, drift=0.0, reference_drift=0.2e-3)
 
 
 class NetlistSetting:
-    def __init__(self, netlist, corner="tt", environment=None):
+    def __init__(self, netlist, corner="tt", environment=None, header=None):
         self.netlist = netlist
         self.corner = corner
         self.environment = environment or {}
+        self.header = header or write_header(Path(netlist).parent / "header.spice", corner)
+
+
+def write_header(path, corner, **overrides):
+    path.write_text(corners.header(corner, **overrides))
+    return path
 
 
 @pytest.fixture
@@ -213,17 +220,72 @@ def test_garbled_spice_numbers_fail(text):
 
 
 def test_filter_at_the_slow_corner_scales(cell_setting):
-    cell_setting.corner = "ss"
+    cell_setting.header = write_header(cell_setting.netlist.parent / "ss.spice", "ss")
     r_filter, c_ripple, c_main, rscale, cscale = parameters.filter_values(cell_setting)
     assert (rscale, cscale) == (1.2, 1.2)
     # lfilter's 10 fF and cpump's 40 fF sampling capacitor
     assert r_filter == pytest.approx(6e3) and c_ripple == pytest.approx(60e-15) and c_main == pytest.approx(420e-15)
 
 
-def test_filter_scales_from_signoff(cell_setting):
-    cell_setting.environment = {"SIGNOFF_RSCALE": "0.8", "SIGNOFF_CSCALE": "1.2"}
-    r_filter, c_ripple, c_main, _, _ = parameters.filter_values(cell_setting)
-    assert r_filter == pytest.approx(4e3) and c_main == pytest.approx(420e-15)
+# A crossing: the ff corner, whose own passives are at 0.8, run with a header at 1.2
+def crossing_header(tmp_path, rscale="1.2", cscale="1.2"):
+    path = tmp_path / "crossing.spice"
+    path.write_text("* ff cscale=1.2 rscale=1.2\n.include 7nm_FF.pm\n.option seed=1 method=trap\n.temp -40\n"
+                    f".param vdd=0.735\n.param rscale={rscale}\n.param cscale={cscale}\n.param cwire=1.5e-16\n")
+    return path
+
+
+def test_filter_takes_the_scales_of_the_header_not_the_corner(cell_setting, tmp_path):
+    cell_setting.corner = "ff"
+    cell_setting.header = crossing_header(tmp_path)
+    r_filter, c_ripple, c_main, rscale, cscale = parameters.filter_values(cell_setting)
+    assert (rscale, cscale) == (1.2, 1.2)
+    assert r_filter == pytest.approx(6e3) and c_main == pytest.approx(420e-15)
+
+
+@pytest.mark.parametrize("rscale, cscale", [("1.2", "0.8"), ("0.8", "1.2")])
+def test_unequal_scales_keep_their_order(cell_setting, tmp_path, rscale, cscale):
+    cell_setting.header = crossing_header(tmp_path, rscale, cscale)
+    assert parameters.passive_scales(cell_setting) == (float(rscale), float(cscale))
+
+
+def test_filter_scales_agreeing_with_signoff(cell_setting, tmp_path):
+    cell_setting.header = crossing_header(tmp_path)
+    cell_setting.environment = {"SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "1.2", "SIGNOFF_CWIRE": "0.15e-15"}
+    assert parameters.passive_scales(cell_setting) == (1.2, 1.2)
+    assert parameters.wire_load(cell_setting) == pytest.approx(0.15e-15)
+
+
+@pytest.mark.parametrize("variable", ["SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_CWIRE"])
+def test_a_header_that_disagrees_with_the_environment_stops(cell_setting, tmp_path, variable):
+    cell_setting.corner = "ff"
+    cell_setting.header = crossing_header(tmp_path)
+    cell_setting.environment = {"SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "1.2", "SIGNOFF_CWIRE": "1.5e-16"}
+    cell_setting.environment[variable] = "0.3e-15" if variable == "SIGNOFF_CWIRE" else "0.8"
+    with pytest.raises(ParameterError, match="disagree"):
+        parameters.filter_values(cell_setting) if variable != "SIGNOFF_CWIRE" else parameters.wire_load(cell_setting)
+
+
+def test_wire_load_from_the_header(cell_setting, tmp_path):
+    cell_setting.header = write_header(tmp_path / "wires.spice", "tt", cwire=0.3e-15)
+    assert parameters.wire_load(cell_setting) == pytest.approx(0.3e-15)
+
+
+@pytest.mark.parametrize("lines", [".param vdd=0.735\n.param cscale=1.2\n",
+                                   ".param vdd=0.735\n.param rscale=\n.param cscale=1.2\n",
+                                   ".param vdd=0.735\n.param rscale=twelve\n.param cscale=1.2\n",
+                                   ".param vdd=0.735 rscale\n.param cscale=1.2\n"])
+def test_a_garbled_header_fails(cell_setting, tmp_path, lines):
+    cell_setting.header = tmp_path / "garbled.spice"
+    cell_setting.header.write_text(".temp -40\n" + lines)
+    with pytest.raises(ParameterError):
+        parameters.filter_values(cell_setting)
+
+
+def test_a_missing_header_fails(cell_setting, tmp_path):
+    cell_setting.header = tmp_path / "nothing.spice"
+    with pytest.raises(ParameterError):
+        parameters.filter_values(cell_setting)
 
 
 def test_filter_without_its_parameters_fails(tmp_path):
