@@ -694,44 +694,36 @@ def locked_point(record):
 
 
 def pump_at(setting, vctrl, reset_width, snapshot):
-    """Source and sink currents, the charge curve and the run current at vctrl and 625 MHz, from the model's pump decks.
+    """Source and sink currents and the charge curve at vctrl and 625 MHz, from the model's pump decks.
 
     snapshot is biasgen's clocked state from the model's bias deck at 625 MHz.
-    The run deck repeats the step's first error, falling period by period,
-    with the side that the step turns on.
     """
-    first = (1 / (1 + REFERENCE_STEP) - 1) / FREF_LOOP
-    schedules = {"pump": parameters.CURVE_ERRORS, "pump_run": parameters.run_errors(first)}
-    decks, times = {}, {}
-    for name, errors in schedules.items():
-        decks[name], times[name] = parameters.pump_deck(setting, FREF_LOOP, vctrl, reset_width, snapshot, errors)
-    done = run_decks(setting, decks)
+    errors = parameters.CURVE_ERRORS
+    deck, times = parameters.pump_deck(setting, FREF_LOOP, vctrl, reset_width, snapshot, errors)
+    folder, _ = run_deck(setting, "pump", deck)
     _, ripple, main, *_ = parameters.filter_values(setting)
     cwire = parameters.wire_load(setting)
-    charges = {name: parameters.period_charges(done[name][0], FREF_LOOP, times[name], (ripple + cwire, main + cwire))
-               for name in schedules}
-    response = parameters.pump_response(schedules["pump"], charges["pump"])
+    response = parameters.pump_response(errors, parameters.period_charges(folder, FREF_LOOP, times,
+                                                                          (ripple + cwire, main + cwire)))
     source, sink, _ = parameters.small_signal(response)
-    run = parameters.run_current(schedules["pump_run"], charges["pump_run"])
-    return source, sink, parameters.charge_curve(response), run
+    return source, sink, parameters.charge_curve(response)
 
 
 def model_loop(record, band, pump, filter_parts):
     """The model's Loop at the run's locked point.
 
-    pump holds the source and sink currents, the charge curve (errors,
-    charges) or None, and the run current or None, and filter_parts the R,
-    ripple C and main C.
+    pump holds the source and sink currents and the charge curve (errors,
+    charges) or None, and filter_parts the R, ripple C and main C.
     """
     vctrl, reset_width = locked_point(record)
     low, high = band["fit"].domain
     if not low <= vctrl <= high:
         raise BenchError(f"the loop locked at {vctrl:.4f} V, outside the band's fit from {low:.4f} to {high:.4f} V")
-    source, sink, curve, run = pump
+    source, sink, curve = pump
     resistance, ripple, main = filter_parts
     return model.Loop(fref=FREF_LOOP, ring_gain=float(band["fit"].deriv()(vctrl)), ring_freq=float(band["fit"](vctrl)),
                       icp=(source + sink) / 2, r_filter=resistance, c_ripple=ripple, c_main=main,
-                      reset_width=reset_width, source_minus_sink=source - sink, charge_curve=curve, run_current=run)
+                      reset_width=reset_width, source_minus_sink=source - sink, charge_curve=curve)
 
 
 def step_comparison(record, loop, folder=None):
@@ -755,29 +747,25 @@ def step_differences(record, loop, folder=None):
 def model_comparison(setting, record, band, snapshot):
     """The model on the same step, with this bench's own measurements at the locked point.
 
-    The model's pump delivers the run current, measured over a run of
-    comparisons on the side that the step turns on. model_error_curve_pct
-    and model_error_linear_pct are the same comparison with the charge curve
-    of isolated comparisons and with the small-signal currents alone, to show
-    how much the run accounts for.
+    The model's pump follows the measured charge curve, which gives a long
+    pulse less than its share of charge. model_error_linear_pct is the same
+    comparison with the small-signal currents alone, to show how much of the
+    difference that curve accounts for.
     """
     vctrl, reset_width = locked_point(record)
     try:
-        source, sink, curve, run = pump_at(setting, vctrl, reset_width, snapshot)
+        source, sink, curve = pump_at(setting, vctrl, reset_width, snapshot)
         resistance, ripple, main, *_ = parameters.filter_values(setting)
-        loop = model_loop(record, band, (source, sink, curve, run), (resistance, ripple, main))
+        loop = model_loop(record, band, (source, sink, curve), (resistance, ripple, main))
         difference, summed, _ = step_differences(record, loop, setting.folder / "loop")
-        curved, curved_summed, _ = step_differences(record, replace(loop, run_current=None))
-        linear, _ = step_comparison(record, replace(loop, run_current=None, charge_curve=None))
+        linear, _ = step_comparison(record, replace(loop, charge_curve=None))
         gain = model.period_gain(loop)
-        step_gain = model.period_gain(replace(loop, icp=run))
     except (parameters.ParameterError, model.ModelError, parameters.bench.BenchError) as problem:
         raise BenchError(str(problem)) from None
-    return {"model_error_pct": difference, "model_gain_error_pct": summed, "model_error_curve_pct": curved,
-            "model_gain_error_curve_pct": curved_summed, "model_error_linear_pct": linear,
-            "model_g": gain, "model_step_g": step_gain, "model_vctrl_v": vctrl,
+    return {"model_error_pct": difference, "model_gain_error_pct": summed, "model_error_linear_pct": linear,
+            "model_g": gain, "model_vctrl_v": vctrl,
             "model_ring_gain_ghz_per_v": loop.ring_gain / 1e9, "model_ring_freq_ghz": loop.ring_freq / 1e9,
-            "model_source_ua": source * 1e6, "model_sink_ua": sink * 1e6, "model_run_ua": run * 1e6,
+            "model_source_ua": source * 1e6, "model_sink_ua": sink * 1e6,
             "model_charge_100ps_fc": np.interp(100e-12, *curve) * 1e15, "model_r_kohm": resistance / 1e3,
             "model_c_ripple_ff": ripple * 1e15, "model_c_main_ff": main * 1e15, "model_reset_ps": reset_width * 1e12}
 

@@ -29,7 +29,6 @@ class Loop:
     source_minus_sink: float = 0.0  # pump's source current less its sink current, A
     offset_charge: float | None = None  # net pump charge at zero error, C (None: unequal currents over the reset pulse)
     charge_curve: tuple | None = None   # (errors, charges) of the pump's charge less its zero-error charge (None: linear)
-    run_current: float | None = None    # pump current over a run of same-sign comparisons, A (None: as for one comparison)
 
 
 # Detector
@@ -247,25 +246,16 @@ class Tracker:
 def step_errors(loop, periods, step):
     """Detector error a period, s, after a reference frequency step from lock (0.02 = 2% up).
 
-    The errors are deviations from the locked static error. The reference
+    The errors are deviations from the locked static error, and follow the
+    loop's charge curve where it has one. The reference
     period shrinks by the step while the ring keeps its period, so a step up
     makes the ring late and the first error negative.
-
-    Every comparison after the step has the same sign, so one side of the
-    pump acts period after period. Where the loop has a run current, the pump
-    delivers that current times each error. Otherwise it follows the charge
-    curve, or icp without one.
     """
     if periods < 1:
         raise ModelError("step_errors needs at least one period")
     period = 1 / loop.fref
     first = period / (1 + step) - period
-    pump = replace(loop, source_minus_sink=0.0, offset_charge=0.0)
-    if loop.run_current is not None:
-        if loop.run_current <= 0:
-            raise ModelError(f"the run current {loop.run_current:.4g} A is not positive")
-        pump = replace(pump, icp=loop.run_current, charge_curve=None)
-    tracker = Tracker(pump, 0.0)
+    tracker = Tracker(replace(loop, source_minus_sink=0.0, offset_charge=0.0), 0.0)
     gain = error_gain(loop)
     errors = np.empty(periods)
     level = 0.0

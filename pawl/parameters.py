@@ -32,14 +32,6 @@ STATE_EDGE = 10e-12
 WINDOW_LEAD = 100e-12
 WINDOW_TAIL = 30e-12
 
-# A run of same-sign comparisons, as after a reference step: two zero-error periods, the run,
-# which falls by RUN_RATIO a period as the loop's error does, and RUN_TAIL periods to collect
-# the charge that arrives after it.
-RUN_LEAD = 2
-RUN_PERIODS = 12
-RUN_RATIO = 0.78
-RUN_TAIL = 4
-
 RESET_PERIODS = 3
 WINDOW = (-200e-12, 300e-12)
 
@@ -309,34 +301,6 @@ def small_signal(response):
     if min(source, sink) <= 0:
         raise ParameterError(f"pump currents {source:.4g} and {sink:.4g} A are not both positive")
     return source, sink, response[0.0]
-
-
-def run_errors(first):
-    """Schedule of a run of same-sign comparisons that starts at error first, s."""
-    return (0.0,) * RUN_LEAD + tuple(first * RUN_RATIO ** index for index in range(RUN_PERIODS)) + (0.0,) * RUN_TAIL
-
-
-def run_current(errors, charges):
-    """Net charge of a run of same-sign comparisons over the sum of their errors, A.
-
-    The zero-error periods before the run set the baseline, and the charge of
-    the periods after it counts, because the loop's filter keeps whatever the
-    pump delivers late.
-    """
-    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
-    active = np.flatnonzero(errors)
-    if len(errors) != len(charges) or not active.size:
-        raise ParameterError("a run schedule needs one charge a period and at least one nonzero error")
-    first, last = active[0], active[-1]
-    if first < 1 or last == len(errors) - 1 or np.any(errors[first:last + 1] == 0):
-        raise ParameterError("a run schedule must be zero-error periods, one unbroken run, and zero-error periods")
-    if not (np.all(errors[active] > 0) or np.all(errors[active] < 0)):
-        raise ParameterError("the errors of a run change sign")
-    baseline = charges[:first].mean()
-    current = (charges[first:] - baseline).sum() / errors[active].sum()
-    if current <= 0:
-        raise ParameterError(f"the pump's current over a run of comparisons is {current:.4g} A, not positive")
-    return float(current)
 
 
 def charge_curve(response):

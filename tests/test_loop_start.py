@@ -213,9 +213,8 @@ def a_loop(**changes):
 def test_model_loop_takes_the_band_gain_at_the_locked_vctrl():
     record = model_record(a_loop(), vctrl=0.35)
     curve = ((-30e-12, 0.0, 30e-12), (-2.5e-15, 0.0, 2.7e-15))
-    loop = bench.model_loop(record, curved_band(), (110e-6, 90e-6, curve, 70e-6), FILTER)
+    loop = bench.model_loop(record, curved_band(), (110e-6, 90e-6, curve), FILTER)
     assert loop.charge_curve == curve
-    assert loop.run_current == pytest.approx(70e-6)
     assert loop.ring_gain == pytest.approx(-3e9, rel=1e-3)
     assert loop.ring_freq == pytest.approx(5.3e9 - 0.3e9 - 0.075e9, rel=1e-4)
     assert loop.icp == pytest.approx(100e-6)
@@ -226,7 +225,7 @@ def test_model_loop_takes_the_band_gain_at_the_locked_vctrl():
 
 def test_model_loop_refuses_a_lock_outside_the_fitted_band():
     with pytest.raises(bench.BenchError, match="outside"):
-        bench.model_loop(model_record(a_loop(), vctrl=0.49), curved_band(), (100e-6, 100e-6, None, None), FILTER)
+        bench.model_loop(model_record(a_loop(), vctrl=0.49), curved_band(), (100e-6, 100e-6, None), FILTER)
 
 
 @pytest.mark.parametrize("scale, least, most", [(1.0, 0.0, 1e-9), (0.5, 20.0, 100.0), (2.0, 20.0, 100.0)])
@@ -274,29 +273,58 @@ def test_the_loop_bench_prints_the_gain_figure_beside_the_peak_figure(tmp_path, 
     record = model_record(a_loop())
     setting = bench.Setting(corner="tt", vdd=0.7, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n")
     (tmp_path / "loop").mkdir()
-    monkeypatch.setattr(bench, "pump_at", lambda *_: (100e-6, 100e-6, ((-1e-10, 0.0, 1e-10), (-1e-14, 0.0, 1e-14)), 100e-6))
+    monkeypatch.setattr(bench, "pump_at", lambda *_: (100e-6, 100e-6, ((-1e-10, 0.0, 1e-10), (-1e-14, 0.0, 1e-14))))
     monkeypatch.setattr(parameters, "filter_values", lambda _: (5e3, 30e-15, 350e-15, 1.0, 1.0))
     figures = bench.model_comparison(setting, record, curved_band(), {})
     assert figures["model_gain_error_pct"] < 5
     assert "model_error_pct" in figures
 
 
-# A run of same-sign comparisons delivers less than isolated ones
+def test_a_record_with_a_missing_error_after_the_step_gives_no_gain_figure(tmp_path):
+    from pawl.measure import MeasureError
 
-@pytest.mark.parametrize("source, sink", [(100e-6, 120e-6), (120e-6, 100e-6)])
-def test_the_step_follows_the_run_current_not_the_small_signal_pair(tmp_path, monkeypatch, source, sink):
-    from pawl import parameters
+    record = model_record(a_loop())
+    record.errors[45] = np.nan
+    with pytest.raises(MeasureError):
+        bench.step_differences(record, a_loop(), tmp_path)
 
-    record = model_record(a_loop(icp=70e-6))
+
+# The prep's settling check
+
+def prep_log(levels, before):
+    lines = [f"snap{index} = {level:.6e}\nbefore{index} = {earlier:.6e}" for index, (level, earlier)
+             in enumerate(zip(levels, before))]
+    return "\n".join(lines) + "\n"
+
+
+def test_settled_levels_map_the_nets_onto_the_ip():
+    nodes = ["xbias.vref", "xpump.dummy", "vring", "vctrl"]
+    levels = bench.settled_levels(prep_log([0.386, 0.3446, 0.5828, 0.3443], [0.386, 0.34455, 0.5828, 0.3443]), nodes)
+    assert levels == {"xip.xbias.vref": 0.386, "xip.xpump.dummy": 0.3446, "xip.vring": 0.5828, "vctrl": 0.3443}
+
+
+@pytest.mark.parametrize("moved", [0.2e-3, -0.2e-3])
+def test_settled_levels_fail_on_a_net_that_still_moves(moved):
+    nodes = ["xbias.vref", "xpump.dummy", "vctrl"]
+    with pytest.raises(bench.BenchError, match="xpump.dummy moved"):
+        bench.settled_levels(prep_log([0.386, 0.3446, 0.3443], [0.386, 0.3446 - moved, 0.3443]), nodes)
+
+
+def test_settled_levels_fail_on_a_missing_measure():
+    text = prep_log([0.386, 0.3446], [0.386, 0.3446]).replace("before1", "other1")
+    with pytest.raises(bench.BenchError, match="before1"):
+        bench.settled_levels(text, ["xbias.vref", "xpump.dummy"])
+
+
+def test_prep_deck_starts_biasgen_from_its_snapshot(tmp_path):
     setting = bench.Setting(corner="tt", vdd=0.7, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n")
-    (tmp_path / "loop").mkdir()
-    curve = ((-1e-10, 0.0, 1e-10), (-sink * 1e-10, 0.0, source * 1e-10))
-    monkeypatch.setattr(bench, "pump_at", lambda *_: (source, sink, curve, 70e-6))
-    monkeypatch.setattr(parameters, "filter_values", lambda _: (5e3, 30e-15, 350e-15, 1.0, 1.0))
-    figures = bench.model_comparison(setting, record, curved_band(), {})
-    assert figures["model_gain_error_pct"] < 5 and figures["model_error_pct"] < 5
-    assert figures["model_run_ua"] == pytest.approx(70)
-    # the source alone, 100 or 120 uA, is 43 or 71% too strong for this record
-    assert figures["model_gain_error_curve_pct"] > 20
-    # model_g stays the small-signal gain, on the mean of source and sink
-    assert figures["model_step_g"] / figures["model_g"] == pytest.approx(70 / 110)
+    deck = bench.prep_deck(setting, 625e6, ["xpump.dummy", "vctrl"], {"vring": 0.5828, "xbias.vref": 0.386})
+    assert ".ic v(vring)=0.5828 v(xbias.vref)=0.386\n" in deck
+    assert "xpump.dummy)=" not in deck
+    period = 1.6e-9
+    snap = float(deck.split(".meas tran snap1 find v(vctrl) at=")[1].split()[0])
+    before = float(deck.split(".meas tran before1 find v(vctrl) at=")[1].split()[0])
+    assert snap == pytest.approx((bench.PREP_PERIODS - 1) * period)
+    assert snap - before == pytest.approx(bench.PREP_CHECK * period)
+    assert f"tran 2p {bench.PREP_PERIODS * period:.6g} " in deck
+    assert deck.index(".option klu") < deck.index(".control")

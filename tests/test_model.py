@@ -462,17 +462,3 @@ def test_a_recorded_table_names_its_source(tmp_path):
 def test_a_garbled_source_fails(tmp_path, source):
     with pytest.raises(ModelError, match="source"):
         model.read_parameters(write(tmp_path, parameter_table() | {"source": source}))
-
-
-def test_the_step_follows_the_run_current():
-    loop = replace(loop_with_gain(0.25), charge_curve=((-1e-10, 0.0, 1e-10), (-2e-14, 0.0, 2e-14)))
-    weaker = replace(loop, run_current=0.6 * loop.icp)
-    expected = model.step_errors(replace(loop, icp=0.6 * loop.icp, charge_curve=None), 30, -0.02)
-    assert model.step_errors(weaker, 30, -0.02) == pytest.approx(expected, abs=1e-18)
-    # a weaker pump leaves more error summed over the response
-    assert expected[1:].sum() > model.step_errors(replace(loop, charge_curve=None), 30, -0.02)[1:].sum()
-
-
-def test_a_run_current_that_is_not_positive_fails():
-    with pytest.raises(model.ModelError):
-        model.step_errors(replace(loop_with_gain(0.25), run_current=0.0), 30, -0.02)

@@ -76,56 +76,6 @@ def test_baseline_drift_cancels(tmp_path):
     assert source == pytest.approx(100e-6) and sink == pytest.approx(100e-6)
 
 
-# A run of same-sign comparisons
-
-def test_run_schedule_falls_from_its_first_error():
-    errors = parameters.run_errors(32e-12)
-    assert errors[:parameters.RUN_LEAD] == (0.0,) * parameters.RUN_LEAD
-    assert errors[-parameters.RUN_TAIL:] == (0.0,) * parameters.RUN_TAIL
-    run = np.array(errors[parameters.RUN_LEAD:-parameters.RUN_TAIL])
-    assert run[0] == pytest.approx(32e-12) and run[1] == pytest.approx(32e-12 * parameters.RUN_RATIO)
-    assert len(run) == parameters.RUN_PERIODS
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_run_current_of_a_steady_pump(sign):
-    errors = parameters.run_errors(sign * 32e-12)
-    charges = [0.2e-15 + 70e-6 * error for error in errors]
-    assert parameters.run_current(errors, charges) == pytest.approx(70e-6)
-
-
-def test_run_current_counts_the_charge_that_arrives_after_the_run():
-    errors = np.array(parameters.run_errors(32e-12))
-    charges = 100e-6 * errors
-    # 30% of each pulse held back and delivered in the tail
-    held = 0.3 * charges.sum()
-    charges = 0.7 * charges
-    charges[-parameters.RUN_TAIL:] += held / parameters.RUN_TAIL
-    assert parameters.run_current(errors, charges) == pytest.approx(100e-6)
-    # and a pump that loses it reads low
-    charges[-parameters.RUN_TAIL:] = 0.0
-    assert parameters.run_current(errors, charges) == pytest.approx(70e-6)
-
-
-@pytest.mark.parametrize("errors", [(10e-12, 8e-12, 0.0), (0.0, 10e-12, 8e-12), (0.0, 10e-12, 0.0, 8e-12, 0.0),
-                                    (0.0, 10e-12, -8e-12, 0.0), (0.0, 0.0, 0.0)])
-def test_a_garbled_run_schedule_fails(errors):
-    with pytest.raises(ParameterError):
-        parameters.run_current(errors, [100e-6 * error for error in errors])
-
-
-def test_a_run_with_too_few_charges_fails():
-    errors = parameters.run_errors(32e-12)
-    with pytest.raises(ParameterError):
-        parameters.run_current(errors, [100e-6 * error for error in errors][:-1])
-
-
-def test_a_run_against_its_own_sign_fails():
-    errors = parameters.run_errors(32e-12)
-    with pytest.raises(ParameterError):
-        parameters.run_current(errors, [-100e-6 * error for error in errors])
-
-
 def test_positive_error_leads_with_the_source():
     pulses = parameters.state_pulses([1e-9], [30e-12], 15e-12)
     assert pulses["source"] == ([pytest.approx(0.97e-9)], [pytest.approx(45e-12)])
