@@ -1884,6 +1884,63 @@ model, the two ends gave bw_max 7.37%, 11 points give 7.49% and 25 points 7.49%,
 at 2.79% and pm_min moves from 78.3 to 78.2 degrees, so 11 points are enough and cost 0.3 s of
 Python.
 
+Passives of the model
+~~~~~~~~~~~~~~~~~~~~~
+
+The model takes rscale, cscale and cwire from the corner header that its own decks ran with
+(``$SIGNOFF_HEADER``, or the standalone bench's ``header.spice``), not from the corner's entry in
+the limits file. Under signoff the same values are also in ``SIGNOFF_RSCALE``, ``SIGNOFF_CSCALE``
+and ``SIGNOFF_CWIRE``, and a run whose header and environment disagree stops with an error. Before
+this, the model fell back to the corner's own scales unless both variables were set, so a crossing
+run with a header override could measure the pump at one cscale and take the filter at the other.
+``tests/test_parameters.py`` runs a header at 1.2 against the ff corner's 0.8, both orders of
+unequal scales, a disagreeing environment, and a header that is missing, garbled or lacks a scale.
+
+The crossing "ff at -40 C with the passives at 1.2" was run with the fix (blocks bench,
+``signoff sim signoff/pawl_tune.toml blocks --corner ff --at rscale=1.2 --at cscale=1.2``, branch
+model with the ``pawl/parameters.py`` of commit 66a7170 and the circuits of 90ae958, schematic,
+14.4 CPU-minutes). Its header holds rscale and cscale of 1.2,
+and the model read 1.2 from it. The highest tracking bandwidth is still 10.91% of fref (model, on
+that run's parameters), against 7.16% for the ff corner's recorded table, so mixed scales were not
+the cause. The loop gain does depend on the passives, through the ring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bw_max case, band (0, 7)
+     - ff, passives 0.8
+     - ff, passives 1.2
+   * - vring in the 625 MHz bias deck (V)
+     - 0.586
+     - 0.555
+   * - vctrl (V), fref (MHz)
+     - 0.512, 344
+     - 0.464, 302
+   * - Ring frequency (GHz)
+     - 2.75
+     - 2.42
+   * - Ring gain over frequency, df/dvctrl / f (1/V)
+     - -0.74
+     - -1.11
+   * - Mean pump current over fref (fC), filter C (fF)
+     - 198, 416
+     - 262, 624
+   * - G
+     - 0.352
+     - 0.467
+   * - bw_max_pct
+     - 7.16
+     - 10.91
+
+The 0.8 column is ``tests/cases/model_ff.json`` (recorded at commit 5d12b24) and its vring is
+from the bias deck of the ff loop bench on branch model, commit 90ae958. With the passives at 1.2,
+biasgen's beta multiplier runs at a lower current, Vgs falls and vring with it, by 31 mV. The
+ring then runs 10 to 12% slower on every band and its relative tuning gain rises by half, which
+the pump and filter do not cancel (their ratio falls by 12%, as the pump current rises 1.34 times
+for 1.5 times the capacitance). This is the ring supply's set point of review finding H1, which
+belongs to biasgen. The crossing is to be run again once biasgen holds vring within 25 mV over
+the passives.
+
 Reference step and the model
 ----------------------------
 
@@ -1922,7 +1979,7 @@ bench measures at the same corner:
        small-signal source and sink currents from errors of 10 ps, and the pump's charge for
        errors of 10, 30 and 100 ps either way
    * - r_filter, c_ripple, c_main
-     - lfilter's values at the corner's rscale and cscale
+     - lfilter's values at the rscale and cscale of the run's own header
    * - reset_width
      - The shorter of the up and dn pulses in the same 8 locked periods of the loop run
 
@@ -2011,6 +2068,61 @@ G = 0.295, differs by 3.1% period by period (``model_error_pct``) and by 3.4% in
 (``model_gain_error_pct``): the transistors' response sums to 86.6 ps from the second period on
 and the model's to 89.6 ps. The run took 21.3 CPU-minutes. An earlier run of the same circuits,
 before the ramps ran past vlo and vhi, gave the same lock figures and 3.1% and 3.6%.
+
+The pump after the step
+~~~~~~~~~~~~~~~~~~~~~~~
+
+After the step every comparison has the same sign, so only the source acts, period after period.
+The model's step already follows that side: its charge comes from the measured curve (10, 30 and
+100 ps on the source side), and the mean of source and sink enters only ``model_g`` and
+``model_error_linear_pct``. We ran the loop bench at each corner standalone (``PAWL_JOBS=1
+python -m pawl.bench loop``, schematic, ff on branch model commit 90ae958 and tt and ss on commit
+66a7170, whose comparison code is that of 67bc28f). They give the same figures as the CI run of
+439a68a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Source, sink (uA)
+     - Loop's charge over error, whole step (uA)
+     - model_error_pct
+     - model_gain_error_pct
+     - CPU-minutes
+   * - tt
+     - 145, 139
+     - 108
+     - 6.37
+     - 9.64
+     - 24.4
+   * - ss
+     - 188, 154
+     - 156
+     - 4.37
+     - 5.24
+     - 23.0
+   * - ff
+     - 102, 121
+     - 68
+     - 8.83
+     - 19.86
+     - 29.2
+
+The third column is the net charge of the 29 periods after the step over the sum of their errors,
+from the record (``periods.txt``), each against its mean over the 8 periods before the step. By
+the summed-response argument above it is the one current that would make
+``model_gain_error_pct`` zero. At ff the loop's pump gives 65 uA for the first three errors (32 to
+24 ps), which the curve matches within 6%, then 56, 49 and 47 uA for errors of 19, 15 and 11 ps,
+where the curve gives 85 to 95 uA, then 103 to 121 uA from 6 ps down. The pfd's pulses in the same
+run are as expected (the source's pulse is the error plus 12.7 ps, the sink's 8.8 ps), so the
+charge is short in the pump or its window, not in the detector. A pump deck with the same
+one-sided run (errors from 32.65 ps falling by 0.78 a period over 12 periods, then 4 zero-error
+periods to collect late charge) gave 89.6 uA at ff and 122 uA at tt, so the pump driven alone does
+not show the loss, and a model built on it agreed worse (``doc/failures.rst``). At tt and ss the
+loop's charge over error rises above the small-signal source current as the error falls below
+10 ps (up to 206 uA at tt and 357 uA at ss), because the pump's zero-error charge moves with
+vctrl, which moves by about 26 mV, so the response settles to a new static error. The model
+leaves that out.
 
 Time step and CPU
 -----------------

@@ -484,6 +484,26 @@ Loop model
   ramp's fit, which stopped at the last ring cycle inside the middle 80%. The ramps now run 5% past
   vlo and vhi, the fit takes the nearest cycle beyond each end, and the rows take 11 points across
   the middle 80%. At tt bw_max moved from 7.37% to 7.49%.
+- The model took rscale and cscale from the corner's entry in the limits file unless both
+  ``SIGNOFF_RSCALE`` and ``SIGNOFF_CSCALE`` were set, and cwire likewise, so a run with a header
+  override could mix two sets of passives (review finding H4). It now reads all three from the
+  header that its decks ran with, and stops when the environment disagrees.
+- The crossing "ff at -40 C with the passives at 1.2" still gives a highest tracking bandwidth of
+  10.91% of fref with the scales read from its header (blocks bench, ``signoff sim ... blocks
+  --corner ff --at rscale=1.2 --at cscale=1.2``, branch model, circuits of 90ae958, model on
+  schematic parameters), against 7.16% at ff. The cause is the ring supply: vring falls from
+  0.586 to 0.555 V with the passives at 1.2, the ring runs 10 to 12% slower and its tuning gain
+  over frequency rises from 0.74 to 1.11 per volt in the worst case (design notes, Passives of the
+  model). It waits for biasgen's set point (H1), and ``crossings_run`` stays pending.
+- ``model_gain_error_pct`` reads 19.86% at ff (9.64% at tt, 5.24% at ss; loop bench standalone,
+  schematic, branch model, commits 90ae958 and 66a7170), against an aim of 16%. The loop's pump
+  delivers 68 uA of net charge per second of error over the whole step at ff, while the model's
+  curve gives 72 uA at 30 ps and 102 uA at 10 ps. Attempt: the step taken with one current
+  measured by a pump deck that repeats the step's one-sided run (commit c5c6b62). That deck gave
+  89.6 uA at ff and 122 uA at tt, against the loop's 68 and 108 uA, and the model read 28.1% and
+  17.0% (``model_gain_error_pct``, ``model_error_pct``) at ff and 14.9% and 13.3% at tt, worse than
+  with the curve. It was taken back (commit 67bc28f). The loss at ff, 47 to 56 uA for errors of 11
+  to 19 ps, is in the loop's pump or its window and is not traced further.
 
 Logic and its bench
 -------------------
