@@ -2124,6 +2124,17 @@ loop's charge over error rises above the small-signal source current as the erro
 vctrl, which moves by about 26 mV, so the response settles to a new static error. The model
 leaves that out.
 
+The loop's window differs from the pump decks'. A copy of the ff lock deck with cpump's nodes and
+win saved (same circuits, schematic, hand run on branch model) shows win falling 39.4 ps after
+each reference edge at refp, before the pump's pulses end: the pfd's outputs follow their inputs
+by about 45 ps, so the source's switch stays on until 62 ps after the reference edge, and the sink's
+pulse (45 to 54 ps) starts after win has fallen. The pump decks hold win open until 30 ps past the
+reset, so there the whole pulse lands on the sampling capacitor first (70.7 mV on it for the first
+32.65 ps error, against 54.7 mV in the loop). With win closing inside the pulse, commit turns on
+while the pump is still driving, and that is the likeliest place of the charge that the loop loses
+at ff. It was not confirmed by a pump deck with the loop's window, because the select crossing and
+the pump's hold are being changed in their own blocks, which moves this timing.
+
 Time step and CPU
 -----------------
 

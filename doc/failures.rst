@@ -503,7 +503,11 @@ Loop model
   89.6 uA at ff and 122 uA at tt, against the loop's 68 and 108 uA, and the model read 28.1% and
   17.0% (``model_gain_error_pct``, ``model_error_pct``) at ff and 14.9% and 13.3% at tt, worse than
   with the curve. It was taken back (commit 67bc28f). The loss at ff, 47 to 56 uA for errors of 11
-  to 19 ps, is in the loop's pump or its window and is not traced further.
+  to 19 ps, is in the loop's pump or its window. A hand copy of the ff lock deck with cpump's
+  nodes saved shows win falling 39.4 ps after the reference edge, while the source's switch stays
+  on until 62 ps and the sink's pulse starts at 45 ps, so commit turns on in the middle of every
+  pulse. The pump decks keep win open past the reset. The next attempt is a pump deck with the
+  loop's window timing, once the select crossing and the pump's hold are settled.
 
 Logic and its bench
 -------------------
