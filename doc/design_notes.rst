@@ -2124,16 +2124,17 @@ loop's charge over error rises above the small-signal source current as the erro
 vctrl, which moves by about 26 mV, so the response settles to a new static error. The model
 leaves that out.
 
-The loop's window differs from the pump decks'. A copy of the ff lock deck with cpump's nodes and
-win saved (same circuits, schematic, hand run on branch model) shows win falling 39.4 ps after
-each reference edge at refp, before the pump's pulses end: the pfd's outputs follow their inputs
-by about 45 ps, so the source's switch stays on until 62 ps after the reference edge, and the sink's
-pulse (45 to 54 ps) starts after win has fallen. The pump decks hold win open until 30 ps past the
-reset, so there the whole pulse lands on the sampling capacitor first (70.7 mV on it for the first
-32.65 ps error, against 54.7 mV in the loop). With win closing inside the pulse, commit turns on
-while the pump is still driving, and that is the likeliest place of the charge that the loop loses
-at ff. It was not confirmed by a pump deck with the loop's window, because the select crossing and
-the pump's hold are being changed in their own blocks, which moves this timing.
+The rest of the loop at ff agrees with the model. The step moves vctrl by 26.6 mV, against the
+27.5 mV that the ring's gain at the locked point asks for, and the net charge of the 29 periods,
+11.2 fC, over that move gives 421 fF, against the filter's 416 fF and the wire loads. The loop's
+window also differs from the pump decks'. A copy of the ff lock deck with cpump's nodes and win
+saved (same circuits, schematic, hand run on branch model) shows win falling 39.4 ps after each
+reference edge at refp, before the pump's pulses end: the source's switch stays on until 62 ps,
+and the sink's pulse (45 to 54 ps) starts after win has fallen. The pump decks hold win open
+until 30 ps past the reset. A run deck with win falling 22.6 ps before the source's switch turns
+off, as in the loop, gave 89.9 uA against 89.6 uA, so the window is not the cause. The pump's
+bias (iref, bias_p) is the same in the loop and the deck to 1 mV. Where the loop's pump loses its
+charge at ff is not found.
 
 Time step and CPU
 -----------------

@@ -503,11 +503,10 @@ Loop model
   89.6 uA at ff and 122 uA at tt, against the loop's 68 and 108 uA, and the model read 28.1% and
   17.0% (``model_gain_error_pct``, ``model_error_pct``) at ff and 14.9% and 13.3% at tt, worse than
   with the curve. It was taken back (commit 67bc28f). The loss at ff, 47 to 56 uA for errors of 11
-  to 19 ps, is in the loop's pump or its window. A hand copy of the ff lock deck with cpump's
-  nodes saved shows win falling 39.4 ps after the reference edge, while the source's switch stays
-  on until 62 ps and the sink's pulse starts at 45 ps, so commit turns on in the middle of every
-  pulse. The pump decks keep win open past the reset. The next attempt is a pump deck with the
-  loop's window timing, once the select crossing and the pump's hold are settled.
+  to 19 ps, is not traced. The loop's window closes 39.4 ps after the reference edge, inside the
+  pump's pulses, while the pump decks keep it open past the reset, but a run deck with the
+  loop's window timing gave 89.9 uA, the same as before. The ring's gain and the filter's
+  capacitance read from the loop's record agree with the model within 3%.
 
 Logic and its bench
 -------------------
