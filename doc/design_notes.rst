@@ -2115,14 +2115,15 @@ the summed-response argument above it is the one current that would make
 24 ps), which the curve matches within 6%, then 56, 49 and 47 uA for errors of 19, 15 and 11 ps,
 where the curve gives 85 to 95 uA, then 103 to 121 uA from 6 ps down. The pfd's pulses in the same
 run are as expected (the source's pulse is the error plus 12.7 ps, the sink's 8.8 ps), so the
-charge is short in the pump or its window, not in the detector. A pump deck with the same
+charge is short in the pump, not in the detector. A pump deck with the same
 one-sided run (errors from 32.65 ps falling by 0.78 a period over 12 periods, then 4 zero-error
 periods to collect late charge) gave 89.6 uA at ff and 122 uA at tt, so the pump driven alone does
 not show the loss, and a model built on it agreed worse (``doc/failures.rst``). At tt and ss the
 loop's charge over error rises above the small-signal source current as the error falls below
-10 ps (up to 206 uA at tt and 357 uA at ss), because the pump's zero-error charge moves with
-vctrl, which moves by about 26 mV, so the response settles to a new static error. The model
-leaves that out.
+10 ps (up to 206 uA at tt and 357 uA at ss), and the ff run deck shows the same rise (164 uA at
+3.5 ps). A charge of a few tenths of a fC a period that does not scale with the error would do
+this, such as the pump's zero-error charge moving with vctrl, which moves by about 26 mV. That was
+not checked, and the model leaves it out.
 
 The rest of the loop at ff agrees with the model. The step moves vctrl by 26.6 mV, against the
 27.5 mV that the ring's gain at the locked point asks for, and the net charge of the 29 periods,
