@@ -73,8 +73,14 @@ foreach level 1 0
   tran 2p $&t_end 0 5p
 
   * vctrl from the reference stop, from en falling, and its drift rate
-  * The rate is taken over the last 100 ns, once the bias has died.
+  * The rate is taken over the last 100 ns, once the bias has died. A run
+  * that stops leaves the preset values, which fail.
   let t_rate = t_end - 100n
+  let v_off = -1
+  let v_max = 1e3
+  let v_min = -1e3
+  let v_end = 1e3
+  let v_rate = -1e3
   meas tran v_stop find v(vctrl) at=$&t_stop
   meas tran v_off find v(vctrl) at=$&t_off
   meas tran v_rate find v(vctrl) at=$&t_rate

@@ -297,19 +297,20 @@ Schematic:
    * - tt
      - parked (branch pump, commit d526a5b)
      - high
-     - TT_MOVE
-     - TT_RATE
+     - 0.19
+     - -1.0
    * - ff
      - parked (branch pump, commit d526a5b)
      - high
-     - FF_MOVE
-     - FF_RATE
+     - no operating point
+     - none
 
 Stopped high and stopped low gave the same figures within 0.01 mV, as biasgen's current dies
 either way. Parked at ss, dummy and the sampling node settle at 14 mV, because the dn source still
 leaks with bias_n at 92 mV, and the commit switch's leak across those 0.38 V is the drift. At
 -4.4 mV/us vctrl takes about 2.3 us to move 10 mV. The tt and ff runs were made with the reference
-stopped high only, and the trim change of commit d526a5b does not touch this deck, whose detector
+stopped high only. At ff the deck found no operating point, with gmin stepping, source stepping
+and a gmin of 1e-10 alike, so ff has no figure yet, and the trim change of commit d526a5b does not touch this deck, whose detector
 inputs are ideal sources. The whole IP's stopped-reference runs
 (``benches/stopped_reference.sp``) were not repeated with the parked pump.
 
@@ -923,7 +924,7 @@ stronger. Each seed reads the up and dn currents 15 to 35 ps into long pulses an
 and net charge at zero skew. The static error is the current spread times the reset width. Each
 seed's run folder, with its draws, is under ``build/mismatch/pump/ss``.
 
-.. list-table:: ``make pump-seeds``, pfd and cpump drawn, ss, vctrl at 0.8 of vdd, schematic
+.. list-table:: ``make pump-seeds``, pfd and cpump drawn, ss, vctrl at 0.8 of vdd, schematic, branch pump, commit d526a5b
    :header-rows: 1
 
    * - Seed
@@ -934,86 +935,89 @@ seed's run folder, with its draws, is under ``build/mismatch/pump/ss``.
      - Static error (ps)
      - Net charge at zero skew (ps)
    * - 1
-     - 106.0
-     - 115.5
-     - -8.6
-     - 15.8
-     - -1.35
-     - 3.00
+     - 111.1
+     - 116.0
+     - -4.3
+     - 15.9
+     - -0.68
+     - -4.41
    * - 2
-     - 102.9
+     - 95.0
      - 104.1
-     - -1.2
-     - 16.0
-     - -0.19
-     - 1.90
+     - -9.1
+     - 16.1
+     - -1.47
+     - -1.50
    * - 3
-     - 93.7
-     - 102.5
-     - -9.0
-     - 17.3
-     - -1.55
-     - -3.81
+     - 107.4
+     - 102.7
+     - 4.4
+     - 17.6
+     - 0.78
+     - 5.54
    * - 4
-     - 105.1
-     - 98.8
-     - 6.1
-     - 16.0
-     - 0.98
-     - 2.90
+     - 91.4
+     - 99.2
+     - -8.1
+     - 16.1
+     - -1.31
+     - -2.75
    * - 5
-     - 118.2
-     - 116.6
-     - 1.3
-     - 16.3
-     - 0.21
-     - -1.02
+     - 107.1
+     - 117.3
+     - -9.1
+     - 16.5
+     - -1.49
+     - 1.04
    * - 6
-     - 99.6
+     - 99.0
      - 105.4
-     - -5.7
-     - 16.4
-     - -0.93
-     - -3.00
+     - -6.3
+     - 16.7
+     - -1.04
+     - 2.22
    * - 7
-     - 100.0
-     - 104.6
-     - -4.5
-     - 17.3
-     - -0.78
-     - -0.14
+     - 103.9
+     - 104.7
+     - -0.7
+     - 17.6
+     - -0.13
+     - 1.84
    * - 8
-     - 86.6
-     - 92.5
-     - -6.7
-     - 18.1
-     - -1.21
-     - 0.18
+     - 91.1
+     - 92.6
+     - -1.7
+     - 18.2
+     - -0.30
+     - 1.71
    * - 9
-     - 109.5
-     - 117.8
-     - -7.3
-     - 15.8
-     - -1.15
-     - -3.24
+     - 116.4
+     - 117.9
+     - -1.3
+     - 16.0
+     - -0.20
+     - 2.66
    * - 10
-     - 92.3
-     - 102.3
-     - -10.3
-     - 16.8
-     - -1.72
-     - 0.39
+     - 96.5
+     - 102.4
+     - -6.0
+     - 16.9
+     - -1.01
+     - -0.70
 
-Over the ten seeds up against dn is -4.6% on average with 5.2% sigma, and the static error has 0.86
-ps sigma. The worst seed is 10, at -1.72 ps. The average is the early reading's own offset at ss and
-vhi (-6.8% with no draws), which the loop does not see in full, as the zero-skew charge without
-draws shows. The spread of the net charge at zero skew is much wider, -3.8 to +3.0 ps (2.5 ps
-sigma), because it also carries the pfd's own pulse width mismatch: the reset width alone moves from
-15.8 to 18.2 ps between seeds. With cpump drawn alone (``python -m pawl.mismatch --corner ss
---blocks cpump``, same seeds), up against dn is -5.6% with 4.0% sigma, the static error has 0.68 ps
-sigma with the worst seed at -1.89 ps (seed 10), and the net charge at zero skew lies between -0.89
-and +1.53 ps (0.74 ps sigma). The pump's share of the static error is now well inside the budget,
-and the pfd's pulse width mismatch is the larger term.
+The seeds are drawn on the bench as the IP wires it, the detector's up on the pump's sink. Over the
+ten seeds up against dn is -4.2% on average with 4.4% sigma, and the static error
+has 0.72 ps sigma. The worst seed is 5, at -1.49 ps. The average is the early reading's own
+offset at ss and vhi (-6.8% with no draws), which the loop does not see in full, as the zero-skew
+charge without draws shows. The spread of the net charge at zero skew is much wider, -4.4 to
++5.5 ps (2.9 ps sigma), because it also carries the pfd's own pulse width mismatch: the
+reset width alone moves from 15.9 to 18.2 ps between seeds. With the old wiring (commit 90ae958)
+the same seeds gave -4.6% with 5.2% sigma, a static error of 0.86 ps sigma (worst -1.72 ps) and a
+zero-skew charge from -3.8 to +3.0 ps. With cpump drawn alone (``python -m pawl.mismatch --corner ss
+--blocks cpump``, same seeds, old wiring, not rerun), up against dn was -5.6% with 4.0% sigma, the
+static error had 0.68 ps sigma with the worst seed at -1.89 ps (seed 10), and the net charge at
+zero skew lay between -0.89 and +1.53 ps (0.74 ps sigma). The pump's share of the static error is
+well inside the budget, and the pfd's pulse width mismatch is the larger term.
 
 The loop bench at tt with the pump as committed (``signoff sim signoff/pawl_tune.toml loop --corner
 tt``, schematic, run in ``build/signoff/pawl_tune.sim.loop``) locks on band (2, 5) with a start

@@ -436,6 +436,9 @@ Stopped reference
   the reference, with a time step too small. It let the step grow to 20 ps, and with a 5 ps step
   it ran. The reference was also moved from a behavioural source to two sources handed over
   through switches in the middle of a phase, which alone did not help.
+- ``benches/pump_hold.sp`` found no operating point at ff (gmin and source stepping failed, also
+  with a gmin of 1e-10), and its first version printed empty figures and no FAIL for that run. The
+  deck now starts every figure it reads at a failing value. The ff hold has no figure.
 
 Select drive and the comparison limit
 -------------------------------------
