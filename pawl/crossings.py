@@ -1,0 +1,359 @@
+"""make crossings: biasgen's deck and each block's shortest bench at the architecture's crossings.
+
+The crossings (architecture, Corners) pair a process corner with the other
+end of temperature, supply or passives from its locked corner. At each one
+this runs biasgen's deck (set point and the pass device's drop), the hand
+decks of the other blocks, and the blocks bench standalone with the crossing's
+header. biasgen's deck also runs at the three locked corners. It is not part of
+CI or `make test`.
+
+Each point's figures go to build/crossings/<point>/result.json as soon as its
+runs end, and `table` gathers them into one table.
+"""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+from pawl import corner as corners
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+OUT = ROOT / "build" / "crossings"
+LIMITS = ROOT / "signoff" / "pawl_tune.limits.toml"
+VLOW = 0.665
+
+# name: (process corner, header overrides); "passives" are rscale and cscale together
+CROSSINGS = {
+    "ss_cold_p0.8": ("ss", {"vdd": 0.665, "temp": -40, "rscale": 0.8, "cscale": 0.8}),
+    "ss_cold_p1.2": ("ss", {"vdd": 0.665, "temp": -40, "rscale": 1.2, "cscale": 1.2}),
+    "ss_hot_p0.8": ("ss", {"vdd": 0.665, "temp": 125, "rscale": 0.8, "cscale": 0.8}),
+    "ff_hot_low_p0.8": ("ff", {"vdd": 0.665, "temp": 125, "rscale": 0.8, "cscale": 0.8}),
+    "ff_hot_low_p1.2": ("ff", {"vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.2}),
+    "ff_cold_p1.2": ("ff", {"vdd": 0.735, "temp": -40, "rscale": 1.2, "cscale": 1.2}),
+}
+LOCKED = {name: (name, {}) for name in ("tt", "ss", "ff")}
+POINTS = LOCKED | CROSSINGS
+
+# hand deck: the line that only a finished run prints
+MARKERS = {
+    "biasgen": "tran finished",
+    "biasgen_iref": "RESULT failed=",
+    "refrx_outbuf": "result outbuf_65",
+    "div8_selgen": "RESULT failed=",
+    "pfd_pump": "RESULT preset fast=1",
+    "varload_cv": "vctrl 0.58 written",
+    "ring_free": "freq_ghz =",
+    "biasgen_setpoint": "RESULT headroom",
+}
+DECKS = [name for name in MARKERS if name != "biasgen_setpoint"]
+
+# decks whose ring supply is a source: it is set to biasgen's set point at the point
+VRING_DECKS = ("refrx_outbuf", "div8_selgen", "varload_cv", "ring_free")
+
+# decks that run an aborted transient again at a finer step and print FAIL ... aborted if that fails too
+RETRYING = ("div8_selgen",)
+
+# ngspice messages that void a deck: no operating point, a broken netlist, or an aborted analysis
+FATAL = re.compile(r"transient op failed|no convergence in dc|dc solution failed|singular matrix|"
+                   r"no such command|unable to open input file|too (few|many) parameters for subcircuit|"
+                   r"undefined parameter|could not find a valid modelname|unknown subckt", re.I)
+ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small", re.I)
+
+BLOCK_ROWS = ("f_low_ghz", "f_high_ghz", "overlap_pct", "gain_spread", "pushing_pct")
+SHOWN = BLOCK_ROWS + ("bw_min_pct", "bw_max_pct", "pm_min_deg")
+
+
+class CrossingError(ValueError):
+    """A log or result that can't be read."""
+
+
+# Reading what the decks print
+
+def result_lines(text, kind):
+    """[{key: value}] of every 'RESULT kind key=value ...' line, values as floats where they read as numbers."""
+    found = []
+    for line in re.findall(rf"(?m)^RESULT {re.escape(kind)}(?:[ \t](.*))?$", text):
+        fields = {}
+        for key, value in re.findall(r"(\w+)=(\S*)", line):
+            try:
+                fields[key] = float(value)
+            except ValueError:
+                fields[key] = value
+        found.append(fields)
+    return found
+
+
+def deck_status(text, marker, returncode=0, retrying=False):
+    """{'ran': bool, 'reason': str, 'failed': [the deck's own FAIL lines]} of one hand deck's log.
+
+    A deck ran when ngspice exited cleanly, printed no fatal message and
+    reached its marker, the line that only a finished run prints. An aborted
+    transient voids it too, unless the deck retries aborted runs itself
+    (retrying), when its own FAIL ... aborted lines say whether a retry failed.
+    A deck's own checks are FAIL lines, kept apart from whether it ran.
+    """
+    failed = [line.strip()[5:] for line in text.splitlines() if line.startswith("FAIL ")]
+    fatal = FATAL.search(text) or (None if retrying else ABORTED.search(text))
+    if retrying and not fatal and any(line.endswith("aborted") for line in failed):
+        return {"ran": False, "reason": "a transient aborted at both steps", "failed": failed}
+    if fatal:
+        return {"ran": False, "reason": fatal.group(0), "failed": failed}
+    if returncode != 0:
+        return {"ran": False, "reason": f"exit code {returncode}", "failed": failed}
+    if marker not in text:
+        return {"ran": False, "reason": f"stopped before '{marker}'", "failed": failed}
+    return {"ran": True, "reason": "", "failed": failed}
+
+
+def biasgen_figures(text):
+    """vring at the point's supply and at 0.665 V with the full current, the pass device's drop and gate."""
+    setpoint, headroom = result_lines(text, "setpoint"), result_lines(text, "headroom")
+    if len(setpoint) != 1 or len(headroom) != 1:
+        raise CrossingError("biasgen's deck printed no set point or headroom line")
+    figures = {"vring_v": setpoint[0].get("vring_v"), "drop_mv": headroom[0].get("drop_mv"),
+               "vring_full_v": headroom[0].get("vring_v"), "pass_gate_v": headroom[0].get("drive_v")}
+    if not all(isinstance(value, float) for value in figures.values()):
+        raise CrossingError(f"biasgen's deck printed an unreadable figure: {figures}")
+    return figures
+
+
+def bench_figures(text):
+    """{figure: value} of the 'name = value' lines that pawl.bench prints."""
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+|nan|inf)$", text)}
+
+
+# Judging
+
+def block_limits(path=LIMITS):
+    """{figure: (min, max)} of the blocks rows that a crossing is held to, from the locked limits."""
+    table = tomllib.loads(Path(path).read_text())
+    limits = {}
+    for row in table.get("spec", []):
+        figure = row["figure"].split(".")
+        if figure[0] == "blocks" and figure[1] in BLOCK_ROWS and not row.get("stretch"):
+            limits[figure[1]] = (row.get("min"), row.get("max"))
+    missing = set(BLOCK_ROWS) - set(limits)
+    if missing:
+        raise CrossingError(f"the limits have no row for {sorted(missing)}")
+    return limits
+
+
+def missed(figures, limits):
+    """[reason] for each blocks row missed or not measured."""
+    reasons = []
+    for name, (low, high) in limits.items():
+        value = figures.get(name)
+        if value is None:
+            reasons.append(f"{name} not measured")
+        elif low is not None and not value >= low:
+            reasons.append(f"{name} {value:.4g} below {low:g}")
+        elif high is not None and not value <= high:
+            reasons.append(f"{name} {value:.4g} above {high:g}")
+    return reasons
+
+
+def headroom_missed(figures, least_drop_mv=60.0):
+    drop = figures.get("drop_mv")
+    if drop is None:
+        return ["pass device's drop not measured"]
+    return [f"pass device's drop {drop:.1f} mV below {least_drop_mv:g}"] if drop < least_drop_mv else []
+
+
+# Running
+
+def prepared_deck(name, vring=None):
+    """A hand deck with absolute includes, and its ring supply at vring where it has one.
+
+    biasgen_setpoint is biasgen's deck cut after its operating points, a few
+    seconds against the transient's minutes.
+    """
+    if name == "biasgen_setpoint":
+        text = prepared_deck("biasgen")
+        head, found, _ = text.partition('echo "RESULT headroom')
+        if not found:
+            raise CrossingError("benches/biasgen.sp has no headroom line to cut after")
+        line = found + _.split("\n", 1)[0]
+        return head + line + "\n.endc\n.end\n"
+    text = (BENCHES / f"{name}.sp").read_text().replace("../../../circuits/", f"{ROOT}/circuits/")
+    if vring is not None and name in VRING_DECKS:
+        text, count = re.subn(r"(?m)^(\.param\b.*?\s)vring=0\.58(?=\s|$)", rf"\g<1>vring={vring:.4f}", text)
+        if count != 1:
+            raise CrossingError(f"benches/{name}.sp has {count} .param lines with vring=0.58, not one")
+    return text
+
+
+def run_hand(point, name, vring=None):
+    process, overrides = POINTS[point]
+    folder = OUT / point / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(corners.header(process, **dict(overrides)))
+    (folder / ".spiceinit").write_text(corners.spiceinit())
+    (folder / "deck.sp").write_text(prepared_deck(name, vring))
+    started = time.time()
+    with open(folder / "log.txt", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    text = (folder / "log.txt").read_text(errors="replace")
+    status = deck_status(text, MARKERS[name], done.returncode, name in RETRYING)
+    status["minutes"] = round((time.time() - started) / 60, 2)
+    print(f"{point} {name}: {'ran' if status['ran'] else 'FAILED ' + status['reason']}"
+          + (f", deck checks failed: {', '.join(status['failed'])}" if status["failed"] else ""), flush=True)
+    return status, text
+
+
+def run_blocks(point, jobs):
+    """The blocks bench standalone at the point's header; its figures, or the reason it stopped."""
+    from pawl import bench, measure
+    process, overrides = POINTS[point]
+    setting = bench.standalone("blocks", process, overrides, tag=point) if overrides else bench.standalone("blocks", process)
+    if overrides:
+        # an unknown corner name gives the ring ramps the fastest corner's step bound
+        setting = replace(setting, corner=point)
+    setting = replace(setting, jobs=jobs)
+    try:
+        figures = bench.blocks(setting)
+        reason = ""
+    except (bench.BenchError, measure.MeasureError) as problem:
+        figures, reason = {}, str(problem)
+    print(f"{point} blocks: " + (reason or " ".join(f"{key}={figures[key]:.4g}" for key in SHOWN if key in figures)),
+          flush=True)
+    return {key: float(value) for key, value in figures.items()}, reason
+
+
+def run_point(point, decks, blocks, jobs):
+    """Every run at one point; writes and returns its result."""
+    OUT.joinpath(point).mkdir(parents=True, exist_ok=True)
+    result = {"point": point, "process": POINTS[point][0], "overrides": POINTS[point][1], "decks": {},
+              "commit": commit()}
+    # biasgen's operating points alone first, for the set point that the other decks' ring supply takes
+    vring = None
+    _, text = run_hand(point, "biasgen_setpoint")
+    try:
+        vring = biasgen_figures(text)["vring_v"]
+    except CrossingError as problem:
+        print(f"{point}: no set point from biasgen's operating points ({problem}); the decks keep 0.58 V", flush=True)
+    result["vring_decks_v"] = vring
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = dict(zip(decks, pool.map(lambda name: run_hand(point, name, vring), decks)))
+    for name, (status, text) in done.items():
+        result["decks"][name] = status
+        if name == "biasgen":
+            try:
+                result["biasgen"] = biasgen_figures(text)
+            except CrossingError as problem:
+                result["biasgen"] = {"error": str(problem)}
+    if blocks:
+        figures, reason = run_blocks(point, jobs)
+        result["blocks"] = figures
+        result["blocks_stopped"] = reason
+    write_result(result)
+    return result
+
+
+def write_result(result):
+    path = OUT / result["point"] / "result.json"
+    path.write_text(json.dumps(result, indent=1, sort_keys=True))
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return done.stdout.strip() + ("+changes" if dirty else "")
+
+
+# The table
+
+def read_results(folder=OUT):
+    results = {}
+    for path in sorted(Path(folder).glob("*/result.json")):
+        try:
+            result = json.loads(path.read_text())
+        except json.JSONDecodeError as problem:
+            raise CrossingError(f"{path} is not a readable result: {problem}") from None
+        if "point" not in result:
+            raise CrossingError(f"{path} names no point")
+        results[result["point"]] = result
+    return results
+
+
+def verdicts(result, limits):
+    """[reason] for everything missed at one point: decks that did not run, the drop, blocks rows."""
+    reasons = [f"{name} did not run ({status['reason']})" for name, status in result.get("decks", {}).items()
+               if not status["ran"]]
+    if "biasgen" in result:
+        reasons += headroom_missed(result["biasgen"])
+    if "blocks" in result:
+        if result.get("blocks_stopped"):
+            reasons.append(f"blocks bench stopped: {result['blocks_stopped']}")
+        reasons += missed(result["blocks"], limits)
+    return reasons
+
+
+def shown(value, digits=4):
+    return "" if value is None else f"{value:.{digits}g}"
+
+
+def rst(results, limits):
+    head = ["Point", "vring (V)", "Drop at 0.665 V (mV)", "Bands (GHz)", "Least overlap (%)", "Gain spread",
+            "Pushing (%/%)", "Bandwidth (% of fref)", "Decks that did not run", "Run", "Missed"]
+    out = [".. list-table::", "   :header-rows: 1", "", "   * - " + "\n     - ".join(head)]
+    for point in [name for name in POINTS if name in results]:
+        result = results[point]
+        bias, blocks = result.get("biasgen", {}), result.get("blocks", {})
+        bands = (f"{shown(blocks.get('f_low_ghz'), 3)} to {shown(blocks.get('f_high_ghz'), 3)}"
+                 if "f_low_ghz" in blocks else "")
+        bandwidth = (f"{shown(blocks.get('bw_min_pct'), 3)} to {shown(blocks.get('bw_max_pct'), 3)}"
+                     if "bw_min_pct" in blocks else "")
+        broken = ", ".join(name for name, status in result.get("decks", {}).items() if not status["ran"]) or "none"
+        cells = [point, shown(bias.get("vring_v")), shown(bias.get("drop_mv"), 3), bands,
+                 shown(blocks.get("overlap_pct"), 3), shown(blocks.get("gain_spread"), 3),
+                 shown(blocks.get("pushing_pct"), 3), bandwidth, broken, f"bias, {result.get('commit', '?')}",
+                 "; ".join(verdicts(result, limits)) or "-"]
+        out.append("   * - " + "\n     - ".join(cells))
+    return "\n".join(out) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="biasgen's deck, the hand decks and the blocks bench at the crossings")
+    sub = parser.add_subparsers(dest="action", required=True)
+    runner = sub.add_parser("run", help="run the points and write build/crossings/<point>/result.json")
+    runner.add_argument("points", nargs="*", help=f"points to run, of {', '.join(POINTS)}; default: every crossing, "
+                                                  "and biasgen's deck alone at the locked corners")
+    runner.add_argument("--decks", nargs="*", default=DECKS, choices=DECKS)
+    runner.add_argument("--no-blocks", action="store_true", help="leave the blocks bench out")
+    runner.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    sub.add_parser("table", help="reStructuredText table of every point's result")
+    args = parser.parse_args()
+
+    limits = block_limits()
+    if args.action == "run":
+        plan = [(point, args.decks, not args.no_blocks) for point in args.points]
+        if not args.points:
+            plan = [(point, ["biasgen"], False) for point in LOCKED]
+            plan += [(point, args.decks, not args.no_blocks) for point in CROSSINGS]
+        unknown = [point for point, *_ in plan if point not in POINTS]
+        if unknown:
+            parser.error(f"unknown points {unknown}")
+        for point, decks, blocks in plan:
+            run_point(point, decks, blocks, args.jobs)
+    try:
+        results = read_results()
+    except CrossingError as problem:
+        print(f"crossings: {problem}", file=sys.stderr)
+        return 1
+    print(rst(results, limits), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
