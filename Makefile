@@ -54,7 +54,7 @@ doubled: $(STAMP)
 doubled-table: $(STAMP)
 	$(PY) -m pawl.doubled table $(NOMINAL) build/doubled/spec/values.csv
 
-# biasgen's deck at the locked corners, and biasgen's deck, the hand decks of the other blocks and
+# biasgen's deck and the hand decks of the other blocks at the locked corners and the six crossings, and
 # the blocks bench at the architecture's six crossings, in build/crossings; not part of CI. POINTS
 # picks points (tt ss ff or a crossing's name), CROSSINGS_JOBS the ngspice runs at once.
 # crossings-table prints the table of the last results.

@@ -6,9 +6,10 @@ pfd and charge pump testbench
 .include ../../../circuits/cpump.sp
 .include ../../../circuits/lfilter.sp
 
-* A 1 Tohm shunt on every node gives the operating point at ff, where the
-* cold, floating internal nodes left the matrix singular. It is worth under 1 pA.
-.option method=trap rshunt=1e12
+* A 100 Gohm shunt on every node gives the operating point at ff and at ss and
+* -40 C, where the cold, floating internal nodes left the matrix singular. 1 Tohm
+* was enough at ff but not at ss and -40 C (make crossings). It is worth under 10 pA.
+.option method=trap rshunt=1e11
 
 * stimulus settings, changed per case by the control block
 .param tper=1.6n

@@ -57,13 +57,14 @@ def from_signoff():
                    environment=dict(os.environ), jobs=worker_count(max(1, (os.cpu_count() or 1) // 4)))
 
 
-def standalone(bench, corner, overrides=None, tag=None):
+def standalone(bench, corner, overrides=None, tag=None, options=None):
     """A run folder under build/ with the same header and cell netlist that signoff would write.
 
     overrides replace the corner's vdd, temp or parameters in the header, as
     signoff's --at does, for a run at a crossing; tag names its folder. The
     passives and the wire load are also set in the environment, as signoff
-    sets them, for the code that reads them there.
+    sets them, for the code that reads them there. options, if given, adds a
+    .option line to the header.
     """
     overrides = dict(overrides or {})
     folder = ROOT / "build" / "bench" / bench / (tag or corner)
@@ -71,7 +72,7 @@ def standalone(bench, corner, overrides=None, tag=None):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     header = folder / "header.spice"
-    header.write_text(corners.header(corner, **overrides))
+    header.write_text(corners.header(corner, **overrides) + (f".option {options}\n" if options else ""))
     netlist = folder / "cells.spice"
     netlist.write_text("".join((CIRCUITS / f"{name}.sp").read_text() for name in LEAVES))
     (folder / ".spiceinit").write_text(corners.spiceinit())

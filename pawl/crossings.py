@@ -4,8 +4,9 @@ The crossings (architecture, Corners) pair a process corner with the other
 end of temperature, supply or passives from its locked corner. At each one
 this runs biasgen's deck (set point and the pass device's drop), the hand
 decks of the other blocks, and the blocks bench standalone with the crossing's
-header. biasgen's deck also runs at the three locked corners. It is not part of
-CI or `make test`.
+header. The decks also run at the three locked corners, for comparison; the
+blocks bench there is CI's, or `make sim-blocks`. It is not part of CI or
+`make test`.
 
 Each point's figures go to build/crossings/<point>/result.json as soon as its
 runs end, and `table` gathers them into one table.
@@ -17,6 +18,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -62,8 +64,9 @@ VRING_DECKS = ("refrx_outbuf", "div8_selgen", "varload_cv", "ring_free")
 # decks that run an aborted transient again at a finer step and print FAIL ... aborted if that fails too
 RETRYING = ("div8_selgen",)
 
-# ngspice messages that void a deck: no operating point, a broken netlist, or an aborted analysis
-FATAL = re.compile(r"transient op failed|no convergence in dc|dc solution failed|singular matrix|"
+# ngspice messages that void a deck: no operating point, a broken netlist, or an aborted analysis.
+# "singular matrix" alone is a warning that gmin stepping usually gets past.
+FATAL = re.compile(r"transient op failed|no convergence in dc|dc solution failed|"
                    r"no such command|unable to open input file|too (few|many) parameters for subcircuit|"
                    r"undefined parameter|could not find a valid modelname|unknown subckt", re.I)
 ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small", re.I)
@@ -210,53 +213,99 @@ def run_hand(point, name, vring=None):
     return status, text
 
 
+# The blocks bench's decks at a crossing carry this shunt in their header. At ss and -40 C the pfd and
+# cpump reset deck of the loop model (pawl.parameters.reset_deck), which has no shunt of its own, found
+# no operating point; 100 Gohm gives it one, and is worth under 10 pA a node.
+CROSSING_OPTIONS = "rshunt=1e11"
+
+
 def run_blocks(point, jobs):
-    """The blocks bench standalone at the point's header; its figures, or the reason it stopped."""
-    from pawl import bench, measure
+    """The blocks bench standalone at the point's header; its figures, and the reason for any left out.
+
+    The parts run as in pawl.bench.blocks, but a model that stops leaves the
+    tuning and pushing figures in place.
+    """
+    from pawl import bench, measure, model, parameters
     process, overrides = POINTS[point]
-    setting = bench.standalone("blocks", process, overrides, tag=point) if overrides else bench.standalone("blocks", process)
     if overrides:
+        setting = bench.standalone("blocks", process, overrides, tag=point, options=CROSSING_OPTIONS)
         # an unknown corner name gives the ring ramps the fastest corner's step bound
         setting = replace(setting, corner=point)
+    else:
+        setting = bench.standalone("blocks", process)
     setting = replace(setting, jobs=jobs)
+    figures, reasons = {}, []
     try:
-        figures = bench.blocks(setting)
-        reason = ""
+        span = bench.control_range(setting)
+        figures |= {"vlo": span[0], "vhi": span[1]}
+        bands = bench.tuning(setting, span)
+        bench.write_bands(setting, bands)
+        figures |= bench.tuning_figures(bands)
+        code = bench.nearest_band(bands, bench.TARGET_LOOP, span)
+        try:
+            figures |= bench.pushing(setting, code, span)
+        except (bench.BenchError, measure.MeasureError) as problem:
+            reasons.append(f"pushing: {problem}")
+        try:
+            figures |= parameters.measure_loop(setting, span, bands, bench.run_decks)
+        except (parameters.ParameterError, model.ModelError, bench.BenchError, measure.MeasureError) as problem:
+            reasons.append(f"loop model: {problem}")
     except (bench.BenchError, measure.MeasureError) as problem:
-        figures, reason = {}, str(problem)
-    print(f"{point} blocks: " + (reason or " ".join(f"{key}={figures[key]:.4g}" for key in SHOWN if key in figures)),
-          flush=True)
+        reasons.append(str(problem))
+    reason = "; ".join(reasons)
+    print(f"{point} blocks: " + " ".join(f"{key}={figures[key]:.4g}" for key in SHOWN if key in figures)
+          + (f" ({reason})" if reason else ""), flush=True)
     return {key: float(value) for key, value in figures.items()}, reason
 
 
-def run_point(point, decks, blocks, jobs):
-    """Every run at one point; writes and returns its result."""
-    OUT.joinpath(point).mkdir(parents=True, exist_ok=True)
-    result = {"point": point, "process": POINTS[point][0], "overrides": POINTS[point][1], "decks": {},
-              "commit": commit()}
-    # biasgen's operating points alone first, for the set point that the other decks' ring supply takes
-    vring = None
-    _, text = run_hand(point, "biasgen_setpoint")
-    try:
-        vring = biasgen_figures(text)["vring_v"]
-    except CrossingError as problem:
-        print(f"{point}: no set point from biasgen's operating points ({problem}); the decks keep 0.58 V", flush=True)
-    result["vring_decks_v"] = vring
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        done = dict(zip(decks, pool.map(lambda name: run_hand(point, name, vring), decks)))
-    for name, (status, text) in done.items():
+def run_points(plan, jobs):
+    """Every run of the plan [(point, decks, blocks)]: the hand decks of all points on one pool, then the
+    blocks benches one after another. Each point's result.json is written when its decks end, and again
+    with its blocks figures."""
+    results, vrings = {}, {}
+    for point, decks, _ in plan:
+        OUT.joinpath(point).mkdir(parents=True, exist_ok=True)
+        results[point] = {"point": point, "process": POINTS[point][0], "overrides": POINTS[point][1],
+                          "decks": {}, "commit": commit()}
+        # biasgen's operating points alone first, for the set point that the other decks' ring supply takes
+        _, text = run_hand(point, "biasgen_setpoint")
+        try:
+            vrings[point] = biasgen_figures(text)["vring_v"]
+        except CrossingError as problem:
+            vrings[point] = None
+            print(f"{point}: no set point from biasgen's operating points ({problem}); the decks keep 0.58 V",
+                  flush=True)
+        results[point]["vring_decks_v"] = vrings[point]
+    jobs_list = [(point, name) for point, decks, _ in plan for name in decks]
+    left = {point: len(decks) for point, decks, _ in plan}
+    lock = threading.Lock()
+
+    def one(job):
+        point, name = job
+        status, text = run_hand(point, name, vrings[point])
+        result = results[point]
         result["decks"][name] = status
         if name == "biasgen":
             try:
                 result["biasgen"] = biasgen_figures(text)
             except CrossingError as problem:
                 result["biasgen"] = {"error": str(problem)}
-    if blocks:
-        figures, reason = run_blocks(point, jobs)
-        result["blocks"] = figures
-        result["blocks_stopped"] = reason
-    write_result(result)
-    return result
+        with lock:
+            left[point] -= 1
+            if not left[point]:
+                write_result(result)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(one, jobs_list))
+    for point, decks, blocks in plan:
+        if not decks:
+            write_result(results[point])
+        if blocks:
+            figures, reason = run_blocks(point, jobs)
+            results[point]["blocks"] = figures
+            results[point]["blocks_stopped"] = reason
+            write_result(results[point])
+    return results
 
 
 def write_result(result):
@@ -327,8 +376,8 @@ def main():
     parser = argparse.ArgumentParser(description="biasgen's deck, the hand decks and the blocks bench at the crossings")
     sub = parser.add_subparsers(dest="action", required=True)
     runner = sub.add_parser("run", help="run the points and write build/crossings/<point>/result.json")
-    runner.add_argument("points", nargs="*", help=f"points to run, of {', '.join(POINTS)}; default: every crossing, "
-                                                  "and biasgen's deck alone at the locked corners")
+    runner.add_argument("points", nargs="*", help=f"points to run, of {', '.join(POINTS)}; default: all of them. "
+                                                  "The blocks bench runs at the crossings only.")
     runner.add_argument("--decks", nargs="*", default=DECKS, choices=DECKS)
     runner.add_argument("--no-blocks", action="store_true", help="leave the blocks bench out")
     runner.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
@@ -337,15 +386,13 @@ def main():
 
     limits = block_limits()
     if args.action == "run":
-        plan = [(point, args.decks, not args.no_blocks) for point in args.points]
-        if not args.points:
-            plan = [(point, ["biasgen"], False) for point in LOCKED]
-            plan += [(point, args.decks, not args.no_blocks) for point in CROSSINGS]
-        unknown = [point for point, *_ in plan if point not in POINTS]
+        points = args.points or list(POINTS)
+        unknown = [point for point in points if point not in POINTS]
         if unknown:
             parser.error(f"unknown points {unknown}")
-        for point, decks, blocks in plan:
-            run_point(point, decks, blocks, args.jobs)
+        # at the locked corners the blocks bench is CI's, or make sim-blocks
+        plan = [(point, args.decks, point in CROSSINGS and not args.no_blocks) for point in points]
+        run_points(plan, args.jobs)
     try:
         results = read_results()
     except CrossingError as problem:
