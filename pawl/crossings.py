@@ -194,29 +194,57 @@ def prepared_deck(name, vring=None):
     return text
 
 
-def run_hand(point, name, vring=None):
+def run_hand(point, name, vring=None, reuse=False):
+    """Run one hand deck at one point, or with reuse judge the log that an earlier run of the same deck
+    text left, if the circuits have not changed since that run's commit."""
     process, overrides = POINTS[point]
     folder = OUT / point / name
+    deck = prepared_deck(name, vring)
+    header = corners.header(process, **dict(overrides))
+    if reuse and reusable(folder, deck, header):
+        text = (folder / "log.txt").read_text(errors="replace")
+        status = json.loads((folder / "status.json").read_text())
+        print(f"{point} {name}: kept from {status['commit']}", flush=True)
+        return status, text
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(corners.header(process, **dict(overrides)))
+    for stale in ("status.json", "log.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    (folder / "header.spice").write_text(header)
     (folder / ".spiceinit").write_text(corners.spiceinit())
-    (folder / "deck.sp").write_text(prepared_deck(name, vring))
-    started = time.time()
+    (folder / "deck.sp").write_text(deck)
+    started, made_at = time.time(), commit()
     with open(folder / "log.txt", "w") as log:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     text = (folder / "log.txt").read_text(errors="replace")
     status = deck_status(text, MARKERS[name], done.returncode, name in RETRYING)
     status["minutes"] = round((time.time() - started) / 60, 2)
+    status["commit"] = made_at
+    (folder / "status.json").write_text(json.dumps(status))
     print(f"{point} {name}: {'ran' if status['ran'] else 'FAILED ' + status['reason']}"
           + (f", deck checks failed: {', '.join(status['failed'])}" if status["failed"] else ""), flush=True)
     return status, text
 
 
+def reusable(folder, deck, header):
+    """True when folder holds a finished run of this deck and header, made at a commit whose circuits and
+    benches are the ones in the tree now."""
+    try:
+        status = json.loads((folder / "status.json").read_text())
+        same = (folder / "deck.sp").read_text() == deck and (folder / "header.spice").read_text() == header
+    except (OSError, json.JSONDecodeError):
+        return False
+    made_at = status.get("commit", "")
+    if not same or not made_at or made_at.endswith("+changes"):
+        return False
+    changed = subprocess.run(["git", "diff", "--quiet", made_at, "--", "circuits", "benches"], cwd=ROOT)
+    return changed.returncode == 0
+
+
 # The blocks bench's decks at a crossing carry this shunt in their header. At ss and -40 C the pfd and
 # cpump reset deck of the loop model (pawl.parameters.reset_deck), which has no shunt of its own, found
-# no operating point; 100 Gohm gives it one, and is worth under 10 pA a node.
-CROSSING_OPTIONS = "rshunt=1e11"
+# no operating point; 10 Gohm gives it one, as in benches/pfd_pump.sp, and is worth under 0.1 nA a node.
+CROSSING_OPTIONS = "rshunt=1e10"
 
 
 def run_blocks(point, jobs):
@@ -258,7 +286,7 @@ def run_blocks(point, jobs):
     return {key: float(value) for key, value in figures.items()}, reason
 
 
-def run_points(plan, jobs):
+def run_points(plan, jobs, reuse=False):
     """Every run of the plan [(point, decks, blocks)]: the hand decks of all points on one pool, then the
     blocks benches one after another. Each point's result.json is written when its decks end, and again
     with its blocks figures."""
@@ -282,7 +310,7 @@ def run_points(plan, jobs):
 
     def one(job):
         point, name = job
-        status, text = run_hand(point, name, vrings[point])
+        status, text = run_hand(point, name, vrings[point], reuse)
         result = results[point]
         result["decks"][name] = status
         if name == "biasgen":
@@ -320,6 +348,60 @@ def commit():
     return done.stdout.strip() + ("+changes" if dirty else "")
 
 
+# biasgen's set point over temperature and passives
+
+GRID_TEMPS = (-40, 25, 125)
+GRID_PASSIVES = (0.8, 1.0, 1.2)
+
+
+def grid_points():
+    """{name: (process, overrides)} of every process corner at each temperature and passives scale."""
+    return {f"{process}_t{temp}_p{scale}": (process, {"temp": temp, "rscale": scale, "cscale": scale})
+            for process in LOCKED for temp in GRID_TEMPS for scale in GRID_PASSIVES}
+
+
+def spreads(values):
+    """{process: (least, largest)} of vring over each process corner's points."""
+    found = {}
+    for (process, _, _), figures in values.items():
+        low, high = found.get(process, (float("inf"), float("-inf")))
+        found[process] = (min(low, figures["vring_v"]), max(high, figures["vring_v"]))
+    return found
+
+
+def setpoint_table(values):
+    """reStructuredText: vring and the drop at 0.665 V and the full current for each process, temperature
+    and passives scale, and each process corner's spread of vring."""
+    head = ["Process, temperature"] + [f"passives {scale}: vring (V), drop (mV)" for scale in GRID_PASSIVES]
+    out = [".. list-table::", "   :header-rows: 1", "", "   * - " + "\n     - ".join(head)]
+    for process in LOCKED:
+        for temp in GRID_TEMPS:
+            cells = [f"{process}, {temp} C"]
+            for scale in GRID_PASSIVES:
+                figures = values.get((process, temp, scale))
+                cells.append(f"{figures['vring_v']:.4f}, {figures['drop_mv']:.1f}" if figures else "not run")
+            out.append("   * - " + "\n     - ".join(cells))
+    lines = [f"{process}: vring from {low:.4f} to {high:.4f} V, a spread of {1e3 * (high - low):.1f} mV"
+             for process, (low, high) in spreads(values).items()]
+    return "\n".join(out) + "\n\n" + "\n".join(lines) + "\n"
+
+
+def run_setpoints(jobs):
+    """biasgen's operating points at every grid point; {(process, temp, scale): figures}."""
+    grid = grid_points()
+    POINTS.update(grid)
+
+    def one(name):
+        _, text = run_hand(name, "biasgen_setpoint")
+        return name, biasgen_figures(text)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = dict(pool.map(one, grid))
+    values = {(process, o["temp"], o["rscale"]): done[name] for name, (process, o) in grid.items()}
+    (OUT / "setpoints.json").write_text(json.dumps([[*key, figures] for key, figures in values.items()], indent=1))
+    return values
+
+
 # The table
 
 def read_results(folder=OUT):
@@ -333,6 +415,14 @@ def read_results(folder=OUT):
             raise CrossingError(f"{path} names no point")
         results[result["point"]] = result
     return results
+
+
+def run_commits(result):
+    """The commits of a point's runs: each deck's own, and the point's for the blocks bench."""
+    found = [status.get("commit", result.get("commit", "?")) for status in result.get("decks", {}).values()]
+    if "blocks" in result:
+        found.append(result.get("commit", "?"))
+    return list(dict.fromkeys(found)) or [result.get("commit", "?")]
 
 
 def verdicts(result, limits):
@@ -366,7 +456,7 @@ def rst(results, limits):
         broken = ", ".join(name for name, status in result.get("decks", {}).items() if not status["ran"]) or "none"
         cells = [point, shown(bias.get("vring_v")), shown(bias.get("drop_mv"), 3), bands,
                  shown(blocks.get("overlap_pct"), 3), shown(blocks.get("gain_spread"), 3),
-                 shown(blocks.get("pushing_pct"), 3), bandwidth, broken, f"bias, {result.get('commit', '?')}",
+                 shown(blocks.get("pushing_pct"), 3), bandwidth, broken, "bias, " + ", ".join(run_commits(result)),
                  "; ".join(verdicts(result, limits)) or "-"]
         out.append("   * - " + "\n     - ".join(cells))
     return "\n".join(out) + "\n"
@@ -381,8 +471,21 @@ def main():
     runner.add_argument("--decks", nargs="*", default=DECKS, choices=DECKS)
     runner.add_argument("--no-blocks", action="store_true", help="leave the blocks bench out")
     runner.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    runner.add_argument("--reuse", action="store_true", help="keep the finished decks of an earlier run whose deck, "
+                                                            "header, circuits and benches are unchanged")
     sub.add_parser("table", help="reStructuredText table of every point's result")
+    setter = sub.add_parser("setpoints", help="biasgen's set point and drop over temperature and passives at "
+                                              "each process corner, operating points only")
+    setter.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
+
+    if args.action == "setpoints":
+        try:
+            print(setpoint_table(run_setpoints(args.jobs)), end="")
+        except CrossingError as problem:
+            print(f"crossings: {problem}", file=sys.stderr)
+            return 1
+        return 0
 
     limits = block_limits()
     if args.action == "run":
@@ -392,7 +495,7 @@ def main():
             parser.error(f"unknown points {unknown}")
         # at the locked corners the blocks bench is CI's, or make sim-blocks
         plan = [(point, args.decks, point in CROSSINGS and not args.no_blocks) for point in points]
-        run_points(plan, args.jobs)
+        run_points(plan, args.jobs, args.reuse)
     try:
         results = read_results()
     except CrossingError as problem:
