@@ -227,8 +227,8 @@ def run_hand(point, name, vring=None, reuse=False):
 
 
 def reusable(folder, deck, header):
-    """True when folder holds a finished run of this deck and header, made at a commit whose circuits and
-    benches are the ones in the tree now."""
+    """True when folder holds a finished run of this deck text and header, made at a commit whose circuits
+    are the ones in the tree now (the deck text holds the rest)."""
     try:
         status = json.loads((folder / "status.json").read_text())
         same = (folder / "deck.sp").read_text() == deck and (folder / "header.spice").read_text() == header
@@ -237,7 +237,7 @@ def reusable(folder, deck, header):
     made_at = status.get("commit", "")
     if not same or not made_at or made_at.endswith("+changes"):
         return False
-    changed = subprocess.run(["git", "diff", "--quiet", made_at, "--", "circuits", "benches"], cwd=ROOT)
+    changed = subprocess.run(["git", "diff", "--quiet", made_at, "--", "circuits"], cwd=ROOT)
     return changed.returncode == 0
 
 
@@ -471,8 +471,8 @@ def main():
     runner.add_argument("--decks", nargs="*", default=DECKS, choices=DECKS)
     runner.add_argument("--no-blocks", action="store_true", help="leave the blocks bench out")
     runner.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
-    runner.add_argument("--reuse", action="store_true", help="keep the finished decks of an earlier run whose deck, "
-                                                            "header, circuits and benches are unchanged")
+    runner.add_argument("--reuse", action="store_true", help="keep the finished decks of an earlier run whose deck "
+                                                            "text, header and circuits are unchanged")
     sub.add_parser("table", help="reStructuredText table of every point's result")
     setter = sub.add_parser("setpoints", help="biasgen's set point and drop over temperature and passives at "
                                               "each process corner, operating points only")

@@ -155,3 +155,15 @@ def test_setpoint_deck_stops_after_its_operating_points():
     assert deck.rstrip().endswith(".endc\n.end")
     assert 'echo "RESULT headroom' in deck and "\ntran " not in deck
     assert "biasgen_setpoint" not in crossings.DECKS
+
+
+def test_grid_and_spreads():
+    grid = crossings.grid_points()
+    assert len(grid) == 27
+    assert grid["ss_t-40_p0.8"] == ("ss", {"temp": -40, "rscale": 0.8, "cscale": 0.8})
+    values = {("ss", -40, 0.8): {"vring_v": 0.593, "drop_mv": 73.0}, ("ss", 125, 1.2): {"vring_v": 0.583, "drop_mv": 82.0},
+              ("tt", 25, 1.0): {"vring_v": 0.569, "drop_mv": 96.0}}
+    assert crossings.spreads(values) == {"ss": (0.583, 0.593), "tt": (0.569, 0.569)}
+    table = crossings.setpoint_table(values)
+    assert "0.5930, 73.0" in table and "not run" in table
+    assert "ss: vring from 0.5830 to 0.5930 V, a spread of 10.0 mV" in table
