@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIG := signoff/pawl_tune.toml
 CORNER ?= tt
 
-.PHONY: all venv test blocks loop logic inject buffer sim plots signoff ci clean lint tables pump-seeds spur-seeds doubled doubled-table crossings crossings-table
+.PHONY: all venv test blocks loop logic inject buffer sim plots signoff ci clean lint tables pump-seeds spur-seeds doubled doubled-table
 
 all: test
 
@@ -59,18 +59,6 @@ doubled: $(STAMP)
 
 doubled-table: $(STAMP)
 	$(PY) -m pawl.doubled table $(NOMINAL) build/doubled/spec/values.csv
-
-# biasgen's deck and the hand decks of the other blocks at the locked corners and the six crossings, and
-# the blocks bench at the architecture's six crossings, in build/crossings; not part of CI. POINTS
-# picks points (tt ss ff or a crossing's name), CROSSINGS_JOBS the ngspice runs at once.
-# crossings-table prints the table of the last results.
-CROSSINGS_JOBS ?= 3
-POINTS ?=
-crossings: $(STAMP)
-	$(PY) -m pawl.crossings run $(POINTS) --jobs $(CROSSINGS_JOBS)
-
-crossings-table: $(STAMP)
-	$(PY) -m pawl.crossings table
 
 # the same bench outside signoff, folders under build/bench
 sim-%: $(STAMP)

@@ -6,12 +6,6 @@
 .param tref625=1.6n tref312=3.2n
 .param vlow=0.665 vmid=0.70 vhigh=0.735
 
-* The ring's full current for the pass device's drop: 0.34 mA in the fastest
-* band (coarse 3, fine 7) at the bottom of the control range at ff with vring
-* at 0.60 V (benches/ring_free.sp), and refrx's output drivers, rounded up.
-.param ifull=0.4m
-.csparam vlow={vlow} ifull={ifull} vdd={vdd}
-
 * reference driver, two inverters of the kit
 .subckt ref_driver a y vdd vss
 Nmn1 b a vss vss nmos_lvt nfin=2 l=21n
@@ -28,10 +22,10 @@ Cw_b b vss {cwire}
 * for the end of the supply ramp, because they would otherwise pull vring
 * below ground before the pass device turns on.
 .subckt ring_load vring run vss
-Vshape shape 0 dc 0.375 pulse(0 1 100n 25p 25p 50p 200p)
+Vshape shape 0 pulse(0 1 100n 25p 25p 50p 200p)
 Bpulse vring vss I = v(run) * 0.32m * v(shape)
 Bring vring vss I = v(run) * v(vring) / 9.7k
-Istep vring vss dc {ifull-0.18m} pwl(0 0 100n 0 110n 0.25m 640n 0.25m 640.1n 0.82m 700n 0.82m 700.1n 0)
+Istep vring vss pwl(0 0 100n 0 110n 0.25m 640n 0.25m 640.1n 0.82m 700n 0.82m 700.1n 0)
 .ends ring_load
 
 * charge pump input, diode-connected pMOS
@@ -40,12 +34,12 @@ Nmp iref iref vdd vdd pmos_lvt nfin=4 l=42n
 .ends pump_diode
 
 * supply: 100 ns ramp, then 0.665, 0.70 and 0.735 V
-Vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd} 200n {vdd} 205n {vlow} 250n {vlow} 255n {vmid}
+Vdd vdd 0 pwl(0 0 100n {vdd} 200n {vdd} 205n {vlow} 250n {vlow} 255n {vmid}
 + 300n {vmid} 305n {vhigh} 350n {vhigh} 355n {vmid})
 
 * trim codes 10, 00, 01, 11, 10 at each reference frequency, through a logic
 * driver's resistance
-Vtrim1 trim1_src 0 dc {vdd} pwl(0 0 100n {vdd} 355n {vdd} 355.02n 0 405n 0 405.02n {vdd}
+Vtrim1 trim1_src 0 pwl(0 0 100n {vdd} 355n {vdd} 355.02n 0 405n 0 405.02n {vdd}
 + 536n {vdd} 536.02n 0 586n 0 586.02n {vdd})
 Vtrim0 trim0_src 0 pwl(0 0 380n 0 380.02n {vdd} 430n {vdd} 430.02n 0
 + 561n 0 561.02n {vdd} 611n {vdd} 611.02n 0)
@@ -69,7 +63,7 @@ Vload vring load 0
 Xload load run 0 ring_load
 
 * ring stall of 1.7 ns from 780 ns, sel and fbp high, the stand-in stopped
-Vrun run 0 dc 1 pwl(0 1 780n 1 780.02n 0 781.7n 0 781.72n 1)
+Vrun run 0 pwl(0 1 780n 1 780.02n 0 781.7n 0 781.72n 1)
 Vsel sel_src 0 pwl(0 0 780n 0 780.02n {vmid} 781.7n {vmid} 781.72n 0)
 Rsel sel_src sel 1k
 Vfbp fbp_src 0 pwl(0 0 780n 0 780.02n 0.58 781.7n 0.58 781.72n 0)
@@ -90,28 +84,6 @@ Rimean imean 0 1k
 Cimean imean 0 10p
 
 .control
-* Set point and headroom (review H1), from operating points with the
-* reference static, trim 10 and the ring stand-in at its mean current. The dc
-* values of the sources serve only these; the transient runs from its own.
-* First at the corner's supply with 0.2 mA drawn (0.18 mA stand-in and
-* 0.02 mA of the step source), then at 0.665 V with the full current. The
-* pass device's drop is vdd less vring, and its gate (drive) must stay
-* clear of ground for the loop to hold vring.
-let istep_full = ifull - 0.18e-3
-alter i.xload.istep dc = 0.02e-3
-op
-let vring_set = v(vring)
-let drive_set = v(xbias.drive)
-echo "RESULT setpoint vdd_v=$&vdd vring_v=$&vring_set drive_v=$&drive_set"
-alter vdd dc = $&vlow
-alter i.xload.istep dc = $&istep_full
-op
-let vring_full = v(vring)
-let drop_full_mv = 1e3*(v(vdd) - v(vring))
-let drive_full = v(xbias.drive)
-let iload_full_ma = 1e3*i(vload)
-echo "RESULT headroom vdd_v=$&vlow vring_v=$&vring_full drop_mv=$&drop_full_mv drive_v=$&drive_full iload_ma=$&iload_full_ma"
-
 save v(vdd) v(vring) v(vmean) v(imean) v(ref) i(vsup) i(vload) i(vpump) v(sel) v(fbp)
 tran 0.5p 790n 0 1p
 rusage totiter

@@ -172,10 +172,7 @@ Cw_loadq loadq 0 {cwire}
 .ic v(xbias.vref)={vref_start} v(xbias.start)={start_start} v(xbias.bias_n)={bias_n_start}
 .ic v(xbias.bias_p)={bias_p_start} v(xbias.mirror)={mirror_start} v(xbias.tail)={tail_start}
 
-* A 10 Gohm shunt on every node gives the operating point at ss and -40 C, where
-* cold nodes held only by off devices left the matrix singular; 100 Gohm was not
-* enough there (make crossings). It is worth under 0.1 nA a node.
-.option method=trap rshunt=1e10
+.option method=trap
 .csparam tref={tref} tr={tr} fast={fast} loop_extra={loop_extra} vhalf={vhalf} vfb={vfb} vsupply={vdd} trim={trim}
 
 .control

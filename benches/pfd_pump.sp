@@ -6,11 +6,9 @@ pfd and charge pump testbench
 .include ../../../circuits/cpump.sp
 .include ../../../circuits/lfilter.sp
 
-* A 10 Gohm shunt on every node gives the operating point at ff and at ss and
-* -40 C, where the cold, floating internal nodes left the matrix singular. 1 Tohm
-* was enough at ff but not at ss and -40 C, and 100 Gohm failed at ss (make
-* crossings). It is worth under 0.1 nA a node.
-.option method=trap rshunt=1e10
+* A 1 Tohm shunt on every node gives the operating point at ff, where the
+* cold, floating internal nodes left the matrix singular. It is worth under 1 pA.
+.option method=trap rshunt=1e12
 
 * stimulus settings, changed per case by the control block
 .param tper=1.6n

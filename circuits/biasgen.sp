@@ -3,16 +3,12 @@
 .subckt biasgen ref sel fbp icp_trim0 icp_trim1 iref itimer vring vdd vss
 
 * self-biased current reference
-* Weak-inversion beta multiplier with a 1:8 pair, about 2.1 uA a branch at tt.
+* Weak-inversion beta multiplier with a 1:8 pair, about 2.3 uA a branch at tt.
 * It runs from vring, because fed from vdd its supply rejection alone moved
-* vring by 0.1% for each 1% of vdd. The degeneration is a resistor in series
-* with a triode nMOS whose gate is on vring, so the branch current is
-* n VT ln 8 / (R_degen + Rmos): about a third of the degeneration does not
-* scale with rscale (see the regulator reference below for why).
+* vring by 0.1% for each 1% of vdd.
 Nmn_ref1 bias_n bias_n vss vss nmos_lvt nfin=2 l=42n
 Nmn_ref8 bias_p bias_n degen vss nmos_lvt nfin=16 l=42n
-R_degen degen degen_mos {20k*rscale}
-Nmn_degen degen_mos vring vss vss nmos_lvt nfin=1 l=84n
+R_degen degen vss {30k*rscale}
 Nmp_ref1 bias_n bias_p vring vdd pmos_lvt nfin=2 l=42n
 Nmp_ref2 bias_p bias_p vring vdd pmos_lvt nfin=2 l=42n
 
@@ -25,35 +21,20 @@ Nmp_sense start bias_p vring vdd pmos_lvt nfin=1 l=42n
 Nmn_leak start vss vss vss nmos_lvt nfin=1 l=42n
 C_start start vss {5f*cscale}
 
-* regulator reference (review H1)
-* vref = Vgs(Nmn_vgs) + Ib R_ptat, where Ib is twice the beta multiplier's
-* branch current, and vring = 1.625 vref through the feedback divider.
-* The set point used to be 1.4 Vgs of a device fed from the beta multiplier,
-* so it followed the threshold and the log of 1/R: 0.49 to 0.65 V over the
-* crossings. Each term here is chosen for one of those:
-* - Temperature: n VT ln 8 is PTAT, and the triode device's resistance rises
-*   with temperature, so Ib R_ptat rises by about as much as Vgs falls (at
-*   tt from -40 to 125 C, Vgs falls by 31 mV and Ib R_ptat rises by 26 mV),
-*   with no bipolar device.
-* - Passives: a Vgs fed from n VT ln 8 / R alone moves by n VT ln 1.5, 10 to
-*   16 mV, over rscale 0.8 to 1.2, which the divider's 1.6 would make 16 to
-*   26 mV. With part of the degeneration in the triode device, Ib moves less
-*   than 1/R, and Ib R_ptat then rises with R while Vgs falls with it, so the
-*   two cancel to within about 10 mV of vring at each process corner.
-* - Process: the set point follows the threshold on purpose, about 0.583 V at
-*   ss, 0.569 V at tt and 0.558 V at ff at their locked corners, which helps
-*   the slow ring, and it stays below 0.605 V at ss so that the pass device
-*   keeps 60 mV at 0.665 V.
-* Resistors set only ratios and a PTAT drop, so the loop needs no trimming;
-* rscale moves the set point through the ratio of R_degen to the triode device.
+* regulator reference, Vgs multiplier
+* Process and temperature move Vgs in opposite directions between ss (125 C)
+* and ff (-40 C), so vref stays near 0.39 V at all three corners. Resistor
+* ratios set vref and vring, and rscale only shifts Vgs by a few mV through the
+* bias current.
 Nmp_vref vref bias_p vring vdd pmos_lvt nfin=4 l=42n
-R_ptat vref vgs_node {16k*rscale}
-Nmn_vgs vgs_node vgs_node vss vss nmos_lvt nfin=4 l=42n
+Nmn_vgs vref vgs_tap vss vss nmos_lvt nfin=4 l=42n
+R_vgs_top vref vgs_tap {115k*rscale}
+R_vgs_bot vgs_tap vss {285k*rscale}
 C_vref vref vss {50f*cscale}
 
 * error amplifier
 * The pMOS mirror load ties the pass gate to vdd, so the gate follows a supply
-* step without help from the loop. The tail carries about 8 uA.
+* step without help from the loop. The tail carries about 9 uA.
 Nmn_tail tail bias_n vss vss nmos_lvt nfin=8 l=42n
 Nmn_fb mirror feedback tail vss nmos_lvt nfin=4 l=42n
 Nmn_in drive vref tail vss nmos_lvt nfin=4 l=42n
@@ -61,7 +42,7 @@ Nmp_mirror mirror mirror vdd vdd pmos_lvt nfin=2 l=42n
 Nmp_load drive mirror vdd vdd pmos_lvt nfin=2 l=42n
 
 * regulator start-up
-* Kick pulls the pass gate low until vring reaches about 0.45 V. Without it, the
+* Kick pulls the pass gate low until vring reaches about 0.42 V. Without it, the
 * loop can sit at vring = 0 with the reference off.
 R_kick vdd kick {1000k*rscale}
 Nmn_kick_sense kick feedback kick_s vss nmos_lvt nfin=1 l=42n
@@ -115,7 +96,7 @@ C_miller drive vring {0.4p*cscale}
 C_decouple vring vss {20p*cscale}
 
 * feedback divider
-R_fb_top vring feedback {125k*rscale}
+R_fb_top vring feedback {100k*rscale}
 R_fb_bot feedback vss {200k*rscale}
 
 * reference clock buffers
@@ -163,10 +144,9 @@ Nmn_sw_timer itimer vdd timer_unit vss nmos_lvt nfin=4 l=21n
 Cw_bias_n bias_n vss {cwire}
 Cw_bias_p bias_p vss {cwire}
 Cw_degen degen vss {cwire}
-Cw_degen_mos degen_mos vss {cwire}
 Cw_start start vss {cwire}
 Cw_vref vref vss {cwire}
-Cw_vgs_node vgs_node vss {cwire}
+Cw_vgs_tap vgs_tap vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_mirror mirror vss {cwire}
 Cw_drive drive vss {cwire}

@@ -57,32 +57,19 @@ def from_signoff():
                    environment=dict(os.environ), jobs=worker_count(1))
 
 
-def standalone(bench, corner, overrides=None, tag=None, options=None):
-    """A run folder under build/ with the same header and cell netlist that signoff would write.
-
-    overrides replace the corner's vdd, temp or parameters in the header, as
-    signoff's --at does, for a run at a crossing; tag names its folder. The
-    passives and the wire load are also set in the environment, as signoff
-    sets them, for the code that reads them there. options, if given, adds a
-    .option line to the header.
-    """
-    overrides = dict(overrides or {})
-    folder = ROOT / "build" / "bench" / bench / (tag or corner)
+def standalone(bench, corner):
+    """A run folder under build/ with the same header and cell netlist that signoff would write."""
+    folder = ROOT / "build" / "bench" / bench / corner
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     header = folder / "header.spice"
-    header.write_text(corners.header(corner, **overrides) + (f".option {options}\n" if options else ""))
+    header.write_text(corners.header(corner))
     netlist = folder / "cells.spice"
     netlist.write_text("".join((CIRCUITS / f"{name}.sp").read_text() for name in LEAVES))
     (folder / ".spiceinit").write_text(corners.spiceinit())
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    params = {**corners.corners()[corner].get("params", {}), **overrides}
-    if overrides:
-        environment |= {"SIGNOFF_RSCALE": str(params["rscale"]), "SIGNOFF_CSCALE": str(params["cscale"]),
-                        "SIGNOFF_CWIRE": str(params["cwire"])}
-    vdd = float(overrides.get("vdd", corners.corners()[corner]["vdd"]))
-    return Setting(corner=corner, vdd=vdd, folder=folder, header=header,
+    return Setting(corner=corner, vdd=corners.corners()[corner]["vdd"], folder=folder, header=header,
                    netlist=netlist, environment=environment, jobs=worker_count(min(4, os.cpu_count() or 1)))
 
 
