@@ -694,6 +694,28 @@ nothing has been mended yet, so ``crossings_run`` stays in ``signoff/pending``.
 - The control range came out under the plan's 0.3 V at three of the four crossings (0.266 to
   0.277 V). That figure gates nothing.
 
+Ring supply set point, first merge
+----------------------------------
+
+A new biasgen set point, a Vgs plus the drop of the beta multiplier's PTAT current across a
+resistor with part of the degeneration in a triode nMOS (H1), was merged and run through
+``.ci/run`` in a fresh clone (commit ea1af80, schematic). Its biasgen decks gave vring 0.570, 0.583
+and 0.558 V at tt, ss and ff, and 0.593 V at ss, -40 C and the passives at 0.8, against 0.651 V
+before. The run was stopped after three failures of rows that were met before, and the merge was
+reverted (commit f33a092), so biasgen is still the 1.4 Vgs reference:
+
+- The blocks bench at ff found no operating point in its reset deck and its pushing deck at -1%
+  ("Transient op failed, timestep too small"), so every blocks row at ff gave no value.
+- The inject bench at ss stopped because vring still moved -0.72 mV over the last two reference
+  periods of its settle deck.
+- At tt the blocks bench was met (bands 1.61 to 7.04 GHz, overlap 63.6%, gain spread 1.33,
+  pushing 0.010 %/%), as was the inject bench. At ss the blocks bench was met (1.55 to
+  6.08 GHz, overlap 51.3%, gain spread 1.70, pushing 0.148 %/%). The loop bench was stopped before
+  its lock runs ended.
+
+The operating points at ff and the settling at ss are to be mended before the set point is
+merged again, and the crossings run with it (``crossings_run`` in ``signoff/pending``).
+
 Pump bench wiring
 -----------------
 
