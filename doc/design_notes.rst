@@ -184,8 +184,8 @@ stays off, and a second switch ties the sampling node to ``dummy`` until the nex
 balance amplifier already holds ``dummy`` at vctrl, so we get the restore voltage without a new
 buffer. A buffer that restored the node every period would add Csample times its offset to every
 period, 0.2 fC or 2 ps of static error for 5 mV, so the restore is used only after a time-out.
-``held`` stays set after the watchdog drops ``cp_en``, and the pump then parks (Hold after the
-watchdog, below), so vctrl is held on the main capacitor. The next window that opens clears it, and the preset clears it too, which also gives it
+``held`` stays set after the watchdog drops ``cp_en``, so vctrl is simply held on the main
+capacitor. The next window that opens clears it, and the preset clears it too, which also gives it
 a defined state at power-up.
 
 With the reference stopped, nothing is committed at all. The error reaches vctrl once, at the first
@@ -247,72 +247,6 @@ open the pump sees only the sampling capacitor, so a 100 ps pull-in pulse moves 
 0.25 V, about as much as it moved vcp before. The moving node costs some gain for large errors: in
 ``benches/pfd_pump.sp`` a 20 ps skew now gives 20.7 ps of charge at tt, against 23.2 ps with vcp
 held by the bench, and 5 ps gives 7.0 against 7.5 ps.
-
-Hold after the watchdog
-~~~~~~~~~~~~~~~~~~~~~~~
-
-Once the watchdog has dropped ``cp_en``, only leakage moves vctrl, and the pump's bias dies with
-the reference. biasgen's switched-capacitor current stops within a few ns, and bias_n, the dn
-source and the balance amplifier's tail go with it, while bias_p stays on Ccomp. In the first cut
-the up source kept about 100 uA running into dummy, which rose to vdd, and the off up and restore
-switches leaked from there into the sampling node. With the reference stopped high no window opens,
-so ``held`` was never set and the commit switch passed that leak straight to vcp.
-
-cpump now parks when ``en`` and ``preset`` are both low, which is the state the watchdog leaves. A
-2-fin pMOS pulls bias_p to vdd, which cuts the up source, and ``parked`` joins ``hold``, so the
-commit switch opens and the sampling node waits on dummy. Only the commit switch's own leakage
-reaches vcp. The preset is left out on purpose. During capture ``cp_en`` is low with the preset on,
-and the balance loop must be settled when the pump comes on: bias_p slews back from vdd at only
-about 1.5 mV/ns on Ccomp, so a source cut through capture would still be off for the first windows.
-With the preset in the condition, the parked state never arises in capture, in the loop bench's
-prep or in the pump bench's preset cases. After a park the balance loop needs some 200 ns with the
-preset on to settle again (a hand estimate from that slew rate, not simulated), so the logic must
-keep the preset on at least that long before it enables the pump again.
-
-``benches/pump_hold.sp`` runs refrx, biasgen with a 3.25 kohm resistor for the ring, cpump and
-lfilter, with the pump's detector inputs held at reset and no window. The preset is released and
-``en`` raised at 40 ns, as at the end of capture. vctrl is held at 0.593 of vdd until the reference
-stops, high or low, after 124 periods at 625 MHz, ``en`` falls 5.4 ns later, and vctrl is read for
-300 ns from there. The drift is the rate over the last 100 ns, and the deck fails a move of 10 mV.
-Schematic:
-
-.. list-table:: ``benches/pump_hold.sp``, vctrl at 0.593 of vdd
-   :header-rows: 1
-
-   * - Corner
-     - cpump
-     - Reference stopped
-     - Largest move in 300 ns (mV)
-     - Drift (mV/us)
-   * - ss
-     - first cut (commit 90ae958)
-     - high, low
-     - 74.4, 74.4
-     - +260, +260
-   * - ss
-     - parked (branch pump, commit 3cc3afc)
-     - high, low
-     - 1.28, 1.28
-     - -4.4, -4.4
-   * - tt
-     - parked (branch pump, commit d526a5b)
-     - high
-     - 0.19
-     - -1.0
-   * - ff
-     - parked (branch pump, commit d526a5b)
-     - high
-     - no operating point
-     - none
-
-Stopped high and stopped low gave the same figures within 0.01 mV, as biasgen's current dies
-either way. Parked at ss, dummy and the sampling node settle at 14 mV, because the dn source still
-leaks with bias_n at 92 mV, and the commit switch's leak across those 0.38 V is the drift. At
--4.4 mV/us vctrl takes about 2.3 us to move 10 mV. The tt and ff runs were made with the reference
-stopped high only. At ff the deck found no operating point, with gmin stepping, source stepping
-and a gmin of 1e-10 alike, so ff has no figure yet, and the trim change of commit d526a5b does not touch this deck, whose detector
-inputs are ideal sources. The whole IP's stopped-reference runs
-(``benches/stopped_reference.sp``) were not repeated with the parked pump.
 
 A missing reference pulse
 -------------------------
@@ -868,32 +802,43 @@ one-fin device, falling as one over the root of the fins, with length not counte
 pessimistic for the long devices, and it is the rule that ``pawl/mismatch.py`` draws with.
 
 The wider switches and drivers load the pfd's outputs more, and the up and dn pulses no longer leave
-the pfd with the same width. We set the up drivers and the trim on ``dn`` and ``dnb`` so that the net
-charge at zero skew stays within 0.5 ps from vlo to vhi at every corner, rather than for equal loads,
-and ``benches/pfd_pump.sp`` fails a zero-skew charge over 0.5 ps. The bench wires the detector to
-the pump as ``circuits/pawl_tune.sp`` does: the detector's up, the reference ahead of fb, drives the
-pump's sink, because the ring slows as vctrl rises. A late fb (positive skew) therefore gives
-negative charge. The bench used to wire it the other way round, and rewired with the same trim the
-mid-range point read 0.52 to 0.62 ps (``doc/failures.rst``, Pump bench wiring), so the trim on
-``dn`` went from n8 + p6 to n7 + p5 fins. With the IP's wiring the pfd's up pulse leaves it 1.0 to
-2.1 ps wider than its dn. Schematic, the earlier columns from the committed bench and pump of
-commit 90ae958, the later ones from branch pump, commit d526a5b:
+the pfd with the same width (up is 1.1 to 2.2 ps narrower). We set the up drivers and the trim on
+``dnb`` so that the net charge at zero skew stays within 0.5 ps from vlo to vhi at every corner,
+rather than for equal loads. ``benches/pfd_pump.sp`` now fails a zero-skew charge over 0.5 ps. The
+figures below are from that bench at each corner (schematic). The earlier columns are the committed
+pump before the change, from the run recorded in ``doc/failures.rst`` and, at ss, rerun:
 
-.. list-table:: Net charge at zero skew (ps of 100 uA), vlo, mid and vhi
+.. list-table:: Net charge at zero skew (ps of 100 uA)
    :header-rows: 1
 
    * - Corner
-     - Detector's up on the source, trim n8 + p6
-     - As in the IP, trim n7 + p5
+     - vlo, earlier
+     - mid, earlier
+     - vhi, earlier
+     - vlo
+     - mid
+     - vhi
    * - tt
-     - -0.27, 0.39, 0.01
-     - -0.28, 0.36, 0.00
+     - 0.19
+     - 0.04
+     - -0.11
+     - -0.28
+     - 0.40
+     - 0.01
    * - ss
-     - -0.25, 0.12, -0.17
-     - -0.23, 0.19, -0.05
+     - 0.34
+     - 0.05
+     - 0.61
+     - -0.25
+     - 0.12
+     - -0.18
    * - ff
-     - -0.10, 0.46, 0.04
-     - -0.22, 0.46, -0.02
+     - -0.15
+     - -0.18
+     - -0.47
+     - -0.11
+     - 0.44
+     - 0.10
 
 The up source now keeps 95 mV at vhi at ss (39 mV before), 117 mV at tt and 132 mV at ff, read 15 to
 35 ps into a long up pulse. The balance amplifier's answer after a pulse, up against dn 50 to 80 ps
@@ -924,7 +869,7 @@ stronger. Each seed reads the up and dn currents 15 to 35 ps into long pulses an
 and net charge at zero skew. The static error is the current spread times the reset width. Each
 seed's run folder, with its draws, is under ``build/mismatch/pump/ss``.
 
-.. list-table:: ``make pump-seeds``, pfd and cpump drawn, ss, vctrl at 0.8 of vdd, schematic, branch pump, commit d526a5b
+.. list-table:: ``make pump-seeds``, pfd and cpump drawn, ss, vctrl at 0.8 of vdd, schematic
    :header-rows: 1
 
    * - Seed
@@ -935,89 +880,86 @@ seed's run folder, with its draws, is under ``build/mismatch/pump/ss``.
      - Static error (ps)
      - Net charge at zero skew (ps)
    * - 1
-     - 111.1
-     - 116.0
-     - -4.3
-     - 15.9
-     - -0.68
-     - -4.41
+     - 106.0
+     - 115.5
+     - -8.6
+     - 15.8
+     - -1.35
+     - 3.00
    * - 2
-     - 95.0
+     - 102.9
      - 104.1
-     - -9.1
-     - 16.1
-     - -1.47
-     - -1.50
-   * - 3
-     - 107.4
-     - 102.7
-     - 4.4
-     - 17.6
-     - 0.78
-     - 5.54
-   * - 4
-     - 91.4
-     - 99.2
-     - -8.1
-     - 16.1
-     - -1.31
-     - -2.75
-   * - 5
-     - 107.1
-     - 117.3
-     - -9.1
-     - 16.5
-     - -1.49
-     - 1.04
-   * - 6
-     - 99.0
-     - 105.4
-     - -6.3
-     - 16.7
-     - -1.04
-     - 2.22
-   * - 7
-     - 103.9
-     - 104.7
-     - -0.7
-     - 17.6
-     - -0.13
-     - 1.84
-   * - 8
-     - 91.1
-     - 92.6
-     - -1.7
-     - 18.2
-     - -0.30
-     - 1.71
-   * - 9
-     - 116.4
-     - 117.9
-     - -1.3
+     - -1.2
      - 16.0
-     - -0.20
-     - 2.66
+     - -0.19
+     - 1.90
+   * - 3
+     - 93.7
+     - 102.5
+     - -9.0
+     - 17.3
+     - -1.55
+     - -3.81
+   * - 4
+     - 105.1
+     - 98.8
+     - 6.1
+     - 16.0
+     - 0.98
+     - 2.90
+   * - 5
+     - 118.2
+     - 116.6
+     - 1.3
+     - 16.3
+     - 0.21
+     - -1.02
+   * - 6
+     - 99.6
+     - 105.4
+     - -5.7
+     - 16.4
+     - -0.93
+     - -3.00
+   * - 7
+     - 100.0
+     - 104.6
+     - -4.5
+     - 17.3
+     - -0.78
+     - -0.14
+   * - 8
+     - 86.6
+     - 92.5
+     - -6.7
+     - 18.1
+     - -1.21
+     - 0.18
+   * - 9
+     - 109.5
+     - 117.8
+     - -7.3
+     - 15.8
+     - -1.15
+     - -3.24
    * - 10
-     - 96.5
-     - 102.4
-     - -6.0
-     - 16.9
-     - -1.01
-     - -0.70
+     - 92.3
+     - 102.3
+     - -10.3
+     - 16.8
+     - -1.72
+     - 0.39
 
-The seeds are drawn on the bench as the IP wires it, the detector's up on the pump's sink. Over the
-ten seeds up against dn is -4.2% on average with 4.4% sigma, and the static error
-has 0.72 ps sigma. The worst seed is 5, at -1.49 ps. The average is the early reading's own
-offset at ss and vhi (-6.8% with no draws), which the loop does not see in full, as the zero-skew
-charge without draws shows. The spread of the net charge at zero skew is much wider, -4.4 to
-+5.5 ps (2.9 ps sigma), because it also carries the pfd's own pulse width mismatch: the
-reset width alone moves from 15.9 to 18.2 ps between seeds. With the old wiring (commit 90ae958)
-the same seeds gave -4.6% with 5.2% sigma, a static error of 0.86 ps sigma (worst -1.72 ps) and a
-zero-skew charge from -3.8 to +3.0 ps. With cpump drawn alone (``python -m pawl.mismatch --corner ss
---blocks cpump``, same seeds, old wiring, not rerun), up against dn was -5.6% with 4.0% sigma, the
-static error had 0.68 ps sigma with the worst seed at -1.89 ps (seed 10), and the net charge at
-zero skew lay between -0.89 and +1.53 ps (0.74 ps sigma). The pump's share of the static error is
-well inside the budget, and the pfd's pulse width mismatch is the larger term.
+Over the ten seeds up against dn is -4.6% on average with 5.2% sigma, and the static error has 0.86
+ps sigma. The worst seed is 10, at -1.72 ps. The average is the early reading's own offset at ss and
+vhi (-6.8% with no draws), which the loop does not see in full, as the zero-skew charge without
+draws shows. The spread of the net charge at zero skew is much wider, -3.8 to +3.0 ps (2.5 ps
+sigma), because it also carries the pfd's own pulse width mismatch: the reset width alone moves from
+15.8 to 18.2 ps between seeds. With cpump drawn alone (``python -m pawl.mismatch --corner ss
+--blocks cpump``, same seeds), up against dn is -5.6% with 4.0% sigma, the static error has 0.68 ps
+sigma with the worst seed at -1.89 ps (seed 10), and the net charge at zero skew lies between -0.89
+and +1.53 ps (0.74 ps sigma). The pump's share of the static error is now well inside the budget,
+and the pfd's pulse width mismatch is the larger term.
 
 The loop bench at tt with the pump as committed (``signoff sim signoff/pawl_tune.toml loop --corner
 tt``, schematic, run in ``build/signoff/pawl_tune.sim.loop``) locks on band (2, 5) with a start
@@ -1048,8 +990,8 @@ loop model's G and the bandwidth rows stay as they were, and lfilter keeps its 4
 tried a pump that holds while it is disabled (``disable`` joined to ``hold``, so that the sampling
 node waits on dummy and nothing is committed while en is low). It gave 0.039 ps at ss whatever the
 latches' start, but the prep of ``benches/stopped_reference.sp`` found no operating point at ff
-with it, so it was taken out again. ``benches/pfd_pump.sp`` at each corner (schematic, wired as in the IP,
-branch pump, commit d526a5b), every check passed:
+with it, so it was taken out again. ``benches/pfd_pump.sp`` at each corner (schematic), every
+check passed:
 
 .. list-table:: ``benches/pfd_pump.sp``, the pump's latches cleared at the start
    :header-rows: 1
@@ -1058,29 +1000,29 @@ branch pump, commit d526a5b), every check passed:
      - tt
      - ss
      - ff
+   * - zero-skew charge at vlo, mid, vhi (ps), each within 0.5
+     - -0.27, 0.39, 0.01
+     - -0.25, 0.12, -0.17
+     - -0.10, 0.46, 0.04
    * - disabled, fast tap off and on (ps), within 0.2
-     - -0.008, -0.008
-     - -0.071, -0.071
-     - -0.001, -0.001
+     - 0.003, 0.003
+     - 0.042, 0.042
+     - 0.015, 0.015
    * - time-out window (ps), within 7.8
-     - 0.028
-     - 0.070
+     - -0.025
      - 0.025
+     - -0.018
    * - sampling node after the time-out restore, against vctrl (mV)
-     - +11.3
-     - +13.5
-     - +9.8
+     - -7.5
+     - -14.4
+     - -5.0
    * - time-out window, then a zero-skew window (ps), within 7.8
-     - 0.09
-     - 0.19
-     - 0.11
+     - 0.08
+     - 0.16
+     - 0.10
 
-The zero-skew charge of the same run is in the table above. With the IP's wiring the time-out
-window's pulse is the detector's dn, which drives the pump's source, so the sampling node rises
-during it and the restore leaves it above vctrl instead of below (-7.5 mV at tt and -14.4 mV at ss
-with the old wiring). In the long time-out case the dummy node, which then carries only the dn
-current, falls by 327 mV at tt, 279 mV at ss and 390 mV at ff before the balance amplifier answers.
-The time-out window followed by a zero-skew window commits about 0.1 ps, against the -5.2 ps at
+The up and dn readings of the bench's current case moved by under 0.2% at ss with the new start.
+The time-out window followed by a zero-skew window now commits about 0.1 ps, against the -5.2 ps at
 ss quoted above, because the skip latch, which came later, throws that second window away as well.
 
 Mismatch: injection spur

@@ -424,21 +424,6 @@ Stopped reference
   their limits. Its new checks were written as ``let watchdog_wrong = t_off < 0``, and in an
   ngspice ``let`` line ``<`` and ``>`` redirect input and output, so the vector was never made and
   the check that read it gave a false FAIL. The checks now use ``lt`` and ``gt``.
-- With the reference stopped high no window opens, so ``held`` stayed low and the commit switch
-  kept the sampling capacitor on vcp after the watchdog. biasgen's current died with the reference,
-  taking bias_n, the dn source and the balance amplifier's tail with it, while bias_p stayed on
-  Ccomp and the up source drove dummy to vdd. The off up and restore switches then leaked into vcp.
-  ``benches/pump_hold.sp`` at ss (cpump of commit 90ae958) moved vctrl 74.4 mV in the 300 ns after
-  cp_en fell, 260 mV/us, stopped high and low alike. cpump now parks while en and preset are both
-  low: bias_p is pulled to vdd and the commit switch is opened through ``hold``. The same deck then
-  gives 1.28 mV, -4.4 mV/us (branch pump, commit 3cc3afc).
-- The first version of ``benches/pump_hold.sp`` stopped at 1.8 ns, at the first falling edge of
-  the reference, with a time step too small. It let the step grow to 20 ps, and with a 5 ps step
-  it ran. The reference was also moved from a behavioural source to two sources handed over
-  through switches in the middle of a phase, which alone did not help.
-- ``benches/pump_hold.sp`` found no operating point at ff (gmin and source stepping failed, also
-  with a gmin of 1e-10), and its first version printed empty figures and no FAIL for that run. The
-  deck now starts every figure it reads at a failing value. The ff hold has no figure.
 
 Select drive and the comparison limit
 -------------------------------------
@@ -719,23 +704,12 @@ merged again, and the crossings run with it (``crossings_run`` in ``signoff/pend
 Pump bench wiring
 -----------------
 
-``benches/pfd_pump.sp`` wired the detector's up to the pump's source inputs. In
+``benches/pfd_pump.sp`` wires the detector's up to the pump's source inputs. In
 ``circuits/pawl_tune.sp`` the detector's up drives the sink, because the ring slows as vctrl rises.
-The bench's zero-skew trim and ``make pump-seeds`` therefore paired the pfd's and cpump's halves the
+The bench's zero-skew trim and ``make pump-seeds`` therefore pair the pfd's and cpump's halves the
 other way round from the IP. Found while the injection-spur seeds were being built, whose own deck
-wires them as the IP does.
-
-- Rewired as the IP, the zero-skew charge at mid-range failed at every corner: 0.58 ps at tt, 0.52
-  ps at ss and 0.62 ps at ff against 0.5 (vlo -0.02, 0.23 and -0.03 ps, vhi 0.20, 0.24 and 0.11
-  ps), with cpump at branch pump, commit 3cc3afc. The pfd's up, now on the sink, left it 1.5 ps
-  wider than its dn at ss. The trim on cpump's ``dn`` input went from n8 + p6 to n7 + p5 fins,
-  which moves the charge by about -0.25 ps at every point (figures in ``doc/design_notes.rst``,
-  Pump matching). A lighter dnb trim moved it the wrong way, and the upb trim tilted it from vlo to
-  vhi.
-- n6 + p5 on ``dn`` centred the charge a little better (worst 0.41 ps, against 0.46 ps), but the
-  bench's preset case from below at ff, fast tap off, then found no operating point (gmin and
-  source stepping failed). It converged with n7 + p5, n6 + p6 and n5 + p5 and with the pump of
-  commit 90ae958, so it is a numerical knife edge rather than a circuit fault. n7 + p5 is kept.
+wires them as the IP does. The bench is not rewired yet and its runs are not repeated
+(``signoff/pending``, pump_bench_wiring).
 
 Select crossings
 ----------------
