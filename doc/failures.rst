@@ -701,6 +701,21 @@ reverted (commit f33a092), so biasgen is still the 1.4 Vgs reference:
 The operating points at ff and the settling at ss are to be mended before the set point is
 merged again, and the crossings run with it (``crossings_run`` in ``signoff/pending``).
 
+Pump hold after the watchdog, first merge
+-----------------------------------------
+
+cpump was given a parked state for the watchdog's stop (en and preset both low): bias_p pulled to
+vdd to cut the up source, and the commit switch opened through hold (H2). With it,
+``benches/pump_hold.sp`` (refrx, biasgen, cpump and lfilter, schematic) moved vctrl 1.28 mV in the
+300 ns after cp_en fell at ss (-4.4 mV/us) and 0.19 mV at tt, against 74.4 mV (+260 mV/us) at ss
+before, and found no operating point at ff. ``benches/pfd_pump.sp`` was rewired as the IP wires
+the detector to the pump, and dn's input trim went from n8 + p6 to n7 + p5 to bring the zero-skew
+charge back within 0.5 ps at mid-range. Merged, this cpump left the blocks bench's reset deck at ff
+without an operating point in two ``.ci/run`` runs in a fresh clone (commits ea1af80 and 35fc190,
+"Transient op failed"), while the same deck with the cpump before the merge ran. The merge was
+reverted with the rewired pump bench, so H2 and the pump bench's wiring stay open
+(``signoff/pending``, pump_bench_wiring and review_pump_hold).
+
 Pump bench wiring
 -----------------
 
