@@ -714,7 +714,8 @@ charge back within 0.5 ps at mid-range. Merged, this cpump left the blocks bench
 without an operating point in two ``.ci/run`` runs in a fresh clone (commits ea1af80 and 35fc190,
 "Transient op failed"), while the same deck with the cpump before the merge ran. The merge was
 reverted with the rewired pump bench, so H2 and the pump bench's wiring stay open
-(``signoff/pending``, pump_bench_wiring and review_pump_hold).
+(``signoff/pending``, pump_bench_wiring and review_pump_hold). ``benches/pump_hold.sp`` stays as
+H2's test, and it fails on the cpump in place.
 
 Pump bench wiring
 -----------------
