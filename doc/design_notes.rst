@@ -2427,7 +2427,7 @@ The loop bench's lock run is now nine tenths of it: 1420, 1307 and 1471 s at tt,
 against 1405 s at tt in CI, while the prep took 66 s (174 s for the 200 ns prep alone on one core
 of this machine) and the ramps 34 s. The three loop benches together take about 77 CPU-minutes,
 the inject benches about 47, so with the blocks benches CI stays near 150 CPU-minutes, far above
-the 90 or so that would leave room for the benches still to come. The budget is still missed
+the 90 or so that would leave room for the benches still to come. The budget was missed then
 (``signoff/pending``, ci_cpu_budget). The lock run is where the time is: 88,000 time points
 at 3.8 Newton iterations each, on some 300 FinFETs. Cutting it needs fewer periods than its rows
 read, a coarser step than its figures allow, or the specification's two-run form (review R7).
@@ -2467,7 +2467,8 @@ CPU-minutes that a 2-core machine allows (ci_cpu_budget), and each loop bench is
 minutes a corner under which the whole-transistor run may stand in place of the two-run form
 (loop_run_time). How much of the rise is the matched stages' extra devices and how much is the
 sharing was not measured: a CI run with one bench a core, or the lock deck alone on a quiet core,
-would tell them apart.
+would tell them apart. With one ngspice a bench, the CI run of 1cdfb79 below took 143
+CPU-minutes, and both items left the pending list.
 
 The worst-case changes add CPU time to the blocks bench only. In a blocks run at tt outside signoff, each
 deck ran alone on its core, so its wall time is its CPU time: the 32 ramps, 5% past each end of
@@ -2487,7 +2488,43 @@ quarter of the cores for each bench, up to 15 ngspice runs shared them, which is
 signoff. A bench's wall time is now about its CPU time, so the inject bench's limit went from 30
 to 40 minutes for its ff run. The clean CI run of commit 90ae958, with nothing else on the machine, took 149
 CPU-minutes: tests 1, blocks 9.1 to 11.6 a corner, inject 11.5 to 18.8, loop 22.9 to 24.8, buffer
-1.7 and logic 0.9. That leaves 1 of the 150 CPU-minutes that CI allows.
+1.7 and logic 0.9. That left 1 of the 150 CPU-minutes that CI allows.
+
+The CI run of commit 1cdfb79 (``.ci/run`` in a fresh clone, 8 cores, one ngspice a bench) took
+143 CPU-minutes and 32 minutes of wall time. Three ngspice runs of a hand crossings driver shared
+the cores for its first 10 minutes and were then stopped, so the figures are close to, but not
+exactly, a run alone. Each figure is the bench's own ``cpu_minutes``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - blocks (CPU-minutes)
+     - 11.1
+     - 8.8
+     - 11.2
+   * - inject (CPU-minutes)
+     - 11.0
+     - 11.0
+     - 19.1
+   * - loop (CPU-minutes)
+     - 22.3
+     - 21.4
+     - 23.5
+   * - buffer (CPU-minutes)
+     - 1.5
+     -
+     -
+   * - logic, no corners (CPU-minutes)
+     - 0.9
+     -
+     -
+
+The tests took about 1 CPU-minute. The loop bench stays under 30 minutes a corner, so the whole
+transistor run stands and the two-run form is not needed, and CI is 7 CPU-minutes under its 150.
 
 The jitter and glitch rows, the flow and four faults are still to come. A fault reruns its row's
 bench at every corner, so every fault must be aimed at a bench that takes a few CPU-minutes a

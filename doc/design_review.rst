@@ -493,4 +493,106 @@ ss and ff (findings G1 to G11), with the same columns.
        figure as in the CI run, the model comparison within 0.08 point
        (``doc/design_notes.rst``, Time step and CPU). The CI run of 439a68a, on the matched
        stages and 8 shared cores, took 245 CPU-minutes, with the loop bench over 30 minutes a
-       corner (*pending*, ci_cpu_budget and loop_run_time).
+       corner (then *pending*, ci_cpu_budget and loop_run_time). With one ngspice a bench the CI
+       run of 1cdfb79 took 143 CPU-minutes and the loop bench 21.4 to 23.5 a corner (H6).
+
+Review of the mismatch and crossings work
+-----------------------------------------
+
+The repairs of G1 to G11 and the mismatch benches were read against the netlists, the benches, the
+RTL and the locked loop's waveform at tt. Findings H1 to H6 follow, with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - vring was 1.4 Vgs of a device fed from the beta multiplier, so it followed the threshold and
+       the log of 1/R: 0.579 to 0.586 V at the locked corners, but 0.49 to 0.65 V at the
+       crossings. At ss with the passives at 0.8 the pass device kept 14 to 24 mV at 0.665 V and
+       vring followed vdd (pushing 0.78 %/%).
+     - major
+     - Not fixed yet. A set point made of a Vgs plus the drop of the beta multiplier's PTAT
+       current across a resistor, with about a third of the degeneration in a triode nMOS so that
+       the drop rises with R as Vgs falls, was built and merged, then reverted: in the CI run of
+       commit ea1af80 the blocks bench at ff found no operating point in two decks and the inject
+       bench at ss stopped on vring's settling (``doc/failures.rst``, Ring supply set point, first
+       merge). *pending*, crossings_run.
+     - biasgen decks of that set point (schematic): vring 0.570, 0.583 and 0.558 V at tt, ss and
+       ff, 0.593 V at ss, -40 C, passives 0.8. Blocks bench in that CI run: met at tt and ss. The
+       crossings table waits for the mended set point.
+   * - H2
+     - With the reference stopped high no window opens and the commit switch kept the sampling
+       capacitor on vcp, while biasgen's current died and the up source drove dummy toward vdd.
+       ``benches/pump_hold.sp`` at ss (cpump of 90ae958, schematic) moved vctrl 74.4 mV in the
+       300 ns after cp_en fell (+260 mV/us), stopped high and low alike.
+     - moderate
+     - Not fixed yet. cpump was given a parked state for the watchdog's stop (en and preset both
+       low): bias_p pulled to vdd, which cuts the up source, and the commit switch opened through
+       hold, while capture kept the balance loop running. With dn's input trim reset for the
+       rewired pump bench, it left the blocks bench's reset deck at ff without an operating point
+       in two CI runs and was reverted (``doc/failures.rst``, Pump hold after the watchdog, first
+       merge). *pending*, review_pump_hold and pump_bench_wiring.
+     - ``benches/pump_hold.sp`` (schematic), with the parked pump: 1.28 mV in 300 ns at ss,
+       -4.4 mV/us, stopped high and low, and 0.19 mV at tt; no operating point at ff. Rewired
+       ``benches/pfd_pump.sp`` with that pump: zero-skew charge within 0.46 ps at vlo, mid and vhi
+       at tt, ss and ff; ``make pump-seeds`` at ss near vhi: worst static error -1.49 ps.
+   * - H3
+     - selgen's sel and selb cross 12.5 ps apart at both ends of the window, so for that time all
+       four select nMOS of mux_stage are on. ``benches/select_crossing.sp`` (emulated lock at tt,
+       commit 33466d6, schematic) shows the cycle that holds the opening at 201.00 ps against
+       199.99 to 200.07 ps, and outp dipping 81 mV at the close. The loop's 201.9 ps is not
+       reproduced within 0.5 ps, and the difference is not traced.
+     - major
+     - Not fixed. sel and selb driven from one latch node (commit 3aab09f) gave -49.1 dBc in the
+       loop bench at tt against -40.8, but opened the window in the other order and closed it
+       59.2 ps after the reference edge against the 60 ps that ``benches/div8_selgen.sp``
+       allows, so it was reverted. A transmission gate across each path's nodes and keepers
+       removed the stretch but sped the ring by 11 to 23%. *pending*, select_crossing.
+     - ``benches/select_crossing.sp``; the spur seeds' deck now takes sel and selb from selgen
+       (``make spur-seeds``, commit 33466d6: worst seed -36.9 dBc, -0.08 ps without draws). The
+       loop's spur in the CI run of 1cdfb79 (schematic): -40.8, -52.1 and -39.0 dBc at tt, ss and
+       ff; the spur seeds in its blocks bench at tt: -36.9 dBc.
+   * - H4
+     - The model read the corner's rscale and cscale unless SIGNOFF_RSCALE and SIGNOFF_CSCALE
+       were both set, so a run with its passives set in the header ran the pump at one scale and
+       took the filter at the other.
+     - moderate
+     - The model reads rscale, cscale and cwire from the header that its decks ran with, and a
+       run whose environment disagrees with that header stops.
+     - ``tests/test_parameters.py`` (a header at 1.2 with the ff corner at 0.8, unequal scales in
+       both orders, a disagreeing environment for each value, garbled and missing headers).
+       Blocks bench at ff with the passives at 1.2 (branch model, circuits of 90ae958, model):
+       bw_max 10.91% with the header's scales read correctly. The cause is vring, 0.555 V
+       against 0.586 V with the passives at 0.8, which slows every band and raises G from 0.352
+       to 0.467 at the worst point (H1).
+   * - H5
+     - A reset in lock loads coarse 2 and its trial fine code at once, while outbuf still lets one
+       or two ring cycles through at the reset band's frequency.
+     - minor
+     - Not fixed. Band outputs held through a reset until the gate had closed passed the logic
+       bench with a reset_in_lock case, but a flop that holds through a reset is unknown in the
+       Icarus reset test's first reset, whose clocks are stopped, and that test fails on any
+       unknown output. *pending*, review_reset_band_hold (``doc/failures.rst``, Logic and its
+       bench).
+     - The glitch bench's rst_n case in lock, when it is built.
+   * - H6
+     - A CI run with 15 ngspice on 8 cores took 245 CPU-minutes, because each bench started
+       cpu_count/4 workers while signoff ran eight benches at once, and a clean run of 90ae958
+       took 149 of the 150 CPU-minutes with the jitter, glitch, flow and fault runs to come.
+     - major
+     - One ngspice a bench under signoff (PAWL_JOBS still sets it by hand). No deck of the
+       inject or blocks bench repeats another with the same circuit and stimulus, so none was
+       dropped (``doc/design_notes.rst``, Time step and CPU). Every fault to come is held to a
+       bench of at most 2 CPU-minutes a corner or to the logic bench. The benches print a line
+       as each stage starts.
+     - ``tests/test_bench.py`` (the worker count under signoff, the progress lines). The CI run
+       of 1cdfb79 on 8 cores took 143 CPU-minutes and 32 minutes: loop 21.4 to 23.5 CPU-minutes
+       a corner, blocks 8.8 to 11.2, inject 11.0 to 19.1, buffer 1.5, logic 0.9, tests about 1.
+       Three hand ngspice runs shared the cores for its first 10 minutes
+       (``doc/design_notes.rst``, Time step and CPU).

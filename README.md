@@ -63,7 +63,7 @@ acquires again.
 
 ## Results
 
-Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit 439a68a. Each row says
+Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit 1cdfb79. Each row says
 which bench made it and whether it comes from the schematic (transistor netlists with ideal
 passives and estimated wire loads) or from the loop model, whose parameters come from the same
 bench's transistor decks at the same corner. The loop bench runs the whole IP on transistors at
@@ -88,26 +88,29 @@ bench's transistor decks at the same corner. The loop bench runs the whole IP on
 | wrong-way corrections, first 10 periods after pump turn-on and after the step | 0 | 0 | 0 | 0 | loop, schematic |
 | supply power of the analog blocks (mW) | 0.388 |  |  | at most 6 | loop, schematic |
 | reference spur (dBc) | -40.8 | -52.1 | -39.0 | at most -35 | loop, schematic |
+| reference spur, worst of 10 mismatch seeds (dBc) | -36.9 |  |  | at most -35 | blocks, model from schematic decks |
 | model against transistors after a 2% step (%) | 6.4 | 4.4 | 8.8 | at most 20 | loop, model and schematic |
 | model's summed error after the step against the transistors' (%) | 9.6 | 5.2 | 19.9 | at most 20 | loop, model and schematic |
 | failed checks of the logic bench | 0 |  |  | 0 | logic, model with pawl_ctrl |
 | unknown outputs after reset | 0 |  |  | 0 | logic, Icarus |
+| clk_out duty cycle over 20 mismatch seeds (%) | 47.92 to 51.41 |  |  | 47 to 53 (stretch) | buffer, schematic |
 
-Every row of the blocks, inject, loop and logic benches is met at every corner. The model's
-summed error after the step at ff, 19.9% against 20%, is met with almost no margin: there the
-model's loop gain is about a quarter higher than the transistors' (`doc/design_notes.rst`, Lock
-runs). The rows whose benches are not built yet (jitter, glitch, the flow) stand in
-`signoff/pending`, with the project's open items. The mismatch rows came later than the CI run
-above and are not in its table. In the blocks bench at tt (standalone, commit e78747e,
-schematic decks) the worst of 10 seeds gives a -36.9 dBc injection spur, and the buffer bench
-(`signoff sim`, commit bec8a90, schematic) gives clk_out's duty cycle between 47.92 and 51.41%
-over 20 seeds (`doc/design_notes.rst`, Mismatch). With one reference pulse missing in lock, vctrl
-moves 3.9 to 8.5 mV against 10 mV at tt and ff from 312.5 to 625 MHz, with at most 7 periods
-outside the 5 ps window and lock held (`benches/stopped_reference.sp`, schematic, hand runs outside
-CI). In the CI run of 439a68a the loop bench's whole-transistor lock run took over 30 minutes a
-corner on shared cores (loop_run_time), and CI took 245 CPU-minutes, over its budget of 150
-(ci_cpu_budget). The power figure covers the analog blocks only, as the logic's power comes from
-the flow, which is not run yet. `doc/design_notes.rst` explains the capture sequence, the model
+Every row of the blocks, inject, loop, buffer and logic benches is met at every corner. The model's
+summed error after the step at ff, 19.9% against 20%, is met with almost no margin. Its cause is
+traced as far as the loop's pump, which gives 47 to 56 uA for the errors of 11 to 19 ps after the
+step where the model's charge curve gives 85 to 95 uA (`doc/design_notes.rst`, Reference step and
+the model). The rows whose benches are not built yet (jitter, glitch, the flow) stand in
+`signoff/pending`, with the project's open items. Among these are three repairs from the last
+review that are not in the design yet: the ring supply's set point still moves over temperature
+and the passives (H1), the pump's hold after the watchdog lets vctrl drift, 74.4 mV in 300 ns at
+ss (H2, `benches/pump_hold.sp`), and selgen's select crossing still stretches the injected cycle
+(H3, `benches/select_crossing.sp`). The first two were built and reverted after a CI run, and the
+attempts are in `doc/failures.rst`. With one reference pulse missing in lock, vctrl moves 3.9 to
+8.5 mV against 10 mV at tt and ff from 312.5 to 625 MHz, with at most 7 periods outside the 5 ps
+window and lock held (`benches/stopped_reference.sp`, schematic, hand runs outside CI). In the CI
+run of 1cdfb79 the loop bench took 21.4 to 23.5 CPU-minutes a corner, and the whole of CI 143
+CPU-minutes and 32 minutes on 8 cores. The power figure covers the analog blocks only, as the
+logic's power comes from the flow, which is not run yet. `doc/design_notes.rst` explains the capture sequence, the model
 and the runs.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
@@ -125,11 +128,14 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list, `
 On a fresh machine:
 
 ```
-make loop     # the whole loop on transistors at tt, through signoff sim
+make loop     # the whole loop on transistors at tt, through signoff sim (about 25 minutes)
 make test     # the unit tests of the measurement code, the model and the reset test
 ```
 
-Both make a Python venv in `.venv` first. `make blocks` and `make inject` run those benches at one
+Both make a Python venv in `.venv` first. The loop bench took 25.9 minutes of wall time (22.3 CPU-minutes)
+at tt in the CI run of 1cdfb79. `make loop` prints a line as each stage of the bench starts (window comparator, bias deck,
+prep, band-search ramps, lock run, model), read from the bench's log, because `signoff sim` prints
+the bench's figures only at its end. `make blocks` and `make inject` run those benches at one
 corner (`CORNER=ss`), `make logic` runs the logic bench, `make lint` checks `rtl/` with Verilator
 and Yosys, `make plots` redraws the plots in `doc/plots/` from the last sign-off run, and `make ci`
 runs `.ci/run`, which installs, tests and runs `signoff run` on every configuration.
