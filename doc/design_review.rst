@@ -523,7 +523,7 @@ RTL and the locked loop's waveform at tt. Findings H1 to H6 follow, with the sam
        commit ea1af80 the blocks bench at ff found no operating point in two decks and the inject
        bench at ss stopped on vring's settling (``doc/failures.rst``, Ring supply set point, first
        merge). *pending*, crossings_run.
-     - biasgen decks of that set point (schematic, commit 93afc2a, not in main): vring 0.570, 0.583 and 0.558 V at tt, ss and
+     - biasgen decks of that set point (schematic, commit 93afc2a, since reverted): vring 0.570, 0.583 and 0.558 V at tt, ss and
        ff, 0.593 V at ss, -40 C, passives 0.8. Blocks bench in that CI run: met at tt and ss. The
        crossings table waits for the mended set point.
    * - H2
@@ -539,7 +539,7 @@ RTL and the locked loop's waveform at tt. Findings H1 to H6 follow, with the sam
        in two CI runs and was reverted (``doc/failures.rst``, Pump hold after the watchdog, first
        merge). *pending*, review_pump_hold and pump_bench_wiring.
      - ``benches/pump_hold.sp`` (schematic), with the parked pump (commits 3cc3afc and d526a5b,
-       not in main): 1.28 mV in 300 ns at ss,
+       since reverted): 1.28 mV in 300 ns at ss,
        -4.4 mV/us, stopped high and low, and 0.19 mV at tt; no operating point at ff. Rewired
        ``benches/pfd_pump.sp`` with that pump: zero-skew charge within 0.46 ps at vlo, mid and vhi
        at tt, ss and ff; ``make pump-seeds`` at ss near vhi: worst static error -1.49 ps.
