@@ -749,19 +749,35 @@ def step_differences(record, loop, folder=None):
     return difference, summed, predicted
 
 
-def model_comparison(setting, record, band, snapshot):
+def step_travel(loop):
+    """The vctrl change that cancels the step's first error, V."""
+    first = (1 / (1 + REFERENCE_STEP) - 1) / FREF_LOOP
+    return -first / model.error_gain(loop)
+
+
+def ring_load_at(setting, code, vctrl, loop):
+    """The ring's capacitance on vctrl from the locked level over the step's travel, from the ring load deck."""
+    travel = step_travel(loop)
+    folder, _ = run_deck(setting, "ring_load", parameters.ring_load_deck(setting, code, vctrl, travel))
+    return parameters.ring_load(folder, travel)
+
+
+def model_comparison(setting, record, code, band, snapshot):
     """The model on the same step, with this bench's own measurements at the locked point.
 
     The model's pump follows the measured charge curve, which gives a long
-    pulse less than its share of charge. model_error_linear_pct is the same
-    comparison with the small-signal currents alone, to show how much of the
-    difference that curve accounts for.
+    pulse less than its share of charge, and its charge spreads over the
+    ring's varactors on vctrl as well as the filter. model_error_linear_pct
+    is the same comparison with the small-signal currents alone, to show how
+    much of the difference that curve accounts for.
     """
     vctrl, reset_width = locked_point(record)
     try:
         source, sink, curve = pump_at(setting, vctrl, reset_width, snapshot)
         resistance, ripple, main, *_ = parameters.filter_values(setting)
         loop = model_loop(record, band, (source, sink, curve), (resistance, ripple, main))
+        load = ring_load_at(setting, code, vctrl, loop)
+        loop = replace(loop, c_ring=load)
         difference, summed, _ = step_differences(record, loop, setting.folder / "loop")
         linear, _ = step_comparison(record, replace(loop, charge_curve=None))
         gain = model.period_gain(loop)
@@ -772,7 +788,8 @@ def model_comparison(setting, record, band, snapshot):
             "model_ring_gain_ghz_per_v": loop.ring_gain / 1e9, "model_ring_freq_ghz": loop.ring_freq / 1e9,
             "model_source_ua": source * 1e6, "model_sink_ua": sink * 1e6,
             "model_charge_100ps_fc": np.interp(100e-12, *curve) * 1e15, "model_r_kohm": resistance / 1e3,
-            "model_c_ripple_ff": ripple * 1e15, "model_c_main_ff": main * 1e15, "model_reset_ps": reset_width * 1e12}
+            "model_c_ripple_ff": ripple * 1e15, "model_c_main_ff": main * 1e15, "model_c_ring_ff": load * 1e15,
+            "model_reset_ps": reset_width * 1e12}
 
 
 # Control range
@@ -945,9 +962,9 @@ def loop(setting):
     if reason:
         print("model_error_pct and model_gain_error_pct left out: the run did not lock before the step", file=sys.stderr)
         return figures
-    progress(setting, "model: pump deck and step comparison")
+    progress(setting, "model: pump and ring load decks, step comparison")
     try:
-        return figures | model_comparison(setting, record, band, snapshot)
+        return figures | model_comparison(setting, record, code, band, snapshot)
     except (BenchError, measure.MeasureError) as problem:
         print(f"model_error_pct and model_gain_error_pct left out: {problem}", file=sys.stderr)
         return figures

@@ -29,6 +29,7 @@ class Loop:
     source_minus_sink: float = 0.0  # pump's source current less its sink current, A
     offset_charge: float | None = None  # net pump charge at zero error, C (None: unequal currents over the reset pulse)
     charge_curve: tuple | None = None   # (errors, charges) of the pump's charge less its zero-error charge (None: linear)
+    c_ring: float = 0.0  # the ring's varactors on vctrl, F
 
 
 # Detector
@@ -99,6 +100,15 @@ def static_error(loop):
 
 # Filter
 
+def main_capacitance(loop):
+    """Capacitance at vctrl: lfilter's main capacitor and the ring's varactors, which sit beside it."""
+    return loop.c_main + loop.c_ring
+
+
+def total_capacitance(loop):
+    return loop.c_ripple + main_capacitance(loop)
+
+
 def filter_settling(loop):
     """(p, phi) of lfilter's ripple pole over one reference period.
 
@@ -107,9 +117,10 @@ def filter_settling(loop):
     missing at vctrl one period later, and phi the share missing on average
     over the period, which is what the ring's period sees.
     """
-    if loop.c_ripple < 0 or loop.c_main <= 0 or loop.r_filter < 0:
-        raise ModelError(f"filter values out of range: R {loop.r_filter}, C {loop.c_ripple}, {loop.c_main}")
-    series = loop.c_ripple * loop.c_main / (loop.c_ripple + loop.c_main)
+    if loop.c_ripple < 0 or loop.c_main <= 0 or loop.c_ring < 0 or loop.r_filter < 0:
+        raise ModelError(f"filter values out of range: R {loop.r_filter}, C {loop.c_ripple}, {loop.c_main}, "
+                         f"ring {loop.c_ring}")
+    series = loop.c_ripple * main_capacitance(loop) / total_capacitance(loop)
     tau = loop.r_filter * series
     if tau == 0:
         return 0.0, 0.0
@@ -120,7 +131,7 @@ def filter_settling(loop):
 
 def period_gain(loop):
     """G, the share of a detector error corrected in one period."""
-    return -error_gain(loop) * loop.icp / (loop.c_ripple + loop.c_main)
+    return -error_gain(loop) * loop.icp / total_capacitance(loop)
 
 
 # Loop transfer functions
@@ -230,7 +241,7 @@ class Tracker:
         """Apply the comparison that ended the last period; return vctrl averaged over the next one."""
         self.pending *= self.p
         if pump_on:
-            kick = loop_charge(self.loop, error_s) / (self.loop.c_ripple + self.loop.c_main)
+            kick = loop_charge(self.loop, error_s) / total_capacitance(self.loop)
             self.settled += kick
             self.pending += kick
 

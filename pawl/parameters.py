@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import cumulative_trapezoid
 
 from pawl import bench, measure, model
 
@@ -310,6 +311,68 @@ def charge_curve(response):
     if np.any(np.diff(charges) <= 0):
         raise ParameterError(f"pump charge does not rise with the error: {np.round(np.array(charges) * 1e15, 3)} fC")
     return errors, charges
+
+
+# Ring load deck
+
+# The pump decks have no ring, but in the loop the ring's varactors sit on vctrl beside Cmain. This deck
+# holds the free ring at the locked vctrl, steps vctrl by the loop's travel and back, and reads the charge
+# that the vctrl source gives at each step. The charge is read at the ring's rising edges, so its ripple
+# drops out, and each side of a step gets a straight line over LOAD_WINDOW, the later one LOAD_GAP after it.
+LOAD_STEPS = (8e-9, 16e-9)
+LOAD_STOP = 21e-9
+LOAD_EDGE = 0.2e-9
+LOAD_WINDOW = 3e-9
+LOAD_GAP = 1e-9
+LOAD_CYCLES = 8
+LOAD_RESIDUAL = 0.05
+LOAD_AGREEMENT = 0.2
+
+
+def ring_load_deck(setting, code, vctrl, travel):
+    """The ring on biasgen's vring, in one band, with vctrl stepped from vctrl by travel and back."""
+    up, down = LOAD_STEPS
+    level = vctrl + travel
+    force = (f"pwl(0 {vctrl:.6g} {up:.6g} {vctrl:.6g} {up + LOAD_EDGE:.6g} {level:.6g} {down:.6g} {level:.6g} "
+             f"{down + LOAD_EDGE:.6g} {vctrl:.6g})")
+    step = bench.step_for(bench.fastest(setting.corner, *code))
+    vectors = "v(fbp) i(Vforce)"
+    return (bench.prologue(setting, f"ring load on vctrl, coarse {code[0]} fine {code[1]}")
+            + bench.ring_stimulus(setting, *code, force)
+            + f".save {vectors}\n"
+            + bench.control(f"tran {step:.6g} {LOAD_STOP:.6g} 0 {step:.6g}", f"load.txt {vectors}"))
+
+
+def ring_load(folder, travel):
+    """The ring's capacitance on vctrl over the travel, F, the mean of the step up and the step down.
+
+    ngspice gives a source's current into its positive node, so the charge
+    that the source pushes into vctrl on a rising step reads negative.
+    """
+    t, (ring, current) = measure.read_wrdata(folder / "load.txt", 2, single_scale=True)
+    edges = measure.cubic_crossings(t, ring, (ring.max() + ring.min()) / 2, "rise")
+    charge = np.interp(edges, t, cumulative_trapezoid(current, t, initial=0))
+    loads = []
+    for when, sign in zip(LOAD_STEPS, (1, -1)):
+        middle = when + LOAD_EDGE / 2
+        fits, residual = [], 0.0
+        for start in (when - LOAD_WINDOW, when + LOAD_GAP):
+            inside = (edges > start) & (edges < start + LOAD_WINDOW)
+            if inside.sum() < LOAD_CYCLES:
+                raise ParameterError(f"the ring in {folder} made {inside.sum()} rising edges from {start * 1e9:.3g} ns, "
+                                     f"fewer than {LOAD_CYCLES}")
+            fit = np.polyfit(edges[inside], charge[inside], 1)
+            residual = max(residual, np.abs(charge[inside] - np.polyval(fit, edges[inside])).max())
+            fits.append(fit)
+        jump = np.polyval(fits[1], middle) - np.polyval(fits[0], middle)
+        if residual > LOAD_RESIDUAL * abs(jump):
+            raise ParameterError(f"the vctrl charge in {folder} strays {residual * 1e15:.4f} fC from a line around the "
+                                 f"step at {when * 1e9:.3g} ns, against a step of {jump * 1e15:.4f} fC")
+        loads.append(-jump / (sign * travel))
+    if min(loads) <= 0 or abs(loads[0] - loads[1]) > LOAD_AGREEMENT * np.mean(loads):
+        raise ParameterError(f"the ring's load on vctrl reads {loads[0] * 1e15:.2f} fF on the step up and "
+                             f"{loads[1] * 1e15:.2f} fF on the step down")
+    return float(np.mean(loads))
 
 
 # Filter

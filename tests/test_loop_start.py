@@ -275,9 +275,60 @@ def test_the_loop_bench_prints_the_gain_figure_beside_the_peak_figure(tmp_path, 
     (tmp_path / "loop").mkdir()
     monkeypatch.setattr(bench, "pump_at", lambda *_: (100e-6, 100e-6, ((-1e-10, 0.0, 1e-10), (-1e-14, 0.0, 1e-14))))
     monkeypatch.setattr(parameters, "filter_values", lambda _: (5e3, 30e-15, 350e-15, 1.0, 1.0))
-    figures = bench.model_comparison(setting, record, curved_band(), {})
+    monkeypatch.setattr(bench, "ring_load_at", lambda *_: 0.0)
+    figures = bench.model_comparison(setting, record, (3, 0), curved_band(), {})
     assert figures["model_gain_error_pct"] < 5
     assert "model_error_pct" in figures
+
+
+def test_the_model_comparison_spreads_the_charge_over_the_rings_varactors(tmp_path, monkeypatch):
+    from dataclasses import replace
+
+    from pawl import model, parameters
+
+    # a record made by the bench's own loop with 20 fF of varactors beside its 350 fF
+    curve = ((-1e-10, 0.0, 1e-10), (-1e-14, 0.0, 1e-14))
+    built = bench.model_loop(model_record(a_loop()), curved_band(), (100e-6, 100e-6, curve), FILTER)
+    record = model_record(replace(built, c_ring=20e-15))
+    setting = bench.Setting(corner="tt", vdd=0.7, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n")
+    (tmp_path / "loop").mkdir()
+    monkeypatch.setattr(bench, "pump_at", lambda *_: (100e-6, 100e-6, curve))
+    monkeypatch.setattr(parameters, "filter_values", lambda _: FILTER + (1.0, 1.0))
+    calls = []
+
+    def load(setting, code, vctrl, loop):
+        calls.append((code, vctrl, bench.step_travel(loop)))
+        return 20e-15
+
+    monkeypatch.setattr(bench, "ring_load_at", load)
+    figures = bench.model_comparison(setting, record, (3, 0), curved_band(), {})
+    assert figures["model_c_ring_ff"] == pytest.approx(20)
+    assert figures["model_gain_error_pct"] < 1e-6
+    assert figures["model_g"] == pytest.approx(model.period_gain(built) * 380 / 400, rel=1e-9)
+    # the step's travel cancels its first error, 32.65 ps, at the band's gain at 0.35 V
+    code, vctrl, travel = calls[0]
+    assert code == (3, 0) and vctrl == pytest.approx(0.35)
+    assert travel == pytest.approx(-(1.6e-9 / 0.98 - 1.6e-9) / model.error_gain(built), rel=1e-9)
+    # without the varactors the same record reads the model's gain 400 / 380 high
+    monkeypatch.setattr(bench, "ring_load_at", lambda *_: 0.0)
+    assert bench.model_comparison(setting, record, (3, 0), curved_band(), {})["model_gain_error_pct"] > 4
+
+
+def test_a_ring_load_deck_that_fails_leaves_the_model_figures_out(tmp_path, monkeypatch):
+    from pawl import parameters
+
+    record = model_record(a_loop())
+    setting = bench.Setting(corner="tt", vdd=0.7, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n")
+    (tmp_path / "loop").mkdir()
+    monkeypatch.setattr(bench, "pump_at", lambda *_: (100e-6, 100e-6, ((-1e-10, 0.0, 1e-10), (-1e-14, 0.0, 1e-14))))
+    monkeypatch.setattr(parameters, "filter_values", lambda _: (5e3, 30e-15, 350e-15, 1.0, 1.0))
+
+    def stopped(*_):
+        raise parameters.ParameterError("the ring's load on vctrl reads 25 fF on the step up and 12 fF on the step down")
+
+    monkeypatch.setattr(bench, "ring_load_at", stopped)
+    with pytest.raises(bench.BenchError, match="step down"):
+        bench.model_comparison(setting, record, (3, 0), curved_band(), {})
 
 
 def test_a_record_with_a_missing_error_after_the_step_gives_no_gain_figure(tmp_path):

@@ -35,6 +35,23 @@ def test_period_gain_of_the_architecture_example():
     assert model.period_gain(loop) == pytest.approx(0.32 * 100e-6 / (380e-15 * FREF), rel=1e-12)
 
 
+def test_the_rings_varactors_add_to_the_main_capacitor():
+    # 20 fF of varactors on 350 fF at vctrl and 30 fF at vcp: G falls by 380 / 400
+    loop = Loop(fref=FREF, ring_gain=-1.6e9, ring_freq=5e9, icp=100e-6, r_filter=5e3, c_ripple=30e-15,
+                c_main=350e-15, reset_width=20e-12)
+    loaded = replace(loop, c_ring=20e-15)
+    assert model.period_gain(loaded) == pytest.approx(model.period_gain(loop) * 380 / 400, rel=1e-12)
+    # the ripple pole takes 30 fF in series with 370 fF
+    same = replace(loop, c_main=370e-15)
+    assert model.filter_settling(loaded) == pytest.approx(model.filter_settling(same), rel=1e-12)
+    assert model.step_errors(loaded, 12, -0.02) == pytest.approx(model.step_errors(same, 12, -0.02), rel=1e-12)
+
+
+def test_a_negative_ring_load_fails():
+    with pytest.raises(ModelError, match="ring"):
+        model.filter_settling(replace(loop_with_gain(0.25, c_ripple=30e-15), c_ring=-1e-15))
+
+
 def test_a_ring_that_speeds_up_with_vctrl_has_negative_gain():
     loop = loop_with_gain(0.25)
     flipped = replace(loop, ring_gain=-loop.ring_gain)

@@ -205,6 +205,58 @@ def test_bias_levels_with_a_missing_measure_fail(cell_setting):
         parameters.bias_levels(cell_setting, text, True)
 
 
+# Ring load on vctrl
+
+def ring_load_run(tmp_path, load, travel=30e-3, down_load=None, stop_at=None):
+    """A free ring at 5 GHz whose vctrl source feeds `load` on each step, under a large ripple current and a leak."""
+    t = np.arange(0, parameters.LOAD_STOP, 0.5e-12)
+    ring = 0.3 + 0.3 * np.sin(2 * np.pi * 5e9 * t)
+    if stop_at is not None:
+        ring[t > stop_at] = 0.0
+    level = np.interp(t, [0, parameters.LOAD_STEPS[0], parameters.LOAD_STEPS[0] + parameters.LOAD_EDGE,
+                          parameters.LOAD_STEPS[1], parameters.LOAD_STEPS[1] + parameters.LOAD_EDGE],
+                      [0.0, 0.0, travel, travel, 0.0])
+    slope = np.gradient(level, t)
+    capacitance = np.where(t < parameters.LOAD_STEPS[1] - 1e-9, load, load if down_load is None else down_load)
+    # the source's current flows into its positive node, against the charge it gives vctrl
+    current = -capacitance * slope + 40e-6 * np.sin(2 * np.pi * 5e9 * t + 0.7) - 2e-9
+    return write_wrdata(tmp_path / "load.txt", t, ring, current)
+
+
+def test_ring_load_of_a_known_capacitor(tmp_path):
+    ring_load_run(tmp_path, 25e-15)
+    assert parameters.ring_load(tmp_path, 30e-3) == pytest.approx(25e-15, rel=0.01)
+
+
+def test_ring_load_fails_when_the_steps_disagree(tmp_path):
+    ring_load_run(tmp_path, 25e-15, down_load=15e-15)
+    with pytest.raises(ParameterError, match="step down"):
+        parameters.ring_load(tmp_path, 30e-3)
+
+
+def test_ring_load_fails_when_the_ring_stops(tmp_path):
+    ring_load_run(tmp_path, 25e-15, stop_at=parameters.LOAD_STEPS[1])
+    with pytest.raises(ParameterError, match="rising edges"):
+        parameters.ring_load(tmp_path, 30e-3)
+
+
+def test_ring_load_with_a_missing_or_short_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        parameters.ring_load(tmp_path, 30e-3)
+    write_wrdata(tmp_path / "load.txt", [0.0, 1e-12], [0.0, 0.1])
+    with pytest.raises(MeasureError):
+        parameters.ring_load(tmp_path, 30e-3)
+
+
+def test_ring_load_deck_steps_vctrl_by_the_travel_and_back(tmp_path):
+    setting = bench.Setting(corner="ff", vdd=0.735, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n")
+    deck = parameters.ring_load_deck(setting, (2, 5), 0.489, 0.0275)
+    force = next(line for line in deck.splitlines() if line.startswith("Vforce"))
+    assert "0 0.489 8e-09 0.489 8.2e-09 0.5165 1.6e-08 0.5165 1.62e-08 0.489" in force
+    assert "Vc0 c0_driver 0 dc {0*vdd}" in deck and "Vf2 f2_driver 0 dc {1*vdd}" in deck
+    assert "wrdata load.txt v(fbp) i(Vforce)" in deck
+
+
 # Filter
 
 @pytest.mark.parametrize("text, value", [("5k", 5e3), ("30f", 30e-15), ("350f", 350e-15), ("1.5meg", 1.5e6),
