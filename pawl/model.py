@@ -78,9 +78,11 @@ def loop_charge(loop, error_s):
     """Net charge of one comparison for a loop, from its measured pump response where it has one.
 
     The pump decks show that the switches' own edges, not the currents over
-    the reset pulse alone, set the charge at zero error, and that a large
-    error gets less than its share of charge, because each pulse lifts the
-    ripple capacitor and the pump loses headroom.
+    the reset pulse alone, set the charge at zero error, that a large error
+    gets less than its share of charge, because each pulse lifts the ripple
+    capacitor and the pump loses headroom, and that an error of a few ps gets
+    more, because the pfd's reset pulses are runts that the lead turns into a
+    full pulse on one side and cuts short on the other.
     """
     source, sink = pump_currents(loop)
     if loop.offset_charge is None and loop.charge_curve is None:

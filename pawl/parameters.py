@@ -25,11 +25,14 @@ BIAS_CHECK = 4
 BIAS_DRIFT = 1e-3
 
 # pump decks, one comparison a reference period, its error in seconds
+# The curve's errors under SMALL are there because a small lead turns the leading side's reset
+# runt into a full pulse and shortens the other side's, which gives them more than their share of charge.
 SMALL = 10e-12
 LEVEL_ERRORS = (0.0, SMALL, -SMALL, 0.0)
-CURVE_ERRORS = (0.0, SMALL, -SMALL, 30e-12, -30e-12, 100e-12, -100e-12, 0.0)
+CURVE_ERRORS = (0.0, SMALL, -SMALL, 1.5e-12, -1.5e-12, 3e-12, -3e-12, 5e-12, -5e-12, 30e-12, -30e-12, 100e-12,
+                -100e-12, 0.0)
 PUMP_STEP = 2e-12
-STATE_EDGE = 10e-12
+WINDOW_EDGE = 10e-12
 WINDOW_LEAD = 100e-12
 WINDOW_TAIL = 30e-12
 
@@ -53,9 +56,15 @@ def pwl(points):
 
 
 def pulses(starts, width, edge=20e-12):
-    """Points of a 0-to-vdd pulse train, each pulse `width` long between its edges' midpoints."""
+    """Points of a 0-to-vdd pulse train, each pulse `width` long between its edges' midpoints.
+
+    A pulse no longer than its edges would put the pwl's time points out of
+    order, which ngspice only warns about, so it fails here.
+    """
     points = [(0, 0)]
     for start, length in zip(starts, np.broadcast_to(width, len(starts))):
+        if length <= edge:
+            raise ParameterError(f"a pulse of {length * 1e12:.3f} ps is no longer than its {edge * 1e12:.3g} ps edges")
         points += [(start - edge / 2, 0), (start + edge / 2, "{vdd}"), (start + length - edge / 2, "{vdd}"),
                    (start + length + edge / 2, 0)]
     return points
@@ -210,12 +219,11 @@ def reset_width(folder, vdd, starts):
 # Pump deck
 
 def pump_deck(setting, fref, level, width, snapshot, errors):
-    """biasgen under the reference, started from its settled snapshot, and cpump into lfilter from level.
+    """biasgen under the reference, started from its settled snapshot, and the pfd and cpump into lfilter from level.
 
-    The pump's inputs come from the pfd's own output pairs, driven by pulses
-    as the pfd's states would be: the side that comparison's error favours
-    rises that much early, and both fall one reset width after the later
-    edge. A positive error is a fast ring, which turns on the source.
+    The pfd compares two matched drivers, as in the reset deck, with fb
+    leading by each comparison's error, so it makes its own reset pulses as
+    in the loop. A positive error is a fast ring, which turns on the source.
 
     The filter is held at level through the operating point and released
     half a period before the first comparison. We let the pump drive the
@@ -227,16 +235,17 @@ def pump_deck(setting, fref, level, width, snapshot, errors):
     stop = times[-1] + period / 2 + 20e-12
     release = times[0] - 0.6 * period
     lines = reference(fref)
-    for side, (starts, widths) in state_pulses(times, errors, width).items():
-        lines += driven(side, pulses(starts, widths, STATE_EDGE), f"{side}_state")
+    references, feedback = detector_edges(times, errors)
+    lines += driven("pfd_ref", pulses(references, period / 2), "ref")
+    lines += driven("pfd_fb", pulses(feedback, period / 2), "fb")
     # win as selgen opens it, from half a 5 GHz cycle before the earlier edge to past the
     # reset, so the charge is held on cpump's sampling capacitor and committed after it
     opens = [time - abs(error) - WINDOW_LEAD for time, error in zip(times, errors)]
     lines += driven("win", pulses(opens, [2 * abs(error) + WINDOW_LEAD + width + WINDOW_TAIL for error in errors],
-                                  STATE_EDGE), "win")
-    lines += ["Xsource_out source_state source sourceb vdd 0 pfd_outpair",
-              "Xsink_out sink_state sink sinkb vdd 0 pfd_outpair",
-              "Xpump source sourceb sink sinkb iref vdd 0 0 win 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
+                                  WINDOW_EDGE), "win")
+    # the pfd's dn, a fast ring, drives the pump's source, as in pawl_tune
+    lines += ["Xpfd ref fb win vdd 0 up upb dn dnb in_window vdd 0 pfd",
+              "Xpump dn dnb up upb iref vdd 0 0 win 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
               "Xfilter vcp vctrl 0 lfilter",
               "Cw_vcp vcp 0 {cwire}",
               "Cw_vctrl vctrl 0 {cwire}",
@@ -246,7 +255,7 @@ def pump_deck(setting, fref, level, width, snapshot, errors):
               "Shold_ctrl hold vctrl release 0 hold_switch",
               ".model hold_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12",
               ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in snapshot.items())
-              + " v(refp)=0 v(refn)=0.58 " + f"v(xrefrx.refb)={setting.vdd}",
+              + " v(refp)=0 v(refn)=0.58 " + f"v(xrefrx.refb)={setting.vdd} v(xpfd.up_state)=0 v(xpfd.dn_state)=0",
               ".option gmin=1e-10 rshunt=1e9"]
     vectors = "v(vcp) v(vctrl)"
     return (bench.prologue(setting, f"pump charge at {fref / 1e6:g} MHz from vctrl {level:.3f} V")
@@ -255,13 +264,9 @@ def pump_deck(setting, fref, level, width, snapshot, errors):
             + bench.control(f"tran {PUMP_STEP:.3g} {stop:.9g} 0 {PUMP_STEP:.3g}", f"pump.txt {vectors}")), times
 
 
-def state_pulses(times, errors, width):
-    """{side: (starts, widths)} of the pfd states for comparisons at times with the given errors."""
-    result = {}
-    for side, sign in (("source", 1), ("sink", -1)):
-        early = [max(sign * error, 0.0) for error in errors]
-        result[side] = ([time - lead for time, lead in zip(times, early)], [width + lead for lead in early])
-    return result
+def detector_edges(times, errors):
+    """(ref, fb) rising edges of the pfd's drivers for comparisons at times; a positive error brings fb early."""
+    return list(times), [time - error for time, error in zip(times, errors)]
 
 
 def period_charges(folder, fref, times, capacitors):

@@ -76,10 +76,34 @@ def test_baseline_drift_cancels(tmp_path):
     assert source == pytest.approx(100e-6) and sink == pytest.approx(100e-6)
 
 
-def test_positive_error_leads_with_the_source():
-    pulses = parameters.state_pulses([1e-9], [30e-12], 15e-12)
-    assert pulses["source"] == ([pytest.approx(0.97e-9)], [pytest.approx(45e-12)])
-    assert pulses["sink"] == ([pytest.approx(1e-9)], [pytest.approx(15e-12)])
+def test_positive_error_brings_fb_early():
+    references, feedback = parameters.detector_edges([1e-9, 2.6e-9], [30e-12, -10e-12])
+    assert references == [1e-9, 2.6e-9]
+    assert feedback == [pytest.approx(0.97e-9), pytest.approx(2.61e-9)]
+
+
+def test_the_pump_deck_drives_the_pfd_and_its_dn_turns_on_the_source(cell_setting):
+    cell_setting.vdd = 0.735
+    deck, times = parameters.pump_deck(cell_setting, FREF, 0.45, 9.3e-12, {"vring": 0.58}, (0.0, 30e-12, 0.0))
+    assert "Xpfd ref fb win vdd 0 up upb dn dnb in_window vdd 0 pfd" in deck
+    assert "Xpump dn dnb up upb iref" in deck
+    assert "pfd_outpair" not in deck
+    # fb's second pulse rises 30 ps ahead of ref's, both from 20 ps edges
+    def rises(name):
+        words = next(line for line in deck.splitlines() if line.startswith(f"V{name} ")).split()[3:]
+        times = [float(word.removeprefix("pwl(")) for word in words[::2]]
+        return [(times[1 + 4 * index] + times[2 + 4 * index]) / 2 for index in range(3)]
+
+    assert np.subtract(rises("pfd_ref"), rises("pfd_fb")) == pytest.approx([0.0, 30e-12, 0.0], abs=1e-15)
+    assert len(times) == 3
+
+
+@pytest.mark.parametrize("width", [9.3e-12, 10e-12])
+def test_a_pulse_no_longer_than_its_edges_fails(width):
+    # at ff the old pump deck's 9.3 ps reset pulses with 10 ps edges gave a pwl running back in time
+    with pytest.raises(ParameterError, match="edges"):
+        parameters.pulses([1e-9], width, 10e-12)
+    assert len(parameters.pulses([1e-9], 10.1e-12, 10e-12)) == 5
 
 
 def test_swapped_pump_sign_fails():
