@@ -79,7 +79,8 @@ Xlp312_bias refp312 vdd 0 load_inverter fins=4
 * The ring taps get edges of roughly an eighth of the period from the node
 * capacitance, and carry the other readers of fbp/fbn (div8, selgen, pfd).
 * oe starts high for 2 ns, then its period is five clock periods plus a
-* fraction, so each toggle lands at a new phase of the ring clock.
+* fraction, so each toggle lands at a new phase of the ring clock. Each
+* gate output carries bandhold's nfin=1 enable inverter, as in the IP.
 
 * outbuf at 2.5 GHz, seven oe phases
 Vckp25 ckp25 0 pulse(0 {vdd} 100p 20p 20p {t25/2-20p} {t25})
@@ -88,7 +89,9 @@ Xdrvp25 ckn25 inp25 vring 0 ring_driver cnode=4f
 Xdrvn25 ckp25 inn25 vring 0 ring_driver cnode=4f
 Voe25 oesrc25 0 pulse(0 {vdd} 2n 20p 20p {2.5*t25} {5*t25+t25/7})
 Xoe25 oesrc25 oe25 vdd 0 logic_inverter
-Xoutbuf25 inp25 inn25 oe25 clk25 vdd_o25 0 outbuf
+Xoutbuf25 inp25 inn25 oe25 clk25 gate25 vdd_o25 0 outbuf
+Xgate25 gate25 vdd 0 load_inverter fins=1
+Cw_gate25 gate25 0 {cwire}
 Cload25 clk25 0 10f
 Xlp25_a inp25 vdd 0 load_inverter
 Xlp25_b inp25 vdd 0 load_inverter
@@ -104,7 +107,9 @@ Xdrvp50 ckn50 inp50 vring 0 ring_driver cnode=2f
 Xdrvn50 ckp50 inn50 vring 0 ring_driver cnode=2f
 Voe50 oesrc50 0 pulse(0 {vdd} 2n 20p 20p {2.5*t50} {5*t50+t50/11})
 Xoe50 oesrc50 oe50 vdd 0 logic_inverter
-Xoutbuf50 inp50 inn50 oe50 clk50 vdd_o50 0 outbuf
+Xoutbuf50 inp50 inn50 oe50 clk50 gate50 vdd_o50 0 outbuf
+Xgate50 gate50 vdd 0 load_inverter fins=1
+Cw_gate50 gate50 0 {cwire}
 Cload50 clk50 0 10f
 Xlp50_a inp50 vdd 0 load_inverter
 Xlp50_b inp50 vdd 0 load_inverter
@@ -120,7 +125,9 @@ Xdrvp65 ckn65 inp65 vring 0 ring_driver cnode=1.5f
 Xdrvn65 ckp65 inn65 vring 0 ring_driver cnode=1.5f
 Voe65 oesrc65 0 pulse(0 {vdd} 2n 20p 20p {2.5*t65} {5*t65+t65/13})
 Xoe65 oesrc65 oe65 vdd 0 logic_inverter
-Xoutbuf65 inp65 inn65 oe65 clk65 vdd_o65 0 outbuf
+Xoutbuf65 inp65 inn65 oe65 clk65 gate65 vdd_o65 0 outbuf
+Xgate65 gate65 vdd 0 load_inverter fins=1
+Cw_gate65 gate65 0 {cwire}
 Cload65 clk65 0 10f
 Xlp65_a inp65 vdd 0 load_inverter
 Xlp65_b inp65 vdd 0 load_inverter

@@ -16,6 +16,7 @@ reference stopped low or high, or one reference pulse missing, in lock; whole IP
 .include ../../../circuits/lfilter.sp
 .include ../../../circuits/biasgen.sp
 .include ../../../circuits/outbuf.sp
+.include ../../../circuits/bandhold.sp
 .include ../../../circuits/ring.sp
 .include ../../../circuits/pawl_tune.sp
 
@@ -188,6 +189,13 @@ Shold_vcp xip.vcp hold_vctrl release 0 bench_switch
 .ic v(cp_en)=0 v(inj_en)={vdd*lock} v(preset)=0 v(fast)=0 v(oe)={vdd}
 .ic v(icp_trim0)=0 v(icp_trim1)={vdd}
 .ic v(c0)={vdd*c0bit} v(c1)={vdd*c1bit} v(f0)={vdd*f0bit} v(f1)={vdd*f1bit} v(f2)={vdd*f2bit}
+* oe is high from the start, so bandhold's latches hold and start on the codes
+.ic v(xip.xhold.c0_pass)={vdd*c0bit} v(xip.xhold.c0_b)={vdd*(1-c0bit)} v(xip.xhold.c0_keep)={vdd*c0bit}
+.ic v(xip.xhold.c1_pass)={vdd*c1bit} v(xip.xhold.c1_b)={vdd*(1-c1bit)} v(xip.xhold.c1_keep)={vdd*c1bit}
+.ic v(xip.xhold.f0_pass)={vdd*f0bit} v(xip.xhold.f0_b)={vdd*(1-f0bit)} v(xip.xhold.f0_keep)={vdd*f0bit}
+.ic v(xip.xhold.f1_pass)={vdd*f1bit} v(xip.xhold.f1_b)={vdd*(1-f1bit)} v(xip.xhold.f1_keep)={vdd*f1bit}
+.ic v(xip.xhold.f2_pass)={vdd*f2bit} v(xip.xhold.f2_b)={vdd*(1-f2bit)} v(xip.xhold.f2_keep)={vdd*f2bit}
+.ic v(xip.c0_ring)={vdd*c0bit} v(xip.c1_ring)={vdd*c1bit} v(xip.f0_ring)={vdd*f0bit} v(xip.f1_ring)={vdd*f1bit} v(xip.f2_ring)={vdd*f2bit}
 
 .endif
 

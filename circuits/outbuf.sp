@@ -1,6 +1,6 @@
 * outbuf: ring tap to single-ended clk_out with a glitch-free output enable
 
-.subckt outbuf inp inn oe clk_out vdd vss
+.subckt outbuf inp inn oe clk_out en vdd vss
 
 * input inverters, one nfin=2 pair on each ring node
 * The ring swings only to vring, so these inverters switch late on a rising
@@ -70,7 +70,8 @@ Nmp_t6 hold ckn holdf vdd pmos_lvt nfin=1 l=21n
 
 * enable delay
 * The latch opens on the same falling edge that the gate sees, so two more
-* inverters hold back the enable until ckp is well low at the gate.
+* inverters hold back the enable until ckp is well low at the gate. en is
+* also a port, so that bandhold keeps the band codes while the gate is open.
 Nmn_d1 enb holdb vss vss nmos_lvt nfin=1 l=21n
 Nmp_d1 enb holdb vdd vdd pmos_lvt nfin=1 l=21n
 Nmn_d2 en enb vss vss nmos_lvt nfin=1 l=21n

@@ -20,7 +20,8 @@ from pawl import lockrun, logic, measure, model, parameters, spur_mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
-LEAVES = ["refrx", "varload", "delay_stage", "mux_stage", "div8", "selgen", "pfd", "cpump", "lfilter", "biasgen", "outbuf"]
+LEAVES = ["refrx", "varload", "delay_stage", "mux_stage", "div8", "selgen", "pfd", "cpump", "lfilter", "biasgen", "outbuf",
+          "bandhold"]
 LEVELS = ["ring", "pawl_tune"]
 
 FREF_LOOP = 625e6
@@ -166,7 +167,23 @@ def top(setting, fref, controls, vctrl=None, start=None):
         lines.append(f"Vforce vctrl 0 {vctrl}")
     if start:
         lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in start.items()))
+    oe = controls.get("oe", 0)
+    if oe[0][1] if isinstance(oe, list) else oe:
+        # With the output gate open from the start, bandhold's latches hold at dc
+        # and would keep whichever band the operating point found.
+        lines.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in held_band(setting, controls).items()))
     return "\n".join(lines) + "\n"
+
+
+def held_band(setting, controls):
+    """bandhold's latch and ring nets holding the first level of each code pin."""
+    levels = {}
+    for pin in ("c0", "c1", "f0", "f1", "f2"):
+        level = controls.get(pin, 0)
+        high = (level[0][1] if isinstance(level, list) else level) * setting.vdd
+        levels |= {f"xip.xhold.{pin}_pass": high, f"xip.xhold.{pin}_b": setting.vdd - high,
+                   f"xip.xhold.{pin}_keep": high, f"xip.{pin}_ring": high}
+    return levels
 
 
 def driver(level):

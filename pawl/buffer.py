@@ -43,7 +43,11 @@ def buffer_lines(setting, code=CODE, vctrl=VCTRL):
              "Rref ref_source ref_in 50",
              "Xrefrx ref_in refp refn vring vdd 0 refrx",
              "Xring refp refn sel selb vctrl c0 c1 f0 f1 f2 fbp fbn vring vdd 0 ring",
-             "Xout fbp fbn oe clk_out vdd 0 outbuf",
+             "Xout fbp fbn oe clk_out gate_open vdd 0 outbuf",
+             # bandhold's enable input on the gate
+             "Nmn_bandhold_gate bandhold_gate gate_open 0 0 nmos_lvt nfin=1 l=21n",
+             "Nmp_bandhold_gate bandhold_gate gate_open vdd vdd pmos_lvt nfin=1 l=21n",
+             "Cw_bandhold_gate bandhold_gate 0 {cwire}",
              "Cload clk_out 0 10f",
              "Rsel sel 0 1k", "Rselb selb vdd 1k", "Roe oe vdd 1k"]
     for pin, level in bench.code_pins(*code).items():
@@ -55,7 +59,7 @@ def buffer_lines(setting, code=CODE, vctrl=VCTRL):
             lines += [f"Nmn_{name}_{node} {name}_{node} {node} 0 0 nmos_lvt nfin=2 l=21n",
                       f"Nmp_{name}_{node} {name}_{node} {node} vdd vdd pmos_lvt nfin=2 l=21n",
                       f"Cw_{name}_{node} {name}_{node} 0 {{cwire}}"]
-    for node in ("refp", "refn", "fbp", "fbn", "sel", "selb", "oe"):
+    for node in ("refp", "refn", "fbp", "fbn", "sel", "selb", "oe", "gate_open"):
         lines.append(f"Cw_{node} {node} 0 {{cwire}}")
     lines += [".ic " + bench.ring_start(setting, "") + f" v(refp)=0 v(refn)={VRING} v(xrefrx.refb)={setting.vdd}",
               # the off fine switches leave the varactors' tune nodes floating at dc

@@ -319,3 +319,28 @@ def test_progress_goes_to_stderr_and_is_not_read_as_a_figure(capsys):
     assert out == ""
     assert err.endswith("tt: ring ramps, 32 bands\n")
     assert "=" not in err
+
+
+# bandhold's start in the whole-IP decks
+
+def test_an_open_gate_at_the_start_sets_the_held_band():
+    controls = bench.code_pins(2, 5) | {"oe": 1}
+    deck = bench.top(SETTING, 625e6, controls)
+    line = next(line for line in deck.splitlines() if "xip.xhold" in line)
+    held = {node: float(value) for node, value in (item.split("=") for item in line.split()[1:])}
+    # coarse 2 is c1 high, c0 low; fine 5 is f2 and f0 high
+    for pin, level in (("c0", 0), ("c1", 1), ("f0", 1), ("f1", 0), ("f2", 1)):
+        high, low = SETTING.vdd * level, SETTING.vdd * (1 - level)
+        assert held[f"v(xip.xhold.{pin}_pass)"] == high and held[f"v(xip.xhold.{pin}_keep)"] == high
+        assert held[f"v(xip.xhold.{pin}_b)"] == low and held[f"v(xip.{pin}_ring)"] == high
+
+
+def test_the_held_band_follows_the_first_step_of_a_code():
+    controls = bench.code_pins(0, 0) | {"oe": [(0, 1), (5e-9, 0)], "f2": [(0, 1), (5e-9, 0)]}
+    held = bench.held_band(SETTING, controls)
+    assert held["xip.xhold.f2_pass"] == SETTING.vdd and held["xip.xhold.c1_keep"] == 0
+
+
+def test_a_closed_gate_at_the_start_leaves_the_latches_to_the_codes():
+    deck = bench.top(SETTING, 625e6, bench.code_pins(2, 5) | {"oe": [(0, 0), (1e-9, 1)]})
+    assert "xhold" not in deck
