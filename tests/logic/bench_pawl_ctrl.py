@@ -297,6 +297,33 @@ async def reset_in_state(dut, state):
 
 
 @cocotb.test()
+async def reset_in_lock(dut):
+    """rst_n in lock on a band other than the reset band: the ring keeps its band until the gate has closed (H5)."""
+    bench = locked_bench(dut, TARGET_LOW)
+    await locked(bench)
+    locked_band = bench.plant.band
+    reset_band = (2, trial_fine_codes()[2])
+    bench.check(locked_band != reset_band, f"locked on the reset band {locked_band}, so the case shows nothing")
+    await bench.periods(3)
+    start = bench.now()
+    ring_period = bench.plant.ring_period()
+    await bench.reset()
+
+    closed = [when for when, level in bench.plant.gate_history if when > start and level == 0]
+    moved = [(when, band) for when, band in bench.plant.band_history if when >= start]
+    codes = bench.value_at("coarse", start + 1), bench.value_at("fine", start + 1)
+    bench.check(codes == reset_band, f"the codes read {codes} just after rst_n fell, not the reset band {reset_band}")
+    if bench.check(closed, "the output gate never closed in reset") and bench.check(moved, "the ring never left its band"):
+        bench.check(closed[0] - start <= 2 * ring_period,
+                    f"the gate closed {(closed[0] - start) / 1000:.2f} ns into rst_n, after two ring cycles")
+        bench.check(moved[0][0] >= closed[0], f"the ring left band {locked_band} {(closed[0] - moved[0][0]) / 1000:.2f} ns "
+                                              f"before the gate closed")
+        bench.check(moved[0][1] == reset_band, f"the ring moved to {moved[0][1]}, not to the reset band {reset_band}")
+    await bench.expect_lock()
+    bench.finish()
+
+
+@cocotb.test()
 async def slow_drift(dut):
     """After lock on an end fine code the ring drifts 0.01% a period until only the next coarse code holds it (S4)."""
     bench, coarse, fine = await end_code_bench(dut)

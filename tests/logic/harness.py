@@ -232,7 +232,12 @@ class Bench:
             self.check(not late, f"{name} is unknown at {late[0] / 1000:.1f} ns after reset" if late else "")
 
     def check_gate(self):
-        """Codes change and injection starts only behind a closed output gate (R3)."""
+        """Codes change and injection starts only behind a closed output gate (R3).
+
+        rst_n loads the reset band as it drops oe, so a change in reset needs
+        oe low at the same instant, and bandhold keeps the ring on the old band
+        until outbuf's gate has closed (H5).
+        """
         events = []
         for name in ("coarse", "fine"):
             history = self.plant.outputs.history[name]
@@ -243,7 +248,11 @@ class Bench:
                    if old == 0 and new == 1]
         oe = self.plant.outputs.history["oe"]
         for when, what in events:
-            if when <= self.releases[0] or self.in_reset(when):
+            if when <= self.releases[0]:
+                continue
+            if self.in_reset(when):
+                self.check(self.value_at("oe", when + 1) == 0, f"{what} at {when / 1000:.1f} ns in reset with oe high",
+                           "change in reset with oe high")
                 continue
             opened = [time for time, value in oe if time <= when and value == 1]
             closed = [time for time, value in oe if time <= when and value == 0]
@@ -252,6 +261,15 @@ class Bench:
             gate_closed = closed and closed[-1] >= opened[-1] and closed[-1] <= when - GATE_LEAD_PS
             self.check(gate_closed, f"{what} at {when / 1000:.1f} ns with the output gate open or closed less than "
                                     f"{GATE_LEAD_PS} ps before", "change behind an open gate")
+        self.check_band_seen()
+
+    def check_band_seen(self):
+        """The band that the ring runs on moves only while outbuf's gate is closed (H5)."""
+        gates = self.plant.gate_history
+        for when, band in self.plant.band_history[1:]:
+            level = [value for time, value in gates if time <= when][-1]
+            self.check(level == 0, f"the ring moved to band {band} at {when / 1000:.1f} ns with the output gate open",
+                       "band behind an open gate")
 
     def period_kinds(self):
         """(edge, kind) for every reference edge, by the lock rule (F7, G1).

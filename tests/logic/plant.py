@@ -12,6 +12,11 @@ WINDOW_PS = 5.0
 SEL_PHASE = 7.5
 PFD_DELAY_PS = 100
 
+# outbuf retimes oe through a flop on the ring's rising edge and a latch that
+# passes on its falling edge, so its gate follows oe within half a cycle to
+# one and a half cycles. We take the latest.
+GATE_CYCLES = 1.5
+
 # Select time-out of the schematic selgen (benches/div8_selgen.sp): how long the
 # ring waits at the multiplexer for a reference edge before it runs on by itself.
 SELECT_TIMEOUT_PS = {"tt": 3260.0, "ss": 4870.0, "ff": 2050.0}
@@ -151,6 +156,11 @@ class Plant:
     Times are in ps as floats and are rounded only where an edge is driven, so
     the detector error keeps its fractions of a ps.
 
+    The ring sees the band codes through bandhold, which passes them only
+    while outbuf's retimed gate is closed. The gate follows oe GATE_CYCLES
+    ring cycles late, and the band that the ring runs on is recorded with
+    each change (band_history), as is the gate (gate_history).
+
     selgen's timeout rises when a window has been open for the comparison
     limit, or for the select time-out if that is shorter, and falls when the
     window closes. Neither that window nor the next one is pumped. With
@@ -176,6 +186,14 @@ class Plant:
         self.outputs = Outputs()
         self.ring_scale = 1.0
         self.now = 0.0
+
+        # outbuf's gate and bandhold
+        self.gate_open = False
+        self.gate_target = 0
+        self.gate_due = None
+        self.band = (2, 4)
+        self.band_history = [(0, self.band)]
+        self.gate_history = [(0, 0)]
 
         # reference
         self.reference_level = 0
@@ -238,8 +256,7 @@ class Plant:
     # ring
 
     def ring_period(self):
-        coarse, fine = self.output("coarse", 2), self.output("fine", 4)
-        return 1e12 / (self.ring_scale * self.table.frequency(coarse, fine, self.vctrl))
+        return 1e12 / (self.ring_scale * self.table.frequency(*self.band, self.vctrl))
 
     def advance_ring(self, now):
         if not self.holding:
@@ -362,12 +379,53 @@ class Plant:
             self.vctrl = self.table.v_fast if self.output("fast") else self.table.v_mid
         else:
             if self.tracker is None:
-                loop = self.table.loop(self.fref, self.output("coarse", 2), self.output("fine", 4), self.period_gain,
-                                       self.static_error, self.ripple_ratio)
+                loop = self.table.loop(self.fref, *self.band, self.period_gain, self.static_error, self.ripple_ratio)
                 self.tracker = model.Tracker(loop, self.vctrl, rails=(0.0, self.table.parameters.vdd))
             self.vctrl = float(self.tracker.advance(error_ps * 1e-12, pumped))
         self.pending.append((self.now + PFD_DELAY_PS, "vc_lo", int(self.vctrl < self.table.vlo)))
         self.pending.append((self.now + PFD_DELAY_PS, "vc_hi", int(self.vctrl > self.table.vhi)))
+
+    # outbuf's gate and bandhold
+
+    def note_oe(self):
+        """A new oe level moves the gate GATE_CYCLES ring cycles after the change."""
+        history = self.outputs.history.get("oe")
+        if not history:
+            return
+        changed, level = history[-1]
+        level = level or 0
+        if level == self.gate_target:
+            return
+        self.gate_target = level
+        if level == int(self.gate_open):
+            self.gate_due = None
+        else:
+            self.gate_due = changed + GATE_CYCLES * self.ring_period()
+
+    def move_gate(self, now):
+        # The ring keeps the old band up to here. Its next q edge was timed on
+        # that band, so the phase stays short of it and the edge comes late.
+        if not self.holding:
+            boundary = 4.0 if self.phase < 4 else 8.0
+            self.advance_ring(max(now, self.phase_time))
+            self.phase = min(self.phase, boundary - 1e-9)
+        self.gate_open = bool(self.gate_target)
+        self.gate_due = None
+        self.gate_history.append((round(now), int(self.gate_open)))
+
+    def follow_codes(self):
+        """bandhold passes pawl_ctrl's codes to the ring while the gate is closed.
+
+        The ring takes the new band from here on, but the change is recorded
+        when bandhold passed it: as the codes moved, or as the gate closed.
+        """
+        codes = self.output("coarse", 2), self.output("fine", 4)
+        if not self.gate_open and codes != self.band:
+            histories = [self.outputs.history.get(name) for name in ("coarse", "fine")]
+            moved = max((history[-1][0] for history in histories if history), default=0)
+            closed = self.gate_history[-1][0]
+            self.band = codes
+            self.band_history.append((max(moved, closed), codes))
 
     # reference control from the test
 
@@ -408,10 +466,13 @@ class Plant:
         simulated = get_sim_time("ps")
         self.now = self.phase_time = float(simulated)
         self.next_rise += simulated
+        self.follow_codes()
         while True:
             events = [(self.next_ring_time(), "ring")]
             if self.timeout_time() is not None:
                 events.append((self.timeout_time(), "timeout"))
+            if self.gate_due is not None:
+                events.append((self.gate_due, "gate"))
             if self.next_rise is not None:
                 events.append((self.next_rise, "rise"))
             if self.next_fall is not None:
@@ -422,6 +483,13 @@ class Plant:
             await Timer(step, unit="ps")
             simulated += step
             self.simulated = simulated
+
+            # An oe change while we waited moves the gate at its own time, which may lie behind us.
+            self.note_oe()
+            due = self.gate_due
+            if due is not None and due <= when:
+                self.move_gate(due)
+                self.follow_codes()
             if kind == "rise" and (self.next_rise is None or self.next_rise > when):
                 # the test moved this edge while we waited for it
                 continue
@@ -447,8 +515,9 @@ class Plant:
                     self.next_rise, self.rise_at = max(self.rise_at, when + 1), None
             elif kind == "timeout":
                 self.raise_timeout()
-            else:
+            elif kind == "ring":
                 self.ring_event(when)
+            self.follow_codes()
             self.arm_injection()
 
     def preset_level(self):
@@ -464,8 +533,7 @@ class Plant:
             if self.armed_at is None:
                 rise = self.outputs.history["inj_en"][-1][0]
                 self.armed_at = rise + 2 * self.ring_period()
-                coarse, fine = self.output("coarse", 2), self.output("fine", 4)
-                self.starts.append(Start(rise, coarse, fine, self.vctrl, 1e12 / self.ring_period(), self.ring_scale))
+                self.starts.append(Start(rise, *self.band, self.vctrl, 1e12 / self.ring_period(), self.ring_scale))
         else:
             self.armed_at = None
             self.first_window = False
