@@ -549,18 +549,30 @@ Logic and its bench
   (2, 7) reach 4.01 and 3.94 GHz at the ends of the control range, so the case found no second
   band to write. The case now locks at the centre of the overlap of the two fine neighbours
   nearest 4.0 GHz, which both reach it with 2% to spare, and passes at tt, ss and ff.
-- A reset in lock loads coarse 2 and its trial fine code at once, while outbuf still lets one or
-  two ring cycles through, so the output changes frequency before it stops (review H5). Band
-  outputs held through the reset until ``oe`` had been low at two reference edges were built and
-  passed the logic bench with a new case, ``reset_in_lock``, in a version that was not merged.
-  They failed the Icarus reset test, because its first reset comes with both clocks stopped, and
-  flops that hold through a reset are unknown until a clock runs. No flop can both keep its value
-  through a reset and be known from the start of the first one, so the hold was not merged and
-  the reset test stays as it was. The harness still lets a code change during reset pass, and
-  ``reset_in_lock`` is not in the bench. By the review's reading the change before the gate closes is at most two
-  ring cycles at the reset band's frequency, none shorter than that band's half period; no bench
-  has measured it yet. It stands in
-  ``signoff/pending`` (review_reset_band_hold) until the glitch bench's rst_n case measures it.
+- A reset in lock loads coarse 2 and its trial fine code at once, while outbuf still lets a ring
+  cycle through, so the output changes frequency before it stops (review H5). Band outputs held
+  in pawl_sequencer through the reset until ``oe`` had been low at two reference edges passed the
+  logic bench with a new case, ``reset_in_lock``, but failed the Icarus reset test, because its
+  first reset comes with both clocks stopped, and flops that hold through a reset are unknown until
+  a clock runs. No flop can both keep its value through a reset and be known from the start of the
+  first one, so that version was not merged and the reset test stays as it was.
+- The hold is now analog. bandhold latches the five code lines between pawl_ctrl and the ring and
+  passes them only while outbuf's retimed gate is closed. ``benches/reset_in_lock.sp`` (schematic,
+  whole IP on a free ring with vctrl forced where band (0, 7) runs nearest 2.5 GHz) drops ``oe``
+  and moves the codes to the reset band (2, 0) at the same instant. On the top without bandhold
+  (commit 291a138) the one pulse after the reset had its high phase cut by 33.9%, 31.9% and 29.0%
+  at tt, ss and ff (131 against 199 ps at tt), and the ring left the locked band 55, 218 and
+  180 ps before clk_out stopped. With bandhold (commit e9e5f7e) every pulse kept the locked period
+  and high phase within 0.21%, the ring left the locked band 116, 123 and 112 ps after clk_out
+  stopped, and it then ran within 0.30% of the same switch made behind a closed gate. The locked
+  period is the same with and without bandhold (398.35 ps at tt), so its drivers do not move the
+  band. The logic bench's plant now sees the band through the hold, the harness checks code
+  changes in reset, and ``reset_in_lock`` is in the bench.
+- Two faults of the deck on the way. The whole IP found no operating point at ff, in both trees,
+  until the deck set the IP's latches and dynamic nodes as ``benches/stopped_reference.sp`` does.
+  The reset band's period first came from a run on that band from the start, and at ff the ring
+  then ran 2.4% slower than that 4 ns after the reset (2.7% without bandhold), because vring was
+  still settling after the switch. The reference is now the same switch with ``oe`` low throughout.
 
 Merge of the repairs
 --------------------
