@@ -71,9 +71,11 @@ Ntimeout_p2 timeout timeout_mid vdd vdd pmos_lvt nfin=2 l=21n
 * pump reference, ideal sink in place of biasgen
 Iref iref 0 {iref_nominal}
 
-* blocks under test
+* blocks under test, wired as in the IP
+* The ring slows as vctrl rises, so the detector's up, ref ahead of fb,
+* drives the pump's sink and its dn drives the source.
 Xpfd ref fb win en timeout up upb dn dnb in_window vdd vss pfd
-Xpump up upb dn dnb iref en preset fast win timeout vcp vctrl vc_lo vc_hi vdd vss cpump
+Xpump dn dnb up upb iref en preset fast win timeout vcp vctrl vc_lo vc_hi vdd vss cpump
 Xfilter vcp vctrl vss lfilter
 
 * vctrl stand-in
@@ -133,16 +135,17 @@ alterparam hold_rise=0
 * Long single pulses through the detector, read once the switches settle and
 * before the balance loop answers the dummy node excursion. The late reading,
 * 50 to 80 ps after the edge, shows how far that answer moves the current.
+* The pump's up current comes from fb leading, on the detector's dn.
 alterparam hold_sample=1
 foreach fraction 0.35 0.386 0.5 0.593 0.7 0.8 0.85
   alterparam t_first=0.5n
   alterparam hold_fraction=$fraction
-  alterparam skew=100p
+  alterparam skew=-100p
   reset
   tran 1p 0.75n 0 1p
   let up_current = 1
   let up_late = 1
-  meas tran t_up when v(up)=0.35 rise=1
+  meas tran t_up when v(dn)=0.35 rise=1
   let t_from = t_up + 15p
   let t_to = t_up + 35p
   meas tran up_current avg i(Vhold) from=$&t_from to=$&t_to
@@ -151,12 +154,12 @@ foreach fraction 0.35 0.386 0.5 0.593 0.7 0.8 0.85
   meas tran up_late avg i(Vhold) from=$&t_from to=$&t_to
   set up_value = $&up_current
   set up_late_value = $&up_late
-  alterparam skew=-100p
+  alterparam skew=100p
   reset
   tran 1p 0.75n 0 1p
   let dn_current = -1
   let dn_late = -1
-  meas tran t_dn when v(dn)=0.35 rise=1
+  meas tran t_dn when v(up)=0.35 rise=1
   let t_from = t_dn + 15p
   let t_to = t_dn + 35p
   meas tran dn_current avg i(Vhold) from=$&t_from to=$&t_to
@@ -175,7 +178,8 @@ alterparam hold_sample=0
 
 * net charge per reference period against skew, at vlo, mid and vhi
 * The window flag cases at 3 ps and 8 ps run at mid-range only. At zero skew
-* the net charge must stay within 0.5 ps at each of the three points.
+* the net charge must stay within 0.5 ps at each of the three points. A late
+* fb, positive skew, gives negative charge, which speeds the ring up.
 foreach fraction 0.386 0.593 0.8
   if $fraction = 0.593
     set delays = ( -20p -8p -5p -3p -2p 0 2p 3p 5p 8p 20p )
@@ -272,10 +276,10 @@ alterparam t_timeout=1
 
 * long time-out, as in the window that waits for a missing reference edge
 * fb sets dn and the time-out comes 1.1 ns later, as at 312.5 MHz in lock,
-* with no reference edge until 3.9 ns. The
-* dummy node then carries only the up current, and the balance amplifier
-* answers. Read the dummy node's peak, bias_p's move and the
-* restored sampling node 2 ns after the time-out.
+* with no reference edge until 3.9 ns. The pump's up current goes to the
+* sampling node, so the dummy node carries only the dn current and falls,
+* and the balance amplifier answers. Read the dummy node's largest move,
+* bias_p's move and the restored sampling node 2 ns after the time-out.
 alterparam tper=3.2n
 alterparam t_first=0.7n
 alterparam skew=-400p
@@ -287,17 +291,25 @@ tran 1p 3.45n 0 1p
 meas tran dummy_before find v(xpump.dummy) at=0.28n
 meas tran bias_p_before find v(xpump.bias_p) at=0.28n
 meas tran dummy_peak max v(xpump.dummy) from=0.28n to=3.4n
+meas tran dummy_dip min v(xpump.dummy) from=0.28n to=3.4n
 meas tran bias_p_peak max v(xpump.bias_p) from=0.28n to=3.4n
+meas tran bias_p_dip min v(xpump.bias_p) from=0.28n to=3.4n
 meas tran bias_p_at_timeout find v(xpump.bias_p) at=1.4n
 meas tran sample_late find v(xpump.sample) at=3.4n
 meas tran dummy_late find v(xpump.dummy) at=3.4n
 meas tran hold_level find v(hold) at=3.4n
-let dummy_rise_mv = 1e3*(dummy_peak - dummy_before)
+let dummy_move_mv = 1e3*(dummy_peak - dummy_before)
+if dummy_before - dummy_dip > dummy_peak - dummy_before
+  let dummy_move_mv = 1e3*(dummy_dip - dummy_before)
+end
 let bias_p_pulse_mv = 1e3*(bias_p_at_timeout - bias_p_before)
 let bias_p_peak_mv = 1e3*(bias_p_peak - bias_p_before)
+if bias_p_before - bias_p_dip > bias_p_peak - bias_p_before
+  let bias_p_peak_mv = 1e3*(bias_p_dip - bias_p_before)
+end
 let sample_late_mv = 1e3*(sample_late - hold_level)
 let dummy_late_mv = 1e3*(dummy_late - hold_level)
-echo "RESULT long_timeout dummy_rise_mv=$&dummy_rise_mv bias_p_at_timeout_mv=$&bias_p_pulse_mv bias_p_peak_mv=$&bias_p_peak_mv sample_2ns_after_mv=$&sample_late_mv dummy_2ns_after_mv=$&dummy_late_mv"
+echo "RESULT long_timeout dummy_move_mv=$&dummy_move_mv bias_p_at_timeout_mv=$&bias_p_pulse_mv bias_p_peak_mv=$&bias_p_peak_mv sample_2ns_after_mv=$&sample_late_mv dummy_2ns_after_mv=$&dummy_late_mv"
 alterparam tper=1.6n
 alterparam ref_skip=0
 alterparam win_close=300p

@@ -111,11 +111,13 @@ Nmp_skip_nor2 skip skipb skip_nor_p vdd pmos_lvt nfin=1 l=21n
 Nmn_skip_nor1 skip preset vss vss nmos_lvt nfin=1 l=21n
 Nmn_skip_nor2 skip skipb vss vss nmos_lvt nfin=1 l=21n
 
-* hold = held or skip
+* hold = held or skip or parked
 Nmn_holdb_h holdb held vss vss nmos_lvt nfin=1 l=21n
 Nmn_holdb_s holdb skip vss vss nmos_lvt nfin=1 l=21n
+Nmn_holdb_p holdb parked vss vss nmos_lvt nfin=1 l=21n
 Nmp_holdb_h holdb_p held vdd vdd pmos_lvt nfin=2 l=21n
-Nmp_holdb_s holdb skip holdb_p vdd pmos_lvt nfin=2 l=21n
+Nmp_holdb_s holdb_q skip holdb_p vdd pmos_lvt nfin=2 l=21n
+Nmp_holdb_p holdb parked holdb_q vdd pmos_lvt nfin=2 l=21n
 Nmn_hold_inv hold holdb vss vss nmos_lvt nfin=1 l=21n
 Nmp_hold_inv hold holdb vdd vdd pmos_lvt nfin=1 l=21n
 
@@ -147,6 +149,20 @@ Nmp_disable_b disable preset_b vdd vdd pmos_lvt nfin=1 l=21n
 Nmn_enable enable disable vss vss nmos_lvt nfin=2 l=21n
 Nmp_enable enable disable vdd vdd pmos_lvt nfin=2 l=21n
 
+* parked = not en and not preset, the watchdog's hold
+* With the reference stopped biasgen's current dies, and bias_n with it, while
+* bias_p stays on Ccomp and the up source would pour its current into dummy.
+* Parked cuts the up source and opens the commit switch through hold, so only
+* the commit switch's own leakage reaches vcp. The preset is left out because
+* the balance loop must stay settled through capture, where en is low with the
+* preset on: from vdd bias_p slews back at about 1.5 mV/ns.
+Nmn_parked_en parked en vss vss nmos_lvt nfin=1 l=21n
+Nmn_parked_preset parked preset vss vss nmos_lvt nfin=1 l=21n
+Nmp_parked_en parked_p en vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_parked_preset parked preset parked_p vdd pmos_lvt nfin=1 l=21n
+Nmn_parked_inv parkedb parked vss vss nmos_lvt nfin=1 l=21n
+Nmp_parked_inv parkedb parked vdd vdd pmos_lvt nfin=1 l=21n
+
 * switch drivers, skewed
 * The dummy switches close fast and open slowly, so each pair makes before it
 * breaks and the source nodes never lose their path. The output switches
@@ -176,11 +192,13 @@ Nmp_do_b do_mid disable vdd vdd pmos_lvt nfin=7 l=21n
 Nmn_dd gate_dn_dummy dn vss vss nmos_lvt nfin=1 l=21n
 Nmp_dd gate_dn_dummy dn vdd vdd pmos_lvt nfin=6 l=21n
 
-* input load trim, so up and dn see n9 + p12 fins
-* dnb sees n8 + p9 against n12 + p9 on upb. That trim sets the net charge at
-* zero skew, which it holds within 0.5 ps from vlo to vhi at every corner.
-Nmn_trim_dn vss dn vss vss nmos_lvt nfin=8 l=21n
-Nmp_trim_dn vdd dn vdd vdd pmos_lvt nfin=6 l=21n
+* input load trim
+* dn sees n8 + p11 fins against n9 + p12 on up, and dnb n8 + p9 against
+* n12 + p9 on upb. The trim sets the net charge at zero skew, which it holds
+* within 0.5 ps from vlo to vhi at every corner with the detector's up on the
+* sink inputs, as in the IP.
+Nmn_trim_dn vss dn vss vss nmos_lvt nfin=7 l=21n
+Nmp_trim_dn vdd dn vdd vdd pmos_lvt nfin=5 l=21n
 Nmp_trim_upb vdd upb vdd vdd pmos_lvt nfin=5 l=21n
 Nmn_trim_dnb vss dnb vss vss nmos_lvt nfin=2 l=21n
 Nmp_trim_dnb vdd dnb vdd vdd pmos_lvt nfin=2 l=21n
@@ -202,6 +220,10 @@ Nmp_bal_mirror bias_p bal_load vdd vdd pmos_lvt nfin=8 l=168n
 * dominant pole and a series resistor adds the zero that keeps it stable.
 Rcomp bias_p comp_mid {4k*rscale}
 Ccomp comp_mid vdd {2p*cscale}
+
+* up source cut while parked
+* l=42n keeps its off leak into bias_p in lock well under the tail's 3 uA.
+Nmp_cut bias_p parkedb vdd vdd pmos_lvt nfin=2 l=42n
 
 * threshold ladder, taps as fractions of vdd
 Rladder_top vdd tap_hi {350k*rscale*(1-vhi_fraction)}
@@ -316,5 +338,9 @@ Cw_skipb skipb vss {cwire}
 Cw_skip skip vss {cwire}
 Cw_holdb holdb vss {cwire}
 Cw_holdb_p holdb_p vss {cwire}
+Cw_holdb_q holdb_q vss {cwire}
+Cw_parked parked vss {cwire}
+Cw_parked_p parked_p vss {cwire}
+Cw_parkedb parkedb vss {cwire}
 Cw_hold hold vss {cwire}
 .ends cpump

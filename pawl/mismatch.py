@@ -282,19 +282,20 @@ alterparam t_first=0.5n
 alterparam hold_fraction={fraction}
 
 * up and dn currents 15 to 35 ps into long pulses, sampling node held
+* The detector's dn drives the pump's source, as in the IP.
 alterparam hold_sample=1
-alterparam skew=100p
+alterparam skew=-100p
 reset
 tran 1p 0.75n 0 1p
-meas tran t_up when v(up)=0.35 rise=1
+meas tran t_up when v(dn)=0.35 rise=1
 let t_from = t_up + 15p
 let t_to = t_up + 35p
 meas tran up_current avg i(Vhold) from=$&t_from to=$&t_to
 set up_value = $&up_current
-alterparam skew=-100p
+alterparam skew=100p
 reset
 tran 1p 0.75n 0 1p
-meas tran t_dn when v(dn)=0.35 rise=1
+meas tran t_dn when v(up)=0.35 rise=1
 let t_from = t_dn + 15p
 let t_to = t_dn + 35p
 meas tran dn_current avg i(Vhold) from=$&t_from to=$&t_to

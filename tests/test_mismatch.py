@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from pawl.mismatch import (
+    PUMP_BENCH,
     CIRCUITS,
     SIGMA_ONE_FIN,
     MismatchError,
@@ -214,3 +215,35 @@ def test_pump_deck_with_cpump_alone():
     deck, draws = pump_deck(1, 0.8, blocks=["cpump"])
     assert draws and {draw.path for draw in draws} == {"Xpump"}
     assert "pfd_mc1" not in deck and "delvtrand" not in deck.split(".subckt cpump_mc1")[0]
+
+
+# Wiring of the pump bench
+
+def pfd_to_pump(text):
+    """The pfd port that drives each of cpump's four switch inputs, from the Xpfd and Xpump lines."""
+    pfd_ports = ["ref", "fb", "win", "en", "timeout", "up", "upb", "dn", "dnb"]
+    pfd_line = re.search(r"(?mi)^Xpfd\s+(.*)$", text).group(1).split()
+    pump_line = re.search(r"(?mi)^Xpump\s+(.*)$", text).group(1).split()
+    port_of_net = {net: port for port, net in zip(pfd_ports, pfd_line)}
+    return [port_of_net.get(net) for net in pump_line[:4]]
+
+
+def test_pump_bench_wires_the_detector_as_the_ip_does():
+    bench_text = PUMP_BENCH.read_text()
+    ip_text = (CIRCUITS / "pawl_tune.sp").read_text()
+    assert pfd_to_pump(ip_text) == ["dn", "dnb", "up", "upb"]
+    assert pfd_to_pump(bench_text) == pfd_to_pump(ip_text)
+    with pytest.raises(AttributeError):
+        pfd_to_pump("Xpfd ref fb win en timeout up upb dn dnb\n")
+
+
+def last_skew_before(control, marker):
+    return re.findall(r"alterparam skew=(\S+)", control[:control.index(marker)])[-1]
+
+
+def test_seed_run_reads_the_source_from_the_detector_dn():
+    deck, _ = pump_deck(1, 0.8)
+    control = deck[deck.index(".control"):]
+    assert last_skew_before(control, "t_up when") == "-100p"
+    assert last_skew_before(control, "t_dn when") == "100p"
+    assert "t_up when v(dn)" in control and "t_dn when v(up)" in control
