@@ -111,15 +111,19 @@ Nmp_skip_nor2 skip skipb skip_nor_p vdd pmos_lvt nfin=1 l=21n
 Nmn_skip_nor1 skip preset vss vss nmos_lvt nfin=1 l=21n
 Nmn_skip_nor2 skip skipb vss vss nmos_lvt nfin=1 l=21n
 
-* hold = held or skip or parked
-Nmn_holdb_h holdb held vss vss nmos_lvt nfin=1 l=21n
-Nmn_holdb_s holdb skip vss vss nmos_lvt nfin=1 l=21n
-Nmn_holdb_p holdb parked vss vss nmos_lvt nfin=1 l=21n
-Nmp_holdb_h holdb_p held vdd vdd pmos_lvt nfin=2 l=21n
-Nmp_holdb_s holdb_q skip holdb_p vdd pmos_lvt nfin=2 l=21n
-Nmp_holdb_p holdb parked holdb_q vdd pmos_lvt nfin=2 l=21n
-Nmn_hold_inv hold holdb vss vss nmos_lvt nfin=1 l=21n
-Nmp_hold_inv hold holdb vdd vdd pmos_lvt nfin=1 l=21n
+* hold = parked ? 1 : (held ? 1 : skip)
+* Two pass-gate selects rather than a NOR, so that no node of this path sits
+* between two off devices while the pump is idle. The middle node of a NOR
+* stack with both inputs high was held only by leakage of a few pA at ff and
+* -40 C, and the operating point of the pump's decks failed on it.
+Nmp_either_held either heldb vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_either_skip either heldb skip vss nmos_lvt nfin=1 l=21n
+Nmp_either_skip either held skip vdd pmos_lvt nfin=1 l=21n
+Nmp_hold_parked hold parkedb vdd vdd pmos_lvt nfin=2 l=21n
+Nmn_hold_either hold parkedb either vss nmos_lvt nfin=1 l=21n
+Nmp_hold_either hold parked either vdd pmos_lvt nfin=1 l=21n
+Nmn_holdb holdb hold vss vss nmos_lvt nfin=1 l=21n
+Nmp_holdb holdb hold vdd vdd pmos_lvt nfin=1 l=21n
 
 * commit = nor(win, timeout, hold), the pMOS stack at nfin=3
 Nmn_commit_w commit win vss vss nmos_lvt nfin=1 l=21n
@@ -156,10 +160,13 @@ Nmp_enable enable disable vdd vdd pmos_lvt nfin=2 l=21n
 * the commit switch's own leakage reaches vcp. The preset is left out because
 * the balance loop must stay settled through capture, where en is low with the
 * preset on: from vdd bias_p slews back at about 1.5 mV/ns.
+* It is en ? 0 : not preset, a pull-down and a pass gate, for the same reason
+* as hold: a NOR left its stack node on leakage with en and preset both high.
+Nmn_enb enb en vss vss nmos_lvt nfin=1 l=21n
+Nmp_enb enb en vdd vdd pmos_lvt nfin=1 l=21n
 Nmn_parked_en parked en vss vss nmos_lvt nfin=1 l=21n
-Nmn_parked_preset parked preset vss vss nmos_lvt nfin=1 l=21n
-Nmp_parked_en parked_p en vdd vdd pmos_lvt nfin=1 l=21n
-Nmp_parked_preset parked preset parked_p vdd pmos_lvt nfin=1 l=21n
+Nmn_parked_pass parked enb preset_b vss nmos_lvt nfin=1 l=21n
+Nmp_parked_pass parked en preset_b vdd pmos_lvt nfin=1 l=21n
 Nmn_parked_inv parkedb parked vss vss nmos_lvt nfin=1 l=21n
 Nmp_parked_inv parkedb parked vdd vdd pmos_lvt nfin=1 l=21n
 
@@ -337,10 +344,9 @@ Cw_skip_nor_p skip_nor_p vss {cwire}
 Cw_skipb skipb vss {cwire}
 Cw_skip skip vss {cwire}
 Cw_holdb holdb vss {cwire}
-Cw_holdb_p holdb_p vss {cwire}
-Cw_holdb_q holdb_q vss {cwire}
+Cw_either either vss {cwire}
 Cw_parked parked vss {cwire}
-Cw_parked_p parked_p vss {cwire}
+Cw_enb enb vss {cwire}
 Cw_parkedb parkedb vss {cwire}
 Cw_hold hold vss {cwire}
 .ends cpump
