@@ -70,7 +70,8 @@ foreach level 1 0
   alterparam stop_level=$level
   reset
   let t_end = t_off + t_hold
-  tran 2p $&t_end 0 5p
+  * at most 2 ps a step, as at ff 5 ps stalled on the reference input's edges
+  tran 2p $&t_end 0 2p
 
   * vctrl from the reference stop, from en falling, and its drift rate
   * The rate is taken over the last 100 ns, once the bias has died. A run

@@ -60,6 +60,13 @@ Nmp_commit sample commitb vcp vdd pmos_lvt nfin=4 l=21n
 Nmn_restore sample restore dummy vss nmos_lvt nfin=2 l=21n
 Nmp_restore sample restoreb dummy vdd pmos_lvt nfin=2 l=21n
 
+* logic levels at rest
+* Every node of the logic below is driven while the pump rests, with en and
+* the preset at either level and win and timeout low. The latches and the
+* selects are built from pass gates, and where a stack of two off devices is
+* left, a clamp ties its middle node. At ff and -40 C such a node was held
+* only by a few pA of leakage, and the pump's operating point failed on it.
+
 * time-out latch, held = not preset and (timeout or (held and not win))
 * The time-out rises before win falls, so held is set while commit is still
 * off. It clears when the next window opens. It stays set when the watchdog
@@ -72,6 +79,7 @@ Nmn_held_preset heldb preset_b held_mid vss nmos_lvt nfin=2 l=21n
 Nmn_held_to held_mid timeout vss vss nmos_lvt nfin=2 l=21n
 Nmn_held_keep held_mid held held_low vss nmos_lvt nfin=2 l=21n
 Nmn_held_win held_low winb vss vss nmos_lvt nfin=2 l=21n
+Nmn_held_clamp held_mid preset vss vss nmos_lvt nfin=1 l=21n
 Nmp_held_preset heldb preset_b vdd vdd pmos_lvt nfin=1 l=21n
 Nmp_held_to heldb timeout held_top vdd pmos_lvt nfin=1 l=21n
 Nmp_held_keep held_top held vdd vdd pmos_lvt nfin=1 l=21n
@@ -85,37 +93,35 @@ Nmp_held_inv held heldb vdd vdd pmos_lvt nfin=1 l=21n
 * the loop and is thrown away as well. A master latch follows held while win is low and a
 * slave takes it when win opens, both cleared by the preset. held clears
 * three gate delays after win rises, well after the master has closed.
-Nmp_carry_in1 carry_in_p held vdd vdd pmos_lvt nfin=1 l=21n
-Nmp_carry_in2 carryb win carry_in_p vdd pmos_lvt nfin=1 l=21n
-Nmn_carry_in2 carryb winb carry_in_n vss nmos_lvt nfin=1 l=21n
-Nmn_carry_in1 carry_in_n held vss vss nmos_lvt nfin=1 l=21n
-Nmp_carry_keep1 carry_keep_p carry vdd vdd pmos_lvt nfin=1 l=21n
-Nmp_carry_keep2 carryb winb carry_keep_p vdd pmos_lvt nfin=1 l=21n
-Nmn_carry_keep2 carryb win carry_keep_n vss nmos_lvt nfin=1 l=21n
-Nmn_carry_keep1 carry_keep_n carry vss vss nmos_lvt nfin=1 l=21n
+Nmn_carry_in carry_in held vss vss nmos_lvt nfin=1 l=21n
+Nmp_carry_in carry_in held vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_carry_in_pass carryb winb carry_in vss nmos_lvt nfin=1 l=21n
+Nmp_carry_in_pass carryb win carry_in vdd pmos_lvt nfin=1 l=21n
+Nmn_carry_keep carry_keep carry vss vss nmos_lvt nfin=1 l=21n
+Nmp_carry_keep carry_keep carry vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_carry_keep_pass carryb win carry_keep vss nmos_lvt nfin=1 l=21n
+Nmp_carry_keep_pass carryb winb carry_keep vdd pmos_lvt nfin=1 l=21n
 Nmp_carry_nor1 carry_nor_p preset vdd vdd pmos_lvt nfin=1 l=21n
 Nmp_carry_nor2 carry carryb carry_nor_p vdd pmos_lvt nfin=1 l=21n
 Nmn_carry_nor1 carry preset vss vss nmos_lvt nfin=1 l=21n
 Nmn_carry_nor2 carry carryb vss vss nmos_lvt nfin=1 l=21n
+Nmn_carry_clamp carry_nor_p preset vss vss nmos_lvt nfin=1 l=21n
 
-Nmp_skip_in1 skip_in_p carry vdd vdd pmos_lvt nfin=1 l=21n
-Nmp_skip_in2 skipb winb skip_in_p vdd pmos_lvt nfin=1 l=21n
-Nmn_skip_in2 skipb win skip_in_n vss nmos_lvt nfin=1 l=21n
-Nmn_skip_in1 skip_in_n carry vss vss nmos_lvt nfin=1 l=21n
-Nmp_skip_keep1 skip_keep_p skip vdd vdd pmos_lvt nfin=1 l=21n
-Nmp_skip_keep2 skipb win skip_keep_p vdd pmos_lvt nfin=1 l=21n
-Nmn_skip_keep2 skipb winb skip_keep_n vss nmos_lvt nfin=1 l=21n
-Nmn_skip_keep1 skip_keep_n skip vss vss nmos_lvt nfin=1 l=21n
+Nmn_skip_in skip_in carry vss vss nmos_lvt nfin=1 l=21n
+Nmp_skip_in skip_in carry vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_skip_in_pass skipb win skip_in vss nmos_lvt nfin=1 l=21n
+Nmp_skip_in_pass skipb winb skip_in vdd pmos_lvt nfin=1 l=21n
+Nmn_skip_keep skip_keep skip vss vss nmos_lvt nfin=1 l=21n
+Nmp_skip_keep skip_keep skip vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_skip_keep_pass skipb winb skip_keep vss nmos_lvt nfin=1 l=21n
+Nmp_skip_keep_pass skipb win skip_keep vdd pmos_lvt nfin=1 l=21n
 Nmp_skip_nor1 skip_nor_p preset vdd vdd pmos_lvt nfin=1 l=21n
 Nmp_skip_nor2 skip skipb skip_nor_p vdd pmos_lvt nfin=1 l=21n
 Nmn_skip_nor1 skip preset vss vss nmos_lvt nfin=1 l=21n
 Nmn_skip_nor2 skip skipb vss vss nmos_lvt nfin=1 l=21n
+Nmn_skip_clamp skip_nor_p preset vss vss nmos_lvt nfin=1 l=21n
 
 * hold = parked ? 1 : (held ? 1 : skip)
-* Two pass-gate selects rather than a NOR, so that no node of this path sits
-* between two off devices while the pump is idle. The middle node of a NOR
-* stack with both inputs high was held only by leakage of a few pA at ff and
-* -40 C, and the operating point of the pump's decks failed on it.
 Nmp_either_held either heldb vdd vdd pmos_lvt nfin=2 l=21n
 Nmn_either_skip either heldb skip vss nmos_lvt nfin=1 l=21n
 Nmp_either_skip either held skip vdd pmos_lvt nfin=1 l=21n
@@ -143,13 +149,14 @@ Nmp_restore_w restore win restore_p vdd pmos_lvt nfin=2 l=21n
 Nmn_restore_inv restoreb restore vss vss nmos_lvt nfin=1 l=21n
 Nmp_restore_inv restoreb restore vdd vdd pmos_lvt nfin=1 l=21n
 
-* enable = en and not preset
+* disable = en ? preset : 1, enable = en and not preset
 Nmn_preset_inv preset_b preset vss vss nmos_lvt nfin=1 l=21n
 Nmp_preset_inv preset_b preset vdd vdd pmos_lvt nfin=1 l=21n
-Nmn_disable_a disable en disable_mid vss nmos_lvt nfin=2 l=21n
-Nmn_disable_b disable_mid preset_b vss vss nmos_lvt nfin=2 l=21n
-Nmp_disable_a disable en vdd vdd pmos_lvt nfin=1 l=21n
-Nmp_disable_b disable preset_b vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_enb enb en vss vss nmos_lvt nfin=1 l=21n
+Nmp_enb enb en vdd vdd pmos_lvt nfin=1 l=21n
+Nmp_disable_en disable en vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_disable_pass disable en preset vss nmos_lvt nfin=2 l=21n
+Nmp_disable_pass disable enb preset vdd pmos_lvt nfin=2 l=21n
 Nmn_enable enable disable vss vss nmos_lvt nfin=2 l=21n
 Nmp_enable enable disable vdd vdd pmos_lvt nfin=2 l=21n
 
@@ -160,10 +167,7 @@ Nmp_enable enable disable vdd vdd pmos_lvt nfin=2 l=21n
 * the commit switch's own leakage reaches vcp. The preset is left out because
 * the balance loop must stay settled through capture, where en is low with the
 * preset on: from vdd bias_p slews back at about 1.5 mV/ns.
-* It is en ? 0 : not preset, a pull-down and a pass gate, for the same reason
-* as hold: a NOR left its stack node on leakage with en and preset both high.
-Nmn_enb enb en vss vss nmos_lvt nfin=1 l=21n
-Nmp_enb enb en vdd vdd pmos_lvt nfin=1 l=21n
+* It is en ? 0 : not preset, a pull-down and a pass gate.
 Nmn_parked_en parked en vss vss nmos_lvt nfin=1 l=21n
 Nmn_parked_pass parked enb preset_b vss nmos_lvt nfin=1 l=21n
 Nmp_parked_pass parked en preset_b vdd pmos_lvt nfin=1 l=21n
@@ -184,6 +188,7 @@ Nmn_uo_a gate_up_out up uo_mid vss nmos_lvt nfin=9 l=21n
 Nmn_uo_b uo_mid enable vss vss nmos_lvt nfin=9 l=21n
 Nmp_uo_a gate_up_out up vdd vdd pmos_lvt nfin=12 l=21n
 Nmp_uo_b gate_up_out enable vdd vdd pmos_lvt nfin=8 l=21n
+Nmp_uo_clamp uo_mid enable vdd vdd pmos_lvt nfin=1 l=21n
 
 * gate_up_dummy = not upb
 Nmn_ud gate_up_dummy upb vss vss nmos_lvt nfin=12 l=21n
@@ -194,6 +199,7 @@ Nmn_do_a gate_dn_out dnb vss vss nmos_lvt nfin=6 l=21n
 Nmn_do_b gate_dn_out disable vss vss nmos_lvt nfin=4 l=21n
 Nmp_do_a gate_dn_out dnb do_mid vdd pmos_lvt nfin=7 l=21n
 Nmp_do_b do_mid disable vdd vdd pmos_lvt nfin=7 l=21n
+Nmn_do_clamp do_mid disable vss vss nmos_lvt nfin=1 l=21n
 
 * gate_dn_dummy = not dn
 Nmn_dd gate_dn_dummy dn vss vss nmos_lvt nfin=1 l=21n
@@ -291,7 +297,6 @@ Cw_bias_p bias_p vss {cwire}
 Cw_dummy dummy vss {cwire}
 Cw_preset_b preset_b vss {cwire}
 Cw_disable disable vss {cwire}
-Cw_disable_mid disable_mid vss {cwire}
 Cw_enable enable vss {cwire}
 Cw_gate_up_out gate_up_out vss {cwire}
 Cw_uo_mid uo_mid vss {cwire}
@@ -329,17 +334,13 @@ Cw_commit_p2 commit_p2 vss {cwire}
 Cw_restore restore vss {cwire}
 Cw_restoreb restoreb vss {cwire}
 Cw_restore_p restore_p vss {cwire}
-Cw_carry_in_p carry_in_p vss {cwire}
-Cw_carry_in_n carry_in_n vss {cwire}
-Cw_carry_keep_p carry_keep_p vss {cwire}
-Cw_carry_keep_n carry_keep_n vss {cwire}
+Cw_carry_in carry_in vss {cwire}
+Cw_carry_keep carry_keep vss {cwire}
 Cw_carry_nor_p carry_nor_p vss {cwire}
 Cw_carryb carryb vss {cwire}
 Cw_carry carry vss {cwire}
-Cw_skip_in_p skip_in_p vss {cwire}
-Cw_skip_in_n skip_in_n vss {cwire}
-Cw_skip_keep_p skip_keep_p vss {cwire}
-Cw_skip_keep_n skip_keep_n vss {cwire}
+Cw_skip_in skip_in vss {cwire}
+Cw_skip_keep skip_keep vss {cwire}
 Cw_skip_nor_p skip_nor_p vss {cwire}
 Cw_skipb skipb vss {cwire}
 Cw_skip skip vss {cwire}
