@@ -107,6 +107,12 @@ Nload_p load_out in_window vdd vdd pmos_lvt nfin=2 l=21n
 .ic v(xpump.held)=0 v(xpump.heldb)={vdd} v(xpump.carry)=0 v(xpump.carryb)={vdd}
 .ic v(xpump.skip)=0 v(xpump.skipb)={vdd}
 
+* The dummy node starts the operating point at vctrl. At ff the operating
+* point failed without it at 0.7 and 0.8 of vdd, and 1 Gohm to ground on any
+* one of several pump nodes also made it converge, so the cause is Newton's
+* start rather than the circuit.
+.nodeset v(xpump.dummy)={hold_fraction*vdd}
+
 .control
 set noaskquit
 let half = 0.35

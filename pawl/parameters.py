@@ -180,7 +180,9 @@ def reset_deck(setting, level):
     lines += ["Xpfd ref fb win vdd 0 up upb dn dnb in_window vdd 0 pfd",
               "Xpump dn dnb up upb iref vdd 0 0 0 0 vcp vctrl vc_lo vc_hi vdd 0 cpump",
               f"Vhold_cp vcp 0 {level:.4f}", f"Vhold_ctrl vctrl 0 {level:.4f}",
-              ".ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0"]
+              ".ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0",
+              # with en high and win low the pump's latches hold, so they start as the preset leaves them
+              ".ic v(xpump.held)=0 v(xpump.carry)=0 v(xpump.skip)=0"]
     vectors = "v(up) v(dn)"
     return (bench.prologue(setting, "pfd reset width with no skew")
             + "\n".join(lines) + "\n"
@@ -246,6 +248,8 @@ def pump_deck(setting, fref, level, width, snapshot, errors):
               ".model hold_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12",
               ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in snapshot.items())
               + " v(refp)=0 v(refn)=0.58 " + f"v(xrefrx.refb)={setting.vdd}",
+              # the pump's latches as in lock, where every window clears them
+              ".ic v(xpump.held)=0 v(xpump.carry)=0 v(xpump.skip)=0",
               ".option gmin=1e-10 rshunt=1e9"]
     vectors = "v(vcp) v(vctrl)"
     return (bench.prologue(setting, f"pump charge at {fref / 1e6:g} MHz from vctrl {level:.3f} V")
