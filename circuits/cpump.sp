@@ -206,11 +206,11 @@ Nmn_dd gate_dn_dummy dn vss vss nmos_lvt nfin=1 l=21n
 Nmp_dd gate_dn_dummy dn vdd vdd pmos_lvt nfin=6 l=21n
 
 * input load trim
-* dn sees n8 + p11 fins against n9 + p12 on up, and dnb n8 + p9 against
+* dn sees n7 + p11 fins against n9 + p12 on up, and dnb n8 + p9 against
 * n12 + p9 on upb. The trim sets the net charge at zero skew, which it holds
 * within 0.5 ps from vlo to vhi at every corner with the detector's up on the
 * sink inputs, as in the IP.
-Nmn_trim_dn vss dn vss vss nmos_lvt nfin=7 l=21n
+Nmn_trim_dn vss dn vss vss nmos_lvt nfin=6 l=21n
 Nmp_trim_dn vdd dn vdd vdd pmos_lvt nfin=5 l=21n
 Nmp_trim_upb vdd upb vdd vdd pmos_lvt nfin=5 l=21n
 Nmn_trim_dnb vss dnb vss vss nmos_lvt nfin=2 l=21n
