@@ -869,7 +869,7 @@ stronger. Each seed reads the up and dn currents 15 to 35 ps into long pulses an
 and net charge at zero skew. The static error is the current spread times the reset width. Each
 seed's run folder, with its draws, is under ``build/mismatch/pump/ss``.
 
-.. list-table:: ``make pump-seeds``, pfd and cpump drawn, ss, vctrl at 0.8 of vdd, schematic
+.. list-table:: ``make pump-seeds``, pfd and cpump drawn, ss, vctrl at 0.8 of vdd, detector wired as in the IP, schematic, commit 9e5da3b
    :header-rows: 1
 
    * - Seed
@@ -880,86 +880,85 @@ seed's run folder, with its draws, is under ``build/mismatch/pump/ss``.
      - Static error (ps)
      - Net charge at zero skew (ps)
    * - 1
-     - 106.0
-     - 115.5
-     - -8.6
-     - 15.8
-     - -1.35
-     - 3.00
+     - 104.5
+     - 116.3
+     - -10.6
+     - 15.9
+     - -1.69
+     - -4.98
    * - 2
-     - 102.9
-     - 104.1
-     - -1.2
-     - 16.0
-     - -0.19
-     - 1.90
+     - 103.2
+     - 103.9
+     - -0.7
+     - 16.2
+     - -0.11
+     - -0.85
    * - 3
-     - 93.7
-     - 102.5
-     - -9.0
-     - 17.3
-     - -1.55
-     - -3.81
+     - 95.5
+     - 103.1
+     - -7.6
+     - 17.6
+     - -1.34
+     - 2.87
    * - 4
-     - 105.1
-     - 98.8
-     - 6.1
-     - 16.0
-     - 0.98
-     - 2.90
+     - 91.4
+     - 99.3
+     - -8.3
+     - 16.1
+     - -1.33
+     - -2.79
    * - 5
-     - 118.2
-     - 116.6
-     - 1.3
-     - 16.3
-     - 0.21
-     - -1.02
+     - 108.7
+     - 117.3
+     - -7.6
+     - 16.6
+     - -1.26
+     - 1.54
    * - 6
-     - 99.6
+     - 104.7
      - 105.4
-     - -5.7
-     - 16.4
-     - -0.93
-     - -3.00
+     - -0.6
+     - 16.7
+     - -0.10
+     - 2.76
    * - 7
-     - 100.0
-     - 104.6
-     - -4.5
-     - 17.3
-     - -0.78
-     - -0.14
+     - 96.9
+     - 104.7
+     - -7.8
+     - 17.6
+     - -1.37
+     - 0.17
    * - 8
-     - 86.6
-     - 92.5
-     - -6.7
-     - 18.1
-     - -1.21
-     - 0.18
+     - 77.1
+     - 93.0
+     - -18.7
+     - 18.3
+     - -3.42
+     - -0.65
    * - 9
-     - 109.5
-     - 117.8
-     - -7.3
-     - 15.8
-     - -1.15
-     - -3.24
+     - 106.4
+     - 118.3
+     - -10.7
+     - 16.0
+     - -1.71
+     - 0.66
    * - 10
-     - 92.3
-     - 102.3
-     - -10.3
-     - 16.8
-     - -1.72
-     - 0.39
+     - 95.4
+     - 102.5
+     - -7.1
+     - 16.9
+     - -1.21
+     - -0.71
 
-Over the ten seeds up against dn is -4.6% on average with 5.2% sigma, and the static error has 0.86
-ps sigma. The worst seed is 10, at -1.72 ps. The average is the early reading's own offset at ss and
-vhi (-6.8% with no draws), which the loop does not see in full, as the zero-skew charge without
-draws shows. The spread of the net charge at zero skew is much wider, -3.8 to +3.0 ps (2.5 ps
-sigma), because it also carries the pfd's own pulse width mismatch: the reset width alone moves from
-15.8 to 18.2 ps between seeds. With cpump drawn alone (``python -m pawl.mismatch --corner ss
---blocks cpump``, same seeds), up against dn is -5.6% with 4.0% sigma, the static error has 0.68 ps
-sigma with the worst seed at -1.89 ps (seed 10), and the net charge at zero skew lies between -0.89
-and +1.53 ps (0.74 ps sigma). The pump's share of the static error is now well inside the budget,
-and the pfd's pulse width mismatch is the larger term.
+Over the ten seeds up against dn is -8.0% on average with 5.1% sigma, and the static error has 0.92
+ps sigma. The worst seed is 8, at -3.42 ps, where the up current reads 77 uA. The average is the
+early reading's own offset at ss and vhi (-7.0% with no draws in ``benches/pfd_pump.sp``), which
+the loop does not see in full. The draws follow the order of the devices in the netlists, so the
+logic changes of commit 9070079 gave every seed new draws on most of the pump, and the rows can't
+be compared with the earlier run seed by seed. In that run (pump as committed before the park, old
+wiring) up against dn was -4.6% on average with 5.2% sigma and the worst static error -1.72 ps. The
+net charge at zero skew spreads over -5.0 to +2.9 ps, because it also carries the pfd's own pulse
+width mismatch: the reset width alone moves from 15.9 to 18.3 ps between seeds.
 
 The loop bench at tt with the pump as committed (``signoff sim signoff/pawl_tune.toml loop --corner
 tt``, schematic, run in ``build/signoff/pawl_tune.sim.loop``) locks on band (2, 5) with a start
@@ -1024,6 +1023,109 @@ check passed:
 The up and dn readings of the bench's current case moved by under 0.2% at ss with the new start.
 The time-out window followed by a zero-skew window now commits about 0.1 ps, against the -5.2 ps at
 ss quoted above, because the skip latch, which came later, throws that second window away as well.
+
+Detector wired as in the IP
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the IP the detector's up drives the pump's sink, because the ring slows as vctrl rises, and
+``benches/pfd_pump.sp`` is now wired the same way. The trim on dn's input sets the zero-skew charge
+for that wiring. With the logic changes of the next section it is n6 + p5. The trim before them,
+n7 + p5, gave 0.49 ps at ff and mid-range, and n6 + p5 moves every point by -0.04 to -0.17 ps. Of
+the other trims tried, n7 + p4 reached -0.46 ps at ss and vlo, and n7 + p6 and n8 + p5 gave 0.59
+and 0.55 ps at ff and mid-range. ``benches/pfd_pump.sp`` at each corner, schematic, commit
+9e5da3b, every check passed:
+
+.. list-table:: ``benches/pfd_pump.sp``, detector wired as in the IP
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss
+     - ff
+   * - zero-skew charge at vlo, mid, vhi (ps), each within 0.5
+     - -0.37, 0.29, -0.06
+     - -0.39, 0.07, -0.15
+     - -0.28, 0.44, -0.07
+   * - disabled, fast tap off and on (ps), within 0.2
+     - -0.008, -0.008
+     - -0.071, -0.071
+     - -0.001, -0.001
+   * - time-out window (ps), within 7.8
+     - 0.028
+     - 0.070
+     - 0.026
+   * - sampling node after the time-out restore, against vctrl (mV)
+     - 11.3
+     - 13.4
+     - 9.8
+   * - time-out window, then a zero-skew window (ps), within 7.8
+     - 0.09
+     - 0.19
+     - 0.11
+
+The restore error has changed sign against the table above, because the long pulse of a time-out
+now comes from the source.
+
+Hold after the watchdog
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the reference stopped, biasgen's switched-capacitor current dies within a few ns, and bias_n
+with it, while bias_p stays on Ccomp. The up source then kept about 100 uA running into dummy, and
+the off up and restore switches leaked that into the sampling node and vcp: 74.4 mV in 300 ns at
+ss. The pump now parks when the watchdog drops ``cp_en`` with the preset off (en and preset both
+low). ``Nmp_cut`` pulls bias_p to vdd, which cuts the up source, and ``parked`` forces ``hold``,
+which opens the commit switch and ties the sampling node to dummy, so only the commit switch's own
+leakage reaches vcp. The preset is left out of the park, because through capture (en low, preset
+on) the balance loop must stay settled.
+
+``benches/pump_hold.sp`` runs refrx, biasgen, cpump and lfilter under the reference for 200 ns,
+stops it high or low, drops en 5.4 ns later and reads vctrl for 300 ns after that. The rate is taken
+over the last 100 ns, once the bias has died. Schematic, commit 9070079 (the trim of 9e5da3b does
+not touch this deck, whose detector inputs are ideal sources):
+
+.. list-table:: ``benches/pump_hold.sp``, vctrl held near 0.59 of vdd, 10 mV limit
+   :header-rows: 1
+
+   * - Corner
+     - Reference stopped
+     - Move in 300 ns (mV)
+     - Rate (mV/us)
+   * - tt
+     - high, low
+     - 0.19, 0.19
+     - -1.03, -1.03
+   * - ss
+     - high, low
+     - 1.28, 1.28
+     - -4.42, -4.42
+   * - ff
+     - high, low
+     - 0.094, 0.094
+     - -0.11, -0.11
+
+Stopped high and stopped low give the same figures, as biasgen's current dies either way. At ss the
+dn source still leaks with bias_n at 92 mV, dummy and the sampling node settle at 14 mV, and the
+commit switch's leak across the remaining 0.38 V is the drift. At -4.4 mV/us vctrl takes about 2.3
+us to move 10 mV, which is the figure for the datasheet.
+
+The first version of the park was built from NOR gates and failed the blocks bench's reset deck at
+ff ("Transient op failed"), and ``benches/pump_hold.sp`` at ff, with the same result. The cause
+was numerical but came from the circuit. Where two off devices meet in a stack, the node between
+them is held only by their leakage, a few pA at ff and -40 C, comparable to ngspice's abstol of 1
+pA, and Newton lost its way there. A 1 Gohm resistor on one such node gave the operating point
+back: in the reset deck the middle of the hold NOR's pMOS stack, with held and skip set, and in
+``benches/pump_hold.sp`` the middle of the disable NAND or of the skip latch's preset NOR. An
+unloaded NOR gate with fixed inputs, added to the pump before the park, made the reset deck fail
+as well, and that pump's own reset deck failed at ff with vctrl at 0.30 V.
+The pump's logic now leaves no node on leakage while it rests, with en and the preset at either
+level and win and timeout low: the master and slave latches and the hold and parked selects are
+made of pass gates, and the stacks that remain (the preset NORs, the time-out latch and the output
+switch drivers) have a clamp on their middle node. With that logic (commit 9070079) the reset deck
+found its operating point at ff with vctrl at five levels from 0.29 to 0.59 V and at three levels
+each at tt and ss, and so did the unloaded NOR test. The model's reset and pump decks now also
+start the pump's latches cleared, as in lock. ``benches/pfd_pump.sp`` still lost its operating
+point at ff with vctrl at 0.7 and 0.8 of vdd, where a start for the dummy node cured it, so the
+bench now gives one.
 
 Mismatch: injection spur
 ------------------------
