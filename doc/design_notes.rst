@@ -1108,6 +1108,13 @@ dn source still leaks with bias_n at 92 mV, dummy and the sampling node settle a
 commit switch's leak across the remaining 0.38 V is the drift. At -4.4 mV/us vctrl takes about 2.3
 us to move 10 mV, which is the figure for the datasheet.
 
+On the whole IP, ``benches/stopped_reference.sp`` at tt (stopped cases only, schematic, commit
+9e5da3b) moved vctrl 1.9 mV with the reference stopped low and 1.7 mV stopped high, against 2.5
+and 2.4 mV before the park, with 8 ring edges in every div8 period. The loop bench at tt
+(``signoff sim signoff/pawl_tune.toml loop --corner tt``, same commit) met every row: settled error
+0.37 ps, spur -40.4 dBc, model against transistors 8.4% and summed error 16.4%. ss and ff were not
+run on the whole IP.
+
 The first version of the park was built from NOR gates and failed the blocks bench's reset deck at
 ff ("Transient op failed"), and ``benches/pump_hold.sp`` at ff, with the same result. The cause
 was numerical but came from the circuit. Where two off devices meet in a stack, the node between
