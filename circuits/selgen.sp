@@ -109,7 +109,7 @@ Nmp_r1 reset_p fbhigh vdd vdd pmos_lvt nfin=2 l=21n
 Nmp_r2 reset_p refp vdd vdd pmos_lvt nfin=2 l=21n
 Nmp_r3 resetb limit reset_p vdd pmos_lvt nfin=2 l=21n
 
-* select latch, cross-coupled NAND pair, nfin=3 stacks as each side drives four gates
+* select latch, cross-coupled NAND pair, nfin=3 stacks as latch drives five gates
 Nmn_l1 latch setb latch_n vss nmos_lvt nfin=3 l=21n
 Nmn_l2 latch_n latchb vss vss nmos_lvt nfin=3 l=21n
 Nmp_l1 latch setb vdd vdd pmos_lvt nfin=2 l=21n
@@ -165,22 +165,23 @@ Nmn_to2 to_mid timeoutb vss vss nmos_lvt nfin=4 l=21n
 Nmp_to1 timeout voidb vdd vdd pmos_lvt nfin=2 l=21n
 Nmp_to2 timeout timeoutb vdd vdd pmos_lvt nfin=2 l=21n
 
-* select drivers, two inverters from each latch node
+* select drivers, both from the latch node
 * sel and selb each drive 64 fins of select gates in the multiplexer, and sel
-* also drives div8's 4-fin reset input and biasgen's 2-fin stall input. The
-* nfin=20 outputs see about 3.5 fins of gate a fin, as the old 8-fin drivers
-* did into 28, and the nfin=6 pre-drivers step up to them by 3.3.
-* The reset edge reaches latchb one NAND delay before latch, so selb rises
-* before sel falls, and on set sel rises before selb falls. Both chains are
-* the same, so that order holds. Both crossings sit high, where the
-* multiplexer briefly has only its pull-downs on while both of its inputs
-* agree, and its output latch holds the level.
-Nmn_o1 selpre latch vss vss nmos_lvt nfin=6 l=21n
-Nmp_o1 selpre latch vdd vdd pmos_lvt nfin=6 l=21n
+* also drives div8's 4-fin reset input and biasgen's 2-fin stall input.
+* Taken from latch and latchb, the node that the set or reset reached first
+* led by a NAND delay, so all four select nMOS of the multiplexer were on
+* together at both crossings and the high output met an idle node at 0 V
+* (H3). Both now follow latch alone, sel through two inverters and selb
+* through three, sized so that the two cross within 0.5 ps at both ends of the
+* window. latchb no longer drives a select chain, which shortens the reset.
+Nmn_o1 selpre latch vss vss nmos_lvt nfin=4 l=21n
+Nmp_o1 selpre latch vdd vdd pmos_lvt nfin=4 l=21n
 Nmn_o2 sel selpre vss vss nmos_lvt nfin=20 l=21n
 Nmp_o2 sel selpre vdd vdd pmos_lvt nfin=20 l=21n
-Nmn_o3 selbpre latchb vss vss nmos_lvt nfin=6 l=21n
-Nmp_o3 selbpre latchb vdd vdd pmos_lvt nfin=6 l=21n
+Nmn_o5 selbhead latch vss vss nmos_lvt nfin=4 l=21n
+Nmp_o5 selbhead latch vdd vdd pmos_lvt nfin=4 l=21n
+Nmn_o3 selbpre selbhead vss vss nmos_lvt nfin=10 l=21n
+Nmp_o3 selbpre selbhead vdd vdd pmos_lvt nfin=10 l=21n
 Nmn_o4 selb selbpre vss vss nmos_lvt nfin=20 l=21n
 Nmp_o4 selb selbpre vdd vdd pmos_lvt nfin=20 l=21n
 
@@ -249,5 +250,6 @@ Cw_voidb voidb vss {cwire}
 Cw_to_mid to_mid vss {cwire}
 Cw_selpre selpre vss {cwire}
 Cw_selbpre selbpre vss {cwire}
+Cw_selbhead selbhead vss {cwire}
 
 .ends selgen
