@@ -731,7 +731,8 @@ Select crossings
 ----------------
 
 ``benches/select_crossing.sp`` at tt (schematic), the spur seeds' deck (``python -m
-pawl.spur_mismatch``) and ``benches/ring_free.sp`` at tt, with the scratch copies named below.
+pawl.spur_mismatch``), ``benches/ring_free.sp`` at tt, ``benches/div8_selgen.sp`` and the loop
+bench, with the scratch copies named below.
 
 - The review's estimate put the loop's long cycle on the window's close, where selb rose 12.5 ps
   before sel fell and outp met the feedback path's nMOS node at 0 V. The short deck confirms the
@@ -772,6 +773,39 @@ pawl.spur_mismatch``) and ``benches/ring_free.sp`` at tt, with the scratch copie
   199.4 ps for the one after the reference edge and 199.98 to 200.17 ps for the other seven, in
   22.6 CPU-minutes. So the crossings are the cause, and a driver that aligns them within the
   window margins is the fix still to make. Reverted in commit 47c411c.
+- sel and selb both from the latch node through inverters alone, sel through two (4 and 20 fins)
+  and selb through three (4, 10 and 20 fins), with latchb driving no select chain (commit
+  90416aa). In ``benches/select_crossing.sp`` selb now leads sel by 0.14 ps at the close, the
+  opening cycle came to 200.33 ps against 199.94 to 200.00 ps for the others (201.00 ps before),
+  and the close pulls outp down by 16 mV and outn up by 15 mV (81 and 26 mV before). sel falls
+  46.5 ps after refp (47.3 ps before), and the launch offset is -3.77 ps (-3.56 ps before).
+  ``benches/div8_selgen.sp`` puts sel's fall 46.1, 59.0 and 37.2 ps after the reference edge at
+  tt, ss and ff (46.2 and 59.4 ps at tt and ss on commit 291a138, 60 ps allowed) and its rise
+  73.0, 61.1 and 79.2 ps ahead of fb's eighth rising edge (76.4 and 68.9 ps before, 30 ps
+  needed). Its window check fails at tt and ff, because selb is at mid-swing when sel crosses
+  (0.341 V at the close at tt, against the 0.35 V the check asks for), and passes at ss by 8 mV.
+  That check asks for the old order, in which both crossings sit high with both pull-ups of the
+  multiplexer off, and the change it needs is an open item. At ss the deck also fails its
+  ``free`` check (3.48% fast against 3.0 +- 0.3%), as it does on commit 291a138 (3.49%).
+  The loop bench at tt (``signoff sim signoff/pawl_tune.toml loop --corner tt``, commit 90416aa,
+  schematic) locked with a spur of -51.6 dBc, a settled error of 0.16 ps and no count error,
+  with clk_out's cycles over the last 16 periods at 199.44 ps for the injected one, 200.53 ps
+  for the one that holds the opening and 199.90 to 200.10 ps for the other six, in
+  20.7 CPU-minutes. At ss (``--corner
+  ss``, same commit) it gave -50.5 dBc against -52.1 dBc in the CI run of commit 1cdfb79, a
+  settled error of 0.32 ps, no count error, and cycles of 199.52 ps for the injected one and
+  199.99 to 200.12 ps for the other seven. The spur seeds' deck (``make spur-seeds``, same
+  commit) puts the worst seed, 3, at 2.51 ps and -37.8 dBc (2.80 ps and -36.9 dBc before) and
+  the error without draws at -0.35 ps (-0.08 ps before), with the multiplexer's part at
+  +2.49 ps against +2.81 ps. At ff (``--corner ff``, same commit, at 1 ps steps after the 2 ps
+  run stopped) the loop gave -47.9 dBc against -39.0 dBc, a settled error of 0.30 ps and no
+  count error, in 36 CPU-minutes. There the cycle that holds the opening ran 200.73 ps, the
+  injected one 199.77 ps and the other six 199.78 to 200.06 ps, so the opening still stretches
+  its cycle at ff, and the aim of -50 dBc at every corner is missed there by 2.1 dB.
+- The same with selb's first inverter at 6 nMOS and 4 pMOS fins (scratch copy), so that selb
+  falls 2.3 ps before sel rises and the close stays aligned: the opening cycle came to
+  200.21 ps in ``benches/select_crossing.sp``. Not kept, as 0.12 ps does not pay for an order
+  trimmed at one corner.
 
 Attempts at missed limits
 -------------------------
