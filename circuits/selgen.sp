@@ -168,12 +168,11 @@ Nmp_to2 timeout timeoutb vdd vdd pmos_lvt nfin=2 l=21n
 * select drivers, both from the latch node
 * sel and selb each drive 64 fins of select gates in the multiplexer, and sel
 * also drives div8's 4-fin reset input and biasgen's 2-fin stall input.
-* Taken from latch and latchb, the node that the set or reset reached first
-* led by a NAND delay, so all four select nMOS of the multiplexer were on
-* together at both crossings and the high output met an idle node at 0 V
-* (H3). Both now follow latch alone, sel through two inverters and selb
-* through three, sized so that the two cross within 0.5 ps at both ends of the
-* window. latchb no longer drives a select chain, which shortens the reset.
+* sel goes through two inverters and selb through three, sized so that the two
+* cross within 0.5 ps at both ends of the window. Taken from latch and latchb,
+* the node that the set or reset reached first led by a NAND delay, so all four
+* select nMOS of the multiplexer were on together and the high output shared
+* charge with an idle node at 0 V, which stretched the ring's cycle.
 Nmn_o1 selpre latch vss vss nmos_lvt nfin=4 l=21n
 Nmp_o1 selpre latch vdd vdd pmos_lvt nfin=4 l=21n
 Nmn_o2 sel selpre vss vss nmos_lvt nfin=20 l=21n
