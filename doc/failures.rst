@@ -806,6 +806,12 @@ bench, with the scratch copies named below.
   falls 2.3 ps before sel rises and the close stays aligned: the opening cycle came to
   200.21 ps in ``benches/select_crossing.sp``. Not kept, as 0.12 ps does not pay for an order
   trimmed at one corner.
+- Two and four 2-fin inverters between the set term and the latch (scratch copies), which open
+  the window later and leave the close alone: in ``benches/select_crossing.sp`` the opening
+  cycle came to 200.14 and 200.06 ps, against 200.33 ps, with sel falling 45.9 and 51.1 ps after
+  refp. So the opening's stretch falls as it moves away from the stage that it disturbs. Not
+  kept: the first window already opens 50.1 ps after fb's fall at ss, against 60 ps allowed in
+  ``benches/div8_selgen.sp``, and neither copy was run there or in the loop.
 
 Attempts at missed limits
 -------------------------
