@@ -809,9 +809,12 @@ bench, with the scratch copies named below.
 - Two and four 2-fin inverters between the set term and the latch (scratch copies), which open
   the window later and leave the close alone: in ``benches/select_crossing.sp`` the opening
   cycle came to 200.14 and 200.06 ps, against 200.33 ps, with sel falling 45.9 and 51.1 ps after
-  refp. So the opening's stretch falls as it moves away from the stage that it disturbs. Not
-  kept: the first window already opens 50.1 ps after fb's fall at ss, against 60 ps allowed in
-  ``benches/div8_selgen.sp``, and neither copy was run there or in the loop.
+  refp. So the opening's stretch falls as it moves away from the stage that it disturbs. With
+  two inverters ``benches/div8_selgen.sp`` at ss passed every check but ``free``, as on commit
+  291a138, but the first window opened 58.6 ps after fb's fall against 60 ps allowed (50.1 ps
+  without them), and sel rose 53.1 ps ahead of fb's eighth rising edge. The loop bench at ff on
+  a copy of commit b86248e with the two inverters (schematic, 1 ps steps) gave -45.6 dBc against
+  -47.9 dBc, with the cycle that holds the opening at 200.91 ps against 200.73 ps. Not kept.
 
 Attempts at missed limits
 -------------------------
