@@ -454,11 +454,18 @@ meas tran d7_delay trig v(fbp) val=$&vfb rise=7 td=$&from targ v(d7) val=$&vhalf
 meas tran sel_rise_delay trig v(fbp) val=$&vfb fall=8 td=$&from targ v(sel) val=$&vhalf rise=1 td=$&from
 meas tran sel_rise_margin trig v(sel) val=$&vhalf rise=1 td=$&from targ v(fbp) val=$&vfb rise=8 td=$&from
 meas tran win_rise_delay trig v(fbp) val=$&vfb fall=8 td=$&from targ v(win) val=$&vhalf rise=1 td=$&from
-meas tran selb_at_sel_rise find v(selb) when v(sel)=$&vhalf rise=1 td=$&from
+* sel and selb must cross together at both ends of the window: a gap with both
+* pull-ups off lets the high output share charge with the idle path (12.4 ps of
+* skew stretched the opening cycle 0.67 ps in select_crossing.sp, so 2 ps costs
+* about 0.1 ps).
+meas tran t_sel_rise when v(sel)=$&vhalf rise=1 td=$&from
+meas tran t_selb_fall when v(selb)=$&vhalf fall=1 td=$&from
 meas tran t_ref when v(refp)=$&vfb rise=1 td=$&from
 meas tran t_sel_fall when v(sel)=$&vhalf fall=1 td=$&from
 meas tran t_win_fall when v(win)=$&vhalf fall=1 td=$&from
-meas tran selb_at_sel_fall find v(selb) when v(sel)=$&vhalf fall=1 td=$&from
+meas tran t_selb_rise when v(selb)=$&vhalf rise=1 td=$&t_selb_fall
+let open_skew = t_selb_fall - t_sel_rise
+let close_skew = t_selb_rise - t_sel_fall
 let sel_fall_delay = t_sel_fall - t_ref
 let win_fall_delay = t_win_fall - t_ref
 let to = t_sel_fall
@@ -466,8 +473,8 @@ meas tran timer_peak max v(xsel.timer) from=$&from to=$&to
 meas tran timeout_peak max v(timeout) from=$&from to=$&to
 meas tran i_dut avg i(Vdut) from=6.8n to=8n
 let power_uw = -1e6 * i_dut * vsupply
-echo "RESULT window d7_delay=$&d7_delay sel_rise_delay=$&sel_rise_delay sel_rise_margin=$&sel_rise_margin win_rise_delay=$&win_rise_delay selb_at_sel_rise=$&selb_at_sel_rise sel_fall_delay=$&sel_fall_delay win_fall_delay=$&win_fall_delay selb_at_sel_fall=$&selb_at_sel_fall timer_peak=$&timer_peak timeout_peak=$&timeout_peak power_uw=$&power_uw"
-if sel_rise_margin < 30e-12 | sel_fall_delay < 0 | sel_fall_delay > 60e-12 | timeout_peak > 0.1 | selb_at_sel_rise < 0.5 * vsupply | selb_at_sel_fall < 0.5 * vsupply
+echo "RESULT window d7_delay=$&d7_delay sel_rise_delay=$&sel_rise_delay sel_rise_margin=$&sel_rise_margin win_rise_delay=$&win_rise_delay open_skew=$&open_skew sel_fall_delay=$&sel_fall_delay win_fall_delay=$&win_fall_delay close_skew=$&close_skew timer_peak=$&timer_peak timeout_peak=$&timeout_peak power_uw=$&power_uw"
+if sel_rise_margin < 30e-12 | sel_fall_delay < 0 | sel_fall_delay > 60e-12 | timeout_peak > 0.1 | abs(open_skew) > 2e-12 | abs(close_skew) > 2e-12
   echo "FAIL window"
   set failed = ( $failed window )
 end

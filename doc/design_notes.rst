@@ -631,7 +631,11 @@ Blocks
        about 0.58 V, and a switched-capacitor pump reference clocked by the reference.
    * - outbuf
      - Differential-to-single-ended converter with an output gate retimed to the ring, driving
-       10 fF.
+       10 fF. The retimed gate is also a port, for bandhold.
+   * - bandhold
+     - Five latches between pawl_ctrl's band codes and the ring, transparent while outbuf's
+       retimed gate is closed, so a reset that loads the reset band together with oe low can
+       move the ring only after clk_out has stopped.
 
 Every ring stage drives and loads its outputs alike. In mux_stage each output is driven through a
 16-fin select device from a node that carries the drains of 13 input fins, and it also carries the

@@ -532,17 +532,17 @@ RTL and the locked loop's waveform at tt. Findings H1 to H6 follow, with the sam
        ``benches/pump_hold.sp`` at ss (cpump of 90ae958, schematic) moved vctrl 74.4 mV in the
        300 ns after cp_en fell (+260 mV/us), stopped high and low alike.
      - moderate
-     - Not fixed yet. cpump was given a parked state for the watchdog's stop (en and preset both
-       low): bias_p pulled to vdd, which cuts the up source, and the commit switch opened through
-       hold, while capture kept the balance loop running. With dn's input trim reset for the
-       rewired pump bench, it left the blocks bench's reset deck at ff without an operating point
-       in two CI runs and was reverted (``doc/failures.rst``, Pump hold after the watchdog, first
-       merge). *pending*, review_pump_hold and pump_bench_wiring.
-     - ``benches/pump_hold.sp`` (schematic), with the parked pump (commits 3cc3afc and d526a5b,
-       since reverted): 1.28 mV in 300 ns at ss,
-       -4.4 mV/us, stopped high and low, and 0.19 mV at tt; no operating point at ff. Rewired
-       ``benches/pfd_pump.sp`` with that pump: zero-skew charge within 0.46 ps at vlo, mid and vhi
-       at tt, ss and ff; ``make pump-seeds`` at ss near vhi: worst static error -1.49 ps.
+     - cpump parks while en and preset are both low: bias_p is pulled to vdd, which cuts the up
+       source, and hold opens the commit switch (commit bfbf3fa). The first merge of this pump
+       found no operating point at ff in the blocks bench's reset deck, because stack nodes of
+       its logic rested on picoampere leakage alone. Its latches and selects are now pass-gate
+       circuits with clamps on the stacks left, so every node is driven at rest (commit
+       9070079), and dn's input trim is n6 + p5 for the rewired pump bench (commit 9e5da3b).
+     - ``benches/pump_hold.sp`` (schematic, commit 9070079): 1.28 mV in 300 ns at ss
+       (-4.42 mV/us), 0.19 mV at tt and 0.094 mV at ff, stopped high and low alike. The
+       model's reset deck at ff at five vctrl levels. Rewired ``benches/pfd_pump.sp`` (commit
+       9e5da3b): zero-skew charge within 0.44 ps at vlo, mid and vhi at tt, ss and ff. ``make
+       pump-seeds`` at ss near vhi: worst static error -3.42 ps. The CI run below.
    * - H3
      - selgen's sel and selb cross 12.5 ps apart at both ends of the window, so for that time all
        four select nMOS of mux_stage are on. ``benches/select_crossing.sp`` (emulated lock at tt,
@@ -550,15 +550,16 @@ RTL and the locked loop's waveform at tt. Findings H1 to H6 follow, with the sam
        199.99 to 200.07 ps, and outp dipping 81 mV at the close. The loop's 201.9 ps is not
        reproduced within 0.5 ps, and the difference is not traced.
      - major
-     - Not fixed. sel and selb driven from one latch node (commit 3aab09f) gave -49.1 dBc in the
-       loop bench at tt against -40.8, but opened the window in the other order and closed it
-       59.2 ps after the reference edge against the 60 ps that ``benches/div8_selgen.sp``
-       allows, so it was reverted. A transmission gate across each path's nodes and keepers
-       removed the stretch but sped the ring by 11 to 23%. *pending*, select_crossing.
-     - ``benches/select_crossing.sp``; the spur seeds' deck now takes sel and selb from selgen
-       (``make spur-seeds``, commit 33466d6: worst seed -36.9 dBc, -0.08 ps without draws). The
-       loop's spur in the CI run of 1cdfb79 (schematic): -40.8, -52.1 and -39.0 dBc at tt, ss and
-       ff; the spur seeds in its blocks bench at tt: -36.9 dBc.
+     - sel and selb both follow selgen's latch node, sel through two inverters and selb through
+       three, so they cross within 0.5 ps at both ends of the window at tt, ss and ff (commit
+       90416aa). ``benches/div8_selgen.sp`` asked for both crossings high, which is the gap
+       itself, and now checks each crossing's skew within 2 ps, with every timing limit kept.
+       The aim of a spur under -50 dBc is missed at ff. *pending*, select_crossing.
+     - ``benches/select_crossing.sp`` at tt (schematic, commit 90416aa): opening cycle 200.33 ps
+       against 199.94 to 200.00 ps, outp dip 16 mV (81 mV before). ``benches/div8_selgen.sp``
+       at tt, ss and ff. Loop bench on commit 90416aa alone: -51.6, -50.5 and -47.9 dBc at tt,
+       ss and ff. ``make spur-seeds``: worst seed -37.8 dBc, -0.35 ps without draws. The CI run
+       below.
    * - H4
      - The model read the corner's rscale and cscale unless SIGNOFF_RSCALE and SIGNOFF_CSCALE
        were both set, so a run with its passives set in the header ran the pump at one scale and
@@ -576,12 +577,15 @@ RTL and the locked loop's waveform at tt. Findings H1 to H6 follow, with the sam
      - A reset in lock loads coarse 2 and its trial fine code at once, while outbuf still lets one
        or two ring cycles through at the reset band's frequency.
      - minor
-     - Not fixed. Band outputs held through a reset until the gate had closed passed the logic
-       bench with a reset_in_lock case, but a flop that holds through a reset is unknown in the
-       Icarus reset test's first reset, whose clocks are stopped, and that test fails on any
-       unknown output. *pending*, review_reset_band_hold (``doc/failures.rst``, Logic and its
-       bench).
-     - The glitch bench's rst_n case in lock, when it is built.
+     - The hold is in the analog, where the gate's state is known: bandhold passes the band
+       codes to the ring only while outbuf's retimed gate is closed (commit 0e14b33). In the RTL
+       a flop that holds through the reset is unknown in the Icarus reset test's first,
+       clockless reset, so pawl_sequencer is unchanged. The logic bench's plant sees the band
+       through the modelled hold, its harness no longer exempts band changes in reset, and a
+       check fails any band move while the gate is open (commit 043ea86).
+     - ``benches/reset_in_lock.sp`` (schematic) at tt, ss and ff: on commit 291a138 the last
+       pulse's high phase is 29 to 34% short, and on commit e9e5f7e every pulse is within 0.2%
+       of the locked band's. Logic bench case reset_in_lock, ``tests/test_logic_hold.py``.
    * - H6
      - A CI run with 15 ngspice on 8 cores took 245 CPU-minutes, because each bench started
        cpu_count/4 workers while signoff ran eight benches at once, and a clean run of 90ae958

@@ -507,6 +507,19 @@ Loop model
   pump's pulses, while the pump decks keep it open past the reset, but a run deck with the
   loop's window timing gave 89.9 uA, the same as before. The ring's gain and the filter's
   capacitance read from the loop's record agree with the model within 3%.
+- The loss at ff is traced to the model's pump decks: they drove cpump from state pulses one
+  reset width long with 10 ps edges, and at ff's 9.34 ps reset width the source ran back in time,
+  which ngspice only warns about, so cpump saw 0.27 V runts instead of reset pulses. With
+  well-formed pulses the deck still read a 102 uA source, against 78 uA with the real pfd. The
+  "47 to 56 uA" came partly from the record, which reads vcp and vctrl 80 ps before each edge,
+  inside the ring's ripple and the window's switching. The pump decks now drive the pfd itself
+  from matched drivers, the charge curve has points at 1.5, 3 and 5 ps, where a lead turns one
+  side's runt into a full pulse, and the ring's varactors (17 to 24 fF on vctrl, from a free
+  ring deck stepped over the loop's travel) are added to the main capacitance (branch gain,
+  commits d7f2f9c and babe80e). Recomputed from the records of the CI run of 1cdfb79, without a
+  new loop run: 4.36, 10.90 and 1.18% at tt, ss and ff. The rest of the lag is vring rising
+  0.37 mV while the fast ring waits at the multiplexer (whole IP at ff with vctrl held), which
+  moves the sum by under 0.4 points and is left out of the model.
 
 Logic and its bench
 -------------------
@@ -729,15 +742,34 @@ reverted with the rewired pump bench, so H2 and the pump bench's wiring stay ope
 (``signoff/pending``, pump_bench_wiring and review_pump_hold). ``benches/pump_hold.sp`` stays as
 H2's test, and it fails on the cpump in place.
 
+Pump hold after the watchdog, second attempt
+--------------------------------------------
+
+The reset deck's failure at ff came from stack nodes of cpump's logic held only by picoampere
+leakage, near ngspice's absolute tolerance. A 1 Gohm resistor on the middle node of the hold NOR
+alone gave the operating point back, an unloaded NOR added to the pump of commit 291a138 broke it,
+and that pump itself failed the same deck at ff with vctrl at 0.30 V. cpump's latches and selects
+are now pass-gate circuits, with 1-fin clamps on the stack nodes left, so no node rests on leakage
+in any of the four rest states (commit 9070079). Along the way:
+
+- ``benches/pump_hold.sp`` at ff, with its operating point found, stalled on the reference input
+  at 1.8 ns with 5 ps steps (the pump of 291a138 stalls too, at 6.6 and 40.2 ns). A 20 fF pad on
+  ref_in lost the operating point. A 2 ps largest step cured it.
+- ``benches/pfd_pump.sp`` at ff then lost its operating point at 0.7 and 0.8 of vdd. A 1 Gohm
+  resistor on any of eight nodes or a nodeset of dummy at vctrl cured it, so it is numerical and
+  the bench starts dummy at vctrl.
+- The dn trim went to n6 + p5: n7 + p5 gave 0.49 ps at ff mid-range, n7 + p4 -0.46 ps at ss vlo,
+  n7 + p6 0.59 ps and n8 + p5 0.55 ps at ff mid-range.
+
 Pump bench wiring
 -----------------
 
-``benches/pfd_pump.sp`` wires the detector's up to the pump's source inputs. In
+``benches/pfd_pump.sp`` wired the detector's up to the pump's source inputs. In
 ``circuits/pawl_tune.sp`` the detector's up drives the sink, because the ring slows as vctrl rises.
-The bench's zero-skew trim and ``make pump-seeds`` therefore pair the pfd's and cpump's halves the
+The bench's zero-skew trim and ``make pump-seeds`` therefore paired the pfd's and cpump's halves the
 other way round from the IP. Found while the injection-spur seeds were being built, whose own deck
-wires them as the IP does. The bench is not rewired yet and its runs are not repeated
-(``signoff/pending``, pump_bench_wiring).
+wires them as the IP does. The bench is now wired as the IP (commit bfbf3fa), and its trim and
+the pump seeds were run again (``doc/design_notes.rst``, Pump matching).
 
 Select crossings
 ----------------

@@ -24,6 +24,7 @@ ref_in -[refrx]-+- refp/refn ------------------------+------------------+
 [biasgen] -> vring (regulated ring supply), iref (switched-capacitor pump reference)
 
 rst_n, reg_* --> [pawl_ctrl] --> coarse, fine, inj_en, cp_en, preset, fast, oe, icp_trim (to the analog blocks)
+                  coarse, fine --> [bandhold] --> ring, passed only while outbuf's retimed gate is closed
    ref, q, in_window, vc_lo, vc_hi --^    \--> lock, band, search_fail
 ```
 
