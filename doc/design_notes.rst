@@ -2006,10 +2006,14 @@ The blocks bench measures the parameters at its own corner and writes them to ``
   with the preset on;
 * the pfd's reset pulse, with no skew between ref and fb and the pump as its load;
 * the pump's charge per comparison at vlo, mid-range and vhi and at 312.5 and 625 MHz. Each pump
-  deck starts biasgen from the settled snapshot of the bias deck, drives the pump through the pfd's
-  own output pairs into the real filter, and reads the charge from the filter's voltages. Errors of
-  +-10 ps give the small-signal source and sink currents, and at mid-range errors of +-30 and
-  +-100 ps give the charge curve for large errors.
+  deck starts biasgen from the settled snapshot of the bias deck, drives the pfd itself from two
+  matched drivers, so that the pump sees the detector's own pulses and reset, into the real
+  filter, and reads the charge from the filter's voltages. Errors of +-10 ps give the small-signal
+  source and sink currents, and at mid-range errors of +-1.5, +-3, +-5, +-30 and +-100 ps give
+  the charge curve. Near zero the curve is steep, because a lead turns one side's runt into a full
+  pulse and cuts the other short (297 uA at 3 ps against 166 uA at 10 ps at ss);
+* the ring's varactors on vctrl (17 to 24 fF), from a free ring deck stepped over the loop's
+  travel, which the model adds to the main capacitance.
 
 The charge curve matters. A 100 ps pulse lifts cpump's 40 fF sampling capacitor by about 0.25 V,
 and the pump then runs short of headroom. At 625 MHz and mid-range, the charge for +-100 ps is 70%
@@ -2169,7 +2173,10 @@ bench measures at the same corner:
    * - icp and the charge curve
      - The model's pump deck (``pawl/parameters.py``) at 625 MHz, started at the locked vctrl:
        small-signal source and sink currents from errors of 10 ps, and the pump's charge for
-       errors of 10, 30 and 100 ps either way
+       errors of 1.5, 3, 5, 10, 30 and 100 ps either way
+   * - c_ring
+     - A free ring deck at the locked band and vctrl, stepped over the loop's travel and back, from
+       the vctrl source's charge
    * - r_filter, c_ripple, c_main
      - lfilter's values at the rscale and cscale of the run's own header
    * - reset_width
