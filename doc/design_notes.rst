@@ -717,12 +717,14 @@ the lock figures under Lock runs. ``benches/refrx_outbuf.sp`` at tt (schematic) 
 refrx's delay at 35.2 ps with these multiplexer inputs, against 34.0 ps with the 11-fin ones, and
 refp's rise at 23.7 against 22.0 ps. ``benches/div8_selgen.sp`` at tt (schematic) passed every
 check except ``free`` (``doc/failures.rst``, Stage matching). Its window margins stay as before:
-sel rises 77 ps before fb's eighth rising edge and falls 46 ps after the reference edge, and selb
-stays above 0.69 V at both crossings.
+sel rises 77 ps before fb's eighth rising edge and falls 46 ps after the reference edge. With
+the drivers of commit 90416aa sel and selb cross within 0.5 ps of each other at both ends, which
+the deck now checks in place of selb's level.
 
 selgen's sel and selb each drive the multiplexer's 64 fins of select gates, and sel also takes
-div8's reset input (4 fins) and biasgen's stall input (2 fins). Their output inverters are nfin=20
-behind nfin=6 pre-drivers, sized from the 8-fin drivers that were chosen for 28 fins.
+div8's reset input (4 fins) and biasgen's stall input (2 fins). Both follow the latch node, sel
+through inverters of 4 and 20 fins and selb through 4, 10 and 20 fins, so that they cross
+together.
 ``benches/div8_selgen.sp`` now loads them with a real mux_stage and the first delay stage, drives
 fbp and fbn from a delay stage, and takes refp and refn from refrx on biasgen's vring, with the rest
 of the ring a digital delay from the multiplexer's output back to that last stage.
@@ -1355,6 +1357,14 @@ figures are from the second reference period (tt, schematic):
      - 6.7
      - 35
      - 11
+   * - sel and selb from latch, sel through two inverters and selb through three (commit 90416aa)
+     - 200.33
+     - 199.94 to 200.00
+     - -3.77
+     - 46.5
+     - 0.14
+     - 16
+     - 15
 
 The dip and rise are read against a cycle driven through the feedback path, so they also hold the
 difference between the two paths' edges. The opening cycle runs 1.0 ps long, so the ring's own
@@ -1363,8 +1373,10 @@ both outputs taken from the latch node the opening cycle came within 0.1 ps of t
 dip at the close fell from 81 to 35 mV, but the close moved 12 ps later and the opening's order
 reversed, which ``benches/div8_selgen.sp`` does not allow, so that change was reverted
 (``doc/failures.rst``, Select crossings). On that change the loop bench at tt (branch select,
-commit 3aab09f, schematic) gave a spur of -49.1 dBc against -40.8 dBc, so the aligned crossings
-are worth another driver that keeps the window's margins. Holding the idle nodes at their level in the
+commit 3aab09f, schematic) gave a spur of -49.1 dBc against -40.8 dBc. selgen now drives both
+from the latch node through inverters alone, sel through two and selb through three, so they
+cross within 0.5 ps at both ends at tt, ss and ff and the latch node carries no more load than
+before (commit 90416aa). The opening cycle still runs 0.3 ps long at tt and 0.7 ps at ff. Holding the idle nodes at their level in the
 multiplexer would remove both, but it speeds the ring up by 11 to 23%. The spur deck sees neither
 crossing, because its last ring stage is driven by sources and it reads the multiplexer at its
 own output.

@@ -519,13 +519,17 @@ RTL and the locked loop's waveform at tt. Findings H1 to H6 follow, with the sam
      - major
      - Not fixed yet. A set point made of a Vgs plus the drop of the beta multiplier's PTAT
        current across a resistor, with about a third of the degeneration in a triode nMOS so that
-       the drop rises with R as Vgs falls, was built and merged, then reverted: in the CI run of
-       commit ea1af80 the blocks bench at ff found no operating point in two decks and the inject
-       bench at ss stopped on vring's settling (``doc/failures.rst``, Ring supply set point, first
-       merge). *pending*, crossings_run.
-     - biasgen decks of that set point (schematic, commit 93afc2a, since reverted): vring 0.570, 0.583 and 0.558 V at tt, ss and
-       ff, 0.593 V at ss, -40 C, passives 0.8. Blocks bench in that CI run: met at tt and ss. The
-       crossings table waits for the mended set point.
+       the drop rises with R as Vgs falls, was merged twice and taken out twice. The first time
+       (commit ea1af80) the blocks bench at ff lost two operating points and the inject bench at
+       ss stopped on vring's settling. Those were mended on branch bias3 (Miller capacitor 0.1 pF,
+       ramps started at the running ring's load), but in the CI run of commit 99f23ad the loop at
+       ff locked near vhi, where the model's charge curve is wrong, and ``agreement`` and
+       ``agreement_gain`` failed there (``doc/failures.rst``, Ring supply set point, first and
+       second merge). *pending*, crossings_run.
+     - Set point on branch bias3 (``python -m pawl.crossings setpoints``, schematic, commit
+       e9429be): 11.9, 11.4 and 13.6 mV of spread over temperature and the passives at tt, ss and
+       ff, and at least 73.5 mV across the pass device. The CI run of commit 99f23ad: every
+       blocks, inject and buffer row met at tt, ss and ff. No crossings table is in main.
    * - H2
      - With the reference stopped high no window opens and the commit switch kept the sampling
        capacitor on vcp, while biasgen's current died and the up source drove dummy toward vdd.

@@ -726,6 +726,32 @@ reverted (commit f33a092), so biasgen is still the 1.4 Vgs reference:
 The operating points at ff and the settling at ss are to be mended before the set point is
 merged again, and the crossings run with it (``crossings_run`` in ``signoff/pending``).
 
+Ring supply set point, second merge
+-----------------------------------
+
+The set point came back on branch bias3 with three changes: biasgen's Miller capacitor at 0.1 pF,
+because vref follows vring by about 0.23 V/V and the 0.4 pF capacitor left a 25 ns tail after a
+load step (the inject bench's settle deck at ss moved 0.81 mV, and 0.2 pF still 0.13 to 0.29 mV);
+ramp and pushing decks that find no operating point run once more with a 1 Gohm shunt, because
+the ff pushing deck converged to the same vring within 0.01 mV with a nodeset, the sparse solver or
+a larger gmin; and each ramp deck draws the running ring's current from vring at its operating
+point, so that biasgen starts at the ring's load (commit 4461aa4). Without that start, vring fell
+11 mV in the first 3 ns of each ramp and recovered over some 25 ns, and the blocks bench at ff read
+a gain spread of 3.20 against 2.5 (commit 9e7b8f7). With it, the blocks bench was met at tt, ss and
+ff (gain spread 1.49, 1.53 and 1.56) and at ss, -40 C and the passives at 0.8 it read 2.19.
+
+Its ``.ci/run`` in a fresh clone (commit 99f23ad, with the parked pump, the select drivers,
+bandhold and the model's new pump decks, schematic) passed every blocks, inject and buffer row,
+and the loop bench locked at tt, ss and ff with spurs of -51.0, -57.3 and -44.5 dBc. It failed
+``agreement`` (24.66%) and ``agreement_gain`` (84.79%) at ff. With vring at 0.558 V the ff ring is
+slower, so the band search kept band (3, 0), and the loop locked at 0.530 V, 60 mV below vhi. There
+the model's pump deck gives 55 and 74 uA at errors of +-30 ps against 67 and 97 uA at +-10 ps, and
+the model with that curve settles far slower than the transistors. The model before its pump decks
+were changed (a scratch tree of 99f23ad with those two commits reverted, its pump deck run anew)
+read 14.2 and 35.2% on the same record. With the small-signal currents alone the largest difference
+read 10.7% with the new pump decks and 8.4% with the old, so the charge curve near vhi is wrong,
+not the loop. The cause is not traced yet. The set point is not merged, and ``crossings_run`` stays in ``signoff/pending``.
+
 Pump hold after the watchdog, first merge
 -----------------------------------------
 
@@ -829,7 +855,9 @@ bench, with the scratch copies named below.
   needed). Its window check fails at tt and ff, because selb is at mid-swing when sel crosses
   (0.341 V at the close at tt, against the 0.35 V the check asks for), and passes at ss by 8 mV.
   That check asks for the old order, in which both crossings sit high with both pull-ups of the
-  multiplexer off, and the change it needs is an open item. At ss the deck also fails its
+  multiplexer off. The check now takes each crossing's skew instead, within 2 ps, with every
+  timing limit kept (commit f86e573): at tt, ss and ff the opening's skew is 0.13, 0.43 and
+  -0.004 ps and the close's 0.05, -0.07 and 0.09 ps, and the window check passes. At ss the deck also fails its
   ``free`` check (3.48% fast against 3.0 +- 0.3%), as it does on commit 291a138 (3.49%).
   The loop bench at tt (``signoff sim signoff/pawl_tune.toml loop --corner tt``, commit 90416aa,
   schematic) locked with a spur of -51.6 dBc, a settled error of 0.16 ps and no count error,
