@@ -684,6 +684,19 @@ Two ``.ci/run`` runs of this session failed before the one that passed.
   stack). The loop bench now has 75 minutes, and the lock run's length against the
   specification's 30 minutes a corner stands in ``signoff/pending`` (loop_run_time).
 
+Lock run at ff with the aligned select drivers
+----------------------------------------------
+
+With selgen's drivers of commit 90416aa the loop bench's lock run at ff stops at 2 ps steps and
+runs again at 1 ps, which takes it from about 23 to about 36 CPU-minutes (``signoff sim`` at ff on
+that commit, and the CI run of commit 12d577d). The 2 ps run stops at 1.945 ns, in the first
+capture, with ngspice reporting a singular matrix at the ring's coarse line c0_ring and then "trouble
+with node ref_in". Nothing switches there: c0_ring alternates by about 1 mV from one step to the
+next, as trapezoidal integration does on a small, stiffly driven node. A 1 Gohm shunt or a gmin of
+1e-10 did not help (hand runs of the 2 ps deck, schematic). With ``.option xmu=0.45``, which damps
+the trapezoidal rule slightly, the same deck ran its first 4 ns with no warning. That option is not
+in the benches yet, because every corner's lock run would have to be repeated with it.
+
 Crossings, first run
 --------------------
 
