@@ -1902,6 +1902,12 @@ it. The ff band locks at 0.489 V, 0.10 V from vhi, and vctrl moves about 28 mV a
 so the ring gain that the model takes at the locked point is one candidate, and the pump's source current, 16% below its sink current at that level, is
 another, as the model uses their mean.
 
+The cause was the model's pump deck, whose state pulses ran back in time at ff's 9.3 ps reset
+width, and the curve's lack of points near zero error (``doc/failures.rst``, Loop model). With the
+pump decks driving the pfd and the ring's varactors in the model, the CI run of commit 12d577d read
+4.2, 5.8 and 6.1% (``model_error_pct``) and 5.5, 13.2 and 7.1% (``model_gain_error_pct``) at tt,
+ss and ff.
+
 The logic
 ---------
 
@@ -2622,10 +2628,10 @@ to 40 minutes for its ff run. The clean CI run of commit 90ae958, with nothing e
 CPU-minutes: tests 1, blocks 9.1 to 11.6 a corner, inject 11.5 to 18.8, loop 22.9 to 24.8, buffer
 1.7 and logic 0.9. That left 1 of the 150 CPU-minutes that CI allows.
 
-The CI run of commit 1cdfb79 (``.ci/run`` in a fresh clone, 8 cores, one ngspice a bench) took
-143 CPU-minutes and 32 minutes of wall time. Three ngspice runs of a hand crossings driver shared
-the cores for its first 10 minutes and were then stopped, so the figures are close to, but not
-exactly, a run alone. Each figure is the bench's own ``cpu_minutes``.
+The CI run of commit 12d577d (``.ci/run`` in a fresh clone, 8 cores, one ngspice a bench) took
+172 CPU-minutes and 43 minutes of wall time. Three short hand decks of the ff lock run (one core,
+about 3 CPU-minutes in all) ran beside its last 20 minutes. Each figure is the bench's own
+``cpu_minutes``.
 
 .. list-table::
    :header-rows: 1
@@ -2635,28 +2641,32 @@ exactly, a run alone. Each figure is the bench's own ``cpu_minutes``.
      - ss
      - ff
    * - blocks (CPU-minutes)
-     - 11.1
-     - 8.8
-     - 11.2
+     - 12.2
+     - 9.6
+     - 12.1
    * - inject (CPU-minutes)
-     - 11.0
-     - 11.0
-     - 19.1
+     - 13.1
+     - 10.6
+     - 22.4
    * - loop (CPU-minutes)
-     - 22.3
-     - 21.4
-     - 23.5
+     - 24.0
+     - 23.6
+     - 41.5
    * - buffer (CPU-minutes)
      - 1.5
      -
      -
    * - logic, no corners (CPU-minutes)
-     - 0.9
+     - 0.8
      -
      -
 
-The tests took about 1 CPU-minute. The loop bench stays under 30 minutes a corner, so the whole
-transistor run stands and the two-run form is not needed, and CI is 7 CPU-minutes under its 150.
+The tests took about 1 CPU-minute. CI is 22 CPU-minutes over its 150, and the loop bench at ff
+over its 30 a corner. The ff lock run stops at 2 ps steps with the aligned select drivers and runs
+again at 1 ps (``doc/failures.rst``, Lock run at ff with the aligned select drivers), and the
+inject bench at ff reran two captures at finer steps. The run of commit 1cdfb79 before these
+changes took 143 CPU-minutes (loop 22.3, 21.4 and 23.5 a corner, blocks 11.1, 8.8 and 11.2, inject
+11.0, 11.0 and 19.1, buffer 1.5, logic 0.9).
 
 The jitter and glitch rows, the flow and four faults are still to come. A fault reruns its row's
 bench at every corner, so every fault must be aimed at a bench that takes a few CPU-minutes a

@@ -546,7 +546,8 @@ RTL and the locked loop's waveform at tt. Findings H1 to H6 follow, with the sam
        (-4.42 mV/us), 0.19 mV at tt and 0.094 mV at ff, stopped high and low alike. The
        model's reset deck at ff at five vctrl levels. Rewired ``benches/pfd_pump.sp`` (commit
        9e5da3b): zero-skew charge within 0.44 ps at vlo, mid and vhi at tt, ss and ff. ``make
-       pump-seeds`` at ss near vhi: worst static error -3.42 ps. The CI run below.
+       pump-seeds`` at ss near vhi: worst static error -3.42 ps. CI run of 12d577d: every
+       blocks, inject and loop row met at tt, ss and ff.
    * - H3
      - selgen's sel and selb cross 12.5 ps apart at both ends of the window, so for that time all
        four select nMOS of mux_stage are on. ``benches/select_crossing.sp`` (emulated lock at tt,
@@ -562,8 +563,9 @@ RTL and the locked loop's waveform at tt. Findings H1 to H6 follow, with the sam
      - ``benches/select_crossing.sp`` at tt (schematic, commit 90416aa): opening cycle 200.33 ps
        against 199.94 to 200.00 ps, outp dip 16 mV (81 mV before). ``benches/div8_selgen.sp``
        at tt, ss and ff. Loop bench on commit 90416aa alone: -51.6, -50.5 and -47.9 dBc at tt,
-       ss and ff. ``make spur-seeds``: worst seed -37.8 dBc, -0.35 ps without draws. The CI run
-       below.
+       ss and ff. ``make spur-seeds``: worst seed -37.8 dBc, -0.35 ps without draws. CI run of
+       12d577d (schematic): loop spur -52.3, -54.8 and -47.2 dBc at tt, ss and ff, worst
+       mismatch seed -38.8 dBc.
    * - H4
      - The model read the corner's rscale and cscale unless SIGNOFF_RSCALE and SIGNOFF_CSCALE
        were both set, so a run with its passives set in the header ran the pump at one scale and
@@ -601,7 +603,7 @@ RTL and the locked loop's waveform at tt. Findings H1 to H6 follow, with the sam
        bench of at most 2 CPU-minutes a corner or to the logic bench. The benches print a line
        as each stage starts.
      - ``tests/test_bench.py`` (the worker count under signoff, the progress lines). The CI run
-       of 1cdfb79 on 8 cores took 143 CPU-minutes and 32 minutes: loop 21.4 to 23.5 CPU-minutes
-       a corner, blocks 8.8 to 11.2, inject 11.0 to 19.1, buffer 1.5, logic 0.9, tests about 1.
-       Three hand ngspice runs shared the cores for its first 10 minutes
-       (``doc/design_notes.rst``, Time step and CPU).
+       of 1cdfb79 on 8 cores took 143 CPU-minutes. The CI run of 12d577d took 172, because its ff
+       lock run stopped at 2 ps and ran again at 1 ps (41.5 CPU-minutes) with the aligned select
+       drivers of H3. *pending*, loop_run_time and ci_cpu_budget (``doc/design_notes.rst``, Time
+       step and CPU).

@@ -520,6 +520,9 @@ Loop model
   new loop run: 4.36, 10.90 and 1.18% at tt, ss and ff. The rest of the lag is vring rising
   0.37 mV while the fast ring waits at the multiplexer (whole IP at ff with vctrl held), which
   moves the sum by under 0.4 points and is left out of the model.
+  In the CI run of commit 12d577d, with the parked pump and the aligned select drivers,
+  ``model_gain_error_pct`` read 5.5, 13.2 and 7.1% and ``model_error_pct`` 4.2, 5.8 and 6.1% at
+  tt, ss and ff, within the aim of 16%.
 
 Logic and its bench
 -------------------

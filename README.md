@@ -64,7 +64,7 @@ acquires again.
 
 ## Results
 
-Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit 1cdfb79. Each row says
+Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit 12d577d. Each row says
 which bench made it and whether it comes from the schematic (transistor netlists with ideal
 passives and estimated wire loads) or from the loop model, whose parameters come from the same
 bench's transistor decks at the same corner. The loop bench runs the whole IP on transistors at
@@ -77,42 +77,42 @@ bench's transistor decks at the same corner. The loop bench runs the whole IP on
 | least overlap of neighbouring bands, across coarse codes (%) | 59.1 | 53.3 | 62.9 | at least 20 | blocks, schematic |
 | worst fine-tune gain spread | 1.50 | 1.65 | 1.23 | at most 2.5 | blocks, schematic |
 | pushing, larger of +1% and -1% (%/%) | 0.036 | 0.092 | 0.115 | at most 0.6 | blocks, schematic |
-| lowest tracking bandwidth (% of fref) | 2.79 | 2.48 | 3.84 | at least 1.667 | blocks, model |
-| highest tracking bandwidth (% of fref) | 7.26 | 6.58 | 7.16 | at most 10 | blocks, model |
-| lowest phase margin (deg) | 78.5 | 78.6 | 78.7 | at least 55 | blocks, model |
-| reset to lock at 312.5 MHz, worst target (us) | 1.72 | 2.40 | 1.72 | at most 3 | blocks, model with pawl_ctrl |
+| lowest tracking bandwidth (% of fref) | 2.78 | 2.59 | 3.03 | at least 1.667 | blocks, model |
+| highest tracking bandwidth (% of fref) | 6.04 | 6.23 | 5.49 | at most 10 | blocks, model |
+| lowest phase margin (deg) | 80.0 | 79.1 | 80.9 | at least 55 | blocks, model |
+| reset to lock at 312.5 MHz, worst target (us) | 1.73 | 2.40 | 1.73 | at most 3 | blocks, model with pawl_ctrl |
 | locks reported for unreachable targets | 0 | 0 | 0 | 0 | blocks, model with pawl_ctrl |
 | periods not injected after inj_en | 0 | 0 | 0 | 0 | inject, schematic |
-| largest detector error, last 32 periods (ps) | 0.17 | 0.34 | 0.62 | at most 3 | loop, schematic |
-| detector error at pump turn-on (ps) | 65.6 | 69.9 | 118.5 | at least 20 | loop, schematic |
+| largest detector error, last 32 periods (ps) | 0.37 | 0.24 | 0.52 | at most 3 | loop, schematic |
+| detector error at pump turn-on (ps) | 66.4 | 69.4 | 121.2 | at least 20 | loop, schematic |
 | periods without 8 ring edges | 0 | 0 | 0 | 0 | loop, schematic |
 | wrong-way corrections, first 10 periods after pump turn-on and after the step | 0 | 0 | 0 | 0 | loop, schematic |
 | supply power of the analog blocks (mW) | 0.388 |  |  | at most 6 | loop, schematic |
-| reference spur (dBc) | -40.8 | -52.1 | -39.0 | at most -35 | loop, schematic |
-| reference spur, worst of 10 mismatch seeds (dBc) | -36.9 |  |  | at most -35 | blocks, model from schematic decks |
-| model against transistors after a 2% step (%) | 6.4 | 4.4 | 8.8 | at most 20 | loop, model and schematic |
-| model's summed error after the step against the transistors' (%) | 9.6 | 5.2 | 19.9 | at most 20 | loop, model and schematic |
+| reference spur (dBc) | -52.3 | -54.8 | -47.2 | at most -35 | loop, schematic |
+| reference spur, worst of 10 mismatch seeds (dBc) | -38.8 |  |  | at most -35 | blocks, model from schematic decks |
+| model against transistors after a 2% step (%) | 4.2 | 5.8 | 6.1 | at most 20 | loop, model and schematic |
+| model's summed error after the step against the transistors' (%) | 5.5 | 13.2 | 7.1 | at most 20 | loop, model and schematic |
 | failed checks of the logic bench | 0 |  |  | 0 | logic, model with pawl_ctrl |
 | unknown outputs after reset | 0 |  |  | 0 | logic, Icarus |
 | clk_out duty cycle over 20 mismatch seeds (%) | 47.92 to 51.41 |  |  | 47 to 53 (stretch) | buffer, schematic |
 
-Every row of the blocks, inject, loop, buffer and logic benches is met at every corner. The model's
-summed error after the step at ff, 19.9% against 20%, is met with almost no margin. Its cause is
-traced as far as the loop's pump, which gives 47 to 56 uA for the errors of 11 to 19 ps after the
-step where the model's charge curve gives 85 to 95 uA (`doc/design_notes.rst`, Reference step and
-the model). The rows whose benches are not built yet (jitter, glitch, the flow) stand in
-`signoff/pending`, with the project's open items. Among these are three repairs from the last
-review that are not in the design yet: the ring supply's set point still moves over temperature
-and the passives (H1), the pump's hold after the watchdog lets vctrl drift, 74.4 mV in 300 ns at
-ss (H2, `benches/pump_hold.sp`), and selgen's select crossing still stretches the injected cycle
-(H3, `benches/select_crossing.sp`). The first two were built and reverted after a CI run, and the
-attempts are in `doc/failures.rst`. With one reference pulse missing in lock, vctrl moves 3.9 to
-8.5 mV against 10 mV at tt and ff from 312.5 to 625 MHz, with at most 7 periods outside the 5 ps
-window and lock held (`benches/stopped_reference.sp`, schematic, hand runs outside CI). In the CI
-run of 1cdfb79 the loop bench took 21.4 to 23.5 CPU-minutes a corner, and the whole of CI 143
-CPU-minutes and 32 minutes on 8 cores. The power figure covers the analog blocks only, as the
-logic's power comes from the flow, which is not run yet. `doc/design_notes.rst` explains the capture sequence, the model
-and the runs.
+Every row of the blocks, inject, loop, buffer and logic benches is met at every corner. The rows
+whose benches are not built yet (jitter, glitch, the flow) stand in `signoff/pending`, with the
+project's open items. selgen drives sel and selb from one latch node so that they cross together,
+which brought the loop's spur from -40.8, -52.1 and -39.0 dBc to the figures above; the aim of
+-50 dBc is still missed at ff. cpump parks after the watchdog, so a stopped reference moves vctrl
+by at most 4.4 mV/us (ss, `benches/pump_hold.sp`, schematic, hand run). bandhold keeps the ring on
+its band until outbuf's gate has closed, so a reset in lock ends clk_out on whole cycles
+(`benches/reset_in_lock.sp`). The ring supply's set point still follows temperature and the
+passives (H1): a new one met every blocks and inject row but made the model disagree with the loop
+at ff, and is not in the design yet (`doc/failures.rst`). With one reference pulse missing in lock,
+vctrl moves 3.9 to 8.5 mV against 10 mV at tt and ff from 312.5 to 625 MHz, with at most 7 periods
+outside the 5 ps window and lock held (`benches/stopped_reference.sp`, schematic, hand runs outside
+CI, before the pump's park). In the CI run of 12d577d the loop bench took 24.0, 23.6 and 41.5
+CPU-minutes at tt, ss and ff, because the ff lock run stopped at 2 ps and ran again at 1 ps, and
+the whole of CI 172 CPU-minutes and 43 minutes on 8 cores, over its 150 CPU-minutes. The power
+figure covers the analog blocks only, as the logic's power comes from the flow, which is not run
+yet. `doc/design_notes.rst` explains the capture sequence, the model and the runs.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
@@ -133,8 +133,8 @@ make loop     # the whole loop on transistors at tt, through signoff sim (about 
 make test     # the unit tests of the measurement code, the model and the reset test
 ```
 
-Both make a Python venv in `.venv` first. The loop bench took 25.9 minutes of wall time (22.3 CPU-minutes)
-at tt in the CI run of 1cdfb79. `make loop` prints a line as each stage of the bench starts (window comparator, bias deck,
+Both make a Python venv in `.venv` first. The loop bench took 24.0 minutes of wall time (24.0 CPU-minutes)
+at tt in the CI run of 12d577d. `make loop` prints a line as each stage of the bench starts (window comparator, bias deck,
 prep, band-search ramps, lock run, model), read from the bench's log, because `signoff sim` prints
 the bench's figures only at its end. `make blocks` and `make inject` run those benches at one
 corner (`CORNER=ss`), `make logic` runs the logic bench, `make lint` checks `rtl/` with Verilator
