@@ -697,8 +697,12 @@ capture, with ngspice reporting a singular matrix at the ring's coarse line c0_r
 with node ref_in". Nothing switches there: c0_ring alternates by about 1 mV from one step to the
 next, as trapezoidal integration does on a small, stiffly driven node. A 1 Gohm shunt or a gmin of
 1e-10 did not help (hand runs of the 2 ps deck, schematic). With ``.option xmu=0.45``, which damps
-the trapezoidal rule slightly, the same deck ran its first 4 ns with no warning. That option is not
-in the benches yet, because every corner's lock run would have to be repeated with it.
+the trapezoidal rule slightly, the same deck ran its first 4 ns with no warning. A lock run that
+stops at 2 ps then ran again at 2 ps with xmu 0.45 before falling back to 1 ps (branch lockretry,
+commit cb64f81, ``signoff sim`` loop at ff, schematic): 25.4 CPU-minutes, every loop row met, but
+the spur read -45.4 dBc and ``model_gain_error_pct`` 18.7%, against -47.2 dBc and 7.1% at 1 ps in
+the CI run of commit 12d577d. The damping moves the step response that the model is held to, so
+it is not merged.
 
 Crossings, first run
 --------------------
