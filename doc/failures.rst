@@ -589,6 +589,12 @@ Logic and its bench
   The reset band's period first came from a run on that band from the start, and at ff the ring
   then ran 2.4% slower than that 4 ns after the reset (2.7% without bandhold), because vring was
   still settling after the switch. The reference is now the same switch with ``oe`` low throughout.
+- Two faults of the logic bench's plant with the hold. Its first form woke on oe through
+  cocotb's ``First``, and every case then errored at cancel with "Task was cancelled, but
+  continued running"; it now takes oe's changes when it next wakes. It also recorded a band change
+  only when it next woke, which hid a plant without the hold; a change is now recorded at the time
+  the codes moved or the gate closed, and a copy of the plant without the hold fails
+  ``reset_in_state`` in lock and ``reset_in_lock`` at tt (hand run, not committed).
 
 Merge of the repairs
 --------------------
