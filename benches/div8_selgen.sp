@@ -75,8 +75,8 @@ Rclkn clkn_source clkn 1k
 * ring stages on vring: the multiplexer, the first delay stage as its load,
 * and a delay stage that drives fbp and fbn as the last stage does
 Xmux fbp fbn refp refn sel selb stage1p stage1n c0 c1 vring vdd 0 mux_stage
-Xdelay1 stage1n stage1p stage2p stage2n c0 c1 vring vdd 0 delay_stage
-Xlast clkn clkp fbp fbn c0 c1 vring vdd 0 delay_stage
+Xdelay1 stage1n stage1p stage2p stage2n c0 c1 vdd 0 vdd 0 vring vdd 0 delay_stage
+Xlast clkn clkp fbp fbn c0 c1 vdd 0 vdd 0 vring vdd 0 delay_stage
 Xload1p stage1p vctrl f0 f1 f2 vdd 0 varload
 Xload1n stage1n vctrl f0 f1 f2 vdd 0 varload
 Xload4p fbp vctrl f0 f1 f2 vdd 0 varload

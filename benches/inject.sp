@@ -4,6 +4,7 @@
 .include ../../../circuits/varload.sp
 .include ../../../circuits/delay_stage.sp
 .include ../../../circuits/mux_stage.sp
+.include ../../../circuits/ringstart.sp
 .include ../../../circuits/ring.sp
 .include ../../../circuits/div8.sp
 .include ../../../circuits/selgen.sp

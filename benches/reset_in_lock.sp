@@ -10,6 +10,7 @@ reset in lock: the band moves only after the output gate has closed; whole IP on
 .include ../../../circuits/varload.sp
 .include ../../../circuits/delay_stage.sp
 .include ../../../circuits/mux_stage.sp
+.include ../../../circuits/ringstart.sp
 .include ../../../circuits/div8.sp
 .include ../../../circuits/selgen.sp
 .include ../../../circuits/pfd.sp
@@ -68,7 +69,7 @@ Rfast fast 0 1k
 Rtrim0 icp_trim0 0 1k
 Rtrim1 icp_trim1 vdd 1k
 
-* ring with one wavefront, so that the operating point is not its metastable one
+* ring with one wavefront, so that it runs from the start
 .ic v(xip.fbp)=0 v(xip.fbn)={0.8*vdd} v(xip.xring.stage1p)=0 v(xip.xring.stage1n)={0.8*vdd}
 .ic v(xip.xring.stage2p)={0.8*vdd} v(xip.xring.stage2n)=0 v(xip.xring.stage3p)={0.8*vdd} v(xip.xring.stage3n)=0
 

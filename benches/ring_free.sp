@@ -3,6 +3,7 @@
 .include ../../../circuits/varload.sp
 .include ../../../circuits/delay_stage.sp
 .include ../../../circuits/mux_stage.sp
+.include ../../../circuits/ringstart.sp
 .include ../../../circuits/ring.sp
 
 .param coarse=2 fine=4 vctrl=0.43 vring=0.58

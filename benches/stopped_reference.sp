@@ -9,6 +9,7 @@ reference stopped low or high, or one reference pulse missing, in lock; whole IP
 .include ../../../circuits/varload.sp
 .include ../../../circuits/delay_stage.sp
 .include ../../../circuits/mux_stage.sp
+.include ../../../circuits/ringstart.sp
 .include ../../../circuits/div8.sp
 .include ../../../circuits/selgen.sp
 .include ../../../circuits/pfd.sp
@@ -170,6 +171,7 @@ Shold_vcp xip.vcp hold_vctrl release 0 bench_switch
 * start state and the select logic as after its first window in the lock run.
 .ic v(xip.fbp)=0 v(xip.fbn)={vring_start} v(xip.xring.stage1p)=0 v(xip.xring.stage1n)={vring_start}
 .ic v(xip.xring.stage2p)={vring_start} v(xip.xring.stage2n)=0 v(xip.xring.stage3p)={vring_start} v(xip.xring.stage3n)=0
+.ic v(xip.xring.xstart.running)={vring_start} v(xip.xring.enp)={vdd} v(xip.xring.enpb)=0 v(xip.xring.enn)={vdd} v(xip.xring.ennb)=0
 .ic v(xip.xdiv.q0)=0 v(xip.xdiv.q1)={vdd} v(xip.xdiv.q2)=0 v(xip.xdiv.q3)={vdd}
 .ic v(xip.xsel.latch)=0 v(xip.xsel.latchb)={vdd} v(xip.xsel.timer)=0 v(xip.xsel.first)=0
 .ic v(xip.xsel.enable)={vdd*lock} v(xip.xsel.enhalf)={vdd*(1-lock)}

@@ -1,5 +1,5 @@
 * Pseudo-differential ring stage with three coarse legs
-.subckt delay_stage inp inn outp outn c0 c1 vring vdd vss
+.subckt delay_stage inp inn outp outn c0 c1 enp enpb enn ennb vring vdd vss
 
 * code decode, static
 * Each leg turns on from its own code (1, 2, 3), so the stage drives 3, 5, 8 or 13 fins in
@@ -21,13 +21,14 @@ Nen3b_n en3b en3 vss vss nmos_lvt nfin=1 l=21n
 Nen3b_p en3b en3 vdd vdd pmos_lvt nfin=1 l=21n
 
 * pass devices
-* They copy the select devices of mux_stage's feedback path with their gates tied on, so
-* every stage drives its outputs through the same 16-fin device from the 13 fins of
-* input drains behind it.
-Npass_outn_n outn vdd drive_outn_n vss nmos_lvt nfin=16 l=21n
-Npass_outn_p outn vss drive_outn_p vdd pmos_lvt nfin=16 l=21n
-Npass_outp_n outp vdd drive_outp_n vss nmos_lvt nfin=16 l=21n
-Npass_outp_p outp vss drive_outp_p vdd pmos_lvt nfin=16 l=21n
+* They copy the select devices of mux_stage's feedback path, so every stage drives its
+* outputs through the same 16-fin device from the 13 fins of input drains behind it.
+* Their gates are on in the first and last stages. In the middle stage ringstart drives
+* them, and turns off outp's pair while the ring sits with equal outputs.
+Npass_outn_n outn enn drive_outn_n vss nmos_lvt nfin=16 l=21n
+Npass_outn_p outn ennb drive_outn_p vdd pmos_lvt nfin=16 l=21n
+Npass_outp_n outp enp drive_outp_n vss nmos_lvt nfin=16 l=21n
+Npass_outp_p outp enpb drive_outp_p vdd pmos_lvt nfin=16 l=21n
 
 * base drivers, 3 fins set the speed at coarse code 0
 Nbase_outn_n drive_outn_n inp vss vss nmos_lvt nfin=3 l=21n

@@ -1603,7 +1603,7 @@ the band code pins tied through 1k to that supply, as the logic's outputs would 
 deck starts from its own operating point, so the difference between decks starts at its settled
 value, and the start-up drift of vring, which is still 0.1 mV/ns at ss after 15 ns, is common to
 the three decks and read in the same windows. The frequency is read over whole cycles in two
-windows, 8 to 10 ns and 10 to 12 ns. Pushing up and down come from the last window, and each must
+windows, 14 to 18 ns and 18 to 22 ns. Pushing up and down come from the last window, and each must
 agree with the first window within 0.01 %/%, or the figure is left out and the row fails.
 ``pushing_pct`` is the larger magnitude of the two, and ``push_up_pct`` and ``push_down_pct`` are
 printed with their signs.

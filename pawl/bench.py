@@ -20,7 +20,7 @@ from pawl import lockrun, logic, measure, model, parameters, spur_mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
-LEAVES = ["refrx", "varload", "delay_stage", "mux_stage", "div8", "selgen", "pfd", "cpump", "lfilter", "biasgen", "outbuf",
+LEAVES = ["refrx", "varload", "delay_stage", "mux_stage", "ringstart", "div8", "selgen", "pfd", "cpump", "lfilter", "biasgen", "outbuf",
           "bandhold"]
 LEVELS = ["ring", "pawl_tune"]
 
@@ -258,12 +258,23 @@ def ring_stimulus(setting, coarse, fine, vctrl, supply="{vdd}", codes_on_supply=
 
 
 def ring_start(setting, prefix):
-    """A ring snapshot with one wavefront, at the last stage: without it the
-    operating point lands on the ring's metastable point or fails to converge."""
+    """A ring snapshot with one wavefront at the last stage, so that a run starts
+    with the ring running. Left to itself, the operating point puts every ring
+    node at mid-swing or fails to converge."""
     high = round(0.8 * setting.vdd, 3)
     levels = {"fbp": 0, "fbn": high, "xring.stage1p": 0, "xring.stage1n": high, "xring.stage2p": high,
               "xring.stage2n": 0, "xring.stage3p": high, "xring.stage3n": 0}
+    levels |= start_up_levels(setting.vdd, high)
     return " ".join(f"v({prefix}{node})={value}" for node, value in levels.items())
+
+
+def start_up_levels(vdd, high):
+    """ringstart's nets while the ring runs, for a start from a snapshot.
+
+    A uic start would otherwise begin with running low and the middle
+    stage's stage3p drive off.
+    """
+    return {"xring.xstart.running": high, "xring.enp": vdd, "xring.enpb": 0, "xring.enn": vdd, "xring.ennb": 0}
 
 
 # The ramps run RAMP_PAST of the control range beyond vlo and vhi at the same
@@ -407,10 +418,11 @@ def nearest_band(bands, target, span):
 
 # Each supply's deck starts from its own operating point, so the difference
 # between the decks starts settled, and the ring's start-up drift of vring is
-# common to all three and read in the same windows. Two windows of 2 ns must
-# give the same pushing within PUSH_SETTLED, or the figure is left out.
+# common to all three and read in the same windows. Two windows of 4 ns must
+# give the same pushing within PUSH_SETTLED, or the figure is left out. Over
+# 2 ns windows the figure scattered by 0.005 %/% from window to window at tt.
 PUSH_STEP = 0.01
-PUSH_WINDOWS = (14e-9, 16e-9, 18e-9)
+PUSH_WINDOWS = (14e-9, 18e-9, 22e-9)
 PUSH_LEAST_CYCLES = 8
 PUSH_SETTLED = 0.01
 
@@ -656,6 +668,7 @@ def loop_deck(setting, code, levels, step=1e-12):
     start = dict(levels)
     start |= {"xip.fbp": 0, "xip.fbn": vring, "xip.xring.stage1p": 0, "xip.xring.stage1n": vring,
               "xip.xring.stage2p": vring, "xip.xring.stage2n": 0, "xip.xring.stage3p": vring, "xip.xring.stage3n": 0}
+    start |= {f"xip.{node}": value for node, value in start_up_levels(vdd, vring).items()}
     start |= {"xip.up": 0, "xip.upb": vdd, "xip.dn": 0, "xip.dnb": vdd, "xip.sel": 0, "xip.selb": vdd, "xip.win": 0,
               "xip.refp": 0, "xip.refn": vring, "xip.xrefrx.refb": vdd, "ref_in": 0, "ref_source": 0, "vdd": vdd}
     for pin, level in controls.items():

@@ -108,8 +108,9 @@ def test_a_deck_without_its_vectors_fails_the_bench(setting, monkeypatch):
 def test_deck_draws_refrx_ring_and_outbuf(setting):
     deck, draws = buffer.buffer_deck(setting, 2)
     count = {name: len(re.findall(r"(?m)^N", (CIRCUITS / f"{name}.sp").read_text()))
-             for name in ("refrx", "mux_stage", "delay_stage", "varload", "outbuf")}
-    expected = count["refrx"] + count["mux_stage"] + 3 * count["delay_stage"] + 8 * count["varload"] + count["outbuf"]
+             for name in ("refrx", "mux_stage", "delay_stage", "ringstart", "varload", "outbuf")}
+    expected = (count["refrx"] + count["mux_stage"] + 3 * count["delay_stage"] + count["ringstart"] + 8 * count["varload"]
+                + count["outbuf"])
     assert len(draws) == expected
     assert {draw.path.split(".")[0] for draw in draws} == {"Xrefrx", "Xring", "Xout"}
     assert deck.count("delvtrand=") == expected

@@ -159,7 +159,7 @@ def test_deck_draws_pfd_cpump_mux_and_refrx_only(setting):
     expected = pfd_devices + devices("cpump") + devices("mux_stage") + devices("refrx")
     assert len(draws) == expected
     assert {draw.path.split(".")[0] for draw in draws} == {"Xpfd", "Xpump", "Xmux", "Xrefrx"}
-    assert "Xlast stage3p stage3n fbp fbn c0 c1 vring vdd 0 delay_stage\n" in deck_text
+    assert "Xlast stage3p stage3n fbp fbn c0 c1 vdd 0 vdd 0 vring vdd 0 delay_stage\n" in deck_text
     assert deck_text.count("delvtrand=") == expected
     _, nominal = spur_mismatch.injection_deck(setting, (3, 0), 0.42, None, -2 * PS)
     assert nominal == []
