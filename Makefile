@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIG := signoff/pawl_tune.toml
 CORNER ?= tt
 
-.PHONY: all venv test blocks loop logic inject buffer sim plots signoff ci clean lint tables pump-seeds spur-seeds doubled doubled-table
+.PHONY: all venv test blocks loop logic inject buffer power_up power-up-slow sim plots signoff ci clean lint tables pump-seeds spur-seeds doubled doubled-table
 
 all: test
 
@@ -25,11 +25,16 @@ test: $(STAMP)
 # signoff sim shows the bench's output only at its end, so we follow the bench's log for its
 # progress lines (a loop run takes about half an hour).
 SIM_LOG = build/signoff/$(basename $(notdir $(CONFIG))).sim.$@/spec/$@/$(CORNER)/command.log
-blocks loop inject buffer: $(STAMP)
+blocks loop inject buffer power_up: $(STAMP)
 	@rm -f $(SIM_LOG)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) & run=$$!; \
 	tail -n +1 -F --pid=$$run $(SIM_LOG) 2>/dev/null & \
 	wait $$run; status=$$?; wait; exit $$status
+
+# the whole IP from 0 V on a 1 us supply ramp, outside signoff, in build/bench/power_up
+# (hours of CPU a corner)
+power-up-slow: $(STAMP)
+	$(PY) -m pawl.power_up --corner $(CORNER) --ramp ramp1u
 
 # pawl_ctrl around the loop model at tt, ss and ff, in build/logic/bench
 logic: $(STAMP)

@@ -607,8 +607,13 @@ Blocks
        series switches, each leg on from its own coarse code, and weak output latches. In
        mux_stage each path has its own 16-fin select devices between its input devices and the
        outputs, so the idle path's inputs never reach the ring. delay_stage drives through
-       16-fin pass devices held on and carries a copy of the idle path's off select devices, so
-       every stage drives and loads its outputs alike.
+       16-fin pass devices, on in normal running, and carries a copy of the idle path's off
+       select devices, so every stage drives and loads its outputs alike.
+   * - ringstart
+     - Detector of equal outputs on the first two stages, with two 1-fin pMOS stacks that hold
+       its node while a pair is apart and two 1-fin nMOS stacks on a long foot that pull it
+       down while a pair sits equal and high. It turns off the middle stage's stage3p pass
+       devices, so that the ring starts from the equal-output state.
    * - div8
      - Four TSPC flops in a twisted ring, with a steering term that brings the unused states back
        into the count.
@@ -640,7 +645,7 @@ Blocks
 Every ring stage drives and loads its outputs alike. In mux_stage each output is driven through a
 16-fin select device from a node that carries the drains of 13 input fins, and it also carries the
 two select devices of the idle path, held off, with that path's drains behind them. delay_stage
-copies that stack: a 16-fin pass device with its gate tied on in front of each output's drivers,
+copies that stack: a 16-fin pass device, on in normal running, in front of each output's drivers,
 and on each output a pair of 16-fin devices held off with 13 fins of drain behind them. The stage
 before it drove both outputs through one shared pair of 18-fin rail devices and carried an idle
 dummy whose nMOS was on at outp and whose pMOS was on at outn, so outp and outn saw different
@@ -731,6 +736,79 @@ of the ring a digital delay from the multiplexer's output back to that last stag
 Every check of the deck passed at tt and ss (625 MHz, reset trim, schematic). At ff every measured
 check passed, but the run reports one failure: its calibration transient stopped with "timestep
 too small" at a reference edge (3.61 ns), and again on its rerun, after the periods it reads.
+
+Ring start-up
+-------------
+
+Every stage inverts, so the ring's common mode runs round a loop of four inversions, which does not
+invert. Besides its oscillation, the ring therefore has two stable states in which each stage's
+two outputs are equal, with the stages alternately high and low. The output latches (one fin,
+against 3 to 13 fins of drive) cannot split a pair whose inputs sit at the rails. Powered up from
+0 V at ss, the IP settled in one of these states and made no edge (power_up bench below). Before
+ringstart, a start depended on
+selgen's select latch coming up set, so that the reference drove the first stage apart, and how
+that latch powers up is not designed.
+
+ringstart breaks that state. Its node ``running`` is held at vring by two pMOS stacks: s1n and s2p
+are low together only while the first stage's outputs are apart one way, and s1p and s2n only
+while they are apart the other way. In either equal state one of the first two stages has both
+outputs high, and an nMOS stack on that pair pulls ``running`` down through a long shared foot.
+Two inverters then turn off both pass devices of stage3p in the middle delay stage. stage3p is
+left to its output latch, which sets it opposite to stage3n, so the ring holds one wavefront and
+starts. Once the first pair separates, ``running`` returns to vring and the pass devices turn on
+again. The stage3n pass devices get the same two inverters with their input tied on, so both
+outputs see the same drivers.
+
+In a running ring the pull-ups are on for nearly the whole cycle and the pull-downs only while the
+outputs overlap at a crossing, so ``running`` dips by at most about 55 mV. Hand decks of the ring
+on biasgen (schematic) forced each of the two equal states with ``.ic`` and held ``running`` high
+through a bench switch for 1 ns. At tt, ss and ff, on bands (0, 7) at vctrl 0.58 V, (2, 0) at
+0.45 V and (3, 0) at 0.29 V, the ring made no edge while held and started 0.24 to 0.71 ns after
+the release, and ``running`` then stayed above 0.53 V. The detector's gates and the driven pass
+gates slow the ring by about 0.7% (free ring on biasgen at tt, schematic: 3.615 to 3.590 GHz on
+band (2, 0), 2.497 to 2.481 GHz on band (0, 7)), and outp and outn of each stage keep the same duty
+within 0.0001.
+
+The power_up bench powers the whole analog top up from 0 V with vdd ramped linearly, the logic's
+pins tied through 1 kohm to their reset levels (coarse 2, fine 0, preset high, icp_trim 2, the rest
+low), the 625 MHz reference running from the start through 50 ohm and clk_out into 10 fF, with no
+initial condition on any node. It counts fbp's rising edges, with hysteresis between 0.25 and 0.5
+of vdd, in the 6 ns from 30 ns after the end of the ramp, and the row asks for at least 5. Sign-off
+runs the 100 ns ramp. A 1 us ramp takes 1 to 4 CPU-hours a corner, so it is run by hand with
+``make power-up-slow CORNER=ss``. Every other bench starts the ring from a snapshot with one
+wavefront, so that it runs from the first step.
+
+.. list-table:: power_up bench, rising edges of fbp in the window (schematic)
+   :header-rows: 1
+
+   * - Ramp and circuits
+     - tt
+     - ss
+     - ff
+     - Run
+   * - 100 ns, before ringstart
+     - TT_OLD
+     - 0
+     - FF_OLD
+     - standalone, commit 7433ec4
+   * - 1 us, before ringstart
+     - not run
+     - 0
+     - not run
+     - standalone, commit 7433ec4
+   * - 100 ns, with ringstart
+     - TT_NEW
+     - SS_NEW
+     - FF_NEW
+     - CI_RUN
+   * - 1 us, with ringstart
+     - SLOW_TT
+     - SLOW_SS
+     - SLOW_FF
+     - SLOW_RUN
+
+Before ringstart the latched IP at ss ended with stage1p = stage1n = 0.529 and 0.521 V, fbp = fbn =
+0.035 and 0.034 V and vring at 0.59 and 0.58 V after the two ramps.
 
 Pump matching
 -------------
@@ -1761,8 +1839,8 @@ nodes floating, and the latches have metastable points. From vdd = 0 it powers u
 switched-capacitor pump reference then needs 50 to 100 ns to settle, too long for a loop run. So
 the loop bench first runs biasgen and cpump alone for 200 ns under the reference, with a resistor
 for the ring's current and vctrl preset at the fast tap, and starts the whole IP with ``uic`` from
-that run's last period. The ring starts from a snapshot with one wavefront, and the logic and
-receiver nets from their levels with the reference low. The devices' internal nodes cannot be
+that run's last period. The ring starts from a snapshot with one wavefront, ringstart's nets at
+their running levels, and the logic and receiver nets from their levels with the reference low. The devices' internal nodes cannot be
 preset, so ideal switches in the testbench hold the slow nets for the first 100 ps while those
 settle. The run then follows the capture sequence, with the bench driving the logic's pins.
 

@@ -607,3 +607,8 @@ RTL and the locked loop's waveform at tt. Findings H1 to H6 follow, with the sam
        lock run stopped at 2 ps and ran again at 1 ps (41.5 CPU-minutes) with the aligned select
        drivers of H3. *pending*, loop_run_time and ci_cpu_budget (``doc/design_notes.rst``, Time
        step and CPU).
+   * - P1
+     - Powered up from 0 V at ss, each ring stage holds its two outputs equal, and no clock comes.
+     - blocker
+     - ringstart releases stage3p's drive while the first two stages sit equal.
+     - power_up bench, 100 ns ramp; ``make power-up-slow``.

@@ -914,6 +914,42 @@ bench, with the scratch copies named below.
   a copy of commit b86248e with the two inverters (schematic, 1 ps steps) gave -45.6 dBc against
   -47.9 dBc, with the cycle that holds the opening at 200.91 ps against 200.73 ps. Not kept.
 
+Ring power-up
+-------------
+
+The whole analog top powered up from 0 V at ss (vdd ramped in 100 ns and in 1 us, the logic's
+pins at their reset levels, the reference running, no initial condition; power_up bench,
+schematic, commit 7433ec4) made no ring edge 30 ns after either ramp. Every stage sat with its two
+outputs equal: stage1p = stage1n = 0.53 V and fbp = fbn = 0.035 V. Every stage inverts, so the
+ring's common mode is a loop of four inversions with two stable states, and the one-fin output
+latches cannot split a pair driven from the rails. No bench had powered the IP up: each started
+the ring from a snapshot with one wavefront, whose comment called the equal state the ring's
+metastable point. The same run at tt started. The ring
+and biasgen alone showed the same state at ss on a 100 ns ramp, and a forced equal state at full
+supply stayed put for 15 ns.
+
+The fix is ringstart (``doc/design_notes.rst``, Ring start-up). Along the way:
+
+- The first ringstart drove only stage3p's pass gates, and stage3n's stayed on the rails. The
+  driver's 2-fin inverters let the pass gates bump by up to 45 mV, and stage3p's duty moved
+  0.002 from stage3n's at tt. stage3n's pass gates now get the same inverters, tied on, and the
+  two outputs agree within 0.0001.
+- Its pull-down devices had 84 nm gates on the ring nodes, four times the gate of a 21 nm device.
+  The ring nodes now see 21 nm devices, and the long device is a shared foot.
+- Hand decks that forced the equal state with ``.nodeset`` found the ring's mid-swing point
+  instead, and the ring started from there on the old circuits too. ``.ic`` holds the equal state
+  through the operating point. At ff that operating point failed ("timestep too small") until the
+  deck took gmin 1e-10 and a 1 Gohm shunt.
+- With ringstart the blocks bench at tt left pushing out: at -1% supply its two 2 ns windows gave
+  0.043 and 0.032 %/%, against 0.01 allowed. The same decks read over 4 ns windows, 14 to 18 and
+  18 to 22 ns, agree within 0.002 %/%, while their 2 ns windows scatter by 0.005. The windows are
+  now 4 ns.
+- The power_up deck at tt stopped Newton at 5 ps (79 ns) and 3.4 ps (108 ns) once the ring had
+  started, and ran through at 2 ps. At ss with ringstart it stopped at 5 ps and ran through at
+  3.5 ps. With other runs sharing the cores, the 100 ns ramp took 17.5 CPU-minutes at ss with
+  ringstart and 30 at tt before it, and the 1 us ramp of the latched IP 75 at ss, so sign-off runs
+  the 100 ns ramp alone.
+
 Attempts at missed limits
 -------------------------
 

@@ -171,9 +171,9 @@ def test_band_curve_refuses_a_missing_ramp(tmp_path):
 
 
 def test_window_frequencies_read_each_window_alone(tmp_path):
-    # 1% slower up to 16 ns, which the first window sees and the second does not
-    t = np.arange(0, 18e-9, 1 / (55 * 4.8e9))
-    frequency = np.where(t < 16e-9, 4.8e9 / 1.01, 4.8e9)
+    # 1% slower up to 18 ns, which the first window sees and the second does not
+    t = np.arange(0, 22e-9, 1 / (55 * 4.8e9))
+    frequency = np.where(t < 18e-9, 4.8e9 / 1.01, 4.8e9)
     phase = np.concatenate(([0.0], np.cumsum(frequency[:-1] * np.diff(t))))
     wave = 0.29 * (1 + np.tanh(4 * np.sin(2 * np.pi * (phase - 0.3137)) + 1))
     np.savetxt(tmp_path / "free.txt", np.column_stack([t, wave, np.full_like(t, 0.58)]))
@@ -183,8 +183,8 @@ def test_window_frequencies_read_each_window_alone(tmp_path):
 
 
 def test_window_frequencies_refuse_a_run_cut_short(tmp_path):
-    t, wave, _ = sampled_ring(4.8e9, 18e-9, 1 / (55 * 4.8e9))
-    np.savetxt(tmp_path / "free.txt", np.column_stack([t, wave, np.full_like(t, 0.58)])[t < 17e-9])
+    t, wave, _ = sampled_ring(4.8e9, 22e-9, 1 / (55 * 4.8e9))
+    np.savetxt(tmp_path / "free.txt", np.column_stack([t, wave, np.full_like(t, 0.58)])[t < 19e-9])
     with pytest.raises(bench.BenchError, match="too few"):
         bench.window_frequencies(tmp_path)
     with pytest.raises(MeasureError):
@@ -218,7 +218,7 @@ def test_pushing_deck_ties_the_codes_to_the_pushed_supply():
     for pin, node in (("c0", "0"), ("c1", "vdd"), ("f0", "vdd"), ("f1", "0"), ("f2", "vdd")):
         assert f"R{pin} {node} {pin} 1k" in deck
     assert "Vc1" not in deck
-    assert "tran" in deck and " 1.8e-08 " in deck
+    assert "tran" in deck and " 2.2e-08 " in deck
 
 
 # Fit domain and overlap across coarse codes

@@ -28,7 +28,9 @@ rst_n, reg_* --> [pawl_ctrl] --> coarse, fine, inj_en, cp_en, preset, fast, oe, 
    ref, q, in_window, vc_lo, vc_hi --^    \--> lock, band, search_fail
 ```
 
-Every leaf block is a hand-written ngspice subcircuit in `circuits/`. `circuits/ring.sp` and
+The ring's middle stage also takes ringstart, which releases one of its outputs whenever the
+first two stages sit with their outputs equal, a stable state of the ring's common mode that a
+power-up can leave it in. Every leaf block is a hand-written ngspice subcircuit in `circuits/`. `circuits/ring.sp` and
 `circuits/pawl_tune.sp` are the levels above. The control logic, `pawl_ctrl`, is synthesisable
 SystemVerilog in `rtl/` (`rtl/README.rst` describes its operation and its clock-domain crossings).
 After reset it waits for the bias, searches the band by counting div8 edges over 64 reference
@@ -94,6 +96,7 @@ bench's transistor decks at the same corner. The loop bench runs the whole IP on
 | model's summed error after the step against the transistors' (%) | 5.5 | 13.2 | 7.1 | at most 20 | loop, model and schematic |
 | failed checks of the logic bench | 0 |  |  | 0 | logic, model with pawl_ctrl |
 | unknown outputs after reset | 0 |  |  | 0 | logic, Icarus |
+| ring edges in 6 ns, 30 ns after a 100 ns power-up ramp from 0 V | PU_TT | PU_SS | PU_FF | at least 5 | power_up, schematic |
 | clk_out duty cycle over 20 mismatch seeds (%) | 47.92 to 51.41 |  |  | 47 to 53 (stretch) | buffer, schematic |
 
 Every row of the blocks, inject, loop, buffer and logic benches is met at every corner. The rows
@@ -136,8 +139,9 @@ make test     # the unit tests of the measurement code, the model and the reset 
 Both make a Python venv in `.venv` first. The loop bench took 24.0 minutes of wall time (24.0 CPU-minutes)
 at tt in the CI run of 12d577d. `make loop` prints a line as each stage of the bench starts (window comparator, bias deck,
 prep, band-search ramps, lock run, model), read from the bench's log, because `signoff sim` prints
-the bench's figures only at its end. `make blocks` and `make inject` run those benches at one
-corner (`CORNER=ss`), `make logic` runs the logic bench, `make lint` checks `rtl/` with Verilator
+the bench's figures only at its end. `make blocks`, `make inject` and `make power_up` run those benches at one
+corner (`CORNER=ss`), `make power-up-slow` powers the IP up on a 1 us ramp outside signoff (hours
+of CPU), `make logic` runs the logic bench, `make lint` checks `rtl/` with Verilator
 and Yosys, `make plots` redraws the plots in `doc/plots/` from the last sign-off run, and `make ci`
 runs `.ci/run`, which installs, tests and runs `signoff run` on every configuration.
 
@@ -148,7 +152,7 @@ runs `.ci/run`, which installs, tests and runs `signoff run` on every configurat
 | `circuits/` | the analog blocks, one subcircuit a file |
 | `rtl/` | `pawl_ctrl`, the control logic, one module a file |
 | `benches/` | plain ngspice decks of each block, and the behavioural loop |
-| `pawl/` | the command benches (`pawl.bench`, `pawl.inject`, `pawl.logic`), the loop model (`pawl.model`) and its parameter decks, measurement code, the swing-averaging tool, plots |
+| `pawl/` | the command benches (`pawl.bench`, `pawl.inject`, `pawl.power_up`, `pawl.logic`), the loop model (`pawl.model`) and its parameter decks, measurement code, the swing-averaging tool, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, design review, failures, plots |
 | `tests/` | unit tests, the logic bench (`tests/logic`) and the Icarus reset test (`tests/rtl`), with their inputs in `tests/cases/` |
