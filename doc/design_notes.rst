@@ -787,28 +787,27 @@ wavefront, so that it runs from the first step.
      - ff
      - Run
    * - 100 ns, before ringstart
-     - TT_OLD
+     - 21
      - 0
-     - FF_OLD
+     - not finished
      - standalone, commit 7433ec4
    * - 1 us, before ringstart
-     - not run
+     - not finished
      - 0
-     - not run
+     - not finished
      - standalone, commit 7433ec4
    * - 100 ns, with ringstart
-     - TT_NEW
-     - SS_NEW
-     - FF_NEW
-     - CI_RUN
-   * - 1 us, with ringstart
-     - SLOW_TT
-     - SLOW_SS
-     - SLOW_FF
-     - SLOW_RUN
+     - 21
+     - 20
+     - 24
+     - CI run of commit 7b2481d
 
 Before ringstart the latched IP at ss ended with stage1p = stage1n = 0.529 and 0.521 V, fbp = fbn =
-0.035 and 0.034 V and vring at 0.59 and 0.58 V after the two ramps.
+0.035 and 0.034 V and vring at 0.59 and 0.58 V after the two ramps. The runs marked not finished
+were stopped before their end. The 1 us ramp has not run on the whole IP with ringstart. A hand
+deck of the ring and biasgen alone (schematic), with vdd ramped from 0 V in 1 us at ss and sel
+low, started the ring at 467 ns (vdd 0.31 V) and counted 19 rising edges of fbp in the window, at
+3.12 GHz. In the CI run the 100 ns ramp took 28.0, 16.5 and 27.5 CPU-minutes at tt, ss and ff.
 
 Pump matching
 -------------
@@ -2706,10 +2705,10 @@ to 40 minutes for its ff run. The clean CI run of commit 90ae958, with nothing e
 CPU-minutes: tests 1, blocks 9.1 to 11.6 a corner, inject 11.5 to 18.8, loop 22.9 to 24.8, buffer
 1.7 and logic 0.9. That left 1 of the 150 CPU-minutes that CI allows.
 
-The CI run of commit 12d577d (``.ci/run`` in a fresh clone, 8 cores, one ngspice a bench) took
-172 CPU-minutes and 43 minutes of wall time. Three short hand decks of the ff lock run (one core,
-about 3 CPU-minutes in all) ran beside its last 20 minutes. Each figure is the bench's own
-``cpu_minutes``.
+The CI run of commit 7b2481d (``.ci/run`` in a fresh clone, 8 cores, one ngspice a bench) took
+481 CPU-minutes and 84 minutes of wall time, with one more ngspice run on the machine for about
+25 of its first 30 minutes. Each figure is the
+bench's own ``cpu_minutes``, with the CI run of commit 12d577d in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -2719,31 +2718,39 @@ about 3 CPU-minutes in all) ran beside its last 20 minutes. Each figure is the b
      - ss
      - ff
    * - blocks (CPU-minutes)
-     - 12.2
-     - 9.6
-     - 12.1
+     - 37.0 (12.2)
+     - 30.5 (9.6)
+     - 38.6 (12.1)
    * - inject (CPU-minutes)
-     - 13.1
-     - 10.6
-     - 22.4
+     - 32.1 (13.1)
+     - 32.5 (10.6)
+     - 47.8 (22.4)
    * - loop (CPU-minutes)
-     - 24.0
-     - 23.6
-     - 41.5
+     - 59.9 (24.0)
+     - 59.7 (23.6)
+     - 63.6 (41.5)
+   * - power_up (CPU-minutes)
+     - 28.0
+     - 16.5
+     - 27.5
    * - buffer (CPU-minutes)
-     - 1.5
+     - 4.4 (1.5)
      -
      -
    * - logic, no corners (CPU-minutes)
-     - 0.8
+     - 1.5 (0.8)
      -
      -
 
-The tests took about 1 CPU-minute. CI is 22 CPU-minutes over its 150, and the loop bench at ff
-over its 30 a corner. The ff lock run stops at 2 ps steps with the aligned select drivers and runs
-again at 1 ps (``doc/failures.rst``, Lock run at ff with the aligned select drivers), and the
-inject bench at ff reran two captures at finer steps. The run of commit 1cdfb79 before these
-changes took 143 CPU-minutes (loop 22.3, 21.4 and 23.5 a corner, blocks 11.1, 8.8 and 11.2, inject
+The tests took about 1 CPU-minute. Every bench took 2 to 3 times its CPU time of the run of
+12d577d, and the logic bench, which runs Icarus and no ring, 1.8 times. ringstart slows the ring
+by about 0.7%, and the ff lock run now runs through at 2 ps where it stopped and ran again at 1 ps
+before, so we take the rise to come from the machine, whose cores ran slower with every core busy. The wall
+times followed: blocks took 34.4 to 42.8 minutes a corner, inject 35.6 to 47.9 and
+loop 63.6 to 67.5, so the time-outs are now 45, 60 and 90 minutes. The run before, with three
+more ngspice runs beside it, lost blocks at every corner and inject at ff to the old time-outs.
+CI is over its 150 CPU-minutes by 331, and the loop bench over its 30 a corner. The run of commit
+1cdfb79 took 143 CPU-minutes (loop 22.3, 21.4 and 23.5 a corner, blocks 11.1, 8.8 and 11.2, inject
 11.0, 11.0 and 19.1, buffer 1.5, logic 0.9).
 
 The jitter and glitch rows, the flow and four faults are still to come. A fault reruns its row's
