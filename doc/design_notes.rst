@@ -2742,16 +2742,16 @@ bench's own ``cpu_minutes``, with the CI run of commit 12d577d in brackets.
      -
      -
 
-The tests took about 1 CPU-minute. Every bench took 2 to 3 times its CPU time of the run of
-12d577d, and the logic bench, which runs Icarus and no ring, 1.8 times. ringstart slows the ring
-by about 0.7%, and the ff lock run now runs through at 2 ps where it stopped and ran again at 1 ps
-before, so we take the rise to come from the machine, whose cores ran slower with every core busy. The wall
-times followed: blocks took 34.4 to 42.8 minutes a corner, inject 35.6 to 47.9 and
-loop 63.6 to 67.5, so the time-outs are now 45, 60 and 90 minutes. The run before, with three
-more ngspice runs beside it, lost blocks at every corner and inject at ff to the old time-outs.
-CI is over its 150 CPU-minutes by 331, and the loop bench over its 30 a corner. The run of commit
-1cdfb79 took 143 CPU-minutes (loop 22.3, 21.4 and 23.5 a corner, blocks 11.1, 8.8 and 11.2, inject
-11.0, 11.0 and 19.1, buffer 1.5, logic 0.9).
+The tests took about 1 CPU-minute. Every bench took 2 to 3 times its CPU time of the run of 12d577d,
+and the logic bench, which runs Icarus and no ring, 1.8 times. ringstart slows the ring by about
+0.7%, and the ff lock run now runs through at 2 ps where it stopped and ran again at 1 ps before, so
+we take the rise to come from the machine, whose cores ran slower with every core busy. The wall
+times followed: blocks took 34.4 to 42.8 minutes a corner, inject 35.6 to 47.9 and loop 63.6 to
+67.5, so the time-outs are now 45, 60 and 90 minutes. The run before, with three more ngspice runs
+beside it, lost blocks at every corner and inject at ff to the old time-outs. CI is over its 150
+CPU-minutes by 331, and the loop bench over its 30 a corner. The run of commit 1cdfb79 took 143
+CPU-minutes (loop 22.3, 21.4 and 23.5 a corner, blocks 11.1, 8.8 and 11.2, inject 11.0, 11.0 and
+19.1, buffer 1.5, logic 0.9).
 
 The jitter and glitch rows, the flow and four faults are still to come. A fault reruns its row's
 bench at every corner, so every fault must be aimed at a bench that takes a few CPU-minutes a
