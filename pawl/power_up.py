@@ -3,12 +3,10 @@
 import argparse
 import re
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from pawl import bench, measure
+from pawl import bench, inject, measure
 from pawl.bench import BenchError
 
 # vdd rises linearly from 0 V over each ramp, with no initial condition on any node.
@@ -41,11 +39,11 @@ RESET_PINS = {"c0": 0, "c1": 1, "f0": 0, "f1": 0, "f2": 0, "preset": 1, "fast": 
 EDGE_LOW = 0.25
 EDGE_HIGH = 0.5
 
-# Largest time step, and the retry pattern of pawl.inject: a run that stops Newton ("timestep
-# too small") is run again at 0.7 of its step, and then at FALLBACK_STEP. The ring starts
-# during the ramp at every corner, and the steps then stay near the largest step. With the
-# ring running, the 100 ns ramp stopped Newton at 5 and 3.4 ps at tt and ran through at 2 ps,
-# and at ss it stopped at 5 ps and ran through at 3.5 ps.
+# Largest time step. pawl.inject's run_steps runs a deck that stops Newton ("timestep too small")
+# again at 0.7 of its step, and then at FALLBACK_STEP. The ring starts during the ramp at every
+# corner, and the steps then stay near the largest step. With the ring running, the 100 ns ramp
+# stopped Newton at 5 and 3.4 ps at tt and ran through at 2 ps, and at ss it stopped at 5 ps and
+# ran through at 3.5 ps.
 LONGEST_STEP = {"ss": 3.5e-12}
 DEFAULT_STEP = 2e-12
 FALLBACK_STEP = 1e-12
@@ -170,30 +168,14 @@ def cpu_from_log(text):
     return float(found[-1]) if found else None
 
 
-def one_run(setting, name, ramp):
-    """One ramp's deck at the corner's first step, again at a finer one if Newton stops; (folder, text, step, wall)."""
-    tried = steps(setting.corner)
-    for index, step in enumerate(tried):
-        started = time.time()
-        try:
-            folder, text = bench.run_deck(setting, name, deck(setting, name, ramp, step))
-            return folder, text, step, time.time() - started
-        except BenchError as problem:
-            if "timestep too small" not in str(problem).lower() or index == len(tried) - 1:
-                raise
-            print(f"{name} stopped at {step * 1e12:.3g} ps; running it at {tried[index + 1] * 1e12:.3g} ps",
-                  file=sys.stderr)
-
-
 def run(setting, names=SIGNOFF_RAMPS):
     ramps = {name: RAMPS[name] for name in names}
     bench.progress(setting, f"power-up runs, {', '.join(ramps)}")
-    with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
-        futures = {name: pool.submit(one_run, setting, name, ramp) for name, ramp in ramps.items()}
-        done = {name: future.result() for name, future in futures.items()}
+    makers = {name: (None, lambda step, name=name, ramp=ramp: deck(setting, name, ramp, step)) for name, ramp in ramps.items()}
+    done = inject.run_steps(setting, makers, steps(setting.corner))
     figures = {}
     for name, ramp in ramps.items():
-        folder, text, step, wall = done[name]
+        folder, text = done[name]
         try:
             count = read_count(folder / WAVEFORM, ramp, setting.vdd)
         except measure.MeasureError as problem:
@@ -203,7 +185,7 @@ def run(setting, names=SIGNOFF_RAMPS):
         start, stop = window(ramp)
         print(f"{name}: {count} rising edges of fbp from {start * 1e9:g} to {stop * 1e9:g} ns; at the end "
               + ", ".join(f"{label} {value:.4f} V" for label, value in levels.items())
-              + f"; step {step * 1e12:.3g} ps, wall {wall:.1f} s, ngspice CPU "
+              + "; ngspice CPU "
               + (f"{cpu:.1f} s" if cpu is not None else "not printed"), file=sys.stderr)
         figures[f"ring_edges_{name}"] = count
     figures["ring_edges_min"] = min(figures[f"ring_edges_{name}"] for name in ramps)
