@@ -940,7 +940,7 @@ The fix is ringstart (``doc/design_notes.rst``, Ring start-up). Along the way:
   instead, and the ring started from there on the old circuits too. ``.ic`` holds the equal state
   through the operating point. At ff that operating point failed ("timestep too small") until the
   deck took gmin 1e-10 and a 1 Gohm shunt.
-- With ringstart the blocks bench at tt left pushing out: at -1% supply its two 2 ns windows gave
+- With ringstart the blocks bench at tt (standalone, circuits of commit 5aa7234) left pushing out: at -1% supply its two 2 ns windows gave
   0.043 and 0.032 %/%, against 0.01 allowed. The same decks read over 4 ns windows, 14 to 18 and
   18 to 22 ns, agree within 0.002 %/%, while their 2 ns windows scatter by 0.005. The windows are
   now 4 ns.
@@ -949,6 +949,12 @@ The fix is ringstart (``doc/design_notes.rst``, Ring start-up). Along the way:
   3.5 ps. With other runs sharing the cores, the 100 ns ramp took 17.5 CPU-minutes at ss with
   ringstart and 30 at tt before it, and the 1 us ramp of the latched IP 75 at ss, so sign-off runs
   the 100 ns ramp alone.
+- The first ``.ci/run`` with ringstart (commit 456d0c8, fresh clone) failed: the blocks bench
+  passed its 30-minute time-out at tt, ss and ff, and the inject bench its 40 minutes at ff,
+  while three ngspice runs outside CI shared the 8 cores. Every bench of that run took 2 to 3
+  times its CPU time of the CI run of 12d577d, and the loop bench took 72.9 of its 75 minutes at
+  ff. The time-outs are now 45 minutes for blocks, 60 for inject and power_up and 90 for loop.
+  The CI run of commit 7b2481d then passed, with blocks at ff taking 42.8 of its 45 minutes.
 
 Attempts at missed limits
 -------------------------
