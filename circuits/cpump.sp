@@ -37,9 +37,10 @@ Nmn_dn_out sample gate_dn_out src_n vss nmos_lvt nfin=16 l=21n
 Nmn_dn_dummy dummy gate_dn_dummy src_n vss nmos_lvt nfin=16 l=21n
 
 * dummy node
-* Both currents meet here whenever they are not steered to vcp. The balance
-* amplifier moves bias_p until this node sits at vctrl, which makes the up
-* current equal to the dn current at the present control voltage.
+* Both currents meet here whenever they are not steered to vcp. While the
+* pump is enabled the balance amplifier moves bias_p until this node sits at
+* vctrl, which makes the up current equal to the dn current at the present
+* control voltage.
 Cdummy dummy vss {300f*cscale}
 
 * sampling capacitor
@@ -161,12 +162,10 @@ Nmn_enable enable disable vss vss nmos_lvt nfin=2 l=21n
 Nmp_enable enable disable vdd vdd pmos_lvt nfin=2 l=21n
 
 * parked = not en and not preset, the watchdog's hold
-* With the reference stopped biasgen's current dies, and bias_n with it, while
-* bias_p stays on Ccomp and the up source would pour its current into dummy.
-* Parked cuts the up source and opens the commit switch through hold, so only
-* the commit switch's own leakage reaches vcp. The preset is left out because
-* the balance loop must stay settled through capture, where en is low with the
-* preset on: from vdd bias_p slews back at about 1.5 mV/ns.
+* With the reference stopped biasgen's current dies. Parked opens the commit
+* switch through hold and ties the sampling node to dummy, so only the commit
+* switch's own leakage reaches vcp. The up source needs no cut, as the diode
+* switch follows the dying current.
 * It is en ? 0 : not preset, a pull-down and a pass gate.
 Nmn_parked_en parked en vss vss nmos_lvt nfin=1 l=21n
 Nmn_parked_pass parked enb preset_b vss nmos_lvt nfin=1 l=21n
@@ -234,9 +233,25 @@ Nmp_bal_mirror bias_p bal_load vdd vdd pmos_lvt nfin=8 l=168n
 Rcomp bias_p comp_mid {4k*rscale}
 Ccomp comp_mid vdd {2p*cscale}
 
-* up source cut while parked
-* l=42n keeps its off leak into bias_p in lock well under the tail's 3 uA.
-Nmp_cut bias_p parkedb vdd vdd pmos_lvt nfin=2 l=42n
+* up source diode while the outputs are disabled
+* With enable low (capture, reset and the park) the switch ties bias_p to
+* src_p, so the up source carries the dn current within a few Rcomp Ccomp
+* time constants. The amplifier alone slews Ccomp from vdd at about 1.5 mV/ns,
+* and a pump enabled on the sequencer's shortest timing, after power-up or a
+* park, then sank 23 to 47 ps of pump current a period with equal up and dn
+* pulses. With the diode the first periods after power-up stay within 0.2 ps.
+* After a park biasgen's current is still a few percent short at the enable,
+* and the first periods sink up to 0.6 ps at ff, 3 ps at tt and 15 ps at ss
+* while the amplifier follows it (schematic, hand runs of refrx, biasgen, pfd, cpump and lfilter
+* at 625 MHz, vctrl held at the fast tap).
+* With the reference stopped the diode follows biasgen's dying current, so
+* the up source cannot pour current into dummy, and nothing may pull bias_p
+* to vdd while the switch is on.
+* n4 p8 is 1.0 to 2.1 kohm on from 0.35 to 0.65 V over the corners, small
+* against Rcomp, and leaks about 1 nA off with src_p at 0.6 V at ff and 125 C
+* (schematic, dc runs of the switch alone).
+Nmn_up_diode bias_p disable src_p vss nmos_lvt nfin=4 l=21n
+Nmp_up_diode bias_p enable src_p vdd pmos_lvt nfin=8 l=21n
 
 * threshold ladder, taps as fractions of vdd
 Rladder_top vdd tap_hi {350k*rscale*(1-vhi_fraction)}
