@@ -194,8 +194,17 @@ def recapture_controls(code, schedule):
         (schedule.lock, {"oe": 1})])
 
 
+def first_compared(schedule):
+    """A time between cp_en's edge and the next one, from which the record's periods start.
+
+    cp_en rises with its own reference edge, so the detector leaves reset during that edge and
+    gives no pulse pair for it. The periods are judged from the next edge on.
+    """
+    return edge_start(schedule.pump) + 0.5 / FREF
+
+
 def stop_time(schedule):
-    return bench.reference_edge(schedule.pump + RUN_PERIODS, FREF) + PAST_END
+    return bench.reference_edge(schedule.pump + 1 + RUN_PERIODS, FREF) + PAST_END
 
 
 def rest_levels(setting):
@@ -248,7 +257,7 @@ def settled_error(errors):
 
 
 def settling_period(errors, window=lockrun.LOCK_WINDOW):
-    """The first period (0 is the one that starts on cp_en's edge) from which every error stays inside the window, or None."""
+    """The first period (0 is the one that starts on the edge after cp_en's) from which every error stays inside the window, or None."""
     errors = np.asarray(errors, dtype=float)
     if errors.size == 0:
         raise measure.MeasureError("no compared periods")
@@ -305,15 +314,15 @@ def row_figure(results):
 
 def read_case(folder, vdd, schedule, span, cpu=None):
     path = folder / WAVEFORM
-    pump_on, injection = edge_start(schedule.pump), edge_start(schedule.injection)
-    record = lockrun.reduce(path, vdd, pump_on, FREF, injection=injection)
+    compared, injection = first_compared(schedule), edge_start(schedule.injection)
+    record = lockrun.reduce(path, vdd, compared, FREF, injection=injection)
     lockrun.write_record(folder / "periods.txt", record,
-                         f"pawl.pump_start from {WAVEFORM}, pump on at {pump_on:.6g} s")
+                         f"pawl.pump_start from {WAVEFORM}, periods from {compared:.6g} s")
     record = lockrun.read_record(folder / "periods.txt")
     if len(record.references) != RUN_PERIODS:
         raise measure.MeasureError(f"{path}: {len(record.references)} compared periods, not {RUN_PERIODS}")
     t, (_, _, _, _, vctrl, *_) = measure.read_wrdata(path, 8, single_scale=True)
-    return case_result(record, vctrl_range(t, vctrl, pump_on), span, cpu)
+    return case_result(record, vctrl_range(t, vctrl, edge_start(schedule.pump)), span, cpu)
 
 
 # Runs

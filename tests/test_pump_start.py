@@ -122,12 +122,19 @@ def test_an_unknown_pin_fails():
         pump_start.controls({"cp_en": 0}, [(3, {"cp_enable": 1})])
 
 
+def test_the_periods_start_on_the_edge_after_cp_en():
+    schedule = pump_start.manual_schedule()
+    compared = pump_start.first_compared(schedule)
+    assert bench.reference_edge(91) < compared < bench.reference_edge(92) - 0.2e-9
+    assert pump_start.stop_time(schedule) > bench.reference_edge(92 + 96) + 0.2e-9
+
+
 def test_the_deck_runs_96_periods_past_cp_en(tmp_path):
     setting = bench.Setting(corner="ff", vdd=0.735, folder=tmp_path, header=tmp_path / "header.spice",
                             netlist=tmp_path / "cells.spice")
     schedule = pump_start.manual_schedule()
     deck = pump_start.deck(setting, "manual", (2, 5), pump_start.manual_controls((2, 5), schedule), schedule, 2e-12)
-    assert "tran 2e-12 3.0041e-07 0 2e-12\n" in deck and "rusage\n.endc\n" in deck
+    assert "tran 2e-12 3.0201e-07 0 2e-12\n" in deck and "rusage\n.endc\n" in deck
     assert "Vcp_en cp_en_driver 0 pwl(0 {0*vdd} 1.46e-07 {0*vdd} 1.4602e-07 {1*vdd})" in deck
     assert "v(xip.fbp)=0 v(xip.fbn)=0.588" in deck and "v(vctrl)" not in deck.split(".ic", 1)[1].split("\n")[0]
     held = pump_start.deck(setting, "recapture", (2, 5), {"cp_en": 0}, schedule, 1e-12, vctrl=0.4414)
