@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIG := signoff/pawl_tune.toml
 CORNER ?= tt
 
-.PHONY: all venv test blocks loop logic inject buffer power_up pump_start power-up-slow sim plots signoff ci clean lint tables pump-seeds spur-seeds doubled doubled-table
+.PHONY: all venv test blocks loop logic inject buffer power_up pump_start_manual pump_start_recapture power-up-slow sim plots signoff ci clean lint tables pump-seeds spur-seeds doubled doubled-table
 
 all: test
 
@@ -25,7 +25,7 @@ test: $(STAMP)
 # signoff sim shows the bench's output only at its end, so we follow the bench's log for its
 # progress lines (a loop run takes about half an hour).
 SIM_LOG = build/signoff/$(basename $(notdir $(CONFIG))).sim.$@/spec/$@/$(CORNER)/command.log
-blocks loop inject buffer power_up pump_start: $(STAMP)
+blocks loop inject buffer power_up pump_start_manual pump_start_recapture: $(STAMP)
 	@rm -f $(SIM_LOG)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) & run=$$!; \
 	tail -n +1 -F --pid=$$run $(SIM_LOG) 2>/dev/null & \

@@ -517,7 +517,8 @@ def fine_steps(frequency, target):
 
 
 # The prep starts biasgen from its clocked state in the model's bias deck, so
-# only cpump's balance loop has to settle, within 16 periods at tt and 32 at ss.
+# only cpump has to settle, its up source held as a diode on the dn current
+# while the pump is disabled.
 # Every snapped net must then move less than PREP_DRIFT over the last
 # PREP_CHECK periods, or the bench stops.
 PREP_PERIODS = 48

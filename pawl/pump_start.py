@@ -27,16 +27,24 @@ LOCK_COUNT = 7
 # after the edge that ends it (rtl/README.rst).
 JUDGE_EDGES = 3
 
-RESET_RELEASE = 90e-9
+# rst_n is released with the supply, so edge 0 is the synchroniser's first. That is the shortest
+# path from power-up, with biasgen and the pump's balance starting from the reference at rest.
+RESET_RELEASE = 0.0
 
-# 64 periods from cp_en to pull in, a few more than the loop bench gives its start from the fast
-# tap (bench.LOCK_PERIODS), then the 32 that the settled error is read over. A pump that still
-# pulls the loop off after 64 periods fails the row.
-RUN_PERIODS = 96
+# The logic's flops run on ref_clk, so its pins change just after the rising reference edge that
+# clocks them, 100 ps as in the lock run. A cp_en that rose at the start of the edge's ramp raced
+# the detector's reset: at ff the detector caught that edge and gave a 1.46 ns up pulse.
+LOGIC_DELAY = 100e-12
+
+# 40 periods from cp_en to pull in, a few more than the 28 that the loop bench gives its start
+# from the fast tap, then the 32 that the settled error is read over.
+RUN_PERIODS = 72
 PAST_END = 0.5 / FREF
 
-# The lock run's steps in pawl/bench.py
-STEPS = bench.LOCK_STEPS
+# 2 ps as the lock run, with its 1 ps fallback. At ff the manual case stopped Newton at 2 ps
+# (13.86 ns, on ref_in) and ran past that point at 1.8 ps.
+STEPS = {"ff": (1.8e-12, 1e-12)}
+DEFAULT_STEPS = bench.LOCK_STEPS
 
 WAVEFORM = "loop.txt"
 CASES = ("manual", "recapture")
@@ -44,9 +52,9 @@ CASES = ("manual", "recapture")
 
 # Sequencer timing, as reference edge numbers
 
-def edge_start(index):
-    """Start of the reference source's rising edge number index, where the logic's pins change."""
-    return bench.reference_edge(index, FREF) - EDGE / 2
+def pin_time(index):
+    """When the logic's pins change after the reference's rising edge number index."""
+    return bench.reference_edge(index, FREF) + LOGIC_DELAY
 
 
 def first_edge_after(time):
@@ -67,7 +75,7 @@ class Schedule:
     lock: int
 
     def times(self):
-        return {name: edge_start(getattr(self, name)) for name in ("gate", "injection", "pump", "lock")}
+        return {name: pin_time(getattr(self, name)) for name in ("gate", "injection", "pump", "lock")}
 
 
 def lock_edge(pump):
@@ -77,8 +85,7 @@ def lock_edge(pump):
 def manual_schedule(release=RESET_RELEASE):
     """A manual band from reset, each state on its shortest path.
 
-    rst_n goes high at 90 ns, which is also where edge 56 starts to rise. We count that edge as
-    the synchroniser's first, since its middle lies after the release.
+    The first edge whose middle lies after the release is the synchroniser's first.
     """
     released = first_edge_after(release) + RESET_STAGES - 1
     # BIAS leaves GATE's timer at its end, so GATE takes one edge here
@@ -169,7 +176,7 @@ def controls(initial, events):
             if pin not in pins:
                 raise BenchError(f"no pin {pin}")
             if pins[pin][-1][1] != level:
-                pins[pin].append((edge_start(edge), level))
+                pins[pin].append((pin_time(edge), level))
     return {pin: steps if len(steps) > 1 else steps[0][1] for pin, steps in pins.items()}
 
 
@@ -197,10 +204,10 @@ def recapture_controls(code, schedule):
 def first_compared(schedule):
     """A time between cp_en's edge and the next one, from which the record's periods start.
 
-    cp_en rises with its own reference edge, so the detector leaves reset during that edge and
-    gives no pulse pair for it. The periods are judged from the next edge on.
+    cp_en rises just after its own reference edge, so the detector leaves reset after that edge
+    and gives no pulse pair for it. The periods are judged from the next edge on.
     """
-    return edge_start(schedule.pump) + 0.5 / FREF
+    return pin_time(schedule.pump) + 0.5 / FREF
 
 
 def stop_time(schedule):
@@ -314,7 +321,7 @@ def row_figure(results):
 
 def read_case(folder, vdd, schedule, span, cpu=None):
     path = folder / WAVEFORM
-    compared, injection = first_compared(schedule), edge_start(schedule.injection)
+    compared, injection = first_compared(schedule), pin_time(schedule.injection)
     record = lockrun.reduce(path, vdd, compared, FREF, injection=injection)
     lockrun.write_record(folder / "periods.txt", record,
                          f"pawl.pump_start from {WAVEFORM}, periods from {compared:.6g} s")
@@ -322,7 +329,7 @@ def read_case(folder, vdd, schedule, span, cpu=None):
     if len(record.references) != RUN_PERIODS:
         raise measure.MeasureError(f"{path}: {len(record.references)} compared periods, not {RUN_PERIODS}")
     t, (_, _, _, _, vctrl, *_) = measure.read_wrdata(path, 8, single_scale=True)
-    return case_result(record, vctrl_range(t, vctrl, edge_start(schedule.pump)), span, cpu)
+    return case_result(record, vctrl_range(t, vctrl, pin_time(schedule.pump)), span, cpu)
 
 
 # Runs
@@ -348,7 +355,7 @@ def run(setting, names=CASES):
     makers = {name: (None, lambda step, name=name: deck(setting, name, code, pins[name], schedules[name], step,
                                                         levels[name]))
               for name in names}
-    done = inject.run_steps(setting, makers, STEPS)
+    done = inject.run_steps(setting, makers, STEPS.get(setting.corner, DEFAULT_STEPS))
 
     results, figures = {}, {}
     for name in names:
@@ -387,7 +394,8 @@ def main():
     parser.add_argument("--case", choices=CASES, action="append", help="cases to run (default: both); repeat for more")
     args = parser.parse_args()
     names = tuple(args.case or CASES)
-    return bench.command("pump_start", lambda setting: run(setting, names), args.corner)
+    name = "pump_start" if len(names) == len(CASES) else "pump_start_" + "_".join(names)
+    return bench.command(name, lambda setting: run(setting, names), args.corner)
 
 
 if __name__ == "__main__":

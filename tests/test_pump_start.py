@@ -64,13 +64,24 @@ def test_a_missing_lock_count_fails():
 
 
 def test_the_manual_start_gives_the_sequencer_instants():
-    schedule = pump_start.manual_schedule()
+    schedule = pump_start.manual_schedule(90e-9)
     assert (schedule.gate, schedule.injection, schedule.pump, schedule.lock) == (74, 75, 91, 158)
     times = schedule.times()
-    assert times["gate"] == pytest.approx(118.8e-9, abs=1e-15)
-    assert times["injection"] == pytest.approx(120.4e-9, abs=1e-15)
-    assert times["pump"] == pytest.approx(146.0e-9, abs=1e-15)
-    assert times["lock"] == pytest.approx(253.2e-9, abs=1e-15)
+    assert times["gate"] == pytest.approx(118.91e-9, abs=1e-15)
+    assert times["injection"] == pytest.approx(120.51e-9, abs=1e-15)
+    assert times["pump"] == pytest.approx(146.11e-9, abs=1e-15)
+    assert times["lock"] == pytest.approx(253.31e-9, abs=1e-15)
+
+
+def test_the_manual_start_from_the_supply():
+    schedule = pump_start.manual_schedule()
+    assert (schedule.gate, schedule.injection, schedule.pump, schedule.lock) == (18, 19, 35, 102)
+    assert schedule.times()["pump"] == pytest.approx(56.51e-9, abs=1e-15)
+
+
+def test_the_pins_change_after_their_clock_edge():
+    for index in (0, 19, 35):
+        assert 90e-12 < pump_start.pin_time(index) - bench.reference_edge(index) < 110e-12
 
 
 @pytest.mark.parametrize("release, injection", [(89.0e-9, 75), (90.0e-9, 75), (90.02e-9, 76), (91.6e-9, 76)])
@@ -81,7 +92,7 @@ def test_the_release_counts_from_the_next_edge_middle(release, injection):
 def test_the_recapture_is_counted_from_the_first_returned_edge():
     schedule = pump_start.recapture_schedule()
     assert (schedule.gate, schedule.injection, schedule.pump) == (2, 3, 19)
-    assert schedule.times()["pump"] == pytest.approx(30.8e-9, abs=1e-15)
+    assert schedule.times()["pump"] == pytest.approx(30.91e-9, abs=1e-15)
 
 
 def test_first_edge_after_a_time():
@@ -125,17 +136,17 @@ def test_an_unknown_pin_fails():
 def test_the_periods_start_on_the_edge_after_cp_en():
     schedule = pump_start.manual_schedule()
     compared = pump_start.first_compared(schedule)
-    assert bench.reference_edge(91) < compared < bench.reference_edge(92) - 0.2e-9
-    assert pump_start.stop_time(schedule) > bench.reference_edge(92 + 96) + 0.2e-9
+    assert bench.reference_edge(35) + 0.1e-9 < compared < bench.reference_edge(36) - 0.2e-9
+    assert pump_start.stop_time(schedule) > bench.reference_edge(36 + 72) + 0.2e-9
 
 
-def test_the_deck_runs_96_periods_past_cp_en(tmp_path):
+def test_the_deck_runs_72_periods_past_cp_en(tmp_path):
     setting = bench.Setting(corner="ff", vdd=0.735, folder=tmp_path, header=tmp_path / "header.spice",
                             netlist=tmp_path / "cells.spice")
     schedule = pump_start.manual_schedule()
     deck = pump_start.deck(setting, "manual", (2, 5), pump_start.manual_controls((2, 5), schedule), schedule, 2e-12)
-    assert "tran 2e-12 3.0201e-07 0 2e-12\n" in deck and "rusage\n.endc\n" in deck
-    assert "Vcp_en cp_en_driver 0 pwl(0 {0*vdd} 1.46e-07 {0*vdd} 1.4602e-07 {1*vdd})" in deck
+    assert "tran 2e-12 1.7401e-07 0 2e-12\n" in deck and "rusage\n.endc\n" in deck
+    assert "Vcp_en cp_en_driver 0 pwl(0 {0*vdd} 5.651e-08 {0*vdd} 5.653e-08 {1*vdd})" in deck
     assert "v(xip.fbp)=0 v(xip.fbn)=0.588" in deck and "v(vctrl)" not in deck.split(".ic", 1)[1].split("\n")[0]
     held = pump_start.deck(setting, "recapture", (2, 5), {"cp_en": 0}, schedule, 1e-12, vctrl=0.4414)
     assert "v(vctrl)=0.4414" in held
