@@ -625,7 +625,8 @@ Blocks
      - Tri-state detector with gated inputs and a reset from both states, from the select
        time-out, or while cp_en is low, and an in_window flag from two sampling flops.
    * - cpump
-     - Current-steering pump with a balance amplifier that holds the dummy node at vctrl, a 40 fF
+     - Current-steering pump with a balance amplifier that holds the dummy node at vctrl, and an
+       up source held as a diode on the dn current while the pump is disabled, a 40 fF
        sampling capacitor that is committed to vcp after a window closed by a reference edge and
        restored from the dummy node after a time-out, a preset divider with a middle and a fast
        tap, and a window comparator on a vdd ladder.
@@ -1156,47 +1157,42 @@ With the reference stopped, biasgen's switched-capacitor current dies within a f
 with it, while bias_p stays on Ccomp. The up source then kept about 100 uA running into dummy, and
 the off up and restore switches leaked that into the sampling node and vcp: 74.4 mV in 300 ns at
 ss. The pump now parks when the watchdog drops ``cp_en`` with the preset off (en and preset both
-low). ``Nmp_cut`` pulls bias_p to vdd, which cuts the up source, and ``parked`` forces ``hold``,
-which opens the commit switch and ties the sampling node to dummy, so only the commit switch's own
-leakage reaches vcp. The preset is left out of the park, because through capture (en low, preset
-on) the balance loop must stay settled.
+low). ``parked`` forces ``hold``, which opens the commit switch and ties the sampling node to
+dummy, so only the commit switch's own leakage reaches vcp. The up source runs as a diode on the dn
+current whenever the pump is disabled (Pump start, below), so in the park it follows biasgen's
+dying current and feeds nothing into dummy.
 
 ``benches/pump_hold.sp`` runs refrx, biasgen, cpump and lfilter under the reference for 200 ns,
-stops it high or low, drops en 5.4 ns later and reads vctrl for 300 ns after that. The rate is taken
-over the last 100 ns, once the bias has died. Schematic, commit 9070079 (the trim of 9e5da3b does
-not touch this deck, whose detector inputs are ideal sources):
+stops it, drops en 5.4 ns later and reads vctrl for 300 ns after that. The rate is taken over the
+last 100 ns, once the bias has died. Schematic, reference stopped high, commit 249856b:
 
 .. list-table:: ``benches/pump_hold.sp``, vctrl held near 0.59 of vdd, 10 mV limit
    :header-rows: 1
 
    * - Corner
-     - Reference stopped
      - Move in 300 ns (mV)
      - Rate (mV/us)
    * - tt
-     - high, low
-     - 0.19, 0.19
-     - -1.03, -1.03
+     - 0.086
+     - -0.17
    * - ss
-     - high, low
-     - 1.28, 1.28
-     - -4.42, -4.42
+     - 2.30
+     - 8.85
    * - ff
-     - high, low
-     - 0.094, 0.094
-     - -0.11, -0.11
+     - 0.094
+     - 0.014
 
-Stopped high and stopped low give the same figures, as biasgen's current dies either way. At ss the
-dn source still leaks with bias_n at 92 mV, dummy and the sampling node settle at 14 mV, and the
-commit switch's leak across the remaining 0.38 V is the drift. At -4.4 mV/us vctrl takes about 2.3
-us to move 10 mV, which is the figure for the datasheet.
+The stopped-low case was not run on this pump. On the pump before the diode, stopped high and
+stopped low gave the same figures, as biasgen's current dies either way. In the park dummy and the
+sampling node now sit near the diode's level, about 0.61 V at ss, above vctrl, and vctrl rises.
+Before the diode they settled at 14 mV and vctrl fell at 4.4 mV/us. At 8.85 mV/us vctrl takes
+about 1.1 us to move 10 mV, which is the figure for the datasheet.
 
 On the whole IP, ``benches/stopped_reference.sp`` at tt (stopped cases only, schematic, commit
-9e5da3b) moved vctrl 1.9 mV with the reference stopped low and 1.7 mV stopped high, against 2.5
-and 2.4 mV before the park, with 8 ring edges in every div8 period. The loop bench at tt
-(``signoff sim signoff/pawl_tune.toml loop --corner tt``, same commit) met every row: settled error
-0.37 ps, spur -40.4 dBc, model against transistors 8.4% and summed error 16.4%. ss and ff were not
-run on the whole IP.
+9e5da3b, before the diode) moved vctrl 1.9 mV with the reference stopped low and 1.7 mV stopped
+high, with 8 ring edges in every div8 period. With the diode (commit 249856b) the stopped-low case
+at ff moved vctrl 0.97 mV, cp_en fell 10.4 ns after the stop and every div8 period had 8 ring
+edges. The other cases were not run on this pump.
 
 The first version of the park was built from NOR gates and failed the blocks bench's reset deck at
 ff ("Transient op failed"), and ``benches/pump_hold.sp`` at ff, with the same result. The cause
@@ -1216,6 +1212,121 @@ each at tt and ss, and so did the unloaded NOR test. The model's reset and pump 
 start the pump's latches cleared, as in lock. ``benches/pfd_pump.sp`` still lost its operating
 point at ff with vctrl at 0.7 and 0.8 of vdd, where a start for the dummy node cured it, so the
 bench now gives one.
+
+Pump start
+~~~~~~~~~~
+
+The balance amplifier slews Ccomp at about 1.5 mV/ns on its 3 uA tail. From power-up bias_p
+starts at vdd, and the loop needs about 215 ns to settle, and after the park about 200 ns from the
+reference's return. The sequencer turns the pump on sooner: 35 periods after reset for a manual
+band, and 19 periods after the reference returns. With bias_p still high the up source is weak,
+and the pump sinks charge every period whatever the detector says. Once vctrl is below vlo the
+balance pair is out of its input range and bias_p does not come back, so a manual band at ff
+never locked.
+
+While the pump is disabled (en low or the preset on), a transmission gate (``Nmn_up_diode`` and
+``Nmp_up_diode``) ties bias_p to src_p, so the up source runs as a diode on the dn current. It
+follows biasgen within a few Rcomp Ccomp time constants, whatever biasgen's current is at that
+moment. Once the pump is enabled the amplifier only trims the few mV by which dummy has to move
+from the diode's level to vctrl.
+
+Hand decks of refrx, biasgen, pfd, cpump and lfilter at 625 MHz, with zero skew at the pfd and
+vctrl held at the fast tap, give the pump's net charge over the first 20 periods after it is
+enabled, in ps of 100 uA. Power-up is a dc start with the reference at rest and the pump enabled
+at 146 ns, and the recapture returns the reference after a 60 ns stop (schematic, commit 249856b
+and its parent):
+
+.. list-table:: Pump charge after enable, before and with the diode
+   :header-rows: 1
+
+   * - Case
+     - Corner
+     - bias_p at enable (V), before, with
+     - First period (ps), before, with
+     - Worst of 20 periods (ps), with
+   * - power-up
+     - tt
+     - 0.485, 0.437
+     - -34.8, 0.14
+     - 0.18
+   * - power-up
+     - ss
+     - 0.471, 0.435
+     - -22.6, -0.16
+     - -0.16
+   * - power-up
+     - ff
+     - 0.474, 0.452
+     - -39.2, 0.06
+     - -0.18
+   * - recapture
+     - tt
+     - 0.649, 0.439
+     - -40.2, -2.7
+     - -3.2
+   * - recapture
+     - ss
+     - 0.585, 0.442
+     - -34.6, -7.6
+     - -15.4
+   * - recapture
+     - ff
+     - 0.693, 0.452
+     - -47.3, -0.44
+     - -0.61
+
+After a park biasgen's current is still short when the pump comes on (92% of its settled value at
+ss, 98% at tt and 99% at ff), and the dn side follows it at once while the amplifier follows it on
+the up side. That is the residual sink of the recapture at ss.
+
+The pump_start benches run the whole IP on transistors at 625 MHz from a dc operating point with
+the reference at rest, on the band that the search keeps on the corner's band table, and judge
+the detector error over the last 32 of 72 periods after cp_en. The logic's pins change 100 ps
+after the rising reference edge that clocks them. pump_start_manual releases rst_n with the
+supply, so cp_en comes 35 periods after the reference starts. pump_start_recapture starts in the
+park and enables the pump 19 periods after the reference returns. CI run of commit 2c4cbca,
+schematic:
+
+.. list-table:: pump_start benches, CI run of commit 2c4cbca, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band (coarse, fine)
+     - 3, 0
+     - 3, 4
+     - 2, 5
+   * - manual: largest error, last 32 periods (ps), at most 5
+     - 0.37
+     - 0.24
+     - 0.46
+   * - manual: first period from which every error is inside 5 ps
+     - 16
+     - 14
+     - 17
+   * - manual: lowest vctrl after cp_en (V), vlo
+     - 0.344, 0.274
+     - 0.316, 0.257
+     - 0.370, 0.289
+   * - recapture: largest error, last 32 periods (ps), at most 5
+     - 0.57
+     - 3.66
+     - 0.46
+   * - recapture: first period from which every error is inside 5 ps
+     - 34
+     - 39
+     - 18
+   * - recapture: lowest vctrl after cp_en (V)
+     - 0.330
+     - 0.307
+     - 0.370
+
+vctrl stays inside the window in every case. The recapture at ss settles last, with 1.3 ps of the
+5 ps left, because of the residual sink above. The same manual case at ff with the pump before the
+diode did not lock: vctrl fell 8 to 10 mV a period to 0.098 V, and the error was -181 ps in each of
+the last 32 periods (``doc/failures.rst``, Pump start before its balance settles).
 
 Mismatch: injection spur
 ------------------------
@@ -2705,10 +2816,9 @@ to 40 minutes for its ff run. The clean CI run of commit 90ae958, with nothing e
 CPU-minutes: tests 1, blocks 9.1 to 11.6 a corner, inject 11.5 to 18.8, loop 22.9 to 24.8, buffer
 1.7 and logic 0.9. That left 1 of the 150 CPU-minutes that CI allows.
 
-The CI run of commit 7b2481d (``.ci/run`` in a fresh clone, 8 cores, one ngspice a bench) took
-481 CPU-minutes and 84 minutes of wall time, with one more ngspice run on the machine for about
-25 of its first 30 minutes. Each figure is the
-bench's own ``cpu_minutes``, with the CI run of commit 12d577d in brackets.
+The CI run of commit 2c4cbca (``.ci/run`` in a fresh clone, 8 cores, one ngspice a bench) took
+660 CPU-minutes and 119 minutes of wall time. Each figure is the bench's own ``cpu_minutes``, with
+the CI run of commit 12d577d in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -2718,40 +2828,47 @@ bench's own ``cpu_minutes``, with the CI run of commit 12d577d in brackets.
      - ss
      - ff
    * - blocks (CPU-minutes)
-     - 37.0 (12.2)
-     - 30.5 (9.6)
-     - 38.6 (12.1)
+     - 23.9 (12.2)
+     - 19.2 (9.6)
+     - 24.5 (12.1)
    * - inject (CPU-minutes)
-     - 32.1 (13.1)
-     - 32.5 (10.6)
-     - 47.8 (22.4)
+     - 21.0 (13.1)
+     - 21.4 (10.6)
+     - 46.5 (22.4)
    * - loop (CPU-minutes)
-     - 59.9 (24.0)
-     - 59.7 (23.6)
-     - 63.6 (41.5)
+     - 49.1 (24.0)
+     - 48.8 (23.6)
+     - 53.3 (41.5)
    * - power_up (CPU-minutes)
      - 28.0
      - 16.5
-     - 27.5
+     - 55.1
+   * - pump_start_manual (CPU-minutes)
+     - 44.8
+     - 41.0
+     - 49.6
+   * - pump_start_recapture (CPU-minutes)
+     - 36.3
+     - 34.6
+     - 40.8
    * - buffer (CPU-minutes)
-     - 4.4 (1.5)
+     - 3.2 (1.5)
      -
      -
    * - logic, no corners (CPU-minutes)
-     - 1.5 (0.8)
+     - 1.2 (0.8)
      -
      -
 
-The tests took about 1 CPU-minute. Every bench took 2 to 3 times its CPU time of the run of 12d577d,
-and the logic bench, which runs Icarus and no ring, 1.8 times. ringstart slows the ring by about
-0.7%, and the ff lock run now runs through at 2 ps where it stopped and ran again at 1 ps before, so
-we take the rise to come from the machine, whose cores ran slower with every core busy. The wall
-times followed: blocks took 34.4 to 42.8 minutes a corner, inject 35.6 to 47.9 and loop 63.6 to
-67.5, so the time-outs are now 45, 60 and 90 minutes. The run before, with three more ngspice runs
-beside it, lost blocks at every corner and inject at ff to the old time-outs. CI is over its 150
-CPU-minutes by 331, and the loop bench over its 30 a corner. The run of commit 1cdfb79 took 143
-CPU-minutes (loop 22.3, 21.4 and 23.5 a corner, blocks 11.1, 8.8 and 11.2, inject 11.0, 11.0 and
-19.1, buffer 1.5, logic 0.9).
+The tests took about 1 CPU-minute. The benches took 1.3 to 2.1 times their CPU time of the run of
+12d577d, and the logic bench, which runs Icarus and no ring, 1.5 times, so we take most of the rise
+to come from the machine, whose cores run slower with every core busy. The pump_start benches are
+the whole IP for 149 and 174 ns, 247 CPU-minutes over the corners. At ff the power_up ramp now
+stops Newton at 2 ps and runs again at 1.4 ps, which took 55.1 CPU-minutes and 58 of its 60
+minutes of wall time, while five pump_start runs were held stopped for 12 minutes of it. CI is over
+its 150 CPU-minutes by 510, and the loop bench over its 30 a corner. The run of commit 1cdfb79
+took 143 CPU-minutes (loop 22.3, 21.4 and 23.5 a corner, blocks 11.1, 8.8 and 11.2, inject 11.0,
+11.0 and 19.1, buffer 1.5, logic 0.9).
 
 The jitter and glitch rows, the flow and four faults are still to come. A fault reruns its row's
 bench at every corner, so every fault must be aimed at a bench that takes a few CPU-minutes a

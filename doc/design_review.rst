@@ -612,3 +612,9 @@ RTL and the locked loop's waveform at tt. Findings H1 to H6 follow, with the sam
      - blocker
      - ringstart releases stage3p's drive while the first two stages sit equal.
      - power_up bench, 100 ns ramp; ``make power-up-slow``.
+   * - P2
+     - A manual band or a recapture enabled the pump before its balance loop settled, the pump
+       sank every period, and at ff vctrl stayed below vlo.
+     - blocker
+     - cpump's up source runs as a diode while the pump is disabled.
+     - pump_start benches.

@@ -956,6 +956,56 @@ The fix is ringstart (``doc/design_notes.rst``, Ring start-up). Along the way:
   ff. The time-outs are now 45 minutes for blocks, 60 for inject and power_up and 90 for loop.
   The CI run of commit 7b2481d then passed, with blocks at ff taking 42.8 of its 45 minutes.
 
+Pump start before its balance settles
+-------------------------------------
+
+A manual band at ff from power-up (whole analog top, schematic, rst_n about 90 ns after the
+supply, cp_en at 146 ns) never locked. Each of the first ten periods after cp_en moved vctrl down
+although the detector's dn pulse was the wide one, vctrl left the window 17 ns after cp_en, and
+150 ns later it was at 0.106 V with the detector error at -104.5 ps in every period. cpump's
+balance loop holds bias_p on the 2 pF Ccomp. From power-up bias_p sits at vdd and slews down at
+1.2 to 1.5 mV/ns, so the loop settles about 215 ns after the supply, and until then the up source
+is weak and the pump's net charge is a sink whatever the error. Below vlo the balance pair is out
+of its range and bias_p does not come back. The watchdog's park held bias_p at vdd in the same
+way, and the pump comes back 19 periods after the reference returns. No bench had turned the pump
+on with its balance unsettled: the loop bench starts biasgen and cpump from the prep's settled
+snapshot, and the model and the logic bench have no balance loop.
+
+The fix is a diode connection of the up source while the pump is disabled
+(``doc/design_notes.rst``, Pump start). It replaces the cut of bias_p to vdd in the park. Along
+the way:
+
+- Hand decks of refrx, biasgen, pfd, cpump and lfilter (table in the design notes): the first
+  period after enable went from -22.6 to -39.2 ps of charge to within 0.2 ps after power-up, and
+  from -34.6 to -47.3 ps to -0.44 to -7.6 ps after a park. At ss biasgen's current is 92% of its
+  settled value when the pump comes back, and the first periods still sink up to 15.4 ps.
+- With the diode the park holds dummy near 0.61 V at ss, and ``benches/pump_hold.sp`` (stopped
+  high) moved vctrl 2.30 mV in 300 ns at +8.85 mV/us, against 1.28 mV and -4.42 mV/us before.
+  That is inside the bench's 10 mV, and the datasheet's hold time falls from 2.3 to 1.1 us.
+- The first pump_start bench changed the logic's pins at the start of the reference edge's ramp.
+  At ff in the recapture case the detector caught the edge on which cp_en rose and gave a 1.46 ns
+  up pulse, and vctrl fell from 0.37 to 0.24 V within that period and to 0 V after it, on the
+  pump before the diode and with it alike. On the pump before the diode that version also gave
+  -104.5 ps in every one of the last 32 periods of the manual case at tt (rst_n at 90 ns) with
+  vctrl at 0 V, a run with the same timing. The logic's flops run on ref_clk, so the pins now
+  change 100 ps after the edge that clocks them, as in the lock run.
+- At ff the manual case stopped Newton at 2 ps on ref_in at 13.86 ns, with the reference as a
+  pulse and as a pwl alike, and ran past that point at 1.8 ps, which the bench now uses at ff.
+  Its 1 ps fallback made about 2.1 ns a CPU-minute, so a 300 ns case would take some 145
+  CPU-minutes. The cases now run 72 periods past cp_en, the manual one with rst_n released with
+  the supply, and each is its own sign-off bench so that the two run side by side.
+- pump_start_manual at ff with the pump before the diode (the bench of commit 2c4cbca on the
+  circuits of 6afaf9e, standalone, schematic, 1.8 ps steps, 49.4 CPU-minutes) did not lock. The
+  detector error went from -108.9 ps in the first period to -181.1 ps, vctrl fell by 8 to 10 mV a
+  period from 0.372 V to 0.098 V, and every one of the last 32 periods lay outside the window.
+- In the CI run of commit 2c4cbca the power_up ramp at ff stopped Newton at 2 ps and ran again at
+  1.4 ps, which it had not done before the diode. It took 55.1 CPU-minutes and 58 of its 60
+  minutes of wall time, and it finished inside them only because five pump_start runs were held
+  stopped for 12 minutes meanwhile. Its time-out is now 90 minutes.
+- With the diode, in the same CI run, both pump_start cases locked at tt, ss and ff, with vctrl
+  inside the window throughout. The recapture at ss settled last, from period 39, at 3.66 ps of
+  the 5 ps allowed (``doc/design_notes.rst``, Pump start).
+
 Attempts at missed limits
 -------------------------
 

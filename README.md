@@ -66,7 +66,7 @@ acquires again.
 
 ## Results
 
-Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit 7b2481d. Each row says
+Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit 2c4cbca. Each row says
 which bench made it and whether it comes from the schematic (transistor netlists with ideal
 passives and estimated wire loads) or from the loop model, whose parameters come from the same
 bench's transistor decks at the same corner. The loop bench runs the whole IP on transistors at
@@ -79,42 +79,46 @@ bench's transistor decks at the same corner. The loop bench runs the whole IP on
 | least overlap of neighbouring bands, across coarse codes (%) | 59.0 | 53.0 | 62.8 | at least 20 | blocks, schematic |
 | worst fine-tune gain spread | 1.52 | 1.66 | 1.23 | at most 2.5 | blocks, schematic |
 | pushing, larger of +1% and -1% (%/%) | 0.040 | 0.100 | 0.108 | at most 0.6 | blocks, schematic |
-| lowest tracking bandwidth (% of fref) | 2.71 | 2.54 | 3.02 | at least 1.667 | blocks, model |
-| highest tracking bandwidth (% of fref) | 5.99 | 6.20 | 5.46 | at most 10 | blocks, model |
+| lowest tracking bandwidth (% of fref) | 2.72 | 2.55 | 3.03 | at least 1.667 | blocks, model |
+| highest tracking bandwidth (% of fref) | 6.02 | 6.22 | 5.49 | at most 10 | blocks, model |
 | lowest phase margin (deg) | 80.0 | 79.1 | 80.9 | at least 55 | blocks, model |
 | reset to lock at 312.5 MHz, worst target (us) | 1.73 | 2.40 | 1.73 | at most 3 | blocks, model with pawl_ctrl |
 | locks reported for unreachable targets | 0 | 0 | 0 | 0 | blocks, model with pawl_ctrl |
 | periods not injected after inj_en | 0 | 0 | 0 | 0 | inject, schematic |
-| largest detector error, last 32 periods (ps) | 0.38 | 0.22 | 0.87 | at most 3 | loop, schematic |
-| detector error at pump turn-on (ps) | 111.4 | 120.4 | 108.0 | at least 20 | loop, schematic |
+| largest detector error, last 32 periods (ps) | 0.39 | 0.22 | 0.87 | at most 3 | loop, schematic |
+| detector error at pump turn-on (ps) | 111.4 | 120.3 | 108.0 | at least 20 | loop, schematic |
 | periods without 8 ring edges | 0 | 0 | 0 | 0 | loop, schematic |
 | wrong-way corrections, first 10 periods after pump turn-on and after the step | 0 | 0 | 0 | 0 | loop, schematic |
 | supply power of the analog blocks (mW) | 0.387 |  |  | at most 6 | loop, schematic |
-| reference spur (dBc) | -51.0 | -50.1 | -47.0 | at most -35 | loop, schematic |
-| reference spur, worst of 10 mismatch seeds (dBc) | -38.8 |  |  | at most -35 | blocks, model from schematic decks |
-| model against transistors after a 2% step (%) | 3.9 | 3.2 | 5.2 | at most 20 | loop, model and schematic |
-| model's summed error after the step against the transistors' (%) | 3.9 | 6.1 | 3.4 | at most 20 | loop, model and schematic |
+| reference spur (dBc) | -50.9 | -50.1 | -47.0 | at most -35 | loop, schematic |
+| reference spur, worst of 10 mismatch seeds (dBc) | -38.7 |  |  | at most -35 | blocks, model from schematic decks |
+| model against transistors after a 2% step (%) | 4.0 | 3.2 | 5.2 | at most 20 | loop, model and schematic |
+| model's summed error after the step against the transistors' (%) | 4.0 | 6.1 | 3.6 | at most 20 | loop, model and schematic |
 | failed checks of the logic bench | 0 |  |  | 0 | logic, model with pawl_ctrl |
 | unknown outputs after reset | 0 |  |  | 0 | logic, Icarus |
 | ring edges in 6 ns, 30 ns after a 100 ns power-up ramp from 0 V | 21 | 20 | 24 | at least 5 | power_up, schematic |
+| largest detector error, last 32 of 72 periods after cp_en, manual band from the supply (ps) | 0.37 | 0.24 | 0.46 | at most 5 | pump_start_manual, schematic |
+| the same, pump on 19 periods after the reference returns from the park (ps) | 0.57 | 3.66 | 0.46 | at most 5 | pump_start_recapture, schematic |
 | clk_out duty cycle over 20 mismatch seeds (%) | 47.59 to 52.13 |  |  | 47 to 53 (stretch) | buffer, schematic |
 
-Every row of the blocks, inject, loop, buffer, logic and power_up benches is met at every corner. The rows
+Every row of the blocks, inject, loop, buffer, logic, power_up and pump_start benches is met at every corner. The rows
 whose benches are not built yet (jitter, glitch, the flow) stand in `signoff/pending`, with the
 project's open items. selgen drives sel and selb from one latch node so
 that they cross together, which brought the loop's spur from -40.8, -52.1 and -39.0 dBc to -52.3,
 -54.8 and -47.2 dBc in the CI run of 12d577d. The aim of -50 dBc is still missed at ff. cpump parks after the watchdog, so a stopped reference moves vctrl
-by at most 4.4 mV/us (ss, `benches/pump_hold.sp`, schematic, hand run). bandhold keeps the ring on
+by at most 8.9 mV/us (ss, `benches/pump_hold.sp`, schematic, hand run). While the pump is disabled its up
+source runs as a diode on the dn current, so the pump is balanced when it turns on, even before biasgen
+and the balance loop have settled (pump_start benches). bandhold keeps the ring on
 its band until outbuf's gate has closed, so a reset in lock ends clk_out on whole cycles
 (`benches/reset_in_lock.sp`). The ring supply's set point still follows temperature and the
 passives (H1): a new one met every blocks and inject row but made the model disagree with the loop
 at ff, and is not in the design yet (`doc/failures.rst`). With one reference pulse missing in lock,
 vctrl moves 3.9 to 8.5 mV against 10 mV at tt and ff from 312.5 to 625 MHz, with at most 7 periods
 outside the 5 ps window and lock held (`benches/stopped_reference.sp`, schematic, hand runs outside
-CI, before the pump's park). The CI run of 7b2481d took 481 CPU-minutes and 84 minutes on 8 cores, far over its 150
-CPU-minutes. The power_up bench added 72 of them, and every other bench took 2 to 3 times its CPU
-time of the CI run of 12d577d (172 CPU-minutes), the logic bench, which simulates no ring, 1.8
-times, so the machine ran slower under the full load (`doc/design_notes.rst`, Time step and CPU). The power
+CI, before the pump's park). The CI run of 2c4cbca took 660 CPU-minutes and 119 minutes on 8 cores, far over its 150
+CPU-minutes. The two pump_start benches added 247 of them, and every other bench took 1.3 to 2.1
+times its CPU time of the CI run of 12d577d (172 CPU-minutes), so the machine ran slower under the
+full load (`doc/design_notes.rst`, Time step and CPU). The power
 figure covers the analog blocks only, as the logic's power comes from the flow, which is not run
 yet. `doc/design_notes.rst` explains the capture sequence, the model and the runs.
 
@@ -137,11 +141,11 @@ make loop     # the whole loop on transistors at tt, through signoff sim (about 
 make test     # the unit tests of the measurement code, the model and the reset test
 ```
 
-Both make a Python venv in `.venv` first. The loop bench took 63.8 minutes of wall time (59.9 CPU-minutes)
-at tt in the CI run of 7b2481d, with the other benches on the cores. `make loop` prints a line as each stage of the bench starts (window comparator, bias deck,
+Both make a Python venv in `.venv` first. The loop bench took 55.0 minutes of wall time (49.1 CPU-minutes)
+at tt in the CI run of 2c4cbca, with the other benches on the cores. `make loop` prints a line as each stage of the bench starts (window comparator, bias deck,
 prep, band-search ramps, lock run, model), read from the bench's log, because `signoff sim` prints
-the bench's figures only at its end. `make blocks`, `make inject` and `make power_up` run those benches at one
-corner (`CORNER=ss`), `make power-up-slow` powers the IP up on a 1 us ramp outside signoff (hours
+the bench's figures only at its end. `make blocks`, `make inject`, `make power_up`, `make pump_start_manual` and
+`make pump_start_recapture` run those benches at one corner (`CORNER=ss`), `make power-up-slow` powers the IP up on a 1 us ramp outside signoff (hours
 of CPU), `make logic` runs the logic bench, `make lint` checks `rtl/` with Verilator
 and Yosys, `make plots` redraws the plots in `doc/plots/` from the last sign-off run, and `make ci`
 runs `.ci/run`, which installs, tests and runs `signoff run` on every configuration.
@@ -153,7 +157,7 @@ runs `.ci/run`, which installs, tests and runs `signoff run` on every configurat
 | `circuits/` | the analog blocks, one subcircuit a file |
 | `rtl/` | `pawl_ctrl`, the control logic, one module a file |
 | `benches/` | plain ngspice decks of each block, and the behavioural loop |
-| `pawl/` | the command benches (`pawl.bench`, `pawl.inject`, `pawl.power_up`, `pawl.logic`), the loop model (`pawl.model`) and its parameter decks, measurement code, the swing-averaging tool, plots |
+| `pawl/` | the command benches (`pawl.bench`, `pawl.inject`, `pawl.power_up`, `pawl.pump_start`, `pawl.logic`), the loop model (`pawl.model`) and its parameter decks, measurement code, the swing-averaging tool, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, design review, failures, plots |
 | `tests/` | unit tests, the logic bench (`tests/logic`) and the Icarus reset test (`tests/rtl`), with their inputs in `tests/cases/` |
