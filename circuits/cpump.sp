@@ -236,20 +236,12 @@ Ccomp comp_mid vdd {2p*cscale}
 * up source diode while the outputs are disabled
 * With enable low (capture, reset and the park) the switch ties bias_p to
 * src_p, so the up source carries the dn current within a few Rcomp Ccomp
-* time constants. The amplifier alone slews Ccomp from vdd at about 1.5 mV/ns,
-* and a pump enabled on the sequencer's shortest timing, after power-up or a
-* park, then sank 23 to 47 ps of pump current a period with equal up and dn
-* pulses. With the diode the first periods after power-up stay within 0.2 ps.
-* After a park biasgen's current is still a few percent short at the enable,
-* and the first periods sink up to 0.6 ps at ff, 3 ps at tt and 15 ps at ss
-* while the amplifier follows it (schematic, hand runs of refrx, biasgen, pfd, cpump and lfilter
-* at 625 MHz, vctrl held at the fast tap).
-* With the reference stopped the diode follows biasgen's dying current, so
-* the up source cannot pour current into dummy, and nothing may pull bias_p
+* time constants. The amplifier alone slews Ccomp at about 1.5 mV/ns, over
+* 200 ns from vdd, and a pump enabled sooner sank charge every period. In the
+* park the diode follows biasgen's dying current, so nothing may pull bias_p
 * to vdd while the switch is on.
-* n4 p8 is 1.0 to 2.1 kohm on from 0.35 to 0.65 V over the corners, small
-* against Rcomp, and leaks about 1 nA off with src_p at 0.6 V at ff and 125 C
-* (schematic, dc runs of the switch alone).
+* n4 p8 is 1.0 to 2.1 kohm on over the corners, small against Rcomp, and
+* leaks about 1 nA off at ff and 125 C (schematic, dc runs of the switch).
 Nmn_up_diode bias_p disable src_p vss nmos_lvt nfin=4 l=21n
 Nmp_up_diode bias_p enable src_p vdd pmos_lvt nfin=8 l=21n
 
