@@ -1217,8 +1217,9 @@ Pump start
 ~~~~~~~~~~
 
 The balance amplifier slews Ccomp at about 1.5 mV/ns on its 3 uA tail. From power-up bias_p
-starts at vdd, and the loop needs about 215 ns to settle, and after the park about 200 ns from the
-reference's return. The sequencer turns the pump on sooner: 35 periods after reset for a manual
+starts at vdd, and on the pump before the diode it came within 5 mV of its final value 157 to 178
+ns after a dc start, and 114 to 160 ns after the pump was enabled following a park (the hand decks
+below). The sequencer turns the pump on sooner: 35 periods after reset for a manual
 band, and 19 periods after the reference returns. With bias_p still high the up source is weak,
 and the pump sinks charge every period whatever the detector says. Once vctrl is below vlo the
 balance pair is out of its input range and bias_p does not come back, so a manual band at ff

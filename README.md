@@ -106,7 +106,7 @@ whose benches are not built yet (jitter, glitch, the flow) stand in `signoff/pen
 project's open items. selgen drives sel and selb from one latch node so
 that they cross together, which brought the loop's spur from -40.8, -52.1 and -39.0 dBc to -52.3,
 -54.8 and -47.2 dBc in the CI run of 12d577d. The aim of -50 dBc is still missed at ff. cpump parks after the watchdog, so a stopped reference moves vctrl
-by at most 8.9 mV/us (ss, `benches/pump_hold.sp`, schematic, hand run). While the pump is disabled its up
+by at most 8.9 mV/us (ss, `benches/pump_hold.sp`, schematic, hand run on commit 249856b). While the pump is disabled its up
 source runs as a diode on the dn current, so the pump is balanced when it turns on, even before biasgen
 and the balance loop have settled (pump_start benches). bandhold keeps the ring on
 its band until outbuf's gate has closed, so a reset in lock ends clk_out on whole cycles
