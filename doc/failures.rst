@@ -959,12 +959,13 @@ The fix is ringstart (``doc/design_notes.rst``, Ring start-up). Along the way:
 Pump start before its balance settles
 -------------------------------------
 
-A manual band at ff from power-up (whole analog top, schematic, rst_n about 90 ns after the
-supply, cp_en at 146 ns) never locked. Each of the first ten periods after cp_en moved vctrl down
+A manual band at ff from power-up (whole analog top, schematic, circuits of 6afaf9e, rst_n about
+90 ns after the supply, cp_en at 146 ns) never locked. Each of the first ten periods after cp_en moved vctrl down
 although the detector's dn pulse was the wide one, vctrl left the window 17 ns after cp_en, and
 150 ns later it was at 0.106 V with the detector error at -104.5 ps in every period. cpump's
 balance loop holds bias_p on the 2 pF Ccomp. From power-up bias_p sits at vdd and slews down at
-1.2 to 1.5 mV/ns, so the loop settles about 215 ns after the supply, and until then the up source
+1.2 to 1.5 mV/ns (refrx, biasgen, cpump and lfilter alone, schematic, same circuits), so the loop
+settles about 215 ns after the supply, and until then the up source
 is weak and the pump's net charge is a sink whatever the error. Below vlo the balance pair is out
 of its range and bias_p does not come back. The watchdog's park held bias_p at vdd in the same
 way, and the pump comes back 19 periods after the reference returns. No bench had turned the pump
