@@ -1694,7 +1694,10 @@ inverter for each block that reads fbp and fbn. Each ramp steps at 1/50 of the f
 its band can reach (a bound by coarse and fine code and corner, with 10% margin), and a ramp whose
 fastest cycle got fewer than 50 steps fails. Ring edges are placed on a cubic through the samples
 around each crossing. Against the 1 ps ramps of the first cut, band frequencies read 0.09 to 0.2%
-lower and the worst gain spread at tt moved from 1.755 to 1.759.
+lower and the worst gain spread at tt moved from 1.755 to 1.759. Each ramp starts 0.5 ns
+(``SETTLE``) after the ring is released, while vring is still recovering from the ring's start,
+which flattens the curves of the fast bands at ff and understates their spread. The ff gain
+spreads in this section are withdrawn until the bench reads the bands with vring settled.
 
 .. list-table:: Blocks bench, schematic
    :header-rows: 1
@@ -1721,7 +1724,7 @@ lower and the worst gain spread at tt moved from 1.755 to 1.759.
      - 1.95
      - 8.44
      - 61.2%
-     - 1.37
+     - withdrawn
      - 0.082
 
 These figures come from ``python -m pawl.bench blocks`` at each corner, run outside signoff with the
@@ -1854,7 +1857,7 @@ signoff (``PAWL_JOBS=2 python -m pawl.bench blocks --corner X``, schematic and m
    * - ff
      - 1.94 to 8.38
      - 62.6%
-     - 1.37
+     - withdrawn
      - 0.049
      - 3.55 to 8.04
      - 77.5 deg
@@ -1904,7 +1907,7 @@ tracking rows from the model. No corner found a false lock.
    * - ff
      - 1.82 to 8.75
      - 62.9%
-     - 1.23
+     - withdrawn
      - left out
      - 3.84 to 7.17
      - 78.7 deg

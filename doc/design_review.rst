@@ -618,3 +618,8 @@ RTL and the locked loop's waveform at tt. Findings H1 to H6 follow, with the sam
      - blocker
      - cpump's up source runs as a diode while the pump is disabled.
      - pump_start benches.
+   * - P3
+     - The ff gain spread was read before vring settled, and each spur figure is one band's.
+     - minor
+     - The ff spread is withdrawn; each spur figure names its band.
+     - README results table. *pending*, gain_spread_settled.

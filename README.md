@@ -77,7 +77,7 @@ bench's transistor decks at the same corner. The loop bench runs the whole IP on
 | lowest band frequency (GHz) | 1.67 | 1.52 | 1.81 | at most 2.5 | blocks, schematic |
 | highest band frequency (GHz) | 7.25 | 5.94 | 8.63 | at least 5.0 | blocks, schematic |
 | least overlap of neighbouring bands, across coarse codes (%) | 59.0 | 53.0 | 62.8 | at least 20 | blocks, schematic |
-| worst fine-tune gain spread | 1.52 | 1.66 | 1.23 | at most 2.5 | blocks, schematic |
+| worst fine-tune gain spread | 1.52 | 1.66 | withdrawn: read before vring settles | at most 2.5 | blocks, schematic |
 | pushing, larger of +1% and -1% (%/%) | 0.040 | 0.100 | 0.108 | at most 0.6 | blocks, schematic |
 | lowest tracking bandwidth (% of fref) | 2.72 | 2.55 | 3.03 | at least 1.667 | blocks, model |
 | highest tracking bandwidth (% of fref) | 6.02 | 6.22 | 5.49 | at most 10 | blocks, model |
@@ -90,7 +90,7 @@ bench's transistor decks at the same corner. The loop bench runs the whole IP on
 | periods without 8 ring edges | 0 | 0 | 0 | 0 | loop, schematic |
 | wrong-way corrections, first 10 periods after pump turn-on and after the step | 0 | 0 | 0 | 0 | loop, schematic |
 | supply power of the analog blocks (mW) | 0.387 |  |  | at most 6 | loop, schematic |
-| reference spur (dBc) | -50.9 | -50.1 | -47.0 | at most -35 | loop, schematic |
+| reference spur on the band the loop bench locks on (dBc) | -50.9, band (3, 1) | -50.1, band (3, 5) | -47.0, band (2, 5) | at most -35 | loop, schematic |
 | reference spur, worst of 10 mismatch seeds (dBc) | -38.7 |  |  | at most -35 | blocks, model from schematic decks |
 | model against transistors after a 2% step (%) | 4.0 | 3.2 | 5.2 | at most 20 | loop, model and schematic |
 | model's summed error after the step against the transistors' (%) | 4.0 | 6.1 | 3.6 | at most 20 | loop, model and schematic |
@@ -101,11 +101,13 @@ bench's transistor decks at the same corner. The loop bench runs the whole IP on
 | the same, pump on 19 periods after the reference returns from the park (ps) | 0.57 | 3.66 | 0.46 | at most 5 | pump_start_recapture, schematic |
 | clk_out duty cycle over 20 mismatch seeds (%) | 47.59 to 52.13 |  |  | 47 to 53 (stretch) | buffer, schematic |
 
-Every row of the blocks, inject, loop, buffer, logic, power_up and pump_start benches is met at every corner. The rows
+Sign-off finds every row of the blocks, inject, loop, buffer, logic, power_up and pump_start benches
+met at every corner, the ff gain spread on a reading withdrawn above (`doc/design_notes.rst`,
+Tuning). The rows
 whose benches are not built yet (jitter, glitch, the flow) stand in `signoff/pending`, with the
-project's open items. selgen drives sel and selb from one latch node so
-that they cross together, which brought the loop's spur from -40.8, -52.1 and -39.0 dBc to -52.3,
--54.8 and -47.2 dBc in the CI run of 12d577d. The aim of -50 dBc is still missed at ff. cpump parks after the watchdog, so a stopped reference moves vctrl
+project's open items. Each spur figure is that of the one band the loop bench locks on at its
+corner, and the spur moves with the band; the bench measures no other band. selgen drives sel and
+selb from one latch node so that they cross together. The aim of -50 dBc is still missed at ff. cpump parks after the watchdog, so a stopped reference moves vctrl
 by at most 8.9 mV/us (ss, `benches/pump_hold.sp`, schematic, hand run on commit 249856b). While the pump is disabled its up
 source runs as a diode on the dn current, so the pump is balanced when it turns on, even before biasgen
 and the balance loop have settled (pump_start benches). bandhold keeps the ring on
