@@ -66,7 +66,7 @@ acquires again.
 
 ## Results
 
-Figures from the last CI run, `signoff run signoff/pawl_tune.toml` on commit 2c4cbca. Each row says
+Figures from the CI run of commit 2c4cbca (`signoff run signoff/pawl_tune.toml`). Each row says
 which bench made it and whether it comes from the schematic (transistor netlists with ideal
 passives and estimated wire loads) or from the loop model, whose parameters come from the same
 bench's transistor decks at the same corner. The loop bench runs the whole IP on transistors at
